@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Line bench: the master dly_line with its tap loads at the corner that signoff set."""
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linechar  # noqa: E402
+
+ELEMENTS = 8
+CODES = 64
+BANDS = 4
+SWEEP_BAND = 1
+SWEEP_PERIOD = 5e-9
+SENSITIVITY_POINT = (1, 32)
+SUPPLY_STEP = 5e-3
+POWER_FREQUENCY = 500e6
+WORKERS = 3
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _delay(delays, band, code):
+    try:
+        value = delays[(band, code)]
+    except (KeyError, TypeError):
+        raise FigureError(f"no delay for band {band} code {code}") from None
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise FigureError(f"delay for band {band} code {code} is not a positive number: {value!r}")
+    return float(value)
+
+
+def band_spans(delays):
+    spans = []
+    for band in range(BANDS):
+        span = _delay(delays, band, CODES - 1) - _delay(delays, band, 0)
+        if span <= 0:
+            raise FigureError(f"band {band} does not grow from code 0 to code {CODES - 1}")
+        spans.append(span)
+    return spans
+
+
+def band_overlaps(delays):
+    """Overlap of band b and b+1 as a share of band b's span, for b = 0, 1, 2."""
+    spans = band_spans(delays)
+    return [(_delay(delays, band, CODES - 1) - _delay(delays, band + 1, 0)) / spans[band]
+            for band in range(BANDS - 1)]
+
+
+def lsb_and_dnl(sweep, elements=ELEMENTS):
+    """Element LSB (line mean step over elements) and worst |step / mean step - 1| of a 64-code sweep."""
+    if len(sweep) != CODES:
+        raise FigureError(f"a sweep needs {CODES} delays, got {len(sweep)}")
+    values = []
+    for code, value in enumerate(sweep):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise FigureError(f"sweep delay at code {code} is not a positive number: {value!r}")
+        values.append(float(value))
+    mean_step = (values[-1] - values[0]) / (CODES - 1)
+    if mean_step <= 0:
+        raise FigureError("the sweep does not grow from code 0 to code 63")
+    steps = [high - low for low, high in zip(values, values[1:])]
+    dnl = max(abs(step / mean_step - 1) for step in steps)
+    return mean_step / elements, dnl
+
+
+def supply_sensitivity(delay_low, delay_high, vdd_low, vdd_high):
+    """(dD/D)/(dV/V) between two supplies, taken about their midpoint; negative when D falls as V rises."""
+    for name, value in (("delay_low", delay_low), ("delay_high", delay_high),
+                        ("vdd_low", vdd_low), ("vdd_high", vdd_high)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise FigureError(f"{name} is not a positive number: {value!r}")
+    if vdd_high <= vdd_low:
+        raise FigureError(f"vdd_high ({vdd_high}) must be above vdd_low ({vdd_low})")
+    relative_delay = (delay_high - delay_low) / ((delay_high + delay_low) / 2)
+    relative_supply = (vdd_high - vdd_low) / ((vdd_high + vdd_low) / 2)
+    return relative_delay / relative_supply
+
+
+def lock_point(delays, sweep, target):
+    """(band, code) where the sequencer would settle for line delay target: the lowest band that reaches it."""
+    for band in range(BANDS):
+        low, high = _delay(delays, band, 0), _delay(delays, band, CODES - 1)
+        if not low <= target <= high:
+            continue
+        if band == SWEEP_BAND and sweep is not None:
+            code = min(range(CODES), key=lambda c: abs(sweep[c] - target))
+        else:
+            code = round((target - low) / (high - low) * (CODES - 1))
+        return band, code
+    raise FigureError(f"no band reaches a line delay of {target * 1e9:.3f} ns")
+
+
+def _environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise FigureError("missing environment: " + ", ".join(missing))
+    header, netlist, folder = (os.path.abspath(os.environ[name]) for name in names[:3])
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise FigureError(f"no such file: {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise FigureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    if not 0.5 < vdd < 2.0:
+        raise FigureError(f"SIGNOFF_VDD out of range: {vdd}")
+    return header, netlist, folder, vdd
+
+
+def _chunks(items, count):
+    size = math.ceil(len(items) / count)
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+def run(header, netlist, folder, vdd):
+    work = os.path.join(folder, "line")
+
+    def delays(job):
+        name, supply, points, options = job
+        return linechar.line_delays(header, netlist, work, supply, points, name=name, **options)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ends = [(band, code) for band in range(BANDS) for code in (0, CODES - 1)]
+        jobs = [(f"ends{index}", vdd, chunk, {}) for index, chunk in enumerate(_chunks(ends, WORKERS))]
+        band_ends = {}
+        for result in pool.map(delays, jobs):
+            band_ends.update(result)
+
+        # The sweep runs with a shorter low pulse and stop, sized from the band it covers.
+        longest = 1.25 * band_ends[(SWEEP_BAND, CODES - 1)] + 0.5e-9
+        options = {"period": SWEEP_PERIOD, "longest": longest}
+        codes = [(SWEEP_BAND, code) for code in range(CODES)]
+        jobs = [(f"sweep{index}", vdd, chunk, options) for index, chunk in enumerate(_chunks(codes, WORKERS))]
+        sweep_delays = {}
+        for result in pool.map(delays, jobs):
+            sweep_delays.update(result)
+        sweep = [sweep_delays[point] for point in codes]
+
+        band, code = lock_point(band_ends, sweep, 1 / POWER_FREQUENCY)
+        power = pool.submit(linechar.line_power, header, netlist, work, vdd, band, code, POWER_FREQUENCY)
+        supplies = (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP)
+        jobs = [(f"supply{index}", supply, [SENSITIVITY_POINT], options) for index, supply in enumerate(supplies)]
+        low, high = (result[SENSITIVITY_POINT] for result in pool.map(delays, jobs))
+        power_watts = power.result()
+
+    overlaps = band_overlaps(band_ends)
+    element_lsb, dnl = lsb_and_dnl(sweep)
+    sensitivity = supply_sensitivity(low, high, *supplies)
+
+    with open(os.path.join(work, "line_table.txt"), "w") as handle:
+        handle.write(f"line bench, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, vdd {vdd:.4f} V, schematic\n")
+        handle.write(f"header {header}\nnetlist {netlist}\n")
+        handle.write(f"band ends, {linechar.PERIOD * 1e9:g} ns period: band code delay_ns\n")
+        for (row_band, row_code), value in sorted(band_ends.items()):
+            handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
+        handle.write(f"band {SWEEP_BAND} sweep, {SWEEP_PERIOD * 1e9:g} ns period: band code delay_ns\n")
+        for (row_band, row_code), value in sorted(sweep_delays.items()):
+            handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
+        handle.write(f"supply sensitivity at {SENSITIVITY_POINT}: {low * 1e9:.5f} ns at {supplies[0]:.4f} V, "
+                     f"{high * 1e9:.5f} ns at {supplies[1]:.4f} V\n")
+        handle.write(f"power at {POWER_FREQUENCY / 1e6:g} MHz at band {band} code {code}: {power_watts * 1e3:.4f} mW\n")
+
+    return {
+        "delay_min_ns": band_ends[(0, 0)] * 1e9,
+        "delay_max_ns": band_ends[(BANDS - 1, CODES - 1)] * 1e9,
+        "band_overlap_min_pct": min(overlaps) * 100,
+        "lsb_ps": element_lsb * 1e12,
+        "dnl_lsb": dnl,
+        "supply_sensitivity": abs(sensitivity),
+        "power_mw": power_watts * 1e3,
+    }
+
+
+def main():
+    try:
+        figures = run(*_environment())
+    except (FigureError, linechar.LineBenchError) as exc:
+        print(f"line bench failed: {exc}", file=sys.stderr)
+        return 1
+    print(f"delay_min_ns = {figures['delay_min_ns']:.4f}")
+    print(f"delay_max_ns = {figures['delay_max_ns']:.4f}")
+    print(f"band_overlap_min_pct = {figures['band_overlap_min_pct']:.2f}")
+    print(f"lsb_ps = {figures['lsb_ps']:.3f}")
+    print(f"dnl_lsb = {figures['dnl_lsb']:.3f}")
+    print(f"supply_sensitivity = {figures['supply_sensitivity']:.3f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

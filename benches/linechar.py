@@ -1,0 +1,184 @@
+"""Master dly_line delay against (band, code), every tap loaded as in the IP."""
+
+import os
+import re
+import subprocess
+
+STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LINE = "circuits/dly_line.spice"
+
+FIRST_EDGE = 0.5e-9
+EDGE = 50e-12
+PERIOD = 10e-9
+LONGEST = 9e-9
+MAX_STEP = 8e-12
+
+
+class LineBenchError(RuntimeError):
+    pass
+
+
+# The D input stage of sg13g2_dfrbp_1, copied from the kit cell (XN0, XN1, XP1, XP0, RESET_B high).
+# Every tap carries two of these in place of the whole cell, which would triple the run time.
+# With whole cells on tap0 and tap8 the delays moved by less than 0.05 ps.
+D_INPUT = """.subckt dfrbp_d_input d vdd vss
+xn0 db d net10 vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xn1 net10 vdd vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xp1 db d vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xp0 db vdd vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+.ends dfrbp_d_input"""
+
+
+def check_point(band, code):
+    if isinstance(band, bool) or isinstance(code, bool) or not (isinstance(band, int) and isinstance(code, int)):
+        raise LineBenchError(f"band and code must be integers, got {band!r} and {code!r}")
+    if not (0 <= band <= 3 and 0 <= code <= 63):
+        raise LineBenchError(f"point ({band}, {code}) is outside bands 0..3 and codes 0..63")
+
+
+def _levels(vdd, band, code):
+    codes = [f"alter vc{i} dc={vdd if code >> i & 1 else 0}" for i in range(6)]
+    bands = [f"alter vb{i} dc={vdd if band >> i & 1 else 0}" for i in range(2)]
+    return codes + bands
+
+
+def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
+    half = vdd / 2
+    low = period / 2 - EDGE
+    code_ports = " ".join(f"c{i % 6}" for i in range(48))
+    band_ports = " ".join(f"b{i % 2}" for i in range(16))
+    taps = " ".join(f"tap{k}" for k in range(9))
+    lines = [
+        "* dabtap master line bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {LINE}",
+        f".include {STDCELLS}",
+        ".option method=trap",
+        "",
+        D_INPUT,
+        "",
+        "* supplies",
+        f"vline vdd_line 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        "",
+        "* reference through 100 ohm into a kit inverter",
+        "* The line input sits high, so the first rising edge follows one full low half period.",
+        f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {low} {period})",
+        "rref ref_src ref_in 100",
+        "xdrive line_in ref_in vdd_logic 0 sg13g2_inv_2",
+        "",
+        "* code and band levels, shared by the eight elements",
+    ]
+    lines += [f"vc{i} c{i} 0 0" for i in range(6)]
+    lines += [f"vb{i} b{i} 0 0" for i in range(2)]
+    lines += [
+        "",
+        "* master line",
+        f"xmaster line_in {taps}",
+        f"+ {code_ports}",
+        f"+ {band_ports}",
+        "+ vdd_line 0 dly_line",
+        "",
+        "* converter load on every tap",
+    ]
+    for k in range(9):
+        for j in range(2):
+            lines.append(f"xff{k}_{j} tap{k} vdd_logic 0 dfrbp_d_input")
+        lines.append(f"cwire{k} tap{k} 0 10f")
+    lines += ["", ".control", "set noaskquit"]
+    for index, (band, code) in enumerate(points):
+        lines.append(f"* point {index}, band {band} code {code}")
+        lines += _levels(vdd, band, code)
+        lines.append(f"tran {MAX_STEP / 2:g} {stop:g} 0 {MAX_STEP:g}")
+        names = []
+        for tap in (0, 8):
+            for edge in ("fall", "rise"):
+                names.append(f"t{tap}{edge}{index}")
+                lines.append(f"meas tran {names[-1]} when v(tap{tap})={half:g} {edge}=1")
+        if power_window is not None:
+            names.append(f"iline{index}")
+            lines.append(f"meas tran {names[-1]} avg i(vline) from={power_window[0]:g} to={power_window[1]:g}")
+        lines.append(f"echo @point {index} " + " ".join(f"$&{name}" for name in names))
+        lines.append("destroy all")
+    lines += ["echo @done", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, workdir, name):
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, f"{name}.sp")
+    log = os.path.join(workdir, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
+    except OSError as exc:
+        raise LineBenchError(f"cannot start ngspice: {exc}") from exc
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+        handle.write(result.stderr)
+    if result.returncode != 0:
+        raise LineBenchError(f"ngspice exited with {result.returncode} on {deck} (log {log})")
+    if not re.search(r"^@done\s*$", result.stdout, re.MULTILINE):
+        raise LineBenchError(f"ngspice stopped before the last point of {deck} (log {log})")
+    return result.stdout, log
+
+
+def point_values(stdout, index, count, log="the log"):
+    found = re.findall(rf"^@point {index} (.*)$", stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise LineBenchError(f"point {index} is missing from the ngspice output ({log})")
+    fields = found[0].split()
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise LineBenchError(f"point {index}: a measure failed, got '{found[0].strip()}' ({log})") from None
+    if len(values) != count:
+        raise LineBenchError(f"point {index}: expected {count} values, got '{found[0].strip()}' ({log})")
+    return values
+
+
+def rise_delay(values, period, point="?"):
+    tap0_fall, tap0_rise, tap8_fall, tap8_rise = values[:4]
+    if not tap0_fall < tap0_rise:
+        raise LineBenchError(f"point {point}: tap0 edges out of order")
+    if not 0 < tap8_rise - tap8_fall < period:
+        raise LineBenchError(f"point {point}: tap8 did not pass the low pulse whole")
+    delay = tap8_rise - tap0_rise
+    if delay <= 0:
+        raise LineBenchError(f"point {point}: tap8 rose before tap0")
+    return delay
+
+
+def line_delays(header, netlist, workdir, vdd, points, period=PERIOD, longest=LONGEST, name="line"):
+    """Return {(band, code): tap0-to-tap8 rising delay in seconds} for the master line at supply vdd."""
+    points = [tuple(point) for point in points]
+    if not points:
+        raise LineBenchError("no (band, code) points given")
+    for band, code in points:
+        check_point(band, code)
+    stop = FIRST_EDGE + period / 2 + longest
+    stdout, log = run_deck(deck_text(header, netlist, vdd, period, stop, points), workdir, name)
+    delays = {}
+    for index, point in enumerate(points):
+        values = point_values(stdout, index, 4, log)
+        try:
+            delays[point] = rise_delay(values, period, point)
+        except LineBenchError as exc:
+            raise LineBenchError(f"{exc} ({log})") from None
+    return delays
+
+
+def line_power(header, netlist, workdir, vdd, band, code, frequency=500e6, name="line_power"):
+    """Return the master line's supply power in watts at (band, code) with the reference at frequency."""
+    check_point(band, code)
+    period = 1 / frequency
+    start = FIRST_EDGE + 3 * period
+    end = start + 2 * period
+    text = deck_text(header, netlist, vdd, period, end + EDGE, [(band, code)], (start, end))
+    stdout, log = run_deck(text, workdir, name)
+    power = -point_values(stdout, 0, 5, log)[4] * vdd
+    if not power > 0:
+        raise LineBenchError(f"line supply power is not positive ({power:g} W, {log})")
+    return power

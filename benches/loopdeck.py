@@ -1,0 +1,98 @@
+"""The whole-loop transistor deck: dabtap_top, logic_io and the logic as a d_cosim instance."""
+
+import os
+from pathlib import Path
+
+# converter load on a replica tap: two kit flip-flop D pins (Liberty, typical) and 10 fF of wire
+TAP_LOAD = "13.1f"
+# a logic input pin (kit buffer A, Liberty) and 5 fF of wire
+LOGIC_PIN_LOAD = "7.3f"
+
+# the logic's outputs as d_cosim sees them: vector main, then vector word, each MSB first
+LOGIC_OUTPUTS = ([f"cmi{bit}" for bit in range(5, -1, -1)] + ["bmi1", "bmi0", "updi", "lock", "lol", "rep_valid", "cal_fail"]
+                 + [f"di{bit}" for bit in range(47, -1, -1)] + [f"bdi{bit}" for bit in range(15, -1, -1)])
+
+# nodes written to the waveform file, in this order
+FAST_NODES = ["xtop.mt0", "xtop.mt8", "rt0", "rt1", "rt2", "rt3", "rt4", "rt5", "rt6", "rt7", "rt8", "clk_div8"]
+SLOW_NODES = (["lock", "rep_valid", "cal_fail", "lol", "updi"] + [f"cmi{bit}" for bit in range(5, -1, -1)]
+              + ["bmi1", "bmi0"] + [f"di{bit}" for bit in range(48)] + [f"bdi{bit}" for bit in range(16)])
+
+
+def _bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def fine_steps(start, step):
+    """A silent pulse train with a corner every `step` from `start` on: its corners are breakpoints."""
+    return [f"vfine fine 0 pulse(0 1u {start:.6e} {step:.3e} {step:.3e} 0 {2 * step:.3e})", "rfine fine 0 1meg"]
+
+
+def deck(header, netlist, root, library, period, stop, reset_until, tmax, fine_start, fine_step, slow_step):
+    """Deck text for one loop run; times in seconds, library is the logic built for d_cosim.
+
+    The step is at most tmax (T/50) through acquisition and at most fine_step (T/200) from fine_start on,
+    where the phase errors are measured.
+    """
+    root = Path(root)
+    rise = 50e-12
+    lines = [
+        "* dabtap whole loop on transistors",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root / "circuits/dly_line.spice"}"',
+        f'.include "{root / "circuits/dabtap_top.spice"}"',
+        f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
+        "",
+        "* supplies: the IP and, apart, the logic's output drivers",
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        "",
+        "* reference through 100 ohm with 50 ps edges",
+        f"vref refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} {rise:.3g} {rise:.3g} {period / 2 - rise:.6g} {period:.6g})",
+        "rref refsrc ref_in 100",
+        "",
+        "* reset of the logic and the retiming latches",
+        f"vrst rstsrc 0 pwl(0 0 {reset_until:.6g} 0 {reset_until + rise:.6g} {{vdd}})",
+        "rrst rstsrc rstni 100",
+        "",
+        "* analog top",
+        f"xtop ref_in {_bus('rt', 9)} {_bus('cm', 6)} bm0 bm1 {_bus('d', 48)} {_bus('bd', 16)} upd rst_nb",
+        "+ pd_q hc_q mon_q clk_div8 refloss vdd 0 dabtap_top",
+        "",
+        "* converter load on each replica tap",
+        *[f"cwr{tap} rt{tap} 0 {TAP_LOAD}" for tap in range(9)],
+        "* logic input pins",
+        *[f"cwl_{node} {node} 0 {LOGIC_PIN_LOAD}" for node in ("pd_q", "hc_q", "mon_q", "clk_div8", "refloss")],
+        "",
+        "* the logic's output drivers",
+        f"xio {_bus('cmi', 6)} bmi0 bmi1 {_bus('di', 48)} {_bus('bdi', 16)} updi rstni",
+        f"+ {_bus('cm', 6)} bm0 bm1 {_bus('d', 48)} {_bus('bd', 16)} upd rst_nb vddl 0 logic_io",
+        "",
+        "* step bound over the measured updates",
+        *fine_steps(fine_start, fine_step),
+        "",
+        "* the logic: Verilator through d_cosim, 10 ps bridges",
+        "aadc [clk_div8 rstni pd_q hc_q mon_q refloss] [dclk drst dpd dhc dmon drefloss] tologic",
+        ".model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        f"alogic [dclk drst dpd dhc dmon drefloss] [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] ctrl",
+        f'.model ctrl d_cosim simulation="{library}" delay=10p',
+        f"adac [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] [{' '.join(LOGIC_OUTPUTS)}] fromlogic",
+        ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
+        *[f"cwf_{name} {name} 0 1f" for name in ("lock", "lol", "rep_valid", "cal_fail")],
+        "",
+        ".control",
+        # ngspice cuts trtol to 1 when XSPICE devices are present; the step is bounded by tmax instead
+        "set xtrtol=7",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option noinit",
+        f"tran {slow_step:.4g} {stop:.6g} 0 {tmax:.4g}",
+        "rusage totiter",
+        "wrdata fast.dat " + " ".join(f"v({node})" for node in FAST_NODES) + " i(vdd)",
+        "linearize",
+        "wrdata slow.dat " + " ".join(f"v({node})" for node in SLOW_NODES),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+"""retime bench: the replica dly_line steered through logic_io and rep_retime."""
+
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import linechar  # noqa: E402
+from waves import WaveError, crossings, read_wrdata, sample_at  # noqa: E402
+
+STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LINE = "circuits/dly_line.spice"
+
+# replica elements that take c + 1 first, as the logic spreads r = 8c + k
+SPREAD_ORDER = (1, 5, 3, 7, 2, 6, 4, 8)
+
+# converter load on a replica tap: two kit flip-flop D pins and 10 fF of wire
+TAP_LOAD = "13.1f"
+# estimated routing from the logic to rep_retime, and from rep_retime to the line's code pins
+DATA_WIRE = "5f"
+CODE_WIRE = "3f"
+
+REFERENCE_EDGE = 50e-12
+BRIDGE_EDGE = 10e-12
+# clk_div8 follows a falling reference edge; the logic's outputs move this long after it
+LOGIC_DELAY = 0.3e-9
+RESET_CYCLES = 0
+MAX_STEP_FRACTION = 1 / 100
+LOGIC_HIGH = 0.8
+LOGIC_LOW = 0.2
+# the operating point must put the line this close to the period, or the windows are not the locked ones
+LINE_TOLERANCE = 0.08
+
+
+class RetimeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Update:
+    replica: int
+    band: int
+
+
+# codes and bits
+
+def element_codes(replica):
+    """Fine codes of elements 1..8 for replica code r = 8c + k: the first k elements of SPREAD_ORDER take c + 1."""
+    if not isinstance(replica, (int, np.integer)) or not 0 <= replica <= 8 * 63:
+        raise RetimeError(f"replica code {replica!r} is outside 0..504")
+    base, extra = divmod(int(replica), 8)
+    raised = set(SPREAD_ORDER[:extra])
+    return tuple(base + (element in raised) for element in range(1, 9))
+
+
+def code_bits(update):
+    """{net: 0 or 1} for d0..d47 and bd0..bd15 of one update."""
+    if not 0 <= update.band <= 3:
+        raise RetimeError(f"band {update.band!r} is outside 0..3")
+    bits = {}
+    for element, code in enumerate(element_codes(update.replica)):
+        for bit in range(6):
+            bits[f"d{6 * element + bit}"] = code >> bit & 1
+        for bit in range(2):
+            bits[f"bd{2 * element + bit}"] = update.band >> bit & 1
+    return bits
+
+
+def element_nets(element):
+    """Code nets of element 1..8, as (data, latched) pairs."""
+    fine = [(f"d{bit}", f"q{bit}") for bit in range(6 * element - 6, 6 * element)]
+    band = [(f"bd{bit}", f"qb{bit}") for bit in range(2 * element - 2, 2 * element)]
+    return fine + band
+
+
+LATCHED = dict(pair for element in range(1, 9) for pair in element_nets(element))
+
+
+# operating point
+
+def lock_code(delays, band, period):
+    """Fine code (real) at which the line delay of one band reaches the period, by linear interpolation."""
+    low, high = delays[(band, 0)], delays[(band, 63)]
+    if not high > low:
+        raise RetimeError(f"band {band}: delay does not rise with the code ({low:.4g} s, {high:.4g} s)")
+    return 63 * (period - low) / (high - low)
+
+
+def operating_points(delays, period):
+    """(band, code) near D = T, and a neighbouring band with its own code nearest T, for the band change."""
+    for band in range(4):
+        for code in (0, 63):
+            if (band, code) not in delays:
+                raise RetimeError(f"no line delay for band {band} code {code}")
+    inside = [band for band in range(4) if delays[(band, 0)] <= period <= delays[(band, 63)]]
+    if not inside:
+        raise RetimeError(f"no band of the line reaches the period {period * 1e9:.3f} ns")
+    band = inside[0]
+    target = lock_code(delays, band, period)
+    # near the lock code, take the step that flips the most fine bits, so the heavy switches move too
+    candidates = [code for code in range(int(round(target)) - 3, int(round(target)) + 4) if 0 <= code <= 62]
+    code = max(candidates, key=lambda value: (bin(value ^ (value + 1)).count("1"), -abs(value - target)))
+    # the band change goes to the neighbour that comes nearest the period
+    reach = {}
+    for other in (band + 1, band - 1):
+        if 0 <= other <= 3:
+            other_code = int(round(min(max(lock_code(delays, other, period), 0), 63)))
+            low, high = delays[(other, 0)], delays[(other, 63)]
+            reach[other] = (abs(low + (high - low) * other_code / 63 - period), other_code)
+    other = min(reach, key=lambda value: reach[value][0])
+    return (band, code), (other, reach[other][1])
+
+
+def update_sequence(point, other):
+    """Warm start from reset, a k spread across c -> c + 1 and back, then the band change.
+
+    The band change comes last because the other band may leave the line far from the period, and the
+    windows of the next update would then not be those of lock.
+    """
+    (band, code), (other_band, other_code) = point, other
+    return [
+        Update(8 * code, band),
+        Update(8 * code + 3, band),
+        Update(8 * code, band),
+        Update(8 * other_code, other_band),
+    ]
+
+
+# stimulus
+
+@dataclass(frozen=True)
+class Timing:
+    period: float
+
+    @property
+    def first_rise(self):
+        return self.period / 4
+
+    def reference_fall(self, cycle):
+        """50% point of the reference's falling edge in cycle n."""
+        return self.first_rise + REFERENCE_EDGE / 2 + self.period / 2 + cycle * self.period
+
+    def logic_edge(self, divided):
+        """Time at which the logic's outputs move after clk_div8 rising edge m."""
+        return self.reference_fall(8 * divided) + LOGIC_DELAY
+
+    def reset_release(self):
+        return self.logic_edge(RESET_CYCLES)
+
+    def data_edge(self, index):
+        return self.logic_edge(RESET_CYCLES + 1 + 3 * index)
+
+    def upd_rise(self, index):
+        return self.logic_edge(RESET_CYCLES + 2 + 3 * index)
+
+    def upd_fall(self, index):
+        return self.logic_edge(RESET_CYCLES + 3 + 3 * index)
+
+    def check(self, index):
+        """Last instant the code of update index is held: the logic moves d again right after it."""
+        return self.logic_edge(RESET_CYCLES + 4 + 3 * index) - LOGIC_DELAY
+
+    def stop(self, count):
+        return self.check(count - 1) + self.period
+
+
+def pwl(levels):
+    """PWL text for a logic net from [(time, 0 or 1)], starting at the first level, 10 ps edges."""
+    points = [f"0 {{vdd*{levels[0][1]}}}"]
+    current = levels[0][1]
+    for instant, level in levels[1:]:
+        if level == current:
+            continue
+        points.append(f"{instant:.6g} {{vdd*{current}}} {instant + BRIDGE_EDGE:.6g} {{vdd*{level}}}")
+        current = level
+    return "pwl(" + " ".join(points) + ")"
+
+
+def _bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def deck(header, netlist, root, timing, updates, waveform):
+    """Deck text of one retime run: reference, replica line, rep_retime, logic_io and the logic's outputs."""
+    period = timing.period
+    reset_bits = code_bits(Update(0, 0))
+    strobes = [(0, 0)]
+    for index in range(len(updates)):
+        strobes += [(timing.upd_rise(index), 1), (timing.upd_fall(index), 0)]
+    lines = [
+        "* retime bench: replica dly_line, rep_retime and logic_io",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{Path(root) / LINE}"',
+        f'.include "{STDCELLS}"',
+        ".option method=trap klu",
+        "",
+        "* supplies: line, rep_retime and the logic's output drivers apart",
+        "vdd vdd 0 {vdd}",
+        "vddrt vddrt 0 {vdd}",
+        "vddio vddio 0 {vdd}",
+        "",
+        "* reference through 100 ohm into a kit buffer, standing for ref_buf's replica branch",
+        f"vref refsrc 0 pulse(0 {{vdd}} {timing.first_rise:.6g} {REFERENCE_EDGE:.3g} {REFERENCE_EDGE:.3g}"
+        f" {period / 2 - REFERENCE_EDGE:.6g} {period:.6g})",
+        "rref refsrc refin 100",
+        "xrefdrv rin refin vdd 0 sg13g2_buf_2",
+        "",
+        "* replica line with the converter's load on each tap",
+        f"xline rin {_bus('tap', 9)}",
+        f"+ {_bus('q', 48)}",
+        f"+ {_bus('qb', 16)} vdd 0 dly_line",
+        *[f"ctap{tap} tap{tap} 0 {TAP_LOAD}" for tap in range(9)],
+        "",
+        "xretime " + _bus("d", 48),
+        f"+ {_bus('bd', 16)} upd",
+        f"+ {_bus('tap', 9)} rst_n",
+        f"+ {_bus('q', 48)}",
+        f"+ {_bus('qb', 16)} vddrt 0 rep_retime",
+        *[f"cwq{bit} q{bit} 0 {CODE_WIRE}" for bit in range(48)],
+        *[f"cwqb{bit} qb{bit} 0 {CODE_WIRE}" for bit in range(16)],
+        "",
+        "* logic_io, master code outputs unused here",
+        "xio " + " ".join(["0"] * 8) + f" {_bus('di', 48)}",
+        f"+ {_bus('bdi', 16)} updi rstni",
+        f"+ {_bus('cm', 6)} bm0 bm1 {_bus('d', 48)}",
+        f"+ {_bus('bd', 16)} upd rst_n vddio 0 logic_io",
+        *[f"cwd{bit} d{bit} 0 {DATA_WIRE}" for bit in range(48)],
+        *[f"cwbd{bit} bd{bit} 0 {DATA_WIRE}" for bit in range(16)],
+        "",
+        "* the logic's outputs: ideal bridges with 10 ps edges",
+        f"vrst rstni 0 {pwl([(0, 0), (timing.reset_release(), 1)])}",
+        f"vupd updi 0 {pwl(strobes)}",
+    ]
+    sequence = [code_bits(update) for update in updates]
+    for net in reset_bits:
+        levels = [(0, reset_bits[net])] + [(timing.data_edge(index), bits[net]) for index, bits in enumerate(sequence)]
+        lines.append(f"v{net}i {net.replace('d', 'di', 1)} 0 {pwl(levels)}")
+    saved = [f"v(tap{tap})" for tap in range(9)] + [f"v(q{bit})" for bit in range(48)]
+    saved += [f"v(qb{bit})" for bit in range(16)] + ["i(vddrt)"]
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saved),
+        f"tran {period * MAX_STEP_FRACTION:.4g} {timing.stop(len(updates)):.6g} 0 {period * MAX_STEP_FRACTION:.4g}",
+        f"wrdata {waveform} " + " ".join(saved),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved
+
+
+# figures
+
+def change_margins(changes, leave_rises, enter_falls):
+    """Signed margins (before, after) of each code change of one element against its idle window.
+
+    The window opens at the element's last rising output edge (tap k) before the change and closes at the
+    next falling input edge (tap k-1); a change outside it gets a negative after margin.
+    """
+    changes, leave_rises, enter_falls = (np.asarray(values, float) for values in (changes, leave_rises, enter_falls))
+    for name, values in (("code change", changes), ("tap k rise", leave_rises), ("tap k-1 fall", enter_falls)):
+        if not np.all(np.isfinite(values)):
+            raise RetimeError(f"a {name} time is not a number")
+        if np.any(np.diff(values) <= 0):
+            raise RetimeError(f"{name} times are not in order")
+    before, after = [], []
+    for change in changes:
+        opened = leave_rises[leave_rises <= change]
+        if opened.size == 0:
+            raise RetimeError(f"code change at {change:.4g} s comes before any rising edge left the element")
+        opened = opened[-1]
+        closing = enter_falls[enter_falls > opened]
+        if closing.size == 0:
+            raise RetimeError(f"no falling edge entered the element after {opened:.4g} s")
+        before.append(change - opened)
+        after.append(closing[0] - change)
+    return np.array(before), np.array(after)
+
+
+def least_margins(per_element):
+    """Least before and after margins over elements, from {element: (before, after)}; no change at all fails."""
+    before = [values for values, _ in per_element.values() if len(values)]
+    after = [values for _, values in per_element.values() if len(values)]
+    if not before:
+        raise RetimeError("no code change was seen, so no margin can be measured")
+    return float(np.min(np.concatenate(before))), float(np.min(np.concatenate(after)))
+
+
+def line_delay(rises, instant):
+    """Line delay for the rising edge that last entered before instant: tap0 to tap8, element by element."""
+    if sorted(rises) != list(range(9)):
+        raise RetimeError("rising edges of tap0 to tap8 are needed")
+    entered = np.asarray(rises[0], float)
+    entered = entered[entered <= instant]
+    if entered.size == 0:
+        raise RetimeError(f"no rising edge entered the line before {instant:.4g} s")
+    edge = entered[-1]
+    for tap in range(1, 9):
+        later = np.asarray(rises[tap], float)
+        later = later[later > edge]
+        if later.size == 0:
+            raise RetimeError(f"the edge from {entered[-1]:.4g} s never reached tap{tap}")
+        edge = later[0]
+    return edge - entered[-1]
+
+
+def worst_line_offset(delays, period):
+    """Largest |D - T| / T over the given line delays."""
+    delays = np.asarray(delays, float)
+    if delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise RetimeError("no line delay to compare with the period")
+    return float(np.max(np.abs(delays - period))) / period
+
+
+def bit_level(voltage, vdd):
+    """1 or 0 for a settled bit, None for a voltage between the rails."""
+    if not np.isfinite(voltage):
+        raise RetimeError("a code bit voltage is not a number")
+    if voltage >= LOGIC_HIGH * vdd:
+        return 1
+    if voltage <= LOGIC_LOW * vdd:
+        return 0
+    return None
+
+
+def element_errors(sampled, expected, vdd):
+    """Elements (1..8) whose sampled latched bits {q net: volts} differ from the expected {d net: 0 or 1}."""
+    wrong = []
+    for element in range(1, 9):
+        for data, latched in element_nets(element):
+            if data not in expected or latched not in sampled:
+                raise RetimeError(f"no value for {data} or {latched}")
+            if bit_level(sampled[latched], vdd) != expected[data]:
+                wrong.append(element)
+                break
+    return wrong
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply source over [start, stop] (ngspice source current is negative)."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise RetimeError("too few samples to average the supply current")
+    mean = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    if not mean > 0:
+        raise RetimeError(f"rep_retime draws no current ({mean:g} A)")
+    return mean * vdd
+
+
+def figures(time, waves, timing, updates, vdd):
+    """Margins, loaded-code errors, early loads and power of one run."""
+    level = vdd / 2
+    start = timing.reset_release()
+    rises = {tap: crossings(time, waves[f"v(tap{tap})"], level, "rise") for tap in range(9)}
+    falls = {tap: crossings(time, waves[f"v(tap{tap})"], level, "fall") for tap in range(9)}
+    per_element = {}
+    changes = 0
+    for element in range(1, 9):
+        times = []
+        for _, latched in element_nets(element):
+            trace = waves[f"v({latched})"]
+            for edge in ("rise", "fall"):
+                found = crossings(time, trace, level, edge)
+                times.extend(found[found > start])
+        times = np.unique(times)
+        changes += times.size
+        per_element[element] = change_margins(times, rises[element], falls[element - 1])
+    before, after = least_margins(per_element)
+
+    # every update after the warm start begins at the operating point, so its windows are the locked ones
+    delays = [line_delay(rises, timing.upd_rise(index)) for index in range(1, len(updates))]
+    offset = worst_line_offset(delays, timing.period)
+    if offset > LINE_TOLERANCE:
+        raise RetimeError(f"the line runs at {max(delays) * 1e9:.3f} ns against a period of "
+                          f"{timing.period * 1e9:.3f} ns, so its windows are not those of lock")
+
+    sequence = [code_bits(update) for update in updates]
+    errors, early = 0, 0
+    previous = code_bits(Update(0, 0))
+    for index, expected in enumerate(sequence):
+        settled = {LATCHED[net]: sample_at(time, waves[f"v({LATCHED[net]})"], [timing.check(index)])[0]
+                   for net in expected}
+        errors += len(element_errors(settled, expected, vdd))
+        # before upd rises, every element must still hold the previous code
+        held = {LATCHED[net]: sample_at(time, waves[f"v({LATCHED[net]})"], [timing.upd_rise(index)])[0]
+                for net in expected}
+        early += len(element_errors(held, previous, vdd))
+        previous = expected
+    return {
+        "retime_margin_before_ps": before * 1e12,
+        "retime_margin_after_ps": after * 1e12,
+        "loaded_code_errors": errors,
+        "early_loads": early,
+        "code_changes": changes,
+        "line_offset_pct": 100 * offset,
+        "power_mw": supply_power(time, waves["i(vddrt)"], vdd, start, time[-1]) * 1e3,
+    }
+
+
+# run
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RetimeError(f"not set: {', '.join(missing)}")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist, Path(LINE), Path(STDCELLS)):
+        if not path.is_file():
+            raise RetimeError(f"missing file {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise RetimeError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), vdd
+
+
+def run(header, netlist, folder, vdd, frequency):
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / frequency
+    try:
+        delays = linechar.line_delays(header, netlist, str(folder), vdd,
+                                      [(band, code) for band in range(4) for code in (0, 63)], name="retime_line")
+    except linechar.LineBenchError as error:
+        raise RetimeError(f"line characterisation failed: {error}") from None
+    point, other = operating_points(delays, period)
+    updates = update_sequence(point, other)
+    timing = Timing(period)
+
+    waveform = folder / "retime.dat"
+    if waveform.exists():
+        waveform.unlink()
+    text, saved = deck(header, netlist, Path.cwd(), timing, updates, waveform)
+    deck_path, log_path = folder / "retime.sp", folder / "retime.log"
+    deck_path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
+    except OSError as error:
+        raise RetimeError(f"cannot start ngspice: {error}") from None
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RetimeError(f"ngspice exited with {result.returncode} on {deck_path} (log {log_path})")
+    try:
+        time, waves = read_wrdata(waveform, saved)
+    except WaveError as error:
+        raise RetimeError(f"{error} (log {log_path})") from None
+    values = figures(time, waves, timing, updates, vdd)
+    values["line_band"], values["line_code"] = point
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--frequency-mhz", type=float, default=600.0, help="reference frequency (default 600)")
+    frequency = parser.parse_args().frequency_mhz * 1e6
+    try:
+        if not 400e6 <= frequency <= 600e6:
+            raise RetimeError(f"reference {frequency / 1e6:g} MHz is outside 400..600 MHz")
+        values = run(*environment(), frequency)
+    except (RetimeError, WaveError) as error:
+        print(f"retime bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

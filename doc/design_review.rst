@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and the findings
+below were fixed in the plan before the first circuit. A second reading of the plan and the
+specification added the cases R2-1 to R2-6. Each row names the run or test that covers the case, or
+says that it is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Detectors clocked from the input buffer while their data came through tap buffers: the loop
+       settled at 8 element delays plus one buffer delay, so the eighth bin was long by 7 buffer delays
+       over T (11% at 400 MHz). A single-inverter tap buffer also inverted the decision.
+     - blocks tap spacing
+     - Every detector is clocked by its own line's tap0, a tap buffer on the line input with a tap's
+       load. tap_buf is an inverter pair.
+     - ``loop`` bench: replica phase error is measured at replica tap8 against the next tap0. The
+       ``taps`` bench (all eight bins) is not built yet.
+   * - DR-2
+     - Extraction adds 25% or more at code 0, so a 1.55 ns schematic minimum left no room against
+       1.67 ns; at 600 MHz a line longer than T at code 0 locks at 2T.
+     - blocks line range, harmonic lock
+     - Schematic band 0 code 0 at most 1.35 ns at the slow corner, hot and cold. The HC detector
+       (master tap3 on tap0) raises cal_fail in SWEEP.
+     - ``line`` bench prints delay_min_ns at every corner and temperature; HC is in the ``loop`` run;
+       logic bench case cal_fail_at_1p1_period.
+   * - DR-3
+     - At the fast corner and 400 MHz a move up a band from (0,63) landed below T/2, which reads "too
+       long": the code cycled 63, 0, 63 and passed as dither.
+     - blocks lock time, false lock
+     - After a move up a band the sequencer re-enters SWEEP; the dither window holds (band, code) and
+       rejects a window that spans a band move.
+     - RTL rule; a logic bench case at a fast-corner fit with T/2 inside a band overlap is not built yet.
+   * - DR-4
+     - A climb L-12, L-11, L-10 looked like the three-value pattern and verified lock seven codes short.
+     - false lock in acquisition
+     - Dither is D1 == D3; a ramp never has it.
+     - logic bench cases ramp_never_locks and three_value_dither_locks.
+   * - DR-5
+     - The logic's clock stops with the reference, so it never saw refloss, and a return at another
+       frequency kept lock high.
+     - flags and freeze fail
+     - refloss sets a sticky flag asynchronously that gates lock and rep_valid at once; on return two
+       updates are discarded, lock drops and the dither is verified again.
+     - logic bench cases refloss_same_frequency, refloss_400_to_600 and refloss_500_to_450, with the
+       clock stopped; ``refloss`` bench.
+   * - DR-6
+     - Tracking by neighbour checks moved the held replica to r+1 every few updates.
+     - breaks the technique
+     - r is held and only the monitor moves it (see R2-2).
+     - logic bench case held_replica_1000_updates: r moves zero times between re-trims.
+   * - DR-7
+     - The model applied a new r one update sooner than the circuit.
+     - blocks replica phase error
+     - The model applies r with rep_retime's latency; the search waits for it.
+     - the model applies the code set before the last upd; the logic bench's protocol monitor runs in
+       every case. The ``loop`` run's r is not compared with the model's yet.
+   * - DR-8
+     - At 600 MHz, slow corner, a clock gate plus a flip-flop put the code change after the falling
+       edge had entered the element; upd crossed into the tap domains unsynchronised.
+     - cuts edges
+     - Element k's bits change inside its idle window; upd enters each tap domain through a flip-flop
+       on that tap's falling edge; no kit clock gate.
+     - ``retime`` bench at 600 MHz, slow and fast (margins each side at least 100 ps).
+   * - DR-9
+     - Plain kit inverters move 1.3 to 1.6 %/% with supply, so 10 mV moves the line by 31 to 33 ps.
+     - blocks supply ripple
+     - The element needs a mechanism for at most 1.2 %/%.
+     - ``line`` bench prints supply_sensitivity (1.28 to 2.02 %/%, a miss); the ``ripple`` bench is not
+       built yet.
+   * - DR-10
+     - With a 3 to 5 ps LSB, a band bank stuck off moved no row, so the planted circuit fault could not
+       be caught.
+     - fault 1 could not move its row
+     - The band bank is sized so that every band is used across the corners; fault 1 aims at a part
+       that the 400 MHz range needs at the fast corner.
+     - fault entry band_switch_open (second band switch's gate tied low): at the fast corner the line
+       tops out at 1.99 ns, so the model cannot lock at 400 MHz and lock_time fails.
+   * - DR-11
+     - The replica error budget used the typical LSB; at the slow corner one replica step reached 12 ps.
+     - blocks replica phase error
+     - Element LSB at most 3.5 ps at tt and 5 ps at slow, DNL at most 0.25 LSB.
+     - ``line`` bench prints lsb_ps and dnl_lsb per corner; ``loop`` run's replica_phase_error_ps.
+   * - DR-12
+     - About 4,000 devices over 288 cycles at T/200 would take 15 to 58 minutes a corner.
+     - CI time
+     - Few transistors in rep_retime and in the loads; the loop run's CPU time is measured at tt.
+     - the ``loop`` bench's wall time, printed by CI and written in the README.
+   * - DR-13
+     - An element sized by its LSB alone gave 1.8 to 2.5% sigma a spacing; the worst of 240 spacings
+       reached 8 to 9%.
+     - erodes tap spacing
+     - Devices sized for matching, sigma of a spacing at most 1.2%.
+     - ``taps`` bench with 30 mismatch samples (not built yet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - hc_q acted only in SWEEP. Locked at 400 MHz near 2.5 ns at the slow corner, the reference
+       returns at 600 MHz: the line sits between 3T/2 and 2T, reads "too short", climbs and locks at
+       2T with bins of T/4. A warm start from another frequency's code does the same.
+     - false lock at 2T
+     - hc_q = 1 in TRACK drops lock and rep_valid and restarts SWEEP from band 0 code 0.
+     - logic bench cases refloss_400_to_600 and warm_start_wrong_multiple.
+   * - R2-2
+     - Replica tracking by the master's dither centre and by the monitor corrected one drift twice;
+       the resulting error had the recorded sign, so nothing saw it.
+     - replica error beyond the limit
+     - Only the monitor moves r. Every RETRIM updates rep_valid drops and r steps toward the crossing
+       until the monitor's sign changes; the code just below the crossing is kept.
+     - RTL re-trim every RETRIM updates; logic bench case held_replica_1000_updates. A slow-drift case
+       is not built yet.
+   * - R2-3
+     - A master band change while locked left the replica at a code of the new band (340 ps short) with
+       rep_valid high.
+     - wrong bins with rep_valid high
+     - On a band move rep_valid drops and the replica's band and r are held; after relock the new band
+       and r come from the new dither codes, then the search runs.
+     - logic bench case band_change_while_locked.
+   * - R2-4
+     - One noisy "too short" at T/2 ended the sweep; TRACK then ran down to cal_fail.
+     - cal_fail in range
+     - TRACK entered from SWEEP with no dither seen yet goes back to SWEEP after three "too long".
+     - logic bench case noisy_sweep_400.
+   * - R2-5
+     - d could change while tap domains were still loading it after upd.
+     - wrong replica code
+     - d changes only after upd has been low for a whole logic cycle (d at n, upd at n+1, low at n+2,
+       next d at n+3), before lock too.
+     - ``retime`` bench counts loaded-code errors; the logic bench's protocol monitor checks the
+       order of d and upd in every case.
+   * - R2-6
+     - Locked at the top of a band, the replica could need a code above 63 per element.
+     - replica error beyond the limit
+     - The master is kept within codes 2 to 61 wherever a neighbouring band exists; r is clamped to
+       0 to 504.
+     - RTL rule (band edges at codes 2 and 61, r clamped); no bench case at the top of a band yet, and
+       the ``taps`` bench with mismatch is not built yet.

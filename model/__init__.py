@@ -1,0 +1,30 @@
+"""Behavioural loop model of dabtap: the lines, the detectors and the replica's retiming per update."""
+
+from .params import LineParams, load_params
+from .loop import (
+    LoopModel,
+    best_replica_code,
+    decode_replica_word,
+    encode_replica_word,
+    element_delay,
+    lock_code,
+    master_delay,
+    replica_delay,
+    settling_updates,
+    square,
+)
+
+__all__ = [
+    "LineParams",
+    "LoopModel",
+    "best_replica_code",
+    "decode_replica_word",
+    "element_delay",
+    "encode_replica_word",
+    "load_params",
+    "lock_code",
+    "master_delay",
+    "replica_delay",
+    "settling_updates",
+    "square",
+]

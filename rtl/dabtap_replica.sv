@@ -1,0 +1,418 @@
+`timescale 1ns/1ps
+
+// Replica code selection. Before the first lock r follows the master (8 x code), and on lock a bracketing
+// search with the monitor around the dither centre finds the highest r that reads "too short" while r+1
+// reads "too long". The result is held, and every RETRIM updates a stepping check walks r one element LSB
+// at a time back to the same crossing, so only the monitor ever moves a held r. Every code change keeps
+// the rep_retime protocol (rd at edge n, upd from n+1 to n+2, next change at n+3 or later) and moves at
+// most SLEW element LSBs within a band.
+module dabtap_replica #(
+    parameter logic [8:0] SLEW       = 9'd24,
+    parameter logic [8:0] RESET_R    = 9'd0,
+    parameter logic [1:0] RESET_BAND = 2'd0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        run,
+    input  logic        mon_q,
+    input  logic        lock,
+    input  logic        cal_fail,
+    input  logic [1:0]  master_band,
+    input  logic [5:0]  master_code,
+    input  logic [5:0]  dither_a,
+    input  logic [5:0]  dither_b,
+    input  logic [1:0]  dither_band,
+    input  logic [15:0] retrim_interval,
+    input  logic        override_en,
+    input  logic [8:0]  override_r,
+    input  logic [1:0]  override_band,
+    output logic [8:0]  r,
+    output logic [1:0]  rb,
+    output logic        upd,
+    output logic        valid,
+    output logic        search_failed,
+    output logic        sign,
+    output logic [2:0]  state
+);
+    localparam logic [2:0] R_FOLLOW = 3'd0;
+    localparam logic [2:0] R_WAIT   = 3'd1;
+    localparam logic [2:0] R_SEARCH = 3'd2;
+    localparam logic [2:0] R_CHECK  = 3'd3;
+    localparam logic [2:0] R_HELD   = 3'd4;
+
+    localparam logic [1:0] C_FIRST = 2'd0;
+    localparam logic [1:0] C_UP    = 2'd1;
+    localparam logic [1:0] C_DOWN  = 2'd2;
+
+    localparam logic [8:0] R_MAX = 9'd504;
+
+    // code-word port
+    logic [1:0] phase;
+    logic [8:0] target_r;
+    logic [1:0] target_band;
+    logic       ready;
+    logic       at_target;
+
+    assign ready     = (phase == 2'd0);
+    assign at_target = ready && (r == target_r) && (rb == target_band);
+
+    // held result
+    logic        have_result;
+    logic [8:0]  held_r;
+    logic [1:0]  held_band;
+    logic [6:0]  held_centre;
+    logic        retry_block;
+    logic [15:0] timer;
+    logic        timer_done;
+
+    assign timer_done = (retrim_interval != 16'd0) && (timer >= retrim_interval - 16'd1);
+
+    // a master band move drops rep_valid on the same edge
+    assign valid = (state == R_HELD) && at_target && lock && (master_band == held_band);
+
+    // window around the present dither values
+    logic [6:0] dither_centre;
+    logic [8:0] dither_lo;
+    logic [8:0] dither_hi;
+    logic [6:0] centre_moved;
+    logic       centre_kept;
+
+    assign dither_centre = {1'b0, dither_a} + {1'b0, dither_b};
+    assign dither_lo     = (dither_a < 6'd2)  ? 9'd0  : {dither_a - 6'd2, 3'b000};
+    assign dither_hi     = (dither_b > 6'd61) ? R_MAX : {dither_b + 6'd2, 3'b000};
+    assign centre_moved  = (dither_centre > held_centre) ? dither_centre - held_centre
+                                                         : held_centre - dither_centre;
+    // the centre is kept as A+B, so two codes are 4
+    assign centre_kept   = have_result && (held_band == dither_band) && (centre_moved <= 7'd4);
+
+    // search and check state
+    logic [8:0] window_lo;
+    logic [8:0] window_hi;
+    logic [6:0] centre;
+    logic [8:0] known_high;
+    logic [8:0] known_low;
+    logic       have_high;
+    logic       have_low;
+    logic [1:0] check_phase;
+
+    // bracket after reading the monitor at r
+    logic       read_high;
+    logic [8:0] next_high;
+    logic [8:0] next_low;
+    logic       next_have_high;
+    logic       next_have_low;
+    logic [8:0] gap;
+    logic [8:0] middle;
+
+    assign read_high      = mon_q;
+    assign next_high      = read_high ? r : known_high;
+    assign next_low       = read_high ? known_low : r;
+    assign next_have_high = have_high || read_high;
+    assign next_have_low  = have_low || !read_high;
+    assign gap            = next_low - next_high;
+    assign middle         = next_high + {1'b0, gap[8:1]};
+
+    logic start;
+    logic abort;
+
+    assign start = run && lock && !cal_fail && !override_en && !retry_block;
+    assign abort = !run || !lock || cal_fail || override_en;
+
+    // Monitor votes on the present code. The decisions at n+2 and n+3 both see it, so a probe normally
+    // costs no extra update. Only when they disagree does a third one at n+4 decide.
+    logic [1:0] reads;
+    logic       first_read;
+    logic       reading;
+    logic       decided;
+
+    assign reading = run && (phase == 2'd2 || phase == 2'd0);
+    assign decided = at_target && reading && ((reads == 2'd1 && mon_q == first_read) || reads == 2'd2);
+
+    // next state
+    logic [2:0]  state_n;
+    logic [8:0]  target_r_n;
+    logic [1:0]  target_band_n;
+    logic        have_result_n;
+    logic [8:0]  held_r_n;
+    logic [1:0]  held_band_n;
+    logic [6:0]  held_centre_n;
+    logic        retry_block_n;
+    logic [15:0] timer_n;
+    logic [8:0]  window_lo_n;
+    logic [8:0]  window_hi_n;
+    logic [6:0]  centre_n;
+    logic [8:0]  known_high_n;
+    logic [8:0]  known_low_n;
+    logic        have_high_n;
+    logic        have_low_n;
+    logic [1:0]  check_phase_n;
+    logic        search_failed_n;
+    logic        sign_n;
+
+    always_comb begin
+        state_n         = state;
+        target_r_n      = target_r;
+        target_band_n   = target_band;
+        have_result_n   = have_result;
+        held_r_n        = held_r;
+        held_band_n     = held_band;
+        held_centre_n   = held_centre;
+        retry_block_n   = retry_block;
+        timer_n         = timer;
+        window_lo_n     = window_lo;
+        window_hi_n     = window_hi;
+        centre_n        = centre;
+        known_high_n    = known_high;
+        known_low_n     = known_low;
+        have_high_n     = have_high;
+        have_low_n      = have_low;
+        check_phase_n   = check_phase;
+        search_failed_n = search_failed;
+        sign_n          = sign;
+
+        if (!enable) begin
+            state_n         = R_FOLLOW;
+            target_r_n      = {master_code, 3'b000};
+            target_band_n   = master_band;
+            have_result_n   = 1'b0;
+            retry_block_n   = 1'b0;
+            search_failed_n = 1'b0;
+            timer_n         = 16'd0;
+        end else if (override_en) begin
+            state_n       = R_WAIT;
+            target_r_n    = (override_r > R_MAX) ? R_MAX : override_r;
+            target_band_n = override_band;
+        end else begin
+            if (!lock) retry_block_n = 1'b0;
+
+            case (state)
+                R_FOLLOW, R_WAIT: begin
+                    if (state == R_FOLLOW) begin
+                        target_r_n    = {master_code, 3'b000};
+                        target_band_n = master_band;
+                    end else begin
+                        target_r_n    = r;
+                        target_band_n = rb;
+                    end
+
+                    if (cal_fail) begin
+                        state_n       = R_WAIT;
+                        target_r_n    = r;
+                        target_band_n = rb;
+                    end else if (start) begin
+                        window_lo_n = dither_lo;
+                        window_hi_n = dither_hi;
+                        centre_n    = dither_centre;
+                        if (centre_kept) begin
+                            state_n       = R_CHECK;
+                            check_phase_n = C_FIRST;
+                            target_r_n    = held_r;
+                            target_band_n = held_band;
+                        end else begin
+                            state_n       = R_SEARCH;
+                            have_high_n   = 1'b0;
+                            have_low_n    = 1'b0;
+                            target_r_n    = {dither_centre, 2'b00};
+                            target_band_n = dither_band;
+                        end
+                    end
+
+                    // a failed search is retried after a relock or one re-trim interval
+                    if (retry_block && lock && run) begin
+                        timer_n = timer + 16'd1;
+                        if (timer_done) begin
+                            retry_block_n = 1'b0;
+                            timer_n       = 16'd0;
+                        end
+                    end
+                end
+
+                R_SEARCH: begin
+                    if (abort) begin
+                        state_n       = R_WAIT;
+                        target_r_n    = r;
+                        target_band_n = rb;
+                    end else if (decided) begin
+                        known_high_n = next_high;
+                        known_low_n  = next_low;
+                        have_high_n  = next_have_high;
+                        have_low_n   = next_have_low;
+
+                        if (next_have_high && next_have_low && gap <= 9'd1) begin
+                            // keep the highest "too short" code
+                            have_result_n   = 1'b1;
+                            held_r_n        = next_high;
+                            held_band_n     = rb;
+                            held_centre_n   = centre;
+                            sign_n          = 1'b1;
+                            search_failed_n = 1'b0;
+                            timer_n         = 16'd0;
+                            target_r_n      = next_high;
+                            state_n         = R_HELD;
+                        end else if (next_have_high && next_have_low) begin
+                            target_r_n = middle;
+                        end else if (next_have_high ? (r >= window_hi) : (r <= window_lo)) begin
+                            // no crossing inside the window, so r stays at its end
+                            search_failed_n = 1'b1;
+                            have_result_n   = 1'b0;
+                            retry_block_n   = 1'b1;
+                            timer_n         = 16'd0;
+                            sign_n          = read_high;
+                            state_n         = R_WAIT;
+                        end else if (next_have_high) begin
+                            target_r_n = (window_hi - r <= 9'd4) ? window_hi : r + 9'd4;
+                        end else begin
+                            target_r_n = (r - window_lo <= 9'd4) ? window_lo : r - 9'd4;
+                        end
+                    end
+                end
+
+                R_CHECK: begin
+                    if (abort) begin
+                        state_n       = R_WAIT;
+                        target_r_n    = r;
+                        target_band_n = rb;
+                    end else if (decided) begin
+                        if ((check_phase == C_DOWN && read_high) || (check_phase == C_UP && !read_high)) begin
+                            // sign changed at the crossing
+                            have_result_n   = 1'b1;
+                            held_r_n        = read_high ? r : r - 9'd1;
+                            held_band_n     = rb;
+                            held_centre_n   = centre;
+                            sign_n          = 1'b1;
+                            search_failed_n = 1'b0;
+                            timer_n         = 16'd0;
+                            target_r_n      = read_high ? r : r - 9'd1;
+                            state_n         = R_HELD;
+                        end else if (read_high ? (r >= window_hi) : (r <= window_lo)) begin
+                            // out of the window, so a full search follows
+                            have_result_n = 1'b0;
+                            state_n       = R_WAIT;
+                        end else begin
+                            check_phase_n = read_high ? C_UP : C_DOWN;
+                            target_r_n    = read_high ? r + 9'd1 : r - 9'd1;
+                        end
+                    end
+                end
+
+                R_HELD: begin
+                    if (cal_fail || !lock || !run || master_band != held_band) begin
+                        state_n = R_WAIT;
+                    end else if (at_target) begin
+                        timer_n = timer + 16'd1;
+                        if (timer_done) begin
+                            timer_n       = 16'd0;
+                            state_n       = R_CHECK;
+                            check_phase_n = C_FIRST;
+                            window_lo_n   = dither_lo;
+                            window_hi_n   = dither_hi;
+                            centre_n      = dither_centre;
+                        end
+                    end
+                end
+
+                default: state_n = R_WAIT;
+            endcase
+        end
+    end
+
+    logic loading;
+
+    assign loading = (phase == 2'd0) && (r != target_r_n || rb != target_band_n);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reads      <= 2'd0;
+            first_read <= 1'b0;
+        end else if (loading || state_n != state || !reading) begin
+            reads <= 2'd0;
+        end else if (reads == 2'd0) begin
+            reads      <= 2'd1;
+            first_read <= mon_q;
+        end else if (reads == 2'd1 && mon_q != first_read) begin
+            reads <= 2'd2;
+        end
+    end
+
+    // The port steps toward the target chosen on this same edge, so a probe costs three updates
+    // (code at n, upd at n+1, reading and next code at n+3).
+    logic [8:0] step_r;
+
+    always_comb begin
+        if (rb != target_band_n)
+            step_r = target_r_n;
+        else if ({1'b0, target_r_n} > {1'b0, r} + {1'b0, SLEW})
+            step_r = r + SLEW;
+        else if ({1'b0, target_r_n} + {1'b0, SLEW} < {1'b0, r})
+            step_r = r - SLEW;
+        else
+            step_r = target_r_n;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= 2'd0;
+            r     <= RESET_R;
+            rb    <= RESET_BAND;
+            upd   <= 1'b0;
+        end else begin
+            case (phase)
+                2'd1:    begin upd <= 1'b1; phase <= 2'd2; end
+                2'd2:    begin upd <= 1'b0; phase <= 2'd0; end
+                default: begin
+                    upd <= 1'b0;
+                    if (loading) begin
+                        r     <= step_r;
+                        rb    <= target_band_n;
+                        phase <= 2'd1;
+                    end
+                end
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= R_FOLLOW;
+            target_r      <= RESET_R;
+            target_band   <= RESET_BAND;
+            have_result   <= 1'b0;
+            held_r        <= 9'd0;
+            held_band     <= 2'd0;
+            held_centre   <= 7'd0;
+            retry_block   <= 1'b0;
+            timer         <= 16'd0;
+            window_lo     <= 9'd0;
+            window_hi     <= 9'd0;
+            centre        <= 7'd0;
+            known_high    <= 9'd0;
+            known_low     <= 9'd0;
+            have_high     <= 1'b0;
+            have_low      <= 1'b0;
+            check_phase   <= C_FIRST;
+            search_failed <= 1'b0;
+            sign          <= 1'b0;
+        end else begin
+            state         <= state_n;
+            target_r      <= target_r_n;
+            target_band   <= target_band_n;
+            have_result   <= have_result_n;
+            held_r        <= held_r_n;
+            held_band     <= held_band_n;
+            held_centre   <= held_centre_n;
+            retry_block   <= retry_block_n;
+            timer         <= timer_n;
+            window_lo     <= window_lo_n;
+            window_hi     <= window_hi_n;
+            centre        <= centre_n;
+            known_high    <= known_high_n;
+            known_low     <= known_low_n;
+            have_high     <= have_high_n;
+            have_low      <= have_low_n;
+            check_phase   <= check_phase_n;
+            search_failed <= search_failed_n;
+            sign          <= sign_n;
+        end
+    end
+endmodule

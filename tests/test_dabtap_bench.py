@@ -1,0 +1,92 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import dabtap_bench  # noqa: E402
+from dabtap_bench import BenchError  # noqa: E402
+
+CELLS = "\n".join(f".subckt {name} a b\n.ends" for name in dabtap_bench.SUBCIRCUITS)
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+                      ".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + "\n")
+    values = {"SIGNOFF_CORNER": "tt_1v20_27C", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "PDK": "ihp-sg13g2"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_environment_reads_the_corner(signoff_env):
+    env = dabtap_bench.environment()
+    assert env["corner"] == "tt_1v20_27C"
+    assert env["vdd"] == 1.2
+
+
+def test_unknown_corner_stops(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_nominal")
+    with pytest.raises(BenchError, match="unknown corner"):
+        dabtap_bench.environment()
+
+
+def test_wrong_kit_stops(signoff_env, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(BenchError, match="nokit"):
+        dabtap_bench.environment()
+
+
+def test_header_of_another_kit_stops(signoff_env):
+    (signoff_env / "header.spice").write_text(".lib /opt/pdk/nokit/libs.tech/ngspice/models/all.lib tt\n")
+    with pytest.raises(BenchError, match="kit's models"):
+        dabtap_bench.environment()
+
+
+def test_missing_netlist_or_cell_stops(signoff_env):
+    (signoff_env / "cells.spice").write_text(CELLS.replace(".subckt rep_retime", ".subckt other"))
+    with pytest.raises(BenchError, match="rep_retime"):
+        dabtap_bench.environment()
+    (signoff_env / "cells.spice").unlink()
+    with pytest.raises(BenchError, match="missing file"):
+        dabtap_bench.environment()
+
+
+def test_unset_environment_stops(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_CORNER"):
+        dabtap_bench.environment()
+
+
+def test_command_exits_non_zero_with_a_clear_message(signoff_env):
+    environment = dict(os.environ, SIGNOFF_CORNER="ss_nominal")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/dabtap_bench.py"), "loop"], capture_output=True,
+                          text=True, env=environment, cwd=ROOT)
+    assert done.returncode != 0
+    assert "unknown corner" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_fit_reads_single_bit_weights_and_rejects_a_dead_bit():
+    delays = {}
+    for band in range(4):
+        for code in (0, 1, 2, 4, 8, 16, 32, 63):
+            delays[(band, code)] = 1e-9 + band * 0.5e-9 + code * 20e-12
+    params = dabtap_bench.fit(delays, "tt_1v20_27C")
+    assert params["bands"][2]["d0_s"] == pytest.approx(2e-9)
+    assert params["bands"][2]["w_s"] == pytest.approx([20e-12 * (1 << bit) for bit in range(6)])
+    assert params["element_lsb_s"] == pytest.approx(2.5e-12)
+    assert dabtap_bench.model_delay(params, 1, 63) == pytest.approx(1.5e-9 + 63 * 20e-12)
+    delays[(3, 8)] = delays[(3, 0)]
+    with pytest.raises(BenchError, match="band 3"):
+        dabtap_bench.fit(delays, "tt_1v20_27C")

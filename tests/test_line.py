@@ -1,0 +1,300 @@
+"""Tests of the line bench's figures and its reading of ngspice output."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import line  # noqa: E402
+import linechar  # noqa: E402
+from line import FigureError  # noqa: E402
+from linechar import LineBenchError  # noqa: E402
+
+
+def linear_line(start=1.0e-9, band_step=0.5e-9, code_step=20e-12):
+    return {(band, code): start + band * band_step + code * code_step
+            for band in range(4) for code in range(64)}
+
+
+# band ends and overlap
+
+def test_overlap_known_answer():
+    # span 63 * 20 ps = 1.26 ns, band step 0.5 ns: (1.26 - 0.5) / 1.26
+    overlaps = line.band_overlaps(linear_line())
+    assert overlaps == pytest.approx([0.76 / 1.26] * 3, rel=1e-9)
+
+
+def test_overlap_is_share_of_lower_band_span():
+    delays = linear_line()
+    delays[(1, 63)] += 0.2e-9
+    overlaps = line.band_overlaps(delays)
+    assert overlaps[1] == pytest.approx(0.96 / 1.46, rel=1e-9)
+    assert overlaps[0] == pytest.approx(0.76 / 1.26, rel=1e-9)
+
+
+@pytest.mark.parametrize("worst_pair", [0, 2])
+def test_smallest_overlap_found_in_either_order(worst_pair):
+    delays = linear_line()
+    # raising every band above the pair by 0.3 ns cuts the overlap of that pair only
+    for band in range(worst_pair + 1, 4):
+        for code in range(64):
+            delays[(band, code)] += 0.3e-9
+    overlaps = line.band_overlaps(delays)
+    assert min(overlaps) == pytest.approx(overlaps[worst_pair])
+    assert overlaps[worst_pair] == pytest.approx(0.46 / 1.26, rel=1e-9)
+    others = [value for index, value in enumerate(overlaps) if index != worst_pair]
+    assert all(value == pytest.approx(0.76 / 1.26, rel=1e-9) for value in others)
+
+
+def test_band_without_overlap_is_negative():
+    delays = linear_line(band_step=1.5e-9)
+    assert min(line.band_overlaps(delays)) < 0
+
+
+def test_overlap_missing_point_fails():
+    delays = linear_line()
+    del delays[(2, 0)]
+    with pytest.raises(FigureError, match="band 2 code 0"):
+        line.band_overlaps(delays)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1e-9, 0.0, "1e-9", None])
+def test_overlap_garbled_delay_fails(bad):
+    delays = linear_line()
+    delays[(3, 63)] = bad
+    with pytest.raises(FigureError):
+        line.band_overlaps(delays)
+
+
+def test_band_that_does_not_grow_fails():
+    delays = linear_line()
+    delays[(1, 63)] = delays[(1, 0)]
+    with pytest.raises(FigureError, match="band 1"):
+        line.band_spans(delays)
+
+
+# LSB and DNL
+
+def sweep(step=24e-12, start=2e-9):
+    return [start + code * step for code in range(64)]
+
+
+def test_lsb_is_line_step_over_eight():
+    lsb, dnl = line.lsb_and_dnl(sweep(step=24e-12))
+    assert lsb == pytest.approx(3e-12, rel=1e-9)
+    assert dnl == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("at_code", [1, 32, 63])
+def test_dnl_known_answer_anywhere(at_code):
+    delays = sweep()
+    for code in range(at_code, 64):
+        delays[code] += 12e-12  # one step of 1.5 LSB before the mean is taken
+    mean = (63 * 24e-12 + 12e-12) / 63
+    lsb, dnl = line.lsb_and_dnl(delays)
+    assert lsb == pytest.approx(mean / 8, rel=1e-9)
+    assert dnl == pytest.approx(36e-12 / mean - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["wide_first", "narrow_first"])
+def test_dnl_picks_the_worst_step_in_either_order(order):
+    delays = sweep()
+    wide, narrow = (10, 50) if order == "wide_first" else (50, 10)
+    for code in range(wide, 64):
+        delays[code] += 6e-12  # step of 1.25 LSB
+    for code in range(narrow, 64):
+        delays[code] -= 18e-12  # step of 0.25 LSB, the worst
+    mean = (delays[63] - delays[0]) / 63
+    _, dnl = line.lsb_and_dnl(delays)
+    assert dnl == pytest.approx(abs(6e-12 / mean - 1), rel=1e-6)
+    assert dnl > 0.7
+
+
+def test_non_monotonic_step_shows_as_large_dnl():
+    delays = sweep()
+    delays[40] -= 40e-12
+    _, dnl = line.lsb_and_dnl(delays)
+    assert dnl > 1
+
+
+def test_elements_scale_the_lsb():
+    lsb, _ = line.lsb_and_dnl(sweep(step=24e-12), elements=4)
+    assert lsb == pytest.approx(6e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("length", [0, 63, 65])
+def test_sweep_of_wrong_length_fails(length):
+    with pytest.raises(FigureError, match="64"):
+        line.lsb_and_dnl(sweep()[:length] if length < 64 else sweep() + [3e-9])
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "2e-9", None, -1e-9])
+def test_garbled_sweep_fails(bad):
+    delays = sweep()
+    delays[17] = bad
+    with pytest.raises(FigureError, match="code 17"):
+        line.lsb_and_dnl(delays)
+
+
+def test_falling_sweep_fails():
+    with pytest.raises(FigureError):
+        line.lsb_and_dnl(list(reversed(sweep())))
+
+
+# supply sensitivity
+
+def test_sensitivity_known_answer_and_sign():
+    # D proportional to V^-1.5 gives -1.5 %/% to first order
+    nominal = 2e-9
+    low = nominal * (1.195 / 1.2) ** -1.5
+    high = nominal * (1.205 / 1.2) ** -1.5
+    value = line.supply_sensitivity(low, high, 1.195, 1.205)
+    assert value == pytest.approx(-1.5, abs=2e-3)
+
+
+def test_sensitivity_positive_when_delay_grows_with_supply():
+    value = line.supply_sensitivity(2.0e-9, 2.01e-9, 1.195, 1.205)
+    assert value == pytest.approx((0.01 / 2.005) / (0.01 / 1.2), rel=1e-9)
+    assert value > 0
+
+
+def test_sensitivity_with_swapped_supplies_fails():
+    with pytest.raises(FigureError, match="above"):
+        line.supply_sensitivity(2.0e-9, 2.01e-9, 1.205, 1.195)
+
+
+@pytest.mark.parametrize("args", [
+    (float("nan"), 2e-9, 1.195, 1.205),
+    (2e-9, None, 1.195, 1.205),
+    (2e-9, 2e-9, 1.2, 1.2),
+    (2e-9, 2e-9, 0, 1.2),
+])
+def test_sensitivity_garbled_inputs_fail(args):
+    with pytest.raises(FigureError):
+        line.supply_sensitivity(*args)
+
+
+# lock point used for the power run
+
+def test_lock_point_takes_the_lowest_band_that_reaches_the_delay():
+    delays = linear_line()  # band b covers 1.0 + 0.5 b to 2.26 + 0.5 b ns
+    assert line.lock_point(delays, None, 2.0e-9) == (0, 50)
+    assert line.lock_point(delays, None, 2.5e-9) == (1, 50)
+
+
+def test_lock_point_uses_the_sweep_in_its_band():
+    delays = linear_line()
+    band_sweep = [delays[(1, code)] for code in range(64)]
+    band_sweep[40] = 2.5e-9  # a measured code that beats the interpolation
+    assert line.lock_point(delays, band_sweep, 2.5e-9) == (1, 40)
+
+
+def test_lock_point_out_of_range_fails():
+    with pytest.raises(FigureError, match="no band"):
+        line.lock_point(linear_line(), None, 5e-9)
+
+
+# reading ngspice output
+
+def test_point_values_read_in_order():
+    text = "noise\n@point 0 1.0E-09 2.0E-09 3.0E-09 4.5E-09\n@point 1 1 2 3 4\n"
+    assert linechar.point_values(text, 0, 4) == [1e-9, 2e-9, 3e-9, 4.5e-9]
+
+
+def test_point_values_failed_measure_fails():
+    text = "@point 0 1.0E-09 2.0E-09 $&t8fall0 $&t8rise0\n"
+    with pytest.raises(LineBenchError, match="measure failed"):
+        linechar.point_values(text, 0, 4)
+
+
+def test_point_values_missing_point_fails():
+    with pytest.raises(LineBenchError, match="missing"):
+        linechar.point_values("@point 1 1 2 3 4\n", 0, 4)
+
+
+def test_point_values_short_line_fails():
+    with pytest.raises(LineBenchError, match="expected 4"):
+        linechar.point_values("@point 0 1 2 3\n", 0, 4)
+
+
+def test_point_values_repeated_point_fails():
+    with pytest.raises(LineBenchError):
+        linechar.point_values("@point 0 1 2 3 4\n@point 0 1 2 3 4\n", 0, 4)
+
+
+def test_rise_delay_known_answer():
+    # tap0 falls 0.6 ns, rises 5.6 ns; tap8 falls 2.1 ns, rises 7.4 ns
+    assert linechar.rise_delay([0.6e-9, 5.6e-9, 2.1e-9, 7.4e-9], 10e-9) == pytest.approx(1.8e-9)
+
+
+def test_rise_delay_uses_rising_edges_not_falling():
+    delay = linechar.rise_delay([0.6e-9, 5.6e-9, 2.6e-9, 7.4e-9], 10e-9)
+    assert delay == pytest.approx(1.8e-9)
+    assert delay != pytest.approx(2.0e-9)
+
+
+def test_rise_delay_lost_pulse_fails():
+    # tap8 rose a whole period after it fell: the low pulse merged with the next one
+    with pytest.raises(LineBenchError, match="low pulse"):
+        linechar.rise_delay([0.6e-9, 5.6e-9, 2.1e-9, 12.5e-9], 10e-9)
+
+
+def test_rise_delay_swapped_taps_fail():
+    with pytest.raises(LineBenchError):
+        linechar.rise_delay([2.1e-9, 7.4e-9, 0.6e-9, 5.6e-9], 10e-9)
+
+
+@pytest.mark.parametrize("point", [(4, 0), (0, 64), (-1, 3), (1.0, 3), ("1", 3), (True, 3)])
+def test_points_out_of_range_fail(point):
+    with pytest.raises(LineBenchError):
+        linechar.check_point(*point)
+
+
+def test_deck_sets_code_bits_lsb_first():
+    text = linechar.deck_text("h.spice", "n.spice", 1.2, 10e-9, 12e-9, [(2, 5)])
+    assert "alter vc0 dc=1.2" in text
+    assert "alter vc1 dc=0" in text
+    assert "alter vc2 dc=1.2" in text
+    assert "alter vb0 dc=0" in text
+    assert "alter vb1 dc=1.2" in text
+    for include in ("h.spice", "n.spice", "circuits/dly_line.spice"):
+        assert f".include {include}" in text
+
+
+def test_deck_gives_every_element_the_same_code():
+    text = linechar.deck_text("h.spice", "n.spice", 1.2, 10e-9, 12e-9, [(0, 0)])
+    ports = " ".join(text.split("xmaster line_in")[1].split("dly_line")[0].split())
+    codes = [port for port in ports.split() if port.startswith("c")]
+    assert codes == [f"c{index % 6}" for index in range(48)]
+
+
+def test_line_delays_needs_points():
+    with pytest.raises(LineBenchError, match="no"):
+        linechar.line_delays("h.spice", "n.spice", "/tmp", 1.2, [])
+
+
+def test_ngspice_failure_is_reported(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header, no models\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(LineBenchError):
+        linechar.line_delays(str(header), str(netlist), str(tmp_path / "work"), 1.2, [(0, 0)])
+
+
+def test_environment_missing_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert line.main() == 1
+
+
+def test_environment_garbled_supply_fails(monkeypatch, tmp_path):
+    path = tmp_path / "file.spice"
+    path.write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    with pytest.raises(FigureError, match="SIGNOFF_VDD"):
+        line._environment()

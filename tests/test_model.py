@@ -1,0 +1,214 @@
+"""Known answers for the loop model's equations and its parameter loader."""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import (LoopModel, best_replica_code, decode_replica_word, encode_replica_word, load_params,
+                   lock_code, master_delay, replica_delay, settling_updates, square)  # noqa: E402
+from model.params import params_from_dict  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+
+def table(**changes):
+    base = {
+        "source": "test",
+        "bands": [{"d0_s": (1.0 + 0.5 * b) * NS, "w_s": [w * PS for w in (10, 20, 40, 80, 160, 320)]}
+                  for b in range(4)],
+        "element_lsb_s": 1.25 * PS,
+        "off_pd_s": 0.0,
+        "off_mon_s": 0.0,
+        "noise_sigma_s": 0.0,
+    }
+    base.update(changes)
+    return base
+
+
+@pytest.fixture
+def params():
+    return params_from_dict(table())
+
+
+def word(codes, bands):
+    rd = sum(code << (6 * e) for e, code in enumerate(codes))
+    rbd = sum(band << (2 * e) for e, band in enumerate(bands))
+    return rd, rbd
+
+
+# line
+def test_master_delay_adds_the_set_bits(params):
+    assert master_delay(params, 1, 0b101010) == pytest.approx(1.5 * NS + (20 + 80 + 320) * PS)
+    assert master_delay(params, 0, 0) == pytest.approx(1.0 * NS)
+    assert master_delay(params, 3, 63) == pytest.approx(2.5 * NS + 630 * PS)
+
+
+def test_replica_at_one_code_equals_the_master(params):
+    codes, bands = encode_replica_word(8 * 17, 2)
+    assert replica_delay(params, codes, bands) == pytest.approx(master_delay(params, 2, 17))
+
+
+def test_replica_steps_one_element_lsb(params):
+    low = replica_delay(params, *encode_replica_word(8 * 17 + 3, 2))
+    high = replica_delay(params, *encode_replica_word(8 * 17 + 4, 2))
+    assert high - low == pytest.approx(10 * PS / 8)
+
+
+# replica word
+def test_spread_order_is_1_5_3_7_2_6_4_8():
+    codes, bands = encode_replica_word(8 * 10 + 3, 1)
+    assert codes == [11, 10, 11, 10, 11, 10, 10, 10]
+    assert bands == [1] * 8
+    codes, _ = encode_replica_word(8 * 10 + 5, 0)
+    assert codes == [11, 11, 11, 10, 11, 10, 11, 10]
+
+
+def test_replica_code_is_clamped():
+    assert encode_replica_word(504, 0)[0] == [63] * 8
+    assert encode_replica_word(600, 0)[0] == [63] * 8
+    assert encode_replica_word(-5, 0)[0] == [0] * 8
+
+
+def test_decode_takes_element_one_from_the_low_bits():
+    codes = [1, 2, 3, 4, 5, 6, 7, 63]
+    bands = [0, 1, 2, 3, 0, 1, 2, 3]
+    assert decode_replica_word(*word(codes, bands)) == (codes, bands)
+
+
+# detectors
+def test_square_sense_and_wrap():
+    rng = np.random.default_rng(1)
+    period = 2 * NS
+    assert square(0.3 * NS, period, rng, 1e-15) == 1
+    assert square(-0.3 * NS, period, rng, 1e-15) == 0
+    assert square(1.2 * NS, period, rng, 1e-15) == 0
+    assert square(2.3 * NS, period, rng, 1e-15) == 1
+
+
+def test_square_is_a_coin_at_an_edge():
+    rng = np.random.default_rng(3)
+    seen = {square(0.0, 2 * NS, rng, 1 * PS) for _ in range(64)}
+    assert seen == {0, 1}
+
+
+def decisions(params, period, band, code):
+    model = LoopModel(params, period, seed=1)
+    return model.update(band, code, 0, 0, 0)
+
+
+def test_pd_reads_short_line_as_too_short(params):
+    period = master_delay(params, 0, 20) + 5 * PS
+    assert decisions(params, period, 0, 20)[0] == 1
+    assert decisions(params, period, 0, 21)[0] == 0
+
+
+def test_pd_false_readings_below_half_and_above_one_and_a_half_periods(params):
+    period = 2.4 * NS
+    # D = 1.0 ns is below T/2: "too long" although short
+    assert decisions(params, period, 0, 0)[0] == 0
+    # D = 3.13 ns is in (3T/2, 2T) at T = 2 ns: "too short" although long
+    assert decisions(params, 2.0 * NS, 3, 63)[0] == 1
+
+
+def test_hc_flags_lines_longer_than_four_thirds(params):
+    period = 1.6 * NS
+    assert master_delay(params, 2, 20) > 4 / 3 * period > master_delay(params, 1, 40)
+    assert decisions(params, period, 2, 20)[1] == 1
+    assert decisions(params, period, 1, 40)[1] == 0
+
+
+def test_monitor_sees_a_new_code_only_with_upd(params):
+    period = master_delay(params, 1, 30)
+    model = LoopModel(params, period, seed=1)
+    short = word(*encode_replica_word(8 * 20, 1))
+    long = word(*encode_replica_word(8 * 40, 1))
+    assert model.update(1, 30, *short, 1)[2] == 1
+    # rd changes but upd is low: rep_retime has not applied it yet
+    assert model.update(1, 30, *long, 0)[2] == 1
+    assert model.update(1, 30, *long, 1)[2] == 0
+
+
+def test_noise_is_seeded(params):
+    noisy = params_from_dict(table(noise_sigma_s=5 * PS))
+    period = master_delay(noisy, 0, 20)
+    runs = []
+    for _ in range(2):
+        model = LoopModel(noisy, period, seed=7)
+        runs.append([model.update(0, 20, 0, 0, 0)[0] for _ in range(50)])
+    assert runs[0] == runs[1]
+    assert 0 < sum(runs[0]) < 50
+
+
+# figures
+def test_best_replica_code_picks_the_nearer_side(params):
+    base = replica_delay(params, *encode_replica_word(200, 1))
+    step = 10 * PS / 8
+    assert best_replica_code(params, 1, base + 0.3 * step) == 200
+    assert best_replica_code(params, 1, base + 0.7 * step) == 201
+    assert best_replica_code(params, 1, base - 0.7 * step) == 199
+
+
+def test_lock_code_is_the_first_code_not_short(params):
+    period = master_delay(params, 0, 12) - 2 * PS
+    assert lock_code(params, 0, period) == 12
+    assert lock_code(params, 0, 10 * NS) is None
+
+
+def test_settling_counts_from_the_last_excursion():
+    assert settling_updates([0, 5, 9, 10, 11, 10, 11], 10, 11) == 3
+    assert settling_updates([10, 11, 12, 10, 11, 10], 10, 11) == 3
+    assert settling_updates([0, 1, 2], 10, 11) is None
+    assert settling_updates([10, 11, 10], 10, 11) == 0
+
+
+# loader
+def test_synthetic_file_loads():
+    params = load_params(Path(__file__).resolve().parents[1] / "model" / "params_synthetic.json")
+    assert params.source == "synthetic"
+    assert len(params.d0_s) == 4 and all(len(w) == 6 for w in params.w_s)
+
+
+def test_fitted_file_with_extra_fields_loads(tmp_path):
+    fitted = table(corner="tt_1v20_27C", netlist="circuits/dly_line.spice", source="fit")
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fitted))
+    assert load_params(path).source == "fit"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"off_pd_s": None}, "off_pd_s"),
+    ({"bands": [{"d0_s": 1e-9, "w_s": [1e-12] * 6}] * 3}, "4 band"),
+    ({"element_lsb_s": "3 ps"}, "element_lsb_s"),
+    ({"noise_sigma_s": -1e-12}, "noise_sigma_s"),
+])
+def test_bad_fields_fail_clearly(change, message):
+    broken = table(**change)
+    if change.get("off_pd_s", 0) is None:
+        del broken["off_pd_s"]
+    with pytest.raises(ValueError, match=message):
+        params_from_dict(broken)
+
+
+def test_bad_weights_fail_clearly():
+    broken = table()
+    broken["bands"][2]["w_s"] = [1e-12] * 5
+    with pytest.raises(ValueError, match="band 2"):
+        params_from_dict(broken)
+    broken["bands"][2]["w_s"] = [1e-12] * 5 + [-1e-12]
+    with pytest.raises(ValueError, match="negative"):
+        params_from_dict(broken)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        load_params(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"bands": [1, 2,')
+    with pytest.raises(ValueError, match="not valid JSON"):
+        load_params(garbled)

@@ -1,0 +1,239 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import retime  # noqa: E402
+from retime import RetimeError, Update  # noqa: E402
+
+PS = 1e-12
+PERIOD = 2000 * PS
+
+
+def window_edges(cycles=4, element_delay=250 * PS):
+    """Tap k rises and tap k-1 falls of an element whose input rises at 0, PERIOD, ..."""
+    starts = np.arange(cycles) * PERIOD
+    return starts + element_delay, starts + PERIOD / 2
+
+
+# codes
+
+def test_spread_follows_the_order():
+    assert retime.element_codes(8 * 31) == (31,) * 8
+    assert retime.element_codes(8 * 31 + 3) == (32, 31, 32, 31, 32, 31, 31, 31)
+    assert retime.element_codes(8 * 31 + 7) == (32, 32, 32, 32, 32, 32, 32, 31)
+
+
+def test_code_bits_place_each_element():
+    bits = retime.code_bits(Update(8 * 5 + 1, 2))
+    assert [bits[f"d{bit}"] for bit in range(6)] == [0, 1, 1, 0, 0, 0]
+    assert [bits[f"d{bit}"] for bit in range(6, 12)] == [1, 0, 1, 0, 0, 0]
+    assert [bits[f"bd{bit}"] for bit in range(16)] == [0, 1] * 8
+
+
+@pytest.mark.parametrize("replica", [-1, 505, 3.0, "8"])
+def test_bad_replica_code_fails(replica):
+    with pytest.raises(RetimeError):
+        retime.element_codes(replica)
+
+
+def test_bad_band_fails():
+    with pytest.raises(RetimeError):
+        retime.code_bits(Update(0, 4))
+
+
+# operating point
+
+def line(delays_by_band):
+    delays = {}
+    for band, (low, high) in enumerate(delays_by_band):
+        delays[(band, 0)], delays[(band, 63)] = low, high
+    return delays
+
+
+def test_lock_code_interpolates():
+    delays = line([(1.3e-9, 1.93e-9)] * 4)
+    assert retime.lock_code(delays, 0, 1.615e-9) == pytest.approx(31.5)
+
+
+def test_operating_point_takes_lowest_band_and_nearest_neighbour():
+    # T = 1.667 ns lies in bands 0 and 1; the change goes to band 1, which reaches it
+    delays = line([(1.3e-9, 1.9e-9), (1.6e-9, 2.2e-9), (1.9e-9, 2.6e-9), (2.3e-9, 3.0e-9)])
+    (band, code), (other, other_code) = retime.operating_points(delays, 1 / 600e6)
+    target = retime.lock_code(delays, 0, 1 / 600e6)
+    assert band == 0 and abs(code - target) <= 3.5 and code & 0b111 == 0b111
+    assert other == 1 and other_code == round(retime.lock_code(delays, 1, 1 / 600e6))
+
+
+def test_operating_point_fails_out_of_range():
+    with pytest.raises(RetimeError, match="no band"):
+        retime.operating_points(line([(1.0e-9, 1.2e-9)] * 4), 1 / 400e6)
+    delays = line([(1.3e-9, 1.9e-9)] * 4)
+    del delays[(2, 63)]
+    with pytest.raises(RetimeError, match="band 2 code 63"):
+        retime.operating_points(delays, 1 / 600e6)
+
+
+# margins
+
+def test_margins_known_answer():
+    rises, falls = window_edges()
+    before, after = retime.change_margins([PERIOD + 400 * PS, 2 * PERIOD + 900 * PS], rises, falls)
+    np.testing.assert_allclose(before, [150 * PS, 650 * PS])
+    np.testing.assert_allclose(after, [600 * PS, 100 * PS])
+
+
+def test_change_in_the_busy_part_is_negative():
+    # a change during the falling edge's passage, 50 ps after it entered
+    rises, falls = window_edges()
+    _, after = retime.change_margins([PERIOD + 1050 * PS], rises, falls)
+    assert after[0] == pytest.approx(-50 * PS)
+
+
+def test_swapped_edges_do_not_pass():
+    # taking tap k-1 falls for tap k rises puts every window in the wrong half of the cycle
+    rises, falls = window_edges()
+    _, after = retime.change_margins([PERIOD + 400 * PS], falls, rises)
+    assert after[0] < 0
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_least_margins_in_both_orders(order):
+    rises, falls = window_edges()
+    runs = {1: retime.change_margins([PERIOD + 300 * PS], rises, falls),
+            2: retime.change_margins([PERIOD + 700 * PS], rises, falls)}
+    before, after = retime.least_margins({element: runs[element] for element in order})
+    assert before == pytest.approx(50 * PS)
+    assert after == pytest.approx(300 * PS)
+
+
+def test_no_change_fails():
+    empty = (np.array([]), np.array([]))
+    with pytest.raises(RetimeError, match="no code change"):
+        retime.least_margins({element: empty for element in range(1, 9)})
+
+
+def test_change_before_any_tap_edge_fails():
+    rises, falls = window_edges()
+    with pytest.raises(RetimeError, match="before any rising edge"):
+        retime.change_margins([100 * PS], rises, falls)
+
+
+def test_change_after_last_falling_edge_fails():
+    rises, falls = window_edges()
+    with pytest.raises(RetimeError, match="no falling edge"):
+        retime.change_margins([rises[-1] + 10 * PS], rises, falls[:-1])
+
+
+def test_garbled_times_fail():
+    rises, falls = window_edges()
+    with pytest.raises(RetimeError, match="not a number"):
+        retime.change_margins([np.nan], rises, falls)
+    with pytest.raises(RetimeError, match="not in order"):
+        retime.change_margins([PERIOD + 400 * PS], rises[::-1], falls)
+
+
+# loaded codes
+
+def sampled_from(update, vdd, flip=None):
+    bits = retime.code_bits(update)
+    values = {retime.LATCHED[net]: vdd * level for net, level in bits.items()}
+    if flip:
+        values[flip] = vdd - values[flip]
+    return bits, values
+
+
+def test_loaded_code_errors_name_the_element():
+    bits, values = sampled_from(Update(8 * 31 + 3, 1), 1.2, flip="qb9")
+    assert retime.element_errors(values, bits, 1.2) == [5]
+    bits, values = sampled_from(Update(8 * 31 + 3, 1), 1.2)
+    assert retime.element_errors(values, bits, 1.2) == []
+
+
+def test_bit_between_rails_is_an_error():
+    bits, values = sampled_from(Update(0, 0), 1.2)
+    values["q7"] = 0.6
+    assert retime.element_errors(values, bits, 1.2) == [2]
+
+
+def test_missing_or_garbled_bit_fails():
+    bits, values = sampled_from(Update(0, 0), 1.2)
+    del values["q47"]
+    with pytest.raises(RetimeError, match="q47"):
+        retime.element_errors(values, bits, 1.2)
+    bits, values = sampled_from(Update(0, 0), 1.2)
+    values["q0"] = float("nan")
+    with pytest.raises(RetimeError, match="not a number"):
+        retime.element_errors(values, bits, 1.2)
+
+
+# power
+
+def test_supply_power_known_answer():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.where(time < 5e-9, -100e-6, -300e-6)
+    assert retime.supply_power(time, current, 1.2, 5e-9, 10e-9) == pytest.approx(360e-6, rel=0.02)
+    assert retime.supply_power(time, current, 1.2, 0, 4.9e-9) == pytest.approx(120e-6, rel=0.02)
+
+
+def test_supply_power_fails_without_current():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(RetimeError, match="no current"):
+        retime.supply_power(time, np.zeros_like(time), 1.2, 0, 10e-9)
+    with pytest.raises(RetimeError, match="too few"):
+        retime.supply_power(time, -np.ones_like(time), 1.2, 20e-9, 30e-9)
+
+
+# stimulus
+
+def test_protocol_timing():
+    timing = retime.Timing(PERIOD)
+    divided = 8 * PERIOD
+    assert timing.upd_rise(0) - timing.data_edge(0) == pytest.approx(divided)
+    assert timing.upd_fall(0) - timing.upd_rise(0) == pytest.approx(divided)
+    assert timing.data_edge(1) - timing.upd_fall(0) == pytest.approx(divided)
+    assert timing.upd_fall(0) < timing.check(0) < timing.data_edge(1)
+    # the logic moves after a falling reference edge
+    assert (timing.data_edge(0) - retime.LOGIC_DELAY - timing.first_rise) % PERIOD == pytest.approx(
+        PERIOD / 2 + retime.REFERENCE_EDGE / 2)
+
+
+def test_pwl_holds_levels_and_skips_repeats():
+    text = retime.pwl([(0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)])
+    assert text == "pwl(0 {vdd*0} 1e-09 {vdd*0} 1.01e-09 {vdd*1} 3e-09 {vdd*1} 3.01e-09 {vdd*0})"
+
+
+# line delay
+
+def tap_rises(element_delay, cycles=4, first=100 * PS):
+    return {tap: first + np.arange(cycles) * PERIOD + tap * element_delay for tap in range(9)}
+
+
+def test_line_delay_known_answer():
+    # 240 ps elements make D = 1.92 ns, just short of the next entering edge at 2 ns
+    rises = tap_rises(240 * PS)
+    assert retime.line_delay(rises, PERIOD + 500 * PS) == pytest.approx(1920 * PS)
+    rises = tap_rises(260 * PS)
+    assert retime.line_delay(rises, 2 * PERIOD + 200 * PS) == pytest.approx(2080 * PS)
+
+
+@pytest.mark.parametrize("order", [(1900 * PS, 2150 * PS), (2150 * PS, 1900 * PS)])
+def test_worst_line_offset_in_both_orders(order):
+    assert retime.worst_line_offset(order, PERIOD) == pytest.approx(0.075)
+
+
+def test_line_delay_fails_without_edges():
+    rises = tap_rises(240 * PS)
+    with pytest.raises(RetimeError, match="before"):
+        retime.line_delay(rises, 50 * PS)
+    rises[8] = rises[8][:1]
+    with pytest.raises(RetimeError, match="tap8"):
+        retime.line_delay(rises, 3 * PERIOD + 500 * PS)
+    del rises[4]
+    with pytest.raises(RetimeError, match="tap0 to tap8"):
+        retime.line_delay(rises, PERIOD)
+    with pytest.raises(RetimeError, match="no line delay"):
+        retime.worst_line_offset([], PERIOD)
