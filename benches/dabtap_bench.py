@@ -242,7 +242,8 @@ def main(mode):
         value = figures[name]
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
     print(f"settle_error_pct = {loopmeasure.settle_error_pct(transistor, modelled):.2f}")
-    print(f"# master error at the end {figures['master_error_max_ps']:.2f} ps, replica worst "
+    print(f"# master error over the last updates: mean {figures['master_error_mean_ps']:.2f} ps, worst "
+          f"{figures['master_error_max_ps']:.2f} ps, line LSB {8 * params['element_lsb_s'] * 1e12:.2f} ps; replica worst "
           f"{figures['replica_phase_error_max_ps']:.2f} ps")
     print(f"loop_cpu_s = {run['cpu_s']:.0f}")
 

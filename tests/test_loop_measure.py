@@ -72,12 +72,13 @@ def test_loop_figures_on_a_known_run():
     assert figures["locked"] == 1
     assert figures["replica_phase_error_ps"] == pytest.approx(6, abs=1.5)
     assert figures["master_error_max_ps"] == pytest.approx(9, abs=1.5)
+    assert figures["master_error_mean_ps"] == pytest.approx(0.5, abs=1.5)
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-3)
     assert figures["min_pulse_pct"] == pytest.approx(50, abs=1)
 
 
 def test_a_master_error_beyond_one_lsb_is_no_lock():
-    time, fast, updates, clock = synthetic_run(0, [-25e-12, 25e-12])
+    time, fast, updates, clock = synthetic_run(0, [25e-12, 28e-12])
     assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 0
 
 

@@ -1,0 +1,141 @@
+refloss bench: ref_buf and refloss_det at 400 MHz, then the reference stops low and high
+* Two copies run side by side. The low copy gets 32 cycles and stops low, the high copy gets
+* 32 inverted cycles and stops high, so its last edge is a rising one.
+*
+* detect_ns    last ref_in edge (vdd/2) to refloss rising through vdd/2, worse of the two copies
+* false_flags  refloss assertions (rising through vdd/2, or already high) from cycle 4 to the last
+*              edge, both copies
+* margin       shortest time from an rl_ck edge to refloss rising, over the longest gap between
+*              rl_ck edges while the reference runs. A false flag needs a gap longer than that
+*              time, so margin is the factor by which the gap may grow.
+
+.param period=2.5n cycles=32
+
+vdd vdd 0 {vdd}
+
+* stopped low
+vref_low src_low 0 pulse(0 {vdd} 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
+rref_low src_low ref_low 100
+xbuf_low ref_low m_low r_low div_low rl_low vdd 0 ref_buf
+cm_low m_low 0 7f
+cr_low r_low 0 7f
+cdiv_low div_low 0 6f
+cwire_low rl_low 0 3f
+xdet_low rl_low loss_low vdd 0 refloss_det
+closs_low loss_low 0 7f
+
+* stopped high
+vref_high src_high 0 pulse({vdd} 0 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
+rref_high src_high ref_high 100
+xbuf_high ref_high m_high r_high div_high rl_high vdd 0 ref_buf
+cm_high m_high 0 7f
+cr_high r_high 0 7f
+cdiv_high div_high 0 6f
+cwire_high rl_high 0 3f
+xdet_high rl_high loss_high vdd 0 refloss_det
+closs_high loss_high 0 7f
+
+.tran 2p 102n 0 5p
+
+.control
+run
+let half = v(vdd)[0]/2
+let settled = 1.0013n + 4*2.5n
+let failed = 0
+
+* last edges
+let t_last_low = -1
+let t_last_high = -1
+let t_rl_low = -1
+let t_rl_high = -1
+meas tran t_last_low when v(ref_low)=$&half cross=LAST
+meas tran t_last_high when v(ref_high)=$&half cross=LAST
+meas tran t_rl_low when v(rl_low)=$&half cross=LAST
+meas tran t_rl_high when v(rl_high)=$&half cross=LAST
+
+* flags after the stop
+let t_flag_low = -1
+let t_flag_high = -1
+meas tran t_flag_low when v(loss_low)=$&half rise=1 from=$&t_last_low
+meas tran t_flag_high when v(loss_high)=$&half rise=1 from=$&t_last_high
+if t_last_low < 0 or t_last_high < 0 or t_rl_low < 0 or t_rl_high < 0
+  echo "refloss bench error: no reference edge found"
+  let failed = 1
+end
+if t_flag_low < 0
+  echo "refloss bench error: refloss never rose after the reference stopped low"
+  let failed = 1
+end
+if t_flag_high < 0
+  echo "refloss bench error: refloss never rose after the reference stopped high"
+  let failed = 1
+end
+
+* edge gaps in cycle 20
+let gap_a = -1
+let gap_b = -1
+let gap_c = -1
+let gap_d = -1
+meas tran gap_a trig v(rl_low) val=$&half rise=20 targ v(rl_low) val=$&half fall=20
+meas tran gap_b trig v(rl_low) val=$&half fall=20 targ v(rl_low) val=$&half rise=21
+meas tran gap_c trig v(rl_high) val=$&half fall=20 targ v(rl_high) val=$&half rise=20
+meas tran gap_d trig v(rl_high) val=$&half rise=20 targ v(rl_high) val=$&half fall=21
+if gap_a < 0 or gap_b < 0 or gap_c < 0 or gap_d < 0
+  echo "refloss bench error: edge gaps not found"
+  let failed = 1
+end
+
+* assertions while running
+* Rising crossings are counted on the sampled waveform, and a refloss that is already high
+* when the window opens counts as one, so a detector stuck high cannot pass.
+let high_low = v(loss_low) gt half
+let high_high = v(loss_high) gt half
+let n = length(time)
+let t1 = time[1,n-1]
+let window_low = (t1 ge settled) and (t1 le t_last_low)
+let window_high = (t1 ge settled) and (t1 le t_last_high)
+let rises_low = high_low[1,n-1] gt high_low[0,n-2]
+let rises_high = high_high[1,n-1] gt high_high[0,n-2]
+let flags = mean(rises_low and window_low)*length(t1) + mean(rises_high and window_high)*length(t1)
+meas tran loss_low_start find v(loss_low) at=$&settled
+meas tran loss_high_start find v(loss_high) at=$&settled
+if loss_low_start > half
+  let flags = flags + 1
+end
+if loss_high_start > half
+  let flags = flags + 1
+end
+
+if failed > 0
+  quit 1
+end
+
+* figures
+let detect_low = t_flag_low - t_last_low
+let detect_high = t_flag_high - t_last_high
+let detect_ns = detect_low*1e9
+if detect_high > detect_low
+  let detect_ns = detect_high*1e9
+end
+let reach = t_flag_low - t_rl_low
+if t_flag_high - t_rl_high < reach
+  let reach = t_flag_high - t_rl_high
+end
+let gap = gap_a
+if gap_b > gap
+  let gap = gap_b
+end
+if gap_c > gap
+  let gap = gap_c
+end
+if gap_d > gap
+  let gap = gap_d
+end
+let false_flags = flags
+let margin = reach/gap
+print detect_ns
+print false_flags
+print margin
+.endc
+
+.end
