@@ -193,14 +193,14 @@ def loop_run(env, params, model):
     return figures, decoded, {"band": band, "lock_code": lock, "start_code": start, "cpu_s": seconds}
 
 
-def model_figures(env, params, needed):
-    """The logic under cocotb with the fitted model: cold start at 400 MHz and the 500 MHz phase step."""
+def model_figures(env, params, cases, needed):
+    """The logic under cocotb with the fitted model: the cold start at 400 MHz or the 500 MHz phase step."""
     folder = env["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     params_path = env["dir"] / "params.json"
     params_path.write_text(json.dumps(params, indent=2))
     figures_path = folder / "figures.json"
-    results = run_cases(folder, params_path, ("cold_start_400", "warm_start_500"), figures_path)
+    results = run_cases(folder, params_path, cases, figures_path)
     failed = [name for name, passed in results if not passed]
     figures = json.loads(figures_path.read_text()) if figures_path.is_file() else {}
     for key in needed:
@@ -221,8 +221,11 @@ def main(mode):
     if mode == "loop":
         crossing, shift = refine(env, params, LOOP_PERIOD)
         print(f"# 500 MHz lock code {crossing} measured on the line; model band d0 shifted by {shift * 1e12:.1f} ps")
-    needed = ("run_us",) if mode == "model" else ("warm_codes", "warm_lock_time_ns")
-    model, failed = model_figures(env, params, needed)
+    # the model bench needs the cold start alone, so a line that cannot hold 500 MHz still gives its figure
+    if mode == "model":
+        model, failed = model_figures(env, params, ("cold_start_400",), ("run_us",))
+    else:
+        model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes", "warm_lock_time_ns"))
     if failed:
         print(f"# model cases that failed: {', '.join(failed)}")
     if mode == "model":

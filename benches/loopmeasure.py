@@ -6,10 +6,6 @@ import numpy as np
 
 from waves import WaveError, bits_to_int, crossings, phase_error, pulse_widths, sample_at
 
-# replica elements that take c+1 first, as the logic spreads r = 8c + k
-SPREAD_ORDER = (1, 5, 3, 7, 2, 6, 4, 8)
-
-
 @dataclasses.dataclass
 class Update:
     time: float

@@ -1,19 +1,16 @@
-refloss bench: ref_buf and refloss_det at 400 MHz, then the reference stops low and high
-* Two copies run side by side. The low copy gets 32 cycles and stops low, the high copy gets
-* 32 inverted cycles and stops high, so its last edge is a rising one.
-*
-* detect_ns    last ref_in edge (vdd/2) to refloss rising through vdd/2, worse of the two copies
-* false_flags  refloss assertions (rising through vdd/2, or already high) from cycle 4 to the last
-*              edge, both copies
-* margin       shortest time from an rl_ck edge to refloss rising, over the longest gap between
-*              rl_ck edges while the reference runs. A false flag needs a gap longer than that
-*              time, so margin is the factor by which the gap may grow.
+refloss bench: ref_buf and refloss_det at 400 MHz, reference stopped low and stopped high
+* margin is the shortest time from an rl_ck edge to refloss rising through vdd/2, divided by the
+* longest gap between rl_ck edges while the reference runs. A false flag needs a gap longer than
+* that time, so margin is the factor by which a gap may grow before one.
 
 .param period=2.5n cycles=32
 
 vdd vdd 0 {vdd}
 
-* stopped low
+* stand-in loads: line inputs 7 fF, divider clock pin and wire 6 fF, rl_ck wire 3 fF,
+* logic input and wire 7 fF
+
+* 32 cycles, then stopped low
 vref_low src_low 0 pulse(0 {vdd} 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
 rref_low src_low ref_low 100
 xbuf_low ref_low m_low r_low div_low rl_low vdd 0 ref_buf
@@ -24,7 +21,7 @@ cwire_low rl_low 0 3f
 xdet_low rl_low loss_low vdd 0 refloss_det
 closs_low loss_low 0 7f
 
-* stopped high
+* 32 inverted cycles, then stopped high on a rising edge
 vref_high src_high 0 pulse({vdd} 0 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
 rref_high src_high ref_high 100
 xbuf_high ref_high m_high r_high div_high rl_high vdd 0 ref_buf
@@ -53,7 +50,7 @@ meas tran t_last_high when v(ref_high)=$&half cross=LAST
 meas tran t_rl_low when v(rl_low)=$&half cross=LAST
 meas tran t_rl_high when v(rl_high)=$&half cross=LAST
 
-* flags after the stop
+* detection after the stop, worse of the two copies
 let t_flag_low = -1
 let t_flag_high = -1
 meas tran t_flag_low when v(loss_low)=$&half rise=1 from=$&t_last_low
@@ -85,7 +82,7 @@ if gap_a < 0 or gap_b < 0 or gap_c < 0 or gap_d < 0
   let failed = 1
 end
 
-* assertions while running
+* assertions from cycle 4 to the last edge, both copies
 * Rising crossings are counted on the sampled waveform, and a refloss that is already high
 * when the window opens counts as one, so a detector stuck high cannot pass.
 let high_low = v(loss_low) gt half

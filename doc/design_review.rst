@@ -96,7 +96,8 @@ First review
      - About 4,000 devices over 288 cycles at T/200 would take 15 to 58 minutes a corner.
      - CI time
      - Few transistors in rep_retime and in the loads; the loop run's CPU time is measured at tt.
-     - the ``loop`` bench's wall time, printed by CI and written in the README.
+     - the ``loop`` bench prints its CPU time (1261 s at tt, 952 s at ss, 1578 s at ff in the CI run);
+       CI prints each bench's wall time.
    * - DR-13
      - An element sized by its LSB alone gave 1.8 to 2.5% sigma a spacing; the worst of 240 spacings
        reached 8 to 9%.

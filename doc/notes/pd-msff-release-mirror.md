@@ -7,5 +7,5 @@ the gate-drain coupling of the release devices when d and ck rise: the d-side de
 up by more than the smaller ck-side device kicked o2.
 
 The two releases now mirror each other with one pMOS each from o1 and o2 (gates d and ck) to a
-shared node, and one ck-gated pMOS from that node to vdd. The kicks are equal again and the offset
-returned to below 0.4 ps.
+shared node, and one ck-gated pMOS from that node to vdd. The kicks are equal again and the
+offset returned to below 0.4 ps.
