@@ -72,9 +72,11 @@ def run_cases(work_dir, params_path, cases=None, figures_path=None):
     if unknown:
         raise RuntimeError(f"unknown cases: {', '.join(unknown)}")
 
+    warm_cases = [name for name in wanted if name in WARM_BUILD_CASES]
+    # a line that cannot hold the warm start still runs the other cases
     builds = {
         "default": ({}, [name for name in wanted if name not in WARM_BUILD_CASES]),
-        "warm": (warm_parameters(params), [name for name in wanted if name in WARM_BUILD_CASES]),
+        "warm": (warm_parameters(params) if warm_cases else {}, warm_cases),
     }
 
     results = []
