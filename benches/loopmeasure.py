@@ -98,8 +98,7 @@ def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, h
     master = clean_window_errors(crossings(fast_time, fast["v(xtop.mt0)"], vdd / 2, "rise"),
                                  crossings(fast_time, fast["v(xtop.mt8)"], vdd / 2, "rise"),
                                  clock_rises, start, period)
-    # a bang-bang loop dithers between codes on either side of T, so its mean error is what it holds
-    master_ok = abs(float(np.mean(master))) <= line_lsb
+    master_ok = float(np.max(np.abs(master))) <= line_lsb
     replica = clean_window_errors(crossings(fast_time, fast["v(rt0)"], vdd / 2, "rise"),
                                   crossings(fast_time, fast["v(rt8)"], vdd / 2, "rise"),
                                   clock_rises, start, period)

@@ -78,7 +78,7 @@ def test_loop_figures_on_a_known_run():
 
 
 def test_a_master_error_beyond_one_lsb_is_no_lock():
-    time, fast, updates, clock = synthetic_run(0, [25e-12, 28e-12])
+    time, fast, updates, clock = synthetic_run(0, [-25e-12, 25e-12])
     assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 0
 
 
