@@ -62,6 +62,7 @@ module dabtap_ctrl #(
 
     // internal status
     logic        locked;
+    logic        holding;
     logic        rep_ready;
     logic [1:0]  seq_state;
     logic        seq_step;
@@ -160,6 +161,10 @@ module dabtap_ctrl #(
         .dither_band (dither_band)
     );
 
+    // The dither block drops its lock one update after a restart or a band move, so we gate it with the
+    // sequencer's own state to drop lock on the update that makes the move.
+    assign holding = locked && (seq_state == 2'd2) && (bm == dither_band);
+
     // replica, leaving reset at the master's start code so that rep_retime does too
     dabtap_replica #(
         .RESET_R    (WARM_START ? {PRESET_CODE, 3'b000} : 9'd0),
@@ -170,7 +175,7 @@ module dabtap_ctrl #(
         .enable          (enable),
         .run             (run),
         .mon_q           (mon_q),
-        .lock            (locked),
+        .lock            (holding),
         .cal_fail        (cal_fail),
         .master_band     (bm),
         .master_code     (cm),
@@ -209,6 +214,6 @@ module dabtap_ctrl #(
         end
     end
 
-    assign lock      = locked && !lost;
-    assign rep_valid = rep_ready && !lost;
+    assign lock      = holding && !lost;
+    assign rep_valid = rep_ready && lock;
 endmodule

@@ -3,7 +3,8 @@
 // Dither detection and lock. The present (band, code) is D1, and D2..D4 hold the earlier updates. A
 // verification is D1 == D3 with D2 different and no band move in the window, which a two-value pattern
 // passes at every update and a three-value pattern at every other one. HYST_LIMIT verifications in a row
-// set lock, and HYST_LIMIT updates without the pattern set lol and drop lock.
+// set lock, and HYST_LIMIT + 1 updates in a row without the pattern set lol and drop lock, because a
+// three-value pattern always leaves one update without it.
 module dabtap_dither (
     input  logic       clk,
     input  logic       rst_n,

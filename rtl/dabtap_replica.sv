@@ -2,10 +2,11 @@
 
 // Replica code selection. Before the first lock r follows the master (8 x code), and on lock a bracketing
 // search with the monitor around the dither centre finds the highest r that reads "too short" while r+1
-// reads "too long". The result is held, and every RETRIM updates a stepping check walks r one element LSB
-// at a time back to the same crossing, so only the monitor ever moves a held r. Every code change keeps
-// the rep_retime protocol (rd at edge n, upd from n+1 to n+2, next change at n+3 or later) and moves at
-// most SLEW element LSBs within a band.
+// reads "too long". The result is held, and a stepping check walks r one element LSB at a time back to the
+// crossing every RETRIM updates, when the master's lock point has moved by a code, and again after any
+// check that moved r, so only the monitor ever moves a held r. Every code change keeps the rep_retime
+// protocol (rd at edge n, upd from n+1 to n+2, next change at n+3 or later) and moves at most SLEW element
+// LSBs within a band.
 module dabtap_replica #(
     parameter logic [8:0] SLEW       = 9'd24,
     parameter logic [8:0] RESET_R    = 9'd0,
@@ -68,6 +69,17 @@ module dabtap_replica #(
 
     assign timer_done = (retrim_interval != 16'd0) && (timer >= retrim_interval - 16'd1);
 
+    // A master code is eight replica steps, so a drift that stops between two codes would leave up to a
+    // code of error. Every check that moves r therefore asks for another one FOLLOW_UP updates later, and
+    // the chain ends at the first check that finds the crossing where it was.
+    localparam logic [5:0] FOLLOW_UP = 6'd63;
+
+    logic       follow_up;
+    logic [5:0] follow_count;
+    logic       follow_done;
+
+    assign follow_done = follow_up && (follow_count == FOLLOW_UP);
+
     // a master band move drops rep_valid on the same edge
     assign valid = (state == R_HELD) && at_target && lock && (master_band == held_band);
 
@@ -85,6 +97,24 @@ module dabtap_replica #(
                                                          : held_centre - dither_centre;
     // the centre is kept as A+B, so two codes are 4
     assign centre_kept   = have_result && (held_band == dither_band) && (centre_moved <= 7'd4);
+
+    // Drift of the held lock point. A and B alone wander by a code when the lock point sits on a code
+    // (patterns 50,51 and 51,52 at the same period), so we compare sums of the master code over blocks of
+    // 16 updates, taken after the hold, and call a change of 16 (one code on average) a drift.
+    logic [3:0] block_count;
+    logic [9:0] block_sum;
+    logic [9:0] reference_sum;
+    logic       have_reference;
+    logic [9:0] block_total;
+    logic [9:0] block_change;
+    logic       block_end;
+    logic       drift;
+
+    assign block_total  = block_sum + {4'd0, master_code};
+    assign block_end    = (state == R_HELD) && run && (block_count == 4'd15);
+    assign block_change = (block_total > reference_sum) ? block_total - reference_sum
+                                                        : reference_sum - block_total;
+    assign drift        = block_end && have_reference && (block_change >= 10'd16);
 
     // search and check state
     logic [8:0] window_lo;
@@ -149,6 +179,8 @@ module dabtap_replica #(
     logic [1:0]  check_phase_n;
     logic        search_failed_n;
     logic        sign_n;
+    logic        follow_up_n;
+    logic [5:0]  follow_count_n;
 
     always_comb begin
         state_n         = state;
@@ -170,6 +202,8 @@ module dabtap_replica #(
         check_phase_n   = check_phase;
         search_failed_n = search_failed;
         sign_n          = sign;
+        follow_up_n     = follow_up;
+        follow_count_n  = follow_count;
 
         if (!enable) begin
             state_n         = R_FOLLOW;
@@ -179,6 +213,7 @@ module dabtap_replica #(
             retry_block_n   = 1'b0;
             search_failed_n = 1'b0;
             timer_n         = 16'd0;
+            follow_up_n     = 1'b0;
         end else if (override_en) begin
             state_n       = R_WAIT;
             target_r_n    = (override_r > R_MAX) ? R_MAX : override_r;
@@ -248,6 +283,7 @@ module dabtap_replica #(
                             sign_n          = 1'b1;
                             search_failed_n = 1'b0;
                             timer_n         = 16'd0;
+                            follow_up_n     = 1'b0;
                             target_r_n      = next_high;
                             state_n         = R_HELD;
                         end else if (next_have_high && next_have_low) begin
@@ -283,6 +319,8 @@ module dabtap_replica #(
                             sign_n          = 1'b1;
                             search_failed_n = 1'b0;
                             timer_n         = 16'd0;
+                            follow_up_n     = !have_result || (held_r_n != held_r) || (held_band != rb);
+                            follow_count_n  = 6'd0;
                             target_r_n      = read_high ? r : r - 9'd1;
                             state_n         = R_HELD;
                         end else if (read_high ? (r >= window_hi) : (r <= window_lo)) begin
@@ -301,8 +339,10 @@ module dabtap_replica #(
                         state_n = R_WAIT;
                     end else if (at_target) begin
                         timer_n = timer + 16'd1;
-                        if (timer_done) begin
+                        if (follow_up) follow_count_n = follow_count + 6'd1;
+                        if (timer_done || drift || follow_done) begin
                             timer_n       = 16'd0;
+                            follow_up_n   = 1'b0;
                             state_n       = R_CHECK;
                             check_phase_n = C_FIRST;
                             window_lo_n   = dither_lo;
@@ -314,6 +354,27 @@ module dabtap_replica #(
 
                 default: state_n = R_WAIT;
             endcase
+        end
+    end
+
+    // block sums while held
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            block_count    <= 4'd0;
+            block_sum      <= 10'd0;
+            reference_sum  <= 10'd0;
+            have_reference <= 1'b0;
+        end else if (state != R_HELD || state_n != R_HELD) begin
+            block_count    <= 4'd0;
+            block_sum      <= 10'd0;
+            have_reference <= 1'b0;
+        end else if (run) begin
+            block_count <= block_count + 4'd1;
+            block_sum   <= block_end ? 10'd0 : block_total;
+            if (block_end && !have_reference) begin
+                reference_sum  <= block_total;
+                have_reference <= 1'b1;
+            end
         end
     end
 
@@ -393,6 +454,8 @@ module dabtap_replica #(
             check_phase   <= C_FIRST;
             search_failed <= 1'b0;
             sign          <= 1'b0;
+            follow_up     <= 1'b0;
+            follow_count  <= 6'd0;
         end else begin
             state         <= state_n;
             target_r      <= target_r_n;
@@ -413,6 +476,8 @@ module dabtap_replica #(
             check_phase   <= check_phase_n;
             search_failed <= search_failed_n;
             sign          <= sign_n;
+            follow_up     <= follow_up_n;
+            follow_count  <= follow_count_n;
         end
     end
 endmodule

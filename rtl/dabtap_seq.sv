@@ -3,8 +3,8 @@
 // Master sequencer. A cold start sweeps up from band 0 code 0 and ignores "too long" until the first
 // "too short" puts the line between T/2 and T, and TRACK then moves the code by one per decision. Band
 // moves keep the code within 2..61 wherever a neighbouring band exists, and a move up goes back to SWEEP
-// because the line is then below T. cal_fail freezes the codes once the range runs out or HC sees a long
-// line in SWEEP.
+// because the line is then below T. cal_fail freezes the codes until reset once the range runs out or HC
+// sees a long line in SWEEP.
 module dabtap_seq #(
     parameter logic [1:0] RESET_BAND = 2'd0,
     parameter logic [5:0] RESET_CODE = 6'd0
@@ -64,7 +64,10 @@ module dabtap_seq #(
         up            = 1'b0;
         down          = 1'b0;
 
-        if (!enable) begin
+        if (state == S_FAIL) begin
+            // cal_fail holds until reset, whatever enable does
+            state_next = S_FAIL;
+        end else if (!enable) begin
             state_next    = S_IDLE;
             band_next     = start_band;
             load          = 1'b1;
@@ -83,7 +86,7 @@ module dabtap_seq #(
                 S_SWEEP: begin
                     if (hc_q) begin
                         state_next = S_FAIL;
-                    end else if (code == ceiling) begin
+                    end else if (code >= ceiling) begin
                         if (band == 2'd3) begin
                             state_next = S_FAIL;
                         end else begin
@@ -115,7 +118,7 @@ module dabtap_seq #(
                         fresh_next = 1'b0;
                     end else if (pd_q) begin
                         long_run_next = 2'd0;
-                        if (code == ceiling) begin
+                        if (code >= ceiling) begin
                             if (band == 2'd3) begin
                                 state_next = S_FAIL;
                             end else begin
@@ -130,12 +133,16 @@ module dabtap_seq #(
                         end
                     end else begin
                         long_run_next = (long_run == 2'd3) ? 2'd3 : long_run + 2'd1;
-                        if (fresh && !locked && (long_run == 2'd2 || code == floor)) begin
-                            // The "too short" that ended the sweep was noise near T/2, so we sweep on
-                            // from here instead of walking down or failing at band 0 code 0.
+                        if (fresh && !locked && (long_run == 2'd2 || code <= floor)) begin
+                            // Either the "too short" that ended the sweep was noise near T/2, or the
+                            // reference moved up before the first lock. Sweeping on from here would climb
+                            // into HC in the second case, so we start over from the shortest line.
                             state_next = S_SWEEP;
+                            band_next  = 2'd0;
+                            load       = 1'b1;
+                            load_code  = 6'd0;
                             fresh_next = 1'b0;
-                        end else if (code == floor) begin
+                        end else if (code <= floor) begin
                             if (band == 2'd0) begin
                                 state_next = S_FAIL;
                             end else begin

@@ -1,6 +1,7 @@
 """Closed-loop cases for dabtap_ctrl around the behavioural model."""
 
 import dataclasses
+import os
 
 import cocotb
 
@@ -31,6 +32,18 @@ CASES = [
     "search_window_exhausted",
     "warm_start_wrong_multiple",
     "registers_and_override",
+    "frequency_step_before_lock",
+    "preset_band_edges",
+    "slow_drift_held_replica",
+    "flags_drop_on_restart",
+    "lol_and_cal_fail_rules",
+    "band_overlap_at_half_period",
+    "band_top_fast_replica",
+    "refloss_before_first_lock",
+    "frequency_step_in_sweep",
+    "hyst_limit_zero",
+    "hysteresis_off",
+    "enable_toggled",
 ]
 
 
@@ -47,6 +60,15 @@ def check_locked_at_period(bench, label):
     bench.check(abs(error) <= line_lsb + abs(bench.params.off_pd_s) + 1e-15,
                 f"{label}: master line {error * 1e12:.1f} ps from T at band {last.band} code {last.code}")
     bench.check_replica(label)
+
+
+def verifies(records, k):
+    """The dither test on the window that ends at record k (D3, D2, D1 are records k-2, k-1, k)."""
+    if k < 2:
+        return False
+    oldest, middle, newest = records[k - 2], records[k - 1], records[k]
+    return (oldest.band == middle.band == newest.band and newest.code == oldest.code
+            and middle.code != newest.code)
 
 
 def check_never_locked_long(bench, label, start=None):
@@ -69,6 +91,47 @@ async def run_to_lock(bench, label, limit=2000):
     done = await bench.until(locked_and_valid, limit)
     bench.check(done is not None, f"{label}: no lock with rep_valid within {limit} updates")
     return done
+
+
+async def run_all(runs):
+    """Run sub-cases one after another, each on its own bench, and fail with all their errors at the end."""
+    errors = []
+    for run in runs:
+        bench = await run()
+        bench.dump(bench.name)
+        errors += bench.errors
+        await bench.stop()
+    assert not errors, "\n".join(errors[:20])
+
+
+def fast_corner_line(params, band1_d0):
+    """A fast-corner fit for 400 MHz: 0.62 ns bands overlapping by about 20%, band 3 reaching 2.82 ns, and
+    T/2 inside bands 0 and 1."""
+    lsb = 0.62e-9 / 63
+    weights = tuple(lsb * 2 ** bit for bit in range(6))
+    # The element LSB is 1.2 ps here, so the detector noise keeps its ratio to the LSB of the line it came
+    # with. At 0.8 ps the search lands one step low in about half the seeds, which is not what these
+    # cases test.
+    noise = params.noise_sigma_s * (lsb / 8) / params.element_lsb_s
+    return dataclasses.replace(params, d0_s=(0.73e-9, band1_d0, 1.72e-9, 2.20e-9), w_s=(weights,) * 4,
+                               element_lsb_s=lsb / 8, noise_sigma_s=noise, corrections_s=((),) * 4)
+
+
+def replica_step(params, r, band):
+    """The larger of the two replica steps beside r."""
+    return max(abs(replica_delay(params, *encode_replica_word(code + 1, band))
+                   - replica_delay(params, *encode_replica_word(code, band)))
+               for code in (max(r - 1, 0), min(r, 503)))
+
+
+def check_ended(bench, label):
+    """Locked at the period or in cal_fail, never silent."""
+    last = bench.records[-1]
+    if last.cal_fail:
+        bench.check(not (last.lock or last.rep_valid), f"{label}: lock or rep_valid with cal_fail")
+        return "cal_fail"
+    check_locked_at_period(bench, label)
+    return "locked"
 
 
 async def cold_start(dut, frequency, seed, name, limit=2000):
@@ -117,9 +180,10 @@ async def cold_start_600(dut):
 
 @cocotb.test()
 async def warm_start_500(dut):
-    """Built with WARM_START and a preset eight codes below the 500 MHz lock: the phase step."""
+    """Built with WARM_START and a preset DABTAP_WARM_OFFSET codes (default 8) below the 500 MHz lock."""
     bench = LoopBench(dut, 500e6, seed=14, name="warm_start_500")
-    preset = warm_parameters(bench.params)
+    offset = int(os.environ.get("DABTAP_WARM_OFFSET", "8"))
+    preset = warm_parameters(bench.params, offset)
     band, code = preset["PRESET_BAND"], preset["PRESET_CODE"]
     await bench.start()
     first = bench.records[bench.release_index]
@@ -134,8 +198,8 @@ async def warm_start_500(dut):
     codes = [rec.code for rec in bench.after_release()]
     final = codes[-8:]
     settled = settling_updates(codes, min(final), max(final))
-    bench.check(settled is not None and settled <= 8 + 4,
-                f"code settled after {settled} updates for an eight-code step")
+    bench.check(settled is not None and settled <= offset + 4,
+                f"code settled after {settled} updates for a step of {offset} codes")
     period_ns = 8 * bench.model.period * 1e9
     record_figures(settle_updates=settled, settle_ns=None if settled is None else settled * period_ns,
                    warm_lock_time_ns=bench.lock_time_ns(), warm_codes=codes)
@@ -239,19 +303,25 @@ async def held_replica_1000_updates(dut):
     begin = len(bench.records)
     await bench.updates(1000)
     window = bench.records[begin - 1:]
+    pairs = list(zip(window, window[1:]))
 
-    moves = sum(1 for before, now in zip(window, window[1:])
-                if before.rep_valid and now.rep_valid and now.word[:2] != before.word[:2])
-    retrims = sum(1 for before, now in zip(window, window[1:]) if before.rep_valid and not now.rep_valid)
-    bench.check(moves == 0, f"r moved {moves} times while held")
-    bench.check(retrims >= 3, f"only {retrims} re-trims in 1000 updates")
+    # Every change of r counts, wherever rep_valid is. A re-trim reads at r before it moves, so a move
+    # straight out of a valid update is a held replica moving, and a re-trim visits one neighbour and back.
+    visits = sum(1 for before, now in pairs if now.word[:2] != before.word[:2])
+    moves = sum(1 for before, now in pairs if before.rep_valid and now.word[:2] != before.word[:2])
+    retrims = sum(1 for before, now in pairs if before.rep_valid and not now.rep_valid)
+    bench.check(moves == 0, f"r moved {moves} times straight out of a valid update")
+    bench.check(visits <= 3 * retrims, f"r changed {visits} times in {retrims} re-trims")
+    bench.check(3 <= retrims <= 2 * (1000 // 256 + 1), f"{retrims} re-trims in 1000 updates (RETRIM 256)")
+    bench.check(all(held is not None and abs(rec.r - held) <= 2 for rec in window),
+                f"r visited {sorted({rec.r for rec in window})} around {held}")
     bench.check(all(rec.lock for rec in window), "lock fell at fixed conditions")
     bench.check(not any(rec.lol for rec in window), "lol rose at fixed conditions")
     results = {rec.r for rec in window if rec.rep_valid}
     bench.check(held is not None and all(abs(r - held) <= 1 for r in results),
                 f"re-trims moved r from {held} to {sorted(results)}")
     check_locked_at_period(bench, "held replica")
-    record_figures(held_replica_moves=moves, held_replica_retrims=retrims)
+    record_figures(held_replica_visits=visits, held_replica_retrims=retrims)
     bench.finish()
 
 
@@ -387,7 +457,7 @@ async def band_change_while_locked(dut):
     """
     params = LoopBench(dut, 500e6, name="band_change_while_locked").params
     lsb = params.w_s[1][0]
-    first = master_delay(params, 1, 6) - params.off_pd_s - lsb / 2
+    first = master_delay(params, 1, 6) + params.off_pd_s - lsb / 2
     second = master_delay(params, 1, 2) - 4 * lsb
     bench = LoopBench(dut, 1 / first, seed=23, name="band_change_while_locked")
     bench.check(master_delay(params, 0, 61) > second > master_delay(params, 0, 0),
@@ -510,4 +580,415 @@ async def registers_and_override(dut):
     bench.check(status & 0x04, f"lol not in STATUS ({status:#06x})")
     await bench.updates(2)
     bench.check(not bench.records[-1].lol, "lol not cleared by reading STATUS")
+    bench.finish()
+
+
+# a frequency step before the first lock
+@cocotb.test()
+async def frequency_step_before_lock(dut):
+    """Cold start at 400 MHz, lost in band 1 before the first lock and back at a higher frequency.
+
+    At band 1 code 22 the return at 500 MHz reads three "too long"; at band 1 code 3 the return at
+    560 MHz walks to the band floor. Both must restart from band 0 code 0 and lock, never cal_fail.
+    """
+    def run(at_code, frequency, seed):
+        async def body():
+            name = f"frequency_step_before_lock_{at_code}"
+            bench = LoopBench(dut, 400e6, seed=seed, name=name)
+            await bench.start()
+            there = await bench.until(lambda rec: rec.band == 1 and rec.code == at_code, 600)
+            bench.check(there is not None, f"{name}: never reached band 1 code {at_code}")
+            bench.check(not any(rec.lock for rec in bench.after_release()), f"{name}: locked before the loss")
+            mark = await bench.reference_loss(300, frequency)
+            await run_to_lock(bench, name, 800)
+            await bench.updates(20)
+            after = bench.records[mark:]
+            bench.check(any((rec.band, rec.code) == (0, 0) for rec in after), f"{name}: no restart from band 0 code 0")
+            bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
+            check_never_locked_long(bench, name, start=mark)
+            check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    await run_all([run(22, 500e6, 41), run(3, 560e6, 42)])
+
+
+# presets outside the band's usual codes
+@cocotb.test()
+async def preset_band_edges(dut):
+    """Warm starts by register at codes 0, 1, 62 and 63 must end locked or in cal_fail, never hang."""
+    presets = ((1, 0, 600e6), (1, 1, 600e6), (0, 62, 400e6), (0, 63, 400e6))
+
+    def run(band, code, frequency, seed):
+        async def body():
+            name = f"preset_band_edges_{band}_{code}"
+            bench = LoopBench(dut, frequency, seed=seed, name=name)
+            await bench.start()
+            await warm_start_by_registers(bench, band, code)
+            done = await bench.until(lambda rec: (rec.lock and rec.rep_valid) or rec.cal_fail, 800)
+            bench.check(done is not None, f"{name}: neither lock nor cal_fail within 800 updates")
+            await bench.updates(20)
+            outcome = check_ended(bench, name)
+            dut._log.info(f"{name}: {outcome} at {frequency / 1e6:.0f} MHz")
+            return bench
+        return body
+
+    await run_all([run(band, code, frequency, 43 + index)
+                   for index, (band, code, frequency) in enumerate(presets)])
+
+
+# slow drift against a held replica
+DRIFT_UPDATES = 400
+SETTLE_UPDATES = 100
+
+
+@cocotb.test()
+async def slow_drift_held_replica(dut):
+    """Locked at 500 MHz, the period drifts by four line LSBs over 400 updates, with RETRIM 0 and 256.
+
+    The replica must follow: at the end its error (replica delay minus T) may not exceed one replica
+    step plus the monitor's offset.
+    """
+    figures = {}
+
+    def run(retrim, seed):
+        async def body():
+            label = "off" if retrim == 0 else str(retrim)
+            name = f"slow_drift_held_replica_retrim_{label}"
+            bench = LoopBench(dut, 500e6, seed=seed, name=name)
+            await bench.start()
+            await bench.write(A_RETRIM, retrim)
+            await run_to_lock(bench, name)
+            await bench.updates(10)
+            start = bench.records[-1]
+            lsb = bench.params.w_s[start.band][0]
+            base = bench.model.period
+
+            worst = 0.0
+            for step in range(DRIFT_UPDATES):
+                bench.model.period = base + 4 * lsb * (step + 1) / DRIFT_UPDATES
+                await bench.updates(1)
+                if bench.records[-1].rep_valid:
+                    worst = max(worst, abs(bench.model.replica_now() - bench.model.period))
+            await bench.updates(SETTLE_UPDATES)
+            await bench.until(lambda rec: rec.rep_valid, SETTLE_UPDATES)
+
+            last = bench.records[-1]
+            error = bench.model.replica_now() - bench.model.period
+            allowed = replica_step(bench.params, last.r, last.rb) + abs(bench.params.off_mon_s)
+            dut._log.info(f"{name}: replica error {error * 1e12:.2f} ps at the end (allowed "
+                          f"{allowed * 1e12:.2f} ps), worst while valid {worst * 1e12:.2f} ps")
+            figures[f"drift_error_retrim_{label}_ps"] = error * 1e12
+            figures[f"drift_worst_valid_retrim_{label}_ps"] = worst * 1e12
+
+            bench.check(abs(error) <= allowed + 1e-15,
+                        f"{name}: replica error {error * 1e12:.2f} ps, allowed {allowed * 1e12:.2f} ps")
+            bench.check(last.code - start.code >= 3, f"{name}: master moved from {start.code} to {last.code} only")
+            bench.check(last.lock and last.rep_valid, f"{name}: lock {last.lock} rep_valid {last.rep_valid} at the end")
+            bench.check(not any(rec.lol for rec in bench.records[start.index:]), f"{name}: lol during the drift")
+            return bench
+        return body
+
+    try:
+        await run_all([run(0, 51), run(256, 52)])
+    finally:
+        record_figures(**figures)
+
+
+# flags on the update that restarts or moves the band
+@cocotb.test()
+async def flags_drop_on_restart(dut):
+    """lock and rep_valid are low on the very update that shows the restart or the band move."""
+    async def hc_restart():
+        name = "flags_drop_on_restart_hc"
+        bench = LoopBench(dut, 500e6, seed=53, name=name)
+        await bench.start()
+        await run_to_lock(bench, name)
+        await bench.updates(10)
+        forced = len(bench.records) + 2
+        bench.forced[forced] = {"hc_q": 1}
+        await bench.updates(6)
+        before, restart = bench.records[forced], bench.records[forced + 1]
+        bench.check(before.lock and before.rep_valid, f"{name}: not locked when hc_q was forced")
+        bench.check((restart.band, restart.code) == (0, 0), f"{name}: no restart after hc_q")
+        bench.check(not restart.lock and not restart.rep_valid,
+                    f"{name}: lock {restart.lock} rep_valid {restart.rep_valid} on the restart")
+        await run_to_lock(bench, f"{name} relock", 300)
+        return bench
+
+    async def band_down():
+        # locked at band 1 codes 3 and 4, then the period drops two line LSBs below code 2
+        name = "flags_drop_on_restart_band"
+        params = LoopBench(dut, 500e6, name=name).params
+        first = (master_delay(params, 1, 3) + master_delay(params, 1, 4)) / 2 + params.off_pd_s
+        second = (master_delay(params, 1, 1) + master_delay(params, 1, 2)) / 2 + params.off_pd_s
+        bench = LoopBench(dut, 1 / first, seed=54, name=name)
+        await bench.start()
+        await warm_start_by_registers(bench, 1, 8)
+        await run_to_lock(bench, name)
+        await bench.updates(10)
+        bench.model.period = second
+        moved = await bench.until(lambda rec: rec.band == 0, 50)
+        bench.check(moved is not None, f"{name}: no band move")
+        if moved:
+            before = bench.records[moved.index - 1]
+            bench.check(before.lock, f"{name}: lock already low before the band move")
+            bench.check(not moved.lock and not moved.rep_valid,
+                        f"{name}: lock {moved.lock} rep_valid {moved.rep_valid} on the band move")
+        await run_to_lock(bench, f"{name} relock", 400)
+        return bench
+
+    await run_all([hc_restart, band_down])
+
+
+# lol and cal_fail as the register map gives them
+@cocotb.test()
+async def lol_and_cal_fail_rules(dut):
+    """lol rises after HYST_LIMIT + 1 updates without the pattern; cal_fail holds until reset."""
+    async def lol_counts():
+        name = "lol_and_cal_fail_rules_lol"
+        bench = LoopBench(dut, 500e6, seed=55, name=name)
+        await bench.start()
+        for limit in (0, 1, 3, 7):
+            await bench.write(A_CONTROL, 0)
+            await bench.write(A_HYST, limit)
+            await warm_start_by_registers(bench, 0, 20)
+            bench.decide = lambda b, rec: {"pd_q": int(rec.code <= 24), "hc_q": 0}
+            locked = await bench.until(lambda rec: rec.lock, 40)
+            bench.check(locked is not None, f"{name}: HYST_LIMIT {limit} never locked")
+            await bench.updates(4)
+            bench.decide = lambda b, rec: {"pd_q": 1, "hc_q": 0}
+            lost = await bench.until(lambda rec: rec.lol, 20)
+            bench.check(lost is not None and not lost.lock, f"{name}: HYST_LIMIT {limit} no lol")
+            if lost is None:
+                continue
+            misses = 0
+            while not verifies(bench.records, lost.index - 1 - misses):
+                misses += 1
+            expected = max(limit, 1) + 1
+            bench.check(misses == expected, f"{name}: lol after {misses} updates without the pattern "
+                                            f"at HYST_LIMIT {limit}, expected {expected}")
+            bench.check(bench.records[lost.index - 1].lock, f"{name}: lock fell before lol")
+        bench.decide = None
+        return bench
+
+    async def cal_fail_sticky():
+        name = "lol_and_cal_fail_rules_cal_fail"
+        params = LoopBench(dut, 500e6, name=name).params
+        bench = LoopBench(dut, 1.1 / master_delay(params, 0, 0), seed=56, name=name)
+        await bench.start()
+        failed = await bench.until(lambda rec: rec.cal_fail, 500)
+        bench.check(failed is not None, f"{name}: no cal_fail")
+        await bench.write(A_CONTROL, 0)
+        await bench.updates(10)
+        await bench.write(A_CONTROL, CONTROL_RUN)
+        await bench.updates(10)
+        after = bench.records[failed.index:] if failed else []
+        bench.check(all(rec.cal_fail for rec in after), f"{name}: cal_fail fell when enable was toggled")
+        bench.check(len({(rec.band, rec.code) for rec in after}) == 1, f"{name}: codes moved after cal_fail")
+
+        # only a reset clears it; the loop then locks at a reference in range
+        bench.model.period = 2e-9
+        await bench.reset()
+        cleared = bench.records[-1]
+        bench.check(not cleared.cal_fail, f"{name}: cal_fail still set after reset")
+        await run_to_lock(bench, f"{name} after reset", 600)
+        await bench.updates(20)
+        check_locked_at_period(bench, f"{name} after reset")
+        return bench
+
+    await run_all([lol_counts, cal_fail_sticky])
+
+
+# DR-3: T/2 inside the overlap of bands 0 and 1
+@cocotb.test()
+async def band_overlap_at_half_period(dut):
+    """Fast-corner fit at 400 MHz: band 0 code 63 above T/2, band 1 code 0 below it.
+
+    A move up a band must not land where "too long" is the false reading and walk back (63, 0, 63),
+    and no such cycle may pass as lock.
+    """
+    params = LoopBench(dut, 400e6, name="band_overlap_at_half_period").params
+
+    def run(band1_d0, seed):
+        async def body():
+            line = fast_corner_line(params, band1_d0)
+            name = f"band_overlap_at_half_period_{band1_d0 * 1e12:.0f}ps"
+            bench = LoopBench(dut, 400e6, seed=seed, params=line, name=name)
+            bench.check(master_delay(line, 1, 0) < 1.25e-9 < master_delay(line, 0, 63),
+                        f"{name}: T/2 is not inside the overlap")
+            await bench.start()
+            await run_to_lock(bench, name)
+            await bench.updates(20)
+            records = bench.after_release()
+            bench.check(not any(now.band < before.band for before, now in zip(records, records[1:])),
+                        f"{name}: a band move down at a fixed period")
+            bench.check(not any(rec.band == 1 and rec.code < 2 for rec in records),
+                        f"{name}: band 1 below code 2 was used")
+            line_lsb = line.w_s[0][0]
+            for rec in records:
+                if rec.lock and abs(master_delay(line, rec.band, rec.code) - rec.period) > 2 * line_lsb:
+                    bench.check(False, f"{name}: lock at update {rec.index} at band {rec.band} code {rec.code}")
+                    break
+            lock_ns = bench.lock_time_ns()
+            bench.check(lock_ns is not None and lock_ns < LOCK_TIME_LIMIT_NS, f"{name}: lock time {lock_ns} ns")
+            check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    # band 1 codes 0 and 1 below T/2, then codes 0 to 5 below it
+    await run_all([run(1.236e-9, 57), run(1.200e-9, 58)])
+
+
+# R2-6: locked at the top of a band with a fast replica
+@cocotb.test()
+async def band_top_fast_replica(dut):
+    """Locked at band 0 codes 60 and 61 while the replica reads 1.5 master codes fast."""
+    params = LoopBench(dut, 500e6, name="band_top_fast_replica").params
+    fast = dataclasses.replace(params, off_mon_s=-12 * params.element_lsb_s)
+    period = (master_delay(fast, 0, 60) + master_delay(fast, 0, 61)) / 2 + fast.off_pd_s
+    bench = LoopBench(dut, 1 / period, seed=59, params=fast, name="band_top_fast_replica")
+    await bench.start()
+    await run_to_lock(bench, "band top")
+    await bench.updates(20)
+    last = bench.records[-1]
+    bench.check((last.band, last.rb) == (0, 0) and last.code >= 60,
+                f"locked at band {last.band} code {last.code}, replica band {last.rb}")
+    bench.check(8 * 61 < last.r <= 504, f"r = {last.r} for a replica 1.5 master codes fast at code 61")
+    bench.check(all(code <= 63 for code in last.word[2]), f"element codes {last.word[2]}")
+
+    # The crossing is where the replica equals T minus the monitor's offset. The held code is the last one
+    # below it, give or take one code for the monitor's noise.
+    error = bench.model.replica_now() - (bench.model.period - fast.off_mon_s)
+    step = replica_step(fast, last.r, 0)
+    bench.check(-2 * step - 1e-15 <= error <= step + 1e-15,
+                f"replica {error * 1e12:.2f} ps from its crossing (step {step * 1e12:.2f} ps)")
+    bench.finish()
+
+
+# reference loss before the first lock
+@cocotb.test()
+async def refloss_before_first_lock(dut):
+    """Lost during the climb at 500 MHz and during SWEEP on a fast-corner line; back at the same frequency."""
+    def run(params, frequency, at_code, seed, label):
+        async def body():
+            name = f"refloss_before_first_lock_{label}"
+            bench = LoopBench(dut, frequency, seed=seed, params=params, name=name)
+            await bench.start()
+            there = await bench.until(lambda rec: rec.band == 0 and rec.code == at_code, 200)
+            bench.check(there is not None and not there.lock, f"{name}: not before the first lock at code {at_code}")
+            mark = await bench.reference_loss(300)
+            await bench.updates(2)
+            held = bench.records[mark - 1]
+            bench.check(all((rec.band, rec.code) == (held.band, held.code) for rec in bench.records[mark:mark + 2]),
+                        f"{name}: the code moved on the two discarded updates")
+            await run_to_lock(bench, name, 800)
+            await bench.updates(20)
+            bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
+            check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    params = LoopBench(dut, 500e6, name="refloss_before_first_lock").params
+    await run_all([run(params, 500e6, 15, 60, "climb"),
+                   run(fast_corner_line(params, 1.236e-9), 400e6, 20, 61, "sweep")])
+
+
+# a frequency step during SWEEP
+@cocotb.test()
+async def frequency_step_in_sweep(dut):
+    """On a fast-corner line the sweep starts below T/2; the reference steps up, then down, mid-sweep."""
+    params = fast_corner_line(LoopBench(dut, 500e6, name="frequency_step_in_sweep").params, 1.236e-9)
+
+    def run(first, second, at_code, seed):
+        async def body():
+            name = f"frequency_step_in_sweep_{first / 1e6:.0f}_{second / 1e6:.0f}"
+            bench = LoopBench(dut, first, seed=seed, params=params, name=name)
+            bench.check(master_delay(params, 0, at_code) < 0.5 / max(first, second), f"{name}: step not in SWEEP")
+            await bench.start()
+            there = await bench.until(lambda rec: rec.band == 0 and rec.code == at_code, 200)
+            bench.check(there is not None, f"{name}: never reached code {at_code}")
+            mark = len(bench.records)
+            bench.model.period = 1 / second
+            await run_to_lock(bench, name, 1500)
+            await bench.updates(20)
+            bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
+            check_never_locked_long(bench, name, start=mark)
+            check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    await run_all([run(400e6, 500e6, 20, 62), run(500e6, 400e6, 10, 63)])
+
+
+# hysteresis settings
+async def lock_on_first_verification(bench, label):
+    locked = await run_to_lock(bench, label)
+    await bench.updates(20)
+    check_locked_at_period(bench, label)
+    first = bench.first(lambda rec: rec.lock)
+    if first is None:
+        return
+    seen = [k for k in range(bench.release_index, first.index) if verifies(bench.records, k)]
+    bench.check(len(seen) == 1, f"{label}: lock rose after {len(seen)} verifications, expected 1")
+    bench.check(locked is not None, f"{label}: no lock")
+
+
+@cocotb.test()
+async def hyst_limit_zero(dut):
+    """HYST_LIMIT written 0 counts as 1: lock on the first verification, and the replica still holds."""
+    bench = LoopBench(dut, 500e6, seed=64, name="hyst_limit_zero")
+    await bench.start()
+    await bench.write(A_HYST, 0)
+    bench.check(await bench.read(A_HYST) == 0, "HYST_LIMIT did not read back 0")
+    await lock_on_first_verification(bench, "HYST_LIMIT 0")
+    bench.finish()
+
+
+@cocotb.test()
+async def hysteresis_off(dut):
+    """hyst_en = 0 with HYST_LIMIT 3: lock on the first verification."""
+    bench = LoopBench(dut, 500e6, seed=65, name="hysteresis_off")
+    await bench.start()
+    await bench.write(A_CONTROL, 0b001)
+    bench.check(await bench.read(A_CONTROL) == 0b001, "CONTROL did not read back hyst_en = 0")
+    await lock_on_first_verification(bench, "hysteresis off")
+    bench.finish()
+
+
+# enable
+@cocotb.test()
+async def enable_toggled(dut):
+    """enable low while locked parks the master at band 0 code 0 and brings r down; enable high starts over."""
+    bench = LoopBench(dut, 500e6, seed=66, name="enable_toggled")
+    await bench.start()
+    await run_to_lock(bench, "first lock")
+    await bench.updates(10)
+
+    await bench.write(A_CONTROL, 0)
+    mark = len(bench.records)
+    await bench.updates(60)
+    idle = bench.records[mark:]
+    bench.check(not any(rec.lock or rec.rep_valid or rec.lol for rec in idle),
+                "lock, rep_valid or lol with enable low")
+    bench.check(all((rec.band, rec.code) == (0, 0) for rec in idle), "master not parked at band 0 code 0")
+    positions = [rec.r for rec in idle]
+    bench.check(all(after <= before for before, after in zip(positions, positions[1:])) and positions[-1] == 0,
+                f"replica did not slew to 0: {positions[:8]} ... {positions[-1]}")
+
+    await bench.write(A_CONTROL, CONTROL_RUN)
+    await run_to_lock(bench, "after enable", 600)
+    await bench.updates(10)
+    check_locked_at_period(bench, "after enable")
+
+    # a short toggle in the middle of the climb
+    await bench.write(A_CONTROL, 0)
+    await bench.write(A_CONTROL, CONTROL_RUN)
+    climbing = await bench.until(lambda rec: rec.code == 15, 100)
+    bench.check(climbing is not None, "no climb after the second enable")
+    await bench.write(A_CONTROL, 0)
+    await bench.write(A_CONTROL, CONTROL_RUN)
+    await run_to_lock(bench, "after the toggle in the climb", 600)
+    await bench.updates(20)
+    check_locked_at_period(bench, "after the toggle in the climb")
     bench.finish()

@@ -73,6 +73,7 @@ class LoopBench:
         self.resume = Event()
         self.release_index = None
         self.release_ns = None
+        self.protocol_from = 0
         self.tasks = []
 
     # clock and loop
@@ -152,6 +153,8 @@ class LoopBench:
         records = self.records
         k = len(records) - 1
         now = records[k]
+        if k < self.protocol_from:
+            return
 
         codes, bands = list(now.word[2]), list(now.word[3])
         if (codes, bands) != encode_replica_word(now.r, now.rb):
@@ -187,6 +190,18 @@ class LoopBench:
         self.release_ns = self.now_ns()
         # the core leaves reset two clocks later; the register port is live from then on
         await self.updates(3)
+
+    async def reset(self, held_updates=4):
+        """Pulse rst_n with the clock running; the core leaves reset two clocks after it rises."""
+        # rep_retime resets with the logic, so its code jumps without upd and the protocol pauses
+        self.protocol_from = 1 << 30
+        self.dut.rst_n.value = 0
+        self.model.applied_codes = [0] * 8
+        self.model.applied_bands = [0] * 8
+        await self.updates(held_updates)
+        self.dut.rst_n.value = 1
+        await self.updates(3)
+        self.protocol_from = len(self.records) + 2
 
     async def stop(self):
         for task in self.tasks:
