@@ -17,7 +17,8 @@ SWEEP_PERIOD = 5e-9
 SENSITIVITY_POINT = (1, 32)
 SUPPLY_STEP = 5e-3
 POWER_FREQUENCY = 500e6
-WORKERS = 3
+SWEEP_WORKERS = 3
+LONGEST_POINT = (BANDS - 1, CODES - 1)
 
 
 class FigureError(ValueError):
@@ -49,6 +50,23 @@ def band_overlaps(delays):
     spans = band_spans(delays)
     return [(_delay(delays, band, CODES - 1) - _delay(delays, band + 1, 0)) / spans[band]
             for band in range(BANDS - 1)]
+
+
+def band_lsb(delays, band=SWEEP_BAND, elements=ELEMENTS):
+    """Element LSB from the ends of one band: its span over 63 codes and the elements."""
+    return band_spans(delays)[band] / (CODES - 1) / elements
+
+
+def stop_room(delay):
+    """Room after the measured edge enters, for a deck whose longest delay is delay."""
+    return 1.25 * delay + 0.5e-9
+
+
+def sweep_mode(environment=None):
+    value = (os.environ if environment is None else environment).get("LINE_SWEEP", "0")
+    if value not in ("0", "1"):
+        raise FigureError(f"LINE_SWEEP must be 0 or 1, got {value!r}")
+    return value == "1"
 
 
 def lsb_and_dnl(sweep, elements=ELEMENTS):
@@ -118,78 +136,84 @@ def _chunks(items, count):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def run(header, netlist, folder, vdd):
+def run(header, netlist, folder, vdd, sweep=False):
     work = os.path.join(folder, "line")
+    os.makedirs(work, exist_ok=True)
 
-    def delays(job):
-        name, supply, points, options = job
+    def delays(supply, points, name, **options):
         return linechar.line_delays(header, netlist, work, supply, points, name=name, **options)
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        ends = [(band, code) for band in range(BANDS) for code in (0, CODES - 1)]
-        jobs = [(f"ends{index}", vdd, chunk, {}) for index, chunk in enumerate(_chunks(ends, WORKERS))]
-        band_ends = {}
-        for result in pool.map(delays, jobs):
-            band_ends.update(result)
+    # band ends, longest first
+    # The other seven points are run with room sized from the longest, which cuts the idle tail of every
+    # transient. A point that turns out longer loses its tap8 edge and the bench fails.
+    band_ends = delays(vdd, [LONGEST_POINT], "ends_top")
+    rest = [(band, code) for band in range(BANDS) for code in (0, CODES - 1) if (band, code) != LONGEST_POINT]
+    room = min(stop_room(_delay(band_ends, *LONGEST_POINT)), linechar.LONGEST)
+    band_ends.update(delays(vdd, rest, "ends", longest=room))
 
-        # The sweep runs with a shorter low pulse and stop, sized from the band it covers.
-        longest = 1.25 * band_ends[(SWEEP_BAND, CODES - 1)] + 0.5e-9
-        options = {"period": SWEEP_PERIOD, "longest": longest}
+    # supply sensitivity at the sweep's period
+    options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, SWEEP_BAND, CODES - 1))}
+    supplies = (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP)
+    low, high = (delays(supply, [SENSITIVITY_POINT], f"supply{index}", **options)[SENSITIVITY_POINT]
+                 for index, supply in enumerate(supplies))
+
+    # 64-code sweep, only for make line-sweep
+    sweep_delays = {}
+    if sweep:
         codes = [(SWEEP_BAND, code) for code in range(CODES)]
-        jobs = [(f"sweep{index}", vdd, chunk, options) for index, chunk in enumerate(_chunks(codes, WORKERS))]
-        sweep_delays = {}
-        for result in pool.map(delays, jobs):
-            sweep_delays.update(result)
-        sweep = [sweep_delays[point] for point in codes]
+        with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
+            jobs = [pool.submit(delays, vdd, chunk, f"sweep{index}", **options)
+                    for index, chunk in enumerate(_chunks(codes, SWEEP_WORKERS))]
+            for job in jobs:
+                sweep_delays.update(job.result())
+    sweep_list = [sweep_delays[point] for point in sorted(sweep_delays)] if sweep else None
 
-        band, code = lock_point(band_ends, sweep, 1 / POWER_FREQUENCY)
-        power = pool.submit(linechar.line_power, header, netlist, work, vdd, band, code, POWER_FREQUENCY)
-        supplies = (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP)
-        jobs = [(f"supply{index}", supply, [SENSITIVITY_POINT], options) for index, supply in enumerate(supplies)]
-        low, high = (result[SENSITIVITY_POINT] for result in pool.map(delays, jobs))
-        power_watts = power.result()
+    band, code = lock_point(band_ends, sweep_list, 1 / POWER_FREQUENCY)
+    power_watts = linechar.line_power(header, netlist, work, vdd, band, code, POWER_FREQUENCY)
 
     overlaps = band_overlaps(band_ends)
-    element_lsb, dnl = lsb_and_dnl(sweep)
     sensitivity = supply_sensitivity(low, high, *supplies)
+    figures = {
+        "delay_min_ns": band_ends[(0, 0)] * 1e9,
+        "delay_max_ns": band_ends[LONGEST_POINT] * 1e9,
+        "band_overlap_min_pct": min(overlaps) * 100,
+        "lsb_ps": band_lsb(band_ends) * 1e12,
+        "supply_sensitivity": abs(sensitivity),
+        "power_mw": power_watts * 1e3,
+    }
+    if sweep:
+        sweep_lsb, dnl = lsb_and_dnl(sweep_list)
+        figures["sweep_lsb_ps"] = sweep_lsb * 1e12
+        figures["dnl_lsb"] = dnl
 
     with open(os.path.join(work, "line_table.txt"), "w") as handle:
-        handle.write(f"line bench, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, vdd {vdd:.4f} V, schematic\n")
+        mode = "with the 64-code sweep" if sweep else "band ends only"
+        handle.write(f"line bench, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, "
+                     f"temperature {os.environ.get('SIGNOFF_TEMP', 'unnamed')}, vdd {vdd:.4f} V, schematic, {mode}\n")
         handle.write(f"header {header}\nnetlist {netlist}\n")
         handle.write(f"band ends, {linechar.PERIOD * 1e9:g} ns period: band code delay_ns\n")
         for (row_band, row_code), value in sorted(band_ends.items()):
             handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
-        handle.write(f"band {SWEEP_BAND} sweep, {SWEEP_PERIOD * 1e9:g} ns period: band code delay_ns\n")
-        for (row_band, row_code), value in sorted(sweep_delays.items()):
-            handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
+        if sweep:
+            handle.write(f"band {SWEEP_BAND} sweep, {SWEEP_PERIOD * 1e9:g} ns period: band code delay_ns\n")
+            for (row_band, row_code), value in sorted(sweep_delays.items()):
+                handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
         handle.write(f"supply sensitivity at {SENSITIVITY_POINT}: {low * 1e9:.5f} ns at {supplies[0]:.4f} V, "
                      f"{high * 1e9:.5f} ns at {supplies[1]:.4f} V\n")
         handle.write(f"power at {POWER_FREQUENCY / 1e6:g} MHz at band {band} code {code}: {power_watts * 1e3:.4f} mW\n")
 
-    return {
-        "delay_min_ns": band_ends[(0, 0)] * 1e9,
-        "delay_max_ns": band_ends[(BANDS - 1, CODES - 1)] * 1e9,
-        "band_overlap_min_pct": min(overlaps) * 100,
-        "lsb_ps": element_lsb * 1e12,
-        "dnl_lsb": dnl,
-        "supply_sensitivity": abs(sensitivity),
-        "power_mw": power_watts * 1e3,
-    }
+    return figures
 
 
 def main():
     try:
-        figures = run(*_environment())
+        figures = run(*_environment(), sweep=sweep_mode())
     except (FigureError, linechar.LineBenchError) as exc:
         print(f"line bench failed: {exc}", file=sys.stderr)
         return 1
-    print(f"delay_min_ns = {figures['delay_min_ns']:.4f}")
-    print(f"delay_max_ns = {figures['delay_max_ns']:.4f}")
-    print(f"band_overlap_min_pct = {figures['band_overlap_min_pct']:.2f}")
-    print(f"lsb_ps = {figures['lsb_ps']:.3f}")
-    print(f"dnl_lsb = {figures['dnl_lsb']:.3f}")
-    print(f"supply_sensitivity = {figures['supply_sensitivity']:.3f}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
+    digits = {"delay_min_ns": 4, "delay_max_ns": 4, "band_overlap_min_pct": 2}
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits.get(name, 3)}f}")
     return 0
 
 

@@ -32,6 +32,13 @@ BRIDGE_EDGE = 10e-12
 # clk_div8 follows a falling reference edge; the logic's outputs move this long after it
 LOGIC_DELAY = 0.3e-9
 RESET_CYCLES = 0
+LOGIC_STRIDE = 8
+# The short sequence steps the logic's outputs every second reference cycle. rep_retime takes a code
+# within two cycles of upd and holds it, so the windows are those of clk_div8; make retime-long runs
+# the logic's own cadence.
+SHORT_STRIDE = 2
+SHORT_RESET_CYCLES = 1
+SEQUENCES = ("short", "long")
 MAX_STEP_FRACTION = 1 / 100
 LOGIC_HIGH = 0.8
 LOGIC_LOW = 0.2
@@ -133,11 +140,35 @@ def update_sequence(point, other):
     ]
 
 
+@dataclass(frozen=True)
+class Sequence:
+    """Updates of one run, the code held while rst_n is low, and the first update made at the operating point."""
+
+    reset: Update
+    updates: tuple
+    locked_from: int
+    stride: int
+    reset_cycles: int
+
+
+def choose_sequence(point, other, name="short"):
+    """The long sequence warm-starts from code 0 at the logic's cadence. The short one leaves reset at the
+    operating point, so every update is made in the windows of lock, and steps every second cycle."""
+    updates = update_sequence(point, other)
+    if name == "long":
+        return Sequence(Update(0, 0), tuple(updates), 1, LOGIC_STRIDE, RESET_CYCLES)
+    if name == "short":
+        return Sequence(updates[0], tuple(updates[1:]), 0, SHORT_STRIDE, SHORT_RESET_CYCLES)
+    raise RetimeError(f"sequence {name!r} is not one of {', '.join(SEQUENCES)}")
+
+
 # stimulus
 
 @dataclass(frozen=True)
 class Timing:
     period: float
+    stride: int = LOGIC_STRIDE
+    reset_cycles: int = RESET_CYCLES
 
     @property
     def first_rise(self):
@@ -148,24 +179,24 @@ class Timing:
         return self.first_rise + REFERENCE_EDGE / 2 + self.period / 2 + cycle * self.period
 
     def logic_edge(self, divided):
-        """Time at which the logic's outputs move after clk_div8 rising edge m."""
-        return self.reference_fall(8 * divided) + LOGIC_DELAY
+        """Time at which the logic's outputs move after logic clock edge m (clk_div8 at the logic's cadence)."""
+        return self.reference_fall(self.stride * divided) + LOGIC_DELAY
 
     def reset_release(self):
-        return self.logic_edge(RESET_CYCLES)
+        return self.logic_edge(self.reset_cycles)
 
     def data_edge(self, index):
-        return self.logic_edge(RESET_CYCLES + 1 + 3 * index)
+        return self.logic_edge(self.reset_cycles + 1 + 3 * index)
 
     def upd_rise(self, index):
-        return self.logic_edge(RESET_CYCLES + 2 + 3 * index)
+        return self.logic_edge(self.reset_cycles + 2 + 3 * index)
 
     def upd_fall(self, index):
-        return self.logic_edge(RESET_CYCLES + 3 + 3 * index)
+        return self.logic_edge(self.reset_cycles + 3 + 3 * index)
 
     def check(self, index):
         """Last instant the code of update index is held: the logic moves d again right after it."""
-        return self.logic_edge(RESET_CYCLES + 4 + 3 * index) - LOGIC_DELAY
+        return self.logic_edge(self.reset_cycles + 4 + 3 * index) - LOGIC_DELAY
 
     def stop(self, count):
         return self.check(count - 1) + self.period
@@ -187,10 +218,10 @@ def _bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
-def deck(header, netlist, root, timing, updates, waveform):
+def deck(header, netlist, root, timing, updates, waveform, reset=Update(0, 0)):
     """Deck text of one retime run: reference, replica line, rep_retime, logic_io and the logic's outputs."""
     period = timing.period
-    reset_bits = code_bits(Update(0, 0))
+    reset_bits = code_bits(reset)
     strobes = [(0, 0)]
     for index in range(len(updates)):
         strobes += [(timing.upd_rise(index), 1), (timing.upd_fall(index), 0)]
@@ -358,7 +389,7 @@ def supply_power(time, current, vdd, start, stop):
     return mean * vdd
 
 
-def figures(time, waves, timing, updates, vdd):
+def figures(time, waves, timing, updates, vdd, reset=Update(0, 0), locked_from=1):
     """Margins, loaded-code errors, early loads and power of one run."""
     level = vdd / 2
     start = timing.reset_release()
@@ -379,7 +410,7 @@ def figures(time, waves, timing, updates, vdd):
     before, after = least_margins(per_element)
 
     # every update after the warm start begins at the operating point, so its windows are the locked ones
-    delays = [line_delay(rises, timing.upd_rise(index)) for index in range(1, len(updates))]
+    delays = [line_delay(rises, timing.upd_rise(index)) for index in range(locked_from, len(updates))]
     offset = worst_line_offset(delays, timing.period)
     if offset > LINE_TOLERANCE:
         raise RetimeError(f"the line runs at {max(delays) * 1e9:.3f} ns against a period of "
@@ -387,7 +418,7 @@ def figures(time, waves, timing, updates, vdd):
 
     sequence = [code_bits(update) for update in updates]
     errors, early = 0, 0
-    previous = code_bits(Update(0, 0))
+    previous = code_bits(reset)
     for index, expected in enumerate(sequence):
         settled = {LATCHED[net]: sample_at(time, waves[f"v({LATCHED[net]})"], [timing.check(index)])[0]
                    for net in expected}
@@ -426,7 +457,7 @@ def environment():
     return header, netlist, Path(os.environ["SIGNOFF_DIR"]), vdd
 
 
-def run(header, netlist, folder, vdd, frequency):
+def run(header, netlist, folder, vdd, frequency, name="short"):
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / frequency
     try:
@@ -435,13 +466,14 @@ def run(header, netlist, folder, vdd, frequency):
     except linechar.LineBenchError as error:
         raise RetimeError(f"line characterisation failed: {error}") from None
     point, other = operating_points(delays, period)
-    updates = update_sequence(point, other)
-    timing = Timing(period)
+    chosen = choose_sequence(point, other, name)
+    updates = list(chosen.updates)
+    timing = Timing(period, chosen.stride, chosen.reset_cycles)
 
     waveform = folder / "retime.dat"
     if waveform.exists():
         waveform.unlink()
-    text, saved = deck(header, netlist, Path.cwd(), timing, updates, waveform)
+    text, saved = deck(header, netlist, Path.cwd(), timing, updates, waveform, chosen.reset)
     deck_path, log_path = folder / "retime.sp", folder / "retime.log"
     deck_path.write_text(text)
     try:
@@ -455,19 +487,26 @@ def run(header, netlist, folder, vdd, frequency):
         time, waves = read_wrdata(waveform, saved)
     except WaveError as error:
         raise RetimeError(f"{error} (log {log_path})") from None
-    values = figures(time, waves, timing, updates, vdd)
+    values = figures(time, waves, timing, updates, vdd, chosen.reset, chosen.locked_from)
     values["line_band"], values["line_code"] = point
+    values["updates"], values["logic_stride"] = len(updates), chosen.stride
     return values
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--frequency-mhz", type=float, default=600.0, help="reference frequency (default 600)")
-    frequency = parser.parse_args().frequency_mhz * 1e6
+    # signoff runs the bench by a fixed command, so make retime-long picks the sequence through the environment
+    parser.add_argument("--sequence", default=os.environ.get("RETIME_SEQUENCE", "short"),
+                        help="short (default, the sign-off run) or long (the logic's cadence from reset)")
+    arguments = parser.parse_args()
+    frequency = arguments.frequency_mhz * 1e6
     try:
         if not 400e6 <= frequency <= 600e6:
             raise RetimeError(f"reference {frequency / 1e6:g} MHz is outside 400..600 MHz")
-        values = run(*environment(), frequency)
+        if arguments.sequence not in SEQUENCES:
+            raise RetimeError(f"sequence {arguments.sequence!r} is not one of {', '.join(SEQUENCES)}")
+        values = run(*environment(), frequency, arguments.sequence)
     except (RetimeError, WaveError) as error:
         print(f"retime bench failed: {error}", file=sys.stderr)
         return 1

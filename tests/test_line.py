@@ -298,3 +298,119 @@ def test_environment_garbled_supply_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
     with pytest.raises(FigureError, match="SIGNOFF_VDD"):
         line._environment()
+
+
+# LSB from the band ends
+
+def test_band_lsb_known_answer():
+    # band 1 spans 63 * 20 ps, so one element step is 20 ps / 8
+    assert line.band_lsb(linear_line()) == pytest.approx(2.5e-12, rel=1e-9)
+
+
+def test_band_lsb_reads_band_one_only():
+    delays = linear_line()
+    delays[(1, 63)] += 63 * 8e-12
+    delays[(2, 63)] += 63 * 80e-12
+    assert line.band_lsb(delays) == pytest.approx(3.5e-12, rel=1e-9)
+
+
+def test_band_lsb_missing_end_fails():
+    delays = linear_line()
+    del delays[(1, 0)]
+    with pytest.raises(FigureError, match="band 1 code 0"):
+        line.band_lsb(delays)
+
+
+def test_band_lsb_matches_the_sweep_mean_step():
+    delays = linear_line(code_step=24e-12)
+    lsb, _ = line.lsb_and_dnl([delays[(1, code)] for code in range(64)])
+    assert line.band_lsb(delays) == pytest.approx(lsb, rel=1e-9)
+
+
+# mode
+
+@pytest.mark.parametrize("value, expected", [(None, False), ("0", False), ("1", True)])
+def test_sweep_mode(value, expected):
+    environment = {} if value is None else {"LINE_SWEEP": value}
+    assert line.sweep_mode(environment) is expected
+
+
+@pytest.mark.parametrize("value", ["", "yes", "2", " 1"])
+def test_garbled_sweep_mode_fails(value):
+    with pytest.raises(FigureError, match="LINE_SWEEP"):
+        line.sweep_mode({"LINE_SWEEP": value})
+
+
+# the run, with the simulator replaced by a known line
+
+class FakeLine:
+    """Stands in for linechar: delays of linear_line, with every call recorded."""
+
+    def __init__(self, delays, sensitivity=-1.5):
+        self.delays = delays
+        self.sensitivity = sensitivity
+        self.calls = []
+        self.power_point = None
+
+    def line_delays(self, header, netlist, workdir, vdd, points, period=10e-9, longest=9e-9, name="line"):
+        self.calls.append({"name": name, "vdd": vdd, "points": list(points), "period": period, "longest": longest})
+        scale = (vdd / 1.2) ** self.sensitivity
+        return {point: self.delays[point] * scale for point in points}
+
+    def line_power(self, header, netlist, workdir, vdd, band, code, frequency=500e6, name="line_power"):
+        self.power_point = (band, code)
+        return 1.0e-3
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    delays = linear_line()
+    delays[(0, 0)] = 0.9e-9  # lowest point unlike any other, so a swapped end shows
+    stand_in = FakeLine(delays)
+    monkeypatch.setattr(line.linechar, "line_delays", stand_in.line_delays)
+    monkeypatch.setattr(line.linechar, "line_power", stand_in.line_power)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v20_27C")
+    return stand_in
+
+
+def test_run_without_sweep_takes_figures_from_the_band_ends(fake, tmp_path):
+    figures = line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+    assert figures["delay_min_ns"] == pytest.approx(0.9)
+    assert figures["delay_max_ns"] == pytest.approx(1.0 + 1.5 + 63 * 0.02)
+    assert figures["lsb_ps"] == pytest.approx(2.5)
+    assert figures["power_mw"] == pytest.approx(1.0)
+    assert figures["supply_sensitivity"] == pytest.approx(1.5, abs=2e-3)
+    assert "dnl_lsb" not in figures
+    measured = [point for call in fake.calls for point in call["points"]]
+    assert len(measured) == 8 + 2
+    assert not any(call["name"].startswith("sweep") for call in fake.calls)
+    assert (tmp_path / "line" / "line_table.txt").is_file()
+
+
+def test_run_sizes_the_ends_from_the_longest_point(fake, tmp_path):
+    line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+    first, second = fake.calls[0], fake.calls[1]
+    assert first["points"] == [(3, 63)] and first["longest"] == pytest.approx(9e-9)
+    assert (3, 63) not in second["points"] and len(second["points"]) == 7
+    assert second["longest"] == pytest.approx(1.25 * fake.delays[(3, 63)] + 0.5e-9)
+
+
+def test_run_with_sweep_adds_dnl(fake, tmp_path):
+    figures = line.run("h.spice", "n.spice", str(tmp_path), 1.2, sweep=True)
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["sweep_lsb_ps"] == pytest.approx(2.5)
+    swept = sorted(point for call in fake.calls if call["name"].startswith("sweep") for point in call["points"])
+    assert swept == [(1, code) for code in range(64)]
+
+
+def test_run_fails_when_a_band_does_not_grow(fake, tmp_path):
+    fake.delays[(2, 63)] = fake.delays[(2, 0)]
+    with pytest.raises(FigureError, match="band 2"):
+        line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+
+
+def test_run_never_gives_the_ends_more_room_than_the_first_deck(fake, tmp_path):
+    for code in range(64):
+        fake.delays[(3, code)] += 4e-9  # band 3 reaching 7.76 ns
+    line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+    assert fake.calls[1]["longest"] == pytest.approx(9e-9)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -237,3 +238,60 @@ def test_line_delay_fails_without_edges():
         retime.line_delay(rises, PERIOD)
     with pytest.raises(RetimeError, match="no line delay"):
         retime.worst_line_offset([], PERIOD)
+
+
+# sequences
+
+def test_short_sequence_leaves_reset_at_the_operating_point():
+    chosen = retime.choose_sequence((0, 35), (1, 12), "short")
+    assert chosen.reset == Update(280, 0)
+    assert chosen.updates == (Update(283, 0), Update(280, 0), Update(96, 1))
+    assert chosen.locked_from == 0
+    assert chosen.stride == 2
+
+
+def test_long_sequence_is_the_warm_start_at_the_logic_cadence():
+    chosen = retime.choose_sequence((0, 35), (1, 12), "long")
+    assert chosen.reset == Update(0, 0)
+    assert list(chosen.updates) == retime.update_sequence((0, 35), (1, 12))
+    assert chosen.locked_from == 1
+    assert chosen.stride == 8 and chosen.reset_cycles == 0
+
+
+@pytest.mark.parametrize("name", ["medium", "", "Short"])
+def test_unknown_sequence_fails(name):
+    with pytest.raises(RetimeError, match="sequence"):
+        retime.choose_sequence((0, 35), (1, 12), name)
+
+
+def test_unknown_sequence_from_the_environment_fails(monkeypatch, capsys):
+    monkeypatch.setenv("RETIME_SEQUENCE", "medium")
+    monkeypatch.setattr(sys, "argv", ["retime.py"])
+    assert retime.main() == 1
+    assert "medium" in capsys.readouterr().err
+
+
+def test_short_timing_keeps_the_phase_and_steps_every_second_cycle():
+    short, long = retime.Timing(PERIOD, 2, 1), retime.Timing(PERIOD)
+    assert short.upd_rise(0) - short.data_edge(0) == pytest.approx(2 * PERIOD)
+    assert short.upd_fall(0) - short.upd_rise(0) == pytest.approx(2 * PERIOD)
+    assert short.data_edge(1) - short.upd_fall(0) == pytest.approx(2 * PERIOD)
+    assert short.reset_release() == pytest.approx(long.reset_release() + 2 * PERIOD)
+    for instant in (short.data_edge(2), short.upd_rise(1), short.upd_fall(2)):
+        assert (instant - long.data_edge(0)) / PERIOD == pytest.approx(round((instant - long.data_edge(0)) / PERIOD))
+    assert short.stop(3) < long.stop(4) / 3
+
+
+def reset_levels(text):
+    """{net: level at time 0} of the logic's code outputs in a deck."""
+    levels = {}
+    for match in re.finditer(r"^v(b?d\d+)i \S+ 0 pwl\(0 \{vdd\*([01])\}", text, re.M):
+        levels[match[1]] = int(match[2])
+    return levels
+
+
+@pytest.mark.parametrize("reset", [Update(0, 0), Update(8 * 5 + 3, 2)])
+def test_deck_holds_the_reset_code(reset, tmp_path):
+    timing = retime.Timing(PERIOD, 2, 1)
+    text, _ = retime.deck("h.spice", "n.spice", tmp_path, timing, [Update(8 * 6, 1)], tmp_path / "w.dat", reset)
+    assert reset_levels(text) == retime.code_bits(reset)
