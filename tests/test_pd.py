@@ -1,0 +1,320 @@
+"""Tests of the detector offset bisection, the pd bench's settling figures and its Liberty look-up."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pd  # noqa: E402
+import pdchar  # noqa: E402
+from pd import PdBenchError  # noqa: E402
+from pdchar import DetectorBenchError, Stimulus, Try  # noqa: E402
+
+PS = 1e-12
+VDD = 1.2
+PERIOD = 2000 * PS
+
+
+# a known answer through ngspice
+
+def ideal_chain(name, offset, ck_delay, d_delay):
+    """Line nodes, pins behind known RC delays, and an XSPICE flip-flop that reads 1 when d leads by offset."""
+    lines = [f"rck_{name} cksrc ck{name}_line 100", f"cck_{name} ck{name}_line 0 1f",
+             f"rd_{name} dsrc_{name} d{name}_line 100", f"cd_{name} d{name}_line 0 1f"]
+    # a ramp through RC comes out delayed by RC once the ramp is much longer than RC
+    for pin, delay in (("ck", ck_delay), ("d", d_delay)):
+        lines += [f"e{pin}_{name} {pin}a_{name} 0 {pin}{name}_line 0 1", f"r{pin}pin_{name} {pin}a_{name} {pin}_{name} 1k",
+                  f"c{pin}pin_{name} {pin}_{name} 0 {delay / 1e3:g}"]
+    lines += [
+        f"ad_{name} [d_{name}] [dd_{name}] bd_{name}",
+        f".model bd_{name} adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay={10 * PS + offset:g} fall_delay=10p",
+        f"ack_{name} [ck_{name}] [dck_{name}] bck_{name}",
+        f".model bck_{name} adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p",
+        f"aff_{name} dd_{name} dck_{name} null null dq_{name} dqb_{name} ff_{name}",
+        f".model ff_{name} d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p",
+        f"aq_{name} [dq_{name}] [q_{name}] out_{name}",
+        f".model out_{name} dac_bridge out_low=0 out_high={VDD} t_rise=10p t_fall=10p",
+    ]
+    return lines
+
+
+def run_ideal(tmp_path, monkeypatch, chains):
+    # the bridges see an edge only at a time point, so the step near the edges must be far below the answer's tolerance
+    monkeypatch.setattr(pdchar, "FINE_STEP", 0.1 * PS)
+    stimulus = Stimulus(PERIOD)
+    circuit = pdchar.source_lines(stimulus, VDD)
+    for name, (offset, ck_delay, d_delay) in chains.items():
+        circuit += [pdchar.data_source(name, stimulus, VDD), *ideal_chain(name, offset, ck_delay, d_delay)]
+    # XSPICE devices keep their event times from one transient to the next, so each run starts with a reset
+    text = pdchar.bisection_deck("* ideal detectors", [], circuit, stimulus, VDD, tuple(chains), before=["reset"])
+    stdout, log = pdchar.run_deck(text, tmp_path, "ideal")
+    return pdchar.results_from(stdout, log, tuple(chains), VDD, PERIOD)
+
+
+def test_known_offsets_and_signs(tmp_path, monkeypatch):
+    # pd: d must lead by 3 ps at the pins, and tap0's pin is 5 ps later than tap8's, so -2 ps at the nodes
+    # mon: d may lag by 4 ps at the pins, and tap0's pin is 3 ps earlier, so -1 ps at the nodes
+    results = run_ideal(tmp_path, monkeypatch, {"pd": (3 * PS, 7 * PS, 2 * PS), "mon": (-4 * PS, 2 * PS, 5 * PS)})
+    assert results["pd"].pin_offset == pytest.approx(3 * PS, abs=0.25 * PS)
+    assert results["pd"].offset == pytest.approx(-2 * PS, abs=0.25 * PS)
+    assert results["mon"].pin_offset == pytest.approx(-4 * PS, abs=0.25 * PS)
+    assert results["mon"].offset == pytest.approx(-1 * PS, abs=0.25 * PS)
+    for result in results.values():
+        assert abs(result.hysteresis) < 0.2 * PS
+        assert 30 * PS < result.clock_to_q < 60 * PS
+
+
+def test_offset_outside_the_bracket_fails(tmp_path, monkeypatch):
+    with pytest.raises(DetectorBenchError, match="both decisions"):
+        run_ideal(tmp_path, monkeypatch, {"pd": (75 * PS, 2 * PS, 2 * PS)})
+
+
+# stimulus
+
+def test_stimulus_puts_the_data_edge_lead_before_the_clock():
+    stimulus = Stimulus(PERIOD)
+    clock = stimulus.points([0.0] * 4, VDD)
+    data = stimulus.points([0.0, 5 * PS, 0.0, -7 * PS], VDD)
+    # the 50% point of a rising source edge is the middle of its ramp
+    for cycle, lead in ((1, 5 * PS), (3, -7 * PS)):
+        slot = stimulus.cycle_slots(cycle)[0]
+        middle = (data[slot] + data[slot + 2]) / 2
+        clock_middle = (clock[slot] + clock[slot + 2]) / 2
+        assert clock_middle - middle == pytest.approx(lead)
+        assert clock_middle == pytest.approx(stimulus.edge(cycle))
+        assert data[slot + 1] == 0 and data[slot + 3] == VDD
+
+
+def test_prep_cycles_sit_either_side_of_the_tests():
+    assert pdchar.plan_leads("pd", 20e-12) == ["lead_pd_0 - 2e-11", "lead_pd_0", "lead_pd_1 + 2e-11", "lead_pd_1"]
+
+
+def test_overlapping_edges_fail():
+    with pytest.raises(DetectorBenchError, match="overlap"):
+        Stimulus(PERIOD).points([0.0, 0.9 * PERIOD, 0.0, 0.0], VDD)
+
+
+# reading and the decision point
+
+def tries_from_curve(point, leads, skew=4 * PS):
+    """Tries at the given node leads of a detector whose decision turns at point, with a pin skew."""
+    return [Try(lead, lead + skew, lead, VDD if lead > point else 0.0) for lead in leads]
+
+
+def bisection_leads(point, low=-60 * PS, high=60 * PS, steps=11):
+    leads = [low]
+    for _ in range(steps):
+        middle = (low + high) / 2
+        leads.append(middle)
+        low, high = (low, middle) if middle > point else (middle, high)
+    return leads
+
+
+@pytest.mark.parametrize("point", [-13.1 * PS, 2.37 * PS])
+def test_decision_point_of_a_synthetic_curve(point):
+    tries = tries_from_curve(point, bisection_leads(point))
+    assert pdchar.decision_point(tries, VDD) == pytest.approx(point, abs=0.06 * PS)
+    assert pdchar.pin_point(tries, point) == pytest.approx(point + 4 * PS)
+
+
+def test_decision_point_needs_both_decisions():
+    tries = tries_from_curve(-70 * PS, bisection_leads(-70 * PS))
+    with pytest.raises(DetectorBenchError, match="both decisions"):
+        pdchar.decision_point(tries, VDD)
+
+
+def test_decision_point_refuses_a_non_monotonic_curve():
+    tries = tries_from_curve(0.0, [-2 * PS, -1 * PS, 1 * PS]) + [Try(2 * PS, 6 * PS, 2 * PS, 0.0)]
+    with pytest.raises(DetectorBenchError, match="monotonic"):
+        pdchar.decision_point(tries, VDD)
+
+
+def test_decision_point_refuses_a_wide_bracket():
+    tries = tries_from_curve(0.0, [-1 * PS, 1 * PS])
+    with pytest.raises(DetectorBenchError, match="wide"):
+        pdchar.decision_point(tries, VDD)
+
+
+def test_pin_point_refuses_a_moving_skew():
+    tries = [Try(0, 0, 0, 0.0), Try(1 * PS, 2 * PS, 1 * PS, VDD)]
+    with pytest.raises(DetectorBenchError, match="skew"):
+        pdchar.pin_point(tries, 0.5 * PS)
+
+
+LOG = """@try pd 0 0 -3E-11 -2.1E-11 -3.0E-11 1E-05
+@try pd 1 0 -3E-11 -2.1E-11 -3.0E-11 2E-05
+@clk pd 2.4E-10 3.5E-10
+@try pd 0 1 0 9E-12 0 1.2
+@try pd 1 1 0 9E-12 0 1.2
+"""
+
+
+def test_read_tries_and_clock_to_q_in_both_orders():
+    tries, clock_to_q = pdchar.read_tries(LOG, ("pd",))
+    assert [found.q for found in tries[("pd", 0)]] == [1e-5, 1.2]
+    assert tries[("pd", 1)][1] == Try(0.0, 9e-12, 0.0, 1.2)
+    result = pdchar.DetectorResult(0, 0, 0, 0, *clock_to_q["pd"])
+    assert result.clock_to_q == pytest.approx(350e-12)
+    assert pdchar.DetectorResult(0, 0, 0, 0, 350e-12, 240e-12).clock_to_q == pytest.approx(350e-12)
+
+
+@pytest.mark.parametrize("broken, message", [
+    (LOG.replace("-2.1E-11 -3.0E-11 1E-05", "$&pin_pd_0 -3.0E-11 1E-05"), "measure failed"),
+    (LOG.replace("@try pd 1 1 0 9E-12 0 1.2", "@try pd 1 1 0 9E-12 1.2"), "expected 5"),
+    (LOG.replace("@clk pd 2.4E-10 3.5E-10\n", ""), "clock-to-q"),
+    (LOG.replace("@try pd 1 0", "@try pq 1 0"), "unknown detector"),
+    ("\n".join(line for line in LOG.splitlines() if not line.startswith("@try pd 1")), "no tries"),
+])
+def test_garbled_log_fails(broken, message):
+    with pytest.raises(DetectorBenchError, match=message):
+        pdchar.read_tries(broken, ("pd",))
+
+
+def test_offset_is_the_mean_of_the_two_histories():
+    result = pdchar.DetectorResult(-13 * PS, -12 * PS, -4 * PS, -3 * PS, 240 * PS, 350 * PS)
+    assert result.offset == pytest.approx(-12.5 * PS)
+    assert result.pin_offset == pytest.approx(-3.5 * PS)
+    assert result.hysteresis == pytest.approx(1 * PS)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(DetectorBenchError, match="missing file"):
+        pdchar.detector_offsets(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.14, PERIOD)
+
+
+@pytest.mark.parametrize("vdd, period", [(1.14, 1e-6), (0.0, PERIOD), (float("nan"), PERIOD)])
+def test_bad_supply_or_period_fails(tmp_path, vdd, period):
+    with pytest.raises(DetectorBenchError):
+        pdchar.check_inputs(tmp_path / "header.spice", tmp_path / "cells.spice", vdd, period)
+
+
+# settling figures
+
+def ramp_wave(times, levels, step=1 * PS):
+    """A piecewise linear waveform sampled every step through (time, level) corners."""
+    time = np.arange(times[0], times[-1] + step / 2, step)
+    return time, np.interp(time, times, levels)
+
+
+def test_settle_instant_known_answer():
+    # q climbs to 0.5 V, stalls, then finishes; 90% of 1.2 V is crossed at 600 ps
+    time, q = ramp_wave([0, 100 * PS, 500 * PS, 620 * PS, 1000 * PS], [0, 0.5, 0.5, 1.2, 1.2])
+    instant = pd.settle_instant(time, q, VDD, 0, 900 * PS, True)
+    assert instant == pytest.approx(500 * PS + 0.58 / 0.7 * 120 * PS, abs=0.5 * PS)
+
+
+def test_settle_instant_takes_the_last_entry():
+    time, q = ramp_wave([0, 100 * PS, 200 * PS, 300 * PS, 400 * PS, 1000 * PS], [1.2, 0.0, 0.0, 0.5, 0.0, 0.0])
+    assert pd.settle_instant(time, q, VDD, 0, 900 * PS, False) == pytest.approx(400 * PS - 0.12 / 0.5 * 100 * PS,
+                                                                            abs=0.5 * PS)
+
+
+def test_unsettled_output_gives_none():
+    time, q = ramp_wave([0, 100 * PS, 1000 * PS], [0, 0.7, 0.7])
+    assert pd.settle_instant(time, q, VDD, 0, 900 * PS, True) is None
+
+
+def test_transition_known_answer():
+    time, q = ramp_wave([0, 100 * PS, 200 * PS, 1000 * PS], [0, 0, 1.2, 1.2])
+    assert pd.transition(time, q, VDD, 0, 900 * PS, True) == pytest.approx(60 * PS, abs=0.5 * PS)
+    with pytest.raises(PdBenchError, match="fall"):
+        pd.transition(time, q, VDD, 0, 900 * PS, False)
+
+
+def test_sample_delay_known_answer():
+    period = 1 / 600e6
+    tap0 = [100 * PS + k * period for k in range(20)]
+    clock = [100 * PS + k * period + 1240 * PS for k in (2, 10, 18)]
+    assert pd.sample_delay(tap0, clock, period) == pytest.approx(1240 * PS)
+
+
+def test_sample_delay_needs_a_steady_divider():
+    period = 1 / 600e6
+    tap0 = [k * period for k in range(20)]
+    with pytest.raises(PdBenchError, match="eight periods"):
+        pd.sample_delay(tap0, [1.2e-9 + 2 * period, 1.2e-9 + 9 * period], period)
+    with pytest.raises(PdBenchError, match="two are needed"):
+        pd.sample_delay(tap0, [1.2e-9], period)
+
+
+def decision(rising, settle, setup):
+    return pd.Decision(rising, 1 * PS if rising else -1 * PS, settle, True, setup)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [((700, 150), (600, 160), -10), ((600, 160), (700, 150), -10)])
+def test_worst_margin_in_both_orders(rise, fall, worst):
+    # sample 840 ps after tap0: 840 - 150 - 700 = -10 and 840 - 160 - 600 = 80
+    settling = pd.Settling(840 * PS, decision(True, rise[0] * PS, rise[1] * PS), decision(False, fall[0] * PS, fall[1] * PS),
+                           0.0)
+    assert settling.margin == pytest.approx(worst * PS)
+
+
+@pytest.mark.parametrize("margins", [[], [1.0, float("nan")], [None]])
+def test_worst_margin_refuses_garbage(margins):
+    with pytest.raises(PdBenchError):
+        pd.worst_margin(margins)
+
+
+# Liberty
+
+LIBERTY = """library (test) {
+  lu_table_template (CONSTRAINT_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  cell (sg13g2_dfrbp_1) {
+    pin (D) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_2x2) { index_1 ("0.1, 0.3"); index_2 ("0.1, 0.3"); values ("9, 9", "9, 9"); }
+        fall_constraint (CONSTRAINT_2x2) { index_1 ("0.1, 0.3"); index_2 ("0.1, 0.3"); values ("9, 9", "9, 9"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.1, 0.3");
+          values ( \\
+            "0.10, 0.06", \\
+            "0.20, 0.16" \\
+          );
+        }
+        fall_constraint (CONSTRAINT_2x2) { index_1 ("0.1, 0.3"); index_2 ("0.1, 0.3"); values ("0.12, 0.08", "0.22, 0.18"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_setup_table_skips_hold_and_interpolates():
+    tables = pd.setup_tables(LIBERTY, "sg13g2_dfrbp_1")
+    # data slew 0.2 ns, clock slew 0.1 ns: halfway down the first column
+    assert pd.lookup(tables["rise"], 0.2, 0.1) == pytest.approx(0.15)
+    assert pd.lookup(tables["fall"], 0.1, 0.2) == pytest.approx(0.10)
+    # swapped slews give another value, so a swapped index would show
+    assert pd.lookup(tables["rise"], 0.1, 0.2) == pytest.approx(0.08)
+    # below the table the value is extrapolated, as timers do
+    assert pd.lookup(tables["rise"], 0.0, 0.1) == pytest.approx(0.05)
+
+
+def test_setup_table_missing_cell_or_swapped_template_fails():
+    with pytest.raises(PdBenchError, match="no setup_rising"):
+        pd.setup_tables(LIBERTY, "sg13g2_dfrbpq_1")
+    swapped = LIBERTY.replace("variable_1 : constrained_pin_transition", "variable_1 : related_pin_transition")
+    with pytest.raises(PdBenchError, match="data slew first"):
+        pd.setup_tables(swapped, "sg13g2_dfrbp_1")
+
+
+def test_kit_setup_is_in_range():
+    # the kit's typical tables give about 0.1 ns for fast edges; slow is larger than fast
+    typical = pd.setup_time("tt", "rise", 60 * PS, 60 * PS)
+    assert 50 * PS < typical < 250 * PS
+    assert pd.setup_time("ss", "rise", 60 * PS, 60 * PS) > pd.setup_time("ff", "rise", 60 * PS, 60 * PS)
+    with pytest.raises(PdBenchError, match="process"):
+        pd.setup_time("sf", "rise", 60 * PS, 60 * PS)
