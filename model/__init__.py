@@ -3,10 +3,12 @@
 from .params import LineParams, load_params
 from .loop import (
     LoopModel,
+    band_reach,
     best_replica_code,
     decode_replica_word,
     encode_replica_word,
     element_delay,
+    lock_band,
     lock_code,
     master_delay,
     replica_delay,
@@ -17,11 +19,13 @@ from .loop import (
 __all__ = [
     "LineParams",
     "LoopModel",
+    "band_reach",
     "best_replica_code",
     "decode_replica_word",
     "element_delay",
     "encode_replica_word",
     "load_params",
+    "lock_band",
     "lock_code",
     "master_delay",
     "replica_delay",

@@ -4,7 +4,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from .loop import lock_code
+from .loop import band_reach, lock_code
 from .params import load_params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,14 +24,16 @@ def rtl_sources():
     return sources
 
 
-def warm_parameters(params):
-    """Preset eight codes below the 500 MHz lock, in the lowest band that holds the lock and the preset."""
+def warm_parameters(params, offset=WARM_OFFSET_CODES):
+    """Preset offset codes below the 500 MHz lock, in the lowest band that holds the lock and the preset."""
+    if isinstance(offset, bool) or not isinstance(offset, int) or offset < 1:
+        raise ValueError(f"the warm-start offset must be a positive number of codes, got {offset!r}")
     for band in range(4):
         code = lock_code(params, band, 1 / WARM_FREQUENCY)
-        floor = 0 if band == 0 else 2
-        if code is not None and floor <= code - WARM_OFFSET_CODES and code <= 61:
-            return {"WARM_START": 1, "PRESET_BAND": band, "PRESET_CODE": code - WARM_OFFSET_CODES}
-    raise RuntimeError("no band holds the 500 MHz lock eight codes above a warm-start preset")
+        floor, ceiling = band_reach(band)
+        if code is not None and floor <= code - offset and code <= ceiling:
+            return {"WARM_START": 1, "PRESET_BAND": band, "PRESET_CODE": code - offset}
+    raise RuntimeError(f"no band holds the 500 MHz lock {offset} codes above a warm-start preset")
 
 
 def read_results(path):
@@ -50,7 +52,7 @@ def read_results(path):
     return results
 
 
-def run_cases(work_dir, params_path, cases=None, figures_path=None):
+def run_cases(work_dir, params_path, cases=None, figures_path=None, warm_offset=WARM_OFFSET_CODES):
     """Build and run the closed-loop cases; returns [(name, passed)]."""
     from cocotb_tools.runner import get_runner
 
@@ -60,7 +62,7 @@ def run_cases(work_dir, params_path, cases=None, figures_path=None):
         if path not in sys.path:
             sys.path.insert(0, path)
 
-    environment = {"DABTAP_PARAMS": str(Path(params_path).resolve())}
+    environment = {"DABTAP_PARAMS": str(Path(params_path).resolve()), "DABTAP_WARM_OFFSET": str(warm_offset)}
     if figures_path is not None:
         figures_path = Path(figures_path).resolve()
         figures_path.unlink(missing_ok=True)
@@ -76,7 +78,7 @@ def run_cases(work_dir, params_path, cases=None, figures_path=None):
     # a line that cannot hold the warm start still runs the other cases
     builds = {
         "default": ({}, [name for name in wanted if name not in WARM_BUILD_CASES]),
-        "warm": (warm_parameters(params) if warm_cases else {}, warm_cases),
+        "warm": (warm_parameters(params, warm_offset) if warm_cases else {}, warm_cases),
     }
 
     results = []

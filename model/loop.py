@@ -1,11 +1,12 @@
 """The loop model per update k, written as its equations.
 
-    D_m[k]   = d0(b[k]) + sum_i w_i(b) * bit_i(c[k])
+    D_m[k]   = d0(b[k]) + sum_i w_i(b) * bit_i(c[k]) + corr(b[k], c[k])
     x[k]     = T[k] - D_m[k-1] - off_pd + n_pd[k]
     pd_q[k]  = sq(x[k]);   hc_q[k] = sq(T[k] - 3/8 * D_m[k-1])
     D_r[k]   = sum_e d_el(rb_e, c_e), codes as rep_retime applied them
     mon_q[k] = sq(T[k] - D_r[k] - off_mon + n_mon[k])
 
+corr is the measured line minus the bit model, exact at a measured code and interpolated between them.
 sq(x) is 1 when x mod T lies in [0, T/2): the detector saw tap8 high at tap0's edge, so the line is short.
 """
 
@@ -18,8 +19,10 @@ ORDER = (1, 5, 3, 7, 2, 6, 4, 8)
 
 
 def master_delay(params, band, code):
-    bits = [(code >> i) & 1 for i in range(6)]
-    return params.d0_s[band] + sum(w * bit for w, bit in zip(params.w_s[band], bits))
+    # the measured line where there is a point, else the bit model joined to its measured neighbours
+    if not (0 <= band <= 3 and 0 <= code <= CODE_MAX):
+        raise ValueError(f"band {band} code {code} is outside bands 0..3 and codes 0..{CODE_MAX}")
+    return params.curve_s[band][code]
 
 
 def element_delay(params, band, code):
@@ -68,6 +71,22 @@ def lock_code(params, band, period):
     for code in range(CODE_MAX + 1):
         if master_delay(params, band, code) >= threshold:
             return code
+    return None
+
+
+def band_reach(band):
+    """Floor and ceiling of the sequencer's code in a band."""
+    return (0 if band == 0 else 2), (CODE_MAX if band == 3 else 61)
+
+
+def lock_band(params, period):
+    """(band, code) where a cold start locks: the lowest band whose lock code is above its floor and
+    not above its ceiling, because the sweep leaves a band at the ceiling and enters the next at 2."""
+    for band in range(4):
+        code = lock_code(params, band, period)
+        floor, ceiling = band_reach(band)
+        if code is not None and floor < code <= ceiling:
+            return band, code
     return None
 
 

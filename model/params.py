@@ -2,11 +2,12 @@
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 BANDS = 4
 BITS = 6
+CODES = 1 << BITS
 
 
 @dataclass(frozen=True)
@@ -19,6 +20,39 @@ class LineParams:
     noise_sigma_s: float
     edge_window_s: float
     source: str
+    # Per band, (code, measured line minus bit model) pairs, sorted by code. We keep the difference
+    # rather than the measured delay so that a case which moves a band's d0 moves its measured codes too.
+    corrections_s: tuple = ((),) * BANDS
+    curve_s: tuple = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        curves = []
+        for band in range(BANDS):
+            joins = self.corrections_s[band]
+            curves.append(tuple(bit_model(self.d0_s[band], self.w_s[band], code) + correction(joins, code)
+                                for code in range(CODES)))
+        object.__setattr__(self, "curve_s", tuple(curves))
+
+
+def correction(joins, code):
+    """Measured minus bit model at code: exact at a measured code, held beyond the outermost ones,
+    and linear between two neighbours so that no step appears halfway between them."""
+    if not joins:
+        return 0.0
+    below = [join for join in joins if join[0] <= code]
+    above = [join for join in joins if join[0] >= code]
+    if not below:
+        return above[0][1]
+    if not above:
+        return below[-1][1]
+    (low, low_shift), (high, high_shift) = below[-1], above[0]
+    if low == high:
+        return low_shift
+    return low_shift + (high_shift - low_shift) * (code - low) / (high - low)
+
+
+def bit_model(d0, weights, code):
+    return d0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
 
 
 def _number(table, key, where, positive=False):
@@ -30,6 +64,45 @@ def _number(table, key, where, positive=False):
     if positive and value <= 0:
         raise ValueError(f"{where}: field '{key}' must be positive, got {value!r}")
     return float(value)
+
+
+def _index(value, top, name, where):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+        raise ValueError(f"{where}: {name} must be an integer from 0 to {top}, got {value!r}")
+    return value
+
+
+def measured_corrections(entries, d0, weights, where):
+    """Check the measured [band, code, line_delay_s] entries and turn them into per-band corrections."""
+    if not isinstance(entries, list):
+        raise ValueError(f"{where}: 'measured' must be a list of [band, code, line_delay_s] entries")
+    delays = {}
+    for index, entry in enumerate(entries):
+        label = f"{where}: measured entry {index}"
+        if not isinstance(entry, list) or len(entry) != 3:
+            raise ValueError(f"{label}: expected [band, code, line_delay_s], got {entry!r}")
+        band = _index(entry[0], BANDS - 1, "band", label)
+        code = _index(entry[1], CODES - 1, "code", label)
+        delay = _number({"line_delay_s": entry[2]}, "line_delay_s", label, positive=True)
+        if (band, code) in delays:
+            raise ValueError(f"{label}: band {band} code {code} is measured twice")
+        # a unit slip (ns for s) or a foreign line would otherwise pass as a huge correction
+        model = bit_model(d0[band], weights[band], code)
+        if not model / 2 < delay < 2 * model:
+            raise ValueError(f"{label}: band {band} code {code} measured {delay:g} s, "
+                             f"more than a factor of two from the bit model's {model:g} s")
+        delays[(band, code)] = delay
+
+    corrections = []
+    for band in range(BANDS):
+        codes = sorted(code for b, code in delays if b == band)
+        for low, high in zip(codes, codes[1:]):
+            if not delays[(band, high)] > delays[(band, low)]:
+                raise ValueError(f"{where}: measured band {band} is not monotonic: code {low} "
+                                 f"{delays[(band, low)]:g} s, code {high} {delays[(band, high)]:g} s")
+        corrections.append(tuple((code, delays[(band, code)] - bit_model(d0[band], weights[band], code))
+                                 for code in codes))
+    return tuple(corrections)
 
 
 def params_from_dict(table, where="parameters"):
@@ -59,6 +132,10 @@ def params_from_dict(table, where="parameters"):
     if noise_sigma_s < 0:
         raise ValueError(f"{where}: field 'noise_sigma_s' must not be negative, got {noise_sigma_s!r}")
 
+    corrections = ((),) * BANDS
+    if "measured" in table:
+        corrections = measured_corrections(table["measured"], d0, weights, where)
+
     return LineParams(
         d0_s=tuple(d0),
         w_s=tuple(weights),
@@ -68,6 +145,7 @@ def params_from_dict(table, where="parameters"):
         noise_sigma_s=noise_sigma_s,
         edge_window_s=_number(table, "edge_window_s", where) if "edge_window_s" in table else 1e-14,
         source=str(table.get("source", "unknown")),
+        corrections_s=corrections,
     )
 
 

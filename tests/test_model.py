@@ -1,5 +1,6 @@
 """Known answers for the loop model's equations and its parameter loader."""
 
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -9,8 +10,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import (LoopModel, best_replica_code, decode_replica_word, encode_replica_word, load_params,
-                   lock_code, master_delay, replica_delay, settling_updates, square)  # noqa: E402
+from model import (LoopModel, best_replica_code, decode_replica_word, element_delay, encode_replica_word,
+                   load_params, lock_band, lock_code, master_delay, replica_delay, settling_updates,
+                   square)  # noqa: E402
 from model.params import params_from_dict  # noqa: E402
 
 PS = 1e-12
@@ -58,6 +60,116 @@ def test_replica_steps_one_element_lsb(params):
     low = replica_delay(params, *encode_replica_word(8 * 17 + 3, 2))
     high = replica_delay(params, *encode_replica_word(8 * 17 + 4, 2))
     assert high - low == pytest.approx(10 * PS / 8)
+
+
+# measured codes
+def bits(band, code):
+    return (1.0 + 0.5 * band) * NS + sum(w * PS for bit, w in enumerate((10, 20, 40, 80, 160, 320)) if code >> bit & 1)
+
+
+def test_a_measured_code_is_returned_as_measured():
+    params = params_from_dict(table(measured=[[1, 20, bits(1, 20) + 7 * PS]]))
+    assert master_delay(params, 1, 20) == pytest.approx(bits(1, 20) + 7 * PS)
+    assert element_delay(params, 1, 20) == pytest.approx((bits(1, 20) + 7 * PS) / 8)
+    assert replica_delay(params, *encode_replica_word(8 * 20, 1)) == pytest.approx(bits(1, 20) + 7 * PS)
+
+
+def test_both_sides_of_a_measured_code_join_it():
+    params = params_from_dict(table(measured=[[1, 20, bits(1, 20) + 7 * PS]]))
+    assert master_delay(params, 1, 19) == pytest.approx(bits(1, 19) + 7 * PS)
+    assert master_delay(params, 1, 21) == pytest.approx(bits(1, 21) + 7 * PS)
+    assert master_delay(params, 1, 0) == pytest.approx(bits(1, 0) + 7 * PS)
+    assert master_delay(params, 1, 63) == pytest.approx(bits(1, 63) + 7 * PS)
+
+
+def test_a_band_without_measured_codes_keeps_the_bit_model():
+    params = params_from_dict(table(measured=[[1, 20, bits(1, 20) + 7 * PS]]))
+    for band in (0, 2, 3):
+        for code in (0, 19, 20, 21, 63):
+            assert master_delay(params, band, code) == pytest.approx(bits(band, code))
+
+
+def test_between_two_measured_codes_the_shift_is_blended():
+    params = params_from_dict(table(measured=[[0, 10, bits(0, 10) + 4 * PS], [0, 14, bits(0, 14) - 8 * PS]]))
+    assert master_delay(params, 0, 10) == pytest.approx(bits(0, 10) + 4 * PS)
+    assert master_delay(params, 0, 11) == pytest.approx(bits(0, 11) + 1 * PS)
+    assert master_delay(params, 0, 13) == pytest.approx(bits(0, 13) - 5 * PS)
+    assert master_delay(params, 0, 14) == pytest.approx(bits(0, 14) - 8 * PS)
+    assert master_delay(params, 0, 9) == pytest.approx(bits(0, 9) + 4 * PS)
+    assert master_delay(params, 0, 15) == pytest.approx(bits(0, 15) - 8 * PS)
+
+
+def test_curve_stays_monotonic_where_the_bit_model_runs_long():
+    # the single bits add up to 60 ps more than the line's code 63, as a real band can
+    measured = [[0, 63, bits(0, 63) - 60 * PS], [0, 40, bits(0, 40) - 30 * PS], [0, 41, bits(0, 41) - 31 * PS]]
+    params = params_from_dict(table(measured=measured))
+    curve = [master_delay(params, 0, code) for code in range(64)]
+    assert all(high > low for low, high in zip(curve, curve[1:]))
+    assert lock_code(params, 0, bits(0, 41) - 31 * PS) == 41
+
+
+def test_moving_d0_moves_the_measured_codes_too():
+    params = params_from_dict(table(measured=[[0, 5, bits(0, 5) + 3 * PS]]))
+    moved = dataclasses.replace(params, d0_s=(params.d0_s[0] + 50 * PS,) + params.d0_s[1:])
+    assert master_delay(moved, 0, 5) == pytest.approx(bits(0, 5) + 53 * PS)
+    assert master_delay(moved, 0, 6) == pytest.approx(bits(0, 6) + 53 * PS)
+    assert master_delay(moved, 1, 5) == pytest.approx(bits(1, 5))
+
+
+@pytest.mark.parametrize("measured, message", [
+    ([[4, 10, 1.2 * NS]], "band must be"),
+    ([[0, 64, 1.2 * NS]], "code must be"),
+    ([[0, -1, 1.2 * NS]], "code must be"),
+    ([[True, 10, 1.2 * NS]], "band must be"),
+    ([[0, 10.0, 1.2 * NS]], "code must be"),
+    ([[0, 10, -1.2 * NS]], "positive"),
+    ([[0, 10, "1.2 ns"]], "finite number"),
+    ([[0, 10]], "expected"),
+    ([[0, 10, 1.2]], "factor of two"),
+    ([[0, 10, 1.1 * NS], [0, 10, 1.1 * NS]], "twice"),
+    ({"0": 1.2 * NS}, "list"),
+])
+def test_garbled_measured_entries_fail(measured, message):
+    with pytest.raises(ValueError, match=message):
+        params_from_dict(table(measured=measured))
+
+
+def test_non_monotonic_measured_band_fails():
+    measured = [[2, 30, bits(2, 30)], [2, 31, bits(2, 30) - 1 * PS], [0, 5, bits(0, 5)]]
+    with pytest.raises(ValueError, match="band 2 is not monotonic: code 30"):
+        params_from_dict(table(measured=measured))
+    # in either order of the entries
+    with pytest.raises(ValueError, match="band 2 is not monotonic"):
+        params_from_dict(table(measured=measured[::-1]))
+    equal = [[2, 30, bits(2, 30)], [2, 31, bits(2, 30)]]
+    with pytest.raises(ValueError, match="not monotonic"):
+        params_from_dict(table(measured=equal))
+
+
+def test_master_delay_rejects_a_code_outside_the_band(params):
+    with pytest.raises(ValueError, match="outside"):
+        master_delay(params, 0, 64)
+    with pytest.raises(ValueError, match="outside"):
+        master_delay(params, 4, 0)
+    with pytest.raises(ValueError, match="outside"):
+        master_delay(params, 0, -1)
+
+
+def test_lock_band_is_the_lowest_band_with_the_lock_inside_its_reach(params):
+    # band 0 reaches 1.63 ns at code 63: 1.6 ns locks there, 1.62 ns would need code 62, above the ceiling
+    assert lock_band(params, master_delay(params, 0, 30) - 1 * PS) == (0, 30)
+    period = master_delay(params, 0, 62) - 1 * PS
+    assert lock_code(params, 0, period) == 62
+    assert lock_band(params, period) == (1, lock_code(params, 1, period))
+    # with a gap above band 0, a lock at band 1 code 2 is out of reach: the sweep enters band 1 there
+    gapped = table()
+    gapped["bands"][1]["d0_s"] = 1.7 * NS
+    gapped = params_from_dict(gapped)
+    period = master_delay(gapped, 1, 2) - 1 * PS
+    assert lock_code(gapped, 1, period) == 2
+    assert lock_band(gapped, period) is None
+    assert lock_band(gapped, master_delay(gapped, 1, 3) - 1 * PS) == (1, 3)
+    assert lock_band(params, 10 * NS) is None
 
 
 # replica word

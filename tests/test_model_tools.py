@@ -116,3 +116,56 @@ def test_warm_preset_is_eight_codes_below_the_500_mhz_lock():
     with pytest.raises(RuntimeError, match="no band"):
         warm_parameters(params_from_dict({"bands": bands, "element_lsb_s": 0.6e-12, "off_pd_s": 0.0,
                                           "off_mon_s": 0.0, "noise_sigma_s": 0.0}))
+
+
+def test_warm_preset_follows_the_offset():
+    from model import load_params, lock_code
+    from model.cosim import warm_parameters
+
+    synthetic = load_params(ROOT / "model" / "params_synthetic.json")
+    lock = lock_code(synthetic, 0, 2e-9)
+    assert warm_parameters(synthetic, 6) == {"WARM_START": 1, "PRESET_BAND": 0, "PRESET_CODE": lock - 6}
+    assert warm_parameters(synthetic, lock) == {"WARM_START": 1, "PRESET_BAND": 0, "PRESET_CODE": 0}
+    for bad in (0, -6, 6.0, True):
+        with pytest.raises(ValueError, match="offset"):
+            warm_parameters(synthetic, bad)
+
+
+class FakeRunner:
+    """Stands in for cocotb's Icarus runner and reports every requested case as passed."""
+
+    def __init__(self):
+        self.builds = []
+        self.tests = []
+
+    def build(self, **settings):
+        self.builds.append(settings)
+
+    def test(self, testcase, build_dir, extra_env, **settings):
+        self.tests.append((list(testcase), dict(extra_env)))
+        cases = "".join(f'<testcase name="{name}" classname="loop_cases"/>' for name in testcase)
+        path = Path(build_dir) / "results.xml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"<testsuites><testsuite>{cases}</testsuite></testsuites>")
+        return path
+
+
+def test_run_cases_passes_the_warm_offset(tmp_path, monkeypatch):
+    import cocotb_tools.runner
+    from model.cosim import run_cases
+
+    runner = FakeRunner()
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda simulator: runner)
+    params = ROOT / "model" / "params_synthetic.json"
+    results = run_cases(tmp_path, params, ("cold_start_400", "warm_start_500"), warm_offset=6)
+
+    assert sorted(results) == [("cold_start_400", True), ("warm_start_500", True)]
+    presets = [build["parameters"] for build in runner.builds]
+    assert presets == [{}, {"WARM_START": 1, "PRESET_BAND": 0, "PRESET_CODE": 34}]
+    assert all(env["DABTAP_WARM_OFFSET"] == "6" for _, env in runner.tests)
+
+    runner.builds.clear()
+    runner.tests.clear()
+    run_cases(tmp_path, params, ("warm_start_500",))
+    assert runner.builds[0]["parameters"]["PRESET_CODE"] == 32
+    assert runner.tests[0][1]["DABTAP_WARM_OFFSET"] == "8"

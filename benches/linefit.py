@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+"""Loop-model parameters from the master line at one corner, with the codes around each lock measured."""
+
+import argparse
+import json
+import math
+import numbers
+import os
+import resource
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import linechar  # noqa: E402
+from model.loop import (band_reach, best_replica_code, encode_replica_word, lock_band, lock_code,  # noqa: E402
+                        master_delay, replica_delay)
+from model.params import LineParams, params_from_dict  # noqa: E402
+
+FREQUENCIES = (400e6, 500e6, 600e6)
+BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+SPAN = 2
+OFFSETS = ("off_pd_s", "off_mon_s")
+
+
+class LineFitError(RuntimeError):
+    pass
+
+
+def checked_offsets(offsets):
+    if not isinstance(offsets, dict):
+        raise LineFitError(f"detector offsets must be a dict with {' and '.join(OFFSETS)}, got {offsets!r}")
+    checked = {}
+    for key in OFFSETS + ("clk_to_q_s",):
+        if key not in offsets:
+            if key in OFFSETS:
+                raise LineFitError(f"detector offsets lack {key}")
+            continue
+        value = offsets[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LineFitError(f"detector offset {key} must be a finite number, got {value!r}")
+        checked[key] = float(value)
+    return checked
+
+
+def bit_fit(delays, corner, offsets):
+    """Per band the code-0 delay and six single-bit weights, with the detector offsets."""
+    bands = []
+    for band in range(4):
+        d0 = delays[(band, 0)]
+        weights = [delays[(band, 1 << bit)] - d0 for bit in range(6)]
+        if min(weights) <= 0:
+            raise LineFitError(f"band {band}: a bit weight is not positive ({weights})")
+        bands.append({"d0_s": d0, "w_s": weights})
+    table = {
+        "source": f"fit to the master line at {corner} (schematic)",
+        "description": ("Bit model from code 0 and the single bits of each band (period sized from the band's "
+                        "top code), joined to "
+                        "the measured line at every measured code. The codes around the 400, 500 and 600 MHz "
+                        "locks are measured at their own period. Detector offsets are measured at the same "
+                        "corner; noise is not modelled."),
+        "bands": bands,
+        "element_lsb_s": sum(band["w_s"][0] for band in bands) / 4 / 8,
+        "noise_sigma_s": 0.0,
+        "edge_window_s": 1e-14,
+    }
+    table.update(offsets)
+    return table
+
+
+def with_measured(table, delays):
+    table = dict(table)
+    table["measured"] = [[band, code, delays[(band, code)]] for band, code in sorted(delays)]
+    return table
+
+
+def replica_codes(params, band, period):
+    """Line codes the model's best replica words use, for T and for the monitor's own threshold."""
+    codes = set()
+    for target in (period, period - params.off_mon_s):
+        r = best_replica_code(params, band, target)
+        coarse, extra = divmod(r, 8)
+        codes.add(coarse)
+        if extra:
+            codes.add(coarse + 1)
+    return codes
+
+
+def needed_points(params, period):
+    """Points that must be measured before the model's lock and replica at this period rest on the line."""
+    found = lock_band(params, period)
+    if found is None:
+        raise LineFitError(f"no band holds the {1e-6 / period:.0f} MHz lock")
+    band, code = found
+    points = {(band, code - 1), (band, code)}
+    points |= {(band, replica) for replica in replica_codes(params, band, period)}
+
+    # a lower band passed over because its lock lies above the ceiling, which is rarely a measured code
+    for lower in range(band):
+        other = lock_code(params, lower, period)
+        ceiling = band_reach(lower)[1]
+        if other is not None and other > ceiling:
+            points.add((lower, ceiling))
+    return band, code, points
+
+
+def window(band, code):
+    return {(band, c) for c in range(code - SPAN, code + SPAN + 1) if 0 <= c <= 63}
+
+
+def fit_line(header, netlist, workdir, vdd, corner, offsets):
+    """Model parameter dict for the line at this corner; offsets holds off_pd_s and off_mon_s in seconds."""
+    offsets = checked_offsets(offsets)
+    workdir = Path(workdir)
+
+    # band tops at the long default stop, then each band's single bits in a deck sized from its top
+    tops = linechar.line_delays(header, netlist, workdir, vdd, [(band, 63) for band in range(4)], name="line_tops")
+    delays = {}
+    for band in range(4):
+        longest = 1.1 * tops[(band, 63)] + 0.2e-9
+        points = [(band, code) for code in BIT_CODES]
+        delays.update(linechar.line_delays(header, netlist, workdir, vdd, points, period=2 * longest,
+                                           longest=longest, name=f"line_bits{band}"))
+    base = bit_fit(delays, corner, offsets)
+    table = with_measured(base, delays)
+
+    # The codes around a lock are measured with a low pulse of half that period, as the loop has it,
+    # which moves them by a few ps against the 10 ns bit runs. A bit code inside a window is measured again.
+    windowed = set()
+    for attempt in (1, 2):
+        params = params_from_dict(table)
+        wanted = {}
+        for frequency in FREQUENCIES:
+            band, code, needed = needed_points(params, 1 / frequency)
+            if not needed <= windowed:
+                wanted[frequency] = sorted((window(band, code) | needed) - windowed)
+        if not wanted:
+            break
+        for frequency, points in wanted.items():
+            longest = 1.25 * max(master_delay(params, *point) for point in points) + 0.5e-9
+            measured = linechar.line_delays(header, netlist, workdir, vdd, points, period=1 / frequency,
+                                            longest=longest, name=f"line_{frequency / 1e6:.0f}_{attempt}")
+            delays.update(measured)
+            windowed |= set(measured)
+        table = with_measured(base, delays)
+
+    params = params_from_dict(table)
+    for frequency in FREQUENCIES:
+        band, code, needed = needed_points(params, 1 / frequency)
+        missing = sorted(needed - windowed)
+        if missing:
+            raise LineFitError(f"{frequency / 1e6:.0f} MHz: the lock (band {band} code {code}) is still outside "
+                               f"the measured codes after two windows; unmeasured {missing}")
+    return table
+
+
+def in_loop(table, delta, offsets):
+    """The fit moved onto the loop's own taps: every delay longer by delta and the offsets at the pins.
+
+    The line bench loads every tap alike and drives the line from a kit inverter, while in the loop
+    ref_buf drives it and tap0, tap3 and tap8 carry detector pins. delta is the loop's tap0-to-tap8
+    delay less the fit's at one code, and the offsets go with delays between the loaded taps.
+    """
+    if not (isinstance(delta, float) and math.isfinite(delta) and abs(delta) < 100e-12):
+        raise LineFitError(f"the shift onto the loop's taps must be a number under 100 ps, got {delta!r}")
+    for key in ("off_pd_pin_s", "off_mon_pin_s"):
+        value = offsets.get(key) if isinstance(offsets, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LineFitError(f"detector offsets lack a number for {key}")
+    moved = json.loads(json.dumps(table))
+    for band in moved["bands"]:
+        band["d0_s"] += delta
+    moved["measured"] = [[band, code, delay + delta] for band, code, delay in moved.get("measured", [])]
+    moved["off_pd_s"] = float(offsets["off_pd_pin_s"])
+    moved["off_mon_s"] = float(offsets["off_mon_pin_s"])
+    moved["source"] = table["source"] + f", moved {delta * 1e12:.2f} ps onto the loop's taps"
+    moved["description"] = (table["description"] + f" Every delay is then moved by {delta * 1e12:.2f} ps, the "
+                            "loop's own tap0-to-tap8 delay against the fit's at the lock code, and the "
+                            "offsets are the detectors' at their pins.")
+    return moved
+
+
+def line_crossing(table, band, threshold):
+    """Lowest measured code of the band at or above threshold whose code below is measured and short of it."""
+    delays = {code: delay for b, code, delay in table["measured"] if b == band}
+    for code in sorted(delays):
+        if delays[code] >= threshold:
+            return code if delays.get(code - 1, math.inf) < threshold else None
+    return None
+
+
+def replica_error_ps(params, band, r, period):
+    """The model's replica line at word r in band, minus the period, in ps."""
+    if isinstance(params, dict):
+        params = params_from_dict(params)
+    if not isinstance(params, LineParams):
+        raise LineFitError(f"expected line parameters, got {type(params).__name__}")
+    if isinstance(r, bool) or not isinstance(r, numbers.Integral) or not 0 <= r <= 504:
+        raise LineFitError(f"replica code r must be an integer from 0 to 504, got {r!r}")
+    return (replica_delay(params, *encode_replica_word(int(r), band)) - period) * 1e12
+
+
+def lock_table(table):
+    """Rows of lock and replica codes per frequency: the line's crossing beside the model's."""
+    params = params_from_dict(table)
+    bits_only = params_from_dict({key: value for key, value in table.items() if key != "measured"})
+    rows = []
+    for frequency in FREQUENCIES:
+        period = 1 / frequency
+        found = lock_band(params, period)
+        if found is None:
+            raise LineFitError(f"no band holds the {frequency / 1e6:.0f} MHz lock")
+        band, code = found
+        r = best_replica_code(params, band, period)
+        # the logic holds the replica where the monitor turns, which its offset moves away from T
+        held = best_replica_code(params, band, period - params.off_mon_s)
+        rows.append({
+            "frequency_mhz": frequency / 1e6,
+            "band": band,
+            "line_code": line_crossing(table, band, period - params.off_pd_s),
+            "model_code": code,
+            "bit_model_code": lock_code(bits_only, band, period),
+            "r": r,
+            "replica_error_ps": replica_error_ps(params, band, r, period),
+            "r_monitor": held,
+            "monitor_error_ps": replica_error_ps(params, band, held, period),
+        })
+    return rows
+
+
+def corner_vdd(corner):
+    limits = tomllib.loads((ROOT / "signoff/dabtap.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == corner:
+            return float(entry["vdd"])
+    raise LineFitError(f"unknown corner {corner!r}")
+
+
+def print_table(table, corner, netlist, origin):
+    print(f"# line fit at {corner} (schematic netlist {netlist}), {len(table['measured'])} line points, "
+          f"detector offsets ({origin}) PD {table['off_pd_s'] * 1e12:.2f} ps, MON {table['off_mon_s'] * 1e12:.2f} ps")
+    print("f_MHz  band  line_code  model_code  bit_model_code  r    replica_error_ps  r_monitor  monitor_error_ps")
+    rows = lock_table(table)
+    for row in rows:
+        print(f"{row['frequency_mhz']:<6.0f} {row['band']:<5d} {str(row['line_code']):<10} {row['model_code']:<11d} "
+              f"{str(row['bit_model_code']):<15} {row['r']:<4d} {row['replica_error_ps']:<17.2f} "
+              f"{row['r_monitor']:<10d} {row['monitor_error_ps']:.2f}")
+    differ = [row for row in rows if row["line_code"] != row["model_code"]]
+    if differ:
+        listed = ", ".join(f"{row['frequency_mhz']:.0f}" for row in differ)
+        print(f"model lock code differs from the line at {listed} MHz")
+        return 1
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the loop model to the line in a signoff run folder.")
+    parser.add_argument("run", help="folder of a `signoff sim ... model` run")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--off-pd-ps", type=float, help="PD offset; by default pdchar measures both at 500 MHz")
+    parser.add_argument("--off-mon-ps", type=float)
+    parser.add_argument("--params", help="print the table of a fit already made (params.json) and fit nothing")
+    parser.add_argument("--out", help="folder for the decks and params.json (default RUN/linefit)")
+    arguments = parser.parse_args()
+
+    run = Path(arguments.run).resolve()
+    folder = run / "spec" / "model" / arguments.corner
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    if arguments.params:
+        table = json.loads(Path(arguments.params).read_text())
+        if arguments.corner not in table.get("source", ""):
+            raise LineFitError(f"{arguments.params} is not a fit at {arguments.corner} ({table.get('source')!r})")
+        return print_table(table, arguments.corner, netlist, f"from {arguments.params}")
+
+    for path in (header, netlist):
+        if not path.is_file():
+            raise LineFitError(f"missing file {path}")
+    # ngspice finds the kit's OSDI models through the run's own .spiceinit
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(run / "spice"))
+    out = Path(arguments.out).resolve() if arguments.out else run / "linefit"
+    vdd = corner_vdd(arguments.corner)
+    os.chdir(ROOT)
+
+    given = (arguments.off_pd_ps, arguments.off_mon_ps)
+    if given.count(None) == 1:
+        raise LineFitError("give both detector offsets or neither")
+    if None in given:
+        import pdchar
+        offsets = pdchar.detector_offsets(header, netlist, out / "detectors", vdd, 1 / 500e6)
+        origin = "pd_msff bench at 500 MHz"
+    else:
+        offsets = {"off_pd_s": arguments.off_pd_ps * 1e-12, "off_mon_s": arguments.off_mon_ps * 1e-12}
+        origin = "given"
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.process_time()
+    table = fit_line(header, netlist, out, vdd, arguments.corner, offsets)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - start + (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    (out / "params.json").write_text(json.dumps(table, indent=2))
+    print(f"# fit_line CPU {cpu:.0f} s")
+    return print_table(table, arguments.corner, netlist, origin)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (linechar.LineBenchError, RuntimeError, ValueError, OSError) as failure:
+        print(f"line fit stopped: {failure}", file=sys.stderr)
+        sys.exit(1)

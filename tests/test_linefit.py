@@ -1,0 +1,280 @@
+"""Known answers for the line fit: the codes it measures, the crossing it finds and the replica error."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import linefit  # noqa: E402
+from linechar import LineBenchError  # noqa: E402
+from linefit import LineFitError  # noqa: E402
+from model import lock_band, lock_code, master_delay  # noqa: E402
+from model.params import params_from_dict  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+LSB = 20 * PS
+D0 = (1.2 * NS, 1.88 * NS, 2.56 * NS, 3.24 * NS)
+OFFSETS = {"off_pd_s": 3 * PS, "off_mon_s": 1 * PS}
+
+
+def line(bump):
+    """A straight line with a bump between codes 32 and 63, where only the band ends are measured at first."""
+    def delay(band, code):
+        extra = bump * math.sin(math.pi * (code - 32) / 31) if code > 32 else 0.0
+        return D0[band] + LSB * code + extra
+    return delay
+
+
+class FakeLine:
+    def __init__(self, delay):
+        self.delay = delay
+        self.calls = []
+        self.periods = []
+
+    def __call__(self, header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line"):
+        points = [tuple(point) for point in points]
+        self.calls.append(points)
+        self.periods.append(period)
+        assert all(self.delay(*point) < longest for point in points), "stop too early for the longest point"
+        return {point: self.delay(*point) for point in points}
+
+    def windows(self):
+        """Points of the window runs, per period in MHz."""
+        found = {}
+        for points, period in zip(self.calls[5:], self.periods[5:]):
+            found.setdefault(round(1e-6 / period), []).extend(points)
+        return found
+
+
+def crossing(delay, band, period, offset=OFFSETS["off_pd_s"]):
+    return next(code for code in range(64) if delay(band, code) >= period - offset)
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    def install(delay):
+        fake_line = FakeLine(delay)
+        monkeypatch.setattr(linefit.linechar, "line_delays", fake_line)
+        return fake_line
+    return install
+
+
+def fit():
+    return linefit.fit_line("header.spice", "cells.spice", "work", 1.2, "tt_1v20_27C", OFFSETS)
+
+
+# choice of codes
+def test_bits_first_then_one_window_around_each_lock(fake):
+    delay = line(60 * PS)
+    fake_line = fake(delay)
+    table = fit()
+
+    assert fake_line.calls[0] == [(b, 63) for b in range(4)] and fake_line.periods[0] == 10 * NS
+    for band in range(4):
+        assert fake_line.calls[1 + band] == [(band, c) for c in (0, 1, 2, 4, 8, 16, 32, 63)]
+        # each band's deck is sized from its own top code, so a lower band runs a shorter deck
+        assert 2 * delay(band, 63) < fake_line.periods[1 + band] < 2.3 * delay(band, 63) + 0.5 * NS
+    windows = fake_line.windows()
+    assert len(fake_line.calls) == 8 and sorted(windows) == [400, 500, 600]
+    assert set(windows[500]) == {(0, code) for code in range(38, 43)}
+    assert set(windows[600]) == {(0, code) for code in range(22, 27)}
+    # band 1's code 32 is measured again at 400 MHz
+    assert set(windows[400]) == {(1, code) for code in range(29, 34)}
+
+    # 400 MHz is past band 0's top (2.46 ns), so its lock is in band 1
+    params = params_from_dict(table)
+    assert lock_band(params, 2.5 * NS) == (1, crossing(delay, 1, 2.5 * NS)) == (1, 31)
+    # the bump moves the 500 MHz crossing one code below the straight line's
+    assert lock_band(params, 2 * NS) == (0, crossing(delay, 0, 2 * NS)) == (0, 39)
+    assert lock_band(params, 1 / 600e6) == (0, crossing(delay, 0, 1 / 600e6))
+
+
+def test_crossing_below_the_window_is_measured_again(fake):
+    delay = line(-100 * PS)
+    fake_line = fake(delay)
+    table = fit()
+
+    true_code = crossing(delay, 0, 2 * NS)
+    assert true_code == 45
+    assert len(fake_line.calls) == 9 and fake_line.periods[-1] == 2 * NS
+    assert max(code for band, code in fake_line.calls[6]) == 42
+    assert {(0, true_code - 1), (0, true_code)} <= set(fake_line.calls[8])
+    assert lock_band(params_from_dict(table), 2 * NS) == (0, true_code)
+    assert linefit.line_crossing(table, 0, 2 * NS - OFFSETS["off_pd_s"]) == true_code
+
+
+def test_window_codes_replace_the_bit_runs(fake, monkeypatch):
+    straight = line(0.0)
+    fake_line = fake(straight)
+
+    # a short low pulse makes the line 4 ps faster, so band 1's code 32 must come from the 400 MHz run
+    def measured(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line"):
+        found = FakeLine.__call__(fake_line, header, netlist, workdir, vdd, points, period, longest, name)
+        return {point: value - (4 * PS if period < 5 * NS else 0.0) for point, value in found.items()}
+    monkeypatch.setattr(linefit.linechar, "line_delays", measured)
+
+    table = fit()
+    entries = {(band, code): value for band, code, value in table["measured"]}
+    assert entries[(1, 32)] == pytest.approx(straight(1, 32) - 4 * PS)
+    assert entries[(1, 16)] == pytest.approx(straight(1, 16))
+    assert table["bands"][1]["w_s"][5] == pytest.approx(32 * LSB)
+    assert master_delay(params_from_dict(table), 1, 32) == pytest.approx(straight(1, 32) - 4 * PS)
+
+
+def test_a_lock_above_the_ceiling_is_checked_at_the_ceiling(fake):
+    # band 0 crosses 2.497 ns at code 62, where the sweep has already left for band 1
+    fake_line = fake(lambda band, code: (1.26 * NS if band == 0 else D0[band]) + LSB * code)
+    table = fit()
+    assert (0, 61) in fake_line.windows()[400]
+    assert lock_band(params_from_dict(table), 2.5 * NS)[0] == 1
+
+
+def test_crossing_outside_two_windows_fails(fake):
+    fake(line(-190 * PS))
+    with pytest.raises(LineFitError, match="500 MHz.*after two windows"):
+        fit()
+
+
+def test_lock_uses_the_phase_detector_offset(fake):
+    delay = line(0.0)
+    fake(delay)
+    table = fit()
+    # band 0 code 40 is exactly 2 ns; 3 ps of offset lets code 40 lock, 25 ps moves the lock to code 39
+    assert lock_code(params_from_dict(table), 0, 2 * NS) == 40
+    table["off_pd_s"] = 25 * PS
+    assert lock_code(params_from_dict(table), 0, 2 * NS) == 39
+
+
+def test_fit_carries_offsets_source_and_measured_points(fake):
+    fake(line(60 * PS))
+    table = fit()
+    assert table["off_pd_s"] == OFFSETS["off_pd_s"] and table["off_mon_s"] == OFFSETS["off_mon_s"]
+    assert "tt_1v20_27C" in table["source"] and "schematic" in table["source"]
+    params = params_from_dict(table)
+    for band, code, delay in table["measured"]:
+        assert master_delay(params, band, code) == pytest.approx(delay, abs=1e-18)
+
+
+# garbled input
+@pytest.mark.parametrize("offsets, message", [
+    ({"off_mon_s": 0.0}, "off_pd_s"),
+    ({"off_pd_s": "2 ps", "off_mon_s": 0.0}, "off_pd_s"),
+    ({"off_pd_s": 0.0, "off_mon_s": math.nan}, "off_mon_s"),
+    (None, "dict"),
+])
+def test_bad_offsets_fail(fake, offsets, message):
+    fake(line(0.0))
+    with pytest.raises(LineFitError, match=message):
+        linefit.fit_line("h", "n", "work", 1.2, "tt_1v20_27C", offsets)
+
+
+def test_dead_bit_fails(fake):
+    straight = line(0.0)
+    fake(lambda band, code: straight(band, 0) if (band, code) == (2, 8) else straight(band, code))
+    with pytest.raises(LineFitError, match="band 2"):
+        fit()
+
+
+def test_a_failed_simulation_stops_the_fit(monkeypatch):
+    def broken(*args, **kwargs):
+        raise LineBenchError("ngspice exited with 1")
+    monkeypatch.setattr(linefit.linechar, "line_delays", broken)
+    with pytest.raises(LineBenchError):
+        fit()
+
+
+def test_no_band_reaching_the_period_fails(fake):
+    fake(lambda band, code: 0.3 * NS + band * 0.1 * NS + code * 2 * PS)
+    with pytest.raises(LineFitError, match="no band holds the 400 MHz lock"):
+        fit()
+
+
+# replica error
+def test_replica_error_sign_and_size(fake):
+    fake(line(0.0))
+    params = params_from_dict(fit())
+    # r = 8c puts every element at code c: the whole line at code 40 is 2.000 ns
+    assert linefit.replica_error_ps(params, 0, 8 * 40, 2 * NS) == pytest.approx(0.0, abs=1e-6)
+    assert linefit.replica_error_ps(params, 0, 8 * 40 + 4, 2 * NS) == pytest.approx(10.0)
+    assert linefit.replica_error_ps(params, 0, 8 * 40 - 4, 2 * NS) == pytest.approx(-10.0)
+    assert linefit.replica_error_ps(params, 0, 8 * 40, 2.1 * NS) == pytest.approx(-100.0)
+
+
+def test_replica_error_rejects_a_bad_word(fake):
+    fake(line(0.0))
+    table = fit()
+    assert linefit.replica_error_ps(table, 0, 320, 2 * NS) == pytest.approx(0.0, abs=1e-6)
+    assert linefit.replica_error_ps(table, 0, np.int64(324), 2 * NS) == pytest.approx(10.0)
+    with pytest.raises(LineFitError, match="r must be"):
+        linefit.replica_error_ps(table, 0, 320.0, 2 * NS)
+    with pytest.raises(LineFitError, match="r must be"):
+        linefit.replica_error_ps(table, 0, 505, 2 * NS)
+    with pytest.raises(LineFitError, match="line parameters"):
+        linefit.replica_error_ps("params.json", 0, 320, 2 * NS)
+
+
+# line crossing read from the table
+def test_line_crossing_needs_the_code_below():
+    table = {"measured": [[0, 30, 1.9 * NS], [0, 31, 1.99 * NS], [0, 32, 2.01 * NS], [1, 5, 2.2 * NS]]}
+    assert linefit.line_crossing(table, 0, 2 * NS) == 32
+    assert linefit.line_crossing(table, 0, 1.95 * NS) == 31
+    # code 29 is not measured, so a crossing at 30 cannot be told from one further down
+    assert linefit.line_crossing(table, 0, 1.8 * NS) is None
+    assert linefit.line_crossing(table, 1, 2 * NS) is None
+    assert linefit.line_crossing(table, 0, 3 * NS) is None
+
+
+def test_lock_table_puts_the_line_beside_the_model(fake):
+    delay = line(-100 * PS)
+    fake(delay)
+    rows = linefit.lock_table(fit())
+    assert [row["frequency_mhz"] for row in rows] == [400, 500, 600]
+    row = rows[1]
+    assert (row["band"], row["line_code"], row["model_code"]) == (0, 45, 45)
+    # the bit model alone, with the bump unseen, locks at the straight line's code
+    assert row["bit_model_code"] == 40
+    assert abs(row["replica_error_ps"]) <= 20 / 8 / 2 + 1e-6
+    assert row["r"] in range(8 * 44, 8 * 45 + 1)
+
+
+def test_monitor_offset_moves_the_held_replica_long(fake):
+    fake(line(0.0))
+    table = fit()
+    table["off_mon_s"] = -10 * PS
+    row = linefit.lock_table(table)[1]
+    # a negative offset turns the monitor only once the replica is 10 ps longer than T
+    assert row["r_monitor"] == row["r"] + 4
+    assert row["monitor_error_ps"] == pytest.approx(10.0, abs=1.25)
+    assert abs(row["replica_error_ps"]) <= 1.25 + 1e-6
+
+
+# the fit moved onto the loop's taps
+def test_in_loop_moves_every_delay_and_takes_the_pin_offsets(fake):
+    delay = line(0)
+    fake(delay)
+    table = fit()
+    pins = dict(OFFSETS, off_pd_pin_s=-2 * PS, off_mon_pin_s=-4 * PS)
+    moved = linefit.in_loop(table, -5 * PS, pins)
+    before, after = params_from_dict(table), params_from_dict(moved)
+    for band, code in ((0, 0), (0, 40), (1, 31), (3, 63)):
+        assert master_delay(after, band, code) == pytest.approx(master_delay(before, band, code) - 5 * PS, abs=1e-15)
+    assert after.off_pd_s == -2 * PS and after.off_mon_s == -4 * PS
+    # a longer threshold (pin offset below the line one) and a shorter line move the lock up, never down
+    assert lock_band(after, 2 * NS)[1] >= lock_band(before, 2 * NS)[1]
+    assert table["off_pd_s"] == OFFSETS["off_pd_s"]
+
+
+def test_in_loop_rejects_a_wild_shift_or_missing_pin_offsets(fake):
+    fake(line(0))
+    table = fit()
+    with pytest.raises(linefit.LineFitError):
+        linefit.in_loop(table, 3e-9, dict(OFFSETS, off_pd_pin_s=0.0, off_mon_pin_s=0.0))
+    with pytest.raises(linefit.LineFitError):
+        linefit.in_loop(table, 1 * PS, OFFSETS)
