@@ -4,7 +4,7 @@ CORNER ?= tt_1v20_27C
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: setup tools rtl unit logic signoff test loop clean
+.PHONY: setup tools rtl unit logic signoff test loop loop-full clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -33,10 +33,41 @@ signoff:
 
 test: setup rtl unit logic signoff
 
-# the main job: the whole loop on transistors at one corner, with its lock-transient plot
+# the loop in CI's two-run form at one corner: settling run, then the step run on transistors
 loop: setup rtl
-	signoff sim signoff/dabtap.toml loop --corner $(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/signoff/dabtap.sim.loop/spec/loop/$(CORNER) doc/img/lock_transient.png
+	signoff sim signoff/dabtap.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# the whole loop on transistors at one corner (35 to 70 minutes), with its lock-transient plot
+loop-full: setup rtl
+	signoff sim signoff/dabtap.toml loop_full --corner $(CORNER) --out build/loop-full/$(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/loop-full/$(CORNER)/spec/loop_full/$(CORNER) doc/img/lock_transient.png
 
 clean:
 	rm -rf build
+
+# Runs kept out of sign-off, each at the three corners and the corner's own temperature
+SWEEP_CORNERS = tt_1v20_27C ss_1v14_125C ff_1v26_m40C
+TEMP_tt_1v20_27C = 27
+TEMP_ss_1v14_125C = 125
+TEMP_ff_1v26_m40C = -40
+LINE_SWEEPS = $(addprefix line-sweep-,$(SWEEP_CORNERS))
+RETIME_LONGS = $(addprefix retime-long-,$(SWEEP_CORNERS))
+
+.PHONY: line-sweep retime-long $(LINE_SWEEPS) $(RETIME_LONGS)
+
+# band 1 over all 64 codes: LSB and DNL
+line-sweep: $(LINE_SWEEPS)
+
+$(LINE_SWEEPS): line-sweep-%:
+	LINE_SWEEP=1 signoff sim signoff/dabtap.toml line --corner $* --at temp=$(TEMP_$*) --out build/sweeps/line/$*
+
+# the retime bench from reset at the logic's own cadence, warm start included
+retime-long: $(RETIME_LONGS)
+
+$(RETIME_LONGS): retime-long-%:
+	RETIME_SEQUENCE=long signoff sim signoff/dabtap.toml retime --corner $* --out build/sweeps/retime-long/$*
+
+# the pd bench over ten mismatch samples at the slow corner
+.PHONY: pd-mismatch
+pd-mismatch:
+	signoff sim benches/pd_mismatch.toml pd --corner ss_1v14_125C --out build/sweeps/pd-mismatch

@@ -1,4 +1,4 @@
-"""Block runs at the corner, the fitted model, and the whole loop on transistors (benches model and loop)."""
+"""Block runs at the corner, the fitted model, and the loop: two-run form (bench loop) or whole run (loop-full)."""
 
 import json
 import os
@@ -13,16 +13,24 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import edgechar  # noqa: E402
 import linechar  # noqa: E402
+import linefit  # noqa: E402
 import loopdeck  # noqa: E402
 import loopmeasure  # noqa: E402
+import pdchar  # noqa: E402
+import settle  # noqa: E402
 import waves  # noqa: E402
 from model.cosim import run_cases, warm_parameters  # noqa: E402
+from model.loop import lock_band, master_delay  # noqa: E402
 from model.params import params_from_dict  # noqa: E402
 
 KIT = "ihp-sg13g2"
 LOOP_PERIOD = 2e-9
 WARM_OFFSET = 8
+STEP = 6
+UPDATE = 8 * LOOP_PERIOD
+RESET_UNTIL = 20e-9
 SUBCIRCUITS = ("dly_elem", "tap_buf", "ref_buf", "pd_msff", "tspc_div8", "refloss_det", "rep_retime", "logic_io")
 
 
@@ -63,72 +71,21 @@ def environment():
             "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
 
 
-def characterize(env):
-    """Master line delay at code 0 and at each single bit, every band, at this corner."""
-    points = [(band, code) for band in range(4) for code in (0, 1, 2, 4, 8, 16, 32, 63)]
-    return linechar.line_delays(env["header"], env["netlist"], env["dir"] / "line", env["vdd"], points)
-
-
-def fit(delays, corner):
-    """Model parameters: per band the code-0 delay and six single-bit weights; the rest is not measured yet."""
-    bands = []
-    for band in range(4):
-        d0 = delays[(band, 0)]
-        weights = [delays[(band, 1 << bit)] - d0 for bit in range(6)]
-        if min(weights) <= 0:
-            raise BenchError(f"band {band}: a bit weight is not positive ({weights})")
-        bands.append({"d0_s": d0, "w_s": weights})
-    lsb = sum(band["w_s"][0] for band in bands) / 4 / 8
-    return {
-        "source": f"fit to the master line at {corner} (schematic)",
-        "description": "Detector offsets and noise are not measured yet and are set to zero.",
-        "bands": bands,
-        "element_lsb_s": lsb,
-        "off_pd_s": 0.0,
-        "off_mon_s": 0.0,
-        "noise_sigma_s": 0.0,
-        "edge_window_s": 1e-14,
-    }
-
-
-def model_delay(params, band, code):
-    entry = params["bands"][band]
-    return entry["d0_s"] + sum(weight for bit, weight in enumerate(entry["w_s"]) if code >> bit & 1)
-
-
-def refine(env, params, period):
-    """Measure the band around the model's lock code and shift that band's d0 so the model crosses T there.
-
-    The single-bit weights add up to more than the line's full span (the middle node's slew grows with
-    its load), so the bit model alone can put the lock a few codes off.
-    """
-    preset = warm_parameters(params_from_dict(params))
-    band, guess = preset["PRESET_BAND"], preset["PRESET_CODE"] + WARM_OFFSET
-    codes = [code for code in range(guess - 5, guess + 6) if 0 <= code <= 63]
-    measured = linechar.line_delays(env["header"], env["netlist"], env["dir"] / "line_local", env["vdd"],
-                                    [(band, code) for code in codes], name="line_local")
-    crossing = next((code for code in codes if measured[(band, code)] >= period), None)
-    if crossing is None or crossing == codes[0]:
-        raise BenchError(f"band {band}: the line does not cross {period * 1e9:.3g} ns within codes {codes[0]} to {codes[-1]}")
-    shift = measured[(band, crossing)] - model_delay(params, band, crossing)
-    params["bands"][band]["d0_s"] += shift
-    params["description"] += (f" Band {band}'s d0 is shifted by {shift * 1e12:.1f} ps so that the model crosses "
-                              f"{period * 1e9:.3g} ns at code {crossing}, as the line does.")
-    return crossing, shift
-
-
-def compile_logic(folder, band, code):
+def compile_logic(folder, band, code, override=None):
     """The logic as a Verilator library for d_cosim, booting a warm start at (band, code).
 
-    Icarus through d_cosim (ivlng) spun in its step() once the logic was clocked, which made the loop
-    run several times slower, so the loop bench builds the logic with Verilator instead.
+    override = (r, band) places the replica there through the OVERRIDE register. Icarus through d_cosim
+    (ivlng) spun in its step() once the logic was clocked, which made the loop run several times
+    slower, so the loop bench builds the logic with Verilator instead.
     """
     build = folder / "logic_build"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/loop_ctrl.sv")]
-    command = ["ngspice", "vlnggen", f"-GPRESET_BAND={band}", f"-GPRESET_CODE={code}", "-GWARM_START=1",
-               "--top-module", "loop_ctrl", *sources]
+    parameters = [f"-GPRESET_BAND={band}", f"-GPRESET_CODE={code}", "-GWARM_START=1"]
+    if override is not None:
+        parameters += ["-GOVERRIDE=1", f"-GOVERRIDE_R={override[0]}", f"-GOVERRIDE_BAND={override[1]}"]
+    command = ["ngspice", "vlnggen", *parameters, "--top-module", "loop_ctrl", *sources]
     # ngspice would take the Verilator options as its own without POSIXLY_CORRECT
     environment = dict(os.environ, POSIXLY_CORRECT="1")
     done = subprocess.run(command, cwd=build, capture_output=True, text=True, env=environment)
@@ -161,46 +118,41 @@ def run_ngspice(folder, deck_text, name):
     return seconds, text
 
 
-def loop_run(env, params, model):
-    folder = env["dir"] / "loop"
+def transistor_run(env, params, name, band, start, stop, override=None):
+    """The analog top on transistors with the logic, from a warm start at (band, start) to stop."""
+    folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    preset = warm_parameters(params_from_dict(params))
-    band, start = preset["PRESET_BAND"], preset["PRESET_CODE"]
-    lock = start + WARM_OFFSET
-    library = compile_logic(folder, band, start)
-    # reset, three logic cycles to leave it, the model's time to lock with the replica chosen, then
-    # six more updates so that the replica is seen held for four
-    update = 8 * LOOP_PERIOD
-    reset_until = 20e-9
-    stop = max(160 * LOOP_PERIOD, reset_until + 3 * update + model["warm_lock_time_ns"] * 1e-9 + 6 * update)
-    text = loopdeck.deck(env["header"], env["netlist"], ROOT, library, LOOP_PERIOD, stop, reset_until=reset_until,
-                         tmax=LOOP_PERIOD / 50, fine_start=stop - 5 * update, fine_step=LOOP_PERIOD / 200,
+    library = compile_logic(folder, band, start, override)
+    fine_start = stop - 5 * UPDATE
+    text = loopdeck.deck(env["header"], env["netlist"], ROOT, library, LOOP_PERIOD, stop, reset_until=RESET_UNTIL,
+                         tmax=LOOP_PERIOD / 50, fine_start=fine_start, fine_step=LOOP_PERIOD / 200,
                          slow_step=0.5e-9)
-    seconds, log = run_ngspice(folder, text, "loop")
+    seconds, _ = run_ngspice(folder, text, "loop")
     fast_names = [f"v({node})" for node in loopdeck.FAST_NODES] + ["i(vdd)"]
     fast_time, fast = waves.read_wrdata(folder / "fast.dat", fast_names)
     slow_time, slow = waves.read_wrdata(folder / "slow.dat", [f"v({node})" for node in loopdeck.SLOW_NODES])
     clock_rises = waves.crossings(fast_time, fast["v(clk_div8)"], env["vdd"] / 2, "rise")
     decoded = loopmeasure.decode_updates(slow_time, slow, clock_rises, env["vdd"])
-    line_lsb = 8 * params["element_lsb_s"]
-    figures = loopmeasure.loop_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb)
-    with (env["dir"] / "trace.csv").open("w") as handle:
+    write_trace(env["dir"] / f"trace_{name}.csv", decoded, f"{name} run at {env['corner']} on transistors (schematic)")
+    return fast_time, fast, decoded, clock_rises, seconds
+
+
+def write_trace(path, updates, label):
+    with path.open("w") as handle:
         handle.write("time_ns,code,band,replica,replica_band,lock,rep_valid,cal_fail,run\n")
-        for update in decoded:
+        for update in updates:
             handle.write(f"{update.time * 1e9:.3f},{update.code},{update.band},{update.replica},{update.replica_band},"
-                         f"{int(update.lock)},{int(update.rep_valid)},{int(update.cal_fail)},"
-                         f"loop bench at {env['corner']} (schematic)\n")
-    return figures, decoded, {"band": band, "lock_code": lock, "start_code": start, "cpu_s": seconds}
+                         f"{int(update.lock)},{int(update.rep_valid)},{int(update.cal_fail)},{label}\n")
 
 
-def model_figures(env, params, cases, needed):
-    """The logic under cocotb with the fitted model: the cold start at 400 MHz or the 500 MHz phase step."""
+def model_figures(env, params, cases, needed, warm_offset=WARM_OFFSET):
+    """The logic under cocotb with the fitted model: the cold start at 400 MHz or the 500 MHz warm start."""
     folder = env["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     params_path = env["dir"] / "params.json"
     params_path.write_text(json.dumps(params, indent=2))
     figures_path = folder / "figures.json"
-    results = run_cases(folder, params_path, cases, figures_path)
+    results = run_cases(folder, params_path, cases, figures_path, warm_offset=warm_offset)
     failed = [name for name, passed in results if not passed]
     figures = json.loads(figures_path.read_text()) if figures_path.is_file() else {}
     for key in needed:
@@ -209,51 +161,147 @@ def model_figures(env, params, cases, needed):
     return figures, failed
 
 
-def main(mode):
-    env = environment()
-    delays = characterize(env)
-    params = fit(delays, env["corner"])
-    full = {band: model_delay(params, band, 63) - delays[(band, 63)] for band in range(4)}
-    print(f"# {mode} bench at {env['corner']}, temperature {env['temp']:g} C, schematic netlist {env['netlist']}")
-    print(f"# line fit: band 0 code 0 {params['bands'][0]['d0_s'] * 1e9:.3f} ns, element LSB "
-          f"{params['element_lsb_s'] * 1e12:.2f} ps; bit model minus line at code 63: "
-          + ", ".join(f"band {band} {error * 1e12:.0f} ps" for band, error in full.items()))
-    if mode == "loop":
-        crossing, shift = refine(env, params, LOOP_PERIOD)
-        print(f"# 500 MHz lock code {crossing} measured on the line; model band d0 shifted by {shift * 1e12:.1f} ps")
-    # the model bench needs the cold start alone, so a line that cannot hold 500 MHz still gives its figure
-    if mode == "model":
-        model, failed = model_figures(env, params, ("cold_start_400",), ("run_us",))
-    else:
-        model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes", "warm_lock_time_ns"))
+def final_lock_code(codes):
+    """The code the master settles on: the top of a two-value dither, the middle of a three-value one."""
+    values = sorted(set(codes[-8:]))
+    if len(values) > 3 or values[-1] - values[0] > 2:
+        raise BenchError(f"the master does not dither at the end of the run: {codes[-8:]}")
+    return values[-1] if len(values) <= 2 else values[1]
+
+
+def print_figures(figures, names):
+    for name in names:
+        value = figures[name]
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
+
+
+def two_run(env, params, offsets, edges):
+    """The settling run (behavioural line and divider, logic RTL) and the short run on transistors."""
+    delays = {key: edges[key] for key in ("ref_buf_s", "tap_buf_s", "divider_s")}
+    delays.update({key: params[key] for key in ("off_pd_s", "off_mon_s")})
+    delays["clk_to_q_s"] = offsets["clk_to_q_s"]
+    preset = warm_parameters(params_from_dict(params), WARM_OFFSET)
+    band = preset["PRESET_BAND"]
+    settled = settle.settle_run(params, LOOP_PERIOD, band, preset["PRESET_CODE"], env["dir"] / "settle", delays)
+    summary = settled["summary"]
+    print(f"# settling run (behavioural line and divider fitted at {env['corner']}, logic RTL in Icarus): "
+          f"warm start band {band} code {preset['PRESET_CODE']}, locked {int(summary['locked'])}, dither "
+          f"{summary['dither_values']}, replica r = {summary['r']} in band {summary['replica_band']}, lock at update "
+          f"{summary['lock_update']}, rep_valid at update {summary['rep_valid_update']}")
+    if summary["retime_violations"]:
+        raise BenchError(f"the settling run loaded {summary['retime_violations']} replica codes while an edge was "
+                         "inside the element")
+    if not summary["locked"]:
+        raise BenchError("the settling run did not lock with the replica held, so there is no code to start the "
+                         "transistor run from")
+    lock = final_lock_code([row["code"] for row in settled["trace"]])
+    replica = (summary["r"], summary["replica_band"])
+
+    model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes",), warm_offset=STEP)
     if failed:
         print(f"# model cases that failed: {', '.join(failed)}")
+    modelled = loopmeasure.settle_updates(model["warm_codes"])
+
+    # reset, three updates to leave it, the step, and seven updates of dither with the replica in place
+    start = lock - STEP
+    if start < 0:
+        raise BenchError(f"lock code {lock} leaves no room for a {STEP}-code step in band {band}")
+    stop = RESET_UNTIL + (3 + STEP + 7) * UPDATE
+    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "step", band, start, stop, replica)
+    line_lsb = 8 * params["element_lsb_s"]
+    figures = loopmeasure.step_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb,
+                                       replica[0])
+    print(f"# step run on transistors at {env['corner']} (schematic): band {band} code {start} to lock code {lock}, "
+          f"replica placed at r = {replica[0]}; {len(decoded)} updates, {figures['counts'].count(8)} of "
+          f"{len(figures['counts'])} with eight line edges, climb of the right sign {int(figures['sign_ok'])}, "
+          f"settled in {figures['settle_updates']} updates (model {modelled}), final codes "
+          f"{[int(update.code) for update in decoded[-8:]]}")
+    figures["locked"] = int(summary["locked"] and figures["locked"])
+    print("# locked: settling run locked with the replica held four updates, and the step run counted, "
+          "corrected and settled with the master within one line LSB and T/4 of T")
+    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw"))
+    print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['settle_updates'], modelled):.2f}")
+    print(f"# replica error at r = {replica[0]} (ps, line delay minus T): transistors "
+          f"{figures['replica_phase_error_signed_ps']:.2f} (step run), settling run "
+          f"{summary['replica_error_ps']:.2f}, model {linefit.replica_error_ps(params, replica[1], replica[0], LOOP_PERIOD):.2f}")
+    print(f"# master error over the last four updates (step run): mean {figures['master_error_mean_ps']:.2f} ps, "
+          f"worst {figures['master_error_max_ps']:.2f} ps, line LSB {line_lsb * 1e12:.2f} ps")
+    print(f"step_run_cpu_s = {seconds:.0f}")
+
+
+def full_run(env, params):
+    """The whole loop on transistors from the warm start until the replica has been held four updates."""
+    model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes", "warm_lock_time_ns"))
+    if failed:
+        print(f"# model cases that failed: {', '.join(failed)}")
+    preset = warm_parameters(params_from_dict(params), WARM_OFFSET)
+    band, start = preset["PRESET_BAND"], preset["PRESET_CODE"]
+    # the model's time to lock with the replica chosen, and sixteen updates of margin for a longer search
+    stop = max(160 * LOOP_PERIOD, RESET_UNTIL + 3 * UPDATE + model["warm_lock_time_ns"] * 1e-9 + 16 * UPDATE)
+    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "full", band, start, stop)
+    line_lsb = 8 * params["element_lsb_s"]
+    figures = loopmeasure.loop_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb)
+    transistor = loopmeasure.settle_updates([update.code for update in decoded])
+    modelled = loopmeasure.settle_updates(model["warm_codes"])
+    replica = decoded[-1].replica
+    print(f"# full run on transistors at {env['corner']} (schematic): warm start band {band} code {start}, "
+          f"settling {transistor} updates ({modelled} in the model), replica held {figures['held_updates']} updates "
+          f"at r = {replica}")
+    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw"))
+    print(f"settle_error_pct = {loopmeasure.settle_error_pct(transistor, modelled):.2f}")
+    print(f"# replica error at r = {replica} (ps): transistors {figures['replica_phase_error_signed_ps']:.2f}, model "
+          f"{linefit.replica_error_ps(params, decoded[-1].replica_band, replica, LOOP_PERIOD):.2f}")
+    print(f"# master error over the last four updates: mean {figures['master_error_mean_ps']:.2f} ps, worst "
+          f"{figures['master_error_max_ps']:.2f} ps, line LSB {line_lsb * 1e12:.2f} ps")
+    print(f"loop_cpu_s = {seconds:.0f}")
+
+
+def fit_in_loop(env, period):
+    """Detector offsets, the line fit, and the fit moved onto the loop's own taps at this period's lock."""
+    offsets = pdchar.detector_offsets(env["header"], env["netlist"], env["dir"] / "detectors", env["vdd"], LOOP_PERIOD)
+    fitted = linefit.fit_line(env["header"], env["netlist"], env["dir"] / "line", env["vdd"], env["corner"], offsets)
+    found = lock_band(params_from_dict(fitted), period)
+    if found is None:
+        raise BenchError(f"no band of the fitted line holds {1e-6 / period:.0f} MHz")
+    band, code = found
+    edges = edgechar.edge_delays(env["header"], env["netlist"], env["dir"] / "edges", env["vdd"], period, band, code)
+    line = master_delay(params_from_dict(fitted), band, code)
+    delta = (edges["master_line_s"] + edges["replica_line_s"]) / 2 - line
+    params = linefit.in_loop(fitted, delta, offsets)
+    print(f"# detector offsets measured here: PD {offsets['off_pd_s'] * 1e12:.2f} ps against the line, "
+          f"{offsets['off_pd_pin_s'] * 1e12:.2f} ps at its pins; MON {offsets['off_mon_s'] * 1e12:.2f} ps and "
+          f"{offsets['off_mon_pin_s'] * 1e12:.2f} ps")
+    print(f"# line at band {band} code {code}: {line * 1e9:.4f} ns on the line bench, tap to tap in the loop's "
+          f"surroundings master {edges['master_line_s'] * 1e9:.4f} ns and replica {edges['replica_line_s'] * 1e9:.4f} ns")
+    print(f"# {params['source']}: band 0 code 0 {params['bands'][0]['d0_s'] * 1e9:.3f} ns, element LSB "
+          f"{params['element_lsb_s'] * 1e12:.2f} ps")
+    return params, offsets, edges
+
+
+def main(mode):
+    env = environment()
+    print(f"# {mode} bench at {env['corner']}, temperature {env['temp']:g} C, schematic netlist {env['netlist']}")
+    params, offsets, edges = fit_in_loop(env, 1 / 400e6 if mode == "model" else LOOP_PERIOD)
     if mode == "model":
+        # the cold start alone, so a line that cannot hold 500 MHz still gives its figure
+        model, failed = model_figures(env, params, ("cold_start_400",), ("run_us",))
+        if failed:
+            print(f"# model cases that failed: {', '.join(failed)}")
         if model.get("lock_time_us") is None:
             # no lock in the whole run: the lock time is longer than the run, which is what is printed
             print(f"# no lock with rep_valid within the {model['run_us']:.1f} us run at 400 MHz")
             print(f"lock_time_us = {model['run_us']:.3f}")
         else:
             print(f"lock_time_us = {model['lock_time_us']:.3f}")
-        return
-    figures, decoded, run = loop_run(env, params, model)
-    transistor = loopmeasure.settle_updates([update.code for update in decoded])
-    modelled = loopmeasure.settle_updates(model["warm_codes"])
-    print(f"# warm start band {run['band']} code {run['start_code']}, lock code {run['lock_code']}; "
-          f"settling {transistor} updates on transistors, {modelled} in the model")
-    for name in ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw"):
-        value = figures[name]
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    print(f"settle_error_pct = {loopmeasure.settle_error_pct(transistor, modelled):.2f}")
-    print(f"# master error over the last updates: mean {figures['master_error_mean_ps']:.2f} ps, worst "
-          f"{figures['master_error_max_ps']:.2f} ps, line LSB {8 * params['element_lsb_s'] * 1e12:.2f} ps; replica worst "
-          f"{figures['replica_phase_error_max_ps']:.2f} ps")
-    print(f"loop_cpu_s = {run['cpu_s']:.0f}")
+    elif mode == "loop":
+        two_run(env, params, offsets, edges)
+    else:
+        full_run(env, params)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        raise SystemExit("usage: dabtap_bench.py model|loop")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop-full"):
+        raise SystemExit("usage: dabtap_bench.py model|loop|loop-full")
     try:
         main(sys.argv[1])
     except (BenchError, waves.WaveError, linechar.LineBenchError, RuntimeError, ValueError, OSError) as failure:

@@ -13,7 +13,7 @@ LOGIC_OUTPUTS = ([f"cmi{bit}" for bit in range(5, -1, -1)] + ["bmi1", "bmi0", "u
                  + [f"di{bit}" for bit in range(47, -1, -1)] + [f"bdi{bit}" for bit in range(15, -1, -1)])
 
 # nodes written to the waveform file, in this order
-FAST_NODES = ["xtop.mt0", "xtop.mt8", "rt0", "rt1", "rt2", "rt3", "rt4", "rt5", "rt6", "rt7", "rt8", "clk_div8"]
+FAST_NODES = [f"xtop.mt{tap}" for tap in range(9)] + [f"rt{tap}" for tap in range(9)] + ["clk_div8"]
 SLOW_NODES = (["lock", "rep_valid", "cal_fail", "lol", "updi"] + [f"cmi{bit}" for bit in range(5, -1, -1)]
               + ["bmi1", "bmi0"] + [f"di{bit}" for bit in range(48)] + [f"bdi{bit}" for bit in range(16)])
 

@@ -4,7 +4,7 @@ import dataclasses
 
 import numpy as np
 
-from waves import WaveError, bits_to_int, crossings, phase_error, pulse_widths, sample_at
+from waves import WaveError, bits_to_int, crossings, pulse_widths, sample_at
 
 @dataclasses.dataclass
 class Update:
@@ -70,14 +70,44 @@ def settle_error_pct(transistor_updates, model_updates):
     return 100.0 * abs(transistor_updates - model_updates) / model_updates
 
 
-def clean_window_errors(tap0_rises, tap8_rises, clock_rises, start, period, skip_cycles=2):
-    """Line error at each cycle in [start, end of run) that no code change of this update can cut."""
+def followed_delays(tap_rises, start, stop, arrive_by=None):
+    """Line delay of each tap0 rise in [start, stop), following the edge from tap to tap up to tap8.
+
+    Each tap's edge is the first rise after the previous tap's, so a line that is 2T long reads 2T
+    here and never as a line of one period whose tap8 meets the next tap0. With arrive_by, an edge
+    that reaches tap8 at or after that instant is left out.
+    """
+    if len(tap_rises) != 9:
+        raise WaveError(f"a line has nine taps, got {len(tap_rises)}")
+    taps = [np.sort(np.asarray(rises, float)) for rises in tap_rises]
+    delays = []
+    for begin in taps[0][(taps[0] >= start) & (taps[0] < stop)]:
+        edge = begin
+        for rises in taps[1:]:
+            later = rises[rises > edge]
+            if later.size == 0:
+                edge = None
+                break
+            edge = later[0]
+        if edge is not None and (arrive_by is None or edge < arrive_by):
+            delays.append(edge - begin)
+    if not delays:
+        raise WaveError(f"no edge passes tap0 to tap8 between {start:.4g} s and {stop:.4g} s")
+    return np.array(delays)
+
+
+def line_errors(tap_rises, clock_rises, start, period, skip_cycles=2):
+    """Line delay minus T for the edges of every update from start on that no code change can cut.
+
+    The master's code changes just after a clk_div8 rise, so an edge counts only if it enters the line
+    skip_cycles after one rise and reaches tap8 before the next.
+    """
     errors = []
     for begin, end in zip(clock_rises[:-1], clock_rises[1:]):
         if begin < start:
             continue
         try:
-            errors.extend(phase_error(tap0_rises, tap8_rises, begin + skip_cycles * period, end))
+            errors.extend(followed_delays(tap_rises, begin + skip_cycles * period, end, arrive_by=end) - period)
         except WaveError:
             continue
     if not errors:
@@ -85,41 +115,104 @@ def clean_window_errors(tap0_rises, tap8_rises, clock_rises, start, period, skip
     return np.array(errors)
 
 
-def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, held_updates=4):
-    """locked, replica_phase_error_ps, min_pulse_pct and power_mw from the run's last updates."""
-    if len(updates) < held_updates + 2:
-        raise WaveError("too few updates in the run")
-    last = updates[-held_updates:]
-    start = last[0].time
-    # the replica must have been chosen and held over the window
-    held = all(update.rep_valid for update in last) and len({update.replica for update in last}) == 1
-    first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
-    lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
-    master = clean_window_errors(crossings(fast_time, fast["v(xtop.mt0)"], vdd / 2, "rise"),
-                                 crossings(fast_time, fast["v(xtop.mt8)"], vdd / 2, "rise"),
-                                 clock_rises, start, period)
-    master_ok = float(np.max(np.abs(master))) <= line_lsb
-    replica = clean_window_errors(crossings(fast_time, fast["v(rt0)"], vdd / 2, "rise"),
-                                  crossings(fast_time, fast["v(rt8)"], vdd / 2, "rise"),
-                                  clock_rises, start, period)
-    # narrowest pulse on any replica tap from the first update on
+def tap_rises(time, fast, prefix, vdd):
+    return [crossings(time, fast[f"v({prefix}{tap})"], vdd / 2, "rise") for tap in range(9)]
+
+
+def edges_per_update(tap0_rises, clock_rises):
+    """Line input edges between successive clk_div8 rises: the divider's count."""
+    tap0_rises = np.asarray(tap0_rises)
+    return [int(np.count_nonzero((tap0_rises >= begin) & (tap0_rises < end)))
+            for begin, end in zip(clock_rises[:-1], clock_rises[1:])]
+
+
+def held_count(updates):
+    """Updates at the end of the run with rep_valid high and one replica code."""
+    count = 0
+    while count < len(updates) and updates[-1 - count].rep_valid and updates[-1 - count].replica == updates[-1].replica:
+        count += 1
+    return count
+
+
+def supply_power(fast_time, fast, start, vdd):
+    window = fast_time >= start
+    if window.sum() < 10:
+        raise WaveError("too few samples for the supply power")
+    current = -np.trapezoid(fast["i(vdd)"][window], fast_time[window]) / (fast_time[window][-1] - fast_time[window][0])
+    return current * vdd
+
+
+def narrowest_pulse(fast_time, fast, start, vdd):
     widths = []
     for tap in range(1, 9):
-        high, low = pulse_widths(fast_time, fast[f"v(rt{tap})"], vdd / 2, updates[0].time, fast_time[-1])
+        high, low = pulse_widths(fast_time, fast[f"v(rt{tap})"], vdd / 2, start, fast_time[-1])
         widths.extend(high)
         widths.extend(low)
     if not widths:
         raise WaveError("no replica pulse in the run")
-    window = (fast_time >= start)
-    if window.sum() < 10:
-        raise WaveError("too few samples for the supply power")
-    current = -np.trapezoid(fast["i(vdd)"][window], fast_time[window]) / (fast_time[window][-1] - fast_time[window][0])
+    return min(widths)
+
+
+def window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start):
+    """Master and replica errors, power and narrowest pulse over the updates from start on."""
+    master = line_errors(tap_rises(fast_time, fast, "xtop.mt", vdd), clock_rises, start, period)
+    replica = line_errors(tap_rises(fast_time, fast, "rt", vdd), clock_rises, start, period)
+    master_ok = bool(np.max(np.abs(master)) <= period / 4 and np.max(np.abs(master)) <= line_lsb)
     return {
-        "locked": int(held and lock_kept and master_ok and not any(update.cal_fail for update in updates)),
+        "master_ok": master_ok,
         "replica_phase_error_ps": abs(float(np.mean(replica))) * 1e12,
+        "replica_phase_error_signed_ps": float(np.mean(replica)) * 1e12,
         "replica_phase_error_max_ps": float(np.max(np.abs(replica))) * 1e12,
         "master_error_max_ps": float(np.max(np.abs(master))) * 1e12,
         "master_error_mean_ps": float(np.mean(master)) * 1e12,
-        "min_pulse_pct": 100.0 * min(widths) / period,
-        "power_mw": current * vdd * 1e3,
+        "min_pulse_pct": 100.0 * narrowest_pulse(fast_time, fast, updates[0].time, vdd) / period,
+        "power_mw": supply_power(fast_time, fast, start, vdd) * 1e3,
     }
+
+
+def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, held_updates=4):
+    """Figures of a whole run: locked once the replica has been chosen and held for held_updates."""
+    if len(updates) < held_updates + 2:
+        raise WaveError("too few updates in the run")
+    held = held_count(updates)
+    first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
+    lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
+    start = updates[-held_updates].time
+    figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start)
+    figures["held_updates"] = held
+    figures["locked"] = int(held >= held_updates and lock_kept and figures["master_ok"]
+                            and not any(update.cal_fail for update in updates))
+    return figures
+
+
+def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, replica, window_updates=4):
+    """Figures of the short transistor run: a step of a few codes from below lock, replica placed at r.
+
+    It shows the divider's count (eight line edges an update), a correction of the right sign (the
+    code climbs one code an update from below until it reaches its final dither), the settling of the
+    step, and the line and replica errors over the last updates with the replica at r.
+    """
+    if len(updates) < 12:
+        raise WaveError(f"{len(updates)} updates are too few for the step run")
+    codes = [update.code for update in updates]
+    counts = edges_per_update(crossings(fast_time, fast["v(xtop.mt0)"], vdd / 2, "rise"),
+                              [update.time for update in updates])
+    count_ok = all(count == 8 for count in counts)
+    settle = settle_updates(codes)
+    final_low = min(codes[-8:])
+    moved = next(index for index in range(1, len(codes)) if codes[index] != codes[0])
+    climb = codes[moved - 1:moved + settle]
+    sign_ok = codes[0] < final_low and all(after - before in (0, 1) for before, after in zip(climb, climb[1:]))
+    start = updates[-window_updates].time
+    figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start)
+    replica_held = all(update.replica == replica for update in updates[-window_updates:])
+    figures.update({
+        "count_ok": count_ok,
+        "counts": counts,
+        "sign_ok": sign_ok,
+        "settle_updates": settle,
+        "replica_held": replica_held,
+        "locked": int(count_ok and sign_ok and replica_held and figures["master_ok"]
+                      and not any(update.cal_fail for update in updates)),
+    })
+    return figures

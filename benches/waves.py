@@ -47,19 +47,6 @@ def crossings(time, values, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def phase_error(tap0_rises, tap8_rises, start, stop):
-    """Each tap8 rise in [start, stop) against the next tap0 rise: positive when tap8 is late (line long)."""
-    tap0_rises, tap8_rises = np.asarray(tap0_rises), np.asarray(tap8_rises)
-    errors = []
-    for edge in tap8_rises[(tap8_rises >= start) & (tap8_rises < stop)]:
-        # the tap0 edge that the line's last tap should meet: the nearest one
-        nearest = tap0_rises[np.argmin(np.abs(tap0_rises - edge))]
-        errors.append(edge - nearest)
-    if not errors:
-        raise WaveError(f"no tap8 edge between {start:.4g} s and {stop:.4g} s")
-    return np.array(errors)
-
-
 def pulse_widths(time, values, level, start, stop):
     """High and low pulse widths that begin and end inside [start, stop)."""
     rises = crossings(time, values, level, "rise")

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, and the findings
 below were fixed in the plan before the first circuit. A second reading of the plan and the
-specification added the cases R2-1 to R2-6. Each row names the run or test that covers the case, or
-says that it is not built yet.
+specification added the cases R2-1 to R2-6, and a reading of the first closed loop added R3-1 to
+R3-12. Each row names the run or test that covers the case, or says that it is not built yet.
 
 First review
 ------------
@@ -41,7 +41,8 @@ First review
      - blocks lock time, false lock
      - After a move up a band the sequencer re-enters SWEEP; the dither window holds (band, code) and
        rejects a window that spans a band move.
-     - RTL rule; a logic bench case at a fast-corner fit with T/2 inside a band overlap is not built yet.
+     - RTL rule; logic bench case band_overlap_at_half_period (a fast-corner fit at 400 MHz with band 1
+       starting 14 ps and 50 ps below T/2).
    * - DR-4
      - A climb L-12, L-11, L-10 looked like the three-value pattern and verified lock seven codes short.
      - false lock in acquisition
@@ -59,7 +60,8 @@ First review
      - Tracking by neighbour checks moved the held replica to r+1 every few updates.
      - breaks the technique
      - r is held and only the monitor moves it (see R2-2).
-     - logic bench case held_replica_1000_updates: r moves zero times between re-trims.
+     - logic bench case held_replica_1000_updates, which counts every change of r over the whole run
+       (7 changes, all inside 4 re-trims with rep_valid low).
    * - DR-7
      - The model applied a new r one update sooner than the circuit.
      - blocks replica phase error
@@ -130,8 +132,8 @@ Second review
      - replica error beyond the limit
      - Only the monitor moves r. Every RETRIM updates rep_valid drops and r steps toward the crossing
        until the monitor's sign changes; the code just below the crossing is kept.
-     - RTL re-trim every RETRIM updates; logic bench case held_replica_1000_updates. A slow-drift case
-       is not built yet.
+     - RTL re-trim every RETRIM updates; logic bench cases held_replica_1000_updates and
+       slow_drift_held_replica (RETRIM 0 and 256).
    * - R2-3
      - A master band change while locked left the replica at a code of the new band (340 ps short) with
        rep_valid high.
@@ -156,5 +158,119 @@ Second review
      - replica error beyond the limit
      - The master is kept within codes 2 to 61 wherever a neighbouring band exists; r is clamped to
        0 to 504.
-     - RTL rule (band edges at codes 2 and 61, r clamped); no bench case at the top of a band yet, and
-       the ``taps`` bench with mismatch is not built yet.
+     - RTL rule (band edges at codes 2 and 61, r clamped); logic bench case band_top_fast_replica
+       (locked at band 0 codes 60 and 61 with the replica 1.5 codes fast). The ``taps`` bench with
+       mismatch is not built yet.
+
+Review of the first loop
+------------------------
+
+After the first closed loop landed, its netlists, benches, logic and waveforms were read again and a
+few short runs were made on copies. R3-1 to R3-4 belong to the delay element, which is settled before
+it is drawn, so their fixes are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The line moves 1.28 to 2.02 %/% with supply (the slow corner, cold, is worst), so 10 mV of
+       ripple moves the last tap by about 42 to 47 ps against 30.
+     - blocks supply ripple
+     - Starving of the element from a supply-independent, filtered bias referred to vss. Not built
+       yet.
+     - ``line`` bench prints the sensitivity at every corner and temperature (1.5 to 2.0 %/% in the
+       line sweep of doc/results/sweeps.md). The ripple bench is not built yet.
+   * - R3-2
+     - tap0 carries two clock pins and tap8 and tap3 a data pin, so bin 1 is 2.4 to 3.3% short before
+       any mismatch.
+     - erodes tap spacing
+     - Every tap of both lines gets the same pin set, with dummies where a detector is absent. Not
+       built yet.
+     - ``taps`` bench (not built yet).
+   * - R3-3
+     - ref_buf's line branches are sized for 7 fF but drive 17 to 21 fF, and the refloss bench loads
+       ref_buf with capacitors instead of the lines and the divider.
+     - erodes tap spacing
+     - Size the branches for their real load and load the refloss bench with both lines' inputs and a
+       real tspc_div8. Not built yet.
+     - ``refloss`` bench (not changed yet).
+   * - R3-4
+     - The element's own wiring carries no estimate, which would move band 0 code 0 at the slow corner
+       from 1.317 ns to 1.43 to 1.53 ns.
+     - threatens line minimum delay after extraction
+     - Re-size with about 10 fF on the middle node and 1 fF on each bottom plate before drawing. Not
+       built yet.
+     - A recorded line run with that estimate (not made yet); the element row on the extracted layout.
+   * - R3-5
+     - The loop bench compared each master tap8 rise with the nearest tap0 rise, so a line locked at
+       2T read an error near zero.
+     - the lock rows can pass a harmonic lock
+     - The edge is followed from tap0 through every tap to tap8, and the line delay must lie within
+       T/4 of T (and within one line LSB for lock).
+     - tests/test_loop_measure.py: a 2T line reads 2T and gives locked = 0. ``loop`` and
+       ``loop_full`` benches.
+   * - R3-6
+     - After a band-up move a fresh TRACK that read three "too long" went back to SWEEP at its code,
+       so a reference that stepped up before the first lock climbed into HC and cal_fail.
+     - cal_fail with the reference in range
+     - A fresh TRACK that reads three "too long", or reaches a band floor, restarts from band 0 code 0.
+     - logic bench case frequency_step_before_lock (returns at 500 MHz from band 1 code 22 and at
+       560 MHz from band 1 code 3).
+   * - R3-7
+     - A warm start at band 1 code 0 with 600 MHz, or a preset of 62 or 63, passed the band-edge tests
+       (code == 2, code == 61) and hung without lock or cal_fail.
+     - silent hang
+     - Band-edge tests are code <= floor and code >= ceiling.
+     - logic bench case preset_band_edges (band 1 codes 0 and 1 at 600 MHz, band 0 codes 62 and 63 at
+       400 MHz, all lock).
+   * - R3-8
+     - With RETRIM written 0, a period drift of four line LSBs moved the master to a new code while r
+       stayed put, and the replica ended 83 ps short with rep_valid high.
+     - wrong bins with rep_valid high
+     - A re-trim starts when the 16-update mean of the master code moves by one code, at RETRIM, and 64
+       updates after any check that moved r. The raw dither centre re-trimmed every few updates when
+       the lock sat on a code.
+     - logic bench case slow_drift_held_replica, with RETRIM 0 and 256 (-2.9 ps at the end of both).
+       During this fast drift (four line LSBs in 400 updates) the error with rep_valid high reached
+       16 to 17 ps, which the case does not judge.
+   * - R3-9
+     - A forced hc_q = 1 or a band-down move while locked left lock and rep_valid high for one more
+       update.
+     - a flag one update late
+     - lock is the verified dither lock in TRACK in the verified band with no reference loss, and
+       rep_valid is replica ready and lock.
+     - logic bench case flags_drop_on_restart.
+   * - R3-10
+     - pd_msff at the slow corner, cold, reached only 63 to 70% of vdd at T/2 of 600 MHz after a
+       near-metastable start, and no check covered the logic's sample through the divider path.
+     - a detector decision can arrive late
+     - A pd bench at the corner: with the data 1 ps from the decision point, pd_q must be within 10% of
+       its rail before the clk_div8 edge that samples it, less the kit flip-flop's setup.
+     - ``pd`` bench, row pd_settle_margin at every corner (495 ps tt, 291 ps ss, 619 ps ff). Crossings
+       run once outside CI: 215 ps at ss_1v14_125C, -40 C and 584 ps at ff_1v26_m40C, 125 C.
+   * - R3-11
+     - The monitor's offset goes straight into the replica's error, and the model set both detector
+       offsets to zero.
+     - replica error budget
+     - The model and loop benches measure both offsets at their corner and move the line fit onto the
+       loop's own taps. The offset itself is open: -3.4 to -4.4 ps at the pins and -8.7 to -15.0 ps
+       against the line (the unequal tap loads of R3-2), and a mismatch sigma of 4.6 ps at ss where
+       1.5 to 2 ps was expected.
+     - ``pd`` bench rows pd_offset and pd_offset_pins (missed, listed in signoff/pending);
+       ``make pd-mismatch`` (recorded in doc/results/sweeps.md, missed); model and loop benches print
+       the offsets they use.
+   * - R3-12
+     - lol needed HYST_LIMIT + 1 updates without the pattern where the register map said HYST_LIMIT,
+       cal_fail cleared on enable = 0 where the plan made it sticky, and held_replica_1000_updates
+       counted r's moves only where rep_valid was already low.
+     - the documents and the logic disagree
+     - The register map says lol after HYST_LIMIT + 1 updates (a three-value pattern always has one
+       update without a verification) and cal_fail held until reset, as the logic now does. The case
+       counts every change of r over the whole run.
+     - logic bench cases lol_and_cal_fail_rules and held_replica_1000_updates.

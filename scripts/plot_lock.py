@@ -1,4 +1,4 @@
-"""Lock-transient plot from a loop run's per-update trace (trace.csv in the run folder)."""
+"""Lock-transient plot from a loop run's per-update trace (trace_full.csv in the run folder)."""
 
 import csv
 import sys
@@ -11,9 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def read_trace(folder):
-    path = Path(folder) / "trace.csv"
+    path = Path(folder) / "trace_full.csv"
     if not path.is_file():
-        raise SystemExit(f"plot_lock: no trace at {path}; run the loop bench first")
+        raise SystemExit(f"plot_lock: no trace at {path}; run make loop-full first")
     with path.open() as handle:
         rows = list(csv.DictReader(handle))
     if not rows:

@@ -77,16 +77,14 @@ def test_command_exits_non_zero_with_a_clear_message(signoff_env):
     assert "=" not in done.stdout
 
 
-def test_fit_reads_single_bit_weights_and_rejects_a_dead_bit():
-    delays = {}
-    for band in range(4):
-        for code in (0, 1, 2, 4, 8, 16, 32, 63):
-            delays[(band, code)] = 1e-9 + band * 0.5e-9 + code * 20e-12
-    params = dabtap_bench.fit(delays, "tt_1v20_27C")
-    assert params["bands"][2]["d0_s"] == pytest.approx(2e-9)
-    assert params["bands"][2]["w_s"] == pytest.approx([20e-12 * (1 << bit) for bit in range(6)])
-    assert params["element_lsb_s"] == pytest.approx(2.5e-12)
-    assert dabtap_bench.model_delay(params, 1, 63) == pytest.approx(1.5e-9 + 63 * 20e-12)
-    delays[(3, 8)] = delays[(3, 0)]
-    with pytest.raises(BenchError, match="band 3"):
-        dabtap_bench.fit(delays, "tt_1v20_27C")
+def test_final_lock_code_of_two_and_three_value_dither():
+    assert dabtap_bench.final_lock_code([40, 44, 45, 44, 45, 44, 45, 44, 45, 44]) == 45
+    assert dabtap_bench.final_lock_code([40, 44, 45, 46, 45, 44, 45, 46, 45, 44]) == 45
+    assert dabtap_bench.final_lock_code([30] * 9 + [31, 30, 31, 30, 31, 30, 31]) == 31
+
+
+def test_final_lock_code_needs_a_dither():
+    with pytest.raises(BenchError):
+        dabtap_bench.final_lock_code([40, 41, 42, 43, 44, 45, 46, 47, 48, 49])
+    with pytest.raises(BenchError):
+        dabtap_bench.final_lock_code([44, 47, 44, 47, 44, 47, 44, 47])

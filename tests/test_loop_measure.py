@@ -46,24 +46,79 @@ def edges_waveform(rises, stop, width, step=1e-12):
     return time, values
 
 
-def synthetic_run(replica_error, master_errors, cycles=96, current=-2e-3):
+def line_taps(fast, prefix, tap0, delay, stop):
+    """Nine taps of a line of total delay `delay` (scalar or one per edge), elements alike."""
+    delay = np.resize(np.asarray(delay, float), len(tap0))
+    for tap in range(9):
+        fast[f"v({prefix}{tap})"] = edges_waveform(tap0 + tap * delay / 8, stop, PERIOD / 2)[1]
+
+
+def synthetic_run(replica_error, master_errors, cycles=96, current=-2e-3, codes=None, master_delay=None):
     """Taps of both lines over a run with clk_div8 every eight cycles."""
     tap0 = np.arange(1, cycles) * PERIOD + 0.1e-9
     stop = (cycles + 2) * PERIOD
     time = np.arange(0, stop, 1e-12)
     fast = {}
-    for name, rises in (("v(xtop.mt0)", tap0), ("v(rt0)", tap0)):
-        fast[name] = edges_waveform(rises, stop, PERIOD / 2)[1]
-    master = tap0 + PERIOD + np.resize(master_errors, len(tap0))
-    fast["v(xtop.mt8)"] = edges_waveform(master, stop, PERIOD / 2)[1]
-    replica = tap0 + PERIOD + replica_error
-    for tap in range(1, 9):
-        fast[f"v(rt{tap})"] = edges_waveform(tap0 + tap * (PERIOD + replica_error) / 8, stop, PERIOD / 2)[1]
-    fast["v(rt8)"] = edges_waveform(replica, stop, PERIOD / 2)[1]
+    if master_delay is None:
+        master_delay = PERIOD + np.resize(master_errors, len(tap0))
+    line_taps(fast, "xtop.mt", tap0, master_delay, stop)
+    line_taps(fast, "rt", tap0, PERIOD + replica_error, stop)
     fast["i(vdd)"] = np.full_like(time, current)
     clock = np.arange(0, cycles, 8) * PERIOD + 1.1e-9
-    updates = [Update(edge + 4e-9, 30, 1, 244, 1, index > 3, index > 6, False) for index, edge in enumerate(clock)]
+    if codes:
+        clock = clock[:len(codes)]
+    codes = codes or [30] * len(clock)
+    updates = [Update(edge + 4e-9, codes[index], 1, 244, 1, index > 3, index > 6, False)
+               for index, edge in enumerate(clock)]
     return time, fast, updates, clock
+
+
+def test_followed_delay_of_a_known_line():
+    tap0 = np.arange(10) * PERIOD
+    rises = [tap0 + tap * 2.1e-9 / 8 for tap in range(9)]
+    assert loopmeasure.followed_delays(rises, 0, 5 * PERIOD) == pytest.approx(np.full(5, 2.1e-9))
+
+
+def test_a_line_of_two_periods_reads_two_periods():
+    # tap8 of each edge meets the tap0 two edges later, which the nearest-edge reading took as lock
+    tap0 = np.arange(12) * PERIOD
+    rises = [tap0 + tap * 2 * PERIOD / 8 for tap in range(9)]
+    assert loopmeasure.followed_delays(rises, 0, 4 * PERIOD) == pytest.approx(np.full(4, 2 * PERIOD))
+
+
+def test_a_locked_run_at_two_periods_is_no_lock():
+    time, fast, updates, clock = synthetic_run(0, [0], master_delay=2 * PERIOD)
+    figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)
+    assert figures["locked"] == 0
+    assert figures["master_error_max_ps"] == pytest.approx(PERIOD * 1e12, rel=0.01)
+
+
+def test_an_edge_still_in_the_line_at_the_next_update_is_left_out():
+    tap0 = np.arange(10) * PERIOD
+    rises = [tap0 + tap * PERIOD / 8 for tap in range(9)]
+    assert len(loopmeasure.followed_delays(rises, 0, 5 * PERIOD)) == 5
+    assert len(loopmeasure.followed_delays(rises, 0, 5 * PERIOD, arrive_by=5 * PERIOD)) == 4
+    assert len(loopmeasure.followed_delays(rises, 0, 5 * PERIOD, arrive_by=5.01 * PERIOD)) == 5
+
+
+def test_a_cut_last_edge_of_an_update_is_no_error():
+    # the code of the next update shortens the edge that is in flight at the update
+    time, fast, updates, clock = synthetic_run(0, [0])
+    tap0 = np.arange(1, 96) * PERIOD + 0.1e-9
+    delay = np.full(len(tap0), PERIOD)
+    for edge in clock:
+        delay[np.argmin(np.abs(tap0 - (edge - PERIOD + 0.1e-9)))] = PERIOD - 60e-12
+    line_taps(fast, "xtop.mt", tap0, delay, 98 * PERIOD)
+    figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)
+    assert figures["master_error_max_ps"] == pytest.approx(0, abs=1.5)
+    assert figures["locked"] == 1
+
+
+def test_followed_delay_needs_nine_taps_and_an_edge():
+    with pytest.raises(WaveError):
+        loopmeasure.followed_delays([np.arange(3) * PERIOD] * 8, 0, PERIOD)
+    with pytest.raises(WaveError):
+        loopmeasure.followed_delays([np.arange(3) * PERIOD] * 9, 10 * PERIOD, 11 * PERIOD)
 
 
 def test_loop_figures_on_a_known_run():
@@ -71,10 +126,19 @@ def test_loop_figures_on_a_known_run():
     figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)
     assert figures["locked"] == 1
     assert figures["replica_phase_error_ps"] == pytest.approx(6, abs=1.5)
+    assert figures["replica_phase_error_signed_ps"] == pytest.approx(6, abs=1.5)
     assert figures["master_error_max_ps"] == pytest.approx(9, abs=1.5)
-    assert figures["master_error_mean_ps"] == pytest.approx(0.5, abs=1.5)
+    # five clean edges an update: three at -8 ps and two at +9 ps
+    assert figures["master_error_mean_ps"] == pytest.approx(-1.2, abs=0.3)
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-3)
     assert figures["min_pulse_pct"] == pytest.approx(50, abs=1)
+
+
+def test_a_short_replica_reads_negative():
+    time, fast, updates, clock = synthetic_run(-7e-12, [0])
+    figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)
+    assert figures["replica_phase_error_signed_ps"] == pytest.approx(-7, abs=1.5)
+    assert figures["replica_phase_error_ps"] == pytest.approx(7, abs=1.5)
 
 
 def test_a_master_error_beyond_one_lsb_is_no_lock():
@@ -89,3 +153,45 @@ def test_a_dropped_lock_or_moving_replica_is_no_lock():
     time, fast, updates, clock = synthetic_run(0, [0])
     updates[-1].replica = 245
     assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 0
+
+
+def test_a_replica_held_fewer_than_four_updates_is_no_lock():
+    time, fast, updates, clock = synthetic_run(0, [0])
+    for update in updates[:-3]:
+        update.rep_valid = False
+    figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)
+    assert figures["locked"] == 0 and figures["held_updates"] == 3
+    updates[-4].rep_valid = True
+    figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)
+    assert figures["locked"] == 1 and figures["held_updates"] == 4
+
+
+STEP_CODES = [24, 24, 25, 26, 27, 28, 29, 30, 31, 30, 31, 30, 31, 30, 31, 30]
+
+
+def test_step_run_shows_count_sign_and_settling():
+    time, fast, updates, clock = synthetic_run(3e-12, [0], cycles=8 * len(STEP_CODES) + 2, codes=STEP_CODES)
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=244)
+    assert figures["count_ok"] and figures["sign_ok"] and figures["replica_held"]
+    assert figures["settle_updates"] == 6
+    assert figures["locked"] == 1
+
+
+def test_step_run_with_a_wrong_sign_or_count_is_no_lock():
+    falling = [36, 36, 35, 34, 33, 32, 31, 30, 31, 30, 31, 30, 31, 30, 31, 30]
+    time, fast, updates, clock = synthetic_run(0, [0], cycles=8 * len(falling) + 2, codes=falling)
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=244)
+    assert not figures["sign_ok"] and figures["locked"] == 0
+    time, fast, updates, clock = synthetic_run(0, [0], cycles=8 * len(STEP_CODES) + 2, codes=STEP_CODES)
+    # clk_div8 every seven cycles: a divider that miscounts
+    clock = np.arange(0, 7 * len(STEP_CODES), 7) * PERIOD + 1.1e-9
+    for update, edge in zip(updates, clock):
+        update.time = edge + 4e-9
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=244)
+    assert not figures["count_ok"] and figures["locked"] == 0
+
+
+def test_step_run_with_the_replica_elsewhere_is_no_lock():
+    time, fast, updates, clock = synthetic_run(0, [0], cycles=8 * len(STEP_CODES) + 2, codes=STEP_CODES)
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=250)
+    assert not figures["replica_held"] and figures["locked"] == 0

@@ -37,19 +37,6 @@ def test_crossings_reject_unknown_edge_and_ragged_input():
         waves.crossings([0, 1, 2], [0, 1], 0.5, "rise")
 
 
-def test_phase_error_sign_follows_a_late_tap8():
-    tap0 = np.arange(10) * 2e-9
-    late = tap0[1:] + 7e-12
-    early = tap0[1:] - 4e-12
-    assert waves.phase_error(tap0, late, 0, 20e-9) == pytest.approx(np.full(9, 7e-12))
-    assert waves.phase_error(tap0, early, 0, 20e-9) == pytest.approx(np.full(9, -4e-12))
-
-
-def test_phase_error_needs_an_edge_in_the_window():
-    with pytest.raises(WaveError):
-        waves.phase_error(np.arange(5) * 2e-9, np.arange(5) * 2e-9, 30e-9, 40e-9)
-
-
 def test_pulse_widths_of_an_unequal_duty_cycle():
     time, values = square(2e-9, 0.1e-9, 20e-9, duty=0.3)
     high, low = waves.pulse_widths(time, values, 0.6, 0, 20e-9)

@@ -101,12 +101,20 @@ bridge (ivlng), Icarus Verilog, Yosys with read_slang, Verilator, and the IHP SG
 PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failure is on the open list in signoff/pending.
 
-Two commands do all the set-up (Python packages from requirements.txt) on a fresh machine:
+`make test` is what CI runs: the set-up (Python packages from requirements.txt), the logic checks, the
+project's own tests, the logic bench, and `signoff run` on every configuration in signoff/, with each
+bench's wall time and the open list printed at the end. The longer runs are make targets whose results
+are recorded in doc/results/sweeps.md and in the tables above:
 
 ```
-make loop     # the whole loop on transistors at the typical corner: figures and doc/img/lock_transient.png
-make test     # logic checks, the project's own tests, the logic bench, and signoff run on signoff/dabtap.toml
+make loop CORNER=tt_1v20_27C       # the loop bench alone (two-run form) at one corner
+make loop-full CORNER=tt_1v20_27C  # the whole loop on transistors, and doc/img/lock_transient.png
+make line-sweep                    # band 1 over all 64 codes at each corner: LSB and DNL
+make retime-long                   # the retime bench from reset, warm start included
+make pd-mismatch                   # the pd bench over ten mismatch samples at the slow corner
 ```
 
-`make loop CORNER=ss_1v14_125C` runs another corner. The benches are listed in signoff/dabtap.toml;
-`signoff sim signoff/dabtap.toml BENCH --corner NAME` runs one of them at one corner.
+The benches are listed in signoff/dabtap.toml; `signoff sim signoff/dabtap.toml BENCH --corner NAME`
+runs one of them at one corner. `python3 benches/linefit.py RUN_FOLDER --corner NAME --params
+RUN_FOLDER/params.json` prints the model's lock and replica codes at 400, 500 and 600 MHz for the fit
+that a model or loop bench made in that run folder.
