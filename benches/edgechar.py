@@ -1,7 +1,6 @@
 """ref_buf, tap_buf and tspc_div8 delays, and both lines' delays in the loop's surroundings, at the corner."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import linechar  # noqa: E402
 from loopdeck import LOGIC_PIN_LOAD, TAP_LOAD  # noqa: E402
 from loopmeasure import followed_delays  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
@@ -94,26 +94,16 @@ def deck_text(header, netlist, vdd, period, band=0, code=0):
     return "\n".join(lines) + "\n"
 
 
+# only these lines mark a failed run; gmin and source stepping print "failed" on the way to an operating point
+FAILED = re.compile(r"(?im)^\s*(error\b.*|fatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$")
+
+
 def run_deck(text, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / "edges.sp"
-    log = workdir / "edges.log"
-    deck.write_text(text)
     (workdir / "edges.dat").unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    except OSError as error:
-        raise EdgeBenchError(f"cannot start ngspice: {error}") from error
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    bad = [line for line in output.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "Timestep too small" in line]
-    if done.returncode != 0 or bad or not re.search(r"^@done\s*$", done.stdout, re.MULTILINE):
-        reason = bad[0] if bad else f"exit {done.returncode}"
-        raise EdgeBenchError(f"ngspice failed on {deck}: {reason}; see {log}")
-    return workdir / "edges.dat", log
+    linechar.run_deck(text, str(workdir), "edges", EdgeBenchError, FAILED, cwd=str(workdir))
+    return workdir / "edges.dat", workdir / "edges.log"
 
 
 def following(starts, edges):

@@ -105,23 +105,33 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(text, workdir, name):
+def run_deck(text, workdir, name, error=LineBenchError, failed=None, cwd=None):
+    """Write and run a deck that ends with `echo @done`; (stdout, log path).
+
+    A run that exits non-zero, stops before @done or prints a line that the `failed` pattern finds
+    raises `error`, which then carries the run's output as .output.
+    """
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, f"{name}.sp")
     log = os.path.join(workdir, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
     try:
-        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=cwd)
     except OSError as exc:
-        raise LineBenchError(f"cannot start ngspice: {exc}") from exc
+        raise error(f"cannot start ngspice: {exc}") from exc
     with open(log, "w") as handle:
         handle.write(result.stdout)
         handle.write(result.stderr)
     if result.returncode != 0:
-        raise LineBenchError(f"ngspice exited with {result.returncode} on {deck} (log {log})")
+        raise error(f"ngspice exited with {result.returncode} on {deck} (log {log})")
     if not re.search(r"^@done\s*$", result.stdout, re.MULTILINE):
-        raise LineBenchError(f"ngspice stopped before the last point of {deck} (log {log})")
+        raise error(f"ngspice stopped before the last point of {deck} (log {log})")
+    found = failed.search(result.stdout + result.stderr) if failed is not None else None
+    if found:
+        failure = error(f"ngspice reported '{found.group(0).strip()}' (log {log})")
+        failure.output = result.stdout
+        raise failure
     return result.stdout, log
 
 

@@ -3,8 +3,11 @@
 import math
 import os
 import re
-import subprocess
+import sys
 from dataclasses import dataclass
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linechar  # noqa: E402
 
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -309,28 +312,7 @@ FAILED = re.compile(r"(?im)^\s*(meas(ure)?\s.*\bfailed!|error\b.*|.*\berror:.*|.
 
 def run_deck(text, workdir, name):
     workdir = os.path.abspath(workdir)
-    os.makedirs(workdir, exist_ok=True)
-    deck = os.path.join(workdir, f"{name}.sp")
-    log = os.path.join(workdir, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=workdir)
-    except OSError as exc:
-        raise DetectorBenchError(f"cannot start ngspice: {exc}") from exc
-    with open(log, "w") as handle:
-        handle.write(result.stdout)
-        handle.write(result.stderr)
-    if result.returncode != 0:
-        raise DetectorBenchError(f"ngspice exited with {result.returncode} on {deck} (log {log})")
-    if not re.search(r"^@done\s*$", result.stdout, re.MULTILINE):
-        raise DetectorBenchError(f"ngspice stopped before the end of {deck} (log {log})")
-    failed = FAILED.search(result.stdout + result.stderr)
-    if failed:
-        error = DetectorBenchError(f"ngspice reported '{failed.group(0).strip()}' (log {log})")
-        error.output = result.stdout
-        raise error
-    return result.stdout, log
+    return linechar.run_deck(text, workdir, name, DetectorBenchError, FAILED, cwd=workdir)
 
 
 def _numbers(fields, count, line):
