@@ -72,3 +72,20 @@ corner's own temperature.
 The nine line runs take 661 s, the nine refloss runs 207 s and the three retime runs 412 s, which is
 21.3 minutes of CPU. The line run at ss_1v14_125C, 125 C took 66 s in an earlier run of the same
 decks at a quieter time.
+
+## pd bench over mismatch
+
+`make pd-mismatch` runs the pd bench (benches/pd.py) over ten fixed-seed mismatch samples at
+ss_1v14_125C, 125 C, on the schematic, through benches/pd_mismatch.toml. Its row asks the MON offset
+at its pins to stay within +-5 ps at 3 sigma about the mean, which it misses.
+
+| Figure | Least | Most | Sigma |
+|---|---|---|---|
+| MON offset at the pins (ps) | -8.87 | 3.66 | 4.21 |
+| PD offset at the pins (ps) | -9.88 | 0.45 | 3.29 |
+| MON offset against the line (ps) | -21.36 | -8.53 | 4.60 |
+| Tap skew, tap0 after tap8 (ps) | 6.59 | 11.88 | 1.74 |
+| Settling margin at 600 MHz (ps) | 247.7 | 328.4 | 23.8 |
+
+Three sigma about the mean spans -14.84 to 10.43 ps, against +-5. One `signoff sim` call with `-j 2`
+took 1272 s of CPU and 644 s of wall time.
