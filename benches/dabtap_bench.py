@@ -259,11 +259,16 @@ def full_run(env, params):
 def fit_in_loop(env, period):
     """Detector offsets, the line fit, and the fit moved onto the loop's own taps at this period's lock."""
     offsets = pdchar.detector_offsets(env["header"], env["netlist"], env["dir"] / "detectors", env["vdd"], LOOP_PERIOD)
-    fitted = linefit.fit_line(env["header"], env["netlist"], env["dir"] / "line", env["vdd"], env["corner"], offsets)
+    fitted = linefit.fit_line(env["header"], env["netlist"], env["dir"] / "line", env["vdd"], env["corner"], offsets,
+                              frequencies=(1 / period,))
     found = lock_band(params_from_dict(fitted), period)
     if found is None:
-        raise BenchError(f"no band of the fitted line holds {1e-6 / period:.0f} MHz")
-    band, code = found
+        # a line that cannot hold the period is moved at its measured code nearest to it
+        band, code, _ = min(fitted["measured"], key=lambda point: abs(point[2] - period))
+        print(f"# no band of the fitted line holds {1e-6 / period:.0f} MHz; the loop's taps are measured at "
+              f"band {band} code {code}")
+    else:
+        band, code = found
     edges = edgechar.edge_delays(env["header"], env["netlist"], env["dir"] / "edges", env["vdd"], period, band, code)
     line = master_delay(params_from_dict(fitted), band, code)
     delta = (edges["master_line_s"] + edges["replica_line_s"]) / 2 - line

@@ -60,8 +60,8 @@ def bit_fit(delays, corner, offsets):
         "source": f"fit to the master line at {corner} (schematic)",
         "description": ("Bit model from code 0 and the single bits of each band (period sized from the band's "
                         "top code), joined to "
-                        "the measured line at every measured code. The codes around the 400, 500 and 600 MHz "
-                        "locks are measured at their own period. Detector offsets are measured at the same "
+                        "the measured line at every measured code. The codes around each lock are "
+                        "measured at its own period. Detector offsets are measured at the same "
                         "corner; noise is not modelled."),
         "bands": bands,
         "element_lsb_s": sum(band["w_s"][0] for band in bands) / 4 / 8,
@@ -112,8 +112,11 @@ def window(band, code):
     return {(band, c) for c in range(code - SPAN, code + SPAN + 1) if 0 <= c <= 63}
 
 
-def fit_line(header, netlist, workdir, vdd, corner, offsets):
-    """Model parameter dict for the line at this corner; offsets holds off_pd_s and off_mon_s in seconds."""
+def fit_line(header, netlist, workdir, vdd, corner, offsets, frequencies=FREQUENCIES):
+    """Model parameter dict for the line at this corner; offsets holds off_pd_s and off_mon_s in seconds.
+
+    The codes around the lock are measured at each of the frequencies (Hz).
+    """
     offsets = checked_offsets(offsets)
     workdir = Path(workdir)
 
@@ -134,7 +137,9 @@ def fit_line(header, netlist, workdir, vdd, corner, offsets):
     for attempt in (1, 2):
         params = params_from_dict(table)
         wanted = {}
-        for frequency in FREQUENCIES:
+        for frequency in frequencies:
+            if lock_band(params, 1 / frequency) is None:
+                continue
             band, code, needed = needed_points(params, 1 / frequency)
             if not needed <= windowed:
                 wanted[frequency] = sorted((window(band, code) | needed) - windowed)
@@ -148,8 +153,16 @@ def fit_line(header, netlist, workdir, vdd, corner, offsets):
             windowed |= set(measured)
         table = with_measured(base, delays)
 
+    # A line that no band takes to a frequency (a broken band switch, say) still gets its fit, so that
+    # the model can show what the loop then does; the frequency is named in the description.
     params = params_from_dict(table)
-    for frequency in FREQUENCIES:
+    unheld = [frequency for frequency in frequencies if lock_band(params, 1 / frequency) is None]
+    if unheld:
+        table["description"] += (" No band holds " + ", ".join(f"{frequency / 1e6:.0f}" for frequency in unheld)
+                                 + " MHz, so no codes around that lock are measured.")
+    for frequency in frequencies:
+        if frequency in unheld:
+            continue
         band, code, needed = needed_points(params, 1 / frequency)
         missing = sorted(needed - windowed)
         if missing:

@@ -190,10 +190,22 @@ def test_a_failed_simulation_stops_the_fit(monkeypatch):
         fit()
 
 
-def test_no_band_reaching_the_period_fails(fake):
+def test_a_period_that_no_band_reaches_is_named_and_not_windowed(fake):
+    # the line tops out near 2.1 ns: 500 and 600 MHz are held, 400 MHz is not
+    delay = lambda band, code: 1.0 * NS + band * 0.2 * NS + code * 8 * PS
+    fake_line = fake(delay)
+    table = fit()
+    assert "No band holds 400 MHz" in table["description"]
+    assert sorted(fake_line.windows()) == [500, 600]
+    params = params_from_dict(table)
+    assert lock_band(params, 2.5 * NS) is None
+    assert lock_band(params, 2 * NS) is not None
+
+
+def test_a_line_that_holds_no_period_still_fits(fake):
     fake(lambda band, code: 0.3 * NS + band * 0.1 * NS + code * 2 * PS)
-    with pytest.raises(LineFitError, match="no band holds the 400 MHz lock"):
-        fit()
+    table = fit()
+    assert "No band holds 400, 500, 600 MHz" in table["description"]
 
 
 # replica error
@@ -278,3 +290,9 @@ def test_in_loop_rejects_a_wild_shift_or_missing_pin_offsets(fake):
         linefit.in_loop(table, 3e-9, dict(OFFSETS, off_pd_pin_s=0.0, off_mon_pin_s=0.0))
     with pytest.raises(linefit.LineFitError):
         linefit.in_loop(table, 1 * PS, OFFSETS)
+
+
+def test_only_the_frequencies_asked_get_a_window(fake):
+    fake_line = fake(line(0))
+    linefit.fit_line("header.spice", "cells.spice", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
+    assert sorted(fake_line.windows()) == [500]

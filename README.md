@@ -27,52 +27,87 @@ searches the replica code with the monitor around the dither centre and holds it
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run
-signoff/dabtap.toml` in a clean clone (the CI run) on the bench and corner named. The corners are
-tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C; the line and refloss benches also run each corner at -40, 27
-and 125 C. Bands and codes of the loop run are chosen by the bench from the line measured at that corner.
+Every figure below is from the schematic (no layout is drawn yet). The corners are tt_1v20_27C,
+ss_1v14_125C and ff_1v26_m40C, and the line and refloss benches also run each corner at -40, 27 and
+125 C. Unless a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the
+clean-clone CI run of this issue, on the bench named.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 | 1.057 | 1.317 | 0.865 | line |
 | Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 3.98 | 5.80 | 2.87 | line |
 | Least band overlap (%) | at least 10 | 28.3 | 27.9 | 28.5 | line |
-| Element LSB, band 1 (ps), own temperature | 3.5 tt, 5 ss (budget) | 2.53 | 4.41 | 1.55 | line |
-| DNL, band 1 (LSB), worst temperature | 0.25 (budget) | 0.13 | 0.12 | 0.15 | line |
-| Supply sensitivity (%/%), worst temperature | 1.2 (budget) | 1.73 | 2.02 | 1.51 | line (missed) |
-| Loop on transistors at 500 MHz locks | locked | 1 | 1 | 0 (open) | loop |
-| Replica static phase error (ps) | at most 15 | 3.39 | 2.34 | 3.85 | loop |
-| Narrowest replica pulse (% of T) | at least 40 (stretch) | 40.4 | 47.3 | 33.9 | loop |
-| Loop supply power, locked (mW) | at most 5 with the logic | 2.74 | 1.75 | 4.55 | loop |
-| Settling after the 8-code phase step, model against transistors (%) | at most 20 | 0 | 0 | 14.3 | loop |
-| Loop run CPU time (s, one core) | 1500 (plan) | 1261 | 952 | 1578 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 2.20 | 1.04 | 4.60 | model |
+| Element LSB, band 1 (ps), own temperature | 3.5 tt, 5 ss (budget) | 2.53 | 4.41 | 1.55 | make line-sweep |
+| DNL, band 1 (LSB), own temperature | 0.25 (budget) | 0.12 | 0.11 | 0.15 | make line-sweep |
+| Supply sensitivity (%/%), own temperature | 1.2 (budget) | 1.67 | 1.77 | 1.51 | make line-sweep (missed) |
+| Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
+| Replica static phase error (ps), step run at the settling run's r | at most 15 | 8.82 | 7.93 | 7.16 | loop |
+| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 40.4 | 47.7 | 34.0 | loop |
+| Loop supply power, locked (mW), step run | at most 5 with the logic | 2.74 | 1.75 | 4.50 | loop |
+| Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 20.0 | loop |
+| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 2.26 | 1.00 | 4.66 | model |
 | Reference loss flagged (ns), worst temperature | at most 20 | 7.79 | 10.93 | 5.40 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
-| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 235 | 333 | 174 | retime |
-| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 325 | 258 | 408 | retime |
+| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 236 | 334 | 174 | retime |
+| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 325 | 257 | 407 | retime |
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
-| Logic bench: cases, failures, unknown outputs after reset | 10+, 0, 0 | 16, 0, 0 | | | logic |
+| PD offset against the line (ps) | within 5 (budget) | -11.49 | -15.04 | -8.74 | pd (missed) |
+| PD offset at its pins (ps) | within 3 (budget) | -3.42 | -4.39 | -2.64 | pd (missed at tt, ss) |
+| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 495 | 291 | 619 | pd |
+| Logic bench: cases, failures, unknown outputs after reset | 10+, 0, 0 | 28, 0, 0 | | | logic |
 
-At ff_1v26_m40C the master locked and the replica code was found (3.85 ps), but the replica search took
-one probe more on transistors than in the model, so rep_valid rose at the run's last update and the run
-ended before the code had been held four updates: the row is open until the run length has more margin.
-The narrowest replica pulse there (33.9%, during the search) misses the stretch row.
+The line bench's band ends come from the CI run; the LSB, DNL and supply sensitivity from `make
+line-sweep` (doc/results/sweeps.md). The refloss and retime figures are the CI run's.
 
-The power row is the IP's own supply in the loop run; the logic's power from its routed netlist is not
-built yet, so the 5 mW total is open. Random jitter, supply ripple, tap spacing with mismatch and the
-logic's flow are not built yet; signoff/pending lists them with every other open item.
+### The loop in two runs
 
-The loop run (bench `loop`) builds the whole analog top on transistors with the logic as a Verilator
-d_cosim instance behind kit buffers, warm-starts the master eight codes below its lock code, and runs
-until the replica code has been chosen and held four updates (about 330 reference cycles). Its step is
-at most T/50 through acquisition and T/200 over the last five updates, where the errors are measured.
-The plan's CPU budget for it is 25 minutes a corner; the CPU times above (one core, ngspice alone) are
-within it. In the CI run the three corners shared the machine with the other benches and took 1732 s
-(tt), 1400 s (ss) and 2001 s (ff) of wall time; the whole `signoff run` took 2632 s, over the
-30-minute aim for CI.
+The whole loop on transistors takes 35 to 50 minutes a corner here, so CI runs the specification's
+two-run form at every corner (bench `loop`). The settling run is an event-driven Icarus run of the
+logic's RTL with a behavioural line, divider, detectors and replica latches, all fitted at the corner:
+the line from the line bench's delays moved onto the loop's own taps, the detector offsets from the pd
+deck, and the buffer and divider delays from a deck of the analog top. It starts eight codes below the
+500 MHz lock and runs until the replica code has been chosen and held four updates. The step run then
+builds the analog top on transistors with the logic as a Verilator d_cosim instance, starts six codes
+below the settling run's lock code with the replica placed at the settling run's r (through the
+OVERRIDE register), and runs 16 updates (about 140 reference cycles). It must show eight line edges in
+every update, a climb of one code an update from below, the settling of the step, and the master within
+one line LSB and T/4 of T over the last four updates, with the edge followed tap by tap so that a lock at
+2T cannot pass. The loop is locked only if both runs are.
 
-![Lock transient at tt_1v20_27C](doc/img/lock_transient.png)
+| Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
+|---|---|---|---|---|
+| tt_1v20_27C | 49/50, 398 | 49/50, 5 updates (5) | 8.82, 2.31 | 805 |
+| ss_1v14_125C | 16/17, 133 | 16/17, 5 updates (5) | 7.93, 3.39 | 598 |
+| ff_1v26_m40C | 32/33, 259 | 31/32, 4 updates (5) | 7.16, 1.48 | 1013 |
+
+### The whole loop on transistors
+
+`make loop-full` runs the whole loop on transistors at one corner from the warm start, eight codes below
+the lock, until the replica code has been chosen by the monitor on transistors and held four updates
+(51 updates, about 410 reference cycles). Each corner was run once in this issue, three at a time on
+an 8-core machine, with the logic and benches of this issue. The ff run's figures were measured again
+from its saved waveforms after the master's measuring window was corrected (doc/notes/model-codes-
+attempt-1.md); its run printed locked = 0 from the cut edge.
+
+| Corner | Locked | r held (updates) | Replica error (ps) | Narrowest pulse (%) | Power (mW) | Settling against the model (%) | ngspice CPU (s) | Wall (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 1 | 396 (19) | 3.31 | 40.4 | 2.74 | 0 | 2054 | 40.3 |
+| ss_1v14_125C | 1 | 132 (20) | 2.18 | 47.3 | 1.75 | 0 | 1620 | 34.7 |
+| ff_1v26_m40C | 1 | 256 (17) | 3.00 | 33.9 | 4.49 | 14.3 | 2678 | 49.7 |
+
+The monitor on transistors holds r one to three element codes below the settling run's choice, so the
+two-run replica error is the more pessimistic of the two. The model's lock and replica codes are not
+yet the transistors' (model-codes in signoff/pending, with its two attempts in doc/notes).
+
+The power row is the IP's own supply; the logic's power from its routed netlist is not built yet, so
+the 5 mW total is open. Random jitter, supply ripple, tap spacing with mismatch and the logic's flow
+are not built yet, and signoff/pending lists them with every other open item.
+
+![Lock transient at tt_1v20_27C, full run](doc/img/lock_transient.png)
+
+### CI time
+
+CI_TIME_PLACEHOLDER
 
 ## Blocks
 
