@@ -53,7 +53,7 @@ clean-clone CI run of this issue, on the bench named.
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
 | PD offset against the line (ps) | within 5 (budget) | -11.49 | -15.04 | -8.74 | pd (missed) |
 | PD offset at its pins (ps) | within 3 (budget) | -3.42 | -4.39 | -2.64 | pd (missed at tt, ss) |
-| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 495 | 291 | 619 | pd |
+| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 498 | 291 | 619 | pd |
 | Logic bench: cases, failures, unknown outputs after reset | 10+, 0, 0 | 28, 0, 0 | | | logic |
 
 The line bench's band ends come from the CI run; the LSB, DNL and supply sensitivity from `make
@@ -76,9 +76,9 @@ one line LSB and T/4 of T over the last four updates, with the edge followed tap
 
 | Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
 |---|---|---|---|---|
-| tt_1v20_27C | 49/50, 398 | 49/50, 5 updates (5) | 8.82, 2.31 | 805 |
-| ss_1v14_125C | 16/17, 133 | 16/17, 5 updates (5) | 7.93, 3.39 | 598 |
-| ff_1v26_m40C | 32/33, 259 | 31/32, 4 updates (5) | 7.16, 1.48 | 1013 |
+| tt_1v20_27C | 49/50, 398 | 49/50, 5 updates (5) | 8.82, 2.31 | 762 |
+| ss_1v14_125C | 16/17, 133 | 16/17, 5 updates (5) | 7.93, 3.39 | 596 |
+| ff_1v26_m40C | 32/33, 259 | 31/32, 4 updates (5) | 7.16, 1.48 | 966 |
 
 ### The whole loop on transistors
 
@@ -107,7 +107,15 @@ are not built yet, and signoff/pending lists them with every other open item.
 
 ### CI time
 
-CI_TIME_PLACEHOLDER
+`.ci/run` on a clean clone of this issue's last commit, beside the project's shared folder, with an
+empty HOME, on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else running: 27 min 12 s of
+wall time and 120 min 31 s of user time, ending in SIGNOFF OPEN (every failure on the open list).
+`signoff run` itself took 1575 s, of which the spec rows took 1361 s and the two faults 213 s. The
+longest runs were the loop bench (1022 to 1262 s a corner, one core each), the model bench (285 to
+418 s) and the line bench (82 to 143 s, nine runs); scripts/signoff_all.sh prints every run's time.
+The earlier CI machine (8 cores at 2.0 GHz) ran the old retime bench about 1.25 to 1.4 times slower
+per core than this one, an estimate from that run's bench times. At that speed the user time would be
+150 to 170 minutes, at or over the 150-minute budget, and on 2 cores the wall time 75 to 85 minutes.
 
 ## Blocks
 
@@ -125,6 +133,7 @@ CI_TIME_PLACEHOLDER
 | dabtap_top | circuits/dabtap_top.spice | the analog top (level above) |
 | dabtap_ctrl | rtl/*.sv | the logic; its register map is in rtl/README.md |
 | model | model/ | the sampled loop model, which drives the logic under cocotb |
+| settling run | benches/settle_tb.sv, benches/settle.py | behavioural line, divider, detectors and replica latches around the logic's RTL in Icarus |
 
 Design notes and failures met on the way are in doc/notes/, and the review table is in
 doc/design_review.rst.
