@@ -194,6 +194,11 @@ def two_run(env, params, offsets, edges):
     if not summary["locked"]:
         raise BenchError("the settling run did not lock with the replica held, so there is no code to start the "
                          "transistor run from")
+    # the step run starts in the band the settling run locked in, which a band move may have changed
+    final_bands = {row["band"] for row in settled["trace"][-8:]}
+    if len(final_bands) != 1:
+        raise BenchError(f"the settling run ends across bands {sorted(final_bands)}")
+    settled_band = final_bands.pop()
     lock = final_lock_code([row["code"] for row in settled["trace"]])
     replica = (summary["r"], summary["replica_band"])
 
@@ -203,6 +208,7 @@ def two_run(env, params, offsets, edges):
     modelled = loopmeasure.settle_updates(model["warm_codes"])
 
     # reset, three updates to leave it, the step, and seven updates of dither with the replica in place
+    band = settled_band
     start = lock - STEP
     if start < 0:
         raise BenchError(f"lock code {lock} leaves no room for a {STEP}-code step in band {band}")
