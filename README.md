@@ -107,15 +107,16 @@ are not built yet, and signoff/pending lists them with every other open item.
 
 ### CI time
 
-`.ci/run` on a clean clone of this issue's last commit, beside the project's shared folder, with an
-empty HOME, on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else running: 27 min 12 s of
-wall time and 120 min 31 s of user time, ending in SIGNOFF OPEN (every failure on the open list).
-`signoff run` itself took 1575 s, of which the spec rows took 1361 s and the two faults 213 s. The
-longest runs were the loop bench (1022 to 1262 s a corner, one core each), the model bench (285 to
-418 s) and the line bench (82 to 143 s, nine runs); scripts/signoff_all.sh prints every run's time.
+`.ci/run` on a clean clone of this issue's last bench change (commit 2fa176b), beside the project's
+shared folder, with an empty HOME, on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else
+running: 27 min 36 s of wall time and 111 min 10 s of user time, exit 0, ending in SIGNOFF OPEN (every
+failure on the open list). The run before it, of the same benches less one fix in the step run's
+choice of band, took 120 min 31 s of user time, so the same work varies by about 8%. The longest runs
+were the loop bench (1022 to 1262 s a corner, one core each), the model bench (285 to 418 s) and the
+line bench (82 to 143 s, nine runs); scripts/signoff_all.sh prints every run's time.
 The earlier CI machine (8 cores at 2.0 GHz) ran the old retime bench about 1.25 to 1.4 times slower
 per core than this one, an estimate from that run's bench times. At that speed the user time would be
-150 to 170 minutes, at or over the 150-minute budget, and on 2 cores the wall time 75 to 85 minutes.
+140 to 170 minutes, at or over the 150-minute budget, and on 2 cores the wall time 75 to 85 minutes.
 
 ## Blocks
 
