@@ -71,3 +71,23 @@ $(RETIME_LONGS): retime-long-%:
 .PHONY: pd-mismatch
 pd-mismatch:
 	signoff sim benches/pd_mismatch.toml pd --corner ss_1v14_125C --out build/sweeps/pd-mismatch
+
+# each block's shortest bench once at the range crossings, two runs at a time, and doc/crossings.md
+.PHONY: crossings
+crossings: tools
+	$(PYTHON) scripts/crossings.py --jobs 2
+
+# the replica line's tap spacing (30 mismatch samples and one run without) and supply ripple, each corner
+TAPS_RUNS = $(addprefix taps-,$(SWEEP_CORNERS))
+RIPPLE_RUNS = $(addprefix ripple-,$(SWEEP_CORNERS))
+
+.PHONY: taps ripple $(TAPS_RUNS) $(RIPPLE_RUNS)
+taps: $(TAPS_RUNS)
+ripple: $(RIPPLE_RUNS)
+
+$(TAPS_RUNS): taps-%:
+	signoff sim benches/replica.toml taps --corner $* --samples 0 --out build/sweeps/taps/$*-nominal
+	signoff sim benches/replica.toml taps --corner $* --samples 30 --out build/sweeps/taps/$*
+
+$(RIPPLE_RUNS): ripple-%:
+	signoff sim benches/replica.toml ripple --corner $* --out build/sweeps/ripple/$*

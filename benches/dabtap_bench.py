@@ -31,7 +31,7 @@ WARM_OFFSET = 8
 STEP = 6
 UPDATE = 8 * LOOP_PERIOD
 RESET_UNTIL = 20e-9
-SUBCIRCUITS = ("dly_elem", "tap_buf", "ref_buf", "pd_msff", "tspc_div8", "refloss_det", "rep_retime", "logic_io")
+SUBCIRCUITS = ("dly_elem", "bias_gen", "pin_dummy", "tap_buf", "ref_buf", "pd_msff", "tspc_div8", "refloss_det", "rep_retime", "logic_io")
 
 
 class BenchError(RuntimeError):
@@ -216,7 +216,7 @@ def two_run(env, params, offsets, edges):
     fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "step", band, start, stop, replica)
     line_lsb = 8 * params["element_lsb_s"]
     figures = loopmeasure.step_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb,
-                                       replica[0])
+                                       replica[0], decision_offset=params["off_pd_s"])
     print(f"# step run on transistors at {env['corner']} (schematic): band {band} code {start} to lock code {lock}, "
           f"replica placed at r = {replica[0]}; {len(decoded)} updates, {figures['counts'].count(8)} of "
           f"{len(figures['counts'])} with eight line edges, climb of the right sign {int(figures['sign_ok'])}, "
@@ -224,14 +224,16 @@ def two_run(env, params, offsets, edges):
           f"{[int(update.code) for update in decoded[-8:]]}")
     figures["locked"] = int(summary["locked"] and figures["locked"])
     print("# locked: settling run locked with the replica held four updates, and the step run counted, "
-          "corrected and settled with the master within one line LSB and T/4 of T")
+          "corrected and settled with the master within one line LSB of the PD's decision point and T/4 of T")
     print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw"))
     print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['settle_updates'], modelled):.2f}")
     print(f"# replica error at r = {replica[0]} (ps, line delay minus T): transistors "
           f"{figures['replica_phase_error_signed_ps']:.2f} (step run), settling run "
           f"{summary['replica_error_ps']:.2f}, model {linefit.replica_error_ps(params, replica[1], replica[0], LOOP_PERIOD):.2f}")
     print(f"# master error over the last four updates (step run): mean {figures['master_error_mean_ps']:.2f} ps, "
-          f"worst {figures['master_error_max_ps']:.2f} ps, line LSB {line_lsb * 1e12:.2f} ps")
+          f"worst {figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
+          f"{figures['master_decision_error_max_ps']:.2f} ps (offset {params['off_pd_s'] * 1e12:.2f} ps), "
+          f"line LSB {line_lsb * 1e12:.2f} ps")
     print(f"step_run_cpu_s = {seconds:.0f}")
 
 
@@ -246,7 +248,8 @@ def full_run(env, params):
     stop = max(160 * LOOP_PERIOD, RESET_UNTIL + 3 * UPDATE + model["warm_lock_time_ns"] * 1e-9 + 16 * UPDATE)
     fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "full", band, start, stop)
     line_lsb = 8 * params["element_lsb_s"]
-    figures = loopmeasure.loop_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb)
+    figures = loopmeasure.loop_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb,
+                                       decision_offset=params["off_pd_s"])
     transistor = loopmeasure.settle_updates([update.code for update in decoded])
     modelled = loopmeasure.settle_updates(model["warm_codes"])
     replica = decoded[-1].replica
@@ -258,7 +261,8 @@ def full_run(env, params):
     print(f"# replica error at r = {replica} (ps): transistors {figures['replica_phase_error_signed_ps']:.2f}, model "
           f"{linefit.replica_error_ps(params, decoded[-1].replica_band, replica, LOOP_PERIOD):.2f}")
     print(f"# master error over the last four updates: mean {figures['master_error_mean_ps']:.2f} ps, worst "
-          f"{figures['master_error_max_ps']:.2f} ps, line LSB {line_lsb * 1e12:.2f} ps")
+          f"{figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
+          f"{figures['master_decision_error_max_ps']:.2f} ps, line LSB {line_lsb * 1e12:.2f} ps")
     print(f"loop_cpu_s = {seconds:.0f}")
 
 

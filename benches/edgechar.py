@@ -15,7 +15,7 @@ from loopmeasure import followed_delays  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
 
 EDGE = 50e-12
-CYCLES = 12
+CYCLES = 48
 SKIP_CYCLES = 2
 LINE_EDGES = 4
 NODES = ("ref_in", "m_in", "clk_div8") + tuple(f"mt{tap}" for tap in range(9)) + tuple(f"rt{tap}" for tap in range(9))
@@ -30,6 +30,18 @@ class EdgeBenchError(RuntimeError):
 
 def _bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def pin_sets(ground):
+    """pin_dummy instances of dabtap_top: master taps mt0..mt8, replica taps rt0..rt8."""
+    lines = []
+    for line, present in (("m", {0: "ck1 ck2", 3: "d", 8: "d"}), ("r", {0: "ck1 win", 3: "", 8: "d win"})):
+        for tap in range(9):
+            node = f"{line}t{tap}"
+            absent = present.get(tap, "").split() + ([] if line == "m" else ["win"])
+            ports = [ground if port in absent else node for port in ("ck1", "ck2", "d", "win")]
+            lines.append(f"xpin{line}{tap} {' '.join(ports)} vdd {ground} pin_dummy")
+    return lines
 
 
 def deck_text(header, netlist, vdd, period, band=0, code=0):
@@ -60,16 +72,17 @@ def deck_text(header, netlist, vdd, period, band=0, code=0):
         "* both lines",
         f"xmaster m_in {_bus('mt', 9)}",
         f"+ {bits} {bands}",
-        "+ vdd 0 dly_line",
+        "+ vbn vbp vdd 0 dly_line",
         f"xreplica r_in {_bus('rt', 9)}",
         f"+ {bits} {bands}",
-        "+ vdd 0 dly_line",
+        "+ vbn vbp vdd 0 dly_line",
+        "xbias vbn vbp vdd 0 bias_gen",
         "",
-        "* detectors as in dabtap_top",
+        "* detectors and tap pin sets as in dabtap_top",
         "xpd mt8 mt0 pd_q vdd 0 pd_msff",
         "xhc mt3 mt0 hc_q vdd 0 pd_msff",
         "xmon rt8 rt0 mon_q vdd 0 pd_msff",
-        "xhcdummy rt3 rt0 hc_dummy vdd 0 pd_msff",
+        *pin_sets("0"),
         "",
         "* converter load on every tap; the replica taps also carry rep_retime's window inputs",
         *[f"cwm{tap} mt{tap} 0 {TAP_LOAD}" for tap in range(9)],
@@ -84,7 +97,7 @@ def deck_text(header, netlist, vdd, period, band=0, code=0):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {period / 400:.4g} {stop:.6g} 0 {period / 200:.4g}",
+        f"tran {period / 200:.4g} {stop:.6g} 0 {period / 100:.4g}",
         "wrdata edges.dat " + " ".join(f"v({node})" for node in NODES),
         "echo @done",
         "quit",
@@ -157,9 +170,9 @@ def measure(time, waves, vdd, period):
         raise EdgeBenchError(f"divider_s: delays {divider * 1e12} ps lie outside (0, T/2)")
     delays["divider_s"] = float(np.mean(divider))
 
-    # Both lines tap to tap, as the detectors see them. At the slow corner the first pulses are lost
-    # and the delay still creeps by a few tenths of a ps a cycle after 12 cycles, so the last four
-    # edges that pass the whole line are taken.
+    # Both lines tap to tap, as the detectors see them. The lines start from rest, and bias_gen's vbn
+    # takes some 50 ns to return to its DC value once sixteen elements kick it every cycle, so the
+    # run is 48 cycles long and the last four edges that pass the whole line are taken.
     for name, prefix in (("master_line_s", "mt"), ("replica_line_s", "rt")):
         rises = [crossings(time, waves[f"v({prefix}{tap})"], half, "rise") for tap in range(9)]
         values = followed_delays(rises, begin, time[-1])[-LINE_EDGES:]

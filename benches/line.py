@@ -14,7 +14,7 @@ CODES = 64
 BANDS = 4
 SWEEP_BAND = 1
 SWEEP_PERIOD = 5e-9
-SENSITIVITY_POINT = (1, 32)
+SENSITIVITY_FREQUENCY = 400e6
 SUPPLY_STEP = 5e-3
 POWER_FREQUENCY = 500e6
 SWEEP_WORKERS = 3
@@ -151,10 +151,11 @@ def run(header, netlist, folder, vdd, sweep=False):
     room = min(stop_room(_delay(band_ends, *LONGEST_POINT)), linechar.LONGEST)
     band_ends.update(delays(vdd, rest, "ends", longest=room))
 
-    # supply sensitivity at the sweep's period
-    options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, SWEEP_BAND, CODES - 1))}
+    # supply sensitivity at the codes that lock 400 MHz
+    sensitivity_point = lock_point(band_ends, None, 1 / SENSITIVITY_FREQUENCY)
+    options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, sensitivity_point[0], CODES - 1))}
     supplies = (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP)
-    low, high = (delays(supply, [SENSITIVITY_POINT], f"supply{index}", **options)[SENSITIVITY_POINT]
+    low, high = (delays(supply, [sensitivity_point], f"supply{index}", **options)[sensitivity_point]
                  for index, supply in enumerate(supplies))
 
     # 64-code sweep, only for make line-sweep
@@ -179,6 +180,7 @@ def run(header, netlist, folder, vdd, sweep=False):
         "band_overlap_min_pct": min(overlaps) * 100,
         "lsb_ps": band_lsb(band_ends) * 1e12,
         "supply_sensitivity": abs(sensitivity),
+        "supply_sensitivity_signed": sensitivity,
         "power_mw": power_watts * 1e3,
     }
     if sweep:
@@ -198,7 +200,8 @@ def run(header, netlist, folder, vdd, sweep=False):
             handle.write(f"band {SWEEP_BAND} sweep, {SWEEP_PERIOD * 1e9:g} ns period: band code delay_ns\n")
             for (row_band, row_code), value in sorted(sweep_delays.items()):
                 handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
-        handle.write(f"supply sensitivity at {SENSITIVITY_POINT}: {low * 1e9:.5f} ns at {supplies[0]:.4f} V, "
+        handle.write(f"supply sensitivity at band {sensitivity_point[0]} code {sensitivity_point[1]} "
+                     f"({SENSITIVITY_FREQUENCY / 1e6:g} MHz lock): {low * 1e9:.5f} ns at {supplies[0]:.4f} V, "
                      f"{high * 1e9:.5f} ns at {supplies[1]:.4f} V\n")
         handle.write(f"power at {POWER_FREQUENCY / 1e6:g} MHz at band {band} code {code}: {power_watts * 1e3:.4f} mW\n")
 

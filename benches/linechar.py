@@ -18,15 +18,7 @@ class LineBenchError(RuntimeError):
     pass
 
 
-# The D input stage of sg13g2_dfrbp_1, copied from the kit cell (XN0, XN1, XP1, XP0, RESET_B high).
-# Every tap carries two of these in place of the whole cell, which would triple the run time.
-# With whole cells on tap0 and tap8 the delays moved by less than 0.05 ps.
-D_INPUT = """.subckt dfrbp_d_input d vdd vss
-xn0 db d net10 vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
-xn1 net10 vdd vss vss sg13_lv_nmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
-xp1 db d vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
-xp0 db vdd vdd vdd sg13_lv_pmos w=420.00n l=130.00n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
-.ends dfrbp_d_input"""
+TAP_WIRE = "13.1f"
 
 
 def check_point(band, code):
@@ -56,8 +48,6 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
         f".include {STDCELLS}",
         ".option method=trap",
         "",
-        D_INPUT,
-        "",
         "* supplies",
         f"vline vdd_line 0 {vdd}",
         f"vlogic vdd_logic 0 {vdd}",
@@ -78,14 +68,14 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
         f"xmaster line_in {taps}",
         f"+ {code_ports}",
         f"+ {band_ports}",
-        "+ vdd_line 0 dly_line",
+        "+ vbn vbp vdd_line 0 dly_line",
+        "xbias vbn vbp vdd_line 0 bias_gen",
         "",
-        "* converter load on every tap",
+        "* detector, retime and converter pins on every tap, as in dabtap_top",
     ]
     for k in range(9):
-        for j in range(2):
-            lines.append(f"xff{k}_{j} tap{k} vdd_logic 0 dfrbp_d_input")
-        lines.append(f"cwire{k} tap{k} 0 10f")
+        lines.append(f"xpins{k} tap{k} tap{k} tap{k} tap{k} vdd_line 0 pin_dummy")
+        lines.append(f"cwire{k} tap{k} 0 {TAP_WIRE}")
     lines += ["", ".control", "set noaskquit"]
     for index, (band, code) in enumerate(points):
         lines.append(f"* point {index}, band {band} code {code}")

@@ -153,11 +153,16 @@ def narrowest_pulse(fast_time, fast, start, vdd):
     return min(widths)
 
 
-def window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start):
-    """Master and replica errors, power and narrowest pulse over the updates from start on."""
+def window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start, decision_offset=0.0):
+    """Master and replica errors, power and narrowest pulse over the updates from start on.
+
+    The master dithers about its detector's decision point, which lies decision_offset (the PD offset,
+    off_pd_s) below T in line delay, so its codes are judged against that point to within one line LSB.
+    """
     master = line_errors(tap_rises(fast_time, fast, "xtop.mt", vdd), clock_rises, start, period)
     replica = line_errors(tap_rises(fast_time, fast, "rt", vdd), clock_rises, start, period)
-    master_ok = bool(np.max(np.abs(master)) <= period / 4 and np.max(np.abs(master)) <= line_lsb)
+    from_decision = master + decision_offset
+    master_ok = bool(np.max(np.abs(master)) <= period / 4 and np.max(np.abs(from_decision)) <= line_lsb)
     return {
         "master_ok": master_ok,
         "replica_phase_error_ps": abs(float(np.mean(replica))) * 1e12,
@@ -165,12 +170,13 @@ def window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb,
         "replica_phase_error_max_ps": float(np.max(np.abs(replica))) * 1e12,
         "master_error_max_ps": float(np.max(np.abs(master))) * 1e12,
         "master_error_mean_ps": float(np.mean(master)) * 1e12,
+        "master_decision_error_max_ps": float(np.max(np.abs(from_decision))) * 1e12,
         "min_pulse_pct": 100.0 * narrowest_pulse(fast_time, fast, updates[0].time, vdd) / period,
         "power_mw": supply_power(fast_time, fast, start, vdd) * 1e3,
     }
 
 
-def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, held_updates=4):
+def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, held_updates=4, decision_offset=0.0):
     """Figures of a whole run: locked once the replica has been chosen and held for held_updates."""
     if len(updates) < held_updates + 2:
         raise WaveError("too few updates in the run")
@@ -178,14 +184,15 @@ def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, h
     first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
     lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
     start = updates[-held_updates].time
-    figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start)
+    figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start, decision_offset)
     figures["held_updates"] = held
     figures["locked"] = int(held >= held_updates and lock_kept and figures["master_ok"]
                             and not any(update.cal_fail for update in updates))
     return figures
 
 
-def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, replica, window_updates=4):
+def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, replica, window_updates=4,
+                 decision_offset=0.0):
     """Figures of the short transistor run: a step of a few codes from below lock, replica placed at r.
 
     It shows the divider's count (eight line edges an update), a correction of the right sign (the
@@ -204,7 +211,7 @@ def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, r
     climb = codes[moved - 1:moved + settle]
     sign_ok = codes[0] < final_low and all(after - before in (0, 1) for before, after in zip(climb, climb[1:]))
     start = updates[-window_updates].time
-    figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start)
+    figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start, decision_offset)
     replica_held = all(update.replica == replica for update in updates[-window_updates:])
     figures.update({
         "count_ok": count_ok,

@@ -19,7 +19,7 @@ from pdchar import DetectorBenchError, Stimulus  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
 
 FREQUENCY = 600e6
-CELLS = ("pd_msff", "tap_buf", "ref_buf", "tspc_div8", "refloss_det")
+CELLS = ("dly_elem", "bias_gen", "pd_msff", "pin_dummy", "tap_buf", "ref_buf", "tspc_div8", "refloss_det")
 # the data edge's distance from the decision point in the settling run
 NEAR_METASTABLE = 1e-12
 SETTLE_BAND = 0.1
@@ -141,12 +141,6 @@ def setup_time(process, edge, data_slew, clock_slew):
 
 # settling deck
 
-def line_input_load(node, name):
-    """Element 1's input pair on a line input."""
-    return [f"xlp_{name} vdd {node} vdd vdd sg13_lv_pmos w=6.3u l=0.2u ng=2",
-            f"xln_{name} 0 {node} 0 0 sg13_lv_nmos w=2.8u l=0.45u ng=2"]
-
-
 def settle_circuit(stimulus, vdd):
     return [
         "* supplies: the IP, and apart the driver that stands for element 8",
@@ -155,24 +149,26 @@ def settle_circuit(stimulus, vdd):
         "",
         *pdchar.source_lines(stimulus, vdd),
         "",
+        *pdchar.bias_lines(),
+        "",
         "* reference through 100 ohm",
         f"rref cksrc ref_in {pdchar.SOURCE_RESISTANCE}",
         "xrefbuf ref_in ckpd_line r_in div_ck rl_ck vdd 0 ref_buf",
         "",
         "* master line input and tap0 with PD and HC",
-        *line_input_load("ckpd_line", "master"),
+        *pdchar.element_load("ckpd_line", "master", wire=False),
         "xtap0 ckpd_line ck_pd vdd 0 tap_buf",
-        *pdchar.detector("pd"),
+        *pdchar.detector("pd", hc=True),
         "",
         "* master tap8",
         pdchar.data_source("pd", stimulus, vdd),
         *pdchar.tap("dpd", "dsrc_pd", "d_pd"),
         "",
-        "* replica line input and tap0 with MON and the HC dummy",
-        *line_input_load("r_in", "replica"),
+        "* replica line input and tap0 with MON",
+        *pdchar.element_load("r_in", "replica", wire=False),
         "xrtap0 r_in rt0 vdd 0 tap_buf",
         "xmon 0 rt0 mon_q vdd 0 pd_msff",
-        "xhcdummy 0 rt0 hc_dummy vdd 0 pd_msff",
+        pdchar.pin_set("rt0", "rt0", {"ck1"}),
         f"cconv_rt0 rt0 0 {pdchar.TAP_LOAD}",
         f"cpin_mon mon_q 0 {pdchar.LOGIC_PIN_LOAD}",
         "",

@@ -102,13 +102,23 @@ def pwl(values):
 
 # circuit
 
-def line_node_load(node, name):
-    """The next element's input pair and the wire, as a line node carries them."""
-    return [
-        f"xlp_{name} vdd {node} vdd vdd sg13_lv_pmos w=6.3u l=0.2u ng=2",
-        f"xln_{name} 0 {node} 0 0 sg13_lv_nmos w=2.8u l=0.45u ng=2",
-        f"cw_{name} {node} 0 {LINE_WIRE}",
-    ]
+# bias_gen's outputs, which every dly_elem takes between its band bits and vdd
+BIAS_NETS = ("vbn", "vbp")
+
+
+def element_load(node, name, wire=True):
+    """The next element on a line node, at band 0 code 0 with the deck's biases, and the node's wire.
+
+    dly_line puts no wire on its input, so a line input takes wire=False.
+    """
+    lines = [f"xel_{name} {node} el_{name} {' '.join(['0'] * 8)} {' '.join(BIAS_NETS)} vdd 0 dly_elem",
+             f"cwo_{name} el_{name} 0 {LINE_WIRE}"]
+    return lines + ([f"cw_{name} {node} 0 {LINE_WIRE}"] if wire else [])
+
+
+def bias_lines():
+    """One bias_gen for every element in the deck, as the IP has."""
+    return ["* starving biases", f"xbias {' '.join(BIAS_NETS)} vdd 0 bias_gen"]
 
 
 def tap(name, source, pin):
@@ -116,24 +126,39 @@ def tap(name, source, pin):
     return [
         f"r{name} {source} {name}_in {SOURCE_RESISTANCE}",
         f"x{name}_drive {name}_line {name}_in vdrv 0 sg13g2_buf_4",
-        *line_node_load(f"{name}_line", name),
+        *element_load(f"{name}_line", name),
         f"x{name}_tap {name}_line {pin} vdd 0 tap_buf",
     ]
 
 
-def detector(name, side_load=True):
-    """A detector with the loads of dabtap_top: its tap0 also clocks HC (or the HC dummy)."""
-    # In lock tap3 falls T/8 before tap0 rises, so HC's d is tied low.
-    lines = [
-        f"x{name} d_{name} ck_{name} q_{name} vdd 0 pd_msff",
-        f"x{name}_side 0 ck_{name} side_{name} vdd 0 pd_msff",
-        f"cconv_ck_{name} ck_{name} 0 {TAP_LOAD}",
-        f"cconv_d_{name} d_{name} 0 {TAP_LOAD}",
-        f"cpin_{name} q_{name} 0 {LOGIC_PIN_LOAD}",
+PIN_PORTS = ("ck1", "ck2", "d", "win")
+
+
+def pin_set(name, node, present):
+    """The pin_dummy that completes a tap's pin set; the ports of the pins present go to ground."""
+    unknown = set(present) - set(PIN_PORTS)
+    if unknown:
+        raise DetectorBenchError(f"no pin_dummy port {', '.join(sorted(unknown))}")
+    ports = ["0" if port in present else node for port in PIN_PORTS]
+    return f"xpins_{name} {' '.join(ports)} vdd 0 pin_dummy"
+
+
+def detector(name, hc):
+    """A detector whose taps carry the pin sets of dabtap_top.
+
+    rep_retime is not in these decks, so the window port of every pin_dummy stands for it.
+    """
+    clock, data = f"ck_{name}", f"d_{name}"
+    lines = [f"x{name} {data} {clock} q_{name} vdd 0 pd_msff", f"cpin_{name} q_{name} 0 {LOGIC_PIN_LOAD}"]
+    if hc:
+        # In lock tap3 falls T/8 before tap0 rises, so HC's d is tied low.
+        lines += [f"x{name}_hc 0 {clock} hc_{name} vdd 0 pd_msff", f"cpin_hc_{name} hc_{name} 0 {LOGIC_PIN_LOAD}"]
+    return lines + [
+        pin_set(clock, clock, {"ck1", "ck2"} if hc else {"ck1"}),
+        pin_set(data, data, {"d"}),
+        f"cconv_{clock} {clock} 0 {TAP_LOAD}",
+        f"cconv_{data} {data} 0 {TAP_LOAD}",
     ]
-    if side_load:
-        lines.append(f"cpin_side_{name} side_{name} 0 {LOGIC_PIN_LOAD}")
-    return lines
 
 
 def source_lines(stimulus, vdd):
@@ -161,6 +186,8 @@ def circuit_lines(stimulus, vdd, names):
         f"vdrv vdrv 0 {vdd}",
         "",
         *source_lines(stimulus, vdd),
+        "",
+        *bias_lines(),
     ]
     for name in names:
         lines += [
@@ -169,7 +196,7 @@ def circuit_lines(stimulus, vdd, names):
             *tap(f"ck{name}", "cksrc", f"ck_{name}"),
             data_source(name, stimulus, vdd),
             *tap(f"d{name}", f"dsrc_{name}", f"d_{name}"),
-            *detector(name, side_load=name == "pd"),
+            *detector(name, hc=name == "pd"),
         ]
     return lines
 
@@ -487,10 +514,10 @@ def detector_offsets(header, netlist, workdir, vdd, period):
     """Decision offsets of PD and MON and PD's clock-to-q, in seconds, at the corner that the header sets.
 
     An offset is the lead of the data edge over the clock edge at which the decision is 50/50, positive
-    when the data must come earlier to read 1. It is taken at the tap buffers' inputs, so it holds the
-    skew of the unequal pin loads on tap0 and tap8 too, and adds to a tap0-to-tap8 delay measured on
-    equally loaded taps (the line bench's). The offsets at the pins (off_pd_pin_s, off_mon_pin_s) go
-    with a delay measured between the loaded taps themselves.
+    when the data must come earlier to read 1. It is taken at the tap buffers' inputs, so it holds any
+    skew between tap0 and tap8 too, and adds to a tap0-to-tap8 delay measured on taps with the same
+    pin set (the line bench's). The offsets at the pins (off_pd_pin_s, off_mon_pin_s) go with a delay
+    measured between the taps themselves.
     """
     results = measure(header, netlist, workdir, vdd, period)
     return {"off_pd_s": results["pd"].offset, "off_mon_s": results["mon"].offset,

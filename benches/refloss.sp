@@ -7,16 +7,34 @@ refloss bench: ref_buf and refloss_det at 400 MHz, reference stopped low and sto
 
 vdd vdd 0 {vdd}
 
-* stand-in loads: line inputs 7 fF, divider clock pin and wire 6 fF, rl_ck wire 3 fF,
-* logic input and wire 7 fF
+* Each ref_buf carries both lines' inputs as in dabtap_top, element 1 and tap_buf 0 of each line
+* with element 2 and the tap's pin set behind them, the divider, and its own bias_gen.
+* Codes are band 0 code 0, the fastest mid, which draws the most gate charge through element 1's
+* input during an edge.
 
 * 32 cycles, then stopped low
 vref_low src_low 0 pulse(0 {vdd} 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
 rref_low src_low ref_low 100
 xbuf_low ref_low m_low r_low div_low rl_low vdd 0 ref_buf
-cm_low m_low 0 7f
-cr_low r_low 0 7f
-cdiv_low div_low 0 6f
+xbias_low vbn_low vbp_low vdd 0 bias_gen
+
+* master line input
+xem1_low m_low em1_low 0 0 0 0 0 0 0 0 vbn_low vbp_low vdd 0 dly_elem
+xem2_low em1_low em2_low 0 0 0 0 0 0 0 0 vbn_low vbp_low vdd 0 dly_elem
+xtm_low m_low tm_low vdd 0 tap_buf
+xpm_low tm_low tm_low tm_low tm_low vdd 0 pin_dummy
+ctm_low tm_low 0 13.1f
+
+* replica line input
+xer1_low r_low er1_low 0 0 0 0 0 0 0 0 vbn_low vbp_low vdd 0 dly_elem
+xer2_low er1_low er2_low 0 0 0 0 0 0 0 0 vbn_low vbp_low vdd 0 dly_elem
+xtr_low r_low tr_low vdd 0 tap_buf
+xpr_low tr_low tr_low tr_low tr_low vdd 0 pin_dummy
+ctr_low tr_low 0 13.1f
+
+* divider into a logic input and wire, rl_ck wire, refloss into a logic input and wire
+xdiv_low div_low ck8_low vdd 0 tspc_div8
+cck8_low ck8_low 0 7f
 cwire_low rl_low 0 3f
 xdet_low rl_low loss_low vdd 0 refloss_det
 closs_low loss_low 0 7f
@@ -25,14 +43,40 @@ closs_low loss_low 0 7f
 vref_high src_high 0 pulse({vdd} 0 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
 rref_high src_high ref_high 100
 xbuf_high ref_high m_high r_high div_high rl_high vdd 0 ref_buf
-cm_high m_high 0 7f
-cr_high r_high 0 7f
-cdiv_high div_high 0 6f
+xbias_high vbn_high vbp_high vdd 0 bias_gen
+
+* master line input
+xem1_high m_high em1_high 0 0 0 0 0 0 0 0 vbn_high vbp_high vdd 0 dly_elem
+xem2_high em1_high em2_high 0 0 0 0 0 0 0 0 vbn_high vbp_high vdd 0 dly_elem
+xtm_high m_high tm_high vdd 0 tap_buf
+xpm_high tm_high tm_high tm_high tm_high vdd 0 pin_dummy
+ctm_high tm_high 0 13.1f
+
+* replica line input
+xer1_high r_high er1_high 0 0 0 0 0 0 0 0 vbn_high vbp_high vdd 0 dly_elem
+xer2_high er1_high er2_high 0 0 0 0 0 0 0 0 vbn_high vbp_high vdd 0 dly_elem
+xtr_high r_high tr_high vdd 0 tap_buf
+xpr_high tr_high tr_high tr_high tr_high vdd 0 pin_dummy
+ctr_high tr_high 0 13.1f
+
+* divider, rl_ck wire and refloss load
+xdiv_high div_high ck8_high vdd 0 tspc_div8
+cck8_high ck8_high 0 7f
 cwire_high rl_high 0 3f
 xdet_high rl_high loss_high vdd 0 refloss_det
 closs_high loss_high 0 7f
 
-.tran 2p 102n 0 5p
+* timestep grid on the r_in edges of cycle 20
+* A 20 ps maximum step keeps the run short, and these two sources, which drive nothing, only place
+* a breakpoint every picosecond for 250 ps after each reference edge of cycle 20, so rin_rise and
+* rin_fall read as they do with a 2 ps step.
+vgrid_rise grid_rise 0 pulse(0 1m {1.0013n+19*period} 1p 1p 1p 4p 63)
+vgrid_fall grid_fall 0 pulse(0 1m {1.0013n+19.5*period} 1p 1p 1p 4p 63)
+
+* At ss_1v14_125C, -40 C, the operating point of this deck failed (gmin and source stepping both
+* gave up). 1 Tohm from every node to ground lets it converge and draws about a picoampere.
+.option rshunt=1e12
+.tran 2p 102n 0 20p
 
 .control
 run
@@ -79,6 +123,18 @@ meas tran gap_c trig v(rl_high) val=$&half fall=20 targ v(rl_high) val=$&half ri
 meas tran gap_d trig v(rl_high) val=$&half rise=20 targ v(rl_high) val=$&half fall=21
 if gap_a < 0 or gap_b < 0 or gap_c < 0 or gap_d < 0
   echo "refloss bench error: edge gaps not found"
+  let failed = 1
+end
+
+* r_in edges in cycle 20, 10 to 90%
+let low10 = v(vdd)[0]*0.1
+let high90 = v(vdd)[0]*0.9
+let rin_rise = -1
+let rin_fall = -1
+meas tran rin_rise trig v(r_low) val=$&low10 rise=20 targ v(r_low) val=$&high90 rise=20
+meas tran rin_fall trig v(r_low) val=$&high90 fall=20 targ v(r_low) val=$&low10 fall=20
+if rin_rise < 0 or rin_fall < 0
+  echo "refloss bench error: r_in edges not found"
   let failed = 1
 end
 

@@ -13,16 +13,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import linechar  # noqa: E402
+import pdchar  # noqa: E402
 from waves import WaveError, crossings, read_wrdata, sample_at  # noqa: E402
 
 STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LINE = "circuits/dly_line.spice"
+CELLS = ("dly_elem", "bias_gen", "pin_dummy", "tap_buf", "ref_buf", "pd_msff", "tspc_div8", "refloss_det",
+         "rep_retime", "logic_io")
 
 # replica elements that take c + 1 first, as the logic spreads r = 8c + k
 SPREAD_ORDER = (1, 5, 3, 7, 2, 6, 4, 8)
 
 # converter load on a replica tap: two kit flip-flop D pins and 10 fF of wire
 TAP_LOAD = "13.1f"
+# real pins on the replica taps in dabtap_top: MON's clock on tap0, its data on tap8, a window on each
+REPLICA_PINS = {0: {"ck1", "win"}, 8: {"d", "win"}}
 # estimated routing from the logic to rep_retime, and from rep_retime to the line's code pins
 DATA_WIRE = "5f"
 CODE_WIRE = "3f"
@@ -226,7 +231,7 @@ def deck(header, netlist, root, timing, updates, waveform, reset=Update(0, 0)):
     for index in range(len(updates)):
         strobes += [(timing.upd_rise(index), 1), (timing.upd_fall(index), 0)]
     lines = [
-        "* retime bench: replica dly_line, rep_retime and logic_io",
+        "* retime bench: ref_buf, replica dly_line, rep_retime and logic_io",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{Path(root) / LINE}"',
@@ -238,17 +243,31 @@ def deck(header, netlist, root, timing, updates, waveform, reset=Update(0, 0)):
         "vddrt vddrt 0 {vdd}",
         "vddio vddio 0 {vdd}",
         "",
-        "* reference through 100 ohm into a kit buffer, standing for ref_buf's replica branch",
+        "* reference through 100 ohm into ref_buf",
         f"vref refsrc 0 pulse(0 {{vdd}} {timing.first_rise:.6g} {REFERENCE_EDGE:.3g} {REFERENCE_EDGE:.3g}"
         f" {period / 2 - REFERENCE_EDGE:.6g} {period:.6g})",
         "rref refsrc refin 100",
-        "xrefdrv rin refin vdd 0 sg13g2_buf_2",
+        "xrefbuf refin m_in rin div_ck rl_ck vdd 0 ref_buf",
         "",
-        "* replica line with the converter's load on each tap",
+        "* ref_buf's other branches: the master line's input with tap0, the divider and the loss detector",
+        *pdchar.element_load("m_in", "master", wire=False),
+        "xmtap0 m_in mt0 vdd 0 tap_buf",
+        pdchar.pin_set("mt0", "mt0", set()),
+        f"cmt0 mt0 0 {TAP_LOAD}",
+        "xdiv div_ck clk_div8 vdd 0 tspc_div8",
+        f"cpin_clk clk_div8 0 {pdchar.LOGIC_PIN_LOAD}",
+        "xrefloss rl_ck refloss vdd 0 refloss_det",
+        f"cpin_refloss refloss 0 {pdchar.LOGIC_PIN_LOAD}",
+        "",
+        "* replica line with the converter's load, MON and the pin set of dabtap_top on each tap",
+        *pdchar.bias_lines(),
         f"xline rin {_bus('tap', 9)}",
         f"+ {_bus('q', 48)}",
-        f"+ {_bus('qb', 16)} vdd 0 dly_line",
+        f"+ {_bus('qb', 16)} {' '.join(pdchar.BIAS_NETS)} vdd 0 dly_line",
         *[f"ctap{tap} tap{tap} 0 {TAP_LOAD}" for tap in range(9)],
+        "xmon tap8 tap0 mon_q vdd 0 pd_msff",
+        f"cpin_mon mon_q 0 {pdchar.LOGIC_PIN_LOAD}",
+        *[pdchar.pin_set(f"tap{tap}", f"tap{tap}", REPLICA_PINS.get(tap, {"win"})) for tap in range(9)],
         "",
         "xretime " + _bus("d", 48),
         f"+ {_bus('bd', 16)} upd",
@@ -346,6 +365,29 @@ def line_delay(rises, instant):
     return edge - entered[-1]
 
 
+def check_pulses(rises, start):
+    """Every rising edge that enters the line after start must pass each element before the next one enters it.
+
+    An element is far shorter than a period, so an edge that has not left an element when the next edge
+    enters it was swallowed. An edge still inside the line when the run ends is not followed further.
+    """
+    if sorted(rises) != list(range(9)):
+        raise RetimeError("rising edges of tap0 to tap8 are needed")
+    rises = {tap: np.asarray(values, float) for tap, values in rises.items()}
+    for entered in rises[0][rises[0] >= start]:
+        edge = entered
+        for tap in range(1, 9):
+            following = rises[tap - 1][rises[tap - 1] > edge]
+            later = rises[tap][rises[tap] > edge]
+            if later.size and (following.size == 0 or later[0] < following[0]):
+                edge = later[0]
+                continue
+            if following.size == 0:
+                break
+            raise RetimeError(f"the line lost a pulse: the rising edge that entered at {entered:.4g} s "
+                              f"did not leave element {tap} before the next one")
+
+
 def worst_line_offset(delays, period):
     """Largest |D - T| / T over the given line delays."""
     delays = np.asarray(delays, float)
@@ -395,6 +437,8 @@ def figures(time, waves, timing, updates, vdd, reset=Update(0, 0), locked_from=1
     start = timing.reset_release()
     rises = {tap: crossings(time, waves[f"v(tap{tap})"], level, "rise") for tap in range(9)}
     falls = {tap: crossings(time, waves[f"v(tap{tap})"], level, "fall") for tap in range(9)}
+    # The first pulse meets an unsettled bank and may be lost, as after power-up, so it is not checked.
+    check_pulses(rises, start)
     per_element = {}
     changes = 0
     for element in range(1, 9):
@@ -450,11 +494,22 @@ def environment():
     for path in (header, netlist, Path(LINE), Path(STDCELLS)):
         if not path.is_file():
             raise RetimeError(f"missing file {path}")
+    text = netlist.read_text().lower()
+    absent = [cell for cell in CELLS if f".subckt {cell} " not in text]
+    if absent:
+        raise RetimeError(f"the netlist lacks the cells {', '.join(absent)}")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise RetimeError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
     return header, netlist, Path(os.environ["SIGNOFF_DIR"]), vdd
+
+
+def check_log(output, log_path):
+    """ngspice exits 0 after an aborted transient, so its log is read for errors too."""
+    failed = pdchar.FAILED.search(output)
+    if failed:
+        raise RetimeError(f"ngspice reported '{failed.group(0).strip()}' (log {log_path})")
 
 
 def run(header, netlist, folder, vdd, frequency, name="short"):
@@ -483,6 +538,7 @@ def run(header, netlist, folder, vdd, frequency, name="short"):
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RetimeError(f"ngspice exited with {result.returncode} on {deck_path} (log {log_path})")
+    check_log(result.stdout + result.stderr, log_path)
     try:
         time, waves = read_wrdata(waveform, saved)
     except WaveError as error:

@@ -1,11 +1,16 @@
 * dly_elem: inverter pair with a switched MIM bank on the middle node
 * Every cap_cmim has its top plate on mid and its bottom plate on the switch drain, so an on switch holds
 * the bottom plate at vss with full gate drive and an off switch leaves only its drain junction in series.
-.subckt dly_elem in out c0 c1 c2 c3 c4 c5 b0 b1 vdd vss
+.subckt dly_elem in out c0 c1 c2 c3 c4 c5 b0 b1 vbn vbp vdd vss
 
 * first inverter, drives mid
-xp1 mid in vdd vdd sg13_lv_pmos w=6.3u l=0.2u ng=2 $ pull-up near xn1, rise and fall within 18% over corners and temperature
-xn1 mid in vss vss sg13_lv_nmos w=2.8u l=0.45u ng=2 $ about 1.7 kohm at tt sets the LSB, W*L of 1.26 um2 for matching
+* xns and xps set mid's edges from vbn and vbp, which do not follow vdd. The starved fall of mid then
+* grows with vdd while the second inverter and the tap_buf input shrink with it, and the line stays
+* within 1.2 %/% of supply sensitivity.
+xps ptail vbp vdd vdd sg13_lv_pmos w=48u l=0.2u ng=8 $ pull-up current, wide for a low VSG so bias_gen's sink stays saturated at 1.14 V
+xp1 mid in ptail vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ switch only, never limits xps
+xn1 mid in tail vss sg13_lv_nmos w=8u l=0.13u ng=2 $ switch only, keeps tail low enough for xns to stay saturated
+xns tail vbn vss vss sg13_lv_nmos w=17u l=0.7u ng=2 $ about 480 uA at tt, LSB 2.9 ps on a 2.13 fF unit, W*L of 11.9 um2 for matching
 
 * fine bank, about 2.13 fF a unit
 xc0 mid x0 cap_cmim w=1.17u l=1.17u $ 1.05 units, trimmed with bit 5 for DNL
@@ -22,12 +27,24 @@ xc5 mid x5 cap_cmim w=6.683u l=6.683u $ 31.93 units, trimmed for DNL at the 31 t
 xs5 x5 c5 vss vss sg13_lv_nmos w=2.235u l=0.13u $ 0.07 um a unit
 
 * band bank
-xcb0 mid y0 cap_cmim w=8.03u l=8.03u $ 46 units, a band step of about 0.7 of the fine span
+xcb0 mid y0 cap_cmim w=8.03u l=8.03u $ 46 units, bands overlap by 27% of the fine span
 xsb0 y0 b0 vss vss sg13_lv_nmos w=1.61u l=0.13u ng=2 $ 0.035 um a unit, keeps its junction off mid at band 0
-xcb1 mid y1 cap_cmim w=10.61u l=10.61u $ 80 units rather than 92, so band 3 is needed at ff for 400 MHz
-xsb1 y1 b1 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 $ 0.035 um a unit
+xcb1 mid y1 cap_cmim w=11.36u l=11.36u $ 92 units, twice xcb0, so the four bands are equal steps
+xsb1 y1 b1 vss vss sg13_lv_nmos w=3.22u l=0.13u ng=2 $ 0.035 um a unit
 
 * second inverter, drives the next element and a tap_buf
-xp2 out mid vdd vdd sg13_lv_pmos w=5.0u l=0.16u ng=2 $ rising output edge, area against threshold mismatch on the slow mid edge
-xn2 out mid vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 $ falling edge only, small to keep mid light
+xp2 out mid vdd vdd sg13_lv_pmos w=7.5u l=0.16u ng=2 $ rising output edge into the next element's 16 um of input gate, area against threshold mismatch
+xn2 out mid vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ falling edge only, as fast as the rising one
+
+* estimated wiring, until the element is drawn
+* mid runs across the bank to every top plate, and each bottom plate has a short strap to its switch.
+cwmid mid vss 10f
+cwx0 x0 vss 1f
+cwx1 x1 vss 1f
+cwx2 x2 vss 1f
+cwx3 x3 vss 1f
+cwx4 x4 vss 1f
+cwx5 x5 vss 1f
+cwy0 y0 vss 1f
+cwy1 y1 vss 1f
 .ends dly_elem

@@ -2,17 +2,17 @@
 .subckt dly_line in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 c40 c41 c42 c43 c44 c45 c46 c47
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
-+ vdd vss
++ vbn vbp vdd vss
 
 * elements
-xe1 in n1 c0 c1 c2 c3 c4 c5 b0 b1 vdd vss dly_elem
-xe2 n1 n2 c6 c7 c8 c9 c10 c11 b2 b3 vdd vss dly_elem
-xe3 n2 n3 c12 c13 c14 c15 c16 c17 b4 b5 vdd vss dly_elem
-xe4 n3 n4 c18 c19 c20 c21 c22 c23 b6 b7 vdd vss dly_elem
-xe5 n4 n5 c24 c25 c26 c27 c28 c29 b8 b9 vdd vss dly_elem
-xe6 n5 n6 c30 c31 c32 c33 c34 c35 b10 b11 vdd vss dly_elem
-xe7 n6 n7 c36 c37 c38 c39 c40 c41 b12 b13 vdd vss dly_elem
-xe8 n7 n8 c42 c43 c44 c45 c46 c47 b14 b15 vdd vss dly_elem
+xe1 in n1 c0 c1 c2 c3 c4 c5 b0 b1 vbn vbp vdd vss dly_elem
+xe2 n1 n2 c6 c7 c8 c9 c10 c11 b2 b3 vbn vbp vdd vss dly_elem
+xe3 n2 n3 c12 c13 c14 c15 c16 c17 b4 b5 vbn vbp vdd vss dly_elem
+xe4 n3 n4 c18 c19 c20 c21 c22 c23 b6 b7 vbn vbp vdd vss dly_elem
+xe5 n4 n5 c24 c25 c26 c27 c28 c29 b8 b9 vbn vbp vdd vss dly_elem
+xe6 n5 n6 c30 c31 c32 c33 c34 c35 b10 b11 vbn vbp vdd vss dly_elem
+xe7 n6 n7 c36 c37 c38 c39 c40 c41 b12 b13 vbn vbp vdd vss dly_elem
+xe8 n7 n8 c42 c43 c44 c45 c46 c47 b14 b15 vbn vbp vdd vss dly_elem
 
 * tap buffers
 xt0 in tap0 vdd vss tap_buf

@@ -3,15 +3,16 @@
 .subckt ref_buf ref_in m_in r_in div_ck rl_ck vdd vss
 
 * input stage
-xn0 ref_b ref_in vss vss sg13_lv_nmos w=1.26u l=0.13u  $ four branch inputs, about 15 fF
-xp0 ref_b ref_in vdd vdd sg13_lv_pmos w=2.52u l=0.13u  $ twice xn0 for equal edges
+* Both stages are folded, which keeps their drain capacitance off ref_b and the line inputs.
+xn0 ref_b ref_in vss vss sg13_lv_nmos w=5u l=0.13u ng=2    $ about 28 um of branch gates, ref_b as fast as the outputs
+xp0 ref_b ref_in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4   $ 2.4 times xn0, equal ref_b edges at ss
 
 * line inputs
 * m_in and r_in are identical and hang on the same node, so both lines see the same delay.
-xn1 m_in ref_b vss vss sg13_lv_nmos w=1.5u l=0.13u     $ line input, 7 fF, 26 ps edge at tt
-xp1 m_in ref_b vdd vdd sg13_lv_pmos w=3u l=0.13u       $ twice xn1 for equal edges
-xn2 r_in ref_b vss vss sg13_lv_nmos w=1.5u l=0.13u     $ copy of xn1
-xp2 r_in ref_b vdd vdd sg13_lv_pmos w=3u l=0.13u       $ copy of xp1
+xn1 m_in ref_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ element 1 and tap_buf 0, about 36 fF, 10-90% under 50 ps at ss
+xp1 m_in ref_b vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4      $ 2.25 times xn1 for equal edges
+xn2 r_in ref_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ copy of xn1
+xp2 r_in ref_b vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4      $ copy of xp1
 
 * divider and loss-detector clocks
 xn3 div_ck ref_b vss vss sg13_lv_nmos w=0.42u l=0.13u  $ divider clock pin plus wire, about 6 fF

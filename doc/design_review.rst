@@ -166,8 +166,8 @@ Review of the first loop
 ------------------------
 
 After the first closed loop landed, its netlists, benches, logic and waveforms were read again and a
-few short runs were made on copies. R3-1 to R3-4 belong to the delay element, which is settled before
-it is drawn, so their fixes are not built yet.
+few short runs were made on copies. R3-1 to R3-4 belong to the delay element, which was settled before
+it is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -182,31 +182,35 @@ it is drawn, so their fixes are not built yet.
      - The line moves 1.28 to 2.02 %/% with supply (the slow corner, cold, is worst), so 10 mV of
        ripple moves the last tap by about 42 to 47 ps against 30.
      - blocks supply ripple
-     - Starving of the element from a supply-independent, filtered bias referred to vss. Not built
-       yet.
-     - ``line`` bench prints the sensitivity at every corner and temperature (1.5 to 2.0 %/% in the
-       line sweep of doc/results/sweeps.md). The ripple bench is not built yet.
+     - Both edges of the element's middle node are starved from bias_gen, a threshold-referenced
+       current mirrored into vbn (referred to vss) and vbp (referred to vdd). The choice was made by
+       line runs at every corner (doc/notes/element-starving.md).
+     - ``line`` bench, row line_supply_sensitivity at every corner and temperature at the codes that
+       lock 400 MHz; ``ripple`` bench, row supply_ripple.
    * - R3-2
      - tap0 carries two clock pins and tap8 and tap3 a data pin, so bin 1 is 2.4 to 3.3% short before
        any mismatch.
      - erodes tap spacing
-     - Every tap of both lines gets the same pin set, with dummies where a detector is absent. Not
-       built yet.
-     - ``taps`` bench (not built yet).
+     - Every tap of both lines carries two detector clock pins, one data pin and one retime window
+       input, with pin_dummy standing where a real pin is absent. The replica's HC dummy flip-flop
+       is gone.
+     - ``taps`` bench (systematic error of each bin in its run without mismatch); ``pd`` bench rows
+       pd_offset and pd_offset_pins.
    * - R3-3
      - ref_buf's line branches are sized for 7 fF but drive 17 to 21 fF, and the refloss bench loads
        ref_buf with capacitors instead of the lines and the divider.
      - erodes tap spacing
-     - Size the branches for their real load and load the refloss bench with both lines' inputs and a
-       real tspc_div8. Not built yet.
-     - ``refloss`` bench (not changed yet).
+     - The branches are sized for their real load, and the refloss bench loads ref_buf with both
+       lines' first element and tap buffer and a real tspc_div8.
+     - ``refloss`` bench at every corner and temperature.
    * - R3-4
      - The element's own wiring carries no estimate, which would move band 0 code 0 at the slow corner
        from 1.317 ns to 1.43 to 1.53 ns.
      - threatens line minimum delay after extraction
-     - Re-size with about 10 fF on the middle node and 1 fF on each bottom plate before drawing. Not
-       built yet.
-     - A recorded line run with that estimate (not made yet); the element row on the extracted layout.
+     - The element carries 10 fF on its middle node and 1 fF on each bottom plate until it is drawn,
+       and band 0 code 0 stays at or below 1.5 ns at the slow corner.
+     - ``line`` bench, row line_min_delay_drawn_room (1.363 ns at ss, -40 C); the element row on the
+       extracted layout (not drawn yet).
    * - R3-5
      - The loop bench compared each master tap8 rise with the nearest tap0 rise, so a line locked at
        2T read an error near zero.
@@ -274,3 +278,85 @@ it is drawn, so their fixes are not built yet.
        update without a verification) and cal_fail held until reset, as the logic now does. The case
        counts every change of r over the whole run.
      - logic bench cases lol_and_cal_fail_rules and held_replica_1000_updates.
+
+Review of the starved element
+-----------------------------
+
+Starving the element from a new bias block changed the architecture, so the change was reviewed before
+it was built by a reviewer who got only the specification and the changed plan. The plan then starved
+only the pull-down, from one bias, with a filter resistor on its output. The reviewer built a
+representative element and bias_gen from the kit's models and ran small ngspice cases. The rows below
+give the reviewer's failing case and what the built design does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - With xn1 at 2/2 um the reference sits near xn1's zero-TC point, so the current follows rhigh:
+       4.6 to 11.3 uA over corners and temperatures, and the fast corner, hot, runs 20% faster than
+       cold, which the bank sizing did not allow for.
+     - line range, band overlap
+     - xn1 is 4/1 um. The starving current at each corner stays within about 7% from -40 to 125 C
+       (460 to 527 uA at tt). The line rows are held at the fast corner, hot, too.
+     - ``bias`` bench (current at three temperatures); ``line`` bench at 125 C (line_max_delay
+       3.73 ns at ff, 125 C).
+   * - R4-2
+     - At 1.14 V, xn2 (2/1 um) is left 70 mV and the mirror 0.2 V, so the starving current moves 1.35
+       %/% with supply at ss, 125 C.
+     - supply ripple
+     - xn2 is 10/1 um and the mirror 12/1 um in two fingers.
+     - ``bias`` bench, supply sensitivity of the starving current; ``ripple`` bench.
+   * - R4-3
+     - xns sits at the knee of its curve (its drain reaches 0.19 V at ss, -40 C), so its current rises
+       with vdd and cancels most of the starving.
+     - supply ripple
+     - The first inverter's nMOS is 8 um, which moved the line at ss, -40 C from -1.74 to -0.90 %/% in
+       the scratch runs.
+     - ``line`` bench, row line_supply_sensitivity (worst 0.88 %/% at ss, 125 C).
+   * - R4-4
+     - Each element's switching kicks vbias, and with the filter resistor the average takes over
+       130 ns to settle after the lines start, leaving the line 54 ps short.
+     - replica error, every run started from rest
+     - No resistor between the diode and the 2.4 pF capacitor. In a run of both lines at tt the line
+       settled within 1 ps in 60 ns. A filter resistor of 20 kohm left it still moving after 300 ns.
+     - A scratch run of both lines from rest at tt (not kept as a bench); the ripple bench starts
+       its ripple after the lines have settled.
+   * - R4-5
+     - vbias noise is common to all elements and has no place in the jitter budget: 0.8 to 1.5 ps rms
+       at ss, -40 C.
+     - random jitter
+     - The bias takes a line of its own in the jitter estimate, and the diodes are one eighth of a
+       starving device (2.1 um wide) rather than a narrow device.
+     - ``bias`` bench prints vbn's noise; the jitter estimate is not built yet.
+   * - R4-6
+     - xns at 20/0.13 um alone gives a spacing sigma of 1.4 to 1.5%.
+     - tap spacing
+     - xns is 17/0.7 um in two fingers (11.9 um2, below the reviewer's 17 um2). The taps bench
+       decides, since the starved share and the current density differ from the reviewer's element.
+     - ``taps`` bench, 30 samples at each corner.
+   * - R4-7
+     - Starving doubles the LSB, and a 2.1 fF unit is already the smallest cap_cmim.
+     - LSB budget
+     - The starving current is set by the LSB: 2.92 ps at tt and 3.41 ps at ss, 125 C (4.10 ps at
+       ss, -40 C).
+     - ``line`` bench, rows line_lsb and line_lsb_typical.
+   * - R4-8
+     - Band 0 code 0 reaches 1.53 ns at ss, -40 C with the wiring estimate.
+     - line minimum delay after extraction
+     - The starving current and the inverters were sized together: 1.363 ns at ss, -40 C.
+     - ``line`` bench, row line_min_delay_drawn_room.
+   * - R4-9
+     - With only the pull-down starved, rising and falling edges drift apart by up to 84 ps an element
+       over the corners, which closes the pulse along the line.
+     - min pulse, retime windows
+     - The pull-up is starved too, from vbp. The fall-to-rise ratio stayed between 0.93 and 1.18 in
+       the scratch runs at tt 27 C, ss -40 and 125 C and ff -40 and 125 C. The retime bench then set
+       the pull-up's current inside a narrow window (doc/notes/retime-fall-rise-window.md).
+     - Scratch line runs (doc/notes/element-starving.md); ``retime`` bench windows; ``loop`` bench
+       min_pulse.

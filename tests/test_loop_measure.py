@@ -146,6 +146,19 @@ def test_a_master_error_beyond_one_lsb_is_no_lock():
     assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 0
 
 
+def test_the_master_is_judged_from_the_detectors_decision_point():
+    # dither at +2 and +21 ps about T with a PD offset of -4 ps: -2 and +17 ps from the decision point
+    time, fast, updates, clock = synthetic_run(0, [2e-12, 21e-12])
+    assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 0
+    figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12,
+                                       decision_offset=-4e-12)
+    assert figures["locked"] == 1
+    assert figures["master_decision_error_max_ps"] == pytest.approx(17, abs=1.5)
+    # the offset's sign matters: +4 ps puts the long code 25 ps from the decision point
+    assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12,
+                                    decision_offset=4e-12)["locked"] == 0
+
+
 def test_a_dropped_lock_or_moving_replica_is_no_lock():
     time, fast, updates, clock = synthetic_run(0, [0])
     updates[-2].lock = False

@@ -1,6 +1,8 @@
 """Tests of the detector offset bisection, the pd bench's settling figures and its Liberty look-up."""
 
+import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -189,6 +191,60 @@ def test_missing_header_fails(tmp_path):
 def test_bad_supply_or_period_fails(tmp_path, vdd, period):
     with pytest.raises(DetectorBenchError):
         pdchar.check_inputs(tmp_path / "header.spice", tmp_path / "cells.spice", vdd, period)
+
+
+# tap pin sets
+
+# pin kinds by port position: pd_msff d ck, pin_dummy ck1 ck2 d win
+PIN_PORTS = {"pd_msff": {0: "d", 1: "ck"}, "pin_dummy": {0: "ck", 1: "ck", 2: "d", 3: "win"}}
+FULL_SET = Counter(ck=2, d=1, win=1)
+
+
+def instances(text):
+    """(name, nodes, cell) of every subcircuit instance, continuation lines joined."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            found.append((fields[0], fields[1:-1], fields[-1]))
+    return found
+
+
+def pins_on(found, node):
+    return Counter(PIN_PORTS[cell][index] for _, nodes, cell in found if cell in PIN_PORTS
+                   for index, other in enumerate(nodes) if other == node and index in PIN_PORTS[cell])
+
+
+def check_taps(text, taps):
+    found = instances(text)
+    assert {nodes[1] for _, nodes, cell in found if cell == "tap_buf"} == taps
+    for node in taps:
+        assert pins_on(found, node) == FULL_SET, node
+        assert re.findall(rf"^c\S+ {node} 0 (\S+)$", text, re.M) == [pdchar.TAP_LOAD], node
+    # one bias_gen, and its outputs on every element
+    count = len(pdchar.BIAS_NETS)
+    biases = [tuple(nodes[:count]) for _, nodes, cell in found if cell == "bias_gen"]
+    elements = [tuple(nodes[10:10 + count]) for _, nodes, cell in found if cell == "dly_elem"]
+    assert len(biases) == 1 and elements and set(elements) == set(biases)
+    return found
+
+
+def test_decks_give_every_tap_one_full_pin_set(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    offsets = check_taps(pdchar.deck_text(str(header), "cells.spice", VDD, PERIOD), {"ck_pd", "d_pd", "ck_mon", "d_mon"})
+    settle = check_taps(pd.settle_deck(str(header), "cells.spice", VDD, PERIOD, tmp_path / "w.dat"),
+                        {"ck_pd", "d_pd", "rt0"})
+    # real detector pins: PD and HC clocked by PD's tap0, MON by its own; no HC dummy
+    for found, clocks in ((offsets, ["ck_pd", "ck_pd", "ck_mon"]), (settle, ["ck_pd", "ck_pd", "rt0"])):
+        assert sorted(nodes[1] for _, nodes, cell in found if cell == "pd_msff") == sorted(clocks)
+
+
+def test_pin_set_grounds_the_pins_present():
+    assert pdchar.pin_set("t0", "rt0", {"ck1", "win"}) == "xpins_t0 0 rt0 rt0 0 vdd 0 pin_dummy"
+    assert pdchar.pin_set("t8", "mt8", {"d"}) == "xpins_t8 mt8 mt8 0 mt8 vdd 0 pin_dummy"
+    with pytest.raises(DetectorBenchError, match="ck3"):
+        pdchar.pin_set("t0", "rt0", {"ck3"})
 
 
 # settling figures

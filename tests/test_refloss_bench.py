@@ -26,6 +26,32 @@ el rl_ck vss ref_in vss 1
 .ends
 """
 
+# the loads on ref_buf's outputs as plain gate capacitance, so the ideal buffer's edges stay exact
+LOADS = """
+.subckt bias_gen vbn vbp vdd vss
+rn vbn vss 1k
+rp vbp vss 1k
+.ends
+.subckt dly_elem in out c0 c1 c2 c3 c4 c5 b0 b1 vbn vbp vdd vss
+cin in vss 20f
+rout out vss 1k
+.ends
+.subckt tap_buf in out vdd vss
+cin in vss 5f
+rout out vss 1k
+.ends
+.subckt pin_dummy ck1 ck2 d win vdd vss
+c1 ck1 vss 1f
+c2 ck2 vss 1f
+c3 d vss 1f
+c4 win vss 1f
+.ends
+.subckt tspc_div8 ck clk_div8 vdd vss
+cin ck vss 2f
+rout clk_div8 vss 1k
+.ends
+"""
+
 
 def stub_detector(flag_low, flag_high, glitches=(), high_until=0.0):
     """refloss_det stand-in: refloss crosses vdd/2 at flag_low when ck stays low, at flag_high
@@ -53,11 +79,13 @@ def run_bench(cells, folder):
     assert ngspice, "ngspice is needed to run the refloss bench"
     lines = BENCH.read_text().splitlines()
     deck = folder / "refloss_test.sp"
-    deck.write_text("\n".join([lines[0], ".param vdd=1.2", cells] + lines[1:]) + "\n")
+    deck.write_text("\n".join([lines[0], ".param vdd=1.2", LOADS, cells] + lines[1:]) + "\n")
     proc = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
     out = proc.stdout + proc.stderr
     figures = {m.group(1): float(m.group(2))
                for m in re.finditer(r"^(detect_ns|false_flags|margin) = (\S+)", out, re.M)}
+    figures.update({m.group(1): float(m.group(2))
+                    for m in re.finditer(r"^(rin_rise|rin_fall)\s+=\s+(\S+)", out, re.M)})
     return proc.returncode, figures, out
 
 
@@ -101,3 +129,11 @@ def test_missing_cells_fail(tmp_path):
     code, fig, out = run_bench("", tmp_path)
     assert code != 0
     assert not fig
+
+
+def test_r_in_edges(tmp_path):
+    # the ideal buffer copies the source's 50 ps ramps, so 10 to 90% takes 40 ps each way
+    code, fig, out = run_bench(IDEAL_BUF + stub_detector(LAST_EDGE + 5e-9, LAST_EDGE + 7e-9), tmp_path)
+    assert code == 0, out
+    assert fig["rin_rise"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert fig["rin_fall"] == pytest.approx(40e-12, abs=0.5e-12)

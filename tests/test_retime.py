@@ -1,5 +1,6 @@
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -221,6 +222,35 @@ def test_line_delay_known_answer():
     assert retime.line_delay(rises, 2 * PERIOD + 200 * PS) == pytest.approx(2080 * PS)
 
 
+def test_whole_pulses_pass_also_in_a_long_line():
+    retime.check_pulses(tap_rises(240 * PS, cycles=6), 0)
+    # 400 ps elements make D = 1.6 T, so tap8 trails tap0 by two edges at the end of the run
+    rises = tap_rises(400 * PS, cycles=6)
+    rises = {tap: values[values < 5.5 * PERIOD] for tap, values in rises.items()}
+    assert len(rises[0]) - len(rises[8]) == 2
+    retime.check_pulses(rises, 0)
+
+
+def test_lost_pulse_names_the_element():
+    rises = tap_rises(240 * PS, cycles=6)
+    rises[6] = np.delete(rises[6], 2)
+    with pytest.raises(RetimeError, match="element 6"):
+        retime.check_pulses(rises, 0)
+    # a pulse lost before start is not checked
+    rises = tap_rises(240 * PS, cycles=6)
+    rises[6] = rises[6][1:]
+    retime.check_pulses(rises, PERIOD)
+    with pytest.raises(RetimeError, match="element 6"):
+        retime.check_pulses(rises, 0)
+
+
+def test_check_pulses_needs_every_tap():
+    rises = tap_rises(240 * PS)
+    del rises[3]
+    with pytest.raises(RetimeError, match="tap0 to tap8"):
+        retime.check_pulses(rises, 0)
+
+
 @pytest.mark.parametrize("order", [(1900 * PS, 2150 * PS), (2150 * PS, 1900 * PS)])
 def test_worst_line_offset_in_both_orders(order):
     assert retime.worst_line_offset(order, PERIOD) == pytest.approx(0.075)
@@ -295,3 +325,78 @@ def test_deck_holds_the_reset_code(reset, tmp_path):
     timing = retime.Timing(PERIOD, 2, 1)
     text, _ = retime.deck("h.spice", "n.spice", tmp_path, timing, [Update(8 * 6, 1)], tmp_path / "w.dat", reset)
     assert reset_levels(text) == retime.code_bits(reset)
+
+
+# loads
+
+# pin kinds by port position: pd_msff d ck, pin_dummy ck1 ck2 d win, rep_retime's nine tap inputs
+PIN_PORTS = {"pd_msff": {0: "d", 1: "ck"}, "pin_dummy": {0: "ck", 1: "ck", 2: "d", 3: "win"},
+             "rep_retime": {65 + tap: "win" for tap in range(9)}}
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def instances(text):
+    """(name, nodes, cell) of every subcircuit instance, continuation lines joined."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            found.append((fields[0], fields[1:-1], fields[-1]))
+    return found
+
+
+def pins_on(found, node):
+    """Counter of (cell, pin kind) on a node."""
+    return Counter((cell, PIN_PORTS[cell][index]) for _, nodes, cell in found if cell in PIN_PORTS
+                   for index, other in enumerate(nodes) if other == node and index in PIN_PORTS[cell])
+
+
+def test_replica_taps_carry_the_pins_of_dabtap_top(tmp_path):
+    text, _ = retime.deck("h.spice", "n.spice", tmp_path, retime.Timing(PERIOD, 2, 1), [Update(48, 0)],
+                          tmp_path / "w.dat")
+    found = instances(text)
+    top = instances((ROOT / "circuits/dabtap_top.spice").read_text())
+    for tap in range(9):
+        pins = pins_on(found, f"tap{tap}")
+        assert pins == pins_on(top, f"rt{tap}"), tap
+        assert sum(pins.values()) == 4 and sum(count for (_, kind), count in pins.items() if kind == "ck") == 2
+        assert re.findall(rf"^c\S+ tap{tap} 0 (\S+)$", text, re.M) == [retime.TAP_LOAD]
+    assert pins_on(found, "tap0")[("pd_msff", "ck")] == 1 and pins_on(found, "tap8")[("pd_msff", "d")] == 1
+
+
+def test_line_and_branches_are_driven_and_loaded_as_in_the_ip(tmp_path):
+    text, _ = retime.deck("h.spice", "n.spice", tmp_path, retime.Timing(PERIOD, 2, 1), [Update(48, 0)],
+                          tmp_path / "w.dat")
+    found = {name: (nodes, cell) for name, nodes, cell in instances(text)}
+    cells = Counter(cell for _, cell in found.values())
+    assert cells["ref_buf"] == 1 and cells["bias_gen"] == 1 and not any(cell.startswith("sg13g2_") for cell in cells)
+    refbuf = next(nodes for nodes, cell in found.values() if cell == "ref_buf")
+    line = next(nodes for nodes, cell in found.values() if cell == "dly_line")
+    bias = next(nodes for nodes, cell in found.values() if cell == "bias_gen")
+    # replica from r_in, master input, divider and loss detector each on their own branch
+    count = len(retime.pdchar.BIAS_NETS)
+    assert line[0] == refbuf[2] and line[-2 - count:-2] == bias[:count]
+    loads = {cell: nodes[0] for nodes, cell in found.values() if cell in ("dly_elem", "tspc_div8", "refloss_det")}
+    assert loads == {"dly_elem": refbuf[1], "tspc_div8": refbuf[3], "refloss_det": refbuf[4]}
+    assert all(nodes[10:10 + count] == bias[:count] for nodes, cell in found.values() if cell == "dly_elem")
+
+
+def test_netlist_without_the_ip_cells_fails(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text(".subckt dly_elem in out\n.ends\n.subckt tap_buf in out vdd vss\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(RetimeError, match="bias_gen, pin_dummy"):
+        retime.environment()
+
+
+def test_aborted_run_fails_on_its_log():
+    clean = "Circuit: * retime bench\nNo. of Data Rows : 9127\nngspice-45 done\n"
+    retime.check_log(clean, "retime.log")
+    aborted = clean.replace("No. of Data Rows : 9127", "Error: Transient op failed, timestep too small\n"
+                            "tran simulation(s) aborted")
+    with pytest.raises(RetimeError, match="timestep too small"):
+        retime.check_log(aborted, "retime.log")

@@ -841,11 +841,18 @@ async def band_overlap_at_half_period(dut):
 
 
 # R2-6: locked at the top of a band with a fast replica
+# Sigma of the replica's tap0-to-tap8 delay over the 30 mismatch samples of the taps bench at
+# ss_1v14_125C (schematic), each sample moved to the samples' mean word (r 345) by its own delay step.
+# Most of it is bias_gen's mismatch, which the master line shares, so a replica two sigma fast is a
+# pessimistic case.
+REPLICA_SIGMA_S = 46.1e-12
+
+
 @cocotb.test()
 async def band_top_fast_replica(dut):
-    """Locked at band 0 codes 60 and 61 while the replica reads 1.5 master codes fast."""
+    """Locked at band 0 codes 60 and 61 while the replica reads two sigma of mismatch fast."""
     params = LoopBench(dut, 500e6, name="band_top_fast_replica").params
-    fast = dataclasses.replace(params, off_mon_s=-12 * params.element_lsb_s)
+    fast = dataclasses.replace(params, off_mon_s=-2 * REPLICA_SIGMA_S)
     period = (master_delay(fast, 0, 60) + master_delay(fast, 0, 61)) / 2 + fast.off_pd_s
     bench = LoopBench(dut, 1 / period, seed=59, params=fast, name="band_top_fast_replica")
     await bench.start()
@@ -854,7 +861,8 @@ async def band_top_fast_replica(dut):
     last = bench.records[-1]
     bench.check((last.band, last.rb) == (0, 0) and last.code >= 60,
                 f"locked at band {last.band} code {last.code}, replica band {last.rb}")
-    bench.check(8 * 61 < last.r <= 504, f"r = {last.r} for a replica 1.5 master codes fast at code 61")
+    bench.check(8 * 60.5 < last.r <= 504,
+                f"r = {last.r} for a replica {2 * REPLICA_SIGMA_S * 1e12:.1f} ps fast at codes 60 and 61")
     bench.check(all(code <= 63 for code in last.word[2]), f"element codes {last.word[2]}")
 
     # The crossing is where the replica equals T minus the monitor's offset. The held code is the last one

@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""ripple bench: the replica's last tap against the reference under 10 MHz supply ripple, 400 MHz codes held."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import replica  # noqa: E402
+from replica import EDGE, PERIOD, ReplicaError, bus, note  # noqa: E402
+from waves import WaveError, crossings, read_wrdata  # noqa: E402
+
+RIPPLE_HZ = 10e6
+RIPPLE_PKPK = 10e-3
+WINDOW = 1 / RIPPLE_HZ
+# the logic's outputs: a driver's output resistance and the wire to rep_retime
+DRIVER_OHMS = 1000
+DATA_WIRE = "5f"
+CODE_WIRE = "3f"
+# clk_div8 follows a falling reference edge; the logic's outputs move this long after it
+LOGIC_DELAY = 0.3e-9
+LOGIC_CYCLE = 8 * PERIOD
+MAX_STEP = PERIOD / 200
+# bias_gen's filter settles for a while after the codes load: the last tap is watched a chunk at a time
+# until two chunks agree this closely
+SETTLE_CHUNK = WINDOW / 4
+SETTLED = 0.3e-12
+SETTLE_LIMIT = 1e-6
+# the quiet window must show the run settled
+SETTLED_FLOOR = 3e-12
+STOP = 2e-6
+FIRST_POINT = (0, 8 * 61)
+CODE_NETS = [f"d{bit}" for bit in range(48)] + [f"bd{bit}" for bit in range(16)]
+HELD_NETS = [f"q{bit}" for bit in range(48)] + [f"qb{bit}" for bit in range(16)]
+MASTER_NETS = [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
+WAVES = replica.TAPS + ["refsrc"]
+
+
+def logic_edge(after):
+    """First instant after `after` at which the logic's outputs move (clk_div8 after a falling reference edge)."""
+    first = PERIOD / 4 + EDGE / 2 + LOGIC_DELAY
+    return first + math.ceil((after - first) / LOGIC_CYCLE + 1e-9) * LOGIC_CYCLE
+
+
+def ripple_on(vdd):
+    """The command that gives the supply's sine its amplitude; with no delay its zeros fall on whole windows."""
+    return f"alter @vdd[sin] = [ {vdd:.6g} {RIPPLE_PKPK / 2:.6g} {RIPPLE_HZ:.6g} 0 0 0 ]"
+
+
+def data_net(held):
+    """rep_retime's input for one of its outputs: q3 comes from d3 and qb3 from bd3."""
+    return "bd" + held[2:] if held.startswith("qb") else "d" + held[1:]
+
+
+def code_source_levels(band, r):
+    """Levels of the logic's code sources (rep_retime's d inputs) and the master stub's code sources."""
+    levels = {f"vs_{data_net(net)}": level for net, level in replica.code_levels(band, r).items()}
+    levels.update({f"v{net}": level for net, level in replica.master_levels(band, r).items()})
+    return levels
+
+
+def deck_text(header, netlist, vdd):
+    """The ripple deck at the search's first point, with rst_n low so that rep_retime's latches are open
+    and its outputs follow the code sources. The run alters the sources from there on."""
+    codes = code_source_levels(*FIRST_POINT)
+    bias = replica.bias_nets().split()
+    lines = [
+        "* dabtap ripple bench: replica line at the 400 MHz codes held by rep_retime",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{replica.LINE}"',
+        ".option method=trap",
+        "",
+        "* the IP's supply; the run gives the sine its amplitude once the line has settled",
+        f"vdd vdd 0 dc {vdd:.6g} sin({vdd:.6g} 0 {RIPPLE_HZ:.6g} 0 0 0)",
+        "",
+        *replica.reference_lines(vdd),
+        "",
+        *replica.front_lines(branches=True),
+        "",
+        *replica.replica_lines(retime=True),
+        "",
+        "* retiming latches, and the wire from them to the line's code pins",
+        "xretime " + bus("d", 48),
+        f"+ {bus('bd', 16)} upd",
+        f"+ {bus('rt', 9)} rst_n",
+        f"+ {bus('q', 48)}",
+        f"+ {bus('qb', 16)} vdd 0 rep_retime",
+        *[f"cwq_{net} {net} 0 {CODE_WIRE}" for net in HELD_NETS],
+        "",
+        "* the logic's outputs through a driver's resistance, from the logic's own quiet supply",
+    ]
+    for net in CODE_NETS + ["upd", "rst_n"]:
+        level = codes.get(f"vs_{net}", 0)
+        lines += [f"vs_{net} src_{net} 0 {vdd * level:.6g}", f"rs_{net} src_{net} {net} {DRIVER_OHMS}",
+                  f"cw_{net} {net} 0 {DATA_WIRE}"]
+    lines += ["", "* master stub codes, where the master dithers"]
+    lines += [f"v{net} {net} 0 {vdd * codes[f'v{net}']:.6g}" for net in MASTER_NETS]
+    lines += ["", ".save " + " ".join(f"v({node})" for node in WAVES + bias + HELD_NETS), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# figures
+
+def last_tap_delays(source_rises, tap_rises, start, stop, period=PERIOD):
+    """Delay from each reference source rise in [start, stop) to the rise it makes at tap8.
+
+    The edge is followed from the source to tap0 and then tap by tap, so a line one period off
+    never pairs with the wrong reference edge.
+    """
+    if len(tap_rises) != 9:
+        raise ReplicaError(f"a line has nine taps, got {len(tap_rises)}")
+    sources = np.asarray(source_rises, float)
+    if sources.size == 0 or not np.all(np.isfinite(sources)):
+        raise ReplicaError("no reference edge to measure from")
+    sources = sources[(sources >= start) & (sources < stop)]
+    expected = int(round((stop - start) / period))
+    if sources.size < expected:
+        raise ReplicaError(f"{sources.size} reference edges in the window, expected {expected}")
+    taps = [np.sort(np.asarray(rises, float)) for rises in tap_rises]
+    delays = []
+    for source in sources:
+        entered = taps[0][taps[0] > source]
+        if entered.size == 0 or entered[0] - source > period / 2:
+            raise ReplicaError(f"the reference edge at {source * 1e9:.3f} ns reached no tap0 edge within T/2")
+        rows = replica.followed_edges(entered[:1], taps)
+        if len(rows) == 0:
+            raise ReplicaError(f"the reference edge at {source * 1e9:.3f} ns never reached tap8")
+        replica.check_rows(rows, period)
+        delays.append(rows[0][8] - source)
+    return np.array(delays)
+
+
+def peak_to_peak(delays):
+    values = np.asarray(delays, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ReplicaError("at least two finite delays are needed for a peak-to-peak figure")
+    return float(np.ptp(values))
+
+
+def drift(time, values, start, stop, span=PERIOD * 4):
+    """Mean over the last span before stop less the mean over the first span after start."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    first = (time >= start) & (time < start + span)
+    last = (time >= stop - span) & (time < stop)
+    if first.sum() < 4 or last.sum() < 4:
+        raise ReplicaError("too few samples to average a bias over the window's ends")
+    return float(np.mean(values[last]) - np.mean(values[first]))
+
+
+def held_errors(values, expected, vdd):
+    """Code nets whose held voltage is not the rail that the loaded code asks for."""
+    wrong = []
+    for net, level in expected.items():
+        if net not in values or not np.isfinite(values[net]):
+            raise ReplicaError(f"no held voltage for {net}")
+        if abs(values[net] - vdd * level) > 0.1 * vdd:
+            wrong.append(net)
+    return wrong
+
+
+# runs
+
+def read_waves(path, vdd, bias):
+    try:
+        time, waves = read_wrdata(path, [f"v({node})" for node in WAVES + bias])
+        rises = {node: crossings(time, waves[f"v({node})"], vdd / 2, "rise") for node in WAVES}
+    except WaveError as error:
+        raise ReplicaError(str(error)) from None
+    return time, waves, rises
+
+
+def held_values(session, instant):
+    """Voltages of rep_retime's outputs at one instant of the run."""
+    text = session.command([f"meas tran held_{net} find v({net}) at={instant:.6g}" for net in HELD_NETS])
+    values = {}
+    for net in HELD_NETS:
+        found = re.search(rf"(?m)^held_{net}\s*=\s*(\S+)", text)
+        try:
+            values[net] = float(found.group(1)) if found else math.nan
+        except ValueError:
+            values[net] = math.nan
+    return values
+
+
+def run(header, netlist, folder, vdd):
+    work = Path(folder) / "ripple"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "search.txt").unlink(missing_ok=True)
+    deck = work / "ripple.sp"
+    deck.write_text(deck_text(header, netlist, vdd))
+    bias = replica.bias_nets().split()
+    waveform = work / "ripple.dat"
+    searched = []
+
+    session = replica.Session(deck, work)
+    cpu = {"parse": session.cpu()}
+    try:
+        transient = replica.Transient(session, STOP, MAX_STEP)
+        probe = replica.Probe(transient, vdd, work, code_source_levels, FIRST_POINT)
+        band, r, _ = replica.find_codes(lambda b, code: replica.search_delay(probe, b, code),
+                                        log=lambda *point: note(searched, work, point))
+        cpu["search"] = session.cpu()
+
+        # reset released with d set, then upd and upd low on the next two logic edges, as the logic loads a code
+        codes = {source: vdd * level for source, level in code_source_levels(band, r).items()}
+        steps = [{"vs_rst_n": vdd, **codes}, {"vs_upd": vdd}, {"vs_upd": 0.0}]
+        loaded = None
+        for values in steps:
+            transient.advance(logic_edge(transient.time))
+            transient.alter(values)
+            loaded = transient.time
+        transient.advance(logic_edge(transient.time))
+        wrong = held_errors(held_values(session, transient.time), replica.code_levels(band, r), vdd)
+        if wrong:
+            raise ReplicaError(f"rep_retime holds the wrong level on {', '.join(wrong)} (log {session.log})")
+        cpu["load"] = session.cpu()
+
+        # settle, a chunk at a time
+        means = []
+        while True:
+            transient.advance(transient.time + SETTLE_CHUNK)
+            transient.write(waveform.name, [f"v({node})" for node in WAVES + bias])
+            _, _, rises = read_waves(waveform, vdd, bias)
+            taps = [rises[tap] for tap in replica.TAPS]
+            done = transient.time - replica.LONGEST - PERIOD
+            means.append(float(np.mean(last_tap_delays(rises["refsrc"], taps, done - SETTLE_CHUNK / 2, done))))
+            if len(means) > 1 and abs(means[-1] - means[-2]) < SETTLED:
+                break
+            if transient.time - loaded > SETTLE_LIMIT:
+                raise ReplicaError(f"the last tap still moves by {abs(means[-1] - means[-2]) * 1e12:.2f} ps a chunk "
+                                   f"{SETTLE_LIMIT * 1e9:.0f} ns after the codes loaded")
+        settled = transient.time - loaded
+        cpu["settle"] = session.cpu()
+
+        # a quiet window, then the ripple from a zero of the sine
+        quiet = math.ceil(transient.time / WINDOW) * WINDOW
+        rippled = quiet + WINDOW
+        transient.advance(rippled)
+        cpu["quiet"] = session.cpu()
+        session.command([ripple_on(vdd)])
+        transient.advance(rippled + WINDOW + replica.LONGEST + PERIOD)
+        cpu["ripple"] = session.cpu()
+        transient.write(waveform.name, [f"v({node})" for node in WAVES + bias])
+    finally:
+        session.close()
+
+    time, waves, rises = read_waves(waveform, vdd, bias)
+    taps = [rises[tap] for tap in replica.TAPS]
+    before = last_tap_delays(rises["refsrc"], taps, quiet, rippled)
+    during = last_tap_delays(rises["refsrc"], taps, rippled, rippled + WINDOW)
+    floor = peak_to_peak(before)
+    bias_drift = max(abs(drift(time, waves[f"v({net})"], quiet, rippled)) for net in bias)
+
+    with open(work / "ripple_table.txt", "w") as handle:
+        handle.write(f"ripple bench, {replica.describe(header, netlist)}")
+        handle.write(f"vdd {vdd:.4f} V, {RIPPLE_PKPK * 1e3:g} mV pk-pk at {RIPPLE_HZ / 1e6:g} MHz, reference "
+                     f"{1e-6 / PERIOD:g} MHz, band {band} r {r} loaded through rep_retime at "
+                     f"{loaded * 1e9:.1f} ns, settled {settled * 1e9:.0f} ns later\n")
+        handle.write("search: band r tap0_to_tap8_ns\n")
+        for point in searched:
+            handle.write(f"{point[0]} {point[1]} {point[2] * 1e9:.5f}\n")
+        handle.write("settling: chunk mean_last_tap_ps\n")
+        for index, mean in enumerate(means):
+            handle.write(f"{index} {mean * 1e12:.3f}\n")
+        handle.write(f"quiet window {quiet * 1e9:.1f} to {rippled * 1e9:.1f} ns, ripple window to "
+                     f"{(rippled + WINDOW) * 1e9:.1f} ns, bias drift over the quiet window {bias_drift * 1e3:.3f} mV\n")
+        handle.write("edge quiet_ps rippled_ps\n")
+        for index, (one, other) in enumerate(zip(before, during)):
+            handle.write(f"{index} {one * 1e12:.3f} {other * 1e12:.3f}\n")
+        handle.write(replica.cpu_line(cpu))
+
+    if floor > SETTLED_FLOOR:
+        raise ReplicaError(f"not settled: the quiet window spreads the last tap by {floor * 1e12:.2f} ps "
+                           f"and the bias drifts {bias_drift * 1e3:.3f} mV across it")
+    return {
+        "last_tap_pkpk_ps": peak_to_peak(during) * 1e12,
+        "floor_pkpk_ps": floor * 1e12,
+        "last_tap_delay_ps": float(np.mean(before)) * 1e12,
+        "settle_ns": settled * 1e9,
+        "bias_drift_mv": bias_drift * 1e3,
+        "band": band,
+        "replica_code": r,
+    }
+
+
+def main():
+    try:
+        figures = run(*replica.environment())
+    except ReplicaError as error:
+        print(f"ripple bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+* bias_gen: starving biases for both lines, vbn referred to vss and vbp to vdd
+.subckt bias_gen vbn vbp vdd vss
+
+* threshold reference, I = VGS(xn1) / R
+* VGS(xn1) and rhigh both fall with temperature, so the current stays within about 7% from -40 to 125 C at each corner.
+xn1 b a vss vss sg13_lv_nmos w=4u l=1u $ near its flat point between 2/2 and 8/1
+xn2 c b a vss sg13_lv_nmos w=20u l=1u ng=2 $ low VGS, saturated at 1.14 V up to twice the typical current
+xr1 a vss vss rhigh w=0.5u l=10u $ about 30 kohm, 12 uA at tt
+xp1 b c vdd vdd sg13_lv_pmos w=24u l=1u ng=4 $ long, for supply rejection, wide for xn2's headroom at ss with bcs rhigh
+xp2 c c vdd vdd sg13_lv_pmos w=24u l=1u ng=4 $ copy of xp1
+
+* start-up
+* While the reference is off, b is low, s is pulled high and xs3 draws current through the mirror.
+xs1 s vss vdd vdd sg13_lv_pmos w=0.15u l=4u $ weak, under 1 uA once running
+xs2 s b vss vss sg13_lv_nmos w=2u l=0.5u $ holds s low when b rises
+xs3 c s vss vss sg13_lv_nmos w=0.3u l=1u $ start-up kick
+
+* nMOS bias, one eighth of a starving device
+xp3 vbn c vdd vdd sg13_lv_pmos w=120u l=1u ng=20 $ five times the reference, about 60 uA at tt
+xn3 vbn vbn vss vss sg13_lv_nmos w=2.125u l=0.7u $ xns of dly_elem over eight
+xcn vbn vss cap_cmim w=56u l=56u $ 4.7 pF, sets vbn's noise bandwidth near 3 MHz and halves the kick of sixteen xns gates
+
+* No resistor goes between xn3 and xcn. With 20 kohm there, vbn's average still moved after 300 ns of the
+* lines switching, and the line with it by 50 ps. The diode alone brings it back within about 50 ns.
+
+* pMOS bias, one eighth of a starving device
+* xn4 takes its gate from a wide diode of its own, at a low current density, so it stays saturated on
+* the low vbp of the slow corner, hot. On vbn's gate it lost 60 mV of headroom there.
+xp5 g c vdd vdd sg13_lv_pmos w=120u l=1u ng=20 $ five times the reference, as xp3
+xn5 g g vss vss sg13_lv_nmos w=16u l=0.7u ng=2 $ wide, for a low VGS on xn4
+xn4 vbp g vss vss sg13_lv_nmos w=22u l=0.7u ng=4 $ 1.4 times xn5, inside the retime bench's window at ss and ff (see the notes)
+xp4 vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.2u $ xps of dly_elem over eight
+xcp vbp vdd cap_cmim w=24u l=24u $ referred to vdd, so vbp follows supply ripple; vbp times only falling edges
+.ends bias_gen

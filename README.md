@@ -16,10 +16,14 @@ because its elements may take two adjacent codes (r = 8c + k).
                      +--> [refloss_det] --refloss-----------------> (asynchronous set)   | master code, band
                                                                                          | replica code word, upd
                                                                                          | lock, lol, rep_valid, cal_fail
+ [bias_gen] --vbn, vbp--> every element of both lines
 ```
 
 Each delay element is a pair of inverters with a 6-bit binary bank of cap_cmim capacitors and a 2-bit
-band bank on the node between them, switched by nMOS devices. Every detector is clocked by its own
+band bank on the node between them, switched by nMOS devices. The first inverter is starved on both
+sides from bias_gen, whose currents do not follow the supply, so the starved part of the delay grows
+with supply while the rest shrinks, and the line moves less than 1.2% for 1% of supply. Every tap of
+both lines carries the same pin set, so the bins and the detectors see equal loads. Every detector is clocked by its own
 line's tap0, which is a tap buffer on the line input, so the taps and the clock share one buffer delay.
 The logic runs at the reference divided by eight. It sweeps the bands upward from the shortest delay,
 tracks by one code per update, sets lock after HYST_LIMIT dither verifications (D1 == D3), then
@@ -122,7 +126,9 @@ per core than this one, an estimate from that run's bench times. At that speed t
 
 | Block | File | What it is |
 |---|---|---|
-| dly_elem | circuits/dly_elem.spice | inverter pair, 6-bit fine bank and 2-bit band bank of cap_cmim |
+| dly_elem | circuits/dly_elem.spice | inverter pair starved on both edges of its middle node, 6-bit fine bank and 2-bit band bank of cap_cmim |
+| bias_gen | circuits/bias_gen.spice | threshold-referenced starving biases vbn and vbp for both lines |
+| pin_dummy | circuits/pin_dummy.spice | gate loads that complete each tap's pin set (two detector clocks, a data input, a retime window) |
 | tap_buf | circuits/tap_buf.spice | non-inverting tap buffer |
 | dly_line | circuits/dly_line.spice | eight elements and nine tap buffers (level above) |
 | rep_retime | circuits/rep_retime.spice | replica code latches, loaded in each element's idle window |

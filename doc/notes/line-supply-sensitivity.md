@@ -7,3 +7,6 @@ would need a port. We tried to let the switch resistance compensate by lengtheni
 (1.67 to 1.79 %/% at tt), because the faster `mid` edge hides more of the capacitance behind the
 switches than the stronger gate drive recovers. One filtered rail shared by both lines stays open, and
 the ripple bench will show what the miss costs.
+
+The element is now starved on both edges of mid from bias_gen, which brought every corner and
+temperature within the budget (doc/notes/element-starving.md).

@@ -17,11 +17,13 @@ loads on tap0 and tap8 add. The bench prints the offset at the pins as well (off
 the difference (tap_skew_ps).
 
 Each detector gets its own pair of taps. A tap is a source with 50 ps edges, 100 ohm, a kit buffer
-(sg13g2_buf_4) that stands for the line element, the next element's input pair with 4 fF of wire,
-and tap_buf. The clock tap carries the detector's clock pin, a second pd_msff clock pin (HC, or the
-HC dummy on the replica) with its data low, and the converter's 13.1 fF. The data tap carries the
-data pin and 13.1 fF, and q carries a logic pin (7.3 fF). PD and MON sit in the same deck, so a
-mismatch sample draws them apart.
+(sg13g2_buf_4) that stands for the line element, the next element (a real dly_elem at band 0 code 0,
+biased by one bias_gen) with 4 fF of wire, and tap_buf. Every tap carries the full pin set of
+dabtap_top: two detector clock pins, one data pin and one retime window input, with pin_dummy where
+the detector itself has no pin there, and the converter's 13.1 fF. q carries a logic pin (7.3 fF). PD
+and MON sit in the same deck, so a mismatch sample draws them apart. Until the equal pin set came in,
+tap0 carried two clock pins and tap8 one data pin, and the offsets against the line were -8.7 to
+-15.0 ps (doc/notes/pd-msff-dummy-clock-pins.md has the runs after the change).
 
 One run is four reference cycles: a 0, the test edge after it, a 1, the test edge after it. The 0
 and the 1 come 20 ps either side of the test lead, so near the end they sit either side of the

@@ -77,15 +77,53 @@ decks at a quieter time.
 
 `make pd-mismatch` runs the pd bench (benches/pd.py) over ten fixed-seed mismatch samples at
 ss_1v14_125C, 125 C, on the schematic, through benches/pd_mismatch.toml. Its row asks the MON offset
-at its pins to stay within +-5 ps at 3 sigma about the mean, which it misses.
+at its pins to stay within +-5 ps at 3 sigma about the mean, which it misses. This run has one pin
+set on every tap (design review R3-2) and the starved element with its bias_gen as the next element
+on each line node, with the schematics of the tree at the start of the run (build/sweeps/pd-mismatch).
 
 | Figure | Least | Most | Sigma |
 |---|---|---|---|
-| MON offset at the pins (ps) | -8.87 | 3.66 | 4.21 |
-| PD offset at the pins (ps) | -9.88 | 0.45 | 3.29 |
-| MON offset against the line (ps) | -21.36 | -8.53 | 4.60 |
-| Tap skew, tap0 after tap8 (ps) | 6.59 | 11.88 | 1.74 |
-| Settling margin at 600 MHz (ps) | 247.7 | 328.4 | 23.8 |
+| MON offset at the pins (ps) | -6.19 | 8.37 | 4.13 |
+| PD offset at the pins (ps) | -12.28 | 5.63 | 5.99 |
+| MON offset against the line (ps) | -9.11 | 7.43 | 5.31 |
+| Tap skew, tap0 after tap8 (ps) | -1.66 | 6.16 | 2.64 |
+| Settling margin at 600 MHz (ps) | 291.1 | 369.3 | 22.4 |
 
-Three sigma about the mean spans -14.84 to 10.43 ps, against +-5. One `signoff sim` call with `-j 2`
-took 1272 s of CPU and 644 s of wall time.
+Three sigma about the mean (0.36 ps) spans -12.02 to 12.73 ps, against +-5. The run was pinned to
+one core and took 2070 s of CPU and 2132 s of wall time.
+
+## Replica line: tap spacing and supply ripple
+
+`make taps` and `make ripple` run the rows tap_spacing and supply_ripple through benches/replica.toml,
+outside CI, because together they take about two hours of CPU (doc/notes/replica-bench-cpu.md). Both
+drive the replica dly_line through ref_buf at the codes that put its tap0-to-tap8 rise at 2.5 ns,
+found by the bench at the corner. These runs used the element as it is now (starved on both sides,
+pin sets on every tap, wiring estimate) with a bias_gen whose pMOS branch (xn4) was 28 um wide, before
+it went to 30 um for the retime bench. That branch sets only the falling edges, which neither figure
+reads. All are schematic runs, `signoff sim -j 1`, three corners at their own temperature.
+
+Tap spacing, worst |spacing - mean| / mean over the eight bins, 30 fixed-seed mismatch samples each, and
+each bin's error in the run without mismatch (build/sweeps/taps/):
+
+| Corner | Codes (band, r) | Without mismatch (%) | Bins 1 to 8 without mismatch (%) | 30 samples, least and worst (%) | CPU, 30 samples (s) |
+|---|---|---|---|---|---|
+| tt_1v20_27C | 1, 125 | 2.12 | +2.12 -0.06 +0.39 -1.73 +0.55 -1.67 +0.49 -0.07 | 1.17, 4.45 | 1324 |
+| ss_1v14_125C | 0, 361 | 1.38 | +1.36 -0.69 -0.44 -0.44 -0.37 -0.41 -0.39 +1.38 | 0.66, 4.61 | 971 |
+| ff_1v26_m40C | 1, 332 | 1.75 | +1.75 -1.45 -0.04 -0.70 +0.11 -0.72 +0.04 +1.02 | 0.95, 3.85 | 1398 |
+
+The limit is 8%. Bin 1, from tap0 to tap1, is the longest at every corner: element 1 is driven by
+ref_buf's branch, the others by an element.
+
+Supply ripple, the last tap's rising edge against the reference source's edge, peak to peak over one
+100 ns period of a 10 mV peak-to-peak 10 MHz sine on the IP's supply, codes held by rep_retime, after 70
+ns of settling; the floor is the same figure over a quiet 100 ns window of the same run
+(build/sweeps/ripple/):
+
+| Corner | Codes (band, r) | Peak to peak (ps) | Floor (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt_1v20_27C | 1, 125 | 12.43 | 0.53 | 1498 |
+| ss_1v14_125C | 0, 362 | 23.65 | 0.83 | 1423 |
+| ff_1v26_m40C | 1, 333 | 8.66 | 0.37 | 1514 |
+
+The limit is 30 ps. Before the element was starved, the review of the first loop estimated this figure
+at about 47 ps at the slow corner, cold, from two line runs at +-5 mV (design review R3-1).
