@@ -157,12 +157,19 @@ def window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb,
     """Master and replica errors, power and narrowest pulse over the updates from start on.
 
     The master dithers about its detector's decision point, which lies decision_offset (the PD offset,
-    off_pd_s) below T in line delay, so its codes are judged against that point to within one line LSB.
+    off_pd_s) below T in line delay. It counts as locked when its edges bracket that point to within
+    one element LSB (line_lsb / 8, about how well the fit places the point), when its codes over the
+    window are two adjacent ones, and when it lies within T/4 of T against a harmonic lock. The size
+    of the step between the two codes is the line's DNL, which make line-sweep judges.
     """
     master = line_errors(tap_rises(fast_time, fast, "xtop.mt", vdd), clock_rises, start, period)
     replica = line_errors(tap_rises(fast_time, fast, "rt", vdd), clock_rises, start, period)
     from_decision = master + decision_offset
-    master_ok = bool(np.max(np.abs(master)) <= period / 4 and np.max(np.abs(from_decision)) <= line_lsb)
+    tolerance = line_lsb / 8
+    codes = [update.code for update in updates if update.time >= start]
+    brackets = bool(np.min(from_decision) <= tolerance and np.max(from_decision) >= -tolerance
+                    and len(codes) > 0 and max(codes) - min(codes) <= 1)
+    master_ok = bool(np.max(np.abs(master)) <= period / 4 and brackets)
     return {
         "master_ok": master_ok,
         "replica_phase_error_ps": abs(float(np.mean(replica))) * 1e12,

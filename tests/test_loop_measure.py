@@ -141,22 +141,36 @@ def test_a_short_replica_reads_negative():
     assert figures["replica_phase_error_ps"] == pytest.approx(7, abs=1.5)
 
 
-def test_a_master_error_beyond_one_lsb_is_no_lock():
+def test_a_dither_over_codes_two_apart_is_no_lock():
     time, fast, updates, clock = synthetic_run(0, [-25e-12, 25e-12])
+    for index, update in enumerate(updates):
+        update.code = 30 + 2 * (index % 2)
     assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 0
+    for index, update in enumerate(updates):
+        update.code = 30 + index % 2
+    assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 1
 
 
 def test_the_master_is_judged_from_the_detectors_decision_point():
-    # dither at +2 and +21 ps about T with a PD offset of -4 ps: -2 and +17 ps from the decision point
-    time, fast, updates, clock = synthetic_run(0, [2e-12, 21e-12])
+    # dither at +5 and +24 ps about T with a PD offset of -6 ps: -1 and +18 ps from the decision point
+    time, fast, updates, clock = synthetic_run(0, [5e-12, 24e-12])
     assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12)["locked"] == 0
     figures = loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12,
-                                       decision_offset=-4e-12)
+                                       decision_offset=-6e-12)
     assert figures["locked"] == 1
-    assert figures["master_decision_error_max_ps"] == pytest.approx(17, abs=1.5)
-    # the offset's sign matters: +4 ps puts the long code 25 ps from the decision point
+    assert figures["master_decision_error_max_ps"] == pytest.approx(18, abs=1.5)
+    # the offset's sign matters: +6 ps puts both codes above the decision point, by 11 and 30 ps
     assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=20e-12,
-                                    decision_offset=4e-12)["locked"] == 0
+                                    decision_offset=6e-12)["locked"] == 0
+
+
+def test_a_code_on_the_decision_point_may_dither_either_way():
+    # +0.4 and +19.6 ps from the decision point with a 19.2 ps LSB: the near code sits on the point
+    time, fast, updates, clock = synthetic_run(0, [0.4e-12, 19.6e-12])
+    assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=19.2e-12)["locked"] == 1
+    # the same dither 3 ps higher no longer brackets the point
+    time, fast, updates, clock = synthetic_run(0, [3.4e-12, 22.6e-12])
+    assert loopmeasure.loop_figures(time, fast, updates, clock, PERIOD, VDD, line_lsb=19.2e-12)["locked"] == 0
 
 
 def test_a_dropped_lock_or_moving_replica_is_no_lock():
