@@ -32,36 +32,69 @@ searches the replica code with the monitor around the dither centre and holds it
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). The corners are tt_1v20_27C,
-ss_1v14_125C and ff_1v26_m40C, and the line and refloss benches also run each corner at -40, 27 and
-125 C. Unless a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the
-clean-clone CI run of this issue, on the bench named.
+ss_1v14_125C and ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27
+and 125 C. Unless a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the
+clean-clone CI run of commit 97baad9, on the bench named.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 | 1.057 | 1.317 | 0.865 | line |
-| Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 3.98 | 5.80 | 2.87 | line |
-| Least band overlap (%) | at least 10 | 28.3 | 27.9 | 28.5 | line |
-| Element LSB, band 1 (ps), own temperature | 3.5 tt, 5 ss (budget) | 2.53 | 4.41 | 1.55 | make line-sweep |
-| DNL, band 1 (LSB), own temperature | 0.25 (budget) | 0.12 | 0.11 | 0.15 | make line-sweep |
-| Supply sensitivity (%/%), own temperature | 1.2 (budget) | 1.67 | 1.77 | 1.51 | make line-sweep (missed) |
+| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 (1.5 at ss with the wiring estimate) | 1.108 | 1.358 | 0.8812 | line |
+| Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 5.035 | 6.485 | 3.715 | line |
+| Least band overlap (%) | at least 10 | 25.21 | 25.16 | 25.44 | line |
+| Element LSB, band 1, worst temperature (ps) | 3.5 tt, 5 elsewhere | 3.096 | 4.098 | 2.261 | line |
+| Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.368 | 0.867 | 0.046 | line |
+| bias_gen saturation margin, least over temperature (mV) | at least 0 | 284.5 | 151.3 | 408.5 | bias |
+| Starving current's supply sensitivity, worst temperature (%/%) | at most 0.3 | 0.1217 | 0.1359 | 0.1145 | bias |
 | Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error (ps), step run at the settling run's r | at most 15 | 8.82 | 7.93 | 7.16 | loop |
-| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 40.4 | 47.7 | 34.0 | loop |
-| Loop supply power, locked (mW), step run | at most 5 with the logic | 2.74 | 1.75 | 4.50 | loop |
-| Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 20.0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 2.26 | 1.00 | 4.66 | model |
-| Reference loss flagged (ns), worst temperature | at most 20 | 7.79 | 10.93 | 5.40 | refloss |
+| Replica static phase error (ps), step run at the settling run's r | at most 15 | 3.041 | 4.694 | 8.869 | loop |
+| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.64 | 46.03 | 46.75 | loop |
+| Loop supply power, locked (mW), step run | at most 5 with the logic | 3.217 | - | - | loop |
+| Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 20 | 0 | loop |
+| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 1.6 | 1.3 | 2.44 | model |
+| Reference loss flagged (ns), worst temperature | at most 20 | 7.763 | 10.89 | 5.375 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
-| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 236 | 334 | 174 | retime |
-| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 325 | 257 | 407 | retime |
+| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 242.2 | 343.5 | 178.1 | retime |
+| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 339.1 | 239.3 | 352.8 | retime |
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
-| PD offset against the line (ps) | within 5 (budget) | -11.49 | -15.04 | -8.74 | pd (missed) |
-| PD offset at its pins (ps) | within 3 (budget) | -3.42 | -4.39 | -2.64 | pd (missed at tt, ss) |
-| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 498 | 291 | 619 | pd |
-| Logic bench: cases, failures, unknown outputs after reset | 10+, 0, 0 | 28, 0, 0 | | | logic |
+| PD offset against the line (ps) | within 5 | -3.578 | -4.751 | -2.694 | pd |
+| PD offset at its pins (ps) | within 3 | -1.484 | -1.918 | -1.11 | pd |
+| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 516.4 | 318.1 | 639.4 | pd |
+| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.45 | 4.61 | 3.85 | make taps |
+| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 12.43 | 23.65 | 8.66 | make ripple |
+| Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
 
-The line bench's band ends come from the CI run; the LSB, DNL and supply sensitivity from `make
-line-sweep` (doc/results/sweeps.md). The refloss and retime figures are the CI run's.
+The tap-spacing and ripple rows come from `make taps` and `make ripple` (doc/results/sweeps.md), which
+take about two hours of CPU together and so run outside CI; signoff/pending says so. The logic bench's
+listed miss is band_top_fast_replica (signoff/pending). The crossings of the specification's ranges
+are in doc/crossings.md.
+
+### The starved element
+
+The element's first inverter is starved on both edges of its middle node by xns and xps, whose gates
+take vbn and vbp from bias_gen. bias_gen's current is set by a threshold voltage across rhigh, which
+keeps it within about 7% over temperature at each corner, and it reaches the elements through mirrors
+with MIM filters (4.7 pF on vbn, 0.86 pF on vbp to vdd). Without a filter resistor, vbn returns to its
+DC value within about 50 ns after the lines start switching. The starved part of each edge grows with
+supply, the second inverter and the tap buffer shrink with it, and the sum stays small:
+
+| Corner | Temperature (C) | Before, band 1 code 32 (%/%) | Now, 400 MHz codes (%/%) |
+|---|---|---|---|
+| tt_1v20_27C | -40 | -1.73 | -0.37 |
+| tt_1v20_27C | 27 | -1.67 | -0.31 |
+| tt_1v20_27C | 125 | -1.50 | -0.30 |
+| ss_1v14_125C | -40 | -2.02 | -0.63 |
+| ss_1v14_125C | 27 | -1.95 | -0.70 |
+| ss_1v14_125C | 125 | -1.77 | -0.87 |
+| ff_1v26_m40C | -40 | -1.51 | -0.05 |
+| ff_1v26_m40C | 27 | -1.43 | +0.04 |
+| ff_1v26_m40C | 125 | -1.28 | -0.00 |
+
+"Before" is the line bench in the CI run of commit 2fa176b, "now" the line bench in the CI run of
+commit 97baad9; both are schematic, the sign of "now" is that of the delay change. The choice of the
+mechanism, and the attempts before it, are in doc/notes/element-starving.md, and the review of the
+change in doc/design_review.rst. bias_gen draws about 0.2 to 0.4 mW, and its vbn noise is 102 to 205 uV
+rms from 1 kHz to 1 GHz (`signoff sim signoff/dabtap.toml bias` at the three corners and their three
+temperatures, schematic); no jitter estimate has weighed it yet.
 
 ### The loop in two runs
 
@@ -74,24 +107,22 @@ deck, and the buffer and divider delays from a deck of the analog top. It starts
 builds the analog top on transistors with the logic as a Verilator d_cosim instance, starts six codes
 below the settling run's lock code with the replica placed at the settling run's r (through the
 OVERRIDE register), and runs 16 updates (about 140 reference cycles). It must show eight line edges in
-every update, a climb of one code an update from below, the settling of the step, and the master within
-one line LSB and T/4 of T over the last four updates, with the edge followed tap by tap so that a lock at
-2T cannot pass. The loop is locked only if both runs are.
+every update, a climb of one code an update from below, the settling of the step, and a master that
+dithers over two adjacent codes whose edges bracket the PD's decision point to within an element LSB
+and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T cannot pass
+(doc/notes/loop-lock-decision-point.md). The loop is locked only if both runs are.
 
 | Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
 |---|---|---|---|---|
-| tt_1v20_27C | 49/50, 398 | 49/50, 5 updates (5) | 8.82, 2.31 | 762 |
-| ss_1v14_125C | 16/17, 133 | 16/17, 5 updates (5) | 7.93, 3.39 | 596 |
-| ff_1v26_m40C | 32/33, 259 | 31/32, 4 updates (5) | 7.16, 1.48 | 966 |
+| tt_1v20_27C | 38/39, 305 | 38/39, 5 updates (5) | 3.04, 0.63 | 925 |
+| ss_1v14_125C | 27/28, 216 | 26/27, 4 updates (5) | 4.69, -1.41 | 795 |
+| ff_1v26_m40C | 59/60, 472 | 59/60, 5 updates (5) | -8.87, -0.35 | 1133 |
 
 ### The whole loop on transistors
 
-`make loop-full` runs the whole loop on transistors at one corner from the warm start, eight codes below
-the lock, until the replica code has been chosen by the monitor on transistors and held four updates
-(51 updates, about 410 reference cycles). Each corner was run once in this issue, three at a time on
-an 8-core machine, with the logic and benches of this issue. The ff run's figures were measured again
-from its saved waveforms after the master's measuring window was corrected (doc/notes/model-codes-
-attempt-1.md); its run printed locked = 0 from the cut edge.
+`make loop-full` runs the whole loop on transistors at one corner from the warm start until the replica
+code has been chosen by the monitor on transistors and held four updates. It was run once a corner in
+the previous issue, on the element before it was starved, and not again in this one:
 
 | Corner | Locked | r held (updates) | Replica error (ps) | Narrowest pulse (%) | Power (mW) | Settling against the model (%) | ngspice CPU (s) | Wall (min) |
 |---|---|---|---|---|---|---|---|---|
@@ -99,28 +130,23 @@ attempt-1.md); its run printed locked = 0 from the cut edge.
 | ss_1v14_125C | 1 | 132 (20) | 2.18 | 47.3 | 1.75 | 0 | 1620 | 34.7 |
 | ff_1v26_m40C | 1 | 256 (17) | 3.00 | 33.9 | 4.49 | 14.3 | 2678 | 49.7 |
 
-The monitor on transistors holds r one to three element codes below the settling run's choice, so the
-two-run replica error is the more pessimistic of the two. The model's lock and replica codes are not
-yet the transistors' (model-codes in signoff/pending, with its two attempts in doc/notes).
-
 The power row is the IP's own supply; the logic's power from its routed netlist is not built yet, so
-the 5 mW total is open. Random jitter, supply ripple, tap spacing with mismatch and the logic's flow
-are not built yet, and signoff/pending lists them with every other open item.
+the 5 mW total is open, as are random jitter and the logic's flow. signoff/pending lists them with every
+other open item.
 
-![Lock transient at tt_1v20_27C, full run](doc/img/lock_transient.png)
+![Lock transient at tt_1v20_27C, full run on the element before it was starved](doc/img/lock_transient.png)
 
 ### CI time
 
-`.ci/run` on a clean clone of this issue's last bench change (commit 2fa176b), beside the project's
-shared folder, with an empty HOME, on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else
-running: 27 min 36 s of wall time and 111 min 10 s of user time, exit 0, ending in SIGNOFF OPEN (every
-failure on the open list). The run before it, of the same benches less one fix in the step run's
-choice of band, took 120 min 31 s of user time, so the same work varies by about 8%. The longest runs
-were the loop bench (1022 to 1262 s a corner, one core each), the model bench (285 to 418 s) and the
-line bench (82 to 143 s, nine runs); scripts/signoff_all.sh prints every run's time.
-The earlier CI machine (8 cores at 2.0 GHz) ran the old retime bench about 1.25 to 1.4 times slower
-per core than this one, an estimate from that run's bench times. At that speed the user time would be
-140 to 170 minutes, at or over the 150-minute budget, and on 2 cores the wall time 75 to 85 minutes.
+`.ci/run` on a clean clone of commit 97baad9, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else running: 47 min 51 s of wall time and
+192 min 33 s of user time, exit 0, ending in SIGNOFF OPEN (every failure on the open list, and the three
+faults caught). This is over the budget of 150 minutes of CPU and 45 minutes of wall time on 8 cores;
+the previous issue's run took 111 minutes of user time. The loop bench took 4286 s of wall time over its
+three corners, the model bench 1583 s, the line bench 948 s over nine runs, the pd and retime benches
+835 and 773 s, bias 477 s and refloss 360 s; the faults took 1008 s. The heavier element (starving
+devices, pin sets on every tap, bias_gen in every deck) and the 48-cycle edge deck of the fit account
+for most of the growth. `make taps` and `make ripple` are kept out of CI for the same reason.
 
 ## Blocks
 
@@ -163,6 +189,9 @@ make loop-full CORNER=tt_1v20_27C  # the whole loop on transistors, and doc/img/
 make line-sweep                    # band 1 over all 64 codes at each corner: LSB and DNL
 make retime-long                   # the retime bench from reset, warm start included
 make pd-mismatch                   # the pd bench over ten mismatch samples at the slow corner
+make taps                          # tap spacing of the replica line, 30 mismatch samples at each corner
+make ripple                        # the replica's last tap under 10 mV of 10 MHz supply ripple, each corner
+make crossings                     # each block's shortest bench at the crossings, and doc/crossings.md
 ```
 
 The benches are listed in signoff/dabtap.toml; `signoff sim signoff/dabtap.toml BENCH --corner NAME`
