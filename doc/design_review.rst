@@ -209,7 +209,7 @@ it is drawn.
      - threatens line minimum delay after extraction
      - The element carries 10 fF on its middle node and 1 fF on each bottom plate until it is drawn,
        and band 0 code 0 stays at or below 1.5 ns at the slow corner.
-     - ``line`` bench, row line_min_delay_drawn_room (1.363 ns at ss, -40 C); the element row on the
+     - ``line`` bench, row line_min_delay_drawn_room (1.358 ns at ss, -40 C in the CI run of commit 97baad9); the element row on the
        extracted layout (not drawn yet).
    * - R3-5
      - The loop bench compared each master tap8 rise with the nearest tap0 rise, so a line locked at
@@ -303,7 +303,7 @@ give the reviewer's failing case and what the built design does about it.
        cold, which the bank sizing did not allow for.
      - line range, band overlap
      - xn1 is 4/1 um. The starving current at each corner stays within about 7% from -40 to 125 C
-       (460 to 527 uA at tt). The line rows are held at the fast corner, hot, too.
+       (460 to 527 uA at tt, in scratch operating-point runs of bias_gen with a test device sized as xns, schematic). The line rows are held at the fast corner, hot, too.
      - ``bias`` bench (current at three temperatures); ``line`` bench at 125 C (line_max_delay
        3.73 ns at ff, 125 C).
    * - R4-2
@@ -343,13 +343,14 @@ give the reviewer's failing case and what the built design does about it.
    * - R4-7
      - Starving doubles the LSB, and a 2.1 fF unit is already the smallest cap_cmim.
      - LSB budget
-     - The starving current is set by the LSB: 2.92 ps at tt and 3.41 ps at ss, 125 C (4.10 ps at
-       ss, -40 C).
+     - The starving current is set by the LSB: 2.91 ps at tt and 3.39 ps at ss, 125 C (4.10 ps at
+       ss, -40 C), line bench in the CI run of commit 97baad9, schematic.
      - ``line`` bench, rows line_lsb and line_lsb_typical.
    * - R4-8
      - Band 0 code 0 reaches 1.53 ns at ss, -40 C with the wiring estimate.
      - line minimum delay after extraction
-     - The starving current and the inverters were sized together: 1.363 ns at ss, -40 C.
+     - The starving current and the inverters were sized together: 1.358 ns at ss, -40 C (line bench
+       in the CI run of commit 97baad9, schematic).
      - ``line`` bench, row line_min_delay_drawn_room.
    * - R4-9
      - With only the pull-down starved, rising and falling edges drift apart by up to 84 ps an element
