@@ -10,7 +10,7 @@ setup: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in ngspice iverilog vvp yosys verilator signoff; do \
+	@for tool in ngspice iverilog vvp yosys verilator klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "ngspice has no Icarus bridge (ivlng.so)"; exit 1; }
@@ -28,17 +28,17 @@ logic:
 	$(PYTHON) tests/logic/run_logic.py
 	$(PYTHON) tests/logic/run_reset.py
 
-signoff:
+signoff: extract
 	bash scripts/signoff_all.sh
 
 test: setup rtl unit logic signoff
 
 # the loop in CI's two-run form at one corner: settling run, then the step run on transistors
-loop: setup rtl
+loop: setup rtl extract
 	signoff sim signoff/dabtap.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
 
 # the whole loop on transistors at one corner (35 to 70 minutes), with its lock-transient plot
-loop-full: setup rtl
+loop-full: setup rtl extract
 	signoff sim signoff/dabtap.toml loop_full --corner $(CORNER) --out build/loop-full/$(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/loop-full/$(CORNER)/spec/loop_full/$(CORNER) doc/img/lock_transient.png
 
@@ -58,23 +58,23 @@ RETIME_LONGS = $(addprefix retime-long-,$(SWEEP_CORNERS))
 # band 1 over all 64 codes: LSB and DNL
 line-sweep: $(LINE_SWEEPS)
 
-$(LINE_SWEEPS): line-sweep-%:
+$(LINE_SWEEPS): line-sweep-%: extract
 	LINE_SWEEP=1 signoff sim signoff/dabtap.toml line --corner $* --at temp=$(TEMP_$*) --out build/sweeps/line/$*
 
 # the retime bench from reset at the logic's own cadence, warm start included
 retime-long: $(RETIME_LONGS)
 
-$(RETIME_LONGS): retime-long-%:
+$(RETIME_LONGS): retime-long-%: extract
 	RETIME_SEQUENCE=long signoff sim signoff/dabtap.toml retime --corner $* --out build/sweeps/retime-long/$*
 
 # the pd bench over ten mismatch samples at the slow corner
 .PHONY: pd-mismatch
-pd-mismatch:
+pd-mismatch: extract
 	signoff sim benches/pd_mismatch.toml pd --corner ss_1v14_125C --out build/sweeps/pd-mismatch
 
 # each block's shortest bench once at the range crossings, two runs at a time, and doc/crossings.md
 .PHONY: crossings
-crossings: tools
+crossings: tools extract
 	$(PYTHON) scripts/crossings.py --jobs 2
 
 # the replica line's tap spacing (30 mismatch samples and one run without) and supply ripple, each corner
@@ -85,9 +85,25 @@ RIPPLE_RUNS = $(addprefix ripple-,$(SWEEP_CORNERS))
 taps: $(TAPS_RUNS)
 ripple: $(RIPPLE_RUNS)
 
-$(TAPS_RUNS): taps-%:
+$(TAPS_RUNS): taps-%: extract
 	signoff sim benches/replica.toml taps --corner $* --samples 0 --out build/sweeps/taps/$*-nominal
 	signoff sim benches/replica.toml taps --corner $* --samples 30 --out build/sweeps/taps/$*
 
-$(RIPPLE_RUNS): ripple-%:
+$(RIPPLE_RUNS): ripple-%: extract
 	signoff sim benches/replica.toml ripple --corner $* --out build/sweeps/ripple/$*
+
+# the drawn element and the replica line in build/layout, and their pictures in doc/img
+KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-png extract
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/dly_elem.py
+
+# Magic's extraction of the element, its fingers folded into m for the simulations
+extract: layout
+	signoff extract layout/extract.toml dly_elem
+	$(PYTHON) layout/fold_fingers.py build/extracted/dly_elem.spice build/layout/dly_elem.folded.spice
+
+layout-png: layout
+	$(KLAYOUT) -r scripts/plot_layout.py

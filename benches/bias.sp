@@ -28,29 +28,17 @@ xb8 b7 b8 0 0 0 0 0 0 0 0 vbn vbp vdd 0 dly_elem
 
 * sensing copy
 * A second bias_gen drives one element and two sense devices, so the sense devices put no extra
-* gate on the bias under test. The sense devices take the size of the element's starving devices
-* in the control section. Their drains sit half the corner's supply from their sources.
+* gate on the bias under test. The sense devices are sized as the element's xns and xps (a test
+* holds them equal), since the drawn element's devices cannot be read by name. Their drains sit
+* half the corner's supply from their sources.
 xsense_bias sense_n sense_p vdd 0 bias_gen
 xsense_elem 0 sense_out 0 0 0 0 0 0 0 0 sense_n sense_p vdd 0 dly_elem
-xsn sn_d sense_n 0 0 sg13_lv_nmos w=1u l=1u
+xsn sn_d sense_n 0 0 sg13_lv_nmos w=17u l=0.7u ng=2
 vsn_d sn_d 0 {vdd/2}
-xsp sp_d sense_p vdd vdd sg13_lv_pmos w=1u l=1u
+xsp sp_d sense_p vdd vdd sg13_lv_pmos w=48u l=0.2u ng=8
 vsp_d vdd sp_d {vdd/2}
 
 .control
-* sense devices sized as the element's
-op
-alter @n.xsn.nsg13_lv_nmos[w] = @n.xsense_elem.xns.nsg13_lv_nmos[w]
-alter @n.xsn.nsg13_lv_nmos[l] = @n.xsense_elem.xns.nsg13_lv_nmos[l]
-alter @n.xsn.nsg13_lv_nmos[nf] = @n.xsense_elem.xns.nsg13_lv_nmos[nf]
-alter @n.xsn.nsg13_lv_nmos[mult] = @n.xsense_elem.xns.nsg13_lv_nmos[mult]
-alter @n.xsp.nsg13_lv_pmos[w] = @n.xsense_elem.xps.nsg13_lv_pmos[w]
-alter @n.xsp.nsg13_lv_pmos[l] = @n.xsense_elem.xps.nsg13_lv_pmos[l]
-alter @n.xsp.nsg13_lv_pmos[nf] = @n.xsense_elem.xps.nsg13_lv_pmos[nf]
-alter @n.xsp.nsg13_lv_pmos[mult] = @n.xsense_elem.xps.nsg13_lv_pmos[mult]
-
-echo "sense devices, w l: n $&@n.xsn.nsg13_lv_nmos[w] $&@n.xsn.nsg13_lv_nmos[l] p $&@n.xsp.nsg13_lv_pmos[w] $&@n.xsp.nsg13_lv_pmos[l]"
-
 * operating point
 op
 let vnom = v(vdd)

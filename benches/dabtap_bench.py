@@ -20,6 +20,7 @@ import loopdeck  # noqa: E402
 import loopmeasure  # noqa: E402
 import pdchar  # noqa: E402
 import settle  # noqa: E402
+import signoff_env  # noqa: E402
 import waves  # noqa: E402
 from model.cosim import run_cases, warm_parameters  # noqa: E402
 from model.loop import lock_band, master_delay  # noqa: E402
@@ -45,30 +46,23 @@ def corners():
 
 def environment():
     """The corner, header and netlist that signoff set; anything unknown or missing stops the bench."""
-    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)} (run through signoff)")
-    corner = os.environ["SIGNOFF_CORNER"]
+    env = signoff_env.read(BenchError, extra=("SIGNOFF_CORNER", "SIGNOFF_TEMP"), cells=SUBCIRCUITS)
+    corner, header, netlist = env["corner"], env["header"], env["netlist"]
     known = corners()
     if corner not in known:
         raise BenchError(f"unknown corner {corner!r}; the corners are {', '.join(known)}")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
     models = [line for line in header.read_text().splitlines() if line.lower().startswith((".lib", ".include"))]
     if not models or any(f"/{KIT}/" not in line for line in models if "libs.tech" in line or ".lib" in line.lower()):
         raise BenchError(f"the header does not load the {KIT} kit's models")
-    text = netlist.read_text().lower()
-    absent = [name for name in SUBCIRCUITS if f".subckt {name} " not in text]
-    if absent:
-        raise BenchError(f"the netlist lacks the cells {', '.join(absent)}")
     kit = os.environ.get("PDK", KIT)
     if kit != KIT:
         raise BenchError(f"the kit is {kit!r}; this bench is for {KIT}")
-    return {"corner": corner, "header": header, "netlist": netlist, "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+    try:
+        temp = float(env["temp"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {env['temp']!r}") from None
+    return {"corner": corner, "header": header, "netlist": netlist, "dir": env["dir"], "vdd": env["vdd"],
+            "temp": temp, "source": signoff_env.source(netlist)}
 
 
 def compile_logic(folder, band, code, override=None):
@@ -133,7 +127,7 @@ def transistor_run(env, params, name, band, start, stop, override=None):
     slow_time, slow = waves.read_wrdata(folder / "slow.dat", [f"v({node})" for node in loopdeck.SLOW_NODES])
     clock_rises = waves.crossings(fast_time, fast["v(clk_div8)"], env["vdd"] / 2, "rise")
     decoded = loopmeasure.decode_updates(slow_time, slow, clock_rises, env["vdd"])
-    write_trace(env["dir"] / f"trace_{name}.csv", decoded, f"{name} run at {env['corner']} on transistors (schematic)")
+    write_trace(env["dir"] / f"trace_{name}.csv", decoded, f"{name} run at {env['corner']} on transistors ({env['source']})")
     return fast_time, fast, decoded, clock_rises, seconds
 
 
@@ -217,7 +211,7 @@ def two_run(env, params, offsets, edges):
     line_lsb = 8 * params["element_lsb_s"]
     figures = loopmeasure.step_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb,
                                        replica[0], decision_offset=params["off_pd_s"])
-    print(f"# step run on transistors at {env['corner']} (schematic): band {band} code {start} to lock code {lock}, "
+    print(f"# step run on transistors at {env['corner']} ({env['source']}): band {band} code {start} to lock code {lock}, "
           f"replica placed at r = {replica[0]}; {len(decoded)} updates, {figures['counts'].count(8)} of "
           f"{len(figures['counts'])} with eight line edges, climb of the right sign {int(figures['sign_ok'])}, "
           f"settled in {figures['settle_updates']} updates (model {modelled}), final codes "
@@ -253,7 +247,7 @@ def full_run(env, params):
     transistor = loopmeasure.settle_updates([update.code for update in decoded])
     modelled = loopmeasure.settle_updates(model["warm_codes"])
     replica = decoded[-1].replica
-    print(f"# full run on transistors at {env['corner']} (schematic): warm start band {band} code {start}, "
+    print(f"# full run on transistors at {env['corner']} ({env['source']}): warm start band {band} code {start}, "
           f"settling {transistor} updates ({modelled} in the model), replica held {figures['held_updates']} updates "
           f"at r = {replica}")
     print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw"))
@@ -270,7 +264,7 @@ def fit_in_loop(env, period):
     """Detector offsets, the line fit, and the fit moved onto the loop's own taps at this period's lock."""
     offsets = pdchar.detector_offsets(env["header"], env["netlist"], env["dir"] / "detectors", env["vdd"], LOOP_PERIOD)
     fitted = linefit.fit_line(env["header"], env["netlist"], env["dir"] / "line", env["vdd"], env["corner"], offsets,
-                              frequencies=(1 / period,))
+                              frequencies=(1 / period,), source=env["source"])
     found = lock_band(params_from_dict(fitted), period)
     if found is None:
         # a line that cannot hold the period is moved at its measured code nearest to it
@@ -295,7 +289,7 @@ def fit_in_loop(env, period):
 
 def main(mode):
     env = environment()
-    print(f"# {mode} bench at {env['corner']}, temperature {env['temp']:g} C, schematic netlist {env['netlist']}")
+    print(f"# {mode} bench at {env['corner']}, temperature {env['temp']:g} C, {env['source']} netlist {env['netlist']}")
     params, offsets, edges = fit_in_loop(env, 1 / 400e6 if mode == "model" else LOOP_PERIOD)
     if mode == "model":
         # the cold start alone, so a line that cannot hold 500 MHz still gives its figure

@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linechar  # noqa: E402
+import signoff_env  # noqa: E402
 
 ELEMENTS = 8
 CODES = 64
@@ -114,21 +115,8 @@ def lock_point(delays, sweep, target):
 
 
 def _environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise FigureError("missing environment: " + ", ".join(missing))
-    header, netlist, folder = (os.path.abspath(os.environ[name]) for name in names[:3])
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise FigureError(f"no such file: {path}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise FigureError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    if not 0.5 < vdd < 2.0:
-        raise FigureError(f"SIGNOFF_VDD out of range: {vdd}")
-    return header, netlist, folder, vdd
+    env = signoff_env.read(FigureError)
+    return env["header"], env["netlist"], env["dir"], env["vdd"]
 
 
 def _chunks(items, count):
@@ -136,7 +124,7 @@ def _chunks(items, count):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def run(header, netlist, folder, vdd, sweep=False):
+def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
     work = os.path.join(folder, "line")
     os.makedirs(work, exist_ok=True)
 
@@ -163,7 +151,9 @@ def run(header, netlist, folder, vdd, sweep=False):
     if sweep:
         codes = [(SWEEP_BAND, code) for code in range(CODES)]
         with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
-            jobs = [pool.submit(delays, vdd, chunk, f"sweep{index}", **options)
+            # the sweep's own room, from its band's top, since the 400 MHz lock may sit in another band
+            sweep_options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, SWEEP_BAND, CODES - 1))}
+            jobs = [pool.submit(delays, vdd, chunk, f"sweep{index}", **sweep_options)
                     for index, chunk in enumerate(_chunks(codes, SWEEP_WORKERS))]
             for job in jobs:
                 sweep_delays.update(job.result())
@@ -191,7 +181,7 @@ def run(header, netlist, folder, vdd, sweep=False):
     with open(os.path.join(work, "line_table.txt"), "w") as handle:
         mode = "with the 64-code sweep" if sweep else "band ends only"
         handle.write(f"line bench, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, "
-                     f"temperature {os.environ.get('SIGNOFF_TEMP', 'unnamed')}, vdd {vdd:.4f} V, schematic, {mode}\n")
+                     f"temperature {os.environ.get('SIGNOFF_TEMP', 'unnamed')}, vdd {vdd:.4f} V, {source}, {mode}\n")
         handle.write(f"header {header}\nnetlist {netlist}\n")
         handle.write(f"band ends, {linechar.PERIOD * 1e9:g} ns period: band code delay_ns\n")
         for (row_band, row_code), value in sorted(band_ends.items()):
@@ -210,7 +200,8 @@ def run(header, netlist, folder, vdd, sweep=False):
 
 def main():
     try:
-        figures = run(*_environment(), sweep=sweep_mode())
+        header, netlist, folder, vdd = _environment()
+        figures = run(header, netlist, folder, vdd, sweep=sweep_mode(), source=signoff_env.source(netlist))
     except (FigureError, linechar.LineBenchError) as exc:
         print(f"line bench failed: {exc}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tempfile
 
 STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LINE = "circuits/dly_line.spice"
@@ -34,7 +35,26 @@ def _levels(vdd, band, code):
     return codes + bands
 
 
-def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
+def _early_stop(half, stop, max_step):
+    """A transient that pauses once tap8 has fallen and risen again.
+
+    Up to the pause the run takes the same steps as one run to `stop`, so the edges read the same, and
+    the idle tail after the measured edge is not simulated. If tap8 never falls the run goes on to
+    `stop` and the measures fail as they would without the pause.
+    """
+    return [
+        f"stop when v(tap8) < {half:g}",
+        f"tran {max_step / 2:g} {stop:g} 0 {max_step:g}",
+        "delete all",
+        f"if time[length(time) - 1] < {stop:g}",
+        f"  stop when v(tap8) > {half:g}",
+        "  resume",
+        "  delete all",
+        "end",
+    ]
+
+
+def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max_step=MAX_STEP):
     half = vdd / 2
     low = period / 2 - EDGE
     code_ports = " ".join(f"c{i % 6}" for i in range(48))
@@ -46,7 +66,8 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
         f".include {netlist}",
         f".include {LINE}",
         f".include {STDCELLS}",
-        ".option method=trap",
+        # the direct operating point fails on this deck, so gmin stepping starts at once
+        ".option method=trap noopiter",
         "",
         "* supplies",
         f"vline vdd_line 0 {vdd}",
@@ -80,12 +101,18 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
     for index, (band, code) in enumerate(points):
         lines.append(f"* point {index}, band {band} code {code}")
         lines += _levels(vdd, band, code)
-        lines.append(f"tran {MAX_STEP / 2:g} {stop:g} 0 {MAX_STEP:g}")
+        if power_window is None:
+            lines += _early_stop(half, stop, max_step)
+        else:
+            lines.append(f"tran {max_step / 2:g} {stop:g} 0 {max_step:g}")
         names = []
         for tap in (0, 8):
             for edge in ("fall", "rise"):
-                names.append(f"t{tap}{edge}{index}")
-                lines.append(f"meas tran {names[-1]} when v(tap{tap})={half:g} {edge}=1")
+                name = f"t{tap}{edge}{index}"
+                lines.append(f"meas tran {name} when v(tap{tap})={half:g} {edge}=1")
+                # echo prints six digits, 0.1 ps past 10 ns, so the times go out from the input's rising edge
+                lines.append(f"let r{name} = {name} - {FIRST_EDGE + period / 2:.12g}")
+                names.append(f"r{name}")
         if power_window is not None:
             names.append(f"iline{index}")
             lines.append(f"meas tran {names[-1]} avg i(vline) from={power_window[0]:g} to={power_window[1]:g}")
@@ -93,6 +120,22 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None):
         lines.append("destroy all")
     lines += ["echo @done", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _ngspice(deck, cwd):
+    """ngspice -b on a deck: returncode, stdout and stderr, and cpu, its own CPU seconds.
+
+    The child is reaped with wait4, which gives its own CPU time even while other decks run in threads.
+    """
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck], stdout=out, stderr=err, text=True, cwd=cwd)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        done = subprocess.CompletedProcess(process.args, process.returncode, out.read(), err.read())
+    done.cpu = usage.ru_utime + usage.ru_stime
+    return done
 
 
 def run_deck(text, workdir, name, error=LineBenchError, failed=None, cwd=None):
@@ -107,12 +150,13 @@ def run_deck(text, workdir, name, error=LineBenchError, failed=None, cwd=None):
     with open(deck, "w") as handle:
         handle.write(text)
     try:
-        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=cwd)
+        result = _ngspice(deck, cwd)
     except OSError as exc:
         raise error(f"cannot start ngspice: {exc}") from exc
     with open(log, "w") as handle:
         handle.write(result.stdout)
         handle.write(result.stderr)
+        handle.write(f"\n# ngspice CPU {result.cpu:.1f} s (user and system)\n")
     if result.returncode != 0:
         raise error(f"ngspice exited with {result.returncode} on {deck} (log {log})")
     if not re.search(r"^@done\s*$", result.stdout, re.MULTILINE):
@@ -151,15 +195,18 @@ def rise_delay(values, period, point="?"):
     return delay
 
 
-def line_delays(header, netlist, workdir, vdd, points, period=PERIOD, longest=LONGEST, name="line"):
-    """Return {(band, code): tap0-to-tap8 rising delay in seconds} for the master line at supply vdd."""
+def line_delays(header, netlist, workdir, vdd, points, period=PERIOD, longest=LONGEST, name="line", max_step=MAX_STEP):
+    """Return {(band, code): tap0-to-tap8 rising delay in seconds} for the master line at supply vdd.
+
+    A max_step above MAX_STEP gives delays a few ps off, which is good enough only to size a later deck.
+    """
     points = [tuple(point) for point in points]
     if not points:
         raise LineBenchError("no (band, code) points given")
     for band, code in points:
         check_point(band, code)
     stop = FIRST_EDGE + period / 2 + longest
-    stdout, log = run_deck(deck_text(header, netlist, vdd, period, stop, points), workdir, name)
+    stdout, log = run_deck(deck_text(header, netlist, vdd, period, stop, points, max_step=max_step), workdir, name)
     delays = {}
     for index, point in enumerate(points):
         values = point_values(stdout, index, 4, log)

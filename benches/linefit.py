@@ -25,6 +25,9 @@ FREQUENCIES = (400e6, 500e6, 600e6)
 BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 SPAN = 2
 OFFSETS = ("off_pd_s", "off_mon_s")
+# The band tops only size the bit decks, so they run at a coarse step. They then read up to 8 ps long,
+# which lengthens a bit deck's low pulse by 9 ps and leaves its delays alike to 0.01 ps (tt, band 0).
+TOPS_STEP = 40e-12
 
 
 class LineFitError(RuntimeError):
@@ -47,7 +50,7 @@ def checked_offsets(offsets):
     return checked
 
 
-def bit_fit(delays, corner, offsets):
+def bit_fit(delays, corner, offsets, netlist="schematic"):
     """Per band the code-0 delay and six single-bit weights, with the detector offsets."""
     bands = []
     for band in range(4):
@@ -57,7 +60,7 @@ def bit_fit(delays, corner, offsets):
             raise LineFitError(f"band {band}: a bit weight is not positive ({weights})")
         bands.append({"d0_s": d0, "w_s": weights})
     table = {
-        "source": f"fit to the master line at {corner} (schematic)",
+        "source": f"fit to the master line at {corner} ({netlist})",
         "description": ("Bit model from code 0 and the single bits of each band (period sized from the band's "
                         "top code), joined to "
                         "the measured line at every measured code. The codes around each lock are "
@@ -112,7 +115,7 @@ def window(band, code):
     return {(band, c) for c in range(code - SPAN, code + SPAN + 1) if 0 <= c <= 63}
 
 
-def fit_line(header, netlist, workdir, vdd, corner, offsets, frequencies=FREQUENCIES):
+def fit_line(header, netlist, workdir, vdd, corner, offsets, frequencies=FREQUENCIES, source="schematic"):
     """Model parameter dict for the line at this corner; offsets holds off_pd_s and off_mon_s in seconds.
 
     The codes around the lock are measured at each of the frequencies (Hz).
@@ -121,14 +124,15 @@ def fit_line(header, netlist, workdir, vdd, corner, offsets, frequencies=FREQUEN
     workdir = Path(workdir)
 
     # band tops at the long default stop, then each band's single bits in a deck sized from its top
-    tops = linechar.line_delays(header, netlist, workdir, vdd, [(band, 63) for band in range(4)], name="line_tops")
+    tops = linechar.line_delays(header, netlist, workdir, vdd, [(band, 63) for band in range(4)], name="line_tops",
+                                max_step=TOPS_STEP)
     delays = {}
     for band in range(4):
         longest = 1.1 * tops[(band, 63)] + 0.2e-9
         points = [(band, code) for code in BIT_CODES]
         delays.update(linechar.line_delays(header, netlist, workdir, vdd, points, period=2 * longest,
                                            longest=longest, name=f"line_bits{band}"))
-    base = bit_fit(delays, corner, offsets)
+    base = bit_fit(delays, corner, offsets, source)
     table = with_measured(base, delays)
 
     # The codes around a lock are measured with a low pulse of half that period, as the loop has it,
@@ -254,7 +258,7 @@ def corner_vdd(corner):
 
 
 def print_table(table, corner, netlist, origin):
-    print(f"# line fit at {corner} (schematic netlist {netlist}), {len(table['measured'])} line points, "
+    print(f"# line fit at {corner} (netlist {netlist}), {len(table['measured'])} line points, "
           f"detector offsets ({origin}) PD {table['off_pd_s'] * 1e12:.2f} ps, MON {table['off_mon_s'] * 1e12:.2f} ps")
     print("f_MHz  band  line_code  model_code  bit_model_code  r    replica_error_ps  r_monitor  monitor_error_ps")
     rows = lock_table(table)

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import pdchar  # noqa: E402
+import signoff_env  # noqa: E402
 from pdchar import DetectorBenchError, Stimulus  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -356,26 +357,10 @@ def settling(header, netlist, folder, vdd, process, period=1 / FREQUENCY):
 # run
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise PdBenchError(f"not set: {', '.join(missing)} (run through signoff)")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise PdBenchError(f"missing file {path}")
-    text = netlist.read_text().lower()
-    absent = [cell for cell in CELLS if f".subckt {cell} " not in text]
-    if absent:
-        raise PdBenchError(f"the netlist lacks the cells {', '.join(absent)}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise PdBenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    process = os.environ["SIGNOFF_PROCESS"]
-    if process not in LIBERTY:
-        raise PdBenchError(f"no Liberty corner for process {process!r}")
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), vdd, process
+    env = signoff_env.read(PdBenchError, extra=("SIGNOFF_PROCESS", "SIGNOFF_CORNER"), cells=CELLS)
+    if env["process"] not in LIBERTY:
+        raise PdBenchError(f"no Liberty corner for process {env['process']!r}")
+    return env["header"], env["netlist"], env["dir"], env["vdd"], env["process"]
 
 
 def main():
@@ -390,7 +375,7 @@ def main():
         return 1
     pd, mon = detectors["pd"], detectors["mon"]
     print(f"# pd bench at {os.environ['SIGNOFF_CORNER']}, {os.environ.get('SIGNOFF_TEMP', '?')} C, "
-          f"seed {os.environ.get('SIGNOFF_SEED', 'none')}, {FREQUENCY / 1e6:g} MHz, schematic netlist {netlist}")
+          f"seed {os.environ.get('SIGNOFF_SEED', 'none')}, {FREQUENCY / 1e6:g} MHz, {signoff_env.source(netlist)} netlist {netlist}")
     print("# offsets at the tap buffers' inputs, as the model takes them; offset_pin_ps at the detector's pins")
     figures = {
         "offset_ps": pd.offset,

@@ -16,7 +16,7 @@ SOURCE_RESISTANCE = 100
 # converter load on a tap and a logic input pin, as the loop deck has them
 TAP_LOAD = "13.1f"
 LOGIC_PIN_LOAD = "7.3f"
-LINE_WIRE = "4f"
+LINE_WIRE = "2f"
 
 # A run is four cycles: a 0, the test after it, a 1, the test after it. The 0 and the 1 come NEAR_LEAD
 # from the test lead, so once the bisection closes in they sit either side of the decision point, as
@@ -29,6 +29,12 @@ TEST_CYCLES = {0: 1, 1: 3}
 BRACKET = 60e-12
 STEPS = 11
 RESOLUTION = 0.1e-12
+# The fit's offsets first close the bracket to under 1 ps without the fine step, which decides within
+# 0.1 ps of the fine runs, then widen it by COARSE_MARGIN each way and finish with fine runs only.
+COARSE_STEPS = 7
+COARSE_MARGIN = 1.5e-12
+FINE_STEPS = 6
+
 # the pin skew is taken from the tries this close to the decision point
 SKEW_WINDOW = 2e-12
 SKEW_SPREAD = 0.5e-12
@@ -231,11 +237,12 @@ def tran_line(stimulus):
     return f"tran {max_step / 4:.4g} {stimulus.stop():.12g} 0 {max_step:.4g}"
 
 
-def run_lines(stimulus, vdd, names, choice, before=()):
+def run_lines(stimulus, vdd, names, choice, before=(), tag="@try"):
     """One bisection run with each test lead set to `choice`, a control expression of {key}.
 
     Echoes, for each detector and history, the source lead, the leads at the pins and at the line nodes
-    (clock minus data), and q just before the next clock edge.
+    (clock minus data), and q just before the next clock edge. A coarse run echoes them as @probe, which
+    read_tries passes over.
     """
     half = vdd / 2
     lines = list(before)
@@ -254,7 +261,7 @@ def run_lines(stimulus, vdd, names, choice, before=()):
                 f"meas tran q_{key} find v(q_{name}) at={stimulus.edge(cycle + 1):.12g}",
                 f"let pin_{key} = cp_{key} - dp_{key}",
                 f"let node_{key} = cn_{key} - dn_{key}",
-                f"echo @try {name} {history} $&step $&lead_{key} $&pin_{key} $&node_{key} $&q_{key}",
+                f"echo {tag} {name} {history} $&step $&lead_{key} $&pin_{key} $&node_{key} $&q_{key}",
             ]
     return lines
 
@@ -279,29 +286,47 @@ def clock_to_q_lines(stimulus, vdd, names, before=()):
     return lines
 
 
-def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=()):
+def bisection_loop(stimulus, vdd, names, last_step, before=(), tag="@try"):
+    lines = [f"while step <= {last_step}"]
+    lines += ["  " + line for line in run_lines(stimulus, vdd, names, "(lo_{key} + hi_{key}) / 2", before, tag)]
+    for name in names:
+        for history in TEST_CYCLES:
+            key = f"{name}_{history}"
+            lines += [f"  if q_{key} > half", f"    let hi_{key} = lead_{key}", "  else",
+                      f"    let lo_{key} = lead_{key}", "  end"]
+    return lines + ["  destroy all", "  let step = step + 1", "end"]
+
+
+def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coarse=0):
     """Bisection of each detector's data lead, after a 0 and after a 1, then the clock-to-q run.
 
     The first run is at the lower end of the bracket. The upper end is never run: a point outside the
     bracket leaves every try on one side, which decision_point refuses. The session stays inside
     .control, so a bench can add runs at the leads found. The lines in `before` open every run.
+
+    With coarse > 0 the first run and `coarse` bisection steps are run with vfine's corners moved past
+    the stop, the bracket is then widened by COARSE_MARGIN each way, and `steps` fine runs follow.
     """
     lines = [".control", "set noaskquit", f"let half = {vdd / 2:.6g}", "let step = 0"]
     for name in names:
         lines += vector_lines(stimulus, vdd, f"w_{name}")
         for history in TEST_CYCLES:
             lines += [f"let lo_{name}_{history} = {-bracket:.6g}", f"let hi_{name}_{history} = {bracket:.6g}"]
+    tag = "@try"
+    if coarse:
+        tag = "@probe"
+        lines += ["let fine_on = @vfine[pwl]", "let fine_off = fine_on + 1", "alter @vfine[pwl] = fine_off"]
 
-    lines += run_lines(stimulus, vdd, names, "lo_{key}", before) + ["destroy all", "let step = step + 1"]
-
-    lines.append(f"while step <= {steps}")
-    lines += ["  " + line for line in run_lines(stimulus, vdd, names, "(lo_{key} + hi_{key}) / 2", before)]
-    for name in names:
-        for history in TEST_CYCLES:
-            key = f"{name}_{history}"
-            lines += [f"  if q_{key} > half", f"    let hi_{key} = lead_{key}", "  else",
-                      f"    let lo_{key} = lead_{key}", "  end"]
-    lines += ["  destroy all", "  let step = step + 1", "end"]
+    lines += run_lines(stimulus, vdd, names, "lo_{key}", before, tag) + ["destroy all", "let step = step + 1"]
+    if coarse:
+        lines += bisection_loop(stimulus, vdd, names, coarse, before, tag)
+        for name in names:
+            for history in TEST_CYCLES:
+                key = f"{name}_{history}"
+                lines += [f"let lo_{key} = lo_{key} - {COARSE_MARGIN:.6g}",
+                          f"let hi_{key} = hi_{key} + {COARSE_MARGIN:.6g}"]
+        lines.append("alter @vfine[pwl] = fine_on")
+    lines += bisection_loop(stimulus, vdd, names, coarse + steps, before)
 
     return lines + clock_to_q_lines(stimulus, vdd, names, before) + ["destroy all"]
 
@@ -316,18 +341,18 @@ def includes(header, netlist):
 
 
 def bisection_deck(title, preamble, circuit, stimulus, vdd, names, steps=STEPS, bracket=BRACKET, after=(),
-                   before=()):
+                   before=(), coarse=0):
     """Deck text: title, includes and options, the circuit, the bisection and any runs after it."""
-    lines = [title, *preamble, "", *circuit, "", *control_lines(stimulus, vdd, names, steps, bracket, before),
+    lines = [title, *preamble, "", *circuit, "", *control_lines(stimulus, vdd, names, steps, bracket, before, coarse),
              *after, "echo @done", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist, vdd, period, names=DETECTORS, steps=STEPS):
+def deck_text(header, netlist, vdd, period, names=DETECTORS, steps=STEPS, coarse=0):
     stimulus = Stimulus(period)
     preamble = [*includes(header, netlist), ".option method=trap"]
     return bisection_deck("* pd_msff decision offsets", preamble, circuit_lines(stimulus, vdd, names), stimulus,
-                          vdd, names, steps)
+                          vdd, names, steps, coarse=coarse)
 
 
 # running and reading
@@ -503,10 +528,10 @@ def run_bisection(text, workdir, name, names, vdd, period):
     return stdout, log, results_from(stdout, log, names, vdd, period)
 
 
-def measure(header, netlist, workdir, vdd, period, names=DETECTORS, steps=STEPS, name="offsets"):
+def measure(header, netlist, workdir, vdd, period, names=DETECTORS, steps=STEPS, name="offsets", coarse=0):
     """{detector: DetectorResult} from one ngspice run of the offset deck."""
     check_inputs(header, netlist, vdd, period)
-    text = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd, period, names, steps)
+    text = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd, period, names, steps, coarse)
     return run_bisection(text, workdir, name, names, vdd, period)[2]
 
 
@@ -519,7 +544,7 @@ def detector_offsets(header, netlist, workdir, vdd, period):
     pin set (the line bench's). The offsets at the pins (off_pd_pin_s, off_mon_pin_s) go with a delay
     measured between the taps themselves.
     """
-    results = measure(header, netlist, workdir, vdd, period)
+    results = measure(header, netlist, workdir, vdd, period, steps=FINE_STEPS, coarse=COARSE_STEPS)
     return {"off_pd_s": results["pd"].offset, "off_mon_s": results["mon"].offset,
             "off_pd_pin_s": results["pd"].pin_offset, "off_mon_pin_s": results["mon"].pin_offset,
             "clk_to_q_s": results["pd"].clock_to_q}

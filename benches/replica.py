@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from model.loop import band_reach, encode_replica_word  # noqa: E402
+import signoff_env  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
 
 LINE = ROOT / "circuits" / "dly_line.spice"
@@ -27,8 +28,8 @@ SOURCE_OHMS = 100
 TAP_LOAD = "13.1f"
 # a logic input pin (kit buffer A, Liberty) and 5 fF of wire
 LOGIC_PIN_LOAD = "7.3f"
-# routing from one element to the next and its tap_buf, as inside dly_line
-ELEMENT_WIRE = "4f"
+# routing from an element's output to its tap_buf, as inside dly_line (the next element abuts)
+ELEMENT_WIRE = "2f"
 R_MAX = 504
 # ref_buf's divider and loss-detector branches are sized for these loads (pin and wire)
 DIVIDER_PIN = "6f"
@@ -68,21 +69,8 @@ def bus(prefix, width):
 # environment
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ReplicaError("missing environment: " + ", ".join(missing))
-    header, netlist, folder = (Path(os.environ[name]).resolve() for name in names[:3])
-    for path in (header, netlist, LINE):
-        if not path.is_file():
-            raise ReplicaError(f"no such file: {path}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise ReplicaError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    if not 0.5 < vdd < 2.0:
-        raise ReplicaError(f"SIGNOFF_VDD out of range: {vdd}")
-    return header, netlist, folder, vdd
+    env = signoff_env.read(ReplicaError, files=(LINE,))
+    return env["header"], env["netlist"], env["dir"], env["vdd"]
 
 
 def has_mismatch(header):
@@ -99,7 +87,7 @@ def describe(header, netlist):
     temperature = os.environ.get("SIGNOFF_TEMP", "unnamed")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     sample = f"mismatch seed {seed}" if has_mismatch(header) else "no mismatch"
-    return (f"corner {corner}, temperature {temperature} C, {sample}, schematic\n"
+    return (f"corner {corner}, temperature {temperature} C, {sample}, {signoff_env.source(netlist)}\n"
             f"header {header}\nnetlist {netlist}\n")
 
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import linechar  # noqa: E402
 import pdchar  # noqa: E402
+import signoff_env  # noqa: E402
 from waves import WaveError, crossings, read_wrdata, sample_at  # noqa: E402
 
 STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -486,23 +487,8 @@ def figures(time, waves, timing, updates, vdd, reset=Update(0, 0), locked_from=1
 # run
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RetimeError(f"not set: {', '.join(missing)}")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist, Path(LINE), Path(STDCELLS)):
-        if not path.is_file():
-            raise RetimeError(f"missing file {path}")
-    text = netlist.read_text().lower()
-    absent = [cell for cell in CELLS if f".subckt {cell} " not in text]
-    if absent:
-        raise RetimeError(f"the netlist lacks the cells {', '.join(absent)}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise RetimeError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), vdd
+    env = signoff_env.read(RetimeError, files=(LINE, STDCELLS), cells=CELLS)
+    return env["header"], env["netlist"], env["dir"], env["vdd"]
 
 
 def check_log(output, log_path):

@@ -13,17 +13,19 @@ xn1 mid in tail vss sg13_lv_nmos w=8u l=0.13u ng=2 $ switch only, keeps tail low
 xns tail vbn vss vss sg13_lv_nmos w=17u l=0.7u ng=2 $ about 480 uA at tt, LSB 2.9 ps on a 2.13 fF unit, W*L of 11.9 um2 for matching
 
 * fine bank, about 2.13 fF a unit
-xc0 mid x0 cap_cmim w=1.17u l=1.17u $ 1.05 units, trimmed with bit 5 for DNL
+* An off bit still leaves Cm*Cg/(Cm+Cg) on mid, where Cg is its bottom plate's load to vss (shield, switch
+* drain, gate line). Cg takes a larger share of a small cap, so bits 0 to 4 are drawn above binary.
+xc0 mid x0 cap_cmim w=1.255u l=1.255u $ 1.20 units
 xs0 x0 c0 vss vss sg13_lv_nmos w=0.15u l=0.26u $ min width, L doubled to keep its RC equal to the other bits
-xc1 mid x1 cap_cmim w=1.633u l=1.633u $ 2 units
+xc1 mid x1 cap_cmim w=1.765u l=1.765u $ 2.32 units
 xs1 x1 c1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ min width, 0.07 um a unit
-xc2 mid x2 cap_cmim w=2.332u l=2.332u $ 4 units
+xc2 mid x2 cap_cmim w=2.48u l=2.48u $ 4.51 units
 xs2 x2 c2 vss vss sg13_lv_nmos w=0.28u l=0.13u $ 0.07 um a unit, the same switch RC on every bit
-xc3 mid x3 cap_cmim w=3.319u l=3.319u $ 8 units
+xc3 mid x3 cap_cmim w=3.445u l=3.445u $ 8.60 units
 xs3 x3 c3 vss vss sg13_lv_nmos w=0.56u l=0.13u $ 0.07 um a unit
-xc4 mid x4 cap_cmim w=4.716u l=4.716u $ 16 units
+xc4 mid x4 cap_cmim w=4.8u l=4.8u $ 16.56 units
 xs4 x4 c4 vss vss sg13_lv_nmos w=1.12u l=0.13u $ 0.07 um a unit
-xc5 mid x5 cap_cmim w=6.683u l=6.683u $ 31.93 units, trimmed for DNL at the 31 to 32 step
+xc5 mid x5 cap_cmim w=6.685u l=6.685u $ 31.93 units, the reference for the sizes of bits 0 to 4
 xs5 x5 c5 vss vss sg13_lv_nmos w=2.235u l=0.13u $ 0.07 um a unit
 
 * band bank
@@ -36,15 +38,4 @@ xsb1 y1 b1 vss vss sg13_lv_nmos w=3.22u l=0.13u ng=2 $ 0.035 um a unit
 xp2 out mid vdd vdd sg13_lv_pmos w=7.5u l=0.16u ng=2 $ rising output edge into the next element's 16 um of input gate, area against threshold mismatch
 xn2 out mid vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ falling edge only, as fast as the rising one
 
-* estimated wiring, until the element is drawn
-* mid runs across the bank to every top plate, and each bottom plate has a short strap to its switch.
-cwmid mid vss 10f
-cwx0 x0 vss 1f
-cwx1 x1 vss 1f
-cwx2 x2 vss 1f
-cwx3 x3 vss 1f
-cwx4 x4 vss 1f
-cwx5 x5 vss 1f
-cwy0 y0 vss 1f
-cwy1 y1 vss 1f
 .ends dly_elem

@@ -25,15 +25,15 @@ xt6 n6 tap6 vdd vss tap_buf
 xt7 n7 tap7 vdd vss tap_buf
 xt8 n8 tap8 vdd vss tap_buf
 
-* estimated wire load, about 25 um of routing from an element to the next one and its tap_buf
-cw1 n1 vss 4f
-cw2 n2 vss 4f
-cw3 n3 vss 4f
-cw4 n4 vss 4f
-cw5 n5 vss 4f
-cw6 n6 vss 4f
-cw7 n7 vss 4f
-cw8 n8 vss 4f
+* estimated wire load from an element's output to its tap_buf, about 15 um beside the drawn line
+cw1 n1 vss 2f
+cw2 n2 vss 2f
+cw3 n3 vss 2f
+cw4 n4 vss 2f
+cw5 n5 vss 2f
+cw6 n6 vss 2f
+cw7 n7 vss 2f
+cw8 n8 vss 2f
 
 * dummy input load on the last element
 * Gate caps sized so that element 8 sees the load of a next element, which keeps the last spacing equal.

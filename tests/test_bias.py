@@ -124,7 +124,19 @@ def test_levels_currents_and_sense_sizes(tmp_path):
     assert fig["branch_n_ua"] == pytest.approx(12.0, rel=1e-4)
     assert fig["branch_p_ua"] == pytest.approx(11.0, rel=1e-4)
     assert fig["supply_ua"] == pytest.approx(35.0, rel=1e-4)
-    assert re.search(r"sense devices, w l: n 1\.2E-06 2\.5E-07 p 1\.5E-06 3E-07", out), out
+
+
+def device_size(text, name):
+    found = re.search(rf"(?m)^{name} .*?(w=\S+ l=\S+ ng=\S+)", text)
+    assert found, f"no {name} with w, l and ng"
+    return found.group(1)
+
+
+def test_sense_devices_match_the_element():
+    element = (ROOT / "circuits" / "dly_elem.spice").read_text()
+    bench = BENCH.read_text()
+    assert device_size(bench, "xsn") == device_size(element, "xns")
+    assert device_size(bench, "xsp") == device_size(element, "xps")
 
 
 def test_supply_independent_outputs_give_no_sensitivity(tmp_path):

@@ -58,7 +58,7 @@ def test_missing_netlist_or_cell_stops(signoff_env):
     with pytest.raises(BenchError, match="rep_retime"):
         dabtap_bench.environment()
     (signoff_env / "cells.spice").unlink()
-    with pytest.raises(BenchError, match="missing file"):
+    with pytest.raises(BenchError, match="no such file"):
         dabtap_bench.environment()
 
 

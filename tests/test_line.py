@@ -1,7 +1,9 @@
 """Tests of the line bench's figures and its reading of ngspice output."""
 
 import os
+import re
 import sys
+import time
 
 import pytest
 
@@ -267,6 +269,67 @@ def test_deck_gives_every_element_the_same_code():
     ports = " ".join(text.split("xmaster line_in")[1].split("dly_line")[0].split())
     codes = [port for port in ports.split() if port.startswith("c")]
     assert codes == [f"c{index % 6}" for index in range(48)]
+
+
+def test_delay_deck_pauses_after_tap8_rises_and_the_power_deck_runs_whole():
+    text = linechar.deck_text("h.spice", "n.spice", 1.2, 10e-9, 12e-9, [(0, 0)], max_step=40e-12)
+    control = text.split(".control")[1].splitlines()
+    order = [control.index(line) for line in ("stop when v(tap8) < 0.6", "tran 2e-11 1.2e-08 0 4e-11",
+                                              "  stop when v(tap8) > 0.6", "  resume")]
+    assert order == sorted(order) and order[-1] < control.index("meas tran t8rise0 when v(tap8)=0.6 rise=1")
+    # edge times go out from the start of the input's rising edge, 5.5 ns here, to keep their digits
+    assert "let rt8rise0 = t8rise0 - 5.5e-09" in control
+    assert "echo @point 0 $&rt0fall0 $&rt0rise0 $&rt8fall0 $&rt8rise0" in control
+    power = linechar.deck_text("h.spice", "n.spice", 1.2, 2e-9, 9e-9, [(0, 0)], (7e-9, 9e-9))
+    assert "stop when" not in power and "resume" not in power
+    assert f"tran {linechar.MAX_STEP / 2:g} 9e-09 0 {linechar.MAX_STEP:g}" in power
+
+
+def rc_taps(pause):
+    """tap0 and tap8 behind RC delays of a low pulse, read with or without the pause."""
+    lines = ["* rc taps", "vin in 0 pulse(1.2 0 0.5n 50p 50p 2n 10n)", "r0 in tap0 100", "c0 tap0 0 100f",
+             "r8 in tap8 1k", "c8 tap8 0 600f", ".control", "set noaskquit"]
+    lines += linechar._early_stop(0.6, 9e-9, 8e-12) if pause else ["tran 4p 9n 0 8p"]
+    lines += [f"meas tran {name} when v({tap})=0.6 {edge}=1" for name, tap, edge in
+              (("a", "tap0", "fall"), ("b", "tap0", "rise"), ("c", "tap8", "fall"), ("d", "tap8", "rise"))]
+    lines += ["let last = time[length(time) - 1]", "echo @point 0 $&a $&b $&c $&d $&last", "echo @done", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_pause_reads_the_same_edges_and_skips_the_tail(tmp_path):
+    whole, paused = (linechar.point_values(linechar.run_deck(rc_taps(pause), str(tmp_path), f"rc{pause}")[0], 0, 5)
+                     for pause in (False, True))
+    assert paused[:4] == whole[:4]
+    # tap8 rises 0.69 RC after the input does
+    assert paused[3] - 2.55e-9 == pytest.approx(0.69 * 600e-12, rel=0.03)
+    assert whole[4] == pytest.approx(9e-9) and paused[3] < paused[4] < paused[3] + 10e-12
+
+
+def test_pause_without_a_falling_tap8_runs_to_the_stop(tmp_path):
+    text = rc_taps(True).replace("vin in 0 pulse(1.2 0 0.5n 50p 50p 2n 10n)", "vin in 0 dc 1.2")
+    stdout = linechar.run_deck(text, str(tmp_path), "flat")[0]
+    assert stdout.split("@point 0 ")[1].splitlines()[0].split()[-1] == "9E-09"
+    with pytest.raises(LineBenchError, match="point 0"):
+        linechar.point_values(stdout, 0, 5)
+
+
+def test_log_ends_with_the_deck_cpu_time(tmp_path):
+    # a fine step makes the small deck run for about a second
+    text = rc_taps(False).replace("tran 4p 9n 0 8p", "tran 0.02p 9n 0 0.04p")
+    start = time.process_time(), time.monotonic()
+    _, log = linechar.run_deck(text, str(tmp_path), "cpu")
+    wall = time.monotonic() - start[1]
+    found = re.findall(r"^# ngspice CPU (\S+) s \(user and system\)$", open(log).read(), re.M)
+    assert len(found) == 1 and 0 < float(found[0]) <= wall + 0.1
+    # ngspice's time is its own, not this process's
+    assert time.process_time() - start[0] < 0.5 * float(found[0]) + 0.05
+
+
+def test_missing_ngspice_is_reported(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LineBenchError, match="cannot start ngspice"):
+        linechar.run_deck(rc_taps(False), str(tmp_path), "none")
 
 
 def test_line_delays_needs_points():

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import linechar  # noqa: E402
 import linefit  # noqa: E402
 from linechar import LineBenchError  # noqa: E402
 from linefit import LineFitError  # noqa: E402
@@ -37,11 +38,14 @@ class FakeLine:
         self.delay = delay
         self.calls = []
         self.periods = []
+        self.steps = []
 
-    def __call__(self, header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line"):
+    def __call__(self, header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line",
+                 max_step=linechar.MAX_STEP):
         points = [tuple(point) for point in points]
         self.calls.append(points)
         self.periods.append(period)
+        self.steps.append(max_step)
         assert all(self.delay(*point) < longest for point in points), "stop too early for the longest point"
         return {point: self.delay(*point) for point in points}
 
@@ -96,6 +100,30 @@ def test_bits_first_then_one_window_around_each_lock(fake):
     assert lock_band(params, 1 / 600e6) == (0, crossing(delay, 0, 1 / 600e6))
 
 
+def test_only_the_tops_run_at_the_coarse_step(fake):
+    fake_line = fake(line(60 * PS))
+    fit()
+    assert fake_line.steps[0] == linefit.TOPS_STEP > linechar.MAX_STEP
+    assert fake_line.steps[1:] == [linechar.MAX_STEP] * (len(fake_line.calls) - 1)
+
+
+def test_tops_read_long_only_lengthen_the_bit_decks(fake, monkeypatch):
+    # the model's points come from the fine decks alone, whatever the coarse tops read
+    plain = fake(line(60 * PS))
+    table = fit()
+    sizes = plain.periods[1:5]
+    first = len(plain.calls)
+
+    def coarse(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line", max_step=8 * PS):
+        found = FakeLine.__call__(plain, header, netlist, workdir, vdd, points, period, longest, name, max_step)
+        return {point: value + (8 * PS if max_step > 8 * PS else 0.0) for point, value in found.items()}
+    monkeypatch.setattr(linefit.linechar, "line_delays", coarse)
+    moved = fit()
+    assert moved["measured"] == table["measured"]
+    for before, after in zip(sizes, plain.periods[first + 1:first + 5]):
+        assert after - before == pytest.approx(2 * 1.1 * 8 * PS)
+
+
 def test_crossing_below_the_window_is_measured_again(fake):
     delay = line(-100 * PS)
     fake_line = fake(delay)
@@ -115,8 +143,8 @@ def test_window_codes_replace_the_bit_runs(fake, monkeypatch):
     fake_line = fake(straight)
 
     # a short low pulse makes the line 4 ps faster, so band 1's code 32 must come from the 400 MHz run
-    def measured(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line"):
-        found = FakeLine.__call__(fake_line, header, netlist, workdir, vdd, points, period, longest, name)
+    def measured(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line", max_step=8 * PS):
+        found = FakeLine.__call__(fake_line, header, netlist, workdir, vdd, points, period, longest, name, max_step)
         return {point: value - (4 * PS if period < 5 * NS else 0.0) for point, value in found.items()}
     monkeypatch.setattr(linefit.linechar, "line_delays", measured)
 

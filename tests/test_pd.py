@@ -43,7 +43,7 @@ def ideal_chain(name, offset, ck_delay, d_delay):
     return lines
 
 
-def run_ideal(tmp_path, monkeypatch, chains):
+def run_ideal(tmp_path, monkeypatch, chains, coarse=0, output=None):
     # the bridges see an edge only at a time point, so the step near the edges must be far below the answer's tolerance
     monkeypatch.setattr(pdchar, "FINE_STEP", 0.1 * PS)
     stimulus = Stimulus(PERIOD)
@@ -51,8 +51,12 @@ def run_ideal(tmp_path, monkeypatch, chains):
     for name, (offset, ck_delay, d_delay) in chains.items():
         circuit += [pdchar.data_source(name, stimulus, VDD), *ideal_chain(name, offset, ck_delay, d_delay)]
     # XSPICE devices keep their event times from one transient to the next, so each run starts with a reset
-    text = pdchar.bisection_deck("* ideal detectors", [], circuit, stimulus, VDD, tuple(chains), before=["reset"])
+    steps = pdchar.FINE_STEPS if coarse else pdchar.STEPS
+    text = pdchar.bisection_deck("* ideal detectors", [], circuit, stimulus, VDD, tuple(chains), steps=steps,
+                                 before=["reset"], coarse=coarse)
     stdout, log = pdchar.run_deck(text, tmp_path, "ideal")
+    if output is not None:
+        output.append(stdout)
     return pdchar.results_from(stdout, log, tuple(chains), VDD, PERIOD)
 
 
@@ -72,6 +76,60 @@ def test_known_offsets_and_signs(tmp_path, monkeypatch):
 def test_offset_outside_the_bracket_fails(tmp_path, monkeypatch):
     with pytest.raises(DetectorBenchError, match="both decisions"):
         run_ideal(tmp_path, monkeypatch, {"pd": (75 * PS, 2 * PS, 2 * PS)})
+
+
+# coarse runs first, as the fit has them
+
+def coarse_step(monkeypatch):
+    # The bridges place an edge on a time point, so even the coarse runs need a step under the margin here.
+    monkeypatch.setattr(pdchar, "MAX_STEP_FRACTION", 1 / 4000)
+
+
+def test_coarse_runs_close_in_and_only_fine_runs_decide(tmp_path, monkeypatch):
+    coarse_step(monkeypatch)
+    output = []
+    chains = {"pd": (3 * PS, 7 * PS, 2 * PS), "mon": (-4 * PS, 2 * PS, 5 * PS)}
+    results = run_ideal(tmp_path, monkeypatch, chains, coarse=pdchar.COARSE_STEPS, output=output)
+    assert results["pd"].pin_offset == pytest.approx(3 * PS, abs=0.25 * PS)
+    assert results["pd"].offset == pytest.approx(-2 * PS, abs=0.25 * PS)
+    assert results["mon"].pin_offset == pytest.approx(-4 * PS, abs=0.25 * PS)
+    assert results["mon"].offset == pytest.approx(-1 * PS, abs=0.25 * PS)
+
+    tries, _ = pdchar.read_tries(output[0], tuple(chains))
+    probes = [line.split() for line in output[0].splitlines() if line.startswith("@probe ")]
+    for key, found in tries.items():
+        assert len(found) == pdchar.FINE_STEPS
+        leads = [float(fields[4]) for fields in probes if (fields[1], int(fields[2])) == key]
+        assert len(leads) == pdchar.COARSE_STEPS + 1 and leads[0] == -pdchar.BRACKET
+        # every fine try lies inside the coarse bracket widened by the margin
+        last = sorted(leads[-2:])
+        assert all(last[0] - pdchar.COARSE_MARGIN - 1e-15 < entry.source < last[1] + pdchar.COARSE_MARGIN + 1e-15
+                   for entry in found)
+
+
+def test_offset_outside_the_bracket_fails_after_coarse_runs(tmp_path, monkeypatch):
+    coarse_step(monkeypatch)
+    with pytest.raises(DetectorBenchError, match="both decisions"):
+        run_ideal(tmp_path, monkeypatch, {"pd": (75 * PS, 2 * PS, 2 * PS)}, coarse=pdchar.COARSE_STEPS)
+
+
+def test_coarse_runs_move_the_fine_window_away_and_back():
+    text = "\n".join(pdchar.control_lines(Stimulus(PERIOD), VDD, ("pd",), 6, coarse=7))
+    off, back = text.index("alter @vfine[pwl] = fine_off"), text.index("alter @vfine[pwl] = fine_on")
+    assert off < text.index("echo @probe") < back < text.index("echo @try")
+    assert len(re.findall(r"^\s*tran ", text, re.M)) == 4
+    assert "while step <= 7" in text and "while step <= 13" in text
+    widened = text[text.index("let lo_pd_0 = lo_pd_0"):back]
+    assert f"- {pdchar.COARSE_MARGIN:.6g}" in widened and f"+ {pdchar.COARSE_MARGIN:.6g}" in widened
+    plain = "\n".join(pdchar.control_lines(Stimulus(PERIOD), VDD, ("pd",), 11))
+    assert "@probe" not in plain and "fine_off" not in plain
+
+
+def test_fit_resolution_matches_the_plain_bisection():
+    # the last fine step must stay inside the resolution that decision_point asks for
+    coarse_width = 2 * pdchar.BRACKET / 2 ** pdchar.COARSE_STEPS
+    assert coarse_width < 1e-12
+    assert (coarse_width + 2 * pdchar.COARSE_MARGIN) / 2 ** pdchar.FINE_STEPS < 0.7 * pdchar.RESOLUTION
 
 
 # stimulus
@@ -161,6 +219,12 @@ def test_read_tries_and_clock_to_q_in_both_orders():
     result = pdchar.DetectorResult(0, 0, 0, 0, *clock_to_q["pd"])
     assert result.clock_to_q == pytest.approx(350e-12)
     assert pdchar.DetectorResult(0, 0, 0, 0, 350e-12, 240e-12).clock_to_q == pytest.approx(350e-12)
+
+
+def test_read_tries_passes_over_probes():
+    probes = "@probe pd 0 0 -6E-11 -5.1E-11 -6.0E-11 0\n@probe pd 1 0 -6E-11 -5.1E-11 -6.0E-11 1.2\n"
+    tries, _ = pdchar.read_tries(probes + LOG, ("pd",))
+    assert [found.source for found in tries[("pd", 0)]] == [-3e-11, 0.0]
 
 
 @pytest.mark.parametrize("broken, message", [

@@ -17,6 +17,9 @@ because its elements may take two adjacent codes (r = 8c + k).
                                                                                          | replica code word, upd
                                                                                          | lock, lol, rep_valid, cal_fail
  [bias_gen] --vbn, vbp--> every element of both lines
+
+ dly_elem, the element of both lines, is drawn (layout/dly_elem.py) and simulated from its extraction;
+ every other block is a schematic.
 ```
 
 Each delay element is a pair of inverters with a 6-bit binary bank of cap_cmim capacitors and a 2-bit
@@ -67,6 +70,45 @@ The tap-spacing and ripple rows come from `make taps` and `make ripple` (doc/res
 take about two hours of CPU together and so run outside CI; signoff/pending says so. The logic bench's
 listed miss is band_top_fast_replica (signoff/pending). The crossings of the specification's ranges
 are in doc/crossings.md.
+
+### The drawn element
+
+The delay element is drawn by layout/dly_elem.py, a short klayout.db script on the kit's PCells that
+takes every size from circuits/dly_elem.spice and tiles the element eight times into rep_line. The first
+inverter sits at the left edge and the second at the right, with the bank between them: the fine caps
+below a TopMetal1 bus that carries mid, the band caps above it, each switch on its own cap's ring, and
+a vss shield on Metal5 between neighbouring fine plates. `in` and `out` meet on Metal2 at the tile's
+edges, and vdd, vss, vbn and vbp run as rails across it, so the tiles abut. The code bits of each tile
+leave at its bottom edge (c0 to c5) and top edge (b0, b1).
+
+![dly_elem, 40.9 um x 28.7 um](doc/img/dly_elem_layout.png)
+
+![rep_line, eight tiles](doc/img/rep_line_layout.png)
+
+| Cell | Size (um) | Area (um2) | DRC | LVS |
+|---|---|---|---|---|
+| dly_elem | 40.92 x 28.70 | 1174.4 | 0 errors | match |
+| rep_line | 327.4 x 28.70 | 9395.2 | 0 errors | match |
+
+`make extract` runs Magic through `signoff extract` and folds each device's fingers into one instance
+with m (layout/fold_fingers.py), which gives the same delays as Magic's netlist to five digits in half
+the simulation time (doc/notes/extracted-fingers.md). Both configurations simulate that netlist for
+dly_elem in the master and replica lines. The extraction puts 14.6 fF of wiring on mid, against the
+10 fF that the schematic carried as an estimate; those estimates are gone from the schematic, and the
+only wire estimate left in the lines is 2 fF from each element to its tap buffer.
+
+The first drawing gave a DNL of 0.47 LSB at ff_1v26_m40C, because the facing edges of neighbouring
+bottom plates coupled by 0.2 to 0.5 fF, which loads an off bit only while its neighbour is on. No
+choice of sizes cancels that, so the plates are shielded, and bits 0 to 4 are drawn above binary
+(1.20, 2.32, 4.51, 8.60 and 16.56 units) for the load that each plate then has to vss
+(doc/notes/line-dnl-extracted.md).
+
+`signoff run signoff/dly_elem.toml` judges the element alone: zero DRC errors and an LVS match for
+dly_elem and rep_line, the extraction, the layout fault (a missing TopVia1 under mid) caught by LVS,
+and the element's delay at band 0 code 0 on the extracted element, driven by an element and loaded by
+an element and a tap buffer. That delay is at most 162.3 ps against 208 ps (rising edge, ss_1v14_125C
+at -40 C). The row stays on the open list because the bench takes bias_gen and tap_buf from their
+schematics, and signoff counts a row as met on the layout only when every block in its bench is drawn.
 
 ### The starved element
 
@@ -150,23 +192,24 @@ for most of the growth. `make taps` and `make ripple` are kept out of CI for the
 
 ## Blocks
 
-| Block | File | What it is |
-|---|---|---|
-| dly_elem | circuits/dly_elem.spice | inverter pair starved on both edges of its middle node, 6-bit fine bank and 2-bit band bank of cap_cmim |
-| bias_gen | circuits/bias_gen.spice | threshold-referenced starving biases vbn and vbp for both lines |
-| pin_dummy | circuits/pin_dummy.spice | gate loads that complete each tap's pin set (two detector clocks, a data input, a retime window) |
-| tap_buf | circuits/tap_buf.spice | non-inverting tap buffer |
-| dly_line | circuits/dly_line.spice | eight elements and nine tap buffers (level above) |
-| rep_retime | circuits/rep_retime.spice | replica code latches, loaded in each element's idle window |
-| ref_buf | circuits/ref_buf.spice | reference input buffer and its branches |
-| pd_msff | circuits/pd_msff.spice | master-slave flip-flop, used as PD, HC and MON |
-| tspc_div8 | circuits/tspc_div8.spice | TSPC divide-by-eight on the reference's falling edge |
-| refloss_det | circuits/refloss_det.spice | reference-loss detector (cap_cmim charged through rhigh) |
-| logic_io | circuits/logic_io.spice | kit buffers standing for the routed logic's output drivers |
-| dabtap_top | circuits/dabtap_top.spice | the analog top (level above) |
-| dabtap_ctrl | rtl/*.sv | the logic; its register map is in rtl/README.md |
-| model | model/ | the sampled loop model, which drives the logic under cocotb |
-| settling run | benches/settle_tb.sv, benches/settle.py | behavioural line, divider, detectors and replica latches around the logic's RTL in Icarus |
+| Block | File | View | What it is |
+|---|---|---|---|
+| dly_elem | circuits/dly_elem.spice, layout/dly_elem.py | drawn, extracted | inverter pair starved on both edges of its middle node, 6-bit fine bank and 2-bit band bank of cap_cmim |
+| rep_line | circuits/rep_line.spice, layout/dly_elem.py | drawn | the replica's eight elements as abutted tiles, checked for DRC and LVS |
+| bias_gen | circuits/bias_gen.spice | schematic | threshold-referenced starving biases vbn and vbp for both lines |
+| pin_dummy | circuits/pin_dummy.spice | schematic | gate loads that complete each tap's pin set (two detector clocks, a data input, a retime window) |
+| tap_buf | circuits/tap_buf.spice | schematic | non-inverting tap buffer |
+| dly_line | circuits/dly_line.spice | schematic | eight elements and nine tap buffers (level above), with 2 fF estimated from each element to its tap buffer |
+| rep_retime | circuits/rep_retime.spice | schematic | replica code latches, loaded in each element's idle window |
+| ref_buf | circuits/ref_buf.spice | schematic | reference input buffer and its branches |
+| pd_msff | circuits/pd_msff.spice | schematic | master-slave flip-flop, used as PD, HC and MON |
+| tspc_div8 | circuits/tspc_div8.spice | schematic | TSPC divide-by-eight on the reference's falling edge |
+| refloss_det | circuits/refloss_det.spice | schematic | reference-loss detector (cap_cmim charged through rhigh) |
+| logic_io | circuits/logic_io.spice | schematic | kit buffers standing for the routed logic's output drivers |
+| dabtap_top | circuits/dabtap_top.spice | schematic | the analog top (level above) |
+| dabtap_ctrl | rtl/*.sv | RTL | the logic; its register map is in rtl/README.md |
+| model | model/ | | the sampled loop model, which drives the logic under cocotb |
+| settling run | benches/settle_tb.sv, benches/settle.py | | behavioural line, divider, detectors and replica latches around the logic's RTL in Icarus |
 
 Design notes and failures met on the way are in doc/notes/, and the review table is in
 doc/design_review.rst.

@@ -1,6 +1,6 @@
 # Fault: the refloss timer resistor drawn too short
 
-The planted circuit fault for refloss_false (tests/faults/refloss_timer_short.patch) draws
+The planted circuit fault for refloss_false (tests/cases/faults/refloss_timer_short.patch) draws
 refloss_det's timing resistor xr1 8.2 um long in place of 82 um. The timer then runs out within
 one gap between reference edges, and refloss pulses on almost every half-cycle.
 
