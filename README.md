@@ -217,16 +217,20 @@ doc/design_review.rst.
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, Yosys with read_slang, Verilator, and the IHP SG13G2 kit under
-PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+bridge (ivlng), Icarus Verilog, Yosys with read_slang, Verilator, KLayout with its Python module, and
+the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failure is on the open list in signoff/pending.
 
 `make test` is what CI runs: the set-up (Python packages from requirements.txt), the logic checks, the
-project's own tests, the logic bench, and `signoff run` on every configuration in signoff/, with each
+project's own tests, the logic bench, the element's layout and extraction, and `signoff run` on every
+configuration in signoff/ (dabtap.toml and dly_elem.toml), with each
 bench's wall time and the open list printed at the end. The longer runs are make targets whose results
 are recorded in doc/results/sweeps.md and in the tables above:
 
 ```
+make layout                        # the drawn element and rep_line in build/layout (GDS, never committed)
+make extract                       # Magic's extraction of the element, its fingers folded, for the benches
+make layout-png                    # doc/img/dly_elem_layout.png and rep_line_layout.png from the GDS
 make loop CORNER=tt_1v20_27C       # the loop bench alone (two-run form) at one corner
 make loop-full CORNER=tt_1v20_27C  # the whole loop on transistors, and doc/img/lock_transient.png
 make line-sweep                    # band 1 over all 64 codes at each corner: LSB and DNL

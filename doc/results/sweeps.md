@@ -2,7 +2,8 @@
 
 Some runs are kept out of sign-off because no row reads them, or because a shorter run gives the same
 figures. Each make target below runs the three corners at the corner's own temperature (tt_1v20_27C
-at 27 C, ss_1v14_125C at 125 C, ff_1v26_m40C at -40 C) on the schematic and writes to build/sweeps/.
+at 27 C, ss_1v14_125C at 125 C, ff_1v26_m40C at -40 C) and writes to build/sweeps/. Each section
+names the netlist that it ran on.
 CPU is the user time of the whole `signoff sim` call from `/usr/bin/time -v`. The machine was an
 8-core AMD EPYC at 2.45 GHz shared with other jobs, and the same run can vary by up to 40% in CPU time.
 
@@ -10,20 +11,23 @@ CPU is the user time of the whole `signoff sim` call from `/usr/bin/time -v`. Th
 
 `make line-sweep` runs the line bench with `LINE_SWEEP=1`, one corner after another. On top of what
 sign-off measures (band ends, supply sensitivity and power), the master dly_line is swept over the 64
-codes of band 1 at a 5 ns period, in three decks that run side by side. The line is the schematic of
-dly_elem and tap_buf with the converter's load on every tap. The LSB is the band's mean step over the
-eight elements, and the DNL is the worst |step / mean step - 1|.
+codes of band 1 at a 5 ns period, in three decks that run side by side. The LSB is the band's mean step
+over the eight elements, and the DNL is the worst |step / mean step - 1|.
 
-| Corner | LSB from the ends (ps) | LSB from the sweep (ps) | DNL (LSB) | Worst step | Supply sensitivity (%/%) | Power, 500 MHz (mW) | CPU (s) | Wall (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C, 27 C | 2.534 | 2.534 | 0.123 | 55 to 56 | 1.667 | 1.262 | 367 | 176 |
-| ss_1v14_125C, 125 C | 4.413 | 4.412 | 0.113 | 59 to 60 | 1.766 | 0.795 | 466 | 218 |
-| ff_1v26_m40C, -40 C | 1.550 | 1.550 | 0.147 | 55 to 56 | 1.506 | 2.114 | 223 | 109 |
+The runs below are on the drawn element, extracted (`make extract`, fingers folded), with the shielded
+and resized fine bank of commit f8abdfc; tap_buf, pin_dummy and bias_gen are schematics. CPU is the sum
+of the ngspice runs' own CPU times.
 
-Every corner is within the LSB budget (3.5 ps at tt, 5 ps at ss) and the DNL budget (0.25 LSB). The
-DNL comes from the bow across the band: the first step is 0.11 to 0.13 LSB long and the steps near
-code 56 are as much short. The LSB that sign-off prints from the band ends agrees with the sweep's to
-0.001 ps. The supply sensitivity misses the 1.2 %/% budget at every corner, as before.
+| Corner | LSB from the ends (ps) | LSB from the sweep (ps) | DNL (LSB) | Worst step | Supply sensitivity (%/%) | Power, 500 MHz (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27C, 27 C | 2.916 | 2.918 | 0.050 | 7 to 8 | 0.231 | 1.651 | 414 |
+| ss_1v14_125C, 125 C | 3.397 | 3.397 | 0.081 | 15 to 16 | 0.843 | 1.384 | 435 |
+| ff_1v26_m40C, -40 C | 2.264 | 2.265 | 0.054 | 61 to 62 | 0.025 | 2.146 | 459 |
+
+Every corner is within the LSB budget (3.5 ps at tt, 5 ps elsewhere) and the DNL budget (0.25 LSB).
+The first drawing, before the fine plates were shielded, gave 0.467 LSB at ff_1v26_m40C
+(doc/notes/line-dnl-extracted.md). The sweep before the element was starved (schematic, unstarved
+element) gave 0.12 to 0.15 LSB.
 
 ## Retime, long sequence
 
