@@ -207,10 +207,12 @@ it is drawn.
      - The element's own wiring carries no estimate, which would move band 0 code 0 at the slow corner
        from 1.317 ns to 1.43 to 1.53 ns.
      - threatens line minimum delay after extraction
-     - The element carries 10 fF on its middle node and 1 fF on each bottom plate until it is drawn,
-       and band 0 code 0 stays at or below 1.5 ns at the slow corner.
-     - ``line`` bench, row line_min_delay_drawn_room (1.358 ns at ss, -40 C in the CI run of commit 97baad9); the element row on the
-       extracted layout (not drawn yet).
+     - The element carried 10 fF on its middle node and 1 fF on each bottom plate until it was drawn,
+       and band 0 code 0 stayed at or below 1.5 ns at the slow corner. The drawn element carries
+       14.6 fF on mid, and its shielded bottom plates 1.2 to 5.9 fF.
+     - ``line`` bench, row line_min_delay_drawn_room (1.358 ns at ss, -40 C in the CI run of commit
+       97baad9, schematic; now run on the extracted element), and the element row element_min_delay
+       (at most 162.3 ps against 208 ps, ``signoff run signoff/dly_elem.toml``, extracted).
    * - R3-5
      - The loop bench compared each master tap8 rise with the nearest tap0 rise, so a line locked at
        2T read an error near zero.

@@ -36,7 +36,8 @@ def main(folder, output):
     flags.set_yticks([0, 1])
     flags.set_xlabel("time (ns)")
     flags.legend(loc="upper left", fontsize=8)
-    title = rows[0].get("run", "")
+    # the run's label holds commas and is the last column, so csv hands its tail over as extra fields
+    title = ",".join([rows[0].get("run") or ""] + (rows[0].get(None) or []))
     figure.suptitle(f"Lock transient, {title}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

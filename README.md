@@ -34,40 +34,46 @@ searches the replica code with the monitor around the dither centre and holds it
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The corners are tt_1v20_27C,
-ss_1v14_125C and ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27
-and 125 C. Unless a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the
-clean-clone CI run of commit 97baad9, on the bench named.
+Every figure below comes from runs in which both lines use the drawn delay element's extraction
+(`make extract`) and every other block is a schematic; signoff's own table calls these rows "met on the
+schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
+ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
+a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
+of commit d561d7e, on the bench named.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 (1.5 at ss with the wiring estimate) | 1.108 | 1.358 | 0.8812 | line |
-| Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 5.035 | 6.485 | 3.715 | line |
-| Least band overlap (%) | at least 10 | 25.21 | 25.16 | 25.44 | line |
-| Element LSB, band 1, worst temperature (ps) | 3.5 tt, 5 elsewhere | 3.096 | 4.098 | 2.261 | line |
-| Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.368 | 0.867 | 0.046 | line |
+| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 (1.5 at ss, room for the layout) | 1.069 | 1.326 | 0.8382 | line |
+| Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 4.942 | 6.374 | 3.635 | line |
+| Least band overlap (%) | at least 10 | 27.21 | 27.16 | 27.40 | line |
+| Element LSB, band 1, worst temperature (ps) | 3.5 tt, 5 elsewhere | 3.096 | 4.105 | 2.264 | line |
+| Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.363 | 0.843 | 0.081 | line |
+| Element delay, band 0 code 0, worst temperature (ps) | at most 208 | 130.6 | 162.3 | 102.1 | element (dly_elem.toml) |
 | bias_gen saturation margin, least over temperature (mV) | at least 0 | 284.5 | 151.3 | 408.5 | bias |
 | Starving current's supply sensitivity, worst temperature (%/%) | at most 0.3 | 0.1217 | 0.1359 | 0.1145 | bias |
 | Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error (ps), step run at the settling run's r | at most 15 | 3.041 | 4.694 | 8.869 | loop |
-| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.64 | 46.03 | 46.75 | loop |
-| Loop supply power, locked (mW), step run | at most 5 with the logic | 3.217 | - | - | loop |
-| Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 20 | 0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 1.6 | 1.3 | 2.44 | model |
-| Reference loss flagged (ns), worst temperature | at most 20 | 7.763 | 10.89 | 5.375 | refloss |
+| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.968 | 5.52 | 1.88 | loop |
+| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.45 | 46.25 | 45.52 | loop |
+| Loop supply power, locked (mW), step run | at most 5 with the logic | 3.227 | - | - | loop |
+| Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
+| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 2.0 | 1.4 | 2.54 | model |
+| Reference loss flagged (ns), worst temperature | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
-| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 242.2 | 343.5 | 178.1 | retime |
-| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 339.1 | 239.3 | 352.8 | retime |
+| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 247.6 | 348.1 | 181.7 | retime |
+| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 318.2 | 241.2 | 314.5 | retime |
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
-| PD offset against the line (ps) | within 5 | -3.578 | -4.751 | -2.694 | pd |
-| PD offset at its pins (ps) | within 3 | -1.484 | -1.918 | -1.11 | pd |
-| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 516.4 | 318.1 | 639.4 | pd |
-| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.45 | 4.61 | 3.85 | make taps |
-| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 12.43 | 23.65 | 8.66 | make ripple |
+| PD offset against the line (ps) | within 5 | -3.576 | -4.72 | -2.693 | pd |
+| PD offset at its pins (ps) | within 3 | -1.482 | -1.892 | -1.109 | pd |
+| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 521.1 | 318.5 | 641.5 | pd |
+| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.44 | 4.56 | 4.60 | make taps |
+| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 11.92 | 23.00 | 8.18 | make ripple |
+| Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.050 | 0.081 | 0.054 | make line-sweep |
 | Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
 
-The tap-spacing and ripple rows come from `make taps` and `make ripple` (doc/results/sweeps.md), which
-take about two hours of CPU together and so run outside CI; signoff/pending says so. The logic bench's
+The element delay comes from `signoff run signoff/dly_elem.toml` on the same commit. The tap-spacing,
+ripple and DNL rows come from `make taps`, `make ripple` and `make line-sweep` on commit d561d7e
+(doc/results/sweeps.md), which take more than two hours of CPU together and so run outside CI;
+signoff/pending says so. The logic bench's
 listed miss is band_top_fast_replica (signoff/pending). The crossings of the specification's ranges
 are in doc/crossings.md.
 
@@ -156,27 +162,25 @@ and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T
 
 | Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
 |---|---|---|---|---|
-| tt_1v20_27C | 38/39, 305 | 38/39, 5 updates (5) | 3.04, 0.63 | 925 |
-| ss_1v14_125C | 27/28, 216 | 26/27, 4 updates (5) | 4.69, -1.41 | 795 |
-| ff_1v26_m40C | 59/60, 472 | 59/60, 5 updates (5) | -8.87, -0.35 | 1133 |
+| tt_1v20_27C | 40/41, 324 | 40/41, 5 updates (5) | -0.97, -1.92 | 742 |
+| ss_1v14_125C | 28/29, 230 | 28/29, 5 updates (5) | 5.52, -1.14 | 619 |
+| ff_1v26_m40C | 17/18 (band 1), 140 | 17/18 and one 19, 5 updates (5) | -1.88, -0.48 | 906 |
 
 ### The whole loop on transistors
 
 `make loop-full` runs the whole loop on transistors at one corner from the warm start until the replica
-code has been chosen by the monitor on transistors and held four updates. It was run once a corner in
-the previous issue, on the element before it was starved, and not again in this one:
+code has been chosen by the monitor on transistors and held four updates. It was run once a corner on
+the drawn element (extracted, every other block a schematic), on the tree of commit f8abdfc with one
+difference: its detector-offset deck still put 4 fF where it now puts 2 fF on each element output.
+Each ran alone on one core beside other jobs:
 
 | Corner | Locked | r held (updates) | Replica error (ps) | Narrowest pulse (%) | Power (mW) | Settling against the model (%) | ngspice CPU (s) | Wall (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 1 | 396 (19) | 3.31 | 40.4 | 2.74 | 0 | 2054 | 40.3 |
-| ss_1v14_125C | 1 | 132 (20) | 2.18 | 47.3 | 1.75 | 0 | 1620 | 34.7 |
-| ff_1v26_m40C | 1 | 256 (17) | 3.00 | 33.9 | 4.49 | 14.3 | 2678 | 49.7 |
+| tt_1v20_27C | 1 | 324 (18) | -1.28 | 48.7 | 3.23 | 0 | 2856 | 56.3 |
+| ss_1v14_125C | 1 | 228 (20) | -2.11 | 46.2 | 2.70 | 0 | 2365 | 48.8 |
+| ff_1v26_m40C | 1 | 140 (19) | -2.16 | 45.0 | 4.18 | 0 | 3278 | 62.8 |
 
-The power row is the IP's own supply; the logic's power from its routed netlist is not built yet, so
-the 5 mW total is open, as are random jitter and the logic's flow. signoff/pending lists them with every
-other open item.
-
-![Lock transient at tt_1v20_27C, full run on the element before it was starved](doc/img/lock_transient.png)
+![Lock transient at tt_1v20_27C, full run on transistors with the extracted element](doc/img/lock_transient.png)
 
 ### CI time
 

@@ -99,35 +99,39 @@ one core and took 2070 s of CPU and 2132 s of wall time.
 ## Replica line: tap spacing and supply ripple
 
 `make taps` and `make ripple` run the rows tap_spacing and supply_ripple through benches/replica.toml,
-outside CI, because together they take about two hours of CPU (doc/notes/replica-bench-cpu.md). Both
-drive the replica dly_line through ref_buf at the codes that put its tap0-to-tap8 rise at 2.5 ns,
-found by the bench at the corner. These runs used the element as it is now (starved on both sides,
-pin sets on every tap, wiring estimate) with a bias_gen whose pMOS branch (xn4) was 28 um wide, before
-it went to 30 um for the retime bench. That branch sets only the falling edges, which neither figure
-reads. All are schematic runs, `signoff sim -j 1`, three corners at their own temperature.
+outside CI, because together they take about two hours of CPU on the schematic and more on the drawn
+element (doc/notes/replica-bench-cpu.md). Both drive the replica dly_line through ref_buf at the codes
+that put its tap0-to-tap8 rise at 2.5 ns, found by the bench at the corner. The runs below are on the
+drawn element, extracted (commit d561d7e, `signoff sim -j 1`), with every other block a schematic,
+three corners at their own temperature. Their CPU was not recorded, because the machine ran the CI and
+the full loop runs beside them.
 
 Tap spacing, worst |spacing - mean| / mean over the eight bins, 30 fixed-seed mismatch samples each, and
 each bin's error in the run without mismatch (build/sweeps/taps/):
 
-| Corner | Codes (band, r) | Without mismatch (%) | Bins 1 to 8 without mismatch (%) | 30 samples, least and worst (%) | CPU, 30 samples (s) |
-|---|---|---|---|---|---|
-| tt_1v20_27C | 1, 125 | 2.12 | +2.12 -0.06 +0.39 -1.73 +0.55 -1.67 +0.49 -0.07 | 1.17, 4.45 | 1324 |
-| ss_1v14_125C | 0, 361 | 1.38 | +1.36 -0.69 -0.44 -0.44 -0.37 -0.41 -0.39 +1.38 | 0.66, 4.61 | 971 |
-| ff_1v26_m40C | 1, 332 | 1.75 | +1.75 -1.45 -0.04 -0.70 +0.11 -0.72 +0.04 +1.02 | 0.95, 3.85 | 1398 |
+| Corner | Codes (band, r) | Without mismatch (%) | Bins 1 to 8 without mismatch (%) | 30 samples, least and worst (%) |
+|---|---|---|---|---|
+| tt_1v20_27C | 1, 143 | 2.47 | +1.00 -1.05 -0.52 -0.49 -0.42 -0.48 -0.51 +2.47 | 1.73, 4.44 |
+| ss_1v14_125C | 0, 380 | 3.04 | +0.62 -1.41 -0.00 -1.13 +0.04 -1.16 -0.00 +3.04 | 1.68, 4.56 |
+| ff_1v26_m40C | 1, 362 | 3.08 | +1.34 -1.54 -0.80 -0.72 +0.09 -0.73 -0.72 +3.08 | 1.62, 4.60 |
 
-The limit is 8%. Bin 1, from tap0 to tap1, is the longest at every corner: element 1 is driven by
-ref_buf's branch, the others by an element.
+The limit is 8%. On the schematic with the wiring estimate, bin 1 was the longest (+1.4 to +2.1%) and
+the worst samples 3.85 to 4.61%. On the drawn element bin 8, from tap7 to tap8, is the longest. The
+last element drives a dummy gate load in dly_line that was sized to match the schematic element's
+input, and it has not been sized again against the drawn element; that is left for the next change to
+dly_line.
 
 Supply ripple, the last tap's rising edge against the reference source's edge, peak to peak over one
 100 ns period of a 10 mV peak-to-peak 10 MHz sine on the IP's supply, codes held by rep_retime, after 70
 ns of settling; the floor is the same figure over a quiet 100 ns window of the same run
 (build/sweeps/ripple/):
 
-| Corner | Codes (band, r) | Peak to peak (ps) | Floor (ps) | CPU (s) |
-|---|---|---|---|---|
-| tt_1v20_27C | 1, 125 | 12.43 | 0.53 | 1498 |
-| ss_1v14_125C | 0, 362 | 23.65 | 0.83 | 1423 |
-| ff_1v26_m40C | 1, 333 | 8.66 | 0.37 | 1514 |
+| Corner | Codes (band, r) | Peak to peak (ps) | Floor (ps) |
+|---|---|---|---|
+| tt_1v20_27C | 1, 143 | 11.92 | 0.50 |
+| ss_1v14_125C | 0, 380 | 23.00 | 0.83 |
+| ff_1v26_m40C | 1, 362 | 8.18 | 0.32 |
 
-The limit is 30 ps. Before the element was starved, the review of the first loop estimated this figure
+The limit is 30 ps. On the schematic with the wiring estimate the same runs gave 12.43, 23.65 and 8.66 ps.
+Before the element was starved, the review of the first loop estimated this figure
 at about 47 ps at the slow corner, cold, from two line runs at +-5 mV (design review R3-1).
