@@ -39,7 +39,7 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
 a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit d561d7e, on the bench named.
+of commit fdee5c7, on the bench named.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ of commit d561d7e, on the bench named.
 | Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.050 | 0.081 | 0.054 | make line-sweep |
 | Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
 
-The element delay comes from `signoff run signoff/dly_elem.toml` on the same commit. The tap-spacing,
+The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The tap-spacing,
 ripple and DNL rows come from `make taps`, `make ripple` and `make line-sweep` on commit d561d7e
 (doc/results/sweeps.md), which take more than two hours of CPU together and so run outside CI;
 signoff/pending says so. The logic bench's
@@ -184,15 +184,17 @@ Each ran alone on one core beside other jobs:
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 97baad9, beside the project's shared folder, with an empty HOME,
-on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else running: 47 min 51 s of wall time and
-192 min 33 s of user time, exit 0, ending in SIGNOFF OPEN (every failure on the open list, and the three
-faults caught). This is over the budget of 150 minutes of CPU and 45 minutes of wall time on 8 cores;
-the previous issue's run took 111 minutes of user time. The loop bench took 4286 s of wall time over its
-three corners, the model bench 1583 s, the line bench 948 s over nine runs, the pd and retime benches
-835 and 773 s, bias 477 s and refloss 360 s; the faults took 1008 s. The heavier element (starving
-devices, pin sets on every tap, bias_gen in every deck) and the 48-cycle edge deck of the fit account
-for most of the growth. `make taps` and `make ripple` are kept out of CI for the same reason.
+`.ci/run` on a clean clone of commit fdee5c7, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else running: 41 min 31 s of wall time and
+167 min 34 s of user time, exit 0, ending in SIGNOFF OPEN for both configurations (every failure on the
+open list, and the four faults caught). An earlier clean-clone run of commit d561d7e, with the same
+circuits and benches, gave the same figures while other jobs shared the machine. The wall time is within the 45-minute budget, but the user time is over the 150 minutes
+of CPU; the previous issue's run, on the schematic, took 192 min 33 s. The loop bench took 3640 s of
+wall time over its three corners, the model bench 1263 s, the line bench 722 s over nine runs, pd 610 s,
+retime 594 s, refloss 557 s and bias 502 s; the faults took 840 s, and signoff/dly_elem.toml 18 s. The
+extracted element costs about 1.5 times the schematic's simulation time even with its fingers folded
+(doc/notes/extracted-fingers.md), and the cuts in the fit (doc/notes/fit-cpu.md) only partly made up
+for it. `make taps` and `make ripple` are kept out of CI for the same reason.
 
 ## Blocks
 
