@@ -10,10 +10,11 @@ setup: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in ngspice iverilog vvp yosys verilator klayout signoff; do \
+	@for tool in ngspice iverilog vvp yosys verilator klayout openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "ngspice has no Icarus bridge (ivlng.so)"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "FLOW_HOME does not hold the OpenROAD flow scripts"; exit 1; }
 
 # Yosys (read_slang, synth), Icarus and Verilator lint on the logic
 rtl:
@@ -31,7 +32,9 @@ logic:
 signoff: extract
 	bash scripts/signoff_all.sh
 
-test: setup rtl unit logic signoff
+# the project's tests beside sign-off, to keep CI's wall time down
+test: setup rtl logic
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 # the loop in CI's two-run form at one corner: settling run, then the step run on transistors
 loop: setup rtl extract
@@ -40,7 +43,8 @@ loop: setup rtl extract
 # the whole loop on transistors at one corner (35 to 70 minutes), with its lock-transient plot
 loop-full: setup rtl extract
 	signoff sim signoff/dabtap.toml loop_full --corner $(CORNER) --out build/loop-full/$(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/loop-full/$(CORNER)/spec/loop_full/$(CORNER) doc/img/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py build/loop-full/$(CORNER)/spec/loop_full/$(CORNER) build/loop-full/lock_transient_$(CORNER).png \
+	  --label "make loop-full at $(CORNER)"
 
 clean:
 	rm -rf build
@@ -107,3 +111,20 @@ extract: layout
 
 layout-png: layout
 	$(KLAYOUT) -r scripts/plot_layout.py
+
+# the logic through the kit's stock ORFS flow, its timing, power and reset test, in build/flow
+.PHONY: flow
+flow: setup
+	$(PYTHON) flow/run_flow.py --out build/flow
+
+# the datasheet's plots from a signoff run of dabtap.toml (CI's build/signoff/dabtap by default)
+SIGNOFF_RUN ?= build/signoff/dabtap
+RUN_LABEL ?= signoff run in $(SIGNOFF_RUN)
+
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/plot_tuning.py $(SIGNOFF_RUN) doc/img/tuning_curves.png --label "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_lock.py $(SIGNOFF_RUN)/spec/loop/tt_1v20_27C doc/img/lock_transient.png \
+	  --label "loop bench at tt_1v20_27C, $(RUN_LABEL)"
+	$(PYTHON) scripts/plot_jitter.py $(SIGNOFF_RUN)/spec/jitter/ss_1v14_125C/jitter/jitter_sources.json \
+	  doc/img/jitter_sources.png --label "jitter bench at ss_1v14_125C, $(RUN_LABEL)"

@@ -122,7 +122,7 @@ def transistor_run(env, params, name, band, start, stop, override=None):
                          tmax=LOOP_PERIOD / 50, fine_start=fine_start, fine_step=LOOP_PERIOD / 200,
                          slow_step=0.5e-9)
     seconds, _ = run_ngspice(folder, text, "loop")
-    fast_names = [f"v({node})" for node in loopdeck.FAST_NODES] + ["i(vdd)"]
+    fast_names = [f"v({node})" for node in loopdeck.FAST_NODES] + [f"i({name})" for name in loopdeck.SUPPLIES]
     fast_time, fast = waves.read_wrdata(folder / "fast.dat", fast_names)
     slow_time, slow = waves.read_wrdata(folder / "slow.dat", [f"v({node})" for node in loopdeck.SLOW_NODES])
     clock_rises = waves.crossings(fast_time, fast["v(clk_div8)"], env["vdd"] / 2, "rise")
@@ -219,7 +219,7 @@ def two_run(env, params, offsets, edges):
     figures["locked"] = int(summary["locked"] and figures["locked"])
     print("# locked: settling run locked with the replica held four updates, and the step run counted, "
           "corrected and settled with the master within one line LSB of the PD's decision point and T/4 of T")
-    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw"))
+    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw", "power_core_mw", "power_io_mw"))
     print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['settle_updates'], modelled):.2f}")
     print(f"# replica error at r = {replica[0]} (ps, line delay minus T): transistors "
           f"{figures['replica_phase_error_signed_ps']:.2f} (step run), settling run "
@@ -250,7 +250,7 @@ def full_run(env, params):
     print(f"# full run on transistors at {env['corner']} ({env['source']}): warm start band {band} code {start}, "
           f"settling {transistor} updates ({modelled} in the model), replica held {figures['held_updates']} updates "
           f"at r = {replica}")
-    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw"))
+    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw", "power_core_mw", "power_io_mw"))
     print(f"settle_error_pct = {loopmeasure.settle_error_pct(transistor, modelled):.2f}")
     print(f"# replica error at r = {replica} (ps): transistors {figures['replica_phase_error_signed_ps']:.2f}, model "
           f"{linefit.replica_error_ps(params, decoded[-1].replica_band, replica, LOOP_PERIOD):.2f}")

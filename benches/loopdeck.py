@@ -12,6 +12,9 @@ LOGIC_PIN_LOAD = "7.3f"
 LOGIC_OUTPUTS = ([f"cmi{bit}" for bit in range(5, -1, -1)] + ["bmi1", "bmi0", "updi", "lock", "lol", "rep_valid", "cal_fail"]
                  + [f"di{bit}" for bit in range(47, -1, -1)] + [f"bdi{bit}" for bit in range(15, -1, -1)])
 
+# every supply of the IP: the analog top and the logic's output drivers
+SUPPLIES = ["vdd", "vddl"]
+
 # nodes written to the waveform file, in this order
 FAST_NODES = [f"xtop.mt{tap}" for tap in range(9)] + [f"rt{tap}" for tap in range(9)] + ["clk_div8"]
 SLOW_NODES = (["lock", "rep_valid", "cal_fail", "lol", "updi"] + [f"cmi{bit}" for bit in range(5, -1, -1)]
@@ -88,7 +91,7 @@ def deck(header, netlist, root, library, period, stop, reset_until, tmax, fine_s
         "option noinit",
         f"tran {slow_step:.4g} {stop:.6g} 0 {tmax:.4g}",
         "rusage totiter",
-        "wrdata fast.dat " + " ".join(f"v({node})" for node in FAST_NODES) + " i(vdd)",
+        "wrdata fast.dat " + " ".join(f"v({node})" for node in FAST_NODES) + " " + " ".join(f"i({name})" for name in SUPPLIES),
         "linearize",
         "wrdata slow.dat " + " ".join(f"v({node})" for node in SLOW_NODES),
         "quit",

@@ -134,12 +134,27 @@ def held_count(updates):
     return count
 
 
-def supply_power(fast_time, fast, start, vdd):
+def supply_power(fast_time, fast, start, vdd, source="vdd"):
+    """Mean power in watts drawn from one supply source from start on (ngspice's source current is negative)."""
     window = fast_time >= start
     if window.sum() < 10:
         raise WaveError("too few samples for the supply power")
-    current = -np.trapezoid(fast["i(vdd)"][window], fast_time[window]) / (fast_time[window][-1] - fast_time[window][0])
+    name = f"i({source})"
+    if name not in fast:
+        raise WaveError(f"no current of supply {source} in the waveforms")
+    current = -np.trapezoid(fast[name][window], fast_time[window]) / (fast_time[window][-1] - fast_time[window][0])
+    if not np.isfinite(current):
+        raise WaveError(f"supply {source} current is not a number")
     return current * vdd
+
+
+def ip_power(fast_time, fast, start, vdd, sources=("vdd", "vddl")):
+    """{source: watts} for every supply of the IP and their sum under "total"; the sum must be positive."""
+    powers = {source: supply_power(fast_time, fast, start, vdd, source) for source in sources}
+    powers["total"] = sum(powers.values())
+    if not powers["total"] > 0:
+        raise WaveError(f"the supplies deliver no power ({powers['total']:g} W)")
+    return powers
 
 
 def narrowest_pulse(fast_time, fast, start, vdd):
@@ -179,8 +194,13 @@ def window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb,
         "master_error_mean_ps": float(np.mean(master)) * 1e12,
         "master_decision_error_max_ps": float(np.max(np.abs(from_decision))) * 1e12,
         "min_pulse_pct": 100.0 * narrowest_pulse(fast_time, fast, updates[0].time, vdd) / period,
-        "power_mw": supply_power(fast_time, fast, start, vdd) * 1e3,
+        **power_figures(ip_power(fast_time, fast, start, vdd)),
     }
+
+
+def power_figures(powers):
+    """The loop's power figures in mW: every supply together, the analog top's and logic_io's."""
+    return {"power_mw": powers["total"] * 1e3, "power_core_mw": powers["vdd"] * 1e3, "power_io_mw": powers["vddl"] * 1e3}
 
 
 def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, held_updates=4, decision_offset=0.0):

@@ -24,7 +24,7 @@ CELLS = ("dly_elem", "bias_gen", "pd_msff", "pin_dummy", "tap_buf", "ref_buf", "
 # the data edge's distance from the decision point in the settling run
 NEAR_METASTABLE = 1e-12
 SETTLE_BAND = 0.1
-# enough reference cycles for two clk_div8 rising edges from any start state of the divider
+# enough reference cycles for two clk_div8 falling edges from any start state of the divider
 SETTLE_CYCLES = 20
 SETTLE_FINE_STEP = 4e-12
 # Here the clock comes through ref_buf and the data through a kit buffer, whose delays differ by tens of
@@ -249,17 +249,17 @@ def transition(time, values, vdd, start, stop, rising):
     return ends[1] - ends[0]
 
 
-def sample_delay(tap0_rises, clock_rises, period):
-    """Time from a tap0 rise to the clk_div8 rise that samples its decision, at the last, steady, divider edge."""
-    if len(clock_rises) < 2:
-        raise PdBenchError(f"clk_div8 rose {len(clock_rises)} times, two are needed to see it steady")
-    interval = clock_rises[-1] - clock_rises[-2]
+def sample_delay(tap0_rises, clock_edges, period):
+    """Time from a tap0 rise to the clk_div8 edge that samples its decision, at the last, steady, divider edge."""
+    if len(clock_edges) < 2:
+        raise PdBenchError(f"clk_div8 made {len(clock_edges)} sampling edges, two are needed to see it steady")
+    interval = clock_edges[-1] - clock_edges[-2]
     if abs(interval - 8 * period) > 0.01 * period:
-        raise PdBenchError(f"clk_div8 rises {interval * 1e9:.3f} ns apart, not eight periods")
-    before = [edge for edge in tap0_rises if edge < clock_rises[-1]]
+        raise PdBenchError(f"clk_div8 sampling edges {interval * 1e9:.3f} ns apart, not eight periods")
+    before = [edge for edge in tap0_rises if edge < clock_edges[-1]]
     if not before:
-        raise PdBenchError("no tap0 rise precedes the last clk_div8 rise")
-    delay = clock_rises[-1] - before[-1]
+        raise PdBenchError("no tap0 rise precedes the last clk_div8 sampling edge")
+    delay = clock_edges[-1] - before[-1]
     if not 0 < delay < period:
         raise PdBenchError(f"clk_div8 follows tap0 by {delay * 1e12:.1f} ps, outside one period")
     return delay
@@ -285,15 +285,19 @@ class Decision:
 
 
 def decisions(time, waves, vdd, long, points, process):
-    """The two test decisions of the settling run, the tap0 rises and the clk_div8 rises."""
+    """The two test decisions of the settling run, the tap0 rises and the clk_div8 falls.
+
+    The logic samples the detectors on clk_div8's falling edge, so that is the edge the margin is taken
+    against.
+    """
     half = vdd / 2
     q = waves["v(q_pd)"]
     tap0 = crossings(time, waves["v(ck_pd)"], half, "rise")
-    clock = crossings(time, waves["v(clk_div8)"], half, "rise")
+    clock = crossings(time, waves["v(clk_div8)"], half, "fall")
     if clock.size == 0:
-        raise PdBenchError("clk_div8 never rose")
+        raise PdBenchError("clk_div8 never fell")
     clock_slew = transition(time, waves["v(clk_div8)"], vdd, clock[-1] - long.period / 2, clock[-1] + long.period / 4,
-                            True)
+                            False)
     clock_nodes = crossings(time, waves["v(ckpd_line)"], half, "rise")
     data_nodes = crossings(time, waves["v(dpd_line)"], half, "rise")
     found = {}

@@ -335,7 +335,8 @@ give the reviewer's failing case and what the built design does about it.
      - random jitter
      - The bias takes a line of its own in the jitter estimate, and the diodes are one eighth of a
        starving device (2.1 um wide) rather than a narrow device.
-     - ``bias`` bench prints vbn's noise; the jitter estimate is not built yet.
+     - ``bias`` bench prints vbn's noise; the ``jitter`` bench carries vbn and vbp as a common term
+       (R5-6).
    * - R4-6
      - xns at 20/0.13 um alone gives a spacing sigma of 1.4 to 1.5%.
      - tap spacing
@@ -363,3 +364,41 @@ give the reviewer's failing case and what the built design does about it.
        the pull-up's current inside a narrow window (doc/notes/retime-fall-rise-window.md).
      - Scratch line runs (doc/notes/element-starving.md); ``retime`` bench windows; ``loop`` bench
        min_pulse.
+
+Review of the drawn element
+---------------------------
+
+A reading of the drawn element, its extraction, the benches and the logic found R5-1 to R5-13. The
+rows below are the ones fixed with the logic's flow and the jitter estimate. The others are taken in
+the work that follows, which adds their rows here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-6
+     - All sixteen elements take vbn and vbp from one bias_gen, so its noise moves every element of a
+       line at once. An estimate from charge kicks inside the elements alone would leave out the
+       largest source (vbn about 138 uV rms from 1 MHz to 1 GHz at ss).
+     - random jitter
+     - The jitter estimate carries a common term, the last tap's sensitivity to vbn and vbp (both
+       edges, with their correlation) times their noise from bias_gen's ``.noise`` with the sixteen
+       elements' load, beside the per-device terms, and states its band (1 kHz to 500 MHz, with the
+       reason in doc/notes/jitter-estimate.md).
+     - ``jitter`` bench at ss_1v14_125C (row random_jitter); tests/test_jitter.py checks the
+       combination on known answers.
+   * - R5-7
+     - The loop's power was i(vdd) alone, so logic_io's supply was missing, and the logic's power was
+       an estimate (0.6 to 0.9 mW).
+     - power margin
+     - The loop bench sums every supply of the IP (vdd and vddl); the ``flow`` bench gives the routed
+       logic's power from a 500 MHz lock run of the routed netlist, and the goal power_total_mw adds
+       them. The routed logic first drew 2.54 mW, mostly clocking, so its idle registers are now
+       clock gated.
+     - ``loop`` bench (power_mw, power_core_mw, power_io_mw); ``flow`` bench (logic_power_uw); goal
+       power_total_mw.

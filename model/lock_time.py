@@ -31,7 +31,7 @@ def figure_lines(figures):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default=str(ROOT / "model" / "params_synthetic.json"))
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "params_synthetic.json"))
     arguments = parser.parse_args()
 
     try:

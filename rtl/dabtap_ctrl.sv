@@ -4,6 +4,7 @@
 // register block. The reset is released two clocks after rst_n rises. refloss raises a flag at once, since
 // the clock stops with the reference, and the flag gates lock and rep_valid at the outputs. The flag is
 // released through a synchroniser of the same kind, so the first two updates after a return are discarded.
+// The detectors are sampled on the clock's falling edge, half an update before the logic acts on them.
 module dabtap_ctrl #(
     parameter logic        ENABLE      = 1'b1,
     parameter logic        HYST_EN     = 1'b1,
@@ -46,6 +47,26 @@ module dabtap_ctrl #(
 
     dabtap_sync loss_sync (.clk(clk), .hold(refloss || !rst_n), .active(lost));
     assign run = !lost;
+
+    // detector samples
+    // pd_q, hc_q and mon_q settle only about half a reference period before clk_div8 rises, which leaves
+    // no time for the logic behind them, so they are sampled on the falling edge. That edge comes four
+    // reference periods after the codes change, long enough for a decision on the new code.
+    logic pd_sample;
+    logic hc_sample;
+    logic mon_sample;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_sample  <= 1'b0;
+            hc_sample  <= 1'b0;
+            mon_sample <= 1'b0;
+        end else begin
+            pd_sample  <= pd_q;
+            hc_sample  <= hc_q;
+            mon_sample <= mon_q;
+        end
+    end
 
     // registers
     logic        enable;
@@ -133,8 +154,8 @@ module dabtap_ctrl #(
         .warm_start  (warm_start),
         .preset_band (preset_band),
         .preset_code (preset_code),
-        .pd_q        (pd_q),
-        .hc_q        (hc_q),
+        .pd_q        (pd_sample),
+        .hc_q        (hc_sample),
         .locked      (locked),
         .band        (bm),
         .code        (cm),
@@ -174,7 +195,7 @@ module dabtap_ctrl #(
         .rst_n           (core_rst_n),
         .enable          (enable),
         .run             (run),
-        .mon_q           (mon_q),
+        .mon_q           (mon_sample),
         .lock            (holding),
         .cal_fail        (cal_fail),
         .master_band     (bm),

@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// Register block on the synchronous port, mapped as in the logic's register table
+// Register block on the synchronous port, mapped as in the logic's register table. The settings change
+// only on a host write, so they sit on a clock gated by reg_we and draw no clock power in between.
 module dabtap_regs #(
     parameter logic        ENABLE      = 1'b1,
     parameter logic        HYST_EN     = 1'b1,
@@ -75,7 +76,18 @@ module dabtap_regs #(
         endcase
     end
 
+    // read data follows the address by one clock
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reg_rdata <= 16'd0;
+        else        reg_rdata <= read_value;
+    end
+
+    // settings
+    logic write_clk;
+
+    dabtap_clock_gate write_gate (.clk(clk), .enable(reg_we), .gated_clk(write_clk));
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable          <= ENABLE;
             hyst_en         <= HYST_EN;
@@ -87,31 +99,26 @@ module dabtap_regs #(
             override_r      <= 9'd0;
             override_band   <= 2'd0;
             retrim_interval <= RETRIM;
-            reg_rdata       <= 16'd0;
         end else begin
-            // read data follows the address by one clock
-            reg_rdata <= read_value;
-            if (reg_we) begin
-                case (reg_addr)
-                    A_CONTROL: begin
-                        enable     <= reg_wdata[0];
-                        hyst_en    <= reg_wdata[1];
-                        warm_start <= reg_wdata[2];
-                    end
-                    A_HYST:   hyst_limit <= reg_wdata[2:0];
-                    A_PRESET: begin
-                        preset_code <= reg_wdata[5:0];
-                        preset_band <= reg_wdata[9:8];
-                    end
-                    A_OVERRIDE: begin
-                        override_r    <= reg_wdata[8:0];
-                        override_band <= reg_wdata[13:12];
-                        override_en   <= reg_wdata[15];
-                    end
-                    A_RETRIM: retrim_interval <= reg_wdata;
-                    default: ;
-                endcase
-            end
+            case (reg_addr)
+                A_CONTROL: begin
+                    enable     <= reg_wdata[0];
+                    hyst_en    <= reg_wdata[1];
+                    warm_start <= reg_wdata[2];
+                end
+                A_HYST:   hyst_limit <= reg_wdata[2:0];
+                A_PRESET: begin
+                    preset_code <= reg_wdata[5:0];
+                    preset_band <= reg_wdata[9:8];
+                end
+                A_OVERRIDE: begin
+                    override_r    <= reg_wdata[8:0];
+                    override_band <= reg_wdata[13:12];
+                    override_en   <= reg_wdata[15];
+                end
+                A_RETRIM: retrim_interval <= reg_wdata;
+                default: ;
+            endcase
         end
     end
 endmodule

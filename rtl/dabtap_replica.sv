@@ -6,7 +6,8 @@
 // crossing every RETRIM updates, when the master's lock point has moved by a code, and again after any
 // check that moved r, so only the monitor ever moves a held r. Every code change keeps the rep_retime
 // protocol (rd at edge n, upd from n+1 to n+2, next change at n+3 or later) and moves at most SLEW element
-// LSBs within a band.
+// LSBs within a band. Most registers here change only while a search, check or code move runs, so each
+// group sits on its own gated clock, enabled by the branches that assign it.
 module dabtap_replica #(
     parameter logic [8:0] SLEW       = 9'd24,
     parameter logic [8:0] RESET_R    = 9'd0,
@@ -182,7 +183,19 @@ module dabtap_replica #(
     logic        follow_up_n;
     logic [5:0]  follow_count_n;
 
+    // clock enables, raised by every branch that assigns the group
+    logic        target_load;
+    logic        window_load;
+    logic        bracket_load;
+    logic        result_load;
+    logic        sequence_load;
+
     always_comb begin
+        target_load     = 1'b0;
+        window_load     = 1'b0;
+        bracket_load    = 1'b0;
+        result_load     = 1'b0;
+        sequence_load   = 1'b0;
         state_n         = state;
         target_r_n      = target_r;
         target_band_n   = target_band;
@@ -206,6 +219,9 @@ module dabtap_replica #(
         follow_count_n  = follow_count;
 
         if (!enable) begin
+            target_load     = 1'b1;
+            result_load     = 1'b1;
+            sequence_load   = 1'b1;
             state_n         = R_FOLLOW;
             target_r_n      = {master_code, 3'b000};
             target_band_n   = master_band;
@@ -215,14 +231,20 @@ module dabtap_replica #(
             timer_n         = 16'd0;
             follow_up_n     = 1'b0;
         end else if (override_en) begin
+            target_load   = 1'b1;
+            sequence_load = 1'b1;
             state_n       = R_WAIT;
             target_r_n    = (override_r > R_MAX) ? R_MAX : override_r;
             target_band_n = override_band;
         end else begin
-            if (!lock) retry_block_n = 1'b0;
+            if (!lock) begin
+                retry_block_n = 1'b0;
+                sequence_load = retry_block;
+            end
 
             case (state)
                 R_FOLLOW, R_WAIT: begin
+                    target_load = 1'b1;
                     if (state == R_FOLLOW) begin
                         target_r_n    = {master_code, 3'b000};
                         target_band_n = master_band;
@@ -232,10 +254,14 @@ module dabtap_replica #(
                     end
 
                     if (cal_fail) begin
+                        sequence_load = 1'b1;
                         state_n       = R_WAIT;
                         target_r_n    = r;
                         target_band_n = rb;
                     end else if (start) begin
+                        window_load   = 1'b1;
+                        bracket_load  = 1'b1;
+                        sequence_load = 1'b1;
                         window_lo_n = dither_lo;
                         window_hi_n = dither_hi;
                         centre_n    = dither_centre;
@@ -255,6 +281,7 @@ module dabtap_replica #(
 
                     // a failed search is retried after a relock or one re-trim interval
                     if (retry_block && lock && run) begin
+                        sequence_load = 1'b1;
                         timer_n = timer + 16'd1;
                         if (timer_done) begin
                             retry_block_n = 1'b0;
@@ -264,6 +291,13 @@ module dabtap_replica #(
                 end
 
                 R_SEARCH: begin
+                    if (abort || decided) begin
+                        target_load   = 1'b1;
+                        bracket_load  = 1'b1;
+                        result_load   = 1'b1;
+                        sequence_load = 1'b1;
+                    end
+
                     if (abort) begin
                         state_n       = R_WAIT;
                         target_r_n    = r;
@@ -305,6 +339,12 @@ module dabtap_replica #(
                 end
 
                 R_CHECK: begin
+                    if (abort || decided) begin
+                        target_load   = 1'b1;
+                        result_load   = 1'b1;
+                        sequence_load = 1'b1;
+                    end
+
                     if (abort) begin
                         state_n       = R_WAIT;
                         target_r_n    = r;
@@ -336,11 +376,14 @@ module dabtap_replica #(
 
                 R_HELD: begin
                     if (cal_fail || !lock || !run || master_band != held_band) begin
+                        sequence_load = 1'b1;
                         state_n = R_WAIT;
                     end else if (at_target) begin
+                        sequence_load = 1'b1;
                         timer_n = timer + 16'd1;
                         if (follow_up) follow_count_n = follow_count + 6'd1;
                         if (timer_done || drift || follow_done) begin
+                            window_load   = 1'b1;
                             timer_n       = 16'd0;
                             follow_up_n   = 1'b0;
                             state_n       = R_CHECK;
@@ -352,13 +395,34 @@ module dabtap_replica #(
                     end
                 end
 
-                default: state_n = R_WAIT;
+                default: begin
+                    sequence_load = 1'b1;
+                    state_n       = R_WAIT;
+                end
             endcase
         end
     end
 
+    // gated clocks
+    logic target_clk;
+    logic window_clk;
+    logic bracket_clk;
+    logic result_clk;
+    logic sequence_clk;
+    logic block_clk;
+    logic port_clk;
+
+    dabtap_clock_gate target_gate   (.clk(clk), .enable(target_load),   .gated_clk(target_clk));
+    dabtap_clock_gate window_gate   (.clk(clk), .enable(window_load),   .gated_clk(window_clk));
+    dabtap_clock_gate bracket_gate  (.clk(clk), .enable(bracket_load),  .gated_clk(bracket_clk));
+    dabtap_clock_gate result_gate   (.clk(clk), .enable(result_load),   .gated_clk(result_clk));
+    dabtap_clock_gate sequence_gate (.clk(clk), .enable(sequence_load), .gated_clk(sequence_clk));
+
+    // Block sums clear on every edge outside R_HELD, so they are already zero whenever their clock stops.
+    dabtap_clock_gate block_gate (.clk(clk), .enable(state == R_HELD), .gated_clk(block_clk));
+
     // block sums while held
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge block_clk or negedge rst_n) begin
         if (!rst_n) begin
             block_count    <= 4'd0;
             block_sum      <= 10'd0;
@@ -381,6 +445,9 @@ module dabtap_replica #(
     logic loading;
 
     assign loading = (phase == 2'd0) && (r != target_r_n || rb != target_band_n);
+
+    // upd is low whenever phase is 0, so the port holds still until the next load
+    dabtap_clock_gate port_gate (.clk(clk), .enable(loading || phase != 2'd0), .gated_clk(port_clk));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -411,7 +478,7 @@ module dabtap_replica #(
             step_r = target_r_n;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge port_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= 2'd0;
             r     <= RESET_R;
@@ -433,51 +500,75 @@ module dabtap_replica #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge target_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= R_FOLLOW;
-            target_r      <= RESET_R;
-            target_band   <= RESET_BAND;
+            target_r    <= RESET_R;
+            target_band <= RESET_BAND;
+        end else begin
+            target_r    <= target_r_n;
+            target_band <= target_band_n;
+        end
+    end
+
+    always_ff @(posedge window_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_lo <= 9'd0;
+            window_hi <= 9'd0;
+            centre    <= 7'd0;
+        end else begin
+            window_lo <= window_lo_n;
+            window_hi <= window_hi_n;
+            centre    <= centre_n;
+        end
+    end
+
+    always_ff @(posedge bracket_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            known_high <= 9'd0;
+            known_low  <= 9'd0;
+            have_high  <= 1'b0;
+            have_low   <= 1'b0;
+        end else begin
+            known_high <= known_high_n;
+            known_low  <= known_low_n;
+            have_high  <= have_high_n;
+            have_low   <= have_low_n;
+        end
+    end
+
+    always_ff @(posedge result_clk or negedge rst_n) begin
+        if (!rst_n) begin
             have_result   <= 1'b0;
             held_r        <= 9'd0;
             held_band     <= 2'd0;
             held_centre   <= 7'd0;
-            retry_block   <= 1'b0;
-            timer         <= 16'd0;
-            window_lo     <= 9'd0;
-            window_hi     <= 9'd0;
-            centre        <= 7'd0;
-            known_high    <= 9'd0;
-            known_low     <= 9'd0;
-            have_high     <= 1'b0;
-            have_low      <= 1'b0;
-            check_phase   <= C_FIRST;
             search_failed <= 1'b0;
             sign          <= 1'b0;
-            follow_up     <= 1'b0;
-            follow_count  <= 6'd0;
         end else begin
-            state         <= state_n;
-            target_r      <= target_r_n;
-            target_band   <= target_band_n;
             have_result   <= have_result_n;
             held_r        <= held_r_n;
             held_band     <= held_band_n;
             held_centre   <= held_centre_n;
-            retry_block   <= retry_block_n;
-            timer         <= timer_n;
-            window_lo     <= window_lo_n;
-            window_hi     <= window_hi_n;
-            centre        <= centre_n;
-            known_high    <= known_high_n;
-            known_low     <= known_low_n;
-            have_high     <= have_high_n;
-            have_low      <= have_low_n;
-            check_phase   <= check_phase_n;
             search_failed <= search_failed_n;
             sign          <= sign_n;
-            follow_up     <= follow_up_n;
-            follow_count  <= follow_count_n;
+        end
+    end
+
+    always_ff @(posedge sequence_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= R_FOLLOW;
+            check_phase  <= C_FIRST;
+            retry_block  <= 1'b0;
+            timer        <= 16'd0;
+            follow_up    <= 1'b0;
+            follow_count <= 6'd0;
+        end else begin
+            state        <= state_n;
+            check_phase  <= check_phase_n;
+            retry_block  <= retry_block_n;
+            timer        <= timer_n;
+            follow_up    <= follow_up_n;
+            follow_count <= follow_count_n;
         end
     end
 endmodule

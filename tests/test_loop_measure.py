@@ -53,7 +53,7 @@ def line_taps(fast, prefix, tap0, delay, stop):
         fast[f"v({prefix}{tap})"] = edges_waveform(tap0 + tap * delay / 8, stop, PERIOD / 2)[1]
 
 
-def synthetic_run(replica_error, master_errors, cycles=96, current=-2e-3, codes=None, master_delay=None):
+def synthetic_run(replica_error, master_errors, cycles=96, current=-2e-3, codes=None, master_delay=None, io_current=-0.25e-3):
     """Taps of both lines over a run with clk_div8 every eight cycles."""
     tap0 = np.arange(1, cycles) * PERIOD + 0.1e-9
     stop = (cycles + 2) * PERIOD
@@ -64,6 +64,7 @@ def synthetic_run(replica_error, master_errors, cycles=96, current=-2e-3, codes=
     line_taps(fast, "xtop.mt", tap0, master_delay, stop)
     line_taps(fast, "rt", tap0, PERIOD + replica_error, stop)
     fast["i(vdd)"] = np.full_like(time, current)
+    fast["i(vddl)"] = np.full_like(time, io_current)
     clock = np.arange(0, cycles, 8) * PERIOD + 1.1e-9
     if codes:
         clock = clock[:len(codes)]
@@ -130,7 +131,10 @@ def test_loop_figures_on_a_known_run():
     assert figures["master_error_max_ps"] == pytest.approx(9, abs=1.5)
     # five clean edges an update: three at -8 ps and two at +9 ps
     assert figures["master_error_mean_ps"] == pytest.approx(-1.2, abs=0.3)
-    assert figures["power_mw"] == pytest.approx(2.4, rel=1e-3)
+    # 2 mA from the analog top and 0.25 mA from logic_io at 1.2 V
+    assert figures["power_mw"] == pytest.approx(2.7, rel=1e-3)
+    assert figures["power_core_mw"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["power_io_mw"] == pytest.approx(0.3, rel=1e-3)
     assert figures["min_pulse_pct"] == pytest.approx(50, abs=1)
 
 
@@ -222,3 +226,20 @@ def test_step_run_with_the_replica_elsewhere_is_no_lock():
     time, fast, updates, clock = synthetic_run(0, [0], cycles=8 * len(STEP_CODES) + 2, codes=STEP_CODES)
     figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=250)
     assert not figures["replica_held"] and figures["locked"] == 0
+
+
+def test_power_counts_every_supply_and_needs_each():
+    time, fast, updates, clock = synthetic_run(0, [0], io_current=-1e-3)
+    powers = loopmeasure.ip_power(time, fast, 0, VDD)
+    assert powers["total"] == pytest.approx(3.6e-3, rel=1e-3)
+    swapped = dict(fast, **{"i(vdd)": fast["i(vddl)"], "i(vddl)": fast["i(vdd)"]})
+    assert loopmeasure.ip_power(time, swapped, 0, VDD)["vddl"] == pytest.approx(2.4e-3, rel=1e-3)
+    del fast["i(vddl)"]
+    with pytest.raises(WaveError):
+        loopmeasure.ip_power(time, fast, 0, VDD)
+
+
+def test_power_fails_when_no_supply_delivers():
+    time, fast, updates, clock = synthetic_run(0, [0], current=1e-3, io_current=0.0)
+    with pytest.raises(WaveError):
+        loopmeasure.ip_power(time, fast, 0, VDD)

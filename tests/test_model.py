@@ -281,7 +281,7 @@ def test_settling_counts_from_the_last_excursion():
 
 # loader
 def test_synthetic_file_loads():
-    params = load_params(Path(__file__).resolve().parents[1] / "model" / "params_synthetic.json")
+    params = load_params(Path(__file__).resolve().parents[1] / "tests" / "cases" / "params_synthetic.json")
     assert params.source == "synthetic"
     assert len(params.d0_s) == 4 and all(len(w) == 6 for w in params.w_s)
 

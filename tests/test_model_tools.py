@@ -100,7 +100,7 @@ def test_warm_preset_is_eight_codes_below_the_500_mhz_lock():
     from model.cosim import warm_parameters
     from model.params import params_from_dict
 
-    synthetic = load_params(ROOT / "model" / "params_synthetic.json")
+    synthetic = load_params(ROOT / "tests" / "cases" / "params_synthetic.json")
     assert warm_parameters(synthetic) == {"WARM_START": 1, "PRESET_BAND": 0, "PRESET_CODE": 32}
 
     # band 0 too short for 2 ns: the preset goes to band 1
@@ -122,7 +122,7 @@ def test_warm_preset_follows_the_offset():
     from model import load_params, lock_code
     from model.cosim import warm_parameters
 
-    synthetic = load_params(ROOT / "model" / "params_synthetic.json")
+    synthetic = load_params(ROOT / "tests" / "cases" / "params_synthetic.json")
     lock = lock_code(synthetic, 0, 2e-9)
     assert warm_parameters(synthetic, 6) == {"WARM_START": 1, "PRESET_BAND": 0, "PRESET_CODE": lock - 6}
     assert warm_parameters(synthetic, lock) == {"WARM_START": 1, "PRESET_BAND": 0, "PRESET_CODE": 0}
@@ -156,7 +156,7 @@ def test_run_cases_passes_the_warm_offset(tmp_path, monkeypatch):
 
     runner = FakeRunner()
     monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda simulator: runner)
-    params = ROOT / "model" / "params_synthetic.json"
+    params = ROOT / "tests" / "cases" / "params_synthetic.json"
     results = run_cases(tmp_path, params, ("cold_start_400", "warm_start_500"), warm_offset=6)
 
     assert sorted(results) == [("cold_start_400", True), ("warm_start_500", True)]

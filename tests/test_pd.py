@@ -358,6 +358,8 @@ def test_sample_delay_needs_a_steady_divider():
         pd.sample_delay(tap0, [1.2e-9 + 2 * period, 1.2e-9 + 9 * period], period)
     with pytest.raises(PdBenchError, match="two are needed"):
         pd.sample_delay(tap0, [1.2e-9], period)
+    with pytest.raises(PdBenchError, match="no tap0 rise"):
+        pd.sample_delay(tap0[15:], [1.2e-9 + 2 * period, 1.2e-9 + 10 * period], period)
 
 
 def decision(rising, settle, setup):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from cocotb import start_soon
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Event, FallingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 from model import (LoopModel, decode_replica_word, encode_replica_word, load_params, master_delay,
                    replica_delay)
@@ -24,7 +24,7 @@ def as_int(value):
 
 
 def params_path():
-    return Path(os.environ.get("DABTAP_PARAMS", ROOT / "model" / "params_synthetic.json"))
+    return Path(os.environ.get("DABTAP_PARAMS", ROOT / "tests" / "cases" / "params_synthetic.json"))
 
 
 def record_figures(**figures):
@@ -90,7 +90,9 @@ class LoopBench:
 
     async def _loop(self):
         while True:
-            await FallingEdge(self.dut.clk)
+            # the logic samples the detectors on the falling edge, so they are set a quarter update ahead
+            await RisingEdge(self.dut.clk)
+            await Timer(round(self.model.period * 2e12), unit="ps")
             record = self._sample()
             if record is None:
                 continue

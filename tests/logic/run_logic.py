@@ -80,7 +80,7 @@ def figure_lines(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default=str(ROOT / "model" / "params_synthetic.json"),
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "params_synthetic.json"),
                         help="line parameters for the model (JSON)")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     parser.add_argument("--work", help="build folder to keep (default: a temporary one)")

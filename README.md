@@ -28,7 +28,8 @@ sides from bias_gen, whose currents do not follow the supply, so the starved par
 with supply while the rest shrinks, and the line moves less than 1.2% for 1% of supply. Every tap of
 both lines carries the same pin set, so the bins and the detectors see equal loads. Every detector is clocked by its own
 line's tap0, which is a tap buffer on the line input, so the taps and the clock share one buffer delay.
-The logic runs at the reference divided by eight. It sweeps the bands upward from the shortest delay,
+The logic runs at the reference divided by eight and samples the detectors on that clock's falling edge,
+half an update after it moves the codes. It sweeps the bands upward from the shortest delay,
 tracks by one code per update, sets lock after HYST_LIMIT dither verifications (D1 == D3), then
 searches the replica code with the monitor around the dither centre and holds it.
 
@@ -213,9 +214,11 @@ for it. `make taps` and `make ripple` are kept out of CI for the same reason.
 | refloss_det | circuits/refloss_det.spice | schematic | reference-loss detector (cap_cmim charged through rhigh) |
 | logic_io | circuits/logic_io.spice | schematic | kit buffers standing for the routed logic's output drivers |
 | dabtap_top | circuits/dabtap_top.spice | schematic | the analog top (level above) |
-| dabtap_ctrl | rtl/*.sv | RTL | the logic; its register map is in rtl/README.md |
+| dabtap_ctrl | rtl/*.sv | RTL | the logic; its register map is in doc/datasheet.md |
 | model | model/ | | the sampled loop model, which drives the logic under cocotb |
 | settling run | benches/settle_tb.sv, benches/settle.py | | behavioural line, divider, detectors and replica latches around the logic's RTL in Icarus |
+| flow | flow/ | routed | the kit's stock OpenROAD flow on dabtap_ctrl, its timing at the slow and fast Liberty corners, its power and the reset test on the routed netlist (flow/run_flow.py) |
+| jitter estimate | benches/jitter.py | | impulse sensitivity from charge kicks and bias steps, device noise from .noise, combined at the replica's last tap |
 
 Design notes and failures met on the way are in doc/notes/, and the review table is in
 doc/design_review.rst.
@@ -223,8 +226,9 @@ doc/design_review.rst.
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, Yosys with read_slang, Verilator, KLayout with its Python module, and
-the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+bridge (ivlng), Icarus Verilog, Yosys with read_slang, Verilator, KLayout with its Python module,
+OpenROAD, the IHP SG13G2 kit under PDK_ROOT and the OpenROAD flow scripts under FLOW_HOME. The
+datasheet is doc/datasheet.md. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failure is on the open list in signoff/pending.
 
 `make test` is what CI runs: the set-up (Python packages from requirements.txt), the logic checks, the
@@ -245,6 +249,8 @@ make pd-mismatch                   # the pd bench over ten mismatch samples at t
 make taps                          # tap spacing of the replica line, 30 mismatch samples at each corner
 make ripple                        # the replica's last tap under 10 mV of 10 MHz supply ripple, each corner
 make crossings                     # each block's shortest bench at the crossings, and doc/crossings.md
+make flow                          # the logic through the OpenROAD flow, with its timing, power and reset test
+make plots                         # the datasheet's plots from a signoff run (SIGNOFF_RUN, RUN_LABEL)
 ```
 
 The benches are listed in signoff/dabtap.toml; `signoff sim signoff/dabtap.toml BENCH --corner NAME`

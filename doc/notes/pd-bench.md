@@ -47,20 +47,23 @@ carries the same load with MON and the HC dummy, div_ck drives tspc_div8 with a 
 clk_div8, and rl_ck drives refloss_det. Tap8 comes from a data tap as above. The same bisection
 first finds PD's decision points in this deck, after a 0 and after a 1. A final run then places
 the data 1 ps past each point, so q leaves a clean 0 for a near-metastable 1 and a clean 1 for a
-near-metastable 0, and runs 20 cycles so that clk_div8 rises twice, eight periods apart.
+near-metastable 0, and runs 20 cycles so that clk_div8 falls twice, eight periods apart.
 
 For each of the two decisions the margin is
 
-    margin = (clk_div8 rise - tap0 rise before it) - setup - (q within 10% of its rail - tap0 rise)
+    margin = (clk_div8 fall - tap0 rise before it) - setup - (q within 10% of its rail - tap0 rise)
 
-and settle_margin_ps is the worse of the two. The divider runs at a fixed phase to the reference,
+and settle_margin_ps is the worse of the two. The logic samples the detectors on clk_div8's falling
+edge (doc/notes/flow-detector-inputs.md), which comes about 0.1 ns after where the rise would at
+every corner, because the divider's last stage falls more slowly than it rises. The divider runs at a fixed phase to the reference,
 so we take the sampling delay from the last steady clk_div8 edge and the settling from the test
 cycle. If q is not within 10% of its rail at the next tap0 rise, the margin uses that instant and
 is a bound.
 
 The setup time comes from the kit's Liberty, setup_rising of D against CLK. We take the worse of
 sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, the two flip-flops with asynchronous reset that synthesis can
-pick for the logic. The table is read at the measured 20-80% slews of pd_q and clk_div8. The slow
+pick for the logic (a falling-edge flip-flop is one of them behind an inverter). The table is read at
+the measured 20-80% slews of pd_q and of clk_div8's fall. The slow
 corner uses the slow Liberty (1.08 V, 125 C), the typical corner the typical one (1.20 V, 25 C)
 and the fast corner the fast one (1.32 V, -40 C), also at the crossings, where the Liberty's
 temperature is not the run's. The margin leaves out the logic's input buffer and its clock tree,
@@ -78,6 +81,11 @@ configuration) on one core.
 | ss_1v14_125C | -40 C | -13.01 | -4.19 | 8.83 | 215 | 357 |
 | ff_1v26_m40C | -40 C | -8.74 | -2.64 | 6.10 | 619 | 178 |
 | ff_1v26_m40C | 125 C | -10.37 | -2.66 | 7.71 | 584 | 193 |
+
+The table above took the margin at clk_div8's rise. Against the fall, which the logic now samples on,
+`signoff sim signoff/dabtap.toml pd` at each corner (extracted dly_elem, every other cell a schematic,
+on the tree after commit 14cdc5d) gives settle_margin_ps of 593.1 at tt, 423.1 at ss and 690.7 at ff,
+where the CI run of commit fdee5c7 gave 521.1, 318.5 and 641.5 at the rise.
 
 These runs bisected from +-30 ps in ten steps. The wider bracket tries the same leads with one
 step more, so it gives the same offsets (checked at ss_1v14_125C, 125 C).

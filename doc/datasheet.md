@@ -1,0 +1,125 @@
+# dabtap datasheet
+
+dabtap is an all-digital delay-locked loop that gives the time-to-digital converter of a pulsed-ranging
+receiver nine taps spaced one eighth of a reference period apart, for a reference from 400 to 600 MHz,
+on IHP SG13G2 at 1.2 V. A bang-bang loop locks an eight-element master delay line to the reference. A
+replica line, built from the same element and loaded alike, carries the converter's taps. The logic
+reads the lock point from the master code's dither and holds the replica at the code between the two
+dither values, so the converter's bins stay still while the master dithers (digitally controlled dither
+cancellation). The replica resolves an eighth of a master code, because its elements may take two
+adjacent codes (r = 8c + k, with k elements at c + 1).
+
+```
+ ref_in --[ref_buf]--+--> master line (8 elements) --tap0, tap3, tap8--> PD, HC --> pd_q, hc_q ---+
+                     +--> replica line (8 elements) --rt0..rt8--> converter                         |
+                     |      ^ codes through rep_retime   --tap0, tap8--> MON --> mon_q ------------+
+                     +--> tspc_div8 --clk_div8--> dabtap_ctrl (logic) <-----------------------------+
+                     +--> refloss_det --refloss--> dabtap_ctrl      | codes, flags, register port
+ bias_gen --vbn, vbp--> every element of both lines
+```
+
+Each element is a pair of inverters with a 6-bit binary bank and a 2-bit band bank of MIM capacitors on
+the node between them, switched by nMOS devices. The first inverter is starved on both edges from
+bias_gen, whose currents do not follow the supply, so the line moves by less than 1.2% for 1% of supply.
+The logic runs at the reference divided by eight (clk_div8).
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| ref_in | input | 0 to vdd, CMOS | Reference clock, 400 to 600 MHz, duty cycle 50%. Every bench drives it through 100 ohm with 50 ps edges. |
+| rt0 ... rt8 | output | 0 to vdd | Replica taps. Bin k lies between the rising edges of rt(k-1) and rtk. Each tap was benched with 13.1 fF (two kit flip-flop inputs and 10 fF of wire). |
+| clk_div8 | output | 0 to vdd | The reference divided by eight, from its falling edge. The logic and the register port run on it. |
+| rst_n | input | 0 to vddl | Reset, active low, asserted asynchronously and released on the second clk_div8 edge after it rises. |
+| reg_we, reg_addr[3:0], reg_wdata[15:0] | input | 0 to vddl | Register port, synchronous to clk_div8. |
+| reg_rdata[15:0] | output | 0 to vddl | Read data, one clk_div8 cycle after the address. |
+| lock | output | 0 to vddl | Master locked (see Flags). |
+| rep_valid | output | 0 to vddl | Replica held at its chosen code while locked: the converter's bins are valid. |
+| lol | output | 0 to vddl | Loss of lock seen since the last STATUS read. |
+| cal_fail | output | 0 to vddl | The reference lies outside the line's range at this die and corner. Sticky until reset. |
+| vdd, vss | supply | 1.2 V | Lines, bias, detectors, divider, retiming and loss detector. |
+| vddl | supply | 1.2 V | The logic and its output drivers, kept apart from vdd so that the logic's switching stays off the lines. |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd, vddl | 1.14 | 1.20 | 1.26 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference frequency | 400 | | 600 | MHz |
+| Reference source impedance (as benched) | | 100 | | ohm |
+| Reference edge, 10 to 90% (as benched) | | 50 | | ps |
+| Load on each replica tap (as benched) | | 13.1 | | fF |
+
+The corners judged are tt_1v20_27C, ss_1v14_125C (slow transistors, worst-case passives) and
+ff_1v26_m40C (fast transistors, best-case passives). The line, bias and loss-detector benches also run
+each corner at -40, 27 and 125 C.
+
+## Start-up and lock
+
+The reset should be held low until the supply has settled and bias_gen has started. The bias bench
+measures its start-up after a 100 ns supply ramp (see Results), and a hold of 1 us after vdd is within
+its range covers it with margin.
+
+After reset the logic sweeps from band 0 code 0, the shortest delay, upward one code per update. It
+ignores "too long" readings, which a line shorter than half a period also gives, until the first "too
+short". At code 63 it moves up a band and sweeps on. From the first "too short" it tracks by one code
+per update. Lock is set after HYST_LIMIT dither verifications in a row, where a verification is D1 == D3
+over the last three (band, code) pairs. The two-value pattern (A, B, A, B) verifies at every update and
+the three-value pattern (A, X, B, X) at every other update, while a ramp never does.
+
+With lock set, the logic searches the replica code with the monitor around the dither centre, over
+8(min(A, B) - 2) to 8(max(A, B) + 2). It waits two updates after each probe, holds r where the
+monitor's sign turns, and raises rep_valid. The held r moves only by a stepping re-trim (see Registers).
+A start from a known code (warm start) writes CONTROL with enable low, then PRESET, then CONTROL with
+enable and warm start.
+
+The HC detector reads the master's tap3 against tap0 and is high only when the line is longer than
+4T/3. A reading in the sweep means a harmonic lock is near, and raises cal_fail.
+
+Reference loss is flagged asynchronously by refloss_det, because clk_div8 stops with the reference. The
+flag gates lock and rep_valid at once, the codes are frozen, and on the reference's return the logic
+discards two updates, re-verifies the dither, and re-searches r if the centre has moved by more than two
+codes.
+
+## Registers
+
+The register port is synchronous to clk_div8. A write takes effect on the edge that samples reg_we, and
+read data follows the address by one clock. The port works while the reference runs.
+
+| Address | Register | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | read/write | [0] enable, [1] hyst_en, [2] warm start | parameters ENABLE, HYST_EN, WARM_START (1, 1, 0) |
+| 0x1 | HYST_LIMIT | read/write | [2:0] verifications in a row for lock (0 counts as 1, and so does hyst_en = 0). lol follows HYST_LIMIT + 1 updates in a row without the pattern. | parameter HYST_LIMIT (3) |
+| 0x2 | PRESET | read/write | [5:0] code, [9:8] band, taken by a warm start when enable rises | parameters PRESET_CODE, PRESET_BAND (0, 0) |
+| 0x3 | OVERRIDE | read/write | [8:0] r, [13:12] band, [15] enable (holds rep_valid low) | 0 |
+| 0x4 | RETRIM | read/write | [15:0] updates between periodic replica re-trims, 0 turns them off | parameter RETRIM (256) |
+| 0x8 | STATUS | read, clears | [0] lock, [1] rep_valid, [2] lol, [3] refloss seen, [4] cal_fail, [5] search failed, [7:6] master band, [13:8] master code, [15:14] sequencer state (0 idle, 1 sweep, 2 track, 3 fail). Every clock edge with this address and reg_we low is a read and clears lol and refloss seen. | 0 |
+| 0x9 | REPLICA | read | [8:0] r, [10:9] replica band, [13:11] replica state (0 follow, 1 wait, 2 search, 3 check, 4 held), [14] monitor sign at r | 0 (warm start: 8 x PRESET_CODE in PRESET_BAND) |
+| 0xA | DITHER | read | [5:0] A (lowest code of the pattern), [11:6] B (highest), [13:12] band | 0 |
+| others | | read | 0 | |
+
+### Flags
+
+| Flag | Set | Cleared |
+|---|---|---|
+| lock | HYST_LIMIT verifications in a row (D1 == D3) in TRACK | at once by refloss, on the update that restarts the sweep, moves the master's band or enters cal_fail, and by lol |
+| rep_valid | replica held at its crossing while lock is high | with lock, on a master band move, and while a search or re-trim probes |
+| lol | lock lost after HYST_LIMIT + 1 updates in a row without the pattern | a STATUS read or enable = 0 |
+| cal_fail | HC in SWEEP, the sweep or a "too short" at band 3 code 63, or "too long" at band 0 code 0 in a TRACK that has locked or came from a warm start | reset only. enable = 0 does not clear it, and the codes stay frozen until rst_n. |
+
+We count lol from HYST_LIMIT + 1 because a three-value dither (A, X, B, X) verifies only at every other
+update. With HYST_LIMIT = 1 a count of HYST_LIMIT would lose lock on a healthy three-value pattern.
+
+### Replica re-trims
+
+A held r is moved only by a stepping check, which reads the monitor at r and walks one element LSB at a
+time until the sign changes. A check starts every RETRIM updates, when the master's code averaged over 16
+updates has moved by one code since the hold, and 64 updates after any check that moved r. The last rule
+ends a drift with a check made after the drift has stopped. With RETRIM = 0 only the last two remain.
+rep_valid is low while a check runs.
+
+A warm start writes CONTROL with enable low, then PRESET, then CONTROL with enable and warm start. Any
+preset code is allowed. The band-edge tests are inequalities, so a preset below code 2 or above 61 climbs
+back into range or leaves the band at its first decision that points outward.
+
