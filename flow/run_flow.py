@@ -166,7 +166,11 @@ def orfs(work):
         raise FlowError("FLOW_HOME does not hold the ORFS Makefile")
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
                f"DABTAP_ROOT={ROOT}", f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
-    run(command, work / "orfs.log")
+    # A make above us (CI's make -j2) would hand its job slots down, and the flow's Makefile races under
+    # -j (2_floorplan.sdc before 2_1_floorplan.sdc), so the flow starts with none of make's settings.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    run(command, work / "orfs.log", env=env)
     stage = f"{PLATFORM}/{DESIGN}/base"
     results = work / "results" / stage
     for name in ("6_final.odb", "6_final.v", "6_final.spef"):
