@@ -402,3 +402,10 @@ the work that follows, which adds their rows here.
        clock gated.
      - ``loop`` bench (power_mw, power_core_mw, power_io_mw); ``flow`` bench (logic_power_uw); goal
        power_total_mw.
+
+The logic's flow found that pd_q, hc_q and mon_q reached the next-state logic 0.5 ns before the
+clock edge at ss, so the logic now samples them on clk_div8's falling edge and gates the clocks of its
+idle registers (doc/notes/flow-detector-inputs.md, doc/notes/logic-clock-gating.md). Both change how
+the logic meets the analog side, and neither has had a review of its own yet. The loop bench ran on
+the changed logic at every corner in the CI run of commit 979bf06 and locked with the same dither and
+replica codes as before.

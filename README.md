@@ -40,7 +40,8 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
 a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit fdee5c7, on the bench named.
+of commit 979bf06, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
+user of the IP.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -53,9 +54,11 @@ of commit fdee5c7, on the bench named.
 | bias_gen saturation margin, least over temperature (mV) | at least 0 | 284.5 | 151.3 | 408.5 | bias |
 | Starving current's supply sensitivity, worst temperature (%/%) | at most 0.3 | 0.1217 | 0.1359 | 0.1145 | bias |
 | Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.968 | 5.52 | 1.88 | loop |
+| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.968 | 5.52 | 1.828 | loop |
 | Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.45 | 46.25 | 45.52 | loop |
-| Loop supply power, locked (mW), step run | at most 5 with the logic | 3.227 | - | - | loop |
+| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.228 | 2.706 | 4.183 | loop |
+| Logic power, routed netlist, 500 MHz lock run, typical Liberty (mW) | at most 5 with the loop | 1.051 | | | flow |
+| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.279 | | | signoff |
 | Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
 | Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 2.0 | 1.4 | 2.54 | model |
 | Reference loss flagged (ns), worst temperature | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
@@ -65,11 +68,14 @@ of commit fdee5c7, on the bench named.
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
 | PD offset against the line (ps) | within 5 | -3.576 | -4.72 | -2.693 | pd |
 | PD offset at its pins (ps) | within 3 | -1.482 | -1.892 | -1.109 | pd |
-| pd_q settled before the logic samples it, 600 MHz (ps) | at least 0 | 521.1 | 318.5 | 641.5 | pd |
+| pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 593.1 | 423.1 | 690.7 | pd |
+| Random jitter added at the replica's last tap, estimate (ps rms) | at most 2 | | 1.481 | | jitter |
 | Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.44 | 4.56 | 4.60 | make taps |
 | Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 11.92 | 23.00 | 8.18 | make ripple |
 | Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.050 | 0.081 | 0.054 | make line-sweep |
 | Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
+| Routed logic: setup slack slow, fast; hold slack slow, fast (ns) | at least 0 | 0, 0; 0.081, 0.032 | | | flow |
+| Routed logic: derate (%), route and antenna violations, unknown outputs after reset | 5, 0, 0 | 5, 0, 0 | | | flow |
 
 The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The tap-spacing,
 ripple and DNL rows come from `make taps`, `make ripple` and `make line-sweep` on commit d561d7e
@@ -143,7 +149,7 @@ commit 97baad9; both are schematic, the sign of "now" is that of the delay chang
 mechanism, and the attempts before it, are in doc/notes/element-starving.md, and the review of the
 change in doc/design_review.rst. bias_gen draws about 0.2 to 0.4 mW, and its vbn noise is 102 to 205 uV
 rms from 1 kHz to 1 GHz (`signoff sim signoff/dabtap.toml bias` at the three corners and their three
-temperatures, schematic); no jitter estimate has weighed it yet.
+temperatures, schematic). The jitter estimate below carries that noise as a common term.
 
 ### The loop in two runs
 
@@ -163,9 +169,15 @@ and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T
 
 | Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
 |---|---|---|---|---|
-| tt_1v20_27C | 40/41, 324 | 40/41, 5 updates (5) | -0.97, -1.92 | 742 |
-| ss_1v14_125C | 28/29, 230 | 28/29, 5 updates (5) | 5.52, -1.14 | 619 |
-| ff_1v26_m40C | 17/18 (band 1), 140 | 17/18 and one 19, 5 updates (5) | -1.88, -0.48 | 906 |
+| tt_1v20_27C | 40/41, 324 | 40/41, 5 updates (5) | -0.97, -1.92 | 1496 |
+| ss_1v14_125C | 28/29, 230 | 28/29, 5 updates (5) | 5.52, -1.14 | 1246 |
+| ff_1v26_m40C | 17/18 (band 1), 140 | 17/18, 5 updates (5) | -1.83, -0.48 | 1763 |
+
+The step runs' CPU is that of the CI run of commit 979bf06 on this machine (Intel Xeon at 2.0 GHz,
+with every bench of the run sharing its eight cores), which takes about twice the CPU of the machine
+that gave 742, 619 and 906 s in the CI run of commit fdee5c7.
+
+![Lock transient at tt_1v20_27C, loop bench in the CI run of commit 979bf06](doc/img/lock_transient.png)
 
 ### The whole loop on transistors
 
@@ -181,21 +193,98 @@ Each ran alone on one core beside other jobs:
 | ss_1v14_125C | 1 | 228 (20) | -2.11 | 46.2 | 2.70 | 0 | 2365 | 48.8 |
 | ff_1v26_m40C | 1 | 140 (19) | -2.16 | 45.0 | 4.18 | 0 | 3278 | 62.8 |
 
-![Lock transient at tt_1v20_27C, full run on transistors with the extracted element](doc/img/lock_transient.png)
+
+### The logic on the kit's flow
+
+`flow/run_flow.py` takes dabtap_ctrl through the kit's stock OpenROAD flow (platform ihp-sg13g2,
+corners slow and fast, a 5% derate early and late) and then times the routed database with the flow's
+RC extraction at the slow and at the fast Liberty corner, one at a time. The clock is clk_div8 at the
+fastest reference (13.333 ns), and the input and output delays in flow/dabtap_ctrl.sdc come from the
+pd and retime benches at their worst corner, each with its figure named beside it. The bench then runs
+the logic bench's cold start at 500 MHz on the routed netlist in Icarus (cocotb, the kit's cell
+models), reads its activity into OpenROAD for the power at the typical Liberty corner, and runs the
+reset test on the same netlist.
+
+The first routed run missed setup by 4.69 ns at the slow corner, because pd_q, hc_q and mon_q fed the
+next-state logic directly while the detectors settle only about half a reference period before
+clk_div8 rises. The logic now samples them on clk_div8's falling edge, four reference periods after
+the codes move, so the loop keeps its latency of one update (doc/notes/flow-detector-inputs.md). The
+pd bench measures its margin against that edge. The same run drew 2.54 mW, almost all of it
+clocking, so the register block and the replica's search, window, result and code-word registers now
+sit behind clock gates of our own (a latch and an AND gate), and the tree is built from buf_4 without
+dummy loads (doc/notes/logic-clock-gating.md).
+
+| Figure (routed netlist) | Limit | Value |
+|---|---|---|
+| Setup slack, slow / fast Liberty, 5% derate (ns) | at least 0 | 0 / 0 |
+| Hold slack, slow / fast Liberty, 5% derate (ns) | at least 0 | 0.081 / 0.032 |
+| Derate read back from the timer (%) | at least 5 | 5 |
+| Routing and antenna violations | 0 | 0 |
+| Power at 500 MHz, typical Liberty: registers, logic, clock tree (uW) | | 593, 191, 268 |
+| Logic power (uW) | at most 5000, and the total below | 1051 |
+| Unknown outputs after reset, routed netlist | 0 | 0 |
+
+A setup slack of exactly 0 is a clock-gate latch borrowing time, which OpenSTA reports as 0 at its D
+pin. The gating checks behind the latches have 0.554 ns of setup slack at the slow corner, and the
+worst flip-flop path 0.186 ns (doc/notes/logic-clock-gating.md, run try3, same netlist and figures).
+
+### Power
+
+The specification's power is the loop run's plus the logic's from its routed netlist, at 500 MHz at
+the typical corner. The loop bench now sums every supply of the IP: vdd (lines, bias, detectors,
+divider, retiming, loss detector) and vddl (logic_io, which stands for the routed logic's output
+drivers). The reference source's own power is outside the IP.
+
+| Part | Power (mW) | Run |
+|---|---|---|
+| Loop run, vdd | 3.227 | loop bench, step run, tt_1v20_27C |
+| Loop run, vddl | 0.001 | loop bench, step run, tt_1v20_27C |
+| Logic, routed netlist | 1.051 | flow bench |
+| Total (goal power_total_mw) | 4.279 | signoff's goal, limit 5 |
+
+### Random jitter
+
+The jitter bench (benches/jitter.py) estimates the random jitter that the IP adds at the replica's
+tap8 at ss_1v14_125C, with the replica held at the 500 MHz code. It is an estimate from device noise
+and simulated sensitivities, because ngspice has no periodic noise analysis. Charge kicks in one
+transient map tap8's sensitivity to each node that carries noise (ref_buf's branch, an element's mid,
+its largest bank plate and its output, the tap buffer), `.noise` at the edges' bias points gives the
+noise current at those nodes, and a common term takes tap8's sensitivity to vbn and vbp times their
+noise from bias_gen with all sixteen elements on it. The band runs from 1 kHz to 500 MHz, because
+slow noise still moves a held replica from one measurement to the next (doc/notes/jitter-estimate.md
+gives the reason and the figures for other bands).
+
+| Figure, ss_1v14_125C (estimate) | Value |
+|---|---|
+| Random jitter at tap8, worse edge (falling), ps rms | 1.481 (limit 2) |
+| Rising edge, ps rms | 1.117 |
+| Thermal / flicker part of the falling edge, ps rms | 1.275 / 0.753 |
+| From 1 MHz / with a decade more below 1 kHz, ps rms | 1.321 / 1.522 |
+| Share of the variance: bias_gen, elements, tap buffer, bank switches, ref_buf (%) | 71.4, 24.4, 3.6, 0.5, 0.1 |
+| tap8 against vbn (rising edge), against vbp (falling edge), ps/mV | -4.31, 6.14 |
+| vbn and vbp noise from 1 kHz, uV rms | 172.0, 199.8 |
+
+The falling edge follows vbp, whose noise alone gives 1.25 ps. The monitor flip-flop on tap8 is stood
+in by its pin loads in this bench, because its kickback near its decision point moves tap8's falling
+edge by up to 0.7 ps from cycle to cycle, which is deterministic and would swamp the kicks
+(signoff/pending, mon-kickback).
+
+![Random jitter by source](doc/img/jitter_sources.png)
 
 ### CI time
 
-`.ci/run` on a clean clone of commit fdee5c7, beside the project's shared folder, with an empty HOME,
-on this 8-core machine (AMD EPYC, 2.45 GHz) with nothing else running: 41 min 31 s of wall time and
-167 min 34 s of user time, exit 0, ending in SIGNOFF OPEN for both configurations (every failure on the
-open list, and the four faults caught). An earlier clean-clone run of commit d561d7e, with the same
-circuits and benches, gave the same figures while other jobs shared the machine. The wall time is within the 45-minute budget, but the user time is over the 150 minutes
-of CPU; the previous issue's run, on the schematic, took 192 min 33 s. The loop bench took 3640 s of
-wall time over its three corners, the model bench 1263 s, the line bench 722 s over nine runs, pd 610 s,
-retime 594 s, refloss 557 s and bias 502 s; the faults took 840 s, and signoff/dly_elem.toml 18 s. The
-extracted element costs about 1.5 times the schematic's simulation time even with its fingers folded
-(doc/notes/extracted-fingers.md), and the cuts in the fit (doc/notes/fit-cpu.md) only partly made up
-for it. `make taps` and `make ripple` are kept out of CI for the same reason.
+`.ci/run` on a clean clone of commit 979bf06, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (Intel Xeon at 2.0 GHz) with nothing else running: 70 min 54 s of wall time and
+342 min 4 s of user time, exit 0, ending in SIGNOFF OPEN for both configurations (every failure on the
+open list, and the four faults caught). Both are over the budgets of 45 minutes and 150 CPU-minutes
+(signoff/pending, ci-time). The machine takes about twice the CPU of the AMD EPYC at 2.45 GHz that ran
+the clean-clone CI of commit fdee5c7 in 41 min 31 s and 167 min 34 s: the same loop step runs took
+1246 to 1763 s of CPU here against 619 to 906 s there. signoff starts every bench run at once, so the
+main pass took 2763 s, set by the loop bench (2152 to 2564 s of wall time a corner, 7054 s in all),
+and the faults 1422 s after it, most of that the band-switch fault's three model runs. The other
+benches took, in wall time summed over their runs: model 2563 s, line 1765 s, pd 1363 s, flow 1231 s,
+bias 1174 s, retime 1121 s, refloss 1019 s and jitter 410 s. The project's tests (385 s) ran beside
+sign-off, and signoff/dly_elem.toml took 26 s.
 
 ## Blocks
 

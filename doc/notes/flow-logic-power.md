@@ -26,6 +26,9 @@ share and of the tree's leaves, roughly 1.2 to 1.5 mW. The platform lists the ki
 (sg13g2_lgcp_1) as dont_use, so the flow would have to allow it for the logic's own gates, or the RTL
 could gate with a latch and an AND gate of its own.
 
+The idle groups are now clock gated and the clock tree is built from smaller buffers without dummy
+loads, which brought the logic to 1.05 mW (doc/notes/logic-clock-gating.md).
+
 ## Traps met on the way
 
 - cocotb's Icarus runner starts vvp with `-none` unless it writes its own FST, which silently
