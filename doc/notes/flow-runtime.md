@@ -19,3 +19,7 @@ TNS_END_PERCENT = 5) took 1228 s of wall time, 653 s of it in the router.
 
 Once the detector paths are fixed in the RTL, the repair steps should shrink to seconds. The router
 remains the part to work on if the bench must stay under 15 minutes in CI.
+
+In the clean-clone CI run of commit 979bf06, with the detector inputs sampled on the falling edge and
+the idle registers clock gated, the bench took 1231 s of wall time beside every other bench of the run,
+on an 8-core Intel Xeon at 2.0 GHz.
