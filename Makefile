@@ -81,7 +81,8 @@ pd-mismatch: extract
 crossings: tools extract
 	$(PYTHON) scripts/crossings.py --jobs 2
 
-# the replica line's tap spacing (30 mismatch samples and one run without) and supply ripple, each corner
+# the replica line's tap spacing (30 mismatch samples and one run without) and supply ripple, each corner,
+# as CI runs them
 TAPS_RUNS = $(addprefix taps-,$(SWEEP_CORNERS))
 RIPPLE_RUNS = $(addprefix ripple-,$(SWEEP_CORNERS))
 
@@ -90,11 +91,11 @@ taps: $(TAPS_RUNS)
 ripple: $(RIPPLE_RUNS)
 
 $(TAPS_RUNS): taps-%: extract
-	signoff sim benches/replica.toml taps --corner $* --samples 0 --out build/sweeps/taps/$*-nominal
-	signoff sim benches/replica.toml taps --corner $* --samples 30 --out build/sweeps/taps/$*
+	signoff sim signoff/dabtap.toml taps --corner $* --samples 0 --out build/sweeps/taps/$*-nominal
+	signoff sim signoff/dabtap.toml taps --corner $* --samples 30 --out build/sweeps/taps/$*
 
 $(RIPPLE_RUNS): ripple-%: extract
-	signoff sim benches/replica.toml ripple --corner $* --out build/sweeps/ripple/$*
+	signoff sim signoff/dabtap.toml ripple --corner $* --out build/sweeps/ripple/$*
 
 # the drawn element and the replica line in build/layout, and their pictures in doc/img
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz

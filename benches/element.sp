@@ -4,7 +4,8 @@ element bench: dly_elem at band 0 code 0, driven and loaded as in the line
 * supply and bias
 vline vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
-xbias vbn vbp vdd 0 bias_gen
+* The elements are a line's, on the master's pair; the replica's pair drives no element here.
+xbias vbn vbp vbn_r vbp_r vdd 0 bias_gen
 
 * reference through 100 ohm into a kit inverter, 2 ns period
 vref ref_src 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)

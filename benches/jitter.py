@@ -104,6 +104,9 @@ BIAS_STEP = 1.5e-6
 
 FAILED = replica.FAILED
 FLICKER = re.compile(r"flicker|1/f", re.IGNORECASE)
+# bias_gen's devices of one line's branch end in m (master) or r (replica); the rest are the shared reference
+BRANCH_DEVICE = re.compile(r"x[a-z]+\d*([mr])")
+BIAS_PARTS = ("reference", "replica_branch", "master_branch", "load")
 
 
 class JitterError(RuntimeError):
@@ -273,7 +276,7 @@ def circuit_lines(vdd, levels, reference):
     lines = [f"vdd vdd 0 {vdd:.6g}", ""]
     lines += reference
     lines += ["", *replica.front_lines(branches=False), "", *monitor_as_pins(replica.replica_lines()), "",
-              "* code levels, replica and master stub"]
+              "* code levels, replica and master"]
     lines += [f"v{net} {net} 0 {vdd if levels[net] else 0:.6g}" for net in taps.CODE_NETS + taps.MASTER_NETS]
     return lines
 
@@ -285,8 +288,19 @@ def transient_deck(header, netlist, vdd, levels, extra=(), saves=()):
     return "\n".join(lines) + "\n"
 
 
+def replica_bias():
+    """The replica line's (vbn, vbp) nets, the only bias that its tap8 sees."""
+    try:
+        nets = replica.line_bias("replica").split()
+    except ReplicaError as error:
+        raise JitterError(str(error)) from None
+    if len(nets) != 2:
+        raise JitterError(f"the replica's bias pair is {nets}, not two nets")
+    return tuple(nets)
+
+
 def wave_nodes():
-    return ["refsrc", *[net for net, _ in CHAIN], "vbn", "vbp"]
+    return ["refsrc", *[net for net, _ in CHAIN], *replica_bias()]
 
 
 # session A: codes and the edge's timing at each kicked node
@@ -420,11 +434,13 @@ def bias_windows(start):
 
 
 def bias_sources(start):
+    """Current steps into the replica's vbn and, later, its vbp."""
+    vbn, vbp = replica_bias()
     ramp = 0.1e-9
     step_n = start * PERIOD
     step_p = step_n + (BIAS_WAIT_CYCLES + BIAS_CYCLES) * PERIOD
-    return [f"istepn 0 vbn pwl(0 0 {step_n:.6e} 0 {step_n + ramp:.6e} {BIAS_STEP:.4e})",
-            f"istepp 0 vbp pwl(0 0 {step_p:.6e} 0 {step_p + ramp:.6e} {BIAS_STEP:.4e})"]
+    return [f"istepn 0 {vbn} pwl(0 0 {step_n:.6e} 0 {step_n + ramp:.6e} {BIAS_STEP:.4e})",
+            f"istepp 0 {vbp} pwl(0 0 {step_p:.6e} 0 {step_p + ramp:.6e} {BIAS_STEP:.4e})"]
 
 
 def schedule(offsets, levels, shift):
@@ -526,12 +542,13 @@ def window_mean(time, values, first, count):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def bias_sensitivity(time, waves, rows_by_edge, windows):
-    """ps/mV of the last tap against vbn and vbp for each reference edge, solved from the two steps with
-    the change that each step made on both biases."""
+def bias_sensitivity(time, waves, rows_by_edge, windows, nets=None):
+    """ps/mV of the last tap against the replica's vbn and vbp for each reference edge, solved from the
+    two steps with the change that each step made on both biases."""
+    vbn, vbp = nets or replica_bias()
     level = {node: [window_mean(time, waves[f"v({node})"], first, BIAS_CYCLES) for first in windows]
-             for node in ("vbn", "vbp")}
-    moves = np.array([[level["vbn"][step] - level["vbn"][0], level["vbp"][step] - level["vbp"][0]]
+             for node in (vbn, vbp)}
+    moves = np.array([[level[vbn][step] - level[vbn][0], level[vbp][step] - level[vbp][0]]
                       for step in (1, 2)]) * 1e3
     if abs(moves[0, 0]) < 0.2 or abs(moves[1, 1]) < 0.2:
         raise JitterError(f"the bias steps moved vbn and vbp by only {moves[0, 0]:.3f} and {moves[1, 1]:.3f} mV")
@@ -682,20 +699,22 @@ def noise_deck(header, netlist, vdd, levels, state, folder):
 
 
 def bias_noise_deck(header, netlist, vdd, folder):
-    """bias_gen with the starving gates of both lines (two static chains of eight, inputs low and high, as
-    the bias bench loads it); the sum vbn + vbp gives the correlation of the two."""
-    bias = replica.bias_nets()
-    lines = base_lines(header, netlist, "bias noise with sixteen elements") + [".option sparse"]
-    lines += [f"vdd vdd 0 {vdd:.6g} ac 1", f"xbias {bias} vdd 0 bias_gen"]
-    for chain, start in (("a", "0"), ("b", "vdd")):
+    """bias_gen with each line's starving gates on its own pair (static chains of eight, the master's input
+    low and the replica's high, as the bias bench loads it), read on the replica's pair; the sum vbn + vbp
+    gives the correlation of the two."""
+    vbn, vbp = replica_bias()
+    lines = base_lines(header, netlist, "bias noise with each line's eight elements") + [".option sparse"]
+    lines += [f"vdd vdd 0 {vdd:.6g} ac 1", f"xbias {replica.bias_nets()} vdd 0 bias_gen"]
+    for chain, line, start in (("a", "master", "0"), ("b", "replica", "vdd")):
         previous = start
         for index in range(1, ELEMENTS + 1):
-            lines.append(f"x{chain}{index} {previous} {chain}{index} 0 0 0 0 0 0 0 0 {bias} vdd 0 dly_elem")
+            lines.append(f"x{chain}{index} {previous} {chain}{index} 0 0 0 0 0 0 0 0 "
+                         f"{replica.line_bias(line)} vdd 0 dly_elem")
             previous = f"{chain}{index}"
-    lines += ["* sum of the biases, measurement side", "esum_n half 0 vbn 0 1", "esum_p both half vbp 0 1",
-              ".control", "set filetype=ascii", "op", "print v(vbn) v(vbp)"]
+    lines += ["* sum of the biases, measurement side", f"esum_n half 0 {vbn} 0 1", f"esum_p both half {vbp} 0 1",
+              ".control", "set filetype=ascii", "op", f"print v({vbn}) v({vbp})"]
     low, high, points = BIAS_SWEEP
-    for name, output in (("vbn", "v(vbn)"), ("vbp", "v(vbp)"), ("both", "v(both)")):
+    for name, output in (("vbn", f"v({vbn})"), ("vbp", f"v({vbp})"), ("both", "v(both)")):
         lines += [f"noise {output} vdd dec {points} {low:g} {high:g} 1", "setplot previous",
                   f"write {folder}/bias_{name}.raw", "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -743,24 +762,55 @@ def bias_spectra(folder):
         if total is None:
             raise JitterError(f"bias_{name}.raw holds no onoise_spectrum")
         devices = device_spectra(names, data)
-        spectra[name] = (data[:, 0], data[:, total] ** 2, devices)
+        power = data[:, total] ** 2
+        if not np.allclose(sum(white + flicker for white, flicker in devices.values()), power, rtol=1e-3, atol=1e-60):
+            raise JitterError(f"the devices of bias_{name}.raw do not add up to its total")
+        spectra[name] = (data[:, 0], power, devices)
     freqs = spectra["vbn"][0]
     if any(not np.allclose(spectra[name][0], freqs) for name in ("vbp", "both")):
         raise JitterError("the bias spectra are not on one frequency grid")
     return spectra
 
 
-def bias_variance(spectra, gain_n, gain_p, low, high):
-    """(white, flicker) variance in ps^2 of gain_n*vbn + gain_p*vbp (ps/mV) over the band."""
+def bias_part(device):
+    """The part of bias_gen's noise that a device of the bias noise run belongs to (BIAS_PARTS)."""
+    names = device.split(".")
+    if "xbias" not in names[:-1]:
+        return "load"
+    found = BRANCH_DEVICE.fullmatch(names[names.index("xbias") + 1])
+    if not found:
+        return "reference"
+    return "replica_branch" if found.group(1) == "r" else "master_branch"
+
+
+def bias_parts(spectra, gain_n, gain_p, low, high):
+    """{part: (white, flicker)} variance in ps^2 of gain_n*vbn + gain_p*vbp (ps/mV) over the band, by the
+    part of bias_gen (or the load) that each device belongs to. The parts must add up to the same
+    combination of the total spectra."""
     freqs = spectra["vbn"][0]
     scale = 1e3
-    parts = [0.0, 0.0]
+    names = ("vbn", "vbp", "both")
+    if any(set(spectra[name][2]) != set(spectra["vbn"][2]) for name in names):
+        raise JitterError("the bias spectra do not list the same devices")
+    parts = {part: [0.0, 0.0] for part in BIAS_PARTS}
     for device in spectra["vbn"][2]:
         for kind in (0, 1):
-            psd = weighted_bias_psd(*(spectra[name][2][device][kind] for name in ("vbn", "vbp", "both")),
+            psd = weighted_bias_psd(*(spectra[name][2][device][kind] for name in names),
                                     gain_n * scale, gain_p * scale)
-            parts[kind] += band_integral(freqs, psd, low, high)
-    return tuple(parts)
+            parts[bias_part(device)][kind] += band_integral(freqs, psd, low, high)
+    whole = band_integral(freqs, weighted_bias_psd(*(spectra[name][1] for name in names), gain_n * scale,
+                                                   gain_p * scale), low, high)
+    size = band_integral(freqs, (gain_n * scale) ** 2 * spectra["vbn"][1] + (gain_p * scale) ** 2 * spectra["vbp"][1],
+                         low, high)
+    if abs(sum(sum(value) for value in parts.values()) - whole) > 1e-3 * size:
+        raise JitterError("the bias noise's device parts do not add up to its total")
+    return {part: tuple(value) for part, value in parts.items()}
+
+
+def bias_variance(spectra, gain_n, gain_p, low, high):
+    """(white, flicker) variance in ps^2 of gain_n*vbn + gain_p*vbp (ps/mV) over the band."""
+    parts = bias_parts(spectra, gain_n, gain_p, low, high).values()
+    return sum(white for white, _ in parts), sum(flicker for _, flicker in parts)
 
 
 def bias_rms(spectra, name, low, high):
@@ -866,6 +916,8 @@ def analyse(env, work, wall):
     worst, rj = worst_edge(rms["band"]["rise"], rms["band"]["fall"])
     groups = variances["band"][worst]
     share = shares({group: white + flicker for group, (white, flicker) in groups.items()})
+    parts = bias_parts(bias, *bias["gains"][worst], BAND_LOW, BAND_HIGH)
+    bias_share = shares({part: white + flicker for part, (white, flicker) in parts.items()})
     white_total = math.sqrt(sum(white for white, _ in groups.values()))
     flicker_total = math.sqrt(sum(flicker for _, flicker in groups.values()))
 
@@ -879,13 +931,14 @@ def analyse(env, work, wall):
         "rj_decade_below_rms_ps": max(rms["decade_below"].values()) * 1e12,
         **{f"share_{group}_pct": share.get(group, 0.0)
            for group in ("bias", "elements", "switches", "tap_buffers", "ref_buf")},
+        **{f"bias_{part}_pct": bias_share[part] for part in BIAS_PARTS},
         "vbn_sens_rise_ps_per_mv": gains["rise"][0],
         "vbp_sens_rise_ps_per_mv": gains["rise"][1],
         "vbn_sens_fall_ps_per_mv": gains["fall"][0],
         "vbp_sens_fall_ps_per_mv": gains["fall"][1],
-        "vbn_noise_uv": bias_rms(bias, "vbn", BAND_LOW, BAND_HIGH) * 1e6,
-        "vbn_noise_from_1mhz_uv": bias_rms(bias, "vbn", REVIEW_LOW, BAND_HIGH) * 1e6,
-        "vbp_noise_uv": bias_rms(bias, "vbp", BAND_LOW, BAND_HIGH) * 1e6,
+        "vbn_r_noise_uv": bias_rms(bias, "vbn", BAND_LOW, BAND_HIGH) * 1e6,
+        "vbn_r_noise_from_1mhz_uv": bias_rms(bias, "vbn", REVIEW_LOW, BAND_HIGH) * 1e6,
+        "vbp_r_noise_uv": bias_rms(bias, "vbp", BAND_LOW, BAND_HIGH) * 1e6,
         "kick_linearity_pct": linear,
         "kick_floor_ps": floor * 1e12,
         "line_delay_ps": delay * 1e12,
@@ -896,7 +949,7 @@ def analyse(env, work, wall):
                      for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)),
         "wall_s": wall,
     }
-    write_tables(work, env, figures, found, variances, gains, noise_text, searched, worst, cpu)
+    write_tables(work, env, figures, found, variances, gains, noise_text, searched, worst, cpu, parts)
     return figures
 
 
@@ -908,7 +961,7 @@ def run(env):
     return analyse(env, work, clock.time() - started)
 
 
-def write_tables(work, env, figures, found, variances, gains, noise_text, searched, worst, cpu):
+def write_tables(work, env, figures, found, variances, gains, noise_text, searched, worst, cpu, parts):
     caveat = ("Estimate from device noise (.noise at the edges' bias points) and simulated sensitivities "
               "(charge kicks and static bias steps in ngspice transients); not a noise simulation.")
     sources = {
@@ -920,6 +973,7 @@ def write_tables(work, env, figures, found, variances, gains, noise_text, search
                                  "rms_ps": math.sqrt(white + flicker) * 1e12}
                          for group, (white, flicker) in groups.items()}
                   for edge, groups in variances["band"].items()},
+        "bias_parts": {part: {"white_ps2": white, "flicker_ps2": flicker} for part, (white, flicker) in parts.items()},
         "figures": figures,
     }
     (work / "jitter_sources.json").write_text(json.dumps(sources, indent=1) + "\n")
@@ -934,7 +988,9 @@ def write_tables(work, env, figures, found, variances, gains, noise_text, search
         for kick in found:
             handle.write(f"{kick['node']} {kick['edge']} {kick['step']:+.2f} {kick['charge'] * 1e15:+.2f} "
                          f"{kick['tau'] * 1e12:+.2f} {kick['shift'] * 1e12:+.4f} {kick['h'] * 1e-3:+.4f}\n")
-        handle.write(f"bias steps (mV, rows: vbn step, both steps): {gains['moves_mv']}\n")
+        handle.write(f"bias steps on the replica's pair (mV, rows: vbn step, both steps): {gains['moves_mv']}\n")
+        handle.write(f"bias term of the {worst} edge by part: " + ", ".join(
+            f"{part} {math.sqrt(white + flicker):.4f} ps" for part, (white, flicker) in parts.items()) + "\n")
         for key, groups_by_edge in variances.items():
             for edge, groups in groups_by_edge.items():
                 handle.write(f"{key} {edge}: " + ", ".join(

@@ -90,7 +90,7 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max
         f"+ {code_ports}",
         f"+ {band_ports}",
         "+ vbn vbp vdd_line 0 dly_line",
-        "xbias vbn vbp vdd_line 0 bias_gen",
+        "xbias vbn vbp vbn_r vbp_r vdd_line 0 bias_gen",
         "",
         "* detector, retime and converter pins on every tap, as in dabtap_top",
     ]

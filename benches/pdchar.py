@@ -108,8 +108,10 @@ def pwl(values):
 
 # circuit
 
-# bias_gen's outputs, which every dly_elem takes between its band bits and vdd
+# bias_gen's master pair, which every dly_elem in these decks takes between its band bits and vdd
 BIAS_NETS = ("vbn", "vbp")
+# the replica's pair, which drives no element here
+SPARE_BIAS_NETS = ("vbn_r", "vbp_r")
 
 
 def element_load(node, name, wire=True):
@@ -123,8 +125,8 @@ def element_load(node, name, wire=True):
 
 
 def bias_lines():
-    """One bias_gen for every element in the deck, as the IP has."""
-    return ["* starving biases", f"xbias {' '.join(BIAS_NETS)} vdd 0 bias_gen"]
+    """One bias_gen for every element in the deck."""
+    return ["* starving biases", f"xbias {' '.join(BIAS_NETS + SPARE_BIAS_NETS)} vdd 0 bias_gen"]
 
 
 def tap(name, source, pin):

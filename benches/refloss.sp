@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vref_low src_low 0 pulse(0 {vdd} 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
 rref_low src_low ref_low 100
 xbuf_low ref_low m_low r_low div_low rl_low vdd 0 ref_buf
-xbias_low vbn_low vbp_low vdd 0 bias_gen
+xbias_low vbn_low vbp_low vbn_r_low vbp_r_low vdd 0 bias_gen
 
 * master line input
 xem1_low m_low em1_low 0 0 0 0 0 0 0 0 vbn_low vbp_low vdd 0 dly_elem
@@ -26,8 +26,8 @@ xpm_low tm_low tm_low tm_low tm_low vdd 0 pin_dummy
 ctm_low tm_low 0 13.1f
 
 * replica line input
-xer1_low r_low er1_low 0 0 0 0 0 0 0 0 vbn_low vbp_low vdd 0 dly_elem
-xer2_low er1_low er2_low 0 0 0 0 0 0 0 0 vbn_low vbp_low vdd 0 dly_elem
+xer1_low r_low er1_low 0 0 0 0 0 0 0 0 vbn_r_low vbp_r_low vdd 0 dly_elem
+xer2_low er1_low er2_low 0 0 0 0 0 0 0 0 vbn_r_low vbp_r_low vdd 0 dly_elem
 xtr_low r_low tr_low vdd 0 tap_buf
 xpr_low tr_low tr_low tr_low tr_low vdd 0 pin_dummy
 ctr_low tr_low 0 13.1f
@@ -43,7 +43,7 @@ closs_low loss_low 0 7f
 vref_high src_high 0 pulse({vdd} 0 1.0013n 50p 50p {period/2-50e-12} {period} {cycles})
 rref_high src_high ref_high 100
 xbuf_high ref_high m_high r_high div_high rl_high vdd 0 ref_buf
-xbias_high vbn_high vbp_high vdd 0 bias_gen
+xbias_high vbn_high vbp_high vbn_r_high vbp_r_high vdd 0 bias_gen
 
 * master line input
 xem1_high m_high em1_high 0 0 0 0 0 0 0 0 vbn_high vbp_high vdd 0 dly_elem
@@ -53,8 +53,8 @@ xpm_high tm_high tm_high tm_high tm_high vdd 0 pin_dummy
 ctm_high tm_high 0 13.1f
 
 * replica line input
-xer1_high r_high er1_high 0 0 0 0 0 0 0 0 vbn_high vbp_high vdd 0 dly_elem
-xer2_high er1_high er2_high 0 0 0 0 0 0 0 0 vbn_high vbp_high vdd 0 dly_elem
+xer1_high r_high er1_high 0 0 0 0 0 0 0 0 vbn_r_high vbp_r_high vdd 0 dly_elem
+xer2_high er1_high er2_high 0 0 0 0 0 0 0 0 vbn_r_high vbp_r_high vdd 0 dly_elem
 xtr_high r_high tr_high vdd 0 tap_buf
 xpr_high tr_high tr_high tr_high tr_high vdd 0 pin_dummy
 ctr_high tr_high 0 13.1f

@@ -28,8 +28,6 @@ SOURCE_OHMS = 100
 TAP_LOAD = "13.1f"
 # a logic input pin (kit buffer A, Liberty) and 5 fF of wire
 LOGIC_PIN_LOAD = "7.3f"
-# routing from an element's output to its tap_buf, as inside dly_line (the next element abuts)
-ELEMENT_WIRE = "2f"
 R_MAX = 504
 # ref_buf's divider and loss-detector branches are sized for these loads (pin and wire)
 DIVIDER_PIN = "6f"
@@ -103,15 +101,23 @@ def subckt_ports(path, name):
 
 
 def bias_nets():
-    """bias_gen's outputs, which dly_elem and dly_line take in the same order just before vdd and vss."""
+    """bias_gen's outputs in port order: the master's pair, then the replica's."""
     ports = subckt_ports(BIAS, "bias_gen")
-    if ports[-2:] != ["vdd", "vss"]:
-        raise ReplicaError(f"bias_gen ports {ports} do not end with vdd vss")
-    nets = ports[:-2]
+    if ports[-2:] != ["vdd", "vss"] or len(ports) != 6:
+        raise ReplicaError(f"bias_gen ports {ports} are not two pairs followed by vdd vss")
     for path, name in ((ELEMENT, "dly_elem"), (LINE, "dly_line")):
-        if subckt_ports(path, name)[-len(ports):] != ports:
-            raise ReplicaError(f"{name} does not end with bias_gen's ports {' '.join(ports)}")
-    return " ".join(nets)
+        if subckt_ports(path, name)[-4:] != ["vbn", "vbp", "vdd", "vss"]:
+            raise ReplicaError(f"{name} does not end with vbn vbp vdd vss")
+    return " ".join(ports[:-2])
+
+
+def line_bias(line):
+    """The bias pair of one line, 'master' or 'replica', as the deck's nets."""
+    nets = bias_nets().split()
+    pairs = {"master": nets[:2], "replica": nets[2:]}
+    if line not in pairs:
+        raise ReplicaError(f"no line named {line!r}")
+    return " ".join(pairs[line])
 
 
 def code_levels(band, r):
@@ -131,7 +137,7 @@ def code_levels(band, r):
 
 
 def master_levels(band, r):
-    """The master stub's code and band bits: the coarse part of r, where the master dithers."""
+    """The master line's code and band bits: the coarse part of r, where the master dithers."""
     code = min(r // 8, 63)
     return {**{f"mc{bit}": code >> bit & 1 for bit in range(6)}, **{f"mb{bit}": band >> bit & 1 for bit in range(2)}}
 
@@ -165,24 +171,38 @@ def reference_lines(vdd, period=PERIOD):
     ]
 
 
-def front_lines(branches=True):
-    """ref_buf and bias_gen, with the master line's input as a load.
+def master_pin_sets(ground):
+    """pin_dummy on every master tap, as in dabtap_top: pd and hc clock on tap0, pd's data on tap8, hc's on tap3."""
+    present = {0: ["ck1", "ck2"], 3: ["d"], 8: ["d"]}
+    lines = []
+    for tap in range(9):
+        node = f"mt{tap}"
+        ports = [ground if port in present.get(tap, []) else node for port in ("ck1", "ck2", "d", "win")]
+        lines.append(f"xpinm{tap} {' '.join(ports)} vdd {ground} pin_dummy")
+    return lines
 
-    m_in drives the master's first element and tap_buf 0; what hangs behind them reaches r_in only
-    through ref_buf's shared input stage. With branches, the divider and the loss detector load their
-    ref_buf outputs; without, the branch loads that ref_buf is sized for stand in, which halves the
-    operating point's cost of a short run.
+
+def front_lines(branches=True):
+    """ref_buf, bias_gen and the master line at the master's code, loaded as in dabtap_top.
+
+    The master's elements all take the code on mc0..mc5 and mb0, mb1. With branches, the divider and the
+    loss detector load their ref_buf outputs; without, the branch loads that ref_buf is sized for stand
+    in, which halves the operating point's cost of a short run.
     """
-    bias = bias_nets()
     lines = [
-        "* input buffer, with the master line's first element and tap_buf on m_in",
+        "* input buffer",
         "xrefbuf ref_in m_in r_in div_ck rl_ck vdd 0 ref_buf",
-        "xme1 m_in mn1 " + bus("mc", 6) + f" mb0 mb1 {bias} vdd 0 dly_elem",
-        f"cwm1 mn1 0 {ELEMENT_WIRE}",
-        "xmt0 m_in mt0 vdd 0 tap_buf",
-        "xmt1 mn1 mt1 vdd 0 tap_buf",
-        f"cwm_t0 mt0 0 {TAP_LOAD}",
-        f"cwm_t1 mt1 0 {TAP_LOAD}",
+        "",
+        "* master line on its own bias pair",
+        f"xmaster m_in {bus('mt', 9)}",
+        "+ " + " ".join([bus("mc", 6)] * 8),
+        "+ " + " ".join(["mb0 mb1"] * 8) + f" {line_bias('master')} vdd 0 dly_line",
+        "xpd mt8 mt0 pd_q vdd 0 pd_msff",
+        "xhc mt3 mt0 hc_q vdd 0 pd_msff",
+        f"cwl_pd pd_q 0 {LOGIC_PIN_LOAD}",
+        f"cwl_hc hc_q 0 {LOGIC_PIN_LOAD}",
+        *master_pin_sets("0"),
+        *[f"cwm{tap} mt{tap} 0 {TAP_LOAD}" for tap in range(9)],
     ]
     if branches:
         lines += [
@@ -193,7 +213,7 @@ def front_lines(branches=True):
         ]
     else:
         lines += [f"cdiv div_ck 0 {DIVIDER_PIN}", f"crefloss rl_ck 0 {REFLOSS_PIN}"]
-    return lines + ["", "* starving bias, shared by both lines", f"xbias {bias} vdd 0 bias_gen"]
+    return lines + ["", "* starving biases, a pair for each line", f"xbias {bias_nets()} vdd 0 bias_gen"]
 
 
 def replica_lines(ground="0", retime=False):
@@ -201,7 +221,7 @@ def replica_lines(ground="0", retime=False):
         "* replica line",
         f"xreplica r_in {bus('rt', 9)}",
         f"+ {bus('q', 48)}",
-        f"+ {bus('qb', 16)} {bias_nets()} vdd 0 dly_line",
+        f"+ {bus('qb', 16)} {line_bias('replica')} vdd 0 dly_line",
         "",
         "* monitor, tap pin sets and the converter's load",
         "xmon rt8 rt0 mon_q vdd 0 pd_msff",
@@ -441,15 +461,18 @@ class Probe:
             self.transient.advance(self.transient.time + ADVANCE)
 
 
-def search_delay(probe, band, r):
+def search_delay(probe, band, r, kept=None):
     """The line delay at (band, r) from one edge.
 
     An edge still short of tap8 well past one period marks a long line, and its delay is extrapolated
     from the taps it has reached (or lost the edge at); the search never settles on such a point.
+    With kept, a dict, the edge's row of tap times is stored under (band, r).
     """
     probe.set(band, r)
     try:
         rows = check_rows(probe.rows(1, LONG_WAIT))
+        if kept is not None:
+            kept[band, r] = rows
     except LostEdge as lost:
         partial = lost.partial
         if len(partial) < 3:
@@ -530,3 +553,92 @@ def find_codes(measure, period=PERIOD, log=None):
             return band, guess, delays
     r = low if period - delays[band, low] <= delays[band, high] - period else high
     return band, r, delays
+
+
+def seeded_first(seed):
+    """The first point that seeded_codes measures: the seed itself."""
+    return tuple(seed)
+
+
+def seeded_codes(measure, seed, step, period=PERIOD, log=None):
+    """(band, r, delays) as find_codes gives them, with the search started at seed = (band, r).
+
+    step (seconds a word) turns the seed's distance from the period into the first guess, and the
+    secant through the latest two words of the band takes over from there. A seed in band b > 0 checks
+    that band b - 1 ends below the period once r is found, so the words are read before any band
+    change kicks the bias. When the period lies outside the seed's band, find_codes searches again from
+    the points seen.
+    """
+    delays = {}
+
+    def delay(band, r):
+        if (band, r) not in delays:
+            value = measure(band, r)
+            if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+                raise ReplicaError(f"band {band} r {r}: the line delay is not a positive number ({value!r})")
+            delays[band, r] = value
+            if log is not None:
+                log(band, r, value)
+        return delays[band, r]
+
+    def restart():
+        band, r, _ = find_codes(delay, period)
+        return band, r, delays
+
+    def found(band, r):
+        if band > 0 and delay(band - 1, 8 * band_reach(band - 1)[1]) >= period:
+            return restart()
+        return band, r, delays
+
+    if not step > 0:
+        raise ReplicaError(f"the seed's step {step!r} is not a positive number")
+    band, r = seed
+    floor, ceiling = band_reach(band)
+    low, high = 8 * floor, 8 * ceiling
+    if not low <= r <= high:
+        raise ReplicaError(f"seed r {r} lies outside band {band}'s words {low}..{high}")
+
+    # bracket [below, above]: the nearest words known to lie under and over the period
+    below = above = None
+    recent = []
+    guess = r
+    while True:
+        value = delay(band, guess)
+        recent.append(guess)
+        if value < period:
+            below = guess if below is None else max(below, guess)
+        else:
+            above = guess if above is None else min(above, guess)
+        if below is not None and above is not None:
+            if above - below <= 1:
+                break
+            if delays[band, above] <= delays[band, below]:
+                raise ReplicaError(f"band {band}: the delay does not grow from r {below} to r {above}")
+        if len(recent) > SEARCH_POINTS:
+            nearest = min((word for b, word in delays if b == band), key=lambda word: abs(delays[band, word] - period))
+            return found(band, nearest)
+        slope, ordered = step, True
+        if len(recent) >= 2:
+            secant = (delays[band, recent[-1]] - delays[band, recent[-2]]) / (recent[-1] - recent[-2])
+            slope, ordered = (secant, True) if secant > 0 else (step, False)
+        # within a quarter step of the period, no neighbour can lie nearer
+        if ordered and abs(value - period) <= NEAR_STEPS * slope:
+            return found(band, guess)
+        guess = round(guess + (period - value) / slope)
+        if not ordered and below is not None and above is not None:
+            # a kicked bias read two close words out of order; halve the bracket
+            guess = (below + above) // 2
+        if below is not None:
+            guess = max(guess, below + 1)
+        if above is not None:
+            guess = min(guess, above - 1)
+        if guess > high:
+            if delay(band, high) < period:
+                return restart()
+            guess = high
+        if guess < low:
+            if delay(band, low) >= period:
+                return restart()
+            guess = low
+    r = below if period - delays[band, below] <= delays[band, above] - period else above
+    return found(band, r)

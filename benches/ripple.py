@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import replica  # noqa: E402
+from model.loop import band_reach  # noqa: E402
 from replica import EDGE, PERIOD, ReplicaError, bus, note  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -26,14 +27,18 @@ LOGIC_DELAY = 0.3e-9
 LOGIC_CYCLE = 8 * PERIOD
 MAX_STEP = PERIOD / 200
 # bias_gen's filter settles for a while after the codes load: the last tap is watched a chunk at a time
-# until two chunks agree this closely
+# until two chunks agree this closely and the quiet window before the ripple is flat
 SETTLE_CHUNK = WINDOW / 4
 SETTLED = 0.3e-12
 SETTLE_LIMIT = 1e-6
-# the quiet window must show the run settled
-SETTLED_FLOOR = 3e-12
+# The quiet window is shorter than a ripple period, so its bound is cut in proportion: a drift that
+# passes it would add no more than 3 ps over the ripple window.
+QUIET = 45e-9
+SETTLED_FLOOR = 3e-12 * QUIET / WINDOW
 STOP = 2e-6
 FIRST_POINT = (0, 8 * 61)
+# words measured after the first guess before the nearest one seen is taken
+STEP_LIMIT = 6
 CODE_NETS = [f"d{bit}" for bit in range(48)] + [f"bd{bit}" for bit in range(16)]
 HELD_NETS = [f"q{bit}" for bit in range(48)] + [f"qb{bit}" for bit in range(16)]
 MASTER_NETS = [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
@@ -46,9 +51,18 @@ def logic_edge(after):
     return first + math.ceil((after - first) / LOGIC_CYCLE + 1e-9) * LOGIC_CYCLE
 
 
-def ripple_on(vdd):
-    """The command that gives the supply's sine its amplitude; with no delay its zeros fall on whole windows."""
-    return f"alter @vdd[sin] = [ {vdd:.6g} {RIPPLE_PKPK / 2:.6g} {RIPPLE_HZ:.6g} 0 0 0 ]"
+def ripple_on(vdd, start):
+    """The command that starts the supply's sine at `start`, from a zero and rising."""
+    return f"alter @vdd[sin] = [ {vdd:.6g} {RIPPLE_PKPK / 2:.6g} {RIPPLE_HZ:.6g} {start:.9g} 0 0 ]"
+
+
+def windows(start):
+    """Quiet and rippled windows of reference edges, (begin, end) each, for a sine that starts at `start`.
+
+    The quiet window ends LONGEST before the sine starts, so its last edge has left the line by then.
+    """
+    quiet_end = start - replica.LONGEST
+    return (quiet_end - QUIET, quiet_end), (start, start + WINDOW)
 
 
 def data_net(held):
@@ -98,7 +112,7 @@ def deck_text(header, netlist, vdd):
         level = codes.get(f"vs_{net}", 0)
         lines += [f"vs_{net} src_{net} 0 {vdd * level:.6g}", f"rs_{net} src_{net} {net} {DRIVER_OHMS}",
                   f"cw_{net} {net} 0 {DATA_WIRE}"]
-    lines += ["", "* master stub codes, where the master dithers"]
+    lines += ["", "* master codes, the coarse part of the replica word"]
     lines += [f"v{net} {net} 0 {vdd * codes[f'v{net}']:.6g}" for net in MASTER_NETS]
     lines += ["", ".save " + " ".join(f"v({node})" for node in WAVES + bias + HELD_NETS), ".end"]
     return "\n".join(lines) + "\n"
@@ -163,6 +177,62 @@ def held_errors(values, expected, vdd):
     return wrong
 
 
+# codes
+
+def find_codes(measure, period=PERIOD, log=None):
+    """(band, r, delays) where the replica's tap0-to-tap8 delay lies nearest the period.
+
+    The band is the sequencer's, as in the taps bench. Inside it we step from the first guess by the
+    band's mean step per word, measured from its two ends. We use no local slope from two close words,
+    because the line still creeps by up to a picosecond a period while the search runs, and a word
+    moves it by one to three. The local step can be half the band's mean (ff, near the top of band 1),
+    so a word more than a quarter step off has its neighbour measured, and the nearest word seen is
+    taken once the period lies between two measured neighbours.
+    """
+    delays = {}
+
+    def delay(band, r):
+        if (band, r) not in delays:
+            value = measure(band, r)
+            if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+                raise ReplicaError(f"band {band} r {r}: the line delay is not a positive number ({value!r})")
+            delays[band, r] = value
+            if log is not None:
+                log(band, r, value)
+        return delays[band, r]
+
+    for band in range(4):
+        floor, ceiling = band_reach(band)
+        high = 8 * ceiling
+        if delay(band, high) < period:
+            continue
+        low = 8 * floor
+        if delay(band, low) >= period:
+            raise ReplicaError(f"band {band} starts at {delays[band, low] * 1e9:.4f} ns, above the "
+                               f"{period * 1e9:.3f} ns period, and band {band - 1} ends below it")
+        break
+    else:
+        raise ReplicaError(f"no band reaches the {period * 1e9:.3f} ns period")
+
+    step = (delays[band, high] - delays[band, low]) / (high - low)
+    if not step > 0:
+        raise ReplicaError(f"band {band}: the delay does not grow from r {low} to r {high}")
+    word = min(max(low + round((period - delays[band, low]) / step), low + 1), high - 1)
+    for _ in range(STEP_LIMIT):
+        error = period - delay(band, word)
+        move = round(error / step)
+        if move == 0:
+            if abs(error) <= replica.NEAR_STEPS * step:
+                break
+            move = 1 if error > 0 else -1
+        following = min(max(word + move, low), high)
+        if (band, following) in delays:
+            break
+        word = following
+    nearest = min((r for b, r in delays if b == band), key=lambda r: abs(delays[band, r] - period))
+    return band, nearest, delays
+
+
 # runs
 
 def read_waves(path, vdd, bias):
@@ -187,6 +257,27 @@ def held_values(session, instant):
     return values
 
 
+def quiet_floor(rises, loaded, start):
+    """Peak-to-peak of the last tap over the quiet window before a sine that would start at `start`,
+    or None while that window still reaches back before the codes loaded."""
+    (begin, end), _ = windows(start)
+    if begin < loaded - 1e-12:
+        return None
+    taps = [rises[tap] for tap in replica.TAPS]
+    return peak_to_peak(last_tap_delays(rises["refsrc"], taps, begin, end))
+
+
+def passed(rises, window):
+    """True once the last reference edge in the window has come out at tap8."""
+    sources = np.asarray(rises["refsrc"], float)
+    sources = sources[(sources >= window[0]) & (sources < window[1])]
+    if sources.size == 0:
+        raise ReplicaError("no reference edge in the window")
+    taps = [np.sort(np.asarray(rises[tap], float)) for tap in replica.TAPS]
+    entered = taps[0][taps[0] > sources[-1]]
+    return len(replica.followed_edges(entered[:1], taps)) == 1
+
+
 def run(header, netlist, folder, vdd):
     work = Path(folder) / "ripple"
     work.mkdir(parents=True, exist_ok=True)
@@ -202,26 +293,23 @@ def run(header, netlist, folder, vdd):
     try:
         transient = replica.Transient(session, STOP, MAX_STEP)
         probe = replica.Probe(transient, vdd, work, code_source_levels, FIRST_POINT)
-        band, r, _ = replica.find_codes(lambda b, code: replica.search_delay(probe, b, code),
-                                        log=lambda *point: note(searched, work, point))
+        band, r, _ = find_codes(lambda b, code: replica.search_delay(probe, b, code),
+                                log=lambda *point: note(searched, work, point))
         cpu["search"] = session.cpu()
 
-        # reset released with d set, then upd and upd low on the next two logic edges, as the logic loads a code
+        # The chosen codes go in at once, while rep_retime's latches are still open in reset, so the
+        # bias starts to settle before the load. Reset is released with upd raised on the next logic
+        # edge, and upd falls on the one after, as the logic loads a code.
         codes = {source: vdd * level for source, level in code_source_levels(band, r).items()}
-        steps = [{"vs_rst_n": vdd, **codes}, {"vs_upd": vdd}, {"vs_upd": 0.0}]
-        loaded = None
-        for values in steps:
+        transient.alter(codes)
+        for values in ({"vs_rst_n": vdd, "vs_upd": vdd}, {"vs_upd": 0.0}):
             transient.advance(logic_edge(transient.time))
             transient.alter(values)
-            loaded = transient.time
-        transient.advance(logic_edge(transient.time))
-        wrong = held_errors(held_values(session, transient.time), replica.code_levels(band, r), vdd)
-        if wrong:
-            raise ReplicaError(f"rep_retime holds the wrong level on {', '.join(wrong)} (log {session.log})")
+        loaded = transient.time
         cpu["load"] = session.cpu()
 
-        # settle, a chunk at a time
-        means = []
+        # settle, a chunk at a time, until the quiet window is flat
+        means, floors = [], []
         while True:
             transient.advance(transient.time + SETTLE_CHUNK)
             transient.write(waveform.name, [f"v({node})" for node in WAVES + bias])
@@ -229,32 +317,50 @@ def run(header, netlist, folder, vdd):
             taps = [rises[tap] for tap in replica.TAPS]
             done = transient.time - replica.LONGEST - PERIOD
             means.append(float(np.mean(last_tap_delays(rises["refsrc"], taps, done - SETTLE_CHUNK / 2, done))))
-            if len(means) > 1 and abs(means[-1] - means[-2]) < SETTLED:
+            floors.append(quiet_floor(rises, loaded, transient.time))
+            if (len(means) > 1 and abs(means[-1] - means[-2]) < SETTLED
+                    and floors[-1] is not None and floors[-1] <= SETTLED_FLOOR):
                 break
             if transient.time - loaded > SETTLE_LIMIT:
-                raise ReplicaError(f"the last tap still moves by {abs(means[-1] - means[-2]) * 1e12:.2f} ps a chunk "
-                                   f"{SETTLE_LIMIT * 1e9:.0f} ns after the codes loaded")
+                raise ReplicaError(f"not settled {SETTLE_LIMIT * 1e9:.0f} ns after the codes loaded: the last "
+                                   f"tap moved {abs(means[-1] - means[-2]) * 1e12:.2f} ps in the last chunk")
         settled = transient.time - loaded
         cpu["settle"] = session.cpu()
 
-        # a quiet window, then the ripple from a zero of the sine
-        quiet = math.ceil(transient.time / WINDOW) * WINDOW
-        rippled = quiet + WINDOW
-        transient.advance(rippled)
-        cpu["quiet"] = session.cpu()
-        session.command([ripple_on(vdd)])
-        transient.advance(rippled + WINDOW + replica.LONGEST + PERIOD)
+        # the ripple, from a zero of the sine at once
+        rippled = transient.time
+        quiet, during_window = windows(rippled)
+        session.command([ripple_on(vdd, rippled)])
+        transient.advance(during_window[1])
+        while True:
+            transient.write(waveform.name, [f"v({node})" for node in WAVES + bias])
+            _, _, rises = read_waves(waveform, vdd, bias)
+            if passed(rises, during_window):
+                break
+            if transient.time > during_window[1] + replica.LONGEST + PERIOD:
+                raise ReplicaError(f"the last edge of the ripple window has not reached tap8 by "
+                                   f"{transient.time * 1e9:.1f} ns")
+            transient.advance(transient.time + replica.ADVANCE)
+        checks = (loaded + LOGIC_CYCLE, transient.time)
+        held = [held_values(session, instant) for instant in checks]
         cpu["ripple"] = session.cpu()
-        transient.write(waveform.name, [f"v({node})" for node in WAVES + bias])
     finally:
         session.close()
 
+    expected = replica.code_levels(band, r)
+    for instant, values in zip(checks, held):
+        wrong = held_errors(values, expected, vdd)
+        if wrong:
+            raise ReplicaError(f"rep_retime holds the wrong level on {', '.join(wrong)} at "
+                               f"{instant * 1e9:.1f} ns (log {session.log})")
+
     time, waves, rises = read_waves(waveform, vdd, bias)
     taps = [rises[tap] for tap in replica.TAPS]
-    before = last_tap_delays(rises["refsrc"], taps, quiet, rippled)
-    during = last_tap_delays(rises["refsrc"], taps, rippled, rippled + WINDOW)
+    before = last_tap_delays(rises["refsrc"], taps, *quiet)
+    during = last_tap_delays(rises["refsrc"], taps, *during_window)
     floor = peak_to_peak(before)
-    bias_drift = max(abs(drift(time, waves[f"v({net})"], quiet, rippled)) for net in bias)
+    drifts = {net: drift(time, waves[f"v({net})"], *quiet) for net in bias}
+    bias_drift = max(abs(value) for value in drifts.values())
 
     with open(work / "ripple_table.txt", "w") as handle:
         handle.write(f"ripple bench, {replica.describe(header, netlist)}")
@@ -264,14 +370,21 @@ def run(header, netlist, folder, vdd):
         handle.write("search: band r tap0_to_tap8_ns\n")
         for point in searched:
             handle.write(f"{point[0]} {point[1]} {point[2] * 1e9:.5f}\n")
-        handle.write("settling: chunk mean_last_tap_ps\n")
-        for index, mean in enumerate(means):
-            handle.write(f"{index} {mean * 1e12:.3f}\n")
-        handle.write(f"quiet window {quiet * 1e9:.1f} to {rippled * 1e9:.1f} ns, ripple window to "
-                     f"{(rippled + WINDOW) * 1e9:.1f} ns, bias drift over the quiet window {bias_drift * 1e3:.3f} mV\n")
-        handle.write("edge quiet_ps rippled_ps\n")
-        for index, (one, other) in enumerate(zip(before, during)):
-            handle.write(f"{index} {one * 1e12:.3f} {other * 1e12:.3f}\n")
+        handle.write("settling: chunk mean_last_tap_ps quiet_pkpk_ps\n")
+        for index, (mean, spread) in enumerate(zip(means, floors)):
+            shown = "-" if spread is None else f"{spread * 1e12:.3f}"
+            handle.write(f"{index} {mean * 1e12:.3f} {shown}\n")
+        handle.write(f"quiet window {quiet[0] * 1e9:.1f} to {quiet[1] * 1e9:.1f} ns, ripple from "
+                     f"{rippled * 1e9:.1f} ns, window to {during_window[1] * 1e9:.1f} ns\n")
+        handle.write("bias drift over the quiet window (mV): "
+                     + ", ".join(f"{net} {value * 1e3:.3f}" for net, value in drifts.items()) + "\n")
+        handle.write("edge quiet_ps\n")
+        for index, value in enumerate(before):
+            handle.write(f"{index} {value * 1e12:.3f}\n")
+        handle.write("edge rippled_ps\n")
+        for index, value in enumerate(during):
+            handle.write(f"{index} {value * 1e12:.3f}\n")
+        handle.write(f"simulated {transient.time * 1e9:.1f} ns\n")
         handle.write(replica.cpu_line(cpu))
 
     if floor > SETTLED_FLOOR:
@@ -285,6 +398,7 @@ def run(header, netlist, folder, vdd):
         "bias_drift_mv": bias_drift * 1e3,
         "band": band,
         "replica_code": r,
+        "simulated_ns": transient.time * 1e9,
     }
 
 

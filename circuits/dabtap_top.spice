@@ -9,20 +9,20 @@
 * input buffer and branches
 xrefbuf ref_in m_in r_in div_ck rl_ck vdd vss ref_buf
 
-* starving bias, shared by both lines
-xbias vbn vbp vdd vss bias_gen
+* starving biases, a pair for each line
+xbias vbn_m vbp_m vbn_r vbp_r vdd vss bias_gen
 
 * master line: all eight elements take the same code
 xmaster m_in mt0 mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8
 + cm0 cm1 cm2 cm3 cm4 cm5 cm0 cm1 cm2 cm3 cm4 cm5 cm0 cm1 cm2 cm3 cm4 cm5 cm0 cm1 cm2 cm3 cm4 cm5
 + cm0 cm1 cm2 cm3 cm4 cm5 cm0 cm1 cm2 cm3 cm4 cm5 cm0 cm1 cm2 cm3 cm4 cm5 cm0 cm1 cm2 cm3 cm4 cm5
-+ bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 vbn vbp vdd vss dly_line
++ bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 bm0 bm1 vbn_m vbp_m vdd vss dly_line
 
 * replica line, codes through the retiming latches
 xreplica r_in rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
 + q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
-+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 vbn vbp vdd vss dly_line
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 vbn_r vbp_r vdd vss dly_line
 xretime d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
 + d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47
 + bd0 bd1 bd2 bd3 bd4 bd5 bd6 bd7 bd8 bd9 bd10 bd11 bd12 bd13 bd14 bd15 upd

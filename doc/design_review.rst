@@ -368,9 +368,11 @@ give the reviewer's failing case and what the built design does about it.
 Review of the drawn element
 ---------------------------
 
-A reading of the drawn element, its extraction, the benches and the logic found R5-1 to R5-13. The
-rows below are the ones fixed with the logic's flow and the jitter estimate. The others are taken in
-the work that follows, which adds their rows here.
+A reading of the drawn element, its extraction, the benches and the logic found R5-1 to R5-13. R5-3
+is fixed by the bias per line, and R5-6 and R5-7 with the logic's flow and the jitter estimate. R5-1,
+R5-2, R5-4 and R5-5 are taken with the line's rails and ends and the monitor's offset, and R5-8 to R5-13
+with the work on rep_valid and the monitor in CI. Their rows below say so, and each will name its run
+once the fix is built.
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +383,52 @@ the work that follows, which adds their rows here.
      - Severity
      - Fix
      - Covered by
+   * - R5-1
+     - vdd and vss run along the tiles as 1 um Metal1 rails fed at tile 1, so tile 8 sits 15.6 mV low
+       on vdd and 9.1 mV high on vss. The starving gates take their bias from bias_gen's rails while
+       the starved devices sit on the dropped ones, so the spacing grows from bin 1 to bin 8 (1.9 to
+       12.3 ps) and a 9.4 ps bow stays after the loop trims the total.
+     - tap spacing on every part
+     - Not built yet. The plan straps vdd and vss over each tile on upper metal, feeds the line from
+       both ends and refers each line's bias to its own rails.
+     - None yet. The line and taps benches carry no rail resistance (listed with the line's ends
+       and rails).
+   * - R5-2
+     - Bin 8 is 2.5 to 3.1% long because element 8's dummy load was sized for the old element, and
+       bin 1 0.6 to 1.3% long because ref_buf drives element 1. No tile has a neighbour at the line's
+       ends.
+     - tap spacing
+     - Not built yet. The plan puts a real element after element 8, a dummy tile at each end and an
+       element-like stage before element 1.
+     - None yet. The taps bench without mismatch prints the bins (bin1_error_pct to
+       bin8_error_pct) at each corner.
+   * - R5-3
+     - One bias_gen output served all sixteen elements, so the master's dither moved the held
+       replica by 1.12 ps per master code at ss and the replica still drifted 5.4 ps between 60 and
+       160 ns after start. The taps and ripple benches stood the master in with one element.
+     - dither cancellation
+     - bias_gen keeps one reference and gives each line its own mirror devices, diode and filter
+       capacitor (vbn_m, vbp_m and vbn_r, vbp_r). Each vbp capacitor is 1.7 pF against the 0.25 pF
+       of the eight xps gates it serves. The taps, ripple and jitter benches now hold the real
+       master line on its own pair.
+     - ``coupling`` bench at every corner: rows coupling_replica_move (at most 0.1 ps) and
+       coupling_settle (at most 266 ns, the earliest rep_valid after reset at 600 MHz); the
+       ``taps`` and ``ripple`` benches in CI with the real master line. Figures: COUPLING_FIGURES.
+   * - R5-4
+     - dly_elem's switch comments give 0.07 um a unit and one RC for every bit, while bits 0 to 4 are
+       drawn at 0.062 to 0.070 um a unit. DNL was swept only at each corner's own temperature.
+     - comments no longer true
+     - Not built yet (the switch sizes or their comments, and the line sweep at ss -40 C and ff
+       125 C, come with the line's rails and ends).
+     - None yet.
+   * - R5-5
+     - The monitor's offset against the line (sigma 5.3 ps over ten samples) and an LSB of
+       quantisation give about 16 ps at three sigma, so 1 to 4% of parts would exceed the 15 ps
+       replica error.
+     - replica error on silicon
+     - Not built yet. The offset is to be cancelled or shrunk to a sigma of 3.2 ps, with a row on
+       the monitor's offset spread.
+     - None yet. The open list holds mon-offset-mismatch with the ten-sample figure.
    * - R5-6
      - All sixteen elements take vbn and vbp from one bias_gen, so its noise moves every element of a
        line at once. An estimate from charge kicks inside the elements alone would leave out the
@@ -402,6 +450,13 @@ the work that follows, which adds their rows here.
        clock gated.
      - ``loop`` bench (power_mw, power_core_mw, power_io_mw); ``flow`` bench (logic_power_uw); goal
        power_total_mw.
+   * - R5-8
+     - band_switch_open is caught by lock_time alone, with band 2's floor about 1.2 codes above the
+       period at ff, so a 1% change of the line could leave the fault uncaught.
+     - a planted fault caught by a hair
+     - Not built yet. A second fault entry for the same patch, aimed at the line bench's band
+       coverage, comes with the work on rep_valid and the monitor in CI.
+     - The fault band_switch_open on lock_time (FAULT_FIGURE).
 
 The logic's flow found that pd_q, hc_q and mon_q reached the next-state logic 0.5 ns before the
 clock edge at ss, so the logic now samples them on clk_div8's falling edge and gates the clocks of its

@@ -1,6 +1,7 @@
 """Tests of the jitter bench's combination, its kick measurement and its noise tables."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -269,3 +270,123 @@ def test_monitor_becomes_its_pins_and_a_changed_deck_fails():
     assert not any(line.startswith(("xmon ", "cwl_mon")) for line in lines)
     with pytest.raises(JitterError):
         jitter.monitor_as_pins([line for line in replica.replica_lines() if not line.startswith("xmon ")])
+
+
+# bias per line
+
+def bias_gen_devices():
+    text = (ROOT / "circuits" / "bias_gen.spice").read_text()
+    return [line.split()[0].lower() for line in text.splitlines() if re.match(r"x\w+ ", line)]
+
+
+def test_bias_gen_devices_fall_into_their_parts():
+    devices = bias_gen_devices()
+    found = {}
+    for device in devices:
+        found.setdefault(jitter.bias_part(f"xbias.{device}"), set()).add(device)
+    assert found["reference"] == {"xn1", "xn2", "xr1", "xp1", "xp2", "xs1", "xs2", "xs3"}
+    branch = {"xp3", "xn3", "xcn", "xp5", "xn5", "xn4", "xp4", "xcp"}
+    assert found["replica_branch"] == {name + "r" for name in branch}
+    assert found["master_branch"] == {name + "m" for name in branch}
+    assert jitter.bias_part("r.xbias.xcpr.r1") == "replica_branch"
+    assert jitter.bias_part("xb3.xf2") == "load"
+
+
+def test_replica_pair_is_stepped_and_saved():
+    vbn, vbp = jitter.replica_bias()
+    assert (vbn, vbp) == ("vbn_r", "vbp_r")
+    assert jitter.wave_nodes()[-2:] == [vbn, vbp]
+    sources = jitter.bias_sources(40)
+    assert sources[0].split()[:3] == ["istepn", "0", vbn] and sources[1].split()[:3] == ["istepp", "0", vbp]
+
+
+def test_bias_noise_deck_gives_each_pair_its_line(tmp_path):
+    deck = jitter.bias_noise_deck("header.spice", "cells.spice", 1.14, tmp_path)
+    loads = re.findall(r"(?m)^x([ab])\d .* (\S+ \S+) vdd 0 dly_elem$", deck)
+    assert sorted(loads) == [("a", "vbn_m vbp_m")] * 8 + [("b", "vbn_r vbp_r")] * 8
+    assert "xbias vbn_m vbp_m vbn_r vbp_r vdd 0 bias_gen" in deck
+    assert "noise v(vbn_r) vdd" in deck and "noise v(vbp_r) vdd" in deck
+    assert "esum_n half 0 vbn_r 0 1" in deck and "esum_p both half vbp_r 0 1" in deck
+
+
+def spectra_of(devices, freqs):
+    """Bias spectra from {device: (a_n, a_p, flicker)}: a device's white density moves vbn by a_n and vbp by
+    a_p (V/rtHz, fully correlated); flicker adds a 1/f part of the same shape."""
+    table = {}
+    for name, sign in (("vbn", (1, 0)), ("vbp", (0, 1)), ("both", (1, 1))):
+        parts = {}
+        for device, (a_n, a_p, flicker) in devices.items():
+            amplitude = sign[0] * a_n + sign[1] * a_p
+            parts[device] = (np.full(freqs.size, amplitude ** 2), amplitude ** 2 * flicker * 1e6 / freqs)
+        total = sum(white + flick for white, flick in parts.values())
+        table[name] = (freqs, total, parts)
+    return table
+
+
+def test_bias_parts_keep_the_correlation_and_split_by_part():
+    freqs = np.logspace(2, 9, 71)
+    devices = {"xbias.xp2": (10e-9, 5e-9, 0.0), "xbias.xn3r": (8e-9, 0.0, 0.0), "xbias.xp4r": (0.0, -6e-9, 0.0),
+               "xbias.xn3m": (0.0, 0.0, 0.0), "xb1.xf0": (1e-9, 1e-9, 1.0)}
+    spectra = spectra_of(devices, freqs)
+    gain_n, gain_p = -4.0, 6.0  # ps/mV
+    parts = jitter.bias_parts(spectra, gain_n, gain_p, 1e3, 5e8)
+    band = 5e8 - 1e3
+    # ps per volt times V/rtHz, squared, over the band; the reference's two paths add before squaring
+    reference = ((gain_n * 10e-9 + gain_p * 5e-9) * 1e3) ** 2 * band
+    branch = ((gain_n * 8e-9) * 1e3) ** 2 * band + ((gain_p * -6e-9) * 1e3) ** 2 * band
+    load = ((gain_n + gain_p) * 1e-9 * 1e3) ** 2
+    assert parts["reference"][0] == approx(reference, rel=0.01) and parts["reference"][1] == 0
+    assert sum(parts["replica_branch"]) == approx(branch, rel=0.01)
+    assert parts["master_branch"] == (0.0, 0.0)
+    assert parts["load"][0] == approx(load * band, rel=0.01)
+    assert parts["load"][1] == approx(load * 1e6 * math.log(5e8 / 1e3), rel=0.01)
+    white, flicker = jitter.bias_variance(spectra, gain_n, gain_p, 1e3, 5e8)
+    assert white == approx(sum(part[0] for part in parts.values()))
+    assert flicker == approx(parts["load"][1])
+
+
+def test_bias_parts_that_miss_the_total_fail():
+    freqs = np.logspace(2, 9, 71)
+    spectra = spectra_of({"xbias.xp2": (10e-9, 5e-9, 0.0), "xbias.xn3r": (8e-9, 0.0, 0.0)}, freqs)
+    freqs, total, devices = spectra["vbn"]
+    spectra["vbn"] = (freqs, total * 1.5, devices)
+    with pytest.raises(JitterError):
+        jitter.bias_parts(spectra, -4.0, 6.0, 1e3, 5e8)
+
+
+def test_bias_spectra_with_a_missing_device_fail():
+    freqs = np.logspace(2, 9, 71)
+    spectra = spectra_of({"xbias.xp2": (10e-9, 5e-9, 0.0), "xbias.xn3r": (8e-9, 0.0, 0.0)}, freqs)
+    freqs, total, devices = spectra["vbp"]
+    spectra["vbp"] = (freqs, total, {"xbias.xp2": devices["xbias.xp2"]})
+    with pytest.raises(JitterError):
+        jitter.bias_parts(spectra, -4.0, 6.0, 1e3, 5e8)
+
+
+@pytest.mark.parametrize("nets", [("vbn_r", "vbp_r"), ("vbp_r", "vbn_r")])
+def test_bias_sensitivity_solves_both_steps_and_catches_a_swap(nets):
+    # vbn moves 3 mV with 0.2 mV on vbp, then both move; tap8 follows -4 ps/mV of vbn and 6 of vbp
+    windows = jitter.bias_windows(60)
+    levels = {"vbn_r": [0.6, 0.603, 0.6048], "vbp_r": [0.5, 0.5002, 0.5029]}
+    cycles = windows[-1] + jitter.BIAS_CYCLES + 3
+    time = np.linspace(0, cycles * jitter.PERIOD, cycles * 200 + 1)
+    waves = {}
+    for net, values in levels.items():
+        wave = np.full(time.size, values[0])
+        wave[time >= (windows[1] + 1) * jitter.PERIOD - jitter.PERIOD] = values[1]
+        wave[time >= (windows[2] + 1) * jitter.PERIOD - jitter.PERIOD] = values[2]
+        waves[f"v({net})"] = wave
+    starts = np.arange(cycles) * jitter.PERIOD
+    delay = np.full(cycles, 2e-9)
+    for index, first in enumerate(windows):
+        moved = -4 * (levels["vbn_r"][index] - 0.6) * 1e3 + 6 * (levels["vbp_r"][index] - 0.5) * 1e3
+        delay[first:first + jitter.BIAS_CYCLES] += moved * PS
+    rows = np.zeros((cycles, len(jitter.CHAIN)))
+    rows[:, -1] = starts + delay
+    if nets == ("vbp_r", "vbn_r"):
+        # read swapped, the first step barely moves "vbn"
+        with pytest.raises(JitterError):
+            jitter.bias_sensitivity(time, waves, {"rise": (starts, rows)}, windows, nets)
+        return
+    gains = jitter.bias_sensitivity(time, waves, {"rise": (starts, rows)}, windows, nets)
+    assert gains["rise"] == pytest.approx((-4.0, 6.0), rel=1e-3)

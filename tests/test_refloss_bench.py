@@ -28,9 +28,11 @@ el rl_ck vss ref_in vss 1
 
 # the loads on ref_buf's outputs as plain gate capacitance, so the ideal buffer's edges stay exact
 LOADS = """
-.subckt bias_gen vbn vbp vdd vss
+.subckt bias_gen vbn vbp vbn_r vbp_r vdd vss
 rn vbn vss 1k
 rp vbp vss 1k
+rnr vbn_r vss 1k
+rpr vbp_r vss 1k
 .ends
 .subckt dly_elem in out c0 c1 c2 c3 c4 c5 b0 b1 vbn vbp vdd vss
 cin in vss 20f

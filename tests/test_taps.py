@@ -308,3 +308,167 @@ def test_bias_nets_follow_the_cells():
 def test_cpu_line_splits_running_totals_into_phases():
     line = replica.cpu_line({"parse": 1.5, "search": 34.3, "measure": 39.8})
     assert line == "ngspice cpu_s: parse 1.5, search 32.8, measure 5.5, total 39.8\n"
+
+
+# seeded search
+
+@pytest.mark.parametrize("seed", [(0, 380), (0, 200), (0, 0), (0, 488)])
+@pytest.mark.parametrize("bend", [0.0, 2e-15])
+def test_seeded_search_finds_the_nearest_word_from_any_seed(seed, bend):
+    delay = fake_line(bend=bend)
+    band, r, measured = replica.seeded_codes(delay, seed, 3.2e-12)
+    assert (band, r) == (0, nearest(delay, 0))
+    assert len(measured) <= 6
+
+
+def test_seeded_search_measures_fewer_words_than_the_plain_one():
+    delay = fake_line(bend=2e-15)
+    seeded, plain = [], []
+    replica.seeded_codes(delay, (0, 260), 3.2e-12, log=lambda *point: seeded.append(point[1]))
+    replica.find_codes(delay, log=lambda *point: plain.append(point[1]))
+    assert seeded == [260, 218, 237, 238]
+    assert plain == [488, 0, 218, 236, 237, 238]
+
+
+def test_seeded_search_checks_the_band_below_last():
+    # band 0 tops out at 1.69 ns, so band 1 is the sequencer's
+    delay = fake_line(steps=(1e-12,) * 4)
+    measured = []
+    band, r, _ = replica.seeded_codes(delay, (1, 380), 1e-12, log=lambda *point: measured.append(point[:2]))
+    assert (band, r) == (1, nearest(delay, 1)) == (1, 400)
+    assert measured[0] == replica.seeded_first((1, 380)) == (1, 380)
+    assert measured[-1] == (0, 488)
+
+
+def test_seeded_search_falls_back_when_the_band_below_reaches_the_period():
+    delay = fake_line()
+    band, r, measured = replica.seeded_codes(delay, (1, 100), 3.2e-12)
+    assert (band, r) == (0, nearest(delay, 0)) == (0, 260)
+    assert (0, 488) in measured
+
+
+def test_seeded_search_falls_back_when_the_seed_band_ends_below_the_period():
+    delay = fake_line(steps=(1e-12,) * 4)
+    band, r, measured = replica.seeded_codes(delay, (0, 380), 3.2e-12)
+    assert (band, r) == (1, 400)
+    assert (0, 380) in measured and (0, 488) in measured
+
+
+def test_seeded_search_halves_when_two_words_read_out_of_order():
+    # r 237 reads 120 ps short, below r 218: the bracket 237..260 is halved, not followed by the secant
+    line = fake_line(bend=2e-15)
+    def delay(band, r):
+        return line(band, r) - (120e-12 if r == 237 else 0.0)
+    measured = []
+    band, r, _ = replica.seeded_codes(delay, (0, 260), 3.2e-12, log=lambda *point: measured.append(point[1]))
+    assert measured == [260, 218, 237, 248, 244, 238]
+    assert (band, r) == (0, 238)
+
+
+@pytest.mark.parametrize("seed, step", [((0, 489), 3e-12), ((2, 1), 3e-12), ((0, 300), 0.0), ((0, 300), math.nan)])
+def test_seeded_search_refuses_a_bad_seed(seed, step):
+    with pytest.raises(ReplicaError):
+        replica.seeded_codes(fake_line(), seed, step)
+
+
+@pytest.mark.parametrize("value", [math.nan, -1e-9, None])
+def test_seeded_search_fails_on_a_garbled_measure(value):
+    with pytest.raises(ReplicaError, match="not a positive number"):
+        replica.seeded_codes(lambda band, r: value, (0, 300), 3e-12)
+
+
+def test_each_edge_gives_its_own_errors():
+    first = spacings_with([0.04, -0.04, 0, 0, 0, 0, 0, 0])
+    second = spacings_with([0.0, 0.0, 0, 0, 0, 0, 0.02, -0.02])
+    rows = np.vstack([line_rows(first, 1), line_rows(second, 1, 1e-9 + PERIOD)])
+    found = taps.edge_errors(rows)
+    assert found[0] == pytest.approx([4, -4, 0, 0, 0, 0, 0, 0], abs=1e-9)
+    assert found[1] == pytest.approx([0, 0, 0, 0, 0, 0, 2, -2], abs=1e-9)
+
+
+def test_seed_follows_the_corner():
+    assert taps.seed_for("ss_1v14_125C") == taps.SEEDS["ss_1v14_125C"]
+    assert taps.seed_for("nokit_corner")[:2] == taps.FIRST_POINT
+
+
+class FakeProbe:
+    """Stands in for replica.Probe: records code changes and hands out rows of a fixed line."""
+
+    def __init__(self, point, spacings):
+        self.point = point
+        self.spacings = spacings
+        self.sets = []
+
+    def set(self, band, r):
+        self.sets.append((band, r))
+        self.point = (band, r)
+
+    def rows(self, count):
+        return line_rows(self.spacings, count, 20e-9)
+
+
+def test_the_search_edge_at_the_chosen_word_serves_as_the_measurement():
+    searched = line_rows(spacings_with([0.03, -0.03, 0, 0, 0, 0, 0, 0]), 1)
+    probe = FakeProbe((0, 375), spacings_with([0.0] * 8))
+    rows = taps.measured_rows(probe, {(0, 376): searched, (0, 375): searched}, 0, 376)
+    assert probe.sets == []
+    assert taps.spacing_errors(taps.spacings_of(rows))[0] == pytest.approx(3, abs=1e-9)
+
+
+def test_a_word_without_its_own_edge_is_set_and_measured():
+    probe = FakeProbe((0, 375), spacings_with([0.0, 0.0, 0.05, -0.05, 0, 0, 0, 0]))
+    rows = taps.measured_rows(probe, {(0, 375): line_rows(spacings_with([0.0] * 8), 1)}, 0, 376)
+    assert probe.sets == [(0, 376)]
+    assert taps.spacing_errors(taps.spacings_of(rows))[2:4] == pytest.approx([5, -5], abs=1e-9)
+
+
+def test_a_measured_edge_far_from_t_over_8_fails():
+    probe = FakeProbe((0, 375), [PERIOD / 4] + [PERIOD * 0.75 / 7] * 7)
+    with pytest.raises(ReplicaError, match="far from T/8"):
+        taps.measured_rows(probe, {}, 0, 376)
+
+
+# bias creep
+
+def creeping(settled, first, ratio, spacing=5e-9, start=4e-9):
+    """Three readings of a word whose delay closes on settled by ratio every spacing."""
+    times = start + spacing * np.arange(3)
+    return times, settled - (settled - first) * ratio ** np.arange(3)
+
+
+def test_creep_of_a_decaying_line_extrapolates_to_its_settled_delay():
+    times, delays = creeping(2510e-12, 2494e-12, 0.8)
+    fit = taps.creep_fit(times, delays)
+    assert fit[0] == pytest.approx(2510e-12, abs=1e-16)
+    # 10.24 ps still to go at the last reading, 8.192 ps one spacing later
+    assert taps.creep_at(fit, times[2]) == pytest.approx(10.24e-12, abs=1e-16)
+    assert taps.creep_at(fit, times[2] + 5e-9) == pytest.approx(8.192e-12, abs=1e-16)
+
+
+def test_a_shrinking_line_gets_a_negative_correction():
+    times, delays = creeping(2490e-12, 2500e-12, 0.5)
+    fit = taps.creep_fit(times, delays)
+    assert taps.creep_at(fit, times[2]) == pytest.approx(-2.5e-12, abs=1e-16)
+
+
+def test_a_settled_line_needs_no_correction():
+    times = np.array([4e-9, 9e-9, 14e-9])
+    fit = taps.creep_fit(times, [2500e-12, 2500.01e-12, 2500.02e-12])
+    assert taps.creep_at(fit, 30e-9) == 0.0
+
+
+@pytest.mark.parametrize("delays", [[2494e-12, 2497e-12, 2501e-12], [2494e-12, 2497e-12, 2496e-12]])
+def test_a_line_that_does_not_settle_fails(delays):
+    with pytest.raises(ReplicaError, match="does not settle"):
+        taps.creep_fit([4e-9, 9e-9, 14e-9], delays)
+
+
+@pytest.mark.parametrize("times, delays", [
+    ([4e-9, 9e-9, 15e-9], [2494e-12, 2497e-12, 2499e-12]),
+    ([4e-9, 9e-9], [2494e-12, 2497e-12]),
+    ([4e-9, 9e-9, 14e-9], [2494e-12, math.nan, 2499e-12]),
+    ([9e-9, 4e-9, -1e-9], [2494e-12, 2497e-12, 2499e-12]),
+])
+def test_garbled_creep_readings_fail(times, delays):
+    with pytest.raises(ReplicaError):
+        taps.creep_fit(times, delays)

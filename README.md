@@ -16,7 +16,7 @@ because its elements may take two adjacent codes (r = 8c + k).
                      +--> [refloss_det] --refloss-----------------> (asynchronous set)   | master code, band
                                                                                          | replica code word, upd
                                                                                          | lock, lol, rep_valid, cal_fail
- [bias_gen] --vbn, vbp--> every element of both lines
+ [bias_gen] --vbn_m, vbp_m--> master elements, --vbn_r, vbp_r--> replica elements (one reference)
 
  dly_elem, the element of both lines, is drawn (layout/dly_elem.py) and simulated from its extraction;
  every other block is a schematic.
@@ -127,9 +127,11 @@ schematics, and signoff counts a row as met on the layout only when every block 
 
 The element's first inverter is starved on both edges of its middle node by xns and xps, whose gates
 take vbn and vbp from bias_gen. bias_gen's current is set by a threshold voltage across rhigh, which
-keeps it within about 7% over temperature at each corner, and it reaches the elements through mirrors
-with MIM filters (4.7 pF on vbn, 0.86 pF on vbp to vdd). Without a filter resistor, vbn returns to its
-DC value within about 50 ns after the lines start switching. The starved part of each edge grows with
+keeps it within about 7% over temperature at each corner. Each line gets its own pair of mirror
+outputs from that one reference, each with its own diode and MIM filter (4.7 pF on vbn, 1.7 pF on vbp
+to vdd), so the master's dither does not reach the held replica through a shared bias node. The
+coupling bench checks this with both lines running. Without a filter resistor, vbn returns to its DC
+value within about 50 ns after the lines start switching. The starved part of each edge grows with
 supply, the second inverter and the tap buffer shrink with it, and the sum stays small:
 
 | Corner | Temperature (C) | Before, band 1 code 32 (%/%) | Now, 400 MHz codes (%/%) |

@@ -15,7 +15,7 @@ adjacent codes (r = 8c + k, with k elements at c + 1).
                      |      ^ codes through rep_retime   --tap0, tap8--> MON --> mon_q ------------+
                      +--> tspc_div8 --clk_div8--> dabtap_ctrl (logic) <-----------------------------+
                      +--> refloss_det --refloss--> dabtap_ctrl      | codes, flags, register port
- bias_gen --vbn, vbp--> every element of both lines
+ bias_gen --vbn_m, vbp_m--> master elements; --vbn_r, vbp_r--> replica elements
 ```
 
 Each element is a pair of inverters with a 6-bit binary bank and a 2-bit band bank of MIM capacitors on

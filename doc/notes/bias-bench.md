@@ -1,37 +1,41 @@
 # bias bench: start-up, supply rejection and noise of bias_gen
 
 The bias bench (benches/bias.sp, a plain deck) runs bias_gen at the corner that signoff sets with its
-real load, the starving gates of both lines. Sixteen dly_elem hang on vbn and vbp in two static
-chains of eight, one with its input low and one with its input high, codes and bands off. The gates
-therefore load the bias as in the IP. The kick that the switching lines give vbn and vbp through the
-starving devices is not in this bench, so the line, ripple and loop benches have to show it.
+real load, the starving gates of both lines. Each line has its own pair: the master's eight dly_elem
+hang on vbn_m and vbp_m in a static chain with its input low, and the replica's eight on vbn_r and
+vbp_r in a chain with its input high, codes and bands off. The gates therefore load each pair as in
+the IP. The kick that the switching lines give their biases through the starving devices is not in
+this bench, so the line, ripple, coupling and loop benches have to show it.
 
 ## Figures
 
+A figure with _m or _r in its name belongs to the master's or the replica's pair. The same name
+without it is the worse of the two lines, which is what a row reads.
+
 | Figure | Meaning |
 |---|---|
-| vbn_mv | vbn |
-| vbp_drop_mv | vdd - vbp, the source-gate voltage of the pMOS starving devices |
+| vbn_m_mv, vbn_r_mv | vbn of each line |
+| vbp_drop_m_mv, vbp_drop_r_mv | vdd - vbp of each line, the source-gate voltage of its pMOS starving devices |
 | ref_ua | reference current, in xn2 |
-| branch_n_ua, branch_p_ua | output branch currents, in xn3 and xn4 |
+| branch_n_m_ua, branch_n_r_ua, branch_p_m_ua, branch_p_r_ua | each line's branch currents, in xn3m, xn3r, xn4m and xn4r |
 | supply_ua | bias_gen's own supply current |
-| headroom_mv | least saturation margin (\|vds\| - vdss) of xp1, xn2, xp3 and xn4. The log lists all four |
-| supply_sens_n_pct, supply_sens_p_pct | DC change of the starving currents for +-5 mV of vdd, in %/% |
-| psrr_n_10mhz_db, psrr_p_10mhz_db | rejection at 10 MHz from vdd to vbn and to vdd - vbp |
-| ripple_n_uv, ripple_p_uv | peak-to-peak on vbn and on vdd - vbp for 10 mV peak-to-peak at 10 MHz |
-| starve_ripple_n_pct, starve_ripple_p_pct | that ripple as a peak-to-peak share of the starving current (gm/I of the sense device) |
-| noise_n_uv, noise_n_low_uv, noise_n_high_uv | vbn noise from 1 kHz to 1 GHz, and its parts below and above 1 MHz |
-| noise_n_100khz_nv, noise_n_10mhz_nv | spot noise of vbn in nV/rtHz |
+| headroom_mv | least saturation margin (\|vds\| - vdss) of xp1, xn2, xp3m, xp3r, xn4m and xn4r. The log lists all six |
+| supply_sens_n_pct, supply_sens_p_pct | DC change of the starving currents for +-5 mV of vdd, in %/%: the line whose current moves more, with its sign |
+| psrr_n_10mhz_db, psrr_p_10mhz_db | rejection at 10 MHz from vdd to vbn and to vdd - vbp, the lower of the two lines |
+| ripple_n_uv, ripple_p_uv | peak-to-peak on vbn and on vdd - vbp for 10 mV peak-to-peak at 10 MHz, the larger line |
+| starve_ripple_n_pct, starve_ripple_p_pct | that line's ripple as a peak-to-peak share of the starving current (gm/I of the sense device) |
+| noise_n_uv, noise_n_low_uv, noise_n_high_uv | vbn noise from 1 kHz to 1 GHz, and its parts below and above 1 MHz, of the noisier line |
+| noise_n_100khz_nv, noise_n_10mhz_nv | spot noise of that line's vbn in nV/rtHz |
 | noise_p_... | the same for vbp against vdd |
-| startup_ns | from the supply reaching vdd after a 100 ns ramp until vbn and vdd - vbp both stay within 1% of their operating point (0 if they are there first) |
+| startup_ns | from the supply reaching vdd after a 100 ns ramp until all four outputs (vbn and vdd - vbp of both lines) stay within 1% of their operating point (0 if they are there first) |
 | startup_slow_ns | the same for a 10 us ramp |
 | ring_pct | reference current after a 50 mV supply step: its largest swing past the final value on the side opposite to its largest swing, as a share of that swing |
 
 The supply sensitivity is read from a second bias_gen that drives one more element and two sense
-devices. The sense devices take the width, length and fingers of that element's xns and xps when the
-deck starts (alter), so they follow the element as it is resized. Their drains sit half the corner's
-supply from their sources, so only the gate voltage moves with vdd. The second copy keeps the sense
-devices' gates off the bias under test.
+devices on each of its pairs. The sense devices carry the width, length and fingers of the element's
+xns and xps, and a test holds them equal. Their drains sit half the corner's supply from their
+sources, so only the gate voltage moves with vdd. The second copy keeps the sense devices' gates off
+the bias under test.
 
 The noise runs use ngspice's default solver, because KLU breaks .noise. vdd is the input source, so
 the vbp figures are the noise of vdd - vbp.
@@ -40,11 +44,15 @@ A run exits non-zero when the reference is off at the operating point (node a be
 reference current is not back within 1% at the end of either ramp, when an output is still outside 1%
 near the end of a ramp run, or when the reference current has not settled 60 ns after the step. The
 reference current is checked as well as the outputs because the output capacitors hold vbn and vbp
-for a while after the reference stops. The deck probes bias_gen's xn2, xn3, xn4, xp1 and xp3 and the
-element's xns and xps by name, so a renamed device stops the run with an ngspice error. An extracted
+for a while after the reference stops. The deck probes bias_gen's xn2, xp1 and each line's xn3, xn4
+and xp3 by name, so a renamed device stops the run with an ngspice error. An extracted
 bias_gen renumbers its devices and will need the probes moved to labelled nets.
 
 ## Results
+
+The table below is from the first bias_gen, whose outputs came straight from their diodes onto 2.4 pF
+each and which later gained its pMOS branch (doc/notes/bias-pmos-headroom.md). The figures of the bias
+per line are in doc/notes/bias-per-line.md.
 
 Schematic, `signoff sim ... bias --corner C --at temp=T`, one run each, with the bias_gen whose
 outputs come straight from their diodes onto 2.4 pF each. Run folders build/work/bias/r3-C-tT.

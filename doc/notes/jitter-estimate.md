@@ -10,7 +10,9 @@ and so is the thermal noise of the reference's 100 ohm source.
 ## Method
 
 The replica line runs as in the taps bench: driven by ref_buf from a 100 ohm source with 50 ps edges,
-every tap loaded with its pin set and the converter's load, bias_gen on the line. The bench first finds
+every tap loaded with its pin set and the converter's load, on its own pair of bias_gen. The master
+line runs beside it on its own pair at the coarse part of the replica's code, with its detectors and
+tap loads as in dabtap_top. The bench first finds
 the 500 MHz lock code with the replica search machinery (the word whose tap0-to-tap8 delay is nearest
 2 ns) and notes when each followed node crosses half supply and 10% of its swing.
 
@@ -61,13 +63,17 @@ noise there rises until 1 / (2 pi Ron C), a few GHz. Its white part is read at t
 
 h is integrated by the trapezoid rule over the kicks, with a zero one kick spacing beyond each end.
 
-**Common bias term.** All sixteen elements of both lines share vbn and vbp. At the end of the kick
-transient 1.5 uA is stepped into vbn, and after 12 cycles into vbp as well (measurement-side current
-sources, 3.3 mV on vbn and 2.7 mV on vbp). tap8 and both biases are averaged over four cycles before the
-steps and after each, and the two sensitivities of each edge are solved from the two steps. bias_gen's
-.noise runs with the starving gates of both lines as the bias bench loads it (two static chains of
-eight, one with its input low and one high, which is the load of dabtap_top). The noise of vbn, vbp and
-vbn + vbp gives the correlation of the two, device by device, so the weighted sum keeps it.
+**Common bias term.** The eight elements of the replica share vbn_r and vbp_r, their own pair of
+bias_gen. At the end of the kick transient 1.5 uA is stepped into vbn_r, and after 12 cycles into vbp_r
+as well (measurement-side current sources, about 3 mV on each). tap8 and both biases are averaged over
+four cycles before the steps and after each, and the two sensitivities of each edge are solved from the
+two steps. bias_gen's .noise runs with each line's eight starving gates on its own pair as the bias
+bench loads them (static chains, the master's input low and the replica's high) and is read on the
+replica's pair. Its noise is the replica branch's own devices plus the shared reference (node c), which
+reaches vbn_r and vbp_r through both of the replica's branches. The noise of vbn_r, vbp_r and their sum
+gives the correlation of the two, device by device, so the weighted sum keeps it. The bench splits the
+term by part of bias_gen (reference, replica branch, master branch, elements) and stops if the device
+parts do not add up to the total spectra.
 
 ## The band
 
@@ -125,6 +131,36 @@ vbp, whose 200 uV gives 1.25 ps on its own, and the review weighed only vbn. The
 second inverter at their edge bias is counted (0.46 ps of the rising edge's 0.80), and the second
 inverter's white noise at full gate drive is larger than mid's. The tap buffer gives 0.2 to 0.28 ps.
 
+### With a bias pair for each line
+
+Run `signoff sim -j 2 signoff/dabtap.toml jitter --corner ss_1v14_125C --out build/bias-i15/jitter` on
+the uncommitted tree over commit bef1bd5 with bias_gen's pair for each line and the real master line in
+the deck, extracted dly_elem, every other block a schematic. Band 0, r = 232, tap0 to tap8 1999.2 ps.
+All figures are estimates from device noise and simulated sensitivities.
+
+| Figure | Shared pair (CI run of 979bf06) | Pair for each line |
+|---|---|---|
+| rj_rms_ps, the worse edge (falling) | 1.481 ps | 1.359 ps (limit 2) |
+| rj_rise_rms_ps | 1.117 ps | 1.087 ps |
+| Falling edge, thermal and flicker parts | 1.275, 0.753 ps | 1.145, 0.732 ps |
+| bias_gen's share of the falling edge's variance | 71.4% | 65.7% |
+| Elements, tap buffer, switches, ref_buf | 24.4, 3.6, 0.5, 0.1% | 29.3, 4.2, 0.7, 0.1% |
+| tap8 against vbn: rising, falling | -4.31, -0.30 ps/mV | -4.29, -0.21 ps/mV |
+| tap8 against vbp: rising, falling | -0.05, 6.14 ps/mV | -0.06, 6.00 ps/mV |
+| vbn noise (vbn_r now), 1 kHz to 500 MHz | 172.0 uV | 161.5 uV |
+| vbp noise (vbp_r now), 1 kHz to 500 MHz | 199.8 uV | 181.2 uV |
+| CPU (ngspice and the bench), wall | 441 s, 395 s | 908 s, 974 s |
+| ngspice CPU: search, kicks, bias noise, node noise (two) | 41, 321, 7, 28 and 30 s | 90, 662, 7, 60 and 62 s |
+
+The falling edge's bias term (1.10 ps) splits into the reference, 0.65 ps (34.4% of the term), the
+replica's own branches, 0.89 ps (65.4%), the master's branches, 0.05 ps (0.2%), and the elements on
+the pairs, 0.02 ps. The bias term is lower because vbp_r is quieter than the shared vbp was (181 against
+200 uV), which fits its own 1.7 pF where the shared vbp had 0.86 pF. The shared reference still gives
+a third of the term, and that part is common to both lines. The run costs
+about twice the CPU, because the master line with its tap buffers, detectors and pin sets roughly
+doubles the deck (each node-noise table grew from 12.1 to 22.9 MB). The wall time was taken on a
+machine shared with other benches, so we raised the bench's limit from 20 to 30 minutes.
+
 ## Checks on the estimate
 
 A dense map of mid and out, 12 kicks an edge at the windows of run r7 (a scratch run in
@@ -144,8 +180,8 @@ numerical offset and not the circuit. On the falling edge the shift of mid's mid
   and up to 10% of its integral of h.
 - ref_buf's input stage (ref_b) is not kicked. An earlier run (r1) that kicked it put ref_b and r_in
   together at 0.26% of the variance.
-- Noise of the supply and substrate, the master's dither kicks on the shared bias, the monitor's
-  kickback and mismatch are not in it. The bench runs at the slow corner only, because only that
+- Noise of the supply and substrate, the master's dither kicks (which now reach the replica only
+  through node c, the supply and ref_buf), the monitor's kickback and mismatch are not in it. The bench runs at the slow corner only, because only that
   corner's row reads it.
 - Induced gate noise, which rises with frequency, is read at 10 MHz with the rest of the white part.
 

@@ -98,13 +98,13 @@ one core and took 2070 s of CPU and 2132 s of wall time.
 
 ## Replica line: tap spacing and supply ripple
 
-`make taps` and `make ripple` run the rows tap_spacing and supply_ripple through benches/replica.toml,
-outside CI, because together they take about two hours of CPU on the schematic and more on the drawn
-element (doc/notes/replica-bench-cpu.md). Both drive the replica dly_line through ref_buf at the codes
-that put its tap0-to-tap8 rise at 2.5 ns, found by the bench at the corner. The runs below are on the
-drawn element, extracted (commit d561d7e, `signoff sim -j 1`), with every other block a schematic,
-three corners at their own temperature. Their CPU was not recorded, because the machine ran the CI and
-the full loop runs beside them.
+The rows tap_spacing and supply_ripple are now judged by `signoff run` in CI, with the master as a
+real line on its own bias pair (README, Results). The runs below are the earlier record, from a side
+configuration outside CI, with one shared bias and the master stood in by one element. They drove the
+replica dly_line through ref_buf at the codes that put its tap0-to-tap8 rise at 2.5 ns, found by the
+bench at the corner, on the drawn element, extracted (commit d561d7e, `signoff sim -j 1`), with every
+other block a schematic, three corners at their own temperature. Their CPU was not recorded, because
+the machine ran the CI and the full loop runs beside them.
 
 Tap spacing, worst |spacing - mean| / mean over the eight bins, 30 fixed-seed mismatch samples each, and
 each bin's error in the run without mismatch (build/sweeps/taps/):
