@@ -413,7 +413,9 @@ once the fix is built.
        master line on its own pair.
      - ``coupling`` bench at every corner: rows coupling_replica_move (at most 0.1 ps) and
        coupling_settle (at most 266 ns, the earliest rep_valid after reset at 600 MHz); the
-       ``taps`` and ``ripple`` benches in CI with the real master line. Figures: COUPLING_FIGURES.
+       ``taps`` and ``ripple`` benches in CI with the real master line. In the CI run of commit 376d83e the held replica moved 0.005, 0.030 and 0.030 ps between
+       master codes at tt, ss and ff, and settled within 0.5 ps 89.4, 96.9 and 69.4 ns after the
+       reference started.
    * - R5-4
      - dly_elem's switch comments give 0.07 um a unit and one RC for every bit, while bits 0 to 4 are
        drawn at 0.062 to 0.070 um a unit. DNL was swept only at each corner's own temperature.
@@ -435,9 +437,11 @@ once the fix is built.
        largest source (vbn about 138 uV rms from 1 MHz to 1 GHz at ss).
      - random jitter
      - The jitter estimate carries a common term, the last tap's sensitivity to vbn and vbp (both
-       edges, with their correlation) times their noise from bias_gen's ``.noise`` with the sixteen
-       elements' load, beside the per-device terms, and states its band (1 kHz to 500 MHz, with the
-       reason in doc/notes/jitter-estimate.md).
+       edges, with their correlation) times their noise from bias_gen's ``.noise``, beside the
+       per-device terms, and states its band (1 kHz to 500 MHz, with the reason in
+       doc/notes/jitter-estimate.md). Since the bias per line (R5-3) the term takes the replica's pair,
+       with each line's eight elements on its own pair, and splits the shared reference from the
+       replica branch: 1.359 ps rms in all, bias_gen 65.7% of it (CI run of commit 376d83e).
      - ``jitter`` bench at ss_1v14_125C (row random_jitter); tests/test_jitter.py checks the
        combination on known answers.
    * - R5-7
@@ -456,7 +460,8 @@ once the fix is built.
      - a planted fault caught by a hair
      - Not built yet. A second fault entry for the same patch, aimed at the line bench's band
        coverage, comes with the work on rep_valid and the monitor in CI.
-     - The fault band_switch_open on lock_time (FAULT_FIGURE).
+     - The fault band_switch_open on lock_time, caught at two of three corners in the CI run of
+       commit 376d83e (worst 40.455 us at tt against 12, 1.395 us at the corner that missed it).
 
 The logic's flow found that pd_q, hc_q and mon_q reached the next-state logic 0.5 ns before the
 clock edge at ss, so the logic now samples them on clk_div8's falling edge and gates the clocks of its

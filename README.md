@@ -40,47 +40,50 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
 a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit 979bf06, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
+of commit 376d83e, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
 user of the IP.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 (1.5 at ss, room for the layout) | 1.069 | 1.326 | 0.8382 | line |
+| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 (1.5 at ss, room for the layout) | 1.069 | 1.326 | 0.8381 | line |
 | Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 4.942 | 6.374 | 3.635 | line |
-| Least band overlap (%) | at least 10 | 27.21 | 27.16 | 27.40 | line |
-| Element LSB, band 1, worst temperature (ps) | 3.5 tt, 5 elsewhere | 3.096 | 4.105 | 2.264 | line |
-| Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.363 | 0.843 | 0.081 | line |
+| Least band overlap (%) | at least 10 | 27.21 | 27.16 | 27.41 | line |
+| Element LSB, band 1, worst temperature (ps) | 3.5 tt, 5 elsewhere | 3.096 | 4.104 | 2.264 | line |
+| Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.363 | 0.843 | 0.080 | line |
 | Element delay, band 0 code 0, worst temperature (ps) | at most 208 | 130.6 | 162.3 | 102.1 | element (dly_elem.toml) |
-| bias_gen saturation margin, least over temperature (mV) | at least 0 | 284.5 | 151.3 | 408.5 | bias |
+| bias_gen saturation margin, both lines' mirrors, least over temperature (mV) | at least 0 | 284.5 | 151.3 | 408.4 | bias |
+| bias_gen start-up, all four outputs, 100 ns supply ramp, worst temperature (ns) | at most 500 | 234.4 | 293.1 | 192.3 | bias |
 | Starving current's supply sensitivity, worst temperature (%/%) | at most 0.3 | 0.1217 | 0.1359 | 0.1145 | bias |
 | Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.968 | 5.52 | 1.828 | loop |
-| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.45 | 46.25 | 45.52 | loop |
-| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.228 | 2.706 | 4.183 | loop |
+| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.432 | 5.919 | 5.167 | loop |
+| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.98 | 46.24 | 45.52 | loop |
+| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.448 | 2.918 | 4.446 | loop |
 | Logic power, routed netlist, 500 MHz lock run, typical Liberty (mW) | at most 5 with the loop | 1.051 | | | flow |
-| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.279 | | | signoff |
+| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.499 | | | signoff |
 | Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 2.0 | 1.4 | 2.54 | model |
+| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 1.955 | 1.395 | 2.495 | model |
 | Reference loss flagged (ns), worst temperature | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
 | Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 247.6 | 348.1 | 181.7 | retime |
-| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 318.2 | 241.2 | 314.5 | retime |
+| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 319.7 | 241.2 | 315.6 | retime |
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
-| PD offset against the line (ps) | within 5 | -3.576 | -4.72 | -2.693 | pd |
-| PD offset at its pins (ps) | within 3 | -1.482 | -1.892 | -1.109 | pd |
-| pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 593.1 | 423.1 | 690.7 | pd |
-| Random jitter added at the replica's last tap, estimate (ps rms) | at most 2 | | 1.481 | | jitter |
-| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.44 | 4.56 | 4.60 | make taps |
-| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 11.92 | 23.00 | 8.18 | make ripple |
+| PD offset against the line (ps) | within 5 | -3.575 | -4.721 | -2.72 | pd |
+| PD offset at its pins (ps) | within 3 | -1.481 | -1.893 | -1.137 | pd |
+| pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 593.8 | 423.1 | 691.7 | pd |
+| Random jitter added at the replica's last tap, estimate (ps rms) | at most 2 | | 1.359 | | jitter |
+| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.297 | 4.529 | 4.459 | taps |
+| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.03 | 23.23 | 9.818 | ripple |
+| Held replica's tap8 move between the master's two dither codes, 400 MHz (ps) | at most 0.1 (project) | 0.0054 | 0.0297 | 0.0304 | coupling |
+| Held replica within 0.5 ps of its final delay, from the reference's start (ns) | at most 266 (project) | 89.4 | 96.9 | 69.4 | coupling |
 | Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.050 | 0.081 | 0.054 | make line-sweep |
 | Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
 | Routed logic: setup slack slow, fast; hold slack slow, fast (ns) | at least 0 | 0, 0; 0.081, 0.032 | | | flow |
 | Routed logic: derate (%), route and antenna violations, unknown outputs after reset | 5, 0, 0 | 5, 0, 0 | | | flow |
 
-The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The tap-spacing,
-ripple and DNL rows come from `make taps`, `make ripple` and `make line-sweep` on commit d561d7e
-(doc/results/sweeps.md), which take more than two hours of CPU together and so run outside CI;
-signoff/pending says so. The logic bench's
+The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The DNL row comes
+from `make line-sweep` on commit d561d7e (doc/results/sweeps.md), outside CI. The coupling rows are the
+project's own (the specification has no row for them), with the settling limit taken from the earliest
+update at which the logic can raise rep_valid at 600 MHz. The logic bench's
 listed miss is band_top_fast_replica (signoff/pending). The crossings of the specification's ranges
 are in doc/crossings.md.
 
@@ -149,9 +152,11 @@ supply, the second inverter and the tap buffer shrink with it, and the sum stays
 "Before" is the line bench in the CI run of commit 2fa176b, "now" the line bench in the CI run of
 commit 97baad9; both are schematic, the sign of "now" is that of the delay change. The choice of the
 mechanism, and the attempts before it, are in doc/notes/element-starving.md, and the review of the
-change in doc/design_review.rst. bias_gen draws about 0.2 to 0.4 mW, and its vbn noise is 102 to 205 uV
-rms from 1 kHz to 1 GHz (`signoff sim signoff/dabtap.toml bias` at the three corners and their three
-temperatures, schematic). The jitter estimate below carries that noise as a common term.
+change in doc/design_review.rst. With a pair for each line, bias_gen draws 0.34 to 0.76 mW (294 uA at
+ss, -40 C to 601 uA at ff, 125 C), about 1.9 times what one shared pair drew, and each vbn carries 98 to
+187 uV rms of noise from 1 kHz to 1 GHz (bias bench in the CI run of commit 376d83e, three corners at
+three temperatures, schematic). The jitter estimate below carries the replica pair's noise as a common
+term.
 
 ### The loop in two runs
 
@@ -171,15 +176,18 @@ and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T
 
 | Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
 |---|---|---|---|---|
-| tt_1v20_27C | 40/41, 324 | 40/41, 5 updates (5) | -0.97, -1.92 | 1496 |
-| ss_1v14_125C | 28/29, 230 | 28/29, 5 updates (5) | 5.52, -1.14 | 1246 |
-| ff_1v26_m40C | 17/18 (band 1), 140 | 17/18, 5 updates (5) | -1.83, -0.48 | 1763 |
+| tt_1v20_27C | 40/41, 324 | 40/41, 5 updates (5) | -0.43, -0.74 | 1145 |
+| ss_1v14_125C | 28/29, 230 | 28/29, 5 updates (5) | 5.92, -0.06 | 870 |
+| ff_1v26_m40C | 17/18 (band 1), 139 | 17/18, 5 updates (5) | -5.17, -1.56 | 1362 |
 
-The step runs' CPU is that of the CI run of commit 979bf06 on this machine (Intel Xeon at 2.0 GHz,
-with every bench of the run sharing its eight cores), which takes about twice the CPU of the machine
-that gave 742, 619 and 906 s in the CI run of commit fdee5c7.
+The table is the CI run of commit 376d83e. The step runs' CPU is that of this machine (Intel Xeon at
+2.0 GHz, with every bench of the run sharing its eight cores), which takes about twice the CPU of the
+machine that gave 742, 619 and 906 s in the CI run of commit fdee5c7. With a bias pair for each line
+the replica error at ss is about what it was with the shared bias (5.52 ps in the CI run of commit 979bf06),
+so the gap between the model and the transistors there does not come from the shared bias
+(doc/notes/replica-coupling.md).
 
-![Lock transient at tt_1v20_27C, loop bench in the CI run of commit 979bf06](doc/img/lock_transient.png)
+![Lock transient at tt_1v20_27C, loop bench in the CI run of commit 376d83e](doc/img/lock_transient.png)
 
 ### The whole loop on transistors
 
@@ -239,10 +247,13 @@ drivers). The reference source's own power is outside the IP.
 
 | Part | Power (mW) | Run |
 |---|---|---|
-| Loop run, vdd | 3.227 | loop bench, step run, tt_1v20_27C |
+| Loop run, vdd | 3.447 | loop bench, step run, tt_1v20_27C |
 | Loop run, vddl | 0.001 | loop bench, step run, tt_1v20_27C |
 | Logic, routed netlist | 1.051 | flow bench |
-| Total (goal power_total_mw) | 4.279 | signoff's goal, limit 5 |
+| Total (goal power_total_mw) | 4.499 | signoff's goal, limit 5 |
+
+The figures are from the CI run of commit 376d83e. The bias pair for each line added about 0.22 mW
+to the loop at tt (3.228 mW with one shared pair in the CI run of commit 979bf06).
 
 ### Random jitter
 
@@ -251,22 +262,27 @@ tap8 at ss_1v14_125C, with the replica held at the 500 MHz code. It is an estima
 and simulated sensitivities, because ngspice has no periodic noise analysis. Charge kicks in one
 transient map tap8's sensitivity to each node that carries noise (ref_buf's branch, an element's mid,
 its largest bank plate and its output, the tap buffer), `.noise` at the edges' bias points gives the
-noise current at those nodes, and a common term takes tap8's sensitivity to vbn and vbp times their
-noise from bias_gen with all sixteen elements on it. The band runs from 1 kHz to 500 MHz, because
+noise current at those nodes, and a common term takes tap8's sensitivity to the replica's vbn_r and
+vbp_r times their noise from bias_gen, with each line's eight elements on its own pair. The shared
+reference reaches both pairs, and its part is kept apart from the replica branch's own. The band runs from 1 kHz to 500 MHz, because
 slow noise still moves a held replica from one measurement to the next (doc/notes/jitter-estimate.md
 gives the reason and the figures for other bands).
 
 | Figure, ss_1v14_125C (estimate) | Value |
 |---|---|
-| Random jitter at tap8, worse edge (falling), ps rms | 1.481 (limit 2) |
-| Rising edge, ps rms | 1.117 |
-| Thermal / flicker part of the falling edge, ps rms | 1.275 / 0.753 |
-| From 1 MHz / with a decade more below 1 kHz, ps rms | 1.321 / 1.522 |
-| Share of the variance: bias_gen, elements, tap buffer, bank switches, ref_buf (%) | 71.4, 24.4, 3.6, 0.5, 0.1 |
-| tap8 against vbn (rising edge), against vbp (falling edge), ps/mV | -4.31, 6.14 |
-| vbn and vbp noise from 1 kHz, uV rms | 172.0, 199.8 |
+| Random jitter at tap8, worse edge (falling), ps rms | 1.359 (limit 2) |
+| Rising edge, ps rms | 1.087 |
+| Thermal / flicker part of the falling edge, ps rms | 1.145 / 0.732 |
+| From 1 MHz / with a decade more below 1 kHz, ps rms | 1.192 / 1.402 |
+| Share of the variance: bias_gen, elements, tap buffer, bank switches, ref_buf (%) | 65.7, 29.3, 4.2, 0.7, 0.1 |
+| bias_gen's share split: shared reference, replica branches, master branches, load (%) | 34.4, 65.4, 0.2, 0.03 |
+| tap8 against vbn_r (rising edge), against vbp_r (falling edge), ps/mV | -4.29, 6.00 |
+| vbn_r and vbp_r noise from 1 kHz, uV rms | 161.5, 181.2 |
 
-The falling edge follows vbp, whose noise alone gives 1.25 ps. The monitor flip-flop on tap8 is stood
+The figures are from the jitter bench in the CI run of commit 376d83e (replica held at r = 232, 851 s
+of ngspice CPU). With one shared pair the estimate was 1.481 ps (CI run of commit 979bf06); the
+replica pair now carries eight elements' kicks and a larger vbp capacitor.
+The falling edge follows vbp_r. The monitor flip-flop on tap8 is stood
 in by its pin loads in this bench, because its kickback near its decision point moves tap8's falling
 edge by up to 0.7 ps from cycle to cycle, which is deterministic and would swamp the kicks
 (signoff/pending, mon-kickback).
@@ -275,18 +291,21 @@ edge by up to 0.7 ps from cycle to cycle, which is deterministic and would swamp
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 979bf06, beside the project's shared folder, with an empty HOME,
-on this 8-core machine (Intel Xeon at 2.0 GHz) with nothing else running: 70 min 54 s of wall time and
-342 min 4 s of user time, exit 0, ending in SIGNOFF OPEN for both configurations (every failure on the
-open list, and the four faults caught). Both are over the budgets of 45 minutes and 150 CPU-minutes
-(signoff/pending, ci-time). The machine takes about twice the CPU of the AMD EPYC at 2.45 GHz that ran
-the clean-clone CI of commit fdee5c7 in 41 min 31 s and 167 min 34 s: the same loop step runs took
-1246 to 1763 s of CPU here against 619 to 906 s there. signoff starts every bench run at once, so the
-main pass took 2763 s, set by the loop bench (2152 to 2564 s of wall time a corner, 7054 s in all),
-and the faults 1422 s after it, most of that the band-switch fault's three model runs. The other
-benches took, in wall time summed over their runs: model 2563 s, line 1765 s, pd 1363 s, flow 1231 s,
-bias 1174 s, retime 1121 s, refloss 1019 s and jitter 410 s. The project's tests (385 s) ran beside
-sign-off, and signoff/dly_elem.toml took 26 s.
+`.ci/run` on a clean clone of commit 376d83e, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (Intel Xeon at 2.0 GHz) with nothing else running: 96 min 48 s of wall time and
+595 min 32 s of user time, exit 0. signoff/dabtap.toml ended in SIGNOFF PASS, with every row met
+(the taps, ripple and coupling benches now among them) and the three faults caught;
+signoff/dly_elem.toml ended in SIGNOFF OPEN on its one listed row. Both times are over the budgets of
+45 minutes and 150 CPU-minutes (signoff/pending, ci-time). The machine takes about twice the CPU of
+the AMD EPYC at 2.45 GHz that ran the clean-clone CI of commit fdee5c7 in 41 min 31 s and 167 min 34 s.
+
+signoff starts every bench run at once. The main pass took 4548 s and the faults 1203 s after it,
+most of that the band-switch fault's three model runs. In wall time summed over their runs, the
+benches took: taps 9196 s (90 samples, 41 to 195 s each), loop 5763 s (1721 to 2108 s a corner),
+ripple 5513 s, model 2672 s, coupling 2138 s, bias 1305 s, line 1278 s, flow 1262 s, pd 1237 s,
+retime 1067 s, refloss 931 s and jitter 806 s. The taps, ripple and coupling benches came into CI with
+commit 376d83e and add about 280 CPU-minutes to the run of commit 979bf06 (70 min 54 s, 342 CPU-minutes).
+The project's tests (599, 499 s) ran beside sign-off, and signoff/dly_elem.toml took 21 s.
 
 ## Blocks
 
@@ -294,7 +313,7 @@ sign-off, and signoff/dly_elem.toml took 26 s.
 |---|---|---|---|
 | dly_elem | circuits/dly_elem.spice, layout/dly_elem.py | drawn, extracted | inverter pair starved on both edges of its middle node, 6-bit fine bank and 2-bit band bank of cap_cmim |
 | rep_line | circuits/rep_line.spice, layout/dly_elem.py | drawn | the replica's eight elements as abutted tiles, checked for DRC and LVS |
-| bias_gen | circuits/bias_gen.spice | schematic | threshold-referenced starving biases vbn and vbp for both lines |
+| bias_gen | circuits/bias_gen.spice | schematic | starving biases from one threshold reference, a vbn and vbp pair for each line |
 | pin_dummy | circuits/pin_dummy.spice | schematic | gate loads that complete each tap's pin set (two detector clocks, a data input, a retime window) |
 | tap_buf | circuits/tap_buf.spice | schematic | non-inverting tap buffer |
 | dly_line | circuits/dly_line.spice | schematic | eight elements and nine tap buffers (level above), with 2 fF estimated from each element to its tap buffer |
@@ -310,6 +329,7 @@ sign-off, and signoff/dly_elem.toml took 26 s.
 | settling run | benches/settle_tb.sv, benches/settle.py | | behavioural line, divider, detectors and replica latches around the logic's RTL in Icarus |
 | flow | flow/ | routed | the kit's stock OpenROAD flow on dabtap_ctrl, its timing at the slow and fast Liberty corners, its power and the reset test on the routed netlist (flow/run_flow.py) |
 | jitter estimate | benches/jitter.py | | impulse sensitivity from charge kicks and bias steps, device noise from .noise, combined at the replica's last tap |
+| replica benches | benches/replica.py, taps.py, ripple.py, coupling.py | | both lines on their own bias pairs through ref_buf: tap spacing, supply ripple, and the held replica against the master's dither |
 
 Design notes and failures met on the way are in doc/notes/, and the review table is in
 doc/design_review.rst.
@@ -337,8 +357,8 @@ make loop-full CORNER=tt_1v20_27C  # the whole loop on transistors, and doc/img/
 make line-sweep                    # band 1 over all 64 codes at each corner: LSB and DNL
 make retime-long                   # the retime bench from reset, warm start included
 make pd-mismatch                   # the pd bench over ten mismatch samples at the slow corner
-make taps                          # tap spacing of the replica line, 30 mismatch samples at each corner
-make ripple                        # the replica's last tap under 10 mV of 10 MHz supply ripple, each corner
+make taps                          # the taps bench as CI runs it, and once without mismatch, at each corner
+make ripple                        # the ripple bench at each corner, as CI runs it
 make crossings                     # each block's shortest bench at the crossings, and doc/crossings.md
 make flow                          # the logic through the OpenROAD flow, with its timing, power and reset test
 make plots                         # the datasheet's plots from a signoff run (SIGNOFF_RUN, RUN_LABEL)

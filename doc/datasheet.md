@@ -127,7 +127,7 @@ back into range or leaves the band at its first decision that points outward.
 ## Results
 
 Every figure below comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run of commit
-979bf06, on the bench named. Both lines use the drawn element's extraction and every other block is
+376d83e, on the bench named. Both lines use the drawn element's extraction and every other block is
 a schematic. The logic's figures come from its routed netlist. Random jitter is an estimate from
 device noise and simulated sensitivities. The line, bias and loss-detector figures are the worst over
 -40, 27 and 125 C at each corner.
@@ -136,42 +136,45 @@ device noise and simulated sensitivities. The line, bias and loss-detector figur
 |---|---|---|---|---|---|
 | Line delay, band 0 code 0 (ns) | at most 1.67 | 1.069 | 1.326 | 0.838 | line |
 | Line delay, band 3 code 63 (ns) | at least 2.5 | 4.942 | 6.374 | 3.635 | line |
-| Least overlap of adjacent bands (% of a band) | at least 10 | 27.21 | 27.16 | 27.40 | line |
-| Element LSB, band 1 (ps) | 3.5 at tt, 5 elsewhere | 3.096 | 4.105 | 2.264 | line |
-| Line delay change for 1% of supply, 400 MHz codes (%/%) | at most 1.2 | 0.363 | 0.843 | 0.081 | line |
-| bias_gen start-up after a 100 ns supply ramp (ns) | at most 500 | 164.6 | 208.8 | 118.8 | bias |
+| Least overlap of adjacent bands (% of a band) | at least 10 | 27.21 | 27.16 | 27.41 | line |
+| Element LSB, band 1 (ps) | 3.5 at tt, 5 elsewhere | 3.096 | 4.104 | 2.264 | line |
+| Line delay change for 1% of supply, 400 MHz codes (%/%) | at most 1.2 | 0.363 | 0.843 | 0.080 | line |
+| bias_gen start-up after a 100 ns supply ramp, all four outputs (ns) | at most 500 | 234.4 | 293.1 | 192.3 | bias |
 | Loop locks on transistors at 500 MHz (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error at 500 MHz (ps) | at most 15 (10 stretch) | 0.968 | 5.52 | 1.828 | loop |
-| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 48.45 | 46.25 | 45.52 | loop |
+| Replica static phase error at 500 MHz (ps) | at most 15 (10 stretch) | 0.432 | 5.919 | 5.167 | loop |
+| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 48.98 | 46.24 | 45.52 | loop |
 | Settling after a phase step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us, model) | at most 12 | 1.995 | 1.395 | 2.535 | model |
+| Lock with the replica chosen, 400 MHz, from reset (us, model) | at most 12 | 1.955 | 1.395 | 2.495 | model |
 | Reference loss flagged after the last edge (ns) | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
 | Replica code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 247.6 | 348.1 | 181.7 | retime |
-| Replica code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 318.2 | 241.2 | 314.5 | retime |
-| PD decision offset against the line, at its pins (ps) | within 5, within 3 | -3.58, -1.48 | -4.72, -1.89 | -2.69, -1.11 | pd |
-| pd_q settled before clk_div8's fall samples it, 600 MHz (ps) | at least 0 | 593.1 | 423.1 | 690.7 | pd |
-| Random jitter added at the replica's last tap (ps rms, estimate) | at most 2 | | 1.481 | | jitter |
-| Tap-spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.44 | 4.56 | 4.60 | make taps |
-| Last tap under 10 mV pk-pk of 10 MHz supply ripple (ps pk-pk) | at most 30 | 11.92 | 23.00 | 8.18 | make ripple |
+| Replica code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 319.7 | 241.2 | 315.6 | retime |
+| PD decision offset against the line, at its pins (ps) | within 5, within 3 | -3.58, -1.48 | -4.72, -1.89 | -2.72, -1.14 | pd |
+| pd_q settled before clk_div8's fall samples it, 600 MHz (ps) | at least 0 | 593.8 | 423.1 | 691.7 | pd |
+| Random jitter added at the replica's last tap (ps rms, estimate) | at most 2 | | 1.359 | | jitter |
+| Tap-spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.30 | 4.53 | 4.46 | taps |
+| Last tap under 10 mV pk-pk of 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.03 | 23.23 | 9.82 | ripple |
+| Held replica's last-tap move between the master's dither codes, 400 MHz (ps) | at most 0.1 | 0.005 | 0.030 | 0.030 | coupling |
+| Held replica within 0.5 ps of its final delay after the reference starts (ns) | at most 266 | 89.4 | 96.9 | 69.4 | coupling |
 | Routed logic, setup slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0, 0 | | | flow |
 | Routed logic, hold slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0.081, 0.032 | | | flow |
 | Routed logic, routing and antenna violations | 0 | 0 | | | flow |
 
-The tap-spacing and supply-ripple rows are met outside CI (`make taps`, `make ripple`, recorded in
-doc/results/sweeps.md), because their runs cost more CPU than CI holds. The monitor's offset spread
-over mismatch and the rows still open are listed in signoff/pending.
+The two coupling rows are the project's own. The held replica's settling limit is the earliest update
+at which the logic can raise rep_valid at 600 MHz. The monitor's offset spread over mismatch and the
+rows still open are listed in signoff/pending.
 
 ### Power
 
 | Part | Power at 500 MHz, tt (mW) | Run |
 |---|---|---|
-| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.227 | loop bench, step run |
+| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.447 | loop bench, step run |
 | logic_io on vddl (the logic's output drivers) | 0.001 | loop bench, step run |
 | Logic, routed netlist, typical Liberty: registers 0.593, logic 0.191, clock tree 0.268 | 1.051 | flow bench, cold start at 500 MHz on the routed netlist |
-| Total | 4.279 (limit 5) | signoff's goal power_total_mw |
+| Total | 4.499 (limit 5) | signoff's goal power_total_mw |
 
-The loop draws 2.706 mW at ss_1v14_125C and 4.183 mW at ff_1v26_m40C (loop bench, both supplies).
+The loop draws 2.918 mW at ss_1v14_125C and 4.446 mW at ff_1v26_m40C (loop bench, both supplies).
+bias_gen, with a mirror pair for each line, draws 0.47 mW of it at tt, 27 C (390 uA, bias bench).
 
 Almost all of the logic's power is clocking. Every kit flip-flop draws about 4 uW at 62.5 MHz on its
 clock pin whether its data moves or not, so the register block and the replica's search, window,
@@ -194,14 +197,15 @@ own rate averages out over an edge's passage.
 
 | Figure (estimate, ss_1v14_125C) | Rising edge | Falling edge |
 |---|---|---|
-| Random jitter at tap8 (ps rms) | 1.117 | 1.481 (limit 2) |
-| Share of bias_gen, common to all sixteen elements (%) | | 71.4 |
-| Share of the eight elements (%) | | 24.4 |
-| Share of the tap buffer, bank switches, ref_buf (%) | | 3.6, 0.5, 0.1 |
-| Thermal / flicker part (ps rms) | | 1.275 / 0.753 |
+| Random jitter at tap8 (ps rms) | 1.087 | 1.359 (limit 2) |
+| Share of bias_gen, common to the replica's eight elements (%) | | 65.7 |
+| Share of the eight elements (%) | | 29.3 |
+| Share of the tap buffer, bank switches, ref_buf (%) | | 4.2, 0.7, 0.1 |
+| Thermal / flicker part (ps rms) | | 1.145 / 0.732 |
 
-With 1 MHz as the lower edge the estimate is 1.321 ps, and a decade more below 1 kHz takes it to
-1.522 ps.
+Of bias_gen's share, the reference that both lines' pairs mirror gives 34% and the replica's own
+branches 65%. With 1 MHz as the lower edge the estimate is 1.192 ps, and a decade more below 1 kHz
+takes it to 1.402 ps.
 
 ![Random jitter by source](img/jitter_sources.png)
 
