@@ -30,6 +30,12 @@ The delay in the last column is the search's, read on the first edges after each
 checks that the master's tap0-to-tap8 delays at the two codes bracket T and that the settled replica lies
 between them, so a table left behind by a design change fails the bench.
 
+The first version checked instead that the settled replica lay within 1.5 words of T, and its first
+run at ss stopped there. The cause is the bias creep after the operating point (the taps bench's note
+has it): the search reads each word a few cycles after a code change, and the settled line at r 380
+runs 2510.56 ps, about 2.6 words above T. The check now asks for the bracket above, which is what the
+move needs, and the stored waveforms of that run pass it.
+
 The figure is the replica's tap8 against the reference source's edge, for rising and falling edges
 apart. We take it against the source, not tap0, because the converter's bins are read against the
 reference, and because a kick through ref_buf's shared input stage moves tap0 and tap8 together and
