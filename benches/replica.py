@@ -492,13 +492,9 @@ def note(searched, folder, point):
         handle.write(f"{point[0]} {point[1]} {point[2] * 1e9:.5f}\n")
 
 
-def find_codes(measure, period=PERIOD, log=None):
-    """(band, r, delays) where the replica's tap0-to-tap8 delay meets the period.
-
-    The band is the sequencer's: the lowest whose ceiling code reaches the period with its floor below
-    it. r is then the word of that band whose delay lies nearest the period. measure(band, r) returns
-    the line delay in seconds; delays holds every point measured, as {(band, r): seconds}.
-    """
+def kept_delays(measure, log=None):
+    """(delay, delays): delay(band, r) reads measure(band, r) once a point, checks it and logs it, and
+    delays holds every point read, as {(band, r): seconds}."""
     delays = {}
 
     def delay(band, r):
@@ -511,6 +507,11 @@ def find_codes(measure, period=PERIOD, log=None):
                 log(band, r, value)
         return delays[band, r]
 
+    return delay, delays
+
+
+def sequencer_band(delay, delays, period=PERIOD):
+    """(band, low, high): the lowest band whose ceiling word reaches the period, with its floor below it."""
     for band in range(4):
         floor, ceiling = band_reach(band)
         high = 8 * ceiling
@@ -523,6 +524,18 @@ def find_codes(measure, period=PERIOD, log=None):
         break
     else:
         raise ReplicaError(f"no band reaches the {period * 1e9:.3f} ns period")
+    return band, low, high
+
+
+def find_codes(measure, period=PERIOD, log=None):
+    """(band, r, delays) where the replica's tap0-to-tap8 delay meets the period.
+
+    The band is the sequencer's: the lowest whose ceiling code reaches the period with its floor below
+    it. r is then the word of that band whose delay lies nearest the period. measure(band, r) returns
+    the line delay in seconds; delays holds every point measured, as {(band, r): seconds}.
+    """
+    delay, delays = kept_delays(measure, log)
+    band, low, high = sequencer_band(delay, delays, period)
 
     # secant through the last two points, kept inside the bracket
     if not delays[band, high] > delays[band, low]:
@@ -569,17 +582,7 @@ def seeded_codes(measure, seed, step, period=PERIOD, log=None):
     change kicks the bias. When the period lies outside the seed's band, find_codes searches again from
     the points seen.
     """
-    delays = {}
-
-    def delay(band, r):
-        if (band, r) not in delays:
-            value = measure(band, r)
-            if not (isinstance(value, float) and math.isfinite(value) and value > 0):
-                raise ReplicaError(f"band {band} r {r}: the line delay is not a positive number ({value!r})")
-            delays[band, r] = value
-            if log is not None:
-                log(band, r, value)
-        return delays[band, r]
+    delay, delays = kept_delays(measure, log)
 
     def restart():
         band, r, _ = find_codes(delay, period)

@@ -11,7 +11,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import replica  # noqa: E402
-from model.loop import band_reach  # noqa: E402
 from replica import EDGE, PERIOD, ReplicaError, bus, note  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -189,30 +188,8 @@ def find_codes(measure, period=PERIOD, log=None):
     so a word more than a quarter step off has its neighbour measured, and the nearest word seen is
     taken once the period lies between two measured neighbours.
     """
-    delays = {}
-
-    def delay(band, r):
-        if (band, r) not in delays:
-            value = measure(band, r)
-            if not (isinstance(value, float) and math.isfinite(value) and value > 0):
-                raise ReplicaError(f"band {band} r {r}: the line delay is not a positive number ({value!r})")
-            delays[band, r] = value
-            if log is not None:
-                log(band, r, value)
-        return delays[band, r]
-
-    for band in range(4):
-        floor, ceiling = band_reach(band)
-        high = 8 * ceiling
-        if delay(band, high) < period:
-            continue
-        low = 8 * floor
-        if delay(band, low) >= period:
-            raise ReplicaError(f"band {band} starts at {delays[band, low] * 1e9:.4f} ns, above the "
-                               f"{period * 1e9:.3f} ns period, and band {band - 1} ends below it")
-        break
-    else:
-        raise ReplicaError(f"no band reaches the {period * 1e9:.3f} ns period")
+    delay, delays = replica.kept_delays(measure, log)
+    band, low, high = replica.sequencer_band(delay, delays, period)
 
     step = (delays[band, high] - delays[band, low]) / (high - low)
     if not step > 0:
