@@ -59,11 +59,22 @@ RETIME_LONGS = $(addprefix retime-long-,$(SWEEP_CORNERS))
 
 .PHONY: line-sweep retime-long $(LINE_SWEEPS) $(RETIME_LONGS)
 
-# band 1 over all 64 codes: LSB and DNL
-line-sweep: $(LINE_SWEEPS)
+# band 1 over all 64 codes: LSB and DNL, and also ff hot and ss cold
+# The ss cold run exits 1 and comes last. signoff sim judges the typical-only LSB row (3.5 ps) at whatever
+# corner it is given, and the slow corner's LSB at -40 C is about 4.1 ps, within its own 5 ps.
+LINE_SWEEPS_CROSSED = line-sweep-ff_1v26_m40C-125C line-sweep-ss_1v14_125C-m40C
+.PHONY: $(LINE_SWEEPS_CROSSED)
+
+line-sweep: $(LINE_SWEEPS) $(LINE_SWEEPS_CROSSED)
 
 $(LINE_SWEEPS): line-sweep-%: extract
 	LINE_SWEEP=1 signoff sim signoff/dabtap.toml line --corner $* --at temp=$(TEMP_$*) --out build/sweeps/line/$*
+
+line-sweep-ss_1v14_125C-m40C: extract
+	LINE_SWEEP=1 signoff sim signoff/dabtap.toml line --corner ss_1v14_125C --at temp=-40 --out build/sweeps/line/ss_1v14_125C-m40C
+
+line-sweep-ff_1v26_m40C-125C: extract
+	LINE_SWEEP=1 signoff sim signoff/dabtap.toml line --corner ff_1v26_m40C --at temp=125 --out build/sweeps/line/ff_1v26_m40C-125C
 
 # the retime bench from reset at the logic's own cadence, warm start included
 retime-long: $(RETIME_LONGS)
@@ -71,15 +82,16 @@ retime-long: $(RETIME_LONGS)
 $(RETIME_LONGS): retime-long-%: extract
 	RETIME_SEQUENCE=long signoff sim signoff/dabtap.toml retime --corner $* --out build/sweeps/retime-long/$*
 
-# the pd bench over ten mismatch samples at the slow corner
+# the pd bench over 30 mismatch samples at the slow corner
 .PHONY: pd-mismatch
 pd-mismatch: extract
 	signoff sim benches/pd_mismatch.toml pd --corner ss_1v14_125C --out build/sweeps/pd-mismatch
 
-# each block's shortest bench once at the range crossings, two runs at a time, and doc/crossings.md
+# each block's shortest bench once at the range crossings, CROSSINGS_JOBS runs at a time, and doc/crossings.md
+CROSSINGS_JOBS ?= 2
 .PHONY: crossings
 crossings: tools extract
-	$(PYTHON) scripts/crossings.py --jobs 2
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # the replica line's tap spacing (30 mismatch samples and one run without) and supply ripple, each corner,
 # as CI runs them

@@ -37,7 +37,7 @@ LOGIC_DELAY = 0.3e-9
 LOGIC_EDGE = 50e-12
 MAX_STEP = PERIOD / 200
 # windows of one master code each, the first from the start of the run
-WINDOWS = 12
+WINDOWS = 14
 # the move is read over the last MOVE_WINDOWS windows, the final value over the last FINAL_WINDOWS
 MOVE_WINDOWS = 6
 FINAL_WINDOWS = 4

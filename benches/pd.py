@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import oppoint  # noqa: E402
 import pdchar  # noqa: E402
 import signoff_env  # noqa: E402
 from pdchar import DetectorBenchError, Stimulus  # noqa: E402
@@ -204,11 +205,20 @@ def final_run_lines(long, vdd, waveform):
     ]
 
 
-def settle_deck(header, netlist, vdd, period, waveform):
+SETTLE_TITLE = "* pd_msff settling against the logic's sample"
+
+
+def settle_circuit_lines(header, netlist, vdd, period):
+    """Title, includes, options and circuit of the settling deck, without its runs."""
+    long = Stimulus(period, SETTLE_CYCLES)
+    return [SETTLE_TITLE, *pdchar.includes(header, netlist), ".option method=trap", *settle_circuit(long, vdd)]
+
+
+def settle_deck(header, netlist, vdd, period, waveform, start=()):
     short = Stimulus(period)
     long = Stimulus(period, SETTLE_CYCLES)
-    preamble = [*pdchar.includes(header, netlist), ".option method=trap"]
-    return pdchar.bisection_deck("* pd_msff settling against the logic's sample", preamble, settle_circuit(long, vdd),
+    preamble = [*pdchar.includes(header, netlist), ".option method=trap", *start]
+    return pdchar.bisection_deck(SETTLE_TITLE, preamble, settle_circuit(long, vdd),
                                  short, vdd, ("pd",), SETTLE_STEPS, SETTLE_BRACKET,
                                  final_run_lines(long, vdd, waveform))
 
@@ -346,7 +356,15 @@ def settling(header, netlist, folder, vdd, process, period=1 / FREQUENCY):
     waveform = Path(folder).resolve() / "settle.dat"
     if waveform.exists():
         waveform.unlink()
-    text = settle_deck(os.path.abspath(header), os.path.abspath(netlist), vdd, period, waveform)
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+
+    # Each run of the bisection starts its operating point from the last run's end, from which ngspice
+    # finds none at ss, -40 C with wcs passives, so every run starts from one found apart.
+    voltages, shunt = oppoint.find(settle_circuit_lines(header, netlist, vdd, period), folder, PdBenchError,
+                                   pdchar.FAILED)
+    if shunt:
+        print(f"# operating point found only with rshunt={shunt}; the transient starts there without it")
+    text = settle_deck(header, netlist, vdd, period, waveform, oppoint.start_lines(voltages, shunt))
     stdout, log, results = pdchar.run_bisection(text, folder, "settle", ("pd",), vdd, period)
     points = {0: results["pd"].node_after_low, 1: results["pd"].node_after_high}
     try:
@@ -371,7 +389,8 @@ def main():
     try:
         header, netlist, folder, vdd, process = environment()
         period = 1 / FREQUENCY
-        detectors = pdchar.measure(header, netlist, folder / "offsets", vdd, period)
+        # MON first, so that a mismatch seed draws its chain as the monitor bench does
+        detectors = pdchar.measure(header, netlist, folder / "offsets", vdd, period, names=("mon", "pd"))
         offsets_cpu = _cpu()
         result = settling(header, netlist, folder / "settle", vdd, process, period)
     except (PdBenchError, DetectorBenchError, WaveError) as exc:

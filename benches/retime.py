@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import linechar  # noqa: E402
+import oppoint  # noqa: E402
 import pdchar  # noqa: E402
 import signoff_env  # noqa: E402
 from waves import WaveError, crossings, read_wrdata, sample_at  # noqa: E402
@@ -50,9 +51,15 @@ LOGIC_HIGH = 0.8
 LOGIC_LOW = 0.2
 # the operating point must put the line this close to the period, or the windows are not the locked ones
 LINE_TOLERANCE = 0.08
+# further codes near lock tried when the first leaves the line beyond LINE_TOLERANCE
+RETRIES = 2
 
 
 class RetimeError(RuntimeError):
+    pass
+
+
+class LineOffsetError(RetimeError):
     pass
 
 
@@ -106,8 +113,11 @@ def lock_code(delays, band, period):
     return 63 * (period - low) / (high - low)
 
 
-def operating_points(delays, period):
-    """(band, code) near D = T, and a neighbouring band with its own code nearest T, for the band change."""
+def operating_points(delays, period, exclude=()):
+    """(band, code) near D = T, and a neighbouring band with its own code nearest T, for the band change.
+
+    Codes in exclude are not taken near lock.
+    """
     for band in range(4):
         for code in (0, 63):
             if (band, code) not in delays:
@@ -118,7 +128,10 @@ def operating_points(delays, period):
     band = inside[0]
     target = lock_code(delays, band, period)
     # near the lock code, take the step that flips the most fine bits, so the heavy switches move too
-    candidates = [code for code in range(int(round(target)) - 3, int(round(target)) + 4) if 0 <= code <= 62]
+    candidates = [code for code in range(int(round(target)) - 3, int(round(target)) + 4)
+                  if 0 <= code <= 62 and code not in exclude]
+    if not candidates:
+        raise RetimeError(f"every code near band {band}'s lock code {target:.1f} has been tried")
     code = max(candidates, key=lambda value: (bin(value ^ (value + 1)).count("1"), -abs(value - target)))
     # the band change goes to the neighbour that comes nearest the period
     reach = {}
@@ -224,8 +237,9 @@ def _bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
-def deck(header, netlist, root, timing, updates, waveform, reset=Update(0, 0)):
-    """Deck text of one retime run: reference, replica line, rep_retime, logic_io and the logic's outputs."""
+def circuit_lines(header, netlist, root, timing, updates, reset=Update(0, 0), start=()):
+    """Title, includes, options and circuit of one retime run: reference, replica line, rep_retime, logic_io
+    and the logic's outputs."""
     period = timing.period
     reset_bits = code_bits(reset)
     strobes = [(0, 0)]
@@ -238,6 +252,7 @@ def deck(header, netlist, root, timing, updates, waveform, reset=Update(0, 0)):
         f'.include "{Path(root) / LINE}"',
         f'.include "{STDCELLS}"',
         ".option method=trap klu",
+        *start,
         "",
         "* supplies: line, rep_retime and the logic's output drivers apart",
         "vdd vdd 0 {vdd}",
@@ -294,6 +309,13 @@ def deck(header, netlist, root, timing, updates, waveform, reset=Update(0, 0)):
     for net in reset_bits:
         levels = [(0, reset_bits[net])] + [(timing.data_edge(index), bits[net]) for index, bits in enumerate(sequence)]
         lines.append(f"v{net}i {net.replace('d', 'di', 1)} 0 {pwl(levels)}")
+    return lines
+
+
+def deck(header, netlist, root, timing, updates, waveform, reset=Update(0, 0), start=()):
+    """Deck text of one retime run, and the vectors it writes."""
+    period = timing.period
+    lines = circuit_lines(header, netlist, root, timing, updates, reset, start)
     saved = [f"v(tap{tap})" for tap in range(9)] + [f"v(q{bit})" for bit in range(48)]
     saved += [f"v(qb{bit})" for bit in range(16)] + ["i(vddrt)"]
     lines += [
@@ -458,8 +480,8 @@ def figures(time, waves, timing, updates, vdd, reset=Update(0, 0), locked_from=1
     delays = [line_delay(rises, timing.upd_rise(index)) for index in range(locked_from, len(updates))]
     offset = worst_line_offset(delays, timing.period)
     if offset > LINE_TOLERANCE:
-        raise RetimeError(f"the line runs at {max(delays) * 1e9:.3f} ns against a period of "
-                          f"{timing.period * 1e9:.3f} ns, so its windows are not those of lock")
+        raise LineOffsetError(f"the line runs at {max(delays) * 1e9:.3f} ns against a period of "
+                              f"{timing.period * 1e9:.3f} ns, so its windows are not those of lock")
 
     sequence = [code_bits(update) for update in updates]
     errors, early = 0, 0
@@ -506,7 +528,22 @@ def run(header, netlist, folder, vdd, frequency, name="short"):
                                       [(band, code) for band in range(4) for code in (0, 63)], name="retime_line")
     except linechar.LineBenchError as error:
         raise RetimeError(f"line characterisation failed: {error}") from None
-    point, other = operating_points(delays, period)
+
+    # The line is not linear in the code, so the step near lock can leave it beyond LINE_TOLERANCE where
+    # the element's LSB is large (ff, -40 C with wcs passives). The next code in the same order is tried.
+    tried = []
+    while True:
+        point, other = operating_points(delays, period, tried)
+        try:
+            return run_point(header, netlist, folder, vdd, period, point, other, name)
+        except LineOffsetError as error:
+            tried.append(point[1])
+            if len(tried) > RETRIES:
+                raise
+            print(f"# band {point[0]} code {point[1]}: {error}; the next code near lock is tried")
+
+
+def run_point(header, netlist, folder, vdd, period, point, other, name):
     chosen = choose_sequence(point, other, name)
     updates = list(chosen.updates)
     timing = Timing(period, chosen.stride, chosen.reset_cycles)
@@ -514,7 +551,15 @@ def run(header, netlist, folder, vdd, frequency, name="short"):
     waveform = folder / "retime.dat"
     if waveform.exists():
         waveform.unlink()
-    text, saved = deck(header, netlist, Path.cwd(), timing, updates, waveform, chosen.reset)
+
+    # ngspice finds no operating point for this deck at ss, -40 C with wcs passives from its own start, so
+    # the run starts from one found apart
+    voltages, shunt = oppoint.find(circuit_lines(header, netlist, Path.cwd(), timing, updates, chosen.reset),
+                                   folder, RetimeError, pdchar.FAILED)
+    if shunt:
+        print(f"# operating point found only with rshunt={shunt}; the transient starts there without it")
+    text, saved = deck(header, netlist, Path.cwd(), timing, updates, waveform, chosen.reset,
+                       oppoint.start_lines(voltages, shunt))
     deck_path, log_path = folder / "retime.sp", folder / "retime.log"
     deck_path.write_text(text)
     try:

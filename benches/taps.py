@@ -18,15 +18,22 @@ MEASURE_EDGES = 1
 # The starving biases creep for about 100 ns after the operating point (17 ps of line delay at ss, one
 # word in about 8 ns at first). The line runs at the seed for SETTLE, and three of those edges, CREEP_SPAN
 # edges apart, give the creep's curve, so every word the search reads is judged by its settled delay.
-SETTLE = 7 * PERIOD
+# Element 0 puts tap0 about 2.4 ns after the first reference edge, and with seven periods the sixth edge
+# reached tap8 only 80 ps before the end at ss, so a slow mismatch sample lost it. Eight periods leave
+# a whole period to spare.
+SETTLE = 8 * PERIOD
 CREEP_SPAN = 2
 # below this change between the creep's readings (seconds) the line counts as settled
 CREEP_FLOOR = 0.05e-12
 # words between r and the word that its delay step is taken against
 STEP_SPAN = 8
 MAX_STEP = PERIOD / 200
+# The end bins are read with every element on the same code, since a word r = 8c + k puts k elements one
+# LSB (about 1% of a bin) above the rest and the ends would then read the split, not the line.
+END_EDGES = 2
 # the whole search and measurement must fit in this much simulated time
 STOP = 120 * PERIOD
+ELEMENT_COUNT = 8
 CODE_NETS = [f"q{bit}" for bit in range(48)] + [f"qb{bit}" for bit in range(16)]
 MASTER_NETS = [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
 FIRST_POINT = (0, 8 * 61)
@@ -95,6 +102,36 @@ def spacing_errors(spacings):
 
 def worst_error(errors):
     return float(np.max(np.abs(errors)))
+
+
+def end_bin_error(spacings):
+    """Bins 1 and 8 against the mean of bins 2 to 7, in %: whichever end lies further off, with its sign."""
+    values = np.asarray(spacings, float)
+    if values.shape != (8,):
+        raise ReplicaError(f"eight spacings are needed, got {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ReplicaError(f"every spacing must be a positive number, got {values}")
+    middle = values[1:7].mean()
+    ends = 100 * (values[[0, 7]] - middle) / middle
+    return float(ends[np.argmax(np.abs(ends))])
+
+
+def nominal_figures(spacings, whole_spacings):
+    """Figures that only a run without mismatch prints: each bin's error at the chosen word, and the end
+    bins' error with every element on one code."""
+    figures = {f"bin{index}_error_pct": float(error) for index, error in enumerate(spacing_errors(spacings), start=1)}
+    figures["end_bin_error_pct"] = end_bin_error(whole_spacings)
+    return figures
+
+
+def whole_code_rows(probe, kept, band, r):
+    """END_EDGES edges at the word of band below r that gives every element the same code."""
+    word = ELEMENT_COUNT * (r // ELEMENT_COUNT)
+    rows = kept.get((band, word), np.empty((0, 9)))
+    if len(rows) < END_EDGES:
+        probe.set(band, word)
+        rows = probe.rows(END_EDGES)
+    return word, replica.check_rows(rows[:END_EDGES], PERIOD)
 
 
 def word_step(delays, band, r):
@@ -186,6 +223,7 @@ def run(header, netlist, folder, vdd):
     first = replica.seeded_first(seed)
     deck.write_text(deck_text(header, netlist, vdd, first))
     searched = []
+    mismatch = replica.has_mismatch(header)
 
     session = replica.Session(deck, work)
     cpu = {"parse": session.cpu()}
@@ -210,6 +248,9 @@ def run(header, netlist, folder, vdd):
         cpu["search"] = session.cpu()
         rows = measured_rows(probe, kept, band, r)
         cpu["measure"] = session.cpu()
+        if not mismatch:
+            whole_word, whole_rows = whole_code_rows(probe, kept, band, r)
+            cpu["ends"] = session.cpu()
     finally:
         session.close()
     delay = replica.line_delay(rows)
@@ -222,7 +263,6 @@ def run(header, netlist, folder, vdd):
     except ReplicaError as error:
         step, missing = None, str(error)
 
-    mismatch = replica.has_mismatch(header)
     with open(work / "taps_table.txt", "w") as handle:
         handle.write(f"taps bench, {replica.describe(header, netlist)}")
         handle.write(f"vdd {vdd:.4f} V, reference {1e-6 / PERIOD:g} MHz, band {band} r {r}, "
@@ -240,6 +280,13 @@ def run(header, netlist, folder, vdd):
         handle.write("each edge alone: error_pct of bins 1..8\n")
         for edge in edge_errors(rows):
             handle.write(" ".join(f"{error:+.3f}" for error in edge) + "\n")
+        if not mismatch:
+            whole = spacings_of(whole_rows)
+            middle = whole[1:7].mean()
+            handle.write(f"every element on code {whole_word // ELEMENT_COUNT} (r {whole_word}), {END_EDGES} edges "
+                         "averaged: bin spacing_ps against_bins_2_to_7_pct\n")
+            for index, spacing in enumerate(whole, start=1):
+                handle.write(f"{index} {spacing * 1e12:.3f} {100 * (spacing / middle - 1):+.3f}\n")
         handle.write(f"line tap0 to tap8 {delay * 1e12:.2f} ps\n")
         if step is None:
             handle.write(f"word step not measured: {missing}\n")
@@ -256,8 +303,9 @@ def run(header, netlist, folder, vdd):
     }
     if step is not None:
         figures["word_step_ps"] = step * 1e12
+    # The end bins' row has no samples, so only the nominal run may print its figure.
     if not mismatch:
-        figures.update({f"bin{index}_error_pct": float(error) for index, error in enumerate(errors, start=1)})
+        figures.update(nominal_figures(spacings, spacings_of(whole_rows)))
     return figures
 
 

@@ -15,18 +15,20 @@ xns tail vbn vss vss sg13_lv_nmos w=17u l=0.7u ng=2 $ about 480 uA at tt, LSB 2.
 * fine bank, about 2.13 fF a unit
 * An off bit still leaves Cm*Cg/(Cm+Cg) on mid, where Cg is its bottom plate's load to vss (shield, switch
 * drain, gate line). Cg takes a larger share of a small cap, so bits 0 to 4 are drawn above binary.
+* The switches kept the widths they had at 0.07 um a unit of binary caps, so bits 0 to 4 now get 0.062 to
+* 0.068 um a unit and up to about 12% more switch RC than bit 5. The sweeps' DNL includes that spread.
 xc0 mid x0 cap_cmim w=1.255u l=1.255u $ 1.20 units
-xs0 x0 c0 vss vss sg13_lv_nmos w=0.15u l=0.26u $ min width, L doubled to keep its RC equal to the other bits
+xs0 x0 c0 vss vss sg13_lv_nmos w=0.15u l=0.26u $ min width with L doubled, like 0.062 um a unit at min length
 xc1 mid x1 cap_cmim w=1.765u l=1.765u $ 2.32 units
-xs1 x1 c1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ min width, 0.07 um a unit
+xs1 x1 c1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ min width, 0.065 um a unit
 xc2 mid x2 cap_cmim w=2.48u l=2.48u $ 4.51 units
-xs2 x2 c2 vss vss sg13_lv_nmos w=0.28u l=0.13u $ 0.07 um a unit, the same switch RC on every bit
+xs2 x2 c2 vss vss sg13_lv_nmos w=0.28u l=0.13u $ 0.062 um a unit, the slowest switch
 xc3 mid x3 cap_cmim w=3.445u l=3.445u $ 8.60 units
-xs3 x3 c3 vss vss sg13_lv_nmos w=0.56u l=0.13u $ 0.07 um a unit
+xs3 x3 c3 vss vss sg13_lv_nmos w=0.56u l=0.13u $ 0.065 um a unit
 xc4 mid x4 cap_cmim w=4.8u l=4.8u $ 16.56 units
-xs4 x4 c4 vss vss sg13_lv_nmos w=1.12u l=0.13u $ 0.07 um a unit
+xs4 x4 c4 vss vss sg13_lv_nmos w=1.12u l=0.13u $ 0.068 um a unit
 xc5 mid x5 cap_cmim w=6.685u l=6.685u $ 31.93 units, the reference for the sizes of bits 0 to 4
-xs5 x5 c5 vss vss sg13_lv_nmos w=2.235u l=0.13u $ 0.07 um a unit
+xs5 x5 c5 vss vss sg13_lv_nmos w=2.235u l=0.13u $ 0.070 um a unit
 
 * band bank
 xcb0 mid y0 cap_cmim w=8.03u l=8.03u $ 46 units, bands overlap by 27% of the fine span

@@ -8,15 +8,18 @@
 * soon as ck falls, o1 only once d is low as well, so a d that falls while ck is high cannot
 * flip the decision. The input devices sit at the top of the stacks because with them at the
 * bottom the inner node kept a charge that moved the offset with the previous decision.
-xn1 n1 o2 vss vss sg13_lv_nmos w=0.42u l=0.13u   $ regeneration
-xn2 o1 d n1 vss sg13_lv_nmos w=0.42u l=0.13u     $ input, most of the d pin load
+* The four nMOS set the offset's mismatch spread, the inputs most, so they are wide. The inputs
+* load every tap three times over, which is why they stop at 2.1 um. The release devices grew
+* with o1 and o2 to keep the release time close to what HC's threshold was set with.
+xn1 n1 o2 vss vss sg13_lv_nmos w=1.68u l=0.13u   $ regeneration
+xn2 o1 d n1 vss sg13_lv_nmos w=2.1u l=0.13u      $ input, most of the d pin load
 xp1 o1 o2 vdd vdd sg13_lv_pmos w=0.42u l=0.13u   $ regeneration
-xp2 o1 d p vdd sg13_lv_pmos w=0.42u l=0.13u      $ release of o1, sets the falling-d offset
-xn3 n2 o1 vss vss sg13_lv_nmos w=0.42u l=0.13u   $ mirror of xn1
-xn4 o2 ck n2 vss sg13_lv_nmos w=0.42u l=0.13u    $ mirror of xn2
+xp2 o1 d p vdd sg13_lv_pmos w=0.84u l=0.13u      $ release of o1, sets the falling-d offset
+xn3 n2 o1 vss vss sg13_lv_nmos w=1.68u l=0.13u   $ mirror of xn1
+xn4 o2 ck n2 vss sg13_lv_nmos w=2.1u l=0.13u     $ mirror of xn2
 xp4 o2 o1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u   $ mirror of xp1
-xp5 o2 ck p vdd sg13_lv_pmos w=0.42u l=0.13u     $ mirror of xp2
-xp3 p ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u     $ shared by both releases
+xp5 o2 ck p vdd sg13_lv_pmos w=0.84u l=0.13u     $ mirror of xp2
+xp3 p ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u     $ shared by both releases
 
 * buffers
 * Equal inverters on o1 and o2 keep the slave's state-dependent load off the arbiter.

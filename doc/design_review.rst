@@ -369,10 +369,9 @@ Review of the drawn element
 ---------------------------
 
 A reading of the drawn element, its extraction, the benches and the logic found R5-1 to R5-13. R5-3
-is fixed by the bias per line, and R5-6 and R5-7 with the logic's flow and the jitter estimate. R5-1,
-R5-2, R5-4 and R5-5 are taken with the line's rails and ends and the monitor's offset, and R5-8 to R5-13
-with the work on rep_valid and the monitor in CI. Their rows below say so, and each will name its run
-once the fix is built.
+is fixed by the bias per line, R5-6 and R5-7 with the logic's flow and the jitter estimate, and R5-1,
+R5-2, R5-4 and R5-5 with the line's rails and ends and the larger monitor, two of them with a miss that
+stays on the open list. R5-8 to R5-13 come with the work on rep_valid and the monitor in CI.
 
 .. list-table::
    :header-rows: 1
@@ -389,19 +388,28 @@ once the fix is built.
        the starved devices sit on the dropped ones, so the spacing grows from bin 1 to bin 8 (1.9 to
        12.3 ps) and a 9.4 ps bow stays after the loop trims the total.
      - tap spacing on every part
-     - Not built yet. The plan straps vdd and vss over each tile on upper metal, feeds the line from
-       both ends and refers each line's bias to its own rails.
-     - None yet. The line and taps benches carry no rail resistance (listed with the line's ends
-       and rails).
+     - Every tile carries vdd and vss straps on Metal3 to Metal5 beside the Metal1 rails, so the
+       abutted tiles form one strap fed from both ends of the line: 0.49 ohm of vdd and 0.82 ohm of
+       vss a tile at typical sheet resistance, against 4.5 ohm of Metal1 alone, and an estimated
+       drop of 0.8 and 1.3 mV at the middle (doc/notes/line-rails.md). dly_line carries these
+       resistances between its tiles, at the resistor corner of each sign-off corner. bias_gen's
+       diodes share the line's feed.
+     - ``taps`` bench without mismatch, row end_bins, in CI. In the runs of the end work (extracted
+       element, ends and rails, no mismatch) bin 8 minus bin 1 was -0.13, -0.17 and +0.44% of the
+       mean at tt, ss and ff before the end elements got their own bias.
    * - R5-2
      - Bin 8 is 2.5 to 3.1% long because element 8's dummy load was sized for the old element, and
        bin 1 0.6 to 1.3% long because ref_buf drives element 1. No tile has a neighbour at the line's
        ends.
      - tap spacing
-     - Not built yet. The plan puts a real element after element 8, a dummy tile at each end and an
-       element-like stage before element 1.
-     - None yet. The taps bench without mismatch prints the bins (bin1_error_pct to
-       bin8_error_pct) at each corner.
+     - Each line has an element 9 (tied to band 0 code 0) that loads element 8 as a next element
+       does, with its bias through a low-pass of about 49 kohm and 0.3 pF, because its switching
+       kicked the line's vbn at the phase of bin 1. An element 0 before element 1 was built and
+       taken out again: with both end elements and the larger monitor the loop drew 4.077 mW at tt
+       (5.13 mW with the logic, over the 5 mW goal), so bin 1 is still driven by ref_buf. The drawn
+       line has a tile at each end.
+     - Row end_bins (bins 1 and 8 within 0.5% of the mean of bins 2 to 7, no mismatch), ``taps``
+       bench in CI; a listed miss on bin 1 (doc/notes/line-ends.md).
    * - R5-3
      - One bias_gen output served all sixteen elements, so the master's dither moved the held
        replica by 1.12 ps per master code at ss and the replica still drifted 5.4 ps between 60 and
@@ -420,17 +428,22 @@ once the fix is built.
      - dly_elem's switch comments give 0.07 um a unit and one RC for every bit, while bits 0 to 4 are
        drawn at 0.062 to 0.070 um a unit. DNL was swept only at each corner's own temperature.
      - comments no longer true
-     - Not built yet (the switch sizes or their comments, and the line sweep at ss -40 C and ff
-       125 C, come with the line's rails and ends).
-     - None yet.
+     - The comments now give the sizes as drawn (0.062 to 0.070 um a unit, about 12% more switch
+       RC on bits 0 to 4 than on bit 5). The switches were not resized.
+     - ``make line-sweep`` at ss -40 C and ff 125 C as well, on the element with its straps: band 1
+       DNL 0.155 and 0.129 LSB against the 0.25 budget (doc/results/sweeps.md).
    * - R5-5
      - The monitor's offset against the line (sigma 5.3 ps over ten samples) and an LSB of
        quantisation give about 16 ps at three sigma, so 1 to 4% of parts would exceed the 15 ps
        replica error.
      - replica error on silicon
-     - Not built yet. The offset is to be cancelled or shrunk to a sigma of 3.2 ps, with a row on
-       the monitor's offset spread.
-     - None yet. The open list holds mon-offset-mismatch with the ten-sample figure.
+     - pd_msff's four nMOS, which set its spread, are four to five times wider (inputs 2.1 um,
+       regeneration 1.68 um), and pin_dummy follows. That takes the sigma at the monitor's pins
+       from 4.13 to 2.20 ps. The skew of the two tap buffers (3.11 ps) is now the larger share and
+       stays.
+     - ``monitor`` bench in CI, row mon_offset_sigma (at most 3.2 ps over 30 samples at ss), and
+       ``make pd-mismatch`` at 30 samples. In the monitor work the row read 3.69 ps (3.68 in make
+       pd-mismatch), a listed miss (doc/notes/pd-msff-offset-mismatch.md).
    * - R5-6
      - All sixteen elements take vbn and vbp from one bias_gen, so its noise moves every element of a
        line at once. An estimate from charge kicks inside the elements alone would leave out the

@@ -1,4 +1,4 @@
-# Draws dly_elem and rep_line (eight abutted tiles) from the kit's PCells; run under klayout -zz.
+# Draws dly_elem and rep_line (ten abutted tiles) from the kit's PCells; run under klayout -zz.
 import os
 import re
 
@@ -71,6 +71,16 @@ def vias(cell, x, y, low, high):
             pad(cell, metal, x, y, 0.4)
     for metal in levels[:-1]:
         pad(cell, CUTS[metal], x, y, 0.42 if metal == "m5" else 0.19)
+
+
+def strap_stack(cell, x, y, high="m5"):
+    """Two by two cuts at each level from Metal1 up to high."""
+    x, y = snap(x), snap(y)
+    for metal in STACK[:STACK.index(high)]:
+        pad(cell, metal, x, y, 0.7)
+        for dx in (-0.205, 0.205):
+            for dy in (-0.205, 0.205):
+                pad(cell, CUTS[metal], x + dx, y + dy, 0.19)
 
 
 class Device:
@@ -305,6 +315,35 @@ def draw_element():
         tie(cell, "ptap1", x, vss_rail[0] + 0.11, 2, 0.78)
     rect(cell, "tm1", bus_left, bus[0], bus_right, bus[1])
 
+    # vdd and vss straps on Metal4 and Metal5, the tile's whole length
+    # The straps keep clear of the bottom plates, because a plate's load to vss sets its bit's weight and bits
+    # 0 to 4 are sized for the load they have now. Below the largest plate only Metal4 runs, at the rail's width.
+    largest = fine[fine_order[0]].body
+    clear = (largest.left - ring - 1.0, largest.right + ring + 1.0)
+    rect(cell, "m4", clear[0], vss_rail[0], clear[1], vss_rail[1])
+    for metal in ("m4", "m5"):
+        rect(cell, metal, 0, vss_rail[0], clear[0], vbn_rail[1])
+        rect(cell, metal, clear[1], vss_rail[0], width, vbn_rail[1])
+    plate_top = max(cap.body.top for cap in band.values()) + ring
+    rect(cell, "m4", 0, plate_top + 0.6, width, height)
+    rect(cell, "m5", 0, plate_top + 1.0, width, height)
+
+    # Metal3 beside the bias rails
+    rect(cell, "m3", 0, vss_rail[0], width, vbn_rail[0] - 0.25)
+    rect(cell, "m3", 0, vbp_rail[1] + 0.25, width, height)
+
+    # via stacks from the Metal1 rails to the straps, clear of the code lines and the shields' stacks
+    code_lines = [x for metal, name, x, y in pins if re.fullmatch(r"[cb]\d", name)]
+    shield_stacks = [(fine[a].body.right + fine[b].body.left) / 2 for a, b in zip(fine_order, fine_order[1:])]
+    for y, taken in ((sum(vss_rail) / 2, code_lines + shield_stacks), (sum(vdd_rail) / 2, code_lines)):
+        x = 1.0
+        while x < width - 1.0:
+            if all(abs(x - other) > 1.0 for other in taken):
+                strap_stack(cell, x, y, "m4" if clear[0] - 0.4 < x < clear[1] + 0.4 and y < height / 2 else "m5")
+                x += 2.5
+            else:
+                x += 0.1
+
     # pins
     pins += [("m2", "in", 0.15, in_y), ("m2", "out", width - 0.15, in_y),
              ("m1", "vss", 0.5, sum(vss_rail) / 2), ("m1", "vdd", 0.3, sum(vdd_rail) / 2),
@@ -314,19 +353,29 @@ def draw_element():
     return cell, width, height, pins
 
 
-def draw_line(element, width, pins, tiles=8):
+def draw_line(element, width, pins, tiles=10):
+    """Tiles 1 to 8 are the line. Tile 0 drives tile 1 and tile 9 loads tile 8, each with code pins of its own."""
     cell = layout.create_cell("rep_line")
     for tile in range(tiles):
         cell.insert(db.DCellInstArray(element.cell_index(), db.DTrans(tile * width, 0)))
         for metal, name, x, y in pins:
             bit = re.fullmatch(r"([cb])(\d)", name)
-            if bit:
-                name = f"{bit[1]}{tile * (6 if bit[1] == 'c' else 2) + int(bit[2])}"
+            if bit and tile == 0:
+                name = f"first_{name}"
+            elif bit and tile == tiles - 1:
+                name = f"last_{name}"
+            elif bit:
+                name = f"{bit[1]}{(tile - 1) * (6 if bit[1] == 'c' else 2) + int(bit[2])}"
             elif name == "out":
-                name = f"t{tile + 1}"
+                name = f"t{tile}"
             elif tile:
                 continue
             label(cell, metal, name, tile * width + x, y)
+
+    # both ends of the straps are feeds
+    for metal, name, y in (("m5", "vss", 0.5), ("m5", "vdd", height - 0.5)):
+        for x in (0.5, tiles * width - 0.5):
+            label(cell, metal, name, x, y)
     return cell
 
 

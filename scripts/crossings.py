@@ -31,8 +31,12 @@ BLOCKS = {
 LONG_FORMS = ("LINE_SWEEP", "RETIME_SEQUENCE")
 
 RECORD_KEYS = ("figures", "failure", "out", "netlist", "cpu_s")
+SUMMARY = "summary.json"
+SUMMARY_KEYS = ("runs", "jobs", "wall_s", "cpu_s", "longest_s")
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*)=(\S+)$")
+MORE = re.compile(r" and (\d+) more$")
+LOGGED = re.compile(r"^([A-Za-z_]\w*) *= +(\S+)", re.MULTILINE)
 
 
 class CrossingsError(RuntimeError):
@@ -101,30 +105,78 @@ def check_copies(crossings, signoff):
 
 
 def parse_output(text, bench, corner):
-    """(figures, failure) from what `signoff sim` printed for one bench at one corner.
+    """(figures, failure, hidden) from what `signoff sim` printed for one bench at one corner.
 
     Figures map each name to its printed text. A summary line that does not read as name=number pairs
-    is taken as signoff's reason for a failed run. Both are None when no summary line is there.
+    is taken as signoff's reason for a failed run. Both are None when no summary line is there. signoff
+    prints the first 30 figures and then "and N more"; hidden is that N.
     """
     prefix = f"{bench} {corner}:"
     for line in text.splitlines():
         if not line.startswith(prefix):
             continue
         body = line[len(prefix):].strip()
+        hidden = 0
+        shortened = MORE.search(body)
+        if shortened:
+            hidden = int(shortened.group(1))
+            body = body[:shortened.start()]
         figures = {}
         for item in body.split(", "):
             match = FIGURE.match(item.strip())
             if not match:
-                return None, body
+                return None, line[len(prefix):].strip(), 0
             try:
                 float(match.group(2))
             except ValueError:
-                return None, body
+                return None, line[len(prefix):].strip(), 0
             figures[match.group(1)] = match.group(2)
         if not figures:
-            return None, body or "an empty summary line"
-        return figures, None
-    return None, None
+            return None, body or "an empty summary line", 0
+        return figures, None, hidden
+    return None, None, 0
+
+
+def logged_values(text):
+    """{name: text} of the last 'name = number' line of each name in a bench's log, as signoff reads it.
+
+    A name printed once as something other than a finite number is left out, so a row on it misses.
+    """
+    found, spoiled = {}, set()
+    for match in LOGGED.finditer(text):
+        name, value = match.group(1).lower(), match.group(2)
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            spoiled.add(name)
+        found[name] = value
+    return {name: value for name, value in found.items() if name not in spoiled}
+
+
+def bench_log(out, bench, corner):
+    folder = Path(out) / "spec" / bench / corner
+    for name in ("command.log", "run.log"):
+        if (folder / name).is_file():
+            return folder / name
+    return None
+
+
+def complete(figures, hidden, out, bench, corner):
+    """(figures, failure): the summary's figures with the hidden ones read from the bench's own log."""
+    log = bench_log(out, bench, corner)
+    if log is None:
+        return None, f"signoff left {hidden} figures out of its summary and the run has no log in {out}"
+    logged = logged_values(log.read_text())
+    for name, value in figures.items():
+        theirs = logged.get(name.lower())
+        if theirs is None or not math.isclose(float(value), float(theirs), rel_tol=1e-3, abs_tol=1e-12):
+            return None, f"{log} gives {name} as {theirs}, the summary as {value}"
+    if len(logged) < len(figures) + hidden:
+        return None, f"{log} holds {len(logged)} figures, the summary names {len(figures) + hidden}"
+    # as signoff prints them, to five digits
+    return {**{name: f"{float(value):.5g}" for name, value in logged.items()}, **figures}, None
 
 
 def last_lines(text, count=2):
@@ -132,24 +184,68 @@ def last_lines(text, count=2):
     return " / ".join(kept[-count:])
 
 
+def netlist_kind(path):
+    """schematic, extracted, ... for one netlist that signoff gave a run."""
+    parts = path.name.split(".")
+    if len(parts) == 3:
+        return parts[1]
+    with open(path) as handle:
+        first = handle.readline()
+    # signoff names an extraction CELL.spice and heads it with its source
+    return "extracted" if "extracted" in first else "unknown"
+
+
 def netlist_kinds(out):
-    """Kinds of netlist that signoff used (schematic, extracted, ...), from the run's netlists folder."""
+    """Kinds of netlist that a run used, from its netlists folder: one kind, or the others named by cell."""
     folder = Path(out) / "netlists"
-    kinds = sorted({path.name.split(".")[-2] for path in folder.glob("*.*.spice")}) if folder.is_dir() else []
-    return ", ".join(kinds) if kinds else "unknown"
+    kinds = {path.name.split(".")[0]: netlist_kind(path) for path in folder.glob("*.spice")} if folder.is_dir() else {}
+    if not kinds:
+        return "unknown"
+    if len(set(kinds.values())) == 1:
+        return next(iter(kinds.values()))
+    named = [f"{cell} {kind}" for cell, kind in sorted(kinds.items()) if kind != "schematic"]
+    return ", ".join(named) + (", others schematic" if "schematic" in kinds.values() else "")
 
 
-def outcome(exit_code, text, bench, corner):
+def outcome(exit_code, text, bench, corner, out=None):
     """(figures, failure reason) of one run; a run without figures or with a non-zero exit failed."""
-    figures, failure = parse_output(text, bench, corner)
+    figures, failure, hidden = parse_output(text, bench, corner)
     if exit_code != 0:
         return None, failure or f"signoff exited with {exit_code}: {last_lines(text) or 'no output'}"
     if figures is None:
         return None, failure or f"signoff printed no figures for {bench} at {corner}: {last_lines(text) or 'no output'}"
+    if hidden:
+        return complete(figures, hidden, out, bench, corner)
     return figures, None
 
 
-def run_one(bench, corner, config, runs):
+def tree_state(root="."):
+    """The commit of the tree that the runs are made in, and the files that differ from it."""
+    def git(*arguments):
+        return subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True,
+                              check=True).stdout
+    try:
+        commit = git("rev-parse", "--short", "HEAD").strip()
+        changed = sorted(line[3:] for line in git("status", "--porcelain").splitlines() if line[3:].strip())
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CrossingsError(f"cannot read the tree's commit: {error}") from None
+    if not commit:
+        raise CrossingsError("git gave no commit for the tree")
+    return {"commit": commit, "changed": changed}
+
+
+def tree_text(tree):
+    if not tree:
+        return "a tree that the run did not record"
+    text = f"commit {tree['commit']}"
+    changed = tree.get("changed", [])
+    if changed:
+        listed = ", ".join(changed[:-1]) + " and " + changed[-1] if len(changed) > 1 else changed[0]
+        text += f" with changes to {listed}"
+    return text
+
+
+def run_one(bench, corner, config, runs, tree=None):
     out = Path(runs) / f"{bench}-{corner}"
     log = Path(runs) / f"{bench}-{corner}.log"
     record = Path(runs) / f"{bench}-{corner}.json"
@@ -173,10 +269,10 @@ def run_one(bench, corner, config, runs):
     wall = time.monotonic() - start
 
     text = log.read_text().replace(os.getcwd() + os.sep, "")
-    figures, failure = outcome(exit_code, text, bench, corner)
+    figures, failure = outcome(exit_code, text, bench, corner, out)
     result = {"bench": bench, "corner": corner, "out": str(out), "log": str(log), "command": command,
               "exit": exit_code, "cpu_s": round(cpu, 1), "wall_s": round(wall, 1),
-              "netlist": netlist_kinds(out), "figures": figures, "failure": failure}
+              "netlist": netlist_kinds(out), "tree": tree, "figures": figures, "failure": failure}
     record.write_text(json.dumps(result, indent=1) + "\n")
     state = "ran" if failure is None else f"FAILED: {failure}"
     print(f"{bench} at {corner}: {state} ({cpu:.0f} CPU s, {wall:.0f} s)", flush=True)
@@ -273,7 +369,32 @@ def block_section(bench, corners, records, bench_rows, signoff_corners):
     return text, misses
 
 
-def document(config, signoff_corners, all_rows, records, unbuilt):
+def runs_text(count):
+    return f"{count} run" if count == 1 else f"{count} runs"
+
+
+def run_text(records, summary):
+    """Where and how the runs were made: the tree, and the last full run's times."""
+    made = [record for runs in records.values() for record in runs.values()]
+    trees = []
+    for record in made:
+        if record.get("tree") not in trees:
+            trees.append(record.get("tree"))
+    if len(trees) == 1:
+        text = [f"The runs were made on {tree_text(trees[0])}."]
+    else:
+        text = ["The runs were made on more than one tree: " + "; ".join(
+            f"{tree_text(tree)} ({runs_text(sum(record.get('tree') == tree for record in made))})"
+            for tree in trees) + "."]
+    if summary:
+        text.append(f"The last full run made {summary['runs']} runs, {summary['jobs']} at a time, in "
+                    f"{summary['wall_s'] / 60:.0f} min of wall time and {summary['cpu_s'] / 60:.0f} CPU-minutes. "
+                    f"The runs are independent, so more jobs shorten it down to the longest run, "
+                    f"{summary['longest_s'] / 60:.0f} min here.")
+    return " ".join(text)
+
+
+def document(config, signoff_corners, all_rows, records, unbuilt, summary=None):
     corners = config["corner"]
     benches = [bench["name"] for bench in config.get("bench", [])]
     order = [name for name in BLOCKS if name in benches] + [name for name in benches if name not in BLOCKS]
@@ -282,8 +403,8 @@ def document(config, signoff_corners, all_rows, records, unbuilt):
             "Sign-off runs the specification's corners with the passives following the transistors. Before the "
             "corners count as closed, each block's shortest bench also runs once at the crossings that the "
             "specification's ranges allow, outside CI. `make crossings` runs them from benches/crossings.toml, "
-            "whose benches are exact copies of those in signoff/dabtap.toml, two runs at a time, and "
-            "scripts/crossings.py writes this page from the runs.", ""]
+            "whose benches are exact copies of those in signoff/dabtap.toml, CROSSINGS_JOBS runs at a time (2 "
+            "unless the make command sets it), and scripts/crossings.py writes this page from the runs.", ""]
     text += table(["Crossing", "Transistors, supply, temperature, passives"],
                   [[corner["name"], corner_text(corner)] for corner in corners])
     text += ["",
@@ -293,6 +414,8 @@ def document(config, signoff_corners, all_rows, records, unbuilt):
              "other figures of each run are in its log beside the run folder. `python3 scripts/crossings.py "
              "--bench NAME` reruns one bench, and `--report-only` rewrites this page from the runs already made.",
              ""]
+    if records:
+        text += [run_text(records, summary), ""]
 
     sections, misses = [], []
     for bench in order:
@@ -319,15 +442,27 @@ def read_records(runs, config):
         for corner in config["corner"]:
             path = Path(runs) / f"{bench['name']}-{corner['name']}.json"
             if path.is_file():
-                try:
-                    record = json.loads(path.read_text())
-                except ValueError as error:
-                    raise CrossingsError(f"{path} is not a run record: {error}") from None
-                absent = [key for key in RECORD_KEYS if key not in record]
-                if absent:
-                    raise CrossingsError(f"{path} is not a run record: it lacks {', '.join(absent)}")
-                records.setdefault(bench["name"], {})[corner["name"]] = record
+                records.setdefault(bench["name"], {})[corner["name"]] = _read_json(path, RECORD_KEYS, "run record")
     return records
+
+
+def _read_json(path, keys, kind):
+    try:
+        found = json.loads(path.read_text())
+    except ValueError as error:
+        raise CrossingsError(f"{path} is not a {kind}: {error}") from None
+    absent = [key for key in keys if key not in found]
+    if absent:
+        raise CrossingsError(f"{path} is not a {kind}: it lacks {', '.join(absent)}")
+    return found
+
+
+def read_summary(runs):
+    """The last full run's times, or None if no full run was made."""
+    path = Path(runs) / SUMMARY
+    if not path.is_file():
+        return None
+    return _read_json(path, SUMMARY_KEYS, "run summary")
 
 
 def main(argv=None):
@@ -339,8 +474,8 @@ def main(argv=None):
     parser.add_argument("--runs", default=RUNS)
     parser.add_argument("--output", default=DOCUMENT)
     options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= 2:
-        parser.error("--jobs must be 1 or 2")
+    if not 1 <= options.jobs <= (os.cpu_count() or 1):
+        parser.error(f"--jobs must be 1 to {os.cpu_count() or 1}, the cores of this machine")
 
     os.chdir(Path(__file__).resolve().parent.parent)
     try:
@@ -362,11 +497,20 @@ def main(argv=None):
                 raise CrossingsError(f"no such bench in {options.config}: {', '.join(sorted(unknown))}")
             pairs = [(name, corner["name"]) for name in names if not options.bench or name in options.bench
                      for corner in config["corner"]]
+            tree = tree_state()
+            start = time.monotonic()
             with ThreadPoolExecutor(options.jobs) as pool:
-                list(pool.map(lambda pair: run_one(*pair, options.config, options.runs), pairs))
+                made = list(pool.map(lambda pair: run_one(*pair, options.config, options.runs, tree), pairs))
+            wall = time.monotonic() - start
+            cpu = sum(result["cpu_s"] for result in made)
+            print(f"{len(made)} runs, {options.jobs} at a time: {wall:.0f} s of wall time, {cpu:.0f} CPU s")
+            if not options.bench:
+                summary = {"runs": len(made), "jobs": options.jobs, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
+                           "longest_s": max(result["wall_s"] for result in made), "tree": tree}
+                (Path(options.runs) / SUMMARY).write_text(json.dumps(summary, indent=1) + "\n")
 
         records = read_records(options.runs, config)
-        text, misses = document(config, signoff_corners, all_rows, records, unbuilt)
+        text, misses = document(config, signoff_corners, all_rows, records, unbuilt, read_summary(options.runs))
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2

@@ -14,7 +14,7 @@ if not os.path.isfile(properties):
 # device marker layers only add clutter to a picture
 HIDDEN = {(51, 0), (63, 0), (40, 0)}
 
-for name, size in (("dly_elem", (1100, 800)), ("rep_line", (1800, 200))):
+for name, size in (("dly_elem", (1100, 800)), ("rep_line", (2000, 150))):
     path = os.path.join(gds_dir, f"{name}.gds")
     if not os.path.isfile(path):
         raise SystemExit(f"plot_layout.py: {path} is missing; run make layout first")

@@ -127,11 +127,11 @@ def test_settling_not_seen_long_enough_fails():
         coupling.settle_time(instants, values, 2.5e-9, 0.5 * PS, 400e-9, 200e-9)
 
 
-def test_move_is_read_over_the_last_six_of_twelve_windows():
+def test_move_is_read_over_the_last_six_of_fourteen_windows():
     bounds, codes = layout()
-    assert len(codes) == 12
+    assert len(codes) == 14
     start = bounds[len(codes) - coupling.MOVE_WINDOWS]
-    assert start == pytest.approx(PERIOD / 4 + 25e-12 + coupling.LOGIC_DELAY + 6 * coupling.UPDATE)
+    assert start == pytest.approx(PERIOD / 4 + 25e-12 + coupling.LOGIC_DELAY + 8 * coupling.UPDATE)
     assert bounds[-1] - start >= coupling.STAY_MIN
 
 

@@ -30,18 +30,18 @@ def test_figures_from_the_summary_line():
     text = ("pd ff_hot: offset_ps=1.0\n"
             "pd ss_cold: offset_ps=-14.2, settle_margin_ps=215.5, cpu_s=3e+01\n"
             "Not a sign-off. Schematic of pd_msff; runs in build/x/spec\n")
-    figures, failure = crossings.parse_output(text, "pd", "ss_cold")
-    assert failure is None
+    figures, failure, hidden = crossings.parse_output(text, "pd", "ss_cold")
+    assert failure is None and hidden == 0
     assert figures == {"offset_ps": "-14.2", "settle_margin_ps": "215.5", "cpu_s": "3e+01"}
 
 
 def test_summary_of_another_bench_is_not_read():
-    assert crossings.parse_output("pd_mon ss_cold: offset_ps=1\n", "pd", "ss_cold") == (None, None)
+    assert crossings.parse_output("pd_mon ss_cold: offset_ps=1\n", "pd", "ss_cold") == (None, None, 0)
 
 
 def test_failure_line_gives_the_reason():
     text = "line ss_cold: the command of bench line exited with 1: line bench failed: no tap8 edge; see x.log\n"
-    figures, failure = crossings.parse_output(text, "line", "ss_cold")
+    figures, failure, _ = crossings.parse_output(text, "line", "ss_cold")
     assert figures is None
     assert failure.startswith("the command of bench line exited with 1: line bench failed: no tap8 edge")
 
@@ -50,6 +50,49 @@ def test_failure_line_gives_the_reason():
 def test_garbled_summary_is_a_failure(body):
     figures, failure = crossings.outcome(0, f"pd ss_cold: {body}\n", "pd", "ss_cold")
     assert figures is None and failure
+
+
+# a summary that signoff shortened
+SHORTENED = "bias ss_cold: headroom_mv=151.27, supply_ua=293.94 and 2 more\n"
+RUN_LOG = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+           "headroom_mv = 1.5127219257e+02\nsupply_ua           =  2.9394e+02\n"
+           "startup_ns = 1.6924725043e+02\nref_ua = 8.4257e+00\n")
+
+
+def bias_run(tmp_path, log=RUN_LOG, name="run.log"):
+    folder = tmp_path / "spec" / "bias" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / name).write_text(log)
+    return tmp_path
+
+
+def test_the_hidden_figures_come_from_the_log(tmp_path):
+    figures, failure = crossings.outcome(0, SHORTENED, "bias", "ss_cold", bias_run(tmp_path))
+    assert failure is None
+    assert figures["startup_ns"] == "169.25" and figures["headroom_mv"] == "151.27"
+    assert "temp" not in figures and "doing" not in figures
+
+
+def test_a_log_that_disagrees_with_the_summary_fails(tmp_path):
+    out = bias_run(tmp_path, RUN_LOG.replace("1.5127219257e+02", "1.6127219257e+02"))
+    figures, failure = crossings.outcome(0, SHORTENED, "bias", "ss_cold", out)
+    assert figures is None and "headroom_mv" in failure
+
+
+def test_a_log_short_of_the_hidden_figures_fails(tmp_path):
+    out = bias_run(tmp_path, RUN_LOG.replace("ref_ua = 8.4257e+00\n", ""))
+    figures, failure = crossings.outcome(0, SHORTENED, "bias", "ss_cold", out)
+    assert figures is None and "holds 3 figures" in failure
+
+
+def test_a_shortened_summary_without_a_log_fails(tmp_path):
+    figures, failure = crossings.outcome(0, SHORTENED, "bias", "ss_cold", tmp_path)
+    assert figures is None and "no log" in failure
+
+
+def test_a_figure_that_failed_once_in_the_log_is_left_out():
+    logged = crossings.logged_values("startup_ns = 1.2e+02\nstartup_ns = failed\nref_ua = 8.4\nref_ua = 8.5\n")
+    assert logged == {"ref_ua": "8.5"}
 
 
 def test_exit_without_summary_fails_with_the_last_output():
@@ -229,3 +272,78 @@ def test_run_that_signoff_fails_is_recorded_as_failed(tmp_path, monkeypatch):
     assert result["figures"] is None
     assert result["failure"] == "the command of bench line exited with 1: no tap8 edge"
     assert result["exit"] == 1
+
+
+# netlists and the tree
+def netlists(folder, files):
+    for name, first in files.items():
+        write(folder / "netlists" / name, first + "\n.subckt x a\n.ends\n")
+    return folder
+
+
+def test_an_extracted_cell_is_named_beside_the_schematics(tmp_path):
+    out = netlists(tmp_path, {"dly_elem.spice": "* dly_elem, extracted by the project",
+                              "bias_gen.schematic.spice": "* bias_gen", "tap_buf.schematic.spice": "* tap_buf"})
+    assert crossings.netlist_kinds(out) == "dly_elem extracted, others schematic"
+
+
+def test_one_kind_is_named_once(tmp_path):
+    out = netlists(tmp_path, {"bias_gen.schematic.spice": "* bias_gen", "tap_buf.schematic.spice": "* tap_buf"})
+    assert crossings.netlist_kinds(out) == "schematic"
+    assert crossings.netlist_kinds(tmp_path / "gone") == "unknown"
+
+
+def test_a_netlist_of_no_known_kind_is_unknown(tmp_path):
+    out = netlists(tmp_path, {"dly_elem.spice": "* dly_elem", "bias_gen.schematic.spice": "* bias_gen"})
+    assert crossings.netlist_kinds(out) == "dly_elem unknown, others schematic"
+
+
+def test_tree_with_its_changed_files(tmp_path):
+    identity = {"GIT_AUTHOR_NAME": "bench", "GIT_AUTHOR_EMAIL": "bench@localhost",
+                "GIT_COMMITTER_NAME": "bench", "GIT_COMMITTER_EMAIL": "bench@localhost"}
+
+    def run(*arguments):
+        crossings.subprocess.run(["git", "-C", str(tmp_path), *arguments], check=True, capture_output=True,
+                                 env={**os.environ, **identity})
+
+    run("init", "-q")
+    write(tmp_path / "benches/pd.py", "a\n")
+    run("add", "benches/pd.py")
+    run("commit", "-q", "-m", "first")
+    write(tmp_path / "benches/pd.py", "b\n")
+    write(tmp_path / "benches/oppoint.py", "c\n")
+    tree = crossings.tree_state(tmp_path)
+    assert len(tree["commit"]) >= 7
+    assert tree["changed"] == ["benches/oppoint.py", "benches/pd.py"]
+    assert crossings.tree_text(tree) == f"commit {tree['commit']} with changes to benches/oppoint.py and benches/pd.py"
+
+
+def test_a_folder_outside_git_fails(tmp_path):
+    with pytest.raises(CrossingsError, match="commit"):
+        crossings.tree_state(tmp_path)
+
+
+def test_run_text_names_each_tree_and_the_full_run():
+    one = {"commit": "e7b95e9", "changed": ["benches/pd.py"]}
+    other = {"commit": "e7b95e9", "changed": []}
+    records = {"pd": {"ss_cold": {**record(), "tree": one}, "ff_hot": {**record(), "tree": one}}}
+    summary = {"runs": 24, "jobs": 2, "wall_s": 2400, "cpu_s": 4500, "longest_s": 330}
+    text = crossings.run_text(records, summary)
+    assert text.startswith("The runs were made on commit e7b95e9 with changes to benches/pd.py. ")
+    assert "24 runs, 2 at a time, in 40 min of wall time and 75 CPU-minutes" in text
+    assert text.endswith("the longest run, 6 min here.")
+    records["pd"]["ff_hot"]["tree"] = other
+    assert crossings.run_text(records, None) == (
+        "The runs were made on more than one tree: commit e7b95e9 with changes to benches/pd.py (1 run); "
+        "commit e7b95e9 (1 run).")
+
+
+@pytest.mark.parametrize("text", [json.dumps({"runs": 3}), "{"])
+def test_garbled_summary_fails(tmp_path, text):
+    (tmp_path / crossings.SUMMARY).write_text(text)
+    with pytest.raises(CrossingsError, match="not a run summary"):
+        crossings.read_summary(tmp_path)
+
+
+def test_no_full_run_gives_no_summary(tmp_path):
+    assert crossings.read_summary(tmp_path) is None

@@ -70,6 +70,17 @@ def test_operating_point_takes_lowest_band_and_nearest_neighbour():
     assert other == 1 and other_code == round(retime.lock_code(delays, 1, 1 / 600e6))
 
 
+def test_codes_already_tried_are_not_taken_again():
+    # target code 12.5: 15 flips five bits, then 11 three and 13 two
+    span = 2.252e-9
+    low = 1 / 600e6 - 12.5 / 63 * span
+    delays = line([(low, low + span)] + [(low + span, low + 2 * span)] * 3)
+    codes = [retime.operating_points(delays, 1 / 600e6, tried)[0][1] for tried in ((), (15,), (15, 11))]
+    assert codes == [15, 11, 13]
+    with pytest.raises(RetimeError, match="every code near band 0"):
+        retime.operating_points(delays, 1 / 600e6, range(9, 17))
+
+
 def test_operating_point_fails_out_of_range():
     with pytest.raises(RetimeError, match="no band"):
         retime.operating_points(line([(1.0e-9, 1.2e-9)] * 4), 1 / 400e6)
@@ -400,3 +411,36 @@ def test_aborted_run_fails_on_its_log():
                             "tran simulation(s) aborted")
     with pytest.raises(RetimeError, match="timestep too small"):
         retime.check_log(aborted, "retime.log")
+
+
+def test_a_step_that_leaves_the_line_off_the_period_is_retried_with_the_next_code(monkeypatch, tmp_path):
+    span = 2.252e-9
+    low = 1 / 600e6 - 12.5 / 63 * span
+    delays = line([(low, low + span)] + [(low + span, low + 2 * span)] * 3)
+    monkeypatch.setattr(retime.linechar, "line_delays", lambda *arguments, **options: delays)
+    tried = []
+
+    def run_point(header, netlist, folder, vdd, period, point, other, name):
+        tried.append(point[1])
+        if point[1] == 15:
+            raise retime.LineOffsetError("the line runs at 1.802 ns")
+        return {"line_code": point[1]}
+
+    monkeypatch.setattr(retime, "run_point", run_point)
+    assert retime.run("h", "n", tmp_path, 1.2, 600e6) == {"line_code": 11}
+    assert tried == [15, 11]
+
+
+def test_retries_stop_at_their_count(monkeypatch, tmp_path):
+    delays = line([(1.3e-9, 1.9e-9), (1.6e-9, 2.2e-9), (1.9e-9, 2.6e-9), (2.3e-9, 3.0e-9)])
+    monkeypatch.setattr(retime.linechar, "line_delays", lambda *arguments, **options: delays)
+    tried = []
+
+    def run_point(header, netlist, folder, vdd, period, point, other, name):
+        tried.append(point[1])
+        raise retime.LineOffsetError("off")
+
+    monkeypatch.setattr(retime, "run_point", run_point)
+    with pytest.raises(retime.LineOffsetError):
+        retime.run("h", "n", tmp_path, 1.2, 600e6)
+    assert len(tried) == retime.RETRIES + 1 and len(set(tried)) == len(tried)

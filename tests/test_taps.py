@@ -77,6 +77,49 @@ def test_spacings_are_averaged_over_edges():
     assert found == pytest.approx([2, -2, 0, 0, 0, 0, 1, -1], abs=1e-9)
 
 
+# end bins
+
+def end_spacings(first, last, middle=(0.0,) * 6):
+    """Spacings with bins 2 to 7 at MEAN times (1 + middle) and bins 1 and 8 off their mean by first and last."""
+    inner = [MEAN * (1 + error) for error in middle]
+    centre = sum(inner) / 6
+    return [centre * (1 + first), *inner, centre * (1 + last)]
+
+
+def test_end_bins_read_against_the_middle_bins():
+    spacings = end_spacings(0.004, -0.002, (0.03, -0.01, 0.02, -0.02, 0.0, -0.02))
+    assert taps.end_bin_error(spacings) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, last, expected", [
+    (0.012, -0.03, -3.0), (-0.03, 0.012, -3.0), (0.03, -0.012, 3.0), (-0.012, 0.03, 3.0),
+])
+def test_the_end_further_off_wins_with_its_sign(first, last, expected):
+    assert taps.end_bin_error(end_spacings(first, last)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_a_long_middle_bin_moves_the_reference_not_the_ends():
+    # bin 4 is 6% long, so the middle's mean is 1% long and equal end bins read 1% short
+    spacings = [MEAN] * 8
+    spacings[3] = MEAN * 1.06
+    assert taps.end_bin_error(spacings) == pytest.approx(-100 * (1 - 1 / 1.01), abs=1e-9)
+
+
+@pytest.mark.parametrize("spacings", [[MEAN] * 7, [MEAN] * 7 + [math.nan], [MEAN] * 7 + [0.0], [MEAN] * 9, "eight"])
+def test_garbled_end_bins_fail(spacings):
+    with pytest.raises((ReplicaError, ValueError)):
+        taps.end_bin_error(spacings)
+
+
+def test_nominal_figures_take_the_bins_at_the_word_and_the_ends_on_one_code():
+    at_word = spacings_with([0.0, 0.0, 0.02, 0.0, 0.0, 0.0, 0.0, -0.02])
+    figures = taps.nominal_figures(at_word, end_spacings(-0.01, 0.005))
+    assert figures["end_bin_error_pct"] == pytest.approx(-1.0, abs=1e-9)
+    assert figures["bin3_error_pct"] == pytest.approx(2, abs=1e-9)
+    assert figures["bin8_error_pct"] == pytest.approx(-2, abs=1e-9)
+    assert sorted(figures) == sorted([f"bin{index}_error_pct" for index in range(1, 9)] + ["end_bin_error_pct"])
+
+
 # edges through the line
 
 def tap_rises(rows):
@@ -426,6 +469,28 @@ def test_a_measured_edge_far_from_t_over_8_fails():
     probe = FakeProbe((0, 375), [PERIOD / 4] + [PERIOD * 0.75 / 7] * 7)
     with pytest.raises(ReplicaError, match="far from T/8"):
         taps.measured_rows(probe, {}, 0, 376)
+
+
+def test_end_bins_are_read_at_the_word_with_one_code_on_every_element():
+    probe = FakeProbe((0, 380), end_spacings(0.004, 0.0))
+    word, rows = taps.whole_code_rows(probe, {(0, 380): line_rows(spacings_with([0.0] * 8), 1)}, 0, 380)
+    assert (word, probe.sets) == (376, [(0, 376)])
+    assert len(rows) == taps.END_EDGES
+    assert taps.end_bin_error(taps.spacings_of(rows)) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_end_bins_reuse_the_edges_of_a_searched_whole_code_word():
+    probe = FakeProbe((0, 381), spacings_with([0.0] * 8))
+    kept = {(0, 376): line_rows(end_spacings(0.0, -0.003), taps.END_EDGES)}
+    word, rows = taps.whole_code_rows(probe, kept, 0, 376)
+    assert (word, probe.sets) == (376, [])
+    assert taps.end_bin_error(taps.spacings_of(rows)) == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_end_bins_far_from_t_over_8_fail():
+    probe = FakeProbe((0, 380), [PERIOD / 4] + [PERIOD * 0.75 / 7] * 7)
+    with pytest.raises(ReplicaError, match="far from T/8"):
+        taps.whole_code_rows(probe, {}, 0, 380)
 
 
 # bias creep

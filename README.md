@@ -90,26 +90,32 @@ are in doc/crossings.md.
 ### The drawn element
 
 The delay element is drawn by layout/dly_elem.py, a short klayout.db script on the kit's PCells that
-takes every size from circuits/dly_elem.spice and tiles the element eight times into rep_line. The first
+takes every size from circuits/dly_elem.spice and tiles the element ten times into rep_line (the eight
+line elements and an end tile on each side). The first
 inverter sits at the left edge and the second at the right, with the bank between them: the fine caps
 below a TopMetal1 bus that carries mid, the band caps above it, each switch on its own cap's ring, and
 a vss shield on Metal5 between neighbouring fine plates. `in` and `out` meet on Metal2 at the tile's
-edges, and vdd, vss, vbn and vbp run as rails across it, so the tiles abut. The code bits of each tile
-leave at its bottom edge (c0 to c5) and top edge (b0, b1).
+edges, and vdd, vss, vbn and vbp run as rails across it, so the tiles abut. vdd and vss also run as
+straps on Metal3 to Metal5 over the Metal1 rails, so the abutted tiles form one strap that is fed from
+both ends of the line: 0.49 ohm of vdd and 0.82 ohm of vss a tile at typical sheet resistance, against
+4.5 ohm for the Metal1 rail alone (doc/notes/line-rails.md). The vss strap narrows under the largest
+fine plate, where a wide strap would load the plate and move the DNL at the carry into bit 5
+(doc/notes/layout-rail-straps.md). The code bits of each tile leave at its bottom edge (c0 to c5) and
+top edge (b0, b1).
 
 ![dly_elem, 40.9 um x 28.7 um](doc/img/dly_elem_layout.png)
 
-![rep_line, eight tiles](doc/img/rep_line_layout.png)
+![rep_line, ten tiles](doc/img/rep_line_layout.png)
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
 |---|---|---|---|---|
 | dly_elem | 40.92 x 28.70 | 1174.4 | 0 errors | match |
-| rep_line | 327.4 x 28.70 | 9395.2 | 0 errors | match |
+| rep_line | 409.2 x 28.70 | 11744.0 | 0 errors | match |
 
 `make extract` runs Magic through `signoff extract` and folds each device's fingers into one instance
 with m (layout/fold_fingers.py), which gives the same delays as Magic's netlist to five digits in half
 the simulation time (doc/notes/extracted-fingers.md). Both configurations simulate that netlist for
-dly_elem in the master and replica lines. The extraction puts 14.6 fF of wiring on mid, against the
+dly_elem in the master and replica lines. The extraction puts 14.7 fF of wiring on mid, against the
 10 fF that the schematic carried as an estimate; those estimates are gone from the schematic, and the
 only wire estimate left in the lines is 2 fF from each element to its tap buffer.
 
@@ -122,8 +128,8 @@ choice of sizes cancels that, so the plates are shielded, and bits 0 to 4 are dr
 `signoff run signoff/dly_elem.toml` judges the element alone: zero DRC errors and an LVS match for
 dly_elem and rep_line, the extraction, the layout fault (a missing TopVia1 under mid) caught by LVS,
 and the element's delay at band 0 code 0 on the extracted element, driven by an element and loaded by
-an element and a tap buffer. That delay is at most 162.3 ps against 208 ps (rising edge, ss_1v14_125C
-at -40 C). The row stays on the open list because the bench takes bias_gen and tap_buf from their
+an element and a tap buffer. That delay is at most 164.2 ps against 208 ps (rising edge, ss_1v14_125C
+at -40 C), 1.9 ps more than before the straps. The row stays on the open list because the bench takes bias_gen and tap_buf from their
 schematics, and signoff counts a row as met on the layout only when every block in its bench is drawn.
 
 ### The starved element
@@ -312,11 +318,11 @@ The project's tests (599, 499 s) ran beside sign-off, and signoff/dly_elem.toml 
 | Block | File | View | What it is |
 |---|---|---|---|
 | dly_elem | circuits/dly_elem.spice, layout/dly_elem.py | drawn, extracted | inverter pair starved on both edges of its middle node, 6-bit fine bank and 2-bit band bank of cap_cmim |
-| rep_line | circuits/rep_line.spice, layout/dly_elem.py | drawn | the replica's eight elements as abutted tiles, checked for DRC and LVS |
+| rep_line | circuits/rep_line.spice, layout/dly_elem.py | drawn | the replica's eight elements and an end tile on each side as abutted tiles, checked for DRC and LVS |
 | bias_gen | circuits/bias_gen.spice | schematic | starving biases from one threshold reference, a vbn and vbp pair for each line |
 | pin_dummy | circuits/pin_dummy.spice | schematic | gate loads that complete each tap's pin set (two detector clocks, a data input, a retime window) |
 | tap_buf | circuits/tap_buf.spice | schematic | non-inverting tap buffer |
-| dly_line | circuits/dly_line.spice | schematic | eight elements and nine tap buffers (level above), with 2 fF estimated from each element to its tap buffer |
+| dly_line | circuits/dly_line.spice | schematic | eight elements between end elements 0 and 9, a tap buffer on each, the end elements' bias low-pass, 2 fF estimated from each element to its tap buffer and the rails' resistance per tile |
 | rep_retime | circuits/rep_retime.spice | schematic | replica code latches, loaded in each element's idle window |
 | ref_buf | circuits/ref_buf.spice | schematic | reference input buffer and its branches |
 | pd_msff | circuits/pd_msff.spice | schematic | master-slave flip-flop, used as PD, HC and MON |
@@ -356,7 +362,7 @@ make loop CORNER=tt_1v20_27C       # the loop bench alone (two-run form) at one 
 make loop-full CORNER=tt_1v20_27C  # the whole loop on transistors, and doc/img/lock_transient.png
 make line-sweep                    # band 1 over all 64 codes at each corner: LSB and DNL
 make retime-long                   # the retime bench from reset, warm start included
-make pd-mismatch                   # the pd bench over ten mismatch samples at the slow corner
+make pd-mismatch                   # the pd bench over 30 mismatch samples at the slow corner
 make taps                          # the taps bench as CI runs it, and once without mismatch, at each corner
 make ripple                        # the ripple bench at each corner, as CI runs it
 make crossings                     # each block's shortest bench at the crossings, and doc/crossings.md

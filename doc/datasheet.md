@@ -225,14 +225,15 @@ register, which holds rep_valid low.
 
 ## Layout
 
-The delay element is drawn (layout/dly_elem.py) and tiled eight times into the replica line.
+The delay element is drawn (layout/dly_elem.py) and tiled ten times into the replica line, its eight
+elements with an end tile on each side.
 
 ![dly_elem, 40.9 um x 28.7 um](img/dly_elem_layout.png)
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
 |---|---|---|---|---|
 | dly_elem | 40.92 x 28.70 | 1174.4 | 0 errors | match |
-| rep_line | 327.4 x 28.70 | 9395.2 | 0 errors | match |
+| rep_line | 409.2 x 28.70 | 11744.0 | 0 errors | match |
 
 The other blocks are schematics, and the logic is routed by the flow but its layout is not merged
 with the analog blocks.

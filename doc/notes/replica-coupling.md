@@ -40,11 +40,11 @@ The figure is the replica's tap8 against the reference source's edge, for rising
 apart. We take it against the source, not tap0, because the converter's bins are read against the
 reference, and because a kick through ref_buf's shared input stage moves tap0 and tap8 together and
 would cancel in tap0 to tap8. The bench prints the tap0-to-tap8 move too, which tells the two paths
-apart. The run has twelve windows of one update each (20 ns at 400 MHz), starting with the lower code,
+apart. The run has fourteen windows of one update each (20 ns at 400 MHz), starting with the lower code,
 and stops 5 ns after the last one so that its last edges reach tap8. The move is a window's mean
 against the mean of its two neighbours at the other code, which removes a drift that is linear over
 three windows, taken with its sign so that it reads as code above less code below. replica_move_ps is
-the mean of those over the last six windows (four inner ones, from 120.5 ns), on the edge that moves
+the mean of those over the last six windows (four inner ones, from 160.5 ns), on the edge that moves
 most. We take the mean because the coupling is a repeatable response to the code, and the
 window-to-window spread (printed as replica_move_sigma_ps, with the worst window) is the simulator's
 floor at a T/200 step. Edges whose source edge comes after the last window are not used.
@@ -52,9 +52,10 @@ floor at a T/200 step. Edges whose source edge comes after the last window are n
 settle_ns is the source time of the first edge from which every later edge's tap8 delay stays within
 0.5 ps of the mean over the last four windows. The replica must have settled before the move's windows
 begin and must be seen to stay there for at least 100 ns, or the bench fails. A run that stops before
-its last windows fails too. Note that the bench therefore cannot report a settling later than 120.5 ns,
-although the limit is 266 ns. A corner that settles between the two fails the bench and needs a longer
-run (more windows) to be judged.
+its last windows fails too. Note that the bench therefore cannot report a settling later than 160.5 ns,
+although the limit is 266 ns. The run had twelve windows until the line got its end elements, whose
+bias low-pass took the settling at ss_1v14_125C to 131.9 ns, past the twelve-window run's 120.5 ns, and
+stopped the bench (a lead run on the tree with the ends); two more windows cost about a sixth more CPU.
 
 We first ran 20 windows with the move over the last eight, which took 20 minutes of CPU at ss. The
 waveforms of that run, cut where a twelve-window run stops and read with the present functions, gave

@@ -12,11 +12,45 @@ CPU is the user time of the whole `signoff sim` call from `/usr/bin/time -v`. Th
 `make line-sweep` runs the line bench with `LINE_SWEEP=1`, one corner after another. On top of what
 sign-off measures (band ends, supply sensitivity and power), the master dly_line is swept over the 64
 codes of band 1 at a 5 ns period, in three decks that run side by side. The LSB is the band's mean step
-over the eight elements, and the DNL is the worst |step / mean step - 1|.
+over the eight elements, and the DNL is the worst |step / mean step - 1|. Besides the three corners at
+their own temperatures, the target also runs the slow corner at -40 C and the fast corner at 125 C,
+because the switches of bits 0 to 4 have up to 12% more RC than bit 5's and the DNL had only been
+swept at each corner's own temperature.
 
-The runs below are on the drawn element, extracted (`make extract`, fingers folded), with the shielded
-and resized fine bank of commit f8abdfc; tap_buf, pin_dummy and bias_gen are schematics. CPU is the sum
-of the ngspice runs' own CPU times.
+The runs below are on the drawn element with its vdd and vss straps (doc/notes/line-rails.md),
+extracted with `make extract` and its fingers folded; tap_buf, pin_dummy and bias_gen are schematics.
+Each is the command of its make target with its own output folder, run on commit e7b95e9 with the
+straps, the ten-tile rep_line and the switch comments added, and the line bench's netlists and code
+otherwise as committed. Each call was pinned to one core, so its three sweep decks shared it. CPU is
+the user time of the call and wall its elapsed time, on the 8-core Intel Xeon at 2.0 GHz shared with
+other jobs.
+
+| Corner | LSB from the ends (ps) | LSB from the sweep (ps) | DNL (LSB) | Worst step | Supply sensitivity (%/%) | Power, 500 MHz (mW) | CPU (s) | Wall (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C, 27 C | 2.911 | 2.912 | 0.074 | 47 to 48 | 0.234 | 1.876 | 540 | 543 |
+| ss_1v14_125C, 125 C | 3.391 | 3.390 | 0.075 | 1 to 2 | 0.844 | 1.588 | 642 | 645 |
+| ff_1v26_m40C, -40 C | 2.260 | 2.261 | 0.066 | 47 to 48 | 0.024 | 2.416 | 543 | 546 |
+| ss_1v14_125C, -40 C | 4.097 | 4.079 | 0.155 | 31 to 32 | 0.634 | 1.364 | 712 | 716 |
+| ff_1v26_m40C, 125 C | 1.898 | 1.899 | 0.129 | 31 to 32 | 0.041 | 2.974 | 493 | 496 |
+
+Every run is within the DNL budget (0.25 LSB), and every LSB is within its corner's budget (3.5 ps at
+tt, 5 ps elsewhere). The slow corner at -40 C has the largest LSB (4.1 ps) and the largest DNL. Note
+that `signoff sim` judges the typical-only LSB row (3.5 ps) at whatever corner it is given, so the
+slow cold run exits 1 on that row although its own budget is met.
+
+The straps cost part of that DNL. They add 0.17 fF to bit 5's bottom plate and 0.04 fF to bit 4's
+(doc/notes/layout-rail-straps.md), which takes weight off those bits against the smaller ones. At the
+slow corner at -40 C, on the same tree with the element drawn before the straps, the sweep gave a DNL
+of 0.093 LSB, also at 31 to 32 (-0.093 there against -0.155 with the straps), with an LSB of 4.087 ps
+(675 s of CPU). The carry into bit 4 moved from +0.001 to -0.031. At the fast corner at 125 C the
+same step is +0.129 with the straps, which move it down, so it was probably larger before them; that
+run was not made.
+
+### Before the straps
+
+These runs are on the drawn element of commit f8abdfc, before the straps and before bias_gen gave each
+line its own bias pair. CPU is the sum of the ngspice runs' own CPU times, on an 8-core AMD EPYC at
+2.45 GHz.
 
 | Corner | LSB from the ends (ps) | LSB from the sweep (ps) | DNL (LSB) | Worst step | Supply sensitivity (%/%) | Power, 500 MHz (mW) | CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -24,7 +58,6 @@ of the ngspice runs' own CPU times.
 | ss_1v14_125C, 125 C | 3.397 | 3.397 | 0.081 | 15 to 16 | 0.843 | 1.384 | 435 |
 | ff_1v26_m40C, -40 C | 2.264 | 2.265 | 0.054 | 61 to 62 | 0.025 | 2.146 | 459 |
 
-Every corner is within the LSB budget (3.5 ps at tt, 5 ps elsewhere) and the DNL budget (0.25 LSB).
 The first drawing, before the fine plates were shielded, gave 0.467 LSB at ff_1v26_m40C
 (doc/notes/line-dnl-extracted.md). The sweep before the element was starved (schematic, unstarved
 element) gave 0.12 to 0.15 LSB.
@@ -79,22 +112,30 @@ decks at a quieter time.
 
 ## pd bench over mismatch
 
-`make pd-mismatch` runs the pd bench (benches/pd.py) over ten fixed-seed mismatch samples at
-ss_1v14_125C, 125 C, on the schematic, through benches/pd_mismatch.toml. Its row asks the MON offset
-at its pins to stay within +-5 ps at 3 sigma about the mean, which it misses. This run has one pin
-set on every tap (design review R3-2) and the starved element with its bias_gen as the next element
-on each line node, with the schematics of the tree at the start of the run (build/sweeps/pd-mismatch).
+`make pd-mismatch` runs the pd bench (benches/pd.py) over 30 fixed-seed mismatch samples (seeds 1 to
+30) at ss_1v14_125C, 125 C, through benches/pd_mismatch.toml. Its rows ask for a sigma of at most
+3.2 ps on MON's offset against the line and a settling margin of at least 0 in every sample. The run
+below is on the tree after commit e7b95e9 with the enlarged arbiter (doc/notes/pd-msff-offset-mismatch.md),
+the dly_elem extraction then in build/layout (drawn from the working tree, with the rail straps in
+progress) and every other cell a schematic, called as
+`signoff sim benches/pd_mismatch.toml pd --corner ss_1v14_125C -j 3 --out build/sweeps/pd-mismatch`
+(the make target without its extract step and with three cores).
 
-| Figure | Least | Most | Sigma |
-|---|---|---|---|
-| MON offset at the pins (ps) | -6.19 | 8.37 | 4.13 |
-| PD offset at the pins (ps) | -12.28 | 5.63 | 5.99 |
-| MON offset against the line (ps) | -9.11 | 7.43 | 5.31 |
-| Tap skew, tap0 after tap8 (ps) | -1.66 | 6.16 | 2.64 |
-| Settling margin at 600 MHz (ps) | 291.1 | 369.3 | 22.4 |
+| Figure | Mean | Sigma | Least | Most |
+|---|---|---|---|---|
+| MON offset against the line (ps) | -2.63 | 3.68 | -8.33 | 5.74 |
+| MON offset at the pins (ps) | -0.93 | 2.20 | -4.13 | 5.46 |
+| MON's tap skew, tap0 after tap8 (ps) | 1.70 | 3.11 | -6.15 | 6.16 |
+| PD offset against the line (ps) | -3.40 | 4.68 | -15.23 | 4.90 |
+| PD offset at the pins (ps) | -1.38 | 2.52 | -5.02 | 5.27 |
+| Settling margin at 600 MHz (ps) | 426.9 | 19.8 | 388.8 | 462.8 |
 
-Three sigma about the mean (0.36 ps) spans -12.02 to 12.73 ps, against +-5. The run was pinned to
-one core and took 2070 s of CPU and 2132 s of wall time.
+The sigma row is missed (3.68 ps against 3.2), and the settling row is met in every sample. At the
+pins MON's sigma fell from 4.13 ps (ten samples, old arbiter) to 2.20 ps. What is left against the
+line is mostly the tap skew, which comes from the two tap buffers and does not depend on pd_msff. MON's
+tap skew is the difference of its pin and line offsets in each sample, and is not correlated with
+the pin offset (0.07 over the 30 samples). The run took 9352 s of CPU and 56 minutes of wall time on
+three cores, 239 to 381 s of CPU a sample.
 
 ## Replica line: tap spacing and supply ripple
 
