@@ -40,48 +40,60 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
 a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit 376d83e, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
+of commit badb74a, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
 user of the IP.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 (1.5 at ss, room for the layout) | 1.069 | 1.326 | 0.8381 | line |
-| Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 4.942 | 6.374 | 3.635 | line |
-| Least band overlap (%) | at least 10 | 27.21 | 27.16 | 27.41 | line |
-| Element LSB, band 1, worst temperature (ps) | 3.5 tt, 5 elsewhere | 3.096 | 4.104 | 2.264 | line |
-| Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.363 | 0.843 | 0.080 | line |
-| Element delay, band 0 code 0, worst temperature (ps) | at most 208 | 130.6 | 162.3 | 102.1 | element (dly_elem.toml) |
+| Line delay, band 0 code 0, worst temperature (ns) | at most 1.67 (1.5 at ss, room for the layout) | 1.079 | 1.339 | 0.8447 | line |
+| Line delay, band 3 code 63, worst temperature (ns) | at least 2.5 | 4.934 | 6.366 | 3.628 | line |
+| Least band overlap (%) | at least 10 | 27.42 | 27.57 | 27.29 | line |
+| Element LSB, band 1, worst temperature (ps) | 3.5 tt, 5 elsewhere | 3.086 | 4.094 | 2.257 | line |
+| Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.358 | 0.844 | 0.086 | line |
+| Element delay, band 0 code 0, worst temperature (ps) | at most 208 | 132.1 | 164.2 | 103.4 | element (dly_elem.toml) |
 | bias_gen saturation margin, both lines' mirrors, least over temperature (mV) | at least 0 | 284.5 | 151.3 | 408.4 | bias |
-| bias_gen start-up, all four outputs, 100 ns supply ramp, worst temperature (ns) | at most 500 | 234.4 | 293.1 | 192.3 | bias |
+| bias_gen start-up, all four outputs, 100 ns supply ramp, worst temperature (ns) | at most 500 | 235.4 | 294.0 | 192.8 | bias |
 | Starving current's supply sensitivity, worst temperature (%/%) | at most 0.3 | 0.1217 | 0.1359 | 0.1145 | bias |
 | Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.432 | 5.919 | 5.167 | loop |
-| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.98 | 46.24 | 45.52 | loop |
-| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.448 | 2.918 | 4.446 | loop |
+| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.762 | 4.782 | 0.495 | loop |
+| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.38 | 45.74 | 45.68 | loop |
+| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.783 | 3.208 | 4.825 | loop |
 | Logic power, routed netlist, 500 MHz lock run, typical Liberty (mW) | at most 5 with the loop | 1.051 | | | flow |
-| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.499 | | | signoff |
+| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.834 | | | signoff |
 | Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 1.955 | 1.395 | 2.495 | model |
+| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 1.995 | 1.355 | 2.495 | model |
 | Reference loss flagged (ns), worst temperature | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
-| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 247.6 | 348.1 | 181.7 | retime |
-| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 319.7 | 241.2 | 315.6 | retime |
+| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 259.4 | 366.6 | 192.4 | retime |
+| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 313.9 | 219.1 | 314.7 | retime |
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
-| PD offset against the line (ps) | within 5 | -3.575 | -4.721 | -2.72 | pd |
-| PD offset at its pins (ps) | within 3 | -1.481 | -1.893 | -1.137 | pd |
-| pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 593.8 | 423.1 | 691.7 | pd |
-| Random jitter added at the replica's last tap, estimate (ps rms) | at most 2 | | 1.359 | | jitter |
-| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.297 | 4.529 | 4.459 | taps |
-| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.03 | 23.23 | 9.818 | ripple |
-| Held replica's tap8 move between the master's two dither codes, 400 MHz (ps) | at most 0.1 (project) | 0.0054 | 0.0297 | 0.0304 | coupling |
-| Held replica within 0.5 ps of its final delay, from the reference's start (ns) | at most 266 (project) | 89.4 | 96.9 | 69.4 | coupling |
-| Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.050 | 0.081 | 0.054 | make line-sweep |
+| PD offset against the line (ps) | within 5 | -2.634 | -3.549 | -1.932 | pd |
+| PD offset at its pins (ps) | within 3 | -1.264 | -1.567 | -0.934 | pd |
+| pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 593.5 | 430.4 | 696.9 | pd |
+| Random jitter added at the replica's last tap, estimate (ps rms) | at most 2 | | 1.366 | | jitter |
+| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.266 | 3.151 | 4.090 | taps |
+| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.27 | 23.86 | 10.02 | ripple |
+| Held replica's tap8 move between the master's two dither codes, 400 MHz (ps) | at most 0.1 (project) | 0.0080 | 0.0231 | 0.0264 | coupling |
+| Held replica within 0.5 ps of its final delay, from the reference's start (ns) | at most 266 (project) | 106.9 | 114.4 | 84.4 | coupling |
+| Bins 1 and 8 against the mean of bins 2 to 7, worse of the two, no mismatch (%) | within 0.5 (project) | 2.685 | 1.346 | 3.175 | taps |
+| MON's offset against the line, sigma of 30 mismatch samples (ps) | at most 3.2 (project) | | 3.686 | | monitor |
+| Replica error over mismatch: step-run error plus three sigma of MON's offset and quantisation (ps) | at most 15 | | 16.22 | | loop, monitor |
+| Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.074 | 0.075 | 0.066 | make line-sweep |
 | Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
 | Routed logic: setup slack slow, fast; hold slack slow, fast (ns) | at least 0 | 0, 0; 0.081, 0.032 | | | flow |
 | Routed logic: derate (%), route and antenna violations, unknown outputs after reset | 5, 0, 0 | 5, 0, 0 | | | flow |
 
+The end-bin and monitor rows are the project's own and are missed, so both stand in signoff/pending
+with their attempts: bin 1 is still driven by ref_buf's branch, because an element 0 before it took the
+power over its goal, and the monitor's spread is now set by its two tap buffers. The replica error over
+mismatch is the step run's replica error at ss plus three times the root sum of squares of MON's
+offset sigma and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
+line-sweep, over the square root of 12). MON's sigma is measured at ss only. With the full run's
+-2.11 ps in place of the two-run figure it would be 13.6 ps.
+
 The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The DNL row comes
-from `make line-sweep` on commit d561d7e (doc/results/sweeps.md), outside CI. The coupling rows are the
+from `make line-sweep` on commit e7b95e9 with the rail straps drawn (doc/results/sweeps.md), outside CI;
+at ss -40 C and ff 125 C the sweep gives 0.155 and 0.129 LSB. The coupling rows are the
 project's own (the specification has no row for them), with the settling limit taken from the earliest
 update at which the logic can raise rep_valid at 600 MHz. The logic bench's
 listed miss is band_top_fast_replica (signoff/pending). The crossings of the specification's ranges
@@ -182,18 +194,16 @@ and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T
 
 | Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
 |---|---|---|---|---|
-| tt_1v20_27C | 40/41, 324 | 40/41, 5 updates (5) | -0.43, -0.74 | 1145 |
-| ss_1v14_125C | 28/29, 230 | 28/29, 5 updates (5) | 5.92, -0.06 | 870 |
-| ff_1v26_m40C | 17/18 (band 1), 139 | 17/18, 5 updates (5) | -5.17, -1.56 | 1362 |
+| tt_1v20_27C | 40/41, 321 | 40/41, 5 updates (5) | 0.76, -1.10 | 1220 |
+| ss_1v14_125C | 28/29, 227 | 28/29, 5 updates (5) | 4.78, -0.21 | 1008 |
+| ff_1v26_m40C | 17/18 (band 1), 136 | 17/18, 5 updates (5) | -0.49, -0.32 | 1439 |
 
-The table is the CI run of commit 376d83e. The step runs' CPU is that of this machine (Intel Xeon at
-2.0 GHz, with every bench of the run sharing its eight cores), which takes about twice the CPU of the
-machine that gave 742, 619 and 906 s in the CI run of commit fdee5c7. With a bias pair for each line
-the replica error at ss is about what it was with the shared bias (5.52 ps in the CI run of commit 979bf06),
-so the gap between the model and the transistors there does not come from the shared bias
-(doc/notes/replica-coupling.md).
+The table is the CI run of commit badb74a. The step runs' CPU is that of this machine (Intel Xeon at
+2.0 GHz, with every bench of the run sharing its eight cores). At ss the gap between the model and the
+transistors is still there (4.78 against -0.21 ps), with element 9, the rails and the larger monitor
+(signoff/pending, model-codes).
 
-![Lock transient at tt_1v20_27C, loop bench in the CI run of commit 376d83e](doc/img/lock_transient.png)
+![Lock transient at tt_1v20_27C, loop bench in the CI run of commit 376d83e, before the line's ends and rails](doc/img/lock_transient.png)
 
 ### The whole loop on transistors
 
@@ -253,13 +263,16 @@ drivers). The reference source's own power is outside the IP.
 
 | Part | Power (mW) | Run |
 |---|---|---|
-| Loop run, vdd | 3.447 | loop bench, step run, tt_1v20_27C |
-| Loop run, vddl | 0.001 | loop bench, step run, tt_1v20_27C |
+| Loop run, vdd | 3.781 | loop bench, step run, tt_1v20_27C |
+| Loop run, vddl | 0.002 | loop bench, step run, tt_1v20_27C |
 | Logic, routed netlist | 1.051 | flow bench |
-| Total (goal power_total_mw) | 4.499 | signoff's goal, limit 5 |
+| Total (goal power_total_mw) | 4.834 | signoff's goal, limit 5 |
 
-The figures are from the CI run of commit 376d83e. The bias pair for each line added about 0.22 mW
-to the loop at tt (3.228 mW with one shared pair in the CI run of commit 979bf06).
+The figures are from the CI run of commit badb74a. Element 9 on each line and the monitor's wider
+inputs on every tap's pin set added 0.34 mW to the loop at tt (3.448 mW in the CI run of commit
+376d83e). An element 0 before element 1 as well took the loop to 4.077 mW and the total to about
+5.13 mW in a loop bench run at tt, so it was taken out (doc/notes/line-ends.md). At ff the loop draws
+4.825 mW; the specification sets power at tt only.
 
 ### Random jitter
 
@@ -276,17 +289,18 @@ gives the reason and the figures for other bands).
 
 | Figure, ss_1v14_125C (estimate) | Value |
 |---|---|
-| Random jitter at tap8, worse edge (falling), ps rms | 1.359 (limit 2) |
-| Rising edge, ps rms | 1.087 |
-| Thermal / flicker part of the falling edge, ps rms | 1.145 / 0.732 |
-| From 1 MHz / with a decade more below 1 kHz, ps rms | 1.192 / 1.402 |
-| Share of the variance: bias_gen, elements, tap buffer, bank switches, ref_buf (%) | 65.7, 29.3, 4.2, 0.7, 0.1 |
-| bias_gen's share split: shared reference, replica branches, master branches, load (%) | 34.4, 65.4, 0.2, 0.03 |
-| tap8 against vbn_r (rising edge), against vbp_r (falling edge), ps/mV | -4.29, 6.00 |
-| vbn_r and vbp_r noise from 1 kHz, uV rms | 161.5, 181.2 |
+| Random jitter at tap8, worse edge (falling), ps rms | 1.366 (limit 2) |
+| Rising edge, ps rms | 1.091 |
+| Thermal / flicker part of the falling edge, ps rms | 1.147 / 0.742 |
+| From 1 MHz / with a decade more below 1 kHz, ps rms | 1.196 / 1.410 |
+| Share of the variance: bias_gen, elements, tap buffer, bank switches, ref_buf (%) | 64.7, 29.0, 5.6, 0.6, 0.1 |
+| bias_gen's share split: shared reference, replica branches, master branches, load (%) | 34.7, 65.1, 0.2, 0.03 |
+| tap8 against vbn_r (rising edge), against vbp_r (falling edge), ps/mV | -4.31, 6.01 |
+| vbn_r and vbp_r noise from 1 kHz, uV rms | 161.2, 180.3 |
 
-The figures are from the jitter bench in the CI run of commit 376d83e (replica held at r = 232, 851 s
-of ngspice CPU). With one shared pair the estimate was 1.481 ps (CI run of commit 979bf06); the
+The figures are from the jitter bench in the CI run of commit badb74a (replica held at r = 230, 1001 s
+of ngspice CPU). The bias-noise deck still loads each pair with eight elements and leaves out element
+9, which sits behind its own low-pass. With one shared pair the estimate was 1.481 ps (CI run of commit 979bf06); the
 replica pair now carries eight elements' kicks and a larger vbp capacitor.
 The falling edge follows vbp_r. The monitor flip-flop on tap8 is stood
 in by its pin loads in this bench, because its kickback near its decision point moves tap8's falling
@@ -297,21 +311,18 @@ edge by up to 0.7 ps from cycle to cycle, which is deterministic and would swamp
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 376d83e, beside the project's shared folder, with an empty HOME,
-on this 8-core machine (Intel Xeon at 2.0 GHz) with nothing else running: 96 min 48 s of wall time and
-595 min 32 s of user time, exit 0. signoff/dabtap.toml ended in SIGNOFF PASS, with every row met
-(the taps, ripple and coupling benches now among them) and the three faults caught;
-signoff/dly_elem.toml ended in SIGNOFF OPEN on its one listed row. Both times are over the budgets of
-45 minutes and 150 CPU-minutes (signoff/pending, ci-time). The machine takes about twice the CPU of
-the AMD EPYC at 2.45 GHz that ran the clean-clone CI of commit fdee5c7 in 41 min 31 s and 167 min 34 s.
+`.ci/run` on a clean clone of commit badb74a, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (Intel Xeon at 2.0 GHz) with nothing else running: 107 min 29 s of wall time and 658 min 31 s of user time, exit 0. In it
+signoff/dabtap.toml's main pass ended OPEN on the two listed misses (end_bins and mon_offset_sigma),
+with 40 of 42 rows met and the goal power_total_mw met at 4.834 mW. The three faults were caught (1255 s after the main pass), and signoff/dly_elem.toml ended in SIGNOFF OPEN on its one listed row. Both times are over the
+budgets of 45 minutes and 150 CPU-minutes (signoff/pending, ci-time).
 
-signoff starts every bench run at once. The main pass took 4548 s and the faults 1203 s after it,
-most of that the band-switch fault's three model runs. In wall time summed over their runs, the
-benches took: taps 9196 s (90 samples, 41 to 195 s each), loop 5763 s (1721 to 2108 s a corner),
-ripple 5513 s, model 2672 s, coupling 2138 s, bias 1305 s, line 1278 s, flow 1262 s, pd 1237 s,
-retime 1067 s, refloss 931 s and jitter 806 s. The taps, ripple and coupling benches came into CI with
-commit 376d83e and add about 280 CPU-minutes to the run of commit 979bf06 (70 min 54 s, 342 CPU-minutes).
-The project's tests (599, 499 s) ran beside sign-off, and signoff/dly_elem.toml took 21 s.
+signoff starts every bench run at once. The main pass took 5134 s. In wall time summed over their
+runs, the benches took: taps 11289 s (93 runs, 89 to 224 s a sample at tt), loop 5990 s, ripple 5287 s,
+coupling 2637 s (fourteen windows now), model 2573 s, monitor 1417 s (30 samples, new), line 1388 s,
+bias 1149 s, flow 1109 s, retime 1027 s, pd 986 s, refloss 984 s and jitter 945 s. The project's tests
+(661, 512 s) ran beside sign-off. The clean-clone run of commit 376d83e took 96 min 48 s of wall time
+and 595 min 32 s of user time.
 
 ## Blocks
 

@@ -127,51 +127,56 @@ back into range or leaves the band at its first decision that points outward.
 ## Results
 
 Every figure below comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run of commit
-376d83e, on the bench named. Both lines use the drawn element's extraction and every other block is
+badb74a, on the bench named. Both lines use the drawn element's extraction and every other block is
 a schematic. The logic's figures come from its routed netlist. Random jitter is an estimate from
 device noise and simulated sensitivities. The line, bias and loss-detector figures are the worst over
 -40, 27 and 125 C at each corner.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Line delay, band 0 code 0 (ns) | at most 1.67 | 1.069 | 1.326 | 0.838 | line |
-| Line delay, band 3 code 63 (ns) | at least 2.5 | 4.942 | 6.374 | 3.635 | line |
-| Least overlap of adjacent bands (% of a band) | at least 10 | 27.21 | 27.16 | 27.41 | line |
-| Element LSB, band 1 (ps) | 3.5 at tt, 5 elsewhere | 3.096 | 4.104 | 2.264 | line |
-| Line delay change for 1% of supply, 400 MHz codes (%/%) | at most 1.2 | 0.363 | 0.843 | 0.080 | line |
-| bias_gen start-up after a 100 ns supply ramp, all four outputs (ns) | at most 500 | 234.4 | 293.1 | 192.3 | bias |
+| Line delay, band 0 code 0 (ns) | at most 1.67 | 1.079 | 1.339 | 0.845 | line |
+| Line delay, band 3 code 63 (ns) | at least 2.5 | 4.934 | 6.366 | 3.628 | line |
+| Least overlap of adjacent bands (% of a band) | at least 10 | 27.42 | 27.57 | 27.29 | line |
+| Element LSB, band 1 (ps) | 3.5 at tt, 5 elsewhere | 3.086 | 4.094 | 2.257 | line |
+| Line delay change for 1% of supply, 400 MHz codes (%/%) | at most 1.2 | 0.358 | 0.844 | 0.086 | line |
+| bias_gen start-up after a 100 ns supply ramp, all four outputs (ns) | at most 500 | 235.4 | 294.0 | 192.8 | bias |
 | Loop locks on transistors at 500 MHz (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error at 500 MHz (ps) | at most 15 (10 stretch) | 0.432 | 5.919 | 5.167 | loop |
-| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 48.98 | 46.24 | 45.52 | loop |
+| Replica static phase error at 500 MHz (ps) | at most 15 (10 stretch) | 0.762 | 4.782 | 0.495 | loop |
+| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 48.38 | 45.74 | 45.68 | loop |
 | Settling after a phase step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us, model) | at most 12 | 1.955 | 1.395 | 2.495 | model |
+| Lock with the replica chosen, 400 MHz, from reset (us, model) | at most 12 | 1.995 | 1.355 | 2.495 | model |
 | Reference loss flagged after the last edge (ns) | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
-| Replica code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 247.6 | 348.1 | 181.7 | retime |
-| Replica code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 319.7 | 241.2 | 315.6 | retime |
-| PD decision offset against the line, at its pins (ps) | within 5, within 3 | -3.58, -1.48 | -4.72, -1.89 | -2.72, -1.14 | pd |
-| pd_q settled before clk_div8's fall samples it, 600 MHz (ps) | at least 0 | 593.8 | 423.1 | 691.7 | pd |
-| Random jitter added at the replica's last tap (ps rms, estimate) | at most 2 | | 1.359 | | jitter |
-| Tap-spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.30 | 4.53 | 4.46 | taps |
-| Last tap under 10 mV pk-pk of 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.03 | 23.23 | 9.82 | ripple |
-| Held replica's last-tap move between the master's dither codes, 400 MHz (ps) | at most 0.1 | 0.005 | 0.030 | 0.030 | coupling |
-| Held replica within 0.5 ps of its final delay after the reference starts (ns) | at most 266 | 89.4 | 96.9 | 69.4 | coupling |
+| Replica code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 259.4 | 366.6 | 192.4 | retime |
+| Replica code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 313.9 | 219.1 | 314.7 | retime |
+| PD decision offset against the line, at its pins (ps) | within 5, within 3 | -2.63, -1.26 | -3.55, -1.57 | -1.93, -0.93 | pd |
+| pd_q settled before clk_div8's fall samples it, 600 MHz (ps) | at least 0 | 593.5 | 430.4 | 696.9 | pd |
+| Random jitter added at the replica's last tap (ps rms, estimate) | at most 2 | | 1.366 | | jitter |
+| Tap-spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.27 | 3.15 | 4.09 | taps |
+| Last tap under 10 mV pk-pk of 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.27 | 23.86 | 10.02 | ripple |
+| Held replica's last-tap move between the master's dither codes, 400 MHz (ps) | at most 0.1 | 0.008 | 0.023 | 0.026 | coupling |
+| Held replica within 0.5 ps of its final delay after the reference starts (ns) | at most 266 | 106.9 | 114.4 | 84.4 | coupling |
+| Bins 1 and 8 against the mean of bins 2 to 7, no mismatch (%) | within 0.5 | 2.685 | 1.346 | 3.175 | taps |
+| Monitor's offset against the line, sigma over 30 mismatch samples (ps) | at most 3.2 | | 3.686 | | monitor |
+| Replica static phase error over mismatch, nominal plus three sigma (ps) | at most 15 | | 16.22 | | loop, monitor |
 | Routed logic, setup slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0, 0 | | | flow |
 | Routed logic, hold slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0.081, 0.032 | | | flow |
 | Routed logic, routing and antenna violations | 0 | 0 | | | flow |
 
-The two coupling rows are the project's own. The held replica's settling limit is the earliest update
-at which the logic can raise rep_valid at 600 MHz. The monitor's offset spread over mismatch and the
-rows still open are listed in signoff/pending.
+The coupling, end-bin and monitor rows are the project's own. The held replica's settling limit is the
+earliest update at which the logic can raise rep_valid at 600 MHz. The replica error over mismatch is
+the step run's error at ss plus three times the root sum of squares of the monitor's offset sigma and
+the quantisation of an element LSB (LSB over the square root of 12); the monitor's sigma is measured at
+ss only. The end-bin and monitor rows are missed and listed in signoff/pending, with the rows still open.
 
 ### Power
 
 | Part | Power at 500 MHz, tt (mW) | Run |
 |---|---|---|
-| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.447 | loop bench, step run |
-| logic_io on vddl (the logic's output drivers) | 0.001 | loop bench, step run |
+| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.781 | loop bench, step run |
+| logic_io on vddl (the logic's output drivers) | 0.002 | loop bench, step run |
 | Logic, routed netlist, typical Liberty: registers 0.593, logic 0.191, clock tree 0.268 | 1.051 | flow bench, cold start at 500 MHz on the routed netlist |
-| Total | 4.499 (limit 5) | signoff's goal power_total_mw |
+| Total | 4.834 (limit 5) | signoff's goal power_total_mw |
 
 The loop draws 2.918 mW at ss_1v14_125C and 4.446 mW at ff_1v26_m40C (loop bench, both supplies).
 bias_gen, with a mirror pair for each line, draws 0.47 mW of it at tt, 27 C (390 uA, bias bench).
