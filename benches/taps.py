@@ -89,13 +89,19 @@ def deck_text(header, netlist, vdd, first=FIRST_POINT):
     return "\n".join(lines) + "\n"
 
 
-def spacing_errors(spacings):
-    """Signed error of each of the eight spacings against their mean, in %."""
+def checked_spacings(spacings):
+    """The eight spacings as an array; anything else, or a spacing that is not a positive number, fails."""
     values = np.asarray(spacings, float)
     if values.shape != (8,):
         raise ReplicaError(f"eight spacings are needed, got {values.size}")
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ReplicaError(f"every spacing must be a positive number, got {values}")
+    return values
+
+
+def spacing_errors(spacings):
+    """Signed error of each of the eight spacings against their mean, in %."""
+    values = checked_spacings(spacings)
     mean = values.mean()
     return 100 * (values - mean) / mean
 
@@ -106,11 +112,7 @@ def worst_error(errors):
 
 def end_bin_error(spacings):
     """Bins 1 and 8 against the mean of bins 2 to 7, in %: whichever end lies further off, with its sign."""
-    values = np.asarray(spacings, float)
-    if values.shape != (8,):
-        raise ReplicaError(f"eight spacings are needed, got {values.size}")
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise ReplicaError(f"every spacing must be a positive number, got {values}")
+    values = checked_spacings(spacings)
     middle = values[1:7].mean()
     ends = 100 * (values[[0, 7]] - middle) / middle
     return float(ends[np.argmax(np.abs(ends))])
