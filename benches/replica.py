@@ -182,17 +182,9 @@ def master_pin_sets(ground):
     return lines
 
 
-def front_lines(branches=True):
-    """ref_buf, bias_gen and the master line at the master's code, loaded as in dabtap_top.
-
-    The master's elements all take the code on mc0..mc5 and mb0, mb1. With branches, the divider and the
-    loss detector load their ref_buf outputs; without, the branch loads that ref_buf is sized for stand
-    in, which halves the operating point's cost of a short run.
-    """
-    lines = [
-        "* input buffer",
-        "xrefbuf ref_in m_in r_in div_ck rl_ck vdd 0 ref_buf",
-        "",
+def master_line_lines():
+    """The whole master line at the master's code, with pd, hc and the pin sets and loads of dabtap_top."""
+    return [
         "* master line on its own bias pair",
         f"xmaster m_in {bus('mt', 9)}",
         "+ " + " ".join([bus("mc", 6)] * 8),
@@ -204,6 +196,40 @@ def front_lines(branches=True):
         *master_pin_sets("0"),
         *[f"cwm{tap} mt{tap} 0 {TAP_LOAD}" for tap in range(9)],
     ]
+
+
+def master_stub_lines():
+    """The master line's input end on the master's code and bias pair: elements 1 and 2 and tap buffers 0
+    to 2 as in dly_line, with tap0's whole pin set (pd's and hc's clocks among them) and the converter's load.
+
+    It loads ref_buf's m_in branch and bias_gen's master pair as the line does, for benches that measure
+    only the replica. It goes after the replica in a deck, so that the replica draws its mismatch first.
+    """
+    codes = f"{bus('mc', 6)} mb0 mb1 {line_bias('master')} vdd 0"
+    return [
+        "* master line's input end on its own bias pair",
+        f"xmaster1 m_in mn1 {codes} dly_elem",
+        f"xmaster2 mn1 mn2 {codes} dly_elem",
+        *[f"xmastertap{tap} {node} mt{tap} vdd 0 tap_buf" for tap, node in enumerate(("m_in", "mn1", "mn2"))],
+        "cwmn1 mn1 0 2f",
+        "cwmn2 mn2 0 2f",
+        "xpinm0 mt0 mt0 mt0 mt0 vdd 0 pin_dummy",
+        *[f"cwm{tap} mt{tap} 0 {TAP_LOAD}" for tap in range(3)],
+    ]
+
+
+def front_lines(branches=True, master=True):
+    """ref_buf and bias_gen, loaded as in dabtap_top, and with master the whole master line at the
+    master's code ahead of them.
+
+    The master's elements all take the code on mc0..mc5 and mb0, mb1. With branches, the divider and the
+    loss detector load their ref_buf outputs; without, the branch loads that ref_buf is sized for stand
+    in, which halves the operating point's cost of a short run. Without master, the deck must hold
+    master_stub_lines after the replica.
+    """
+    lines = ["* input buffer", "xrefbuf ref_in m_in r_in div_ck rl_ck vdd 0 ref_buf", ""]
+    if master:
+        lines += master_line_lines()
     if branches:
         lines += [
             "xdiv div_ck clk_div8 vdd 0 tspc_div8",
