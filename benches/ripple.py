@@ -86,14 +86,14 @@ def deck_text(header, netlist, vdd):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{replica.LINE}"',
-        ".option method=trap",
+        ".option method=trap klu",
         "",
         "* the IP's supply; the run gives the sine its amplitude once the line has settled",
         f"vdd vdd 0 dc {vdd:.6g} sin({vdd:.6g} 0 {RIPPLE_HZ:.6g} 0 0 0)",
         "",
         *replica.reference_lines(vdd),
         "",
-        *replica.front_lines(branches=True),
+        *replica.front_lines(branches=True, master=False),
         "",
         *replica.replica_lines(retime=True),
         "",
@@ -111,7 +111,7 @@ def deck_text(header, netlist, vdd):
         level = codes.get(f"vs_{net}", 0)
         lines += [f"vs_{net} src_{net} 0 {vdd * level:.6g}", f"rs_{net} src_{net} {net} {DRIVER_OHMS}",
                   f"cw_{net} {net} 0 {DATA_WIRE}"]
-    lines += ["", "* master codes, the coarse part of the replica word"]
+    lines += ["", *replica.master_stub_lines(), "", "* master codes, the coarse part of the replica word"]
     lines += [f"v{net} {net} 0 {vdd * codes[f'v{net}']:.6g}" for net in MASTER_NETS]
     lines += ["", ".save " + " ".join(f"v({node})" for node in WAVES + bias + HELD_NETS), ".end"]
     return "\n".join(lines) + "\n"

@@ -293,14 +293,22 @@ def test_search_fails_on_a_garbled_delay():
 
 # deck
 
+def test_deck_solves_with_klu():
+    text = ripple.deck_text("header.spice", "cells.spice", 1.2)
+    assert re.search(r"(?m)^\.option method=trap klu$", text)
+    assert not re.search(r"(?mi)^\s*\.?noise\b", text)
+
+
 def test_deck_puts_each_line_on_its_own_bias_pair_and_saves_all_four():
     text = ripple.deck_text("header.spice", "cells.spice", 1.2)
     nets = replica.bias_nets().split()
     assert len(nets) == 4
     assert re.search(rf"(?m)^xbias {' '.join(nets)} vdd 0 bias_gen$", text)
-    master = re.search(r"(?ms)^xmaster .*?dly_line$", text).group(0)
+    master = re.search(r"(?m)^xmaster1 .*dly_elem$", text).group(0)
     replica_line = re.search(r"(?ms)^xreplica .*?dly_line$", text).group(0)
     assert master.split()[-5:-3] == nets[:2]
+    assert not re.search(r"(?m)^xmaster ", text)
+    assert text.index("xreplica ") < text.index("xretime ") < text.index("xmaster1 ")
     assert replica_line.split()[-5:-3] == nets[2:]
     saved = re.search(r"(?m)^\.save (.*)$", text).group(1).split()
     assert all(f"v({net})" in saved for net in nets)

@@ -309,6 +309,34 @@ def test_pin_sets_without_retime_put_the_window_on_every_tap():
     assert lines[0][1] == "0" and lines[8][3] == "0"
 
 
+def instances(text):
+    """{name: words} of the deck's subcircuit instances, continuation lines joined."""
+    joined = text.replace("\n+", " ")
+    return {line.split()[0]: line.split() for line in joined.splitlines() if line.startswith("x")}
+
+
+def test_master_stub_is_the_line_input_end_on_the_master_pair():
+    deck = instances("\n".join(replica.master_stub_lines()))
+    master_pair = replica.line_bias("master").split()
+    first, second = deck["xmaster1"], deck["xmaster2"]
+    assert first[1:3] == ["m_in", "mn1"] and second[1:3] == ["mn1", "mn2"]
+    for element in (first, second):
+        assert element[-1] == "dly_elem"
+        assert element[3:11] == [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
+        assert element[11:13] == master_pair
+    buffers = [deck[f"xmastertap{tap}"][1:3] for tap in range(3)]
+    assert buffers == [["m_in", "mt0"], ["mn1", "mt1"], ["mn2", "mt2"]]
+    assert deck["xpinm0"][1:5] == ["mt0"] * 4
+
+
+def test_taps_deck_draws_the_replica_before_the_master_stub():
+    text = taps.deck_text("header.spice", "cells.spice", 1.2)
+    deck = instances(text)
+    assert [name for name, words in deck.items() if words[-1] == "dly_line"] == ["xreplica"]
+    names = list(deck)
+    assert names.index("xbias") < names.index("xreplica") < names.index("xmaster1")
+
+
 def test_mismatch_is_read_from_the_header(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerCAP.lib cap_wcs_mismatch\n")
