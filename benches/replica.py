@@ -40,6 +40,9 @@ SEARCH_POINTS = 8
 NEAR_STEPS = 0.25
 # the line at the chosen codes must be this close to the period
 LINE_TOLERANCE = 0.1
+# A band below the seed's whose top the seed's reading puts this far under the period is not read
+# (about twice the sigma of the replica's whole delay over mismatch samples at ss)
+BELOW_MARGIN = 100e-12
 
 # a rising edge that has not reached tap8 this long after tap0 is lost in the line
 LONGEST = 2 * PERIOD
@@ -599,14 +602,16 @@ def seeded_first(seed):
     return tuple(seed)
 
 
-def seeded_codes(measure, seed, step, period=PERIOD, log=None):
+def seeded_codes(measure, seed, step, period=PERIOD, log=None, below_share=None):
     """(band, r, delays) as find_codes gives them, with the search started at seed = (band, r).
 
     step (seconds a word) turns the seed's distance from the period into the first guess, and the
     secant through the latest two words of the band takes over from there. A seed in band b > 0 checks
     that band b - 1 ends below the period once r is found, so the words are read before any band
-    change kicks the bias. When the period lies outside the seed's band, find_codes searches again from
-    the points seen.
+    change kicks the bias. With below_share, the delay of band b - 1's top word as a share of the
+    seed's, that band is not read when the seed's own reading puts its top BELOW_MARGIN or more under
+    the period. When the period lies outside the seed's band, find_codes searches again from the
+    points seen.
     """
     delay, delays = kept_delays(measure, log)
 
@@ -615,12 +620,15 @@ def seeded_codes(measure, seed, step, period=PERIOD, log=None):
         return band, r, delays
 
     def found(band, r):
-        if band > 0 and delay(band - 1, 8 * band_reach(band - 1)[1]) >= period:
+        clear = below_share is not None and below_share * delays[tuple(seed)] <= period - BELOW_MARGIN
+        if band > 0 and not clear and delay(band - 1, 8 * band_reach(band - 1)[1]) >= period:
             return restart()
         return band, r, delays
 
     if not step > 0:
         raise ReplicaError(f"the seed's step {step!r} is not a positive number")
+    if below_share is not None and not 0 < below_share < 1:
+        raise ReplicaError(f"the band below's share {below_share!r} does not lie between 0 and 1")
     band, r = seed
     floor, ceiling = band_reach(band)
     low, high = 8 * floor, 8 * ceiling

@@ -37,13 +37,13 @@ ELEMENT_COUNT = 8
 CODE_NETS = [f"q{bit}" for bit in range(48)] + [f"qb{bit}" for bit in range(16)]
 MASTER_NETS = [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
 FIRST_POINT = (0, 8 * 61)
-# Where each corner's search starts, (band, r, seconds a word), from its run without mismatch. A seed
-# only sets the search's cost: a sample whose period lies elsewhere is searched from the points it
-# has measured, and an unlisted corner starts at FIRST_POINT.
+# Where each corner's search starts, (band, r, seconds a word, band below's top word against the seed),
+# from its run without mismatch. A seed only sets the search's cost: a sample whose period lies
+# elsewhere is searched from the points it has measured, and an unlisted corner starts at FIRST_POINT.
 SEEDS = {
-    "tt_1v20_27C": (1, 142, 2.6e-12),
-    "ss_1v14_125C": (0, 380, 3.2e-12),
-    "ff_1v26_m40C": (1, 359, 2.2e-12),
+    "tt_1v20_27C": (1, 142, 2.6e-12, 0.988),
+    "ss_1v14_125C": (0, 380, 3.2e-12, None),
+    "ff_1v26_m40C": (1, 359, 2.2e-12, 0.788),
 }
 
 
@@ -56,10 +56,10 @@ def source_levels(band, r):
 
 
 def seed_for(corner):
-    """(band, r, step) where the search starts at this corner."""
+    """(band, r, step, below_share) where the search starts at this corner."""
     if corner in SEEDS:
         return SEEDS[corner]
-    return (*FIRST_POINT, 3.2e-12)
+    return (*FIRST_POINT, 3.2e-12, None)
 
 
 def deck_text(header, netlist, vdd, first=FIRST_POINT):
@@ -223,7 +223,7 @@ def run(header, netlist, folder, vdd):
     work.mkdir(parents=True, exist_ok=True)
     (work / "search.txt").unlink(missing_ok=True)
     deck = work / "taps.sp"
-    *seed, step = seed_for(os.environ.get("SIGNOFF_CORNER", ""))
+    *seed, step, below_share = seed_for(os.environ.get("SIGNOFF_CORNER", ""))
     first = replica.seeded_first(seed)
     deck.write_text(deck_text(header, netlist, vdd, first))
     searched = []
@@ -248,7 +248,10 @@ def run(header, netlist, folder, vdd):
                 value += creep_at(fit, kept[b, code][0, 0])
             return value
 
-        band, r, delays = replica.seeded_codes(settled_delay, seed, step, log=lambda *point: note(searched, work, point))
+        # The run without mismatch always reads the band below, because its end bins are read after it
+        # and the band change moved them.
+        band, r, delays = replica.seeded_codes(settled_delay, seed, step, log=lambda *point: note(searched, work, point),
+                                               below_share=below_share if mismatch else None)
         cpu["search"] = session.cpu()
         rows = measured_rows(probe, kept, band, r)
         cpu["measure"] = session.cpu()

@@ -411,6 +411,27 @@ def test_seeded_search_checks_the_band_below_last():
     assert measured[-1] == (0, 488)
 
 
+@pytest.mark.parametrize("share, read", [(0.68, False), (0.96, False), (0.97, True)])
+def test_seeded_search_skips_a_band_below_that_the_seed_puts_far_under_the_period(share, read):
+    # the seed reads 2.48 ns, so band 0's top is put at 1.69, 2.38 and 2.41 ns against T less 100 ps
+    delay = fake_line(steps=(1e-12,) * 4)
+    band, r, measured = replica.seeded_codes(delay, (1, 380), 1e-12, below_share=share)
+    assert (band, r) == (1, 400)
+    assert ((0, 488) in measured) == read
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.5, math.nan])
+def test_seeded_search_refuses_a_garbled_band_below_share(share):
+    with pytest.raises(ReplicaError, match="share"):
+        replica.seeded_codes(fake_line(steps=(1e-12,) * 4), (1, 380), 1e-12, below_share=share)
+
+
+def test_seeded_search_still_falls_back_when_a_band_below_share_is_given():
+    delay = fake_line(steps=(1e-12,) * 4)
+    band, r, measured = replica.seeded_codes(delay, (0, 380), 3.2e-12, below_share=0.5)
+    assert (band, r) == (1, 400)
+
+
 def test_seeded_search_falls_back_when_the_band_below_reaches_the_period():
     delay = fake_line()
     band, r, measured = replica.seeded_codes(delay, (1, 100), 3.2e-12)
