@@ -98,7 +98,7 @@ def deck_text(header, netlist, vdd, band, r, low, stop, search=False):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{replica.LINE}"',
-        ".option method=trap",
+        ".option method=trap klu",
         "",
         "* the IP's supply, and the logic's own",
         f"vdd vdd 0 {vdd:.6g}",

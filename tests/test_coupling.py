@@ -245,3 +245,11 @@ def test_master_steps_every_update_from_the_lower_code():
 def test_unknown_corner_fails():
     with pytest.raises(CouplingError, match="no codes"):
         coupling.corner_codes("nokit_corner")
+
+
+def test_deck_keeps_the_whole_master_line_and_solves_with_klu():
+    text, _ = coupling.deck_text("header.spice", "cells.spice", 1.2, 1, 142, 17, 300e-9)
+    assert "\n.option method=trap klu\n" in text
+    assert "\nnoise " not in text and "\n.noise" not in text
+    assert any(line.startswith("xmaster ") for line in text.splitlines())
+    assert "xmaster1 " not in text
