@@ -18,9 +18,10 @@ MEASURE_EDGES = 1
 # The starving biases creep for about 100 ns after the operating point (17 ps of line delay at ss, one
 # word in about 8 ns at first). The line runs at the seed for SETTLE, and three of those edges, CREEP_SPAN
 # edges apart, give the creep's curve, so every word the search reads is judged by its settled delay.
-# Element 0 puts tap0 about 2.4 ns after the first reference edge, and with seven periods the sixth edge
-# reached tap8 only 80 ps before the end at ss, so a slow mismatch sample lost it. Eight periods leave
-# a whole period to spare.
+# The first edge does not lie on the curve (from it the line grew by 7.2 and then 7.4 ps, 5 ns apart,
+# at tt), so it is not used. Seven periods would now pass six whole edges (the last reaches tap8 about
+# 0.35 ns before the end at ss), but the curve from edges 2.5 ns earlier put the settled line 2.9 ps
+# shorter at ss and 1.8 ps longer at ff, and the chosen word moved by one at both corners.
 SETTLE = 8 * PERIOD
 CREEP_SPAN = 2
 # below this change between the creep's readings (seconds) the line counts as settled
