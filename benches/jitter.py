@@ -275,8 +275,8 @@ def monitor_as_pins(lines):
 def circuit_lines(vdd, levels, reference):
     lines = [f"vdd vdd 0 {vdd:.6g}", ""]
     lines += reference
-    lines += ["", *replica.front_lines(branches=False), "", *monitor_as_pins(replica.replica_lines()), "",
-              "* code levels, replica and master"]
+    lines += ["", *replica.front_lines(branches=False, master=False), "", *monitor_as_pins(replica.replica_lines()),
+              "", *replica.master_stub_lines(), "", "* code levels, replica and master"]
     lines += [f"v{net} {net} 0 {vdd if levels[net] else 0:.6g}" for net in taps.CODE_NETS + taps.MASTER_NETS]
     return lines
 

@@ -300,6 +300,17 @@ def test_replica_pair_is_stepped_and_saved():
     assert sources[0].split()[:3] == ["istepn", "0", vbn] and sources[1].split()[:3] == ["istepp", "0", vbp]
 
 
+def test_noise_and_kick_decks_hold_the_master_stub_after_the_replica_and_no_klu(tmp_path):
+    import taps
+    levels = taps.levels_for(1, 142)
+    decks = [jitter.noise_deck("header.spice", "cells.spice", 1.14, levels, "high", tmp_path),
+             jitter.transient_deck("header.spice", "cells.spice", 1.14, levels)]
+    for deck in decks:
+        assert "klu" not in deck.lower()
+        assert not re.search(r"(?m)^xmaster .*", deck) and "dly_line" in deck
+        assert deck.index("xreplica ") < deck.index("xmaster1 ") < deck.index("xmaster2 ")
+
+
 def test_bias_noise_deck_gives_each_pair_its_line(tmp_path):
     deck = jitter.bias_noise_deck("header.spice", "cells.spice", 1.14, tmp_path)
     loads = re.findall(r"(?m)^x([ab])\d .* (\S+ \S+) vdd 0 dly_elem$", deck)
