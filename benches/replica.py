@@ -40,6 +40,9 @@ SEARCH_POINTS = 8
 NEAR_STEPS = 0.25
 # the line at the chosen codes must be this close to the period
 LINE_TOLERANCE = 0.1
+# A band below the seed's whose top the seed's reading puts this far under the period is not read
+# (about twice the sigma of the replica's whole delay over mismatch samples at ss)
+BELOW_MARGIN = 100e-12
 
 # a rising edge that has not reached tap8 this long after tap0 is lost in the line
 LONGEST = 2 * PERIOD
@@ -182,17 +185,9 @@ def master_pin_sets(ground):
     return lines
 
 
-def front_lines(branches=True):
-    """ref_buf, bias_gen and the master line at the master's code, loaded as in dabtap_top.
-
-    The master's elements all take the code on mc0..mc5 and mb0, mb1. With branches, the divider and the
-    loss detector load their ref_buf outputs; without, the branch loads that ref_buf is sized for stand
-    in, which halves the operating point's cost of a short run.
-    """
-    lines = [
-        "* input buffer",
-        "xrefbuf ref_in m_in r_in div_ck rl_ck vdd 0 ref_buf",
-        "",
+def master_line_lines():
+    """The whole master line at the master's code, with pd, hc and the pin sets and loads of dabtap_top."""
+    return [
         "* master line on its own bias pair",
         f"xmaster m_in {bus('mt', 9)}",
         "+ " + " ".join([bus("mc", 6)] * 8),
@@ -204,6 +199,40 @@ def front_lines(branches=True):
         *master_pin_sets("0"),
         *[f"cwm{tap} mt{tap} 0 {TAP_LOAD}" for tap in range(9)],
     ]
+
+
+def master_stub_lines():
+    """The master line's input end on the master's code and bias pair: elements 1 and 2 and tap buffers 0
+    to 2 as in dly_line, with tap0's whole pin set (pd's and hc's clocks among them) and the converter's load.
+
+    It loads ref_buf's m_in branch and bias_gen's master pair as the line does, for benches that measure
+    only the replica. It goes after the replica in a deck, so that the replica draws its mismatch first.
+    """
+    codes = f"{bus('mc', 6)} mb0 mb1 {line_bias('master')} vdd 0"
+    return [
+        "* master line's input end on its own bias pair",
+        f"xmaster1 m_in mn1 {codes} dly_elem",
+        f"xmaster2 mn1 mn2 {codes} dly_elem",
+        *[f"xmastertap{tap} {node} mt{tap} vdd 0 tap_buf" for tap, node in enumerate(("m_in", "mn1", "mn2"))],
+        "cwmn1 mn1 0 2f",
+        "cwmn2 mn2 0 2f",
+        "xpinm0 mt0 mt0 mt0 mt0 vdd 0 pin_dummy",
+        *[f"cwm{tap} mt{tap} 0 {TAP_LOAD}" for tap in range(3)],
+    ]
+
+
+def front_lines(branches=True, master=True):
+    """ref_buf and bias_gen, loaded as in dabtap_top, and with master the whole master line at the
+    master's code ahead of them.
+
+    The master's elements all take the code on mc0..mc5 and mb0, mb1. With branches, the divider and the
+    loss detector load their ref_buf outputs; without, the branch loads that ref_buf is sized for stand
+    in, which halves the operating point's cost of a short run. Without master, the deck must hold
+    master_stub_lines after the replica.
+    """
+    lines = ["* input buffer", "xrefbuf ref_in m_in r_in div_ck rl_ck vdd 0 ref_buf", ""]
+    if master:
+        lines += master_line_lines()
     if branches:
         lines += [
             "xdiv div_ck clk_div8 vdd 0 tspc_div8",
@@ -573,14 +602,16 @@ def seeded_first(seed):
     return tuple(seed)
 
 
-def seeded_codes(measure, seed, step, period=PERIOD, log=None):
+def seeded_codes(measure, seed, step, period=PERIOD, log=None, below_share=None):
     """(band, r, delays) as find_codes gives them, with the search started at seed = (band, r).
 
     step (seconds a word) turns the seed's distance from the period into the first guess, and the
     secant through the latest two words of the band takes over from there. A seed in band b > 0 checks
     that band b - 1 ends below the period once r is found, so the words are read before any band
-    change kicks the bias. When the period lies outside the seed's band, find_codes searches again from
-    the points seen.
+    change kicks the bias. With below_share, the delay of band b - 1's top word as a share of the
+    seed's, that band is not read when the seed's own reading puts its top BELOW_MARGIN or more under
+    the period. When the period lies outside the seed's band, find_codes searches again from the
+    points seen.
     """
     delay, delays = kept_delays(measure, log)
 
@@ -589,12 +620,15 @@ def seeded_codes(measure, seed, step, period=PERIOD, log=None):
         return band, r, delays
 
     def found(band, r):
-        if band > 0 and delay(band - 1, 8 * band_reach(band - 1)[1]) >= period:
+        clear = below_share is not None and below_share * delays[tuple(seed)] <= period - BELOW_MARGIN
+        if band > 0 and not clear and delay(band - 1, 8 * band_reach(band - 1)[1]) >= period:
             return restart()
         return band, r, delays
 
     if not step > 0:
         raise ReplicaError(f"the seed's step {step!r} is not a positive number")
+    if below_share is not None and not 0 < below_share < 1:
+        raise ReplicaError(f"the band below's share {below_share!r} does not lie between 0 and 1")
     band, r = seed
     floor, ceiling = band_reach(band)
     low, high = 8 * floor, 8 * ceiling

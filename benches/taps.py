@@ -18,9 +18,10 @@ MEASURE_EDGES = 1
 # The starving biases creep for about 100 ns after the operating point (17 ps of line delay at ss, one
 # word in about 8 ns at first). The line runs at the seed for SETTLE, and three of those edges, CREEP_SPAN
 # edges apart, give the creep's curve, so every word the search reads is judged by its settled delay.
-# Element 0 puts tap0 about 2.4 ns after the first reference edge, and with seven periods the sixth edge
-# reached tap8 only 80 ps before the end at ss, so a slow mismatch sample lost it. Eight periods leave
-# a whole period to spare.
+# The first edge does not lie on the curve (from it the line grew by 7.2 and then 7.4 ps, 5 ns apart,
+# at tt), so it is not used. Seven periods would now pass six whole edges (the last reaches tap8 about
+# 0.35 ns before the end at ss), but the curve from edges 2.5 ns earlier put the settled line 2.9 ps
+# shorter at ss and 1.8 ps longer at ff, and the chosen word moved by one at both corners.
 SETTLE = 8 * PERIOD
 CREEP_SPAN = 2
 # below this change between the creep's readings (seconds) the line counts as settled
@@ -37,13 +38,13 @@ ELEMENT_COUNT = 8
 CODE_NETS = [f"q{bit}" for bit in range(48)] + [f"qb{bit}" for bit in range(16)]
 MASTER_NETS = [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
 FIRST_POINT = (0, 8 * 61)
-# Where each corner's search starts, (band, r, seconds a word), from its run without mismatch. A seed
-# only sets the search's cost: a sample whose period lies elsewhere is searched from the points it
-# has measured, and an unlisted corner starts at FIRST_POINT.
+# Where each corner's search starts, (band, r, seconds a word, band below's top word against the seed),
+# from its run without mismatch. A seed only sets the search's cost: a sample whose period lies
+# elsewhere is searched from the points it has measured, and an unlisted corner starts at FIRST_POINT.
 SEEDS = {
-    "tt_1v20_27C": (1, 142, 2.6e-12),
-    "ss_1v14_125C": (0, 380, 3.2e-12),
-    "ff_1v26_m40C": (1, 359, 2.2e-12),
+    "tt_1v20_27C": (1, 142, 2.6e-12, 0.988),
+    "ss_1v14_125C": (0, 380, 3.2e-12, None),
+    "ff_1v26_m40C": (1, 359, 2.2e-12, 0.788),
 }
 
 
@@ -56,10 +57,10 @@ def source_levels(band, r):
 
 
 def seed_for(corner):
-    """(band, r, step) where the search starts at this corner."""
+    """(band, r, step, below_share) where the search starts at this corner."""
     if corner in SEEDS:
         return SEEDS[corner]
-    return (*FIRST_POINT, 3.2e-12)
+    return (*FIRST_POINT, 3.2e-12, None)
 
 
 def deck_text(header, netlist, vdd, first=FIRST_POINT):
@@ -76,9 +77,11 @@ def deck_text(header, netlist, vdd, first=FIRST_POINT):
         "",
         *replica.reference_lines(vdd),
         "",
-        *replica.front_lines(branches=False),
+        *replica.front_lines(branches=False, master=False),
         "",
         *replica.replica_lines(),
+        "",
+        *replica.master_stub_lines(),
         "",
         "* code levels, replica and master stub",
         *[f"v{net} {net} 0 {vdd if levels[net] else 0:.6g}" for net in CODE_NETS + MASTER_NETS],
@@ -221,7 +224,7 @@ def run(header, netlist, folder, vdd):
     work.mkdir(parents=True, exist_ok=True)
     (work / "search.txt").unlink(missing_ok=True)
     deck = work / "taps.sp"
-    *seed, step = seed_for(os.environ.get("SIGNOFF_CORNER", ""))
+    *seed, step, below_share = seed_for(os.environ.get("SIGNOFF_CORNER", ""))
     first = replica.seeded_first(seed)
     deck.write_text(deck_text(header, netlist, vdd, first))
     searched = []
@@ -246,7 +249,10 @@ def run(header, netlist, folder, vdd):
                 value += creep_at(fit, kept[b, code][0, 0])
             return value
 
-        band, r, delays = replica.seeded_codes(settled_delay, seed, step, log=lambda *point: note(searched, work, point))
+        # The run without mismatch always reads the band below, because its end bins are read after it
+        # and the band change moved them.
+        band, r, delays = replica.seeded_codes(settled_delay, seed, step, log=lambda *point: note(searched, work, point),
+                                               below_share=below_share if mismatch else None)
         cpu["search"] = session.cpu()
         rows = measured_rows(probe, kept, band, r)
         cpu["measure"] = session.cpu()

@@ -309,6 +309,34 @@ def test_pin_sets_without_retime_put_the_window_on_every_tap():
     assert lines[0][1] == "0" and lines[8][3] == "0"
 
 
+def instances(text):
+    """{name: words} of the deck's subcircuit instances, continuation lines joined."""
+    joined = text.replace("\n+", " ")
+    return {line.split()[0]: line.split() for line in joined.splitlines() if line.startswith("x")}
+
+
+def test_master_stub_is_the_line_input_end_on_the_master_pair():
+    deck = instances("\n".join(replica.master_stub_lines()))
+    master_pair = replica.line_bias("master").split()
+    first, second = deck["xmaster1"], deck["xmaster2"]
+    assert first[1:3] == ["m_in", "mn1"] and second[1:3] == ["mn1", "mn2"]
+    for element in (first, second):
+        assert element[-1] == "dly_elem"
+        assert element[3:11] == [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
+        assert element[11:13] == master_pair
+    buffers = [deck[f"xmastertap{tap}"][1:3] for tap in range(3)]
+    assert buffers == [["m_in", "mt0"], ["mn1", "mt1"], ["mn2", "mt2"]]
+    assert deck["xpinm0"][1:5] == ["mt0"] * 4
+
+
+def test_taps_deck_draws_the_replica_before_the_master_stub():
+    text = taps.deck_text("header.spice", "cells.spice", 1.2)
+    deck = instances(text)
+    assert [name for name, words in deck.items() if words[-1] == "dly_line"] == ["xreplica"]
+    names = list(deck)
+    assert names.index("xbias") < names.index("xreplica") < names.index("xmaster1")
+
+
 def test_mismatch_is_read_from_the_header(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerCAP.lib cap_wcs_mismatch\n")
@@ -381,6 +409,27 @@ def test_seeded_search_checks_the_band_below_last():
     assert (band, r) == (1, nearest(delay, 1)) == (1, 400)
     assert measured[0] == replica.seeded_first((1, 380)) == (1, 380)
     assert measured[-1] == (0, 488)
+
+
+@pytest.mark.parametrize("share, read", [(0.68, False), (0.96, False), (0.97, True)])
+def test_seeded_search_skips_a_band_below_that_the_seed_puts_far_under_the_period(share, read):
+    # the seed reads 2.48 ns, so band 0's top is put at 1.69, 2.38 and 2.41 ns against T less 100 ps
+    delay = fake_line(steps=(1e-12,) * 4)
+    band, r, measured = replica.seeded_codes(delay, (1, 380), 1e-12, below_share=share)
+    assert (band, r) == (1, 400)
+    assert ((0, 488) in measured) == read
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.5, math.nan])
+def test_seeded_search_refuses_a_garbled_band_below_share(share):
+    with pytest.raises(ReplicaError, match="share"):
+        replica.seeded_codes(fake_line(steps=(1e-12,) * 4), (1, 380), 1e-12, below_share=share)
+
+
+def test_seeded_search_still_falls_back_when_a_band_below_share_is_given():
+    delay = fake_line(steps=(1e-12,) * 4)
+    band, r, measured = replica.seeded_codes(delay, (0, 380), 3.2e-12, below_share=0.5)
+    assert (band, r) == (1, 400)
 
 
 def test_seeded_search_falls_back_when_the_band_below_reaches_the_period():
