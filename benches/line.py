@@ -26,6 +26,10 @@ class FigureError(ValueError):
     pass
 
 
+class OutOfReach(FigureError):
+    """No band reaches a line delay: a measured property of the line, not a failed run."""
+
+
 def _delay(delays, band, code):
     try:
         value = delays[(band, code)]
@@ -111,7 +115,7 @@ def lock_point(delays, sweep, target):
         else:
             code = round((target - low) / (high - low) * (CODES - 1))
         return band, code
-    raise FigureError(f"no band reaches a line delay of {target * 1e9:.3f} ns")
+    raise OutOfReach(f"no band reaches a line delay of {target * 1e9:.3f} ns")
 
 
 def _environment():
@@ -139,12 +143,21 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
     room = min(stop_room(_delay(band_ends, *LONGEST_POINT)), linechar.LONGEST)
     band_ends.update(delays(vdd, rest, "ends", longest=room))
 
+    # A line with a gap between two bands still gets its band figures, so the overlap row fails on its
+    # number. The figures taken at a lock code are left out and their rows fail for want of them.
+    missing = []
+
     # supply sensitivity at the codes that lock 400 MHz
-    sensitivity_point = lock_point(band_ends, None, 1 / SENSITIVITY_FREQUENCY)
-    options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, sensitivity_point[0], CODES - 1))}
     supplies = (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP)
-    low, high = (delays(supply, [sensitivity_point], f"supply{index}", **options)[sensitivity_point]
-                 for index, supply in enumerate(supplies))
+    try:
+        sensitivity_point = lock_point(band_ends, None, 1 / SENSITIVITY_FREQUENCY)
+    except OutOfReach as exc:
+        sensitivity_point = None
+        missing.append(f"supply sensitivity: {exc}")
+    if sensitivity_point is not None:
+        options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, sensitivity_point[0], CODES - 1))}
+        low, high = (delays(supply, [sensitivity_point], f"supply{index}", **options)[sensitivity_point]
+                     for index, supply in enumerate(supplies))
 
     # 64-code sweep, only for make line-sweep
     sweep_delays = {}
@@ -159,20 +172,27 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
                 sweep_delays.update(job.result())
     sweep_list = [sweep_delays[point] for point in sorted(sweep_delays)] if sweep else None
 
-    band, code = lock_point(band_ends, sweep_list, 1 / POWER_FREQUENCY)
-    power_watts = linechar.line_power(header, netlist, work, vdd, band, code, POWER_FREQUENCY)
+    try:
+        power_point = lock_point(band_ends, sweep_list, 1 / POWER_FREQUENCY)
+    except OutOfReach as exc:
+        power_point = None
+        missing.append(f"power: {exc}")
+    if power_point is not None:
+        power_watts = linechar.line_power(header, netlist, work, vdd, *power_point, POWER_FREQUENCY)
 
     overlaps = band_overlaps(band_ends)
-    sensitivity = supply_sensitivity(low, high, *supplies)
     figures = {
         "delay_min_ns": band_ends[(0, 0)] * 1e9,
         "delay_max_ns": band_ends[LONGEST_POINT] * 1e9,
         "band_overlap_min_pct": min(overlaps) * 100,
         "lsb_ps": band_lsb(band_ends) * 1e12,
-        "supply_sensitivity": abs(sensitivity),
-        "supply_sensitivity_signed": sensitivity,
-        "power_mw": power_watts * 1e3,
     }
+    if sensitivity_point is not None:
+        sensitivity = supply_sensitivity(low, high, *supplies)
+        figures["supply_sensitivity"] = abs(sensitivity)
+        figures["supply_sensitivity_signed"] = sensitivity
+    if power_point is not None:
+        figures["power_mw"] = power_watts * 1e3
     if sweep:
         sweep_lsb, dnl = lsb_and_dnl(sweep_list)
         figures["sweep_lsb_ps"] = sweep_lsb * 1e12
@@ -190,21 +210,28 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
             handle.write(f"band {SWEEP_BAND} sweep, {SWEEP_PERIOD * 1e9:g} ns period: band code delay_ns\n")
             for (row_band, row_code), value in sorted(sweep_delays.items()):
                 handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
-        handle.write(f"supply sensitivity at band {sensitivity_point[0]} code {sensitivity_point[1]} "
-                     f"({SENSITIVITY_FREQUENCY / 1e6:g} MHz lock): {low * 1e9:.5f} ns at {supplies[0]:.4f} V, "
-                     f"{high * 1e9:.5f} ns at {supplies[1]:.4f} V\n")
-        handle.write(f"power at {POWER_FREQUENCY / 1e6:g} MHz at band {band} code {code}: {power_watts * 1e3:.4f} mW\n")
+        if sensitivity_point is not None:
+            handle.write(f"supply sensitivity at band {sensitivity_point[0]} code {sensitivity_point[1]} "
+                         f"({SENSITIVITY_FREQUENCY / 1e6:g} MHz lock): {low * 1e9:.5f} ns at {supplies[0]:.4f} V, "
+                         f"{high * 1e9:.5f} ns at {supplies[1]:.4f} V\n")
+        if power_point is not None:
+            handle.write(f"power at {POWER_FREQUENCY / 1e6:g} MHz at band {power_point[0]} code {power_point[1]}: "
+                         f"{power_watts * 1e3:.4f} mW\n")
+        for text in missing:
+            handle.write(f"not measured, {text}\n")
 
-    return figures
+    return figures, missing
 
 
 def main():
     try:
         header, netlist, folder, vdd = _environment()
-        figures = run(header, netlist, folder, vdd, sweep=sweep_mode(), source=signoff_env.source(netlist))
+        figures, missing = run(header, netlist, folder, vdd, sweep=sweep_mode(), source=signoff_env.source(netlist))
     except (FigureError, linechar.LineBenchError) as exc:
         print(f"line bench failed: {exc}", file=sys.stderr)
         return 1
+    for text in missing:
+        print(f"line bench: not measured, {text}", file=sys.stderr)
     digits = {"delay_min_ns": 4, "delay_max_ns": 4, "band_overlap_min_pct": 2}
     for name, value in figures.items():
         print(f"{name} = {value:.{digits.get(name, 3)}f}")

@@ -437,7 +437,8 @@ def fake(monkeypatch):
 
 
 def test_run_without_sweep_takes_figures_from_the_band_ends(fake, tmp_path):
-    figures = line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+    figures, missing = line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+    assert missing == []
     assert figures["delay_min_ns"] == pytest.approx(0.9)
     assert figures["delay_max_ns"] == pytest.approx(1.0 + 1.5 + 63 * 0.02)
     assert figures["lsb_ps"] == pytest.approx(2.5)
@@ -459,7 +460,7 @@ def test_run_sizes_the_ends_from_the_longest_point(fake, tmp_path):
 
 
 def test_run_with_sweep_adds_dnl(fake, tmp_path):
-    figures = line.run("h.spice", "n.spice", str(tmp_path), 1.2, sweep=True)
+    figures, _ = line.run("h.spice", "n.spice", str(tmp_path), 1.2, sweep=True)
     assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
     assert figures["sweep_lsb_ps"] == pytest.approx(2.5)
     swept = sorted(point for call in fake.calls if call["name"].startswith("sweep") for point in call["points"])
@@ -477,3 +478,81 @@ def test_run_never_gives_the_ends_more_room_than_the_first_deck(fake, tmp_path):
         fake.delays[(3, code)] += 4e-9  # band 3 reaching 7.76 ns
     line.run("h.spice", "n.spice", str(tmp_path), 1.2)
     assert fake.calls[1]["longest"] == pytest.approx(9e-9)
+
+
+# a line with a gap between bands
+
+def gap_line():
+    """Bands 0 and 1 alike and band 2 two steps up, as with the first band switch open.
+
+    Band 0 spans 1.0 to 2.26 ns and band 2 starts at 2.76 ns, so 400 MHz (2.5 ns) falls in the gap while
+    500 MHz (2.0 ns) is still in band 0.
+    """
+    delays = {}
+    for code in range(64):
+        for band in (0, 1):
+            delays[(band, code)] = 1.0e-9 + code * 20e-12
+        delays[(2, code)] = 2.76e-9 + code * 20e-12
+        delays[(3, code)] = 2.76e-9 + code * 21e-12
+    return delays
+
+
+def test_run_with_a_gap_gives_the_band_figures(fake, tmp_path):
+    fake.delays = gap_line()
+    figures, missing = line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+    # band 1 top 2.26 ns against band 2 floor 2.76 ns, over band 1's span of 1.26 ns
+    assert figures["band_overlap_min_pct"] == pytest.approx(-0.5 / 1.26 * 100, rel=1e-9)
+    assert figures["delay_min_ns"] == pytest.approx(1.0)
+    assert figures["lsb_ps"] == pytest.approx(2.5)
+    assert "supply_sensitivity" not in figures and "supply_sensitivity_signed" not in figures
+    assert figures["power_mw"] == pytest.approx(1.0) and fake.power_point == (0, 50)
+    assert len(missing) == 1 and "supply sensitivity" in missing[0] and "2.500 ns" in missing[0]
+    assert not any(call["name"].startswith("supply") for call in fake.calls)
+    assert "not measured, supply sensitivity" in (tmp_path / "line" / "line_table.txt").read_text()
+
+
+def test_run_with_no_band_at_either_lock_leaves_both_out(fake, tmp_path):
+    # band 0 from 2.1 to 2.163 ns, then each band 0.5 ns up: neither 2.0 ns nor 2.5 ns is reached
+    fake.delays = {(band, code): 2.1e-9 + band * 0.5e-9 + code * 1e-12 for band in range(4) for code in range(64)}
+    figures, missing = line.run("h.spice", "n.spice", str(tmp_path), 1.2)
+    assert "power_mw" not in figures and "supply_sensitivity" not in figures
+    assert [text.split(":")[0] for text in missing] == ["supply sensitivity", "power"]
+    assert fake.power_point is None
+    assert figures["band_overlap_min_pct"] < 0
+
+
+def test_main_prints_the_band_figures_of_a_line_with_a_gap(fake, monkeypatch, tmp_path, capsys):
+    fake.delays = gap_line()
+    path = tmp_path / "file.spice"
+    path.write_text("*\n")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert line.main() == 0
+    printed = capsys.readouterr()
+    assert "band_overlap_min_pct = -39.68" in printed.out
+    assert "supply_sensitivity" not in printed.out
+    assert "not measured, supply sensitivity" in printed.err
+
+
+def test_main_fails_on_a_failed_simulation_with_a_gap(fake, monkeypatch, tmp_path):
+    fake.delays = gap_line()
+
+    def failing(*args, **kwargs):
+        raise LineBenchError("ngspice exited with 1")
+
+    monkeypatch.setattr(line.linechar, "line_power", failing)
+    path = tmp_path / "file.spice"
+    path.write_text("*\n")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert line.main() == 1
+
+
+def test_lock_point_out_of_reach_is_a_figure_error():
+    with pytest.raises(line.OutOfReach):
+        line.lock_point(gap_line(), None, 2.5e-9)
+    assert issubclass(line.OutOfReach, FigureError)
