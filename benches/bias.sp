@@ -298,8 +298,9 @@ print noise_p_uv noise_p_low_uv noise_p_high_uv noise_p_100khz_nv noise_p_10mhz_
 * start-up, supply ramped in 100 ns
 * The reference current is checked as well as the outputs, because the output capacitors hold them
 * for a while after the reference stops.
+* The 1 ns step cap sets how finely startup_ns is read, well inside its 500 ns limit.
 save v(vdd) v(vbn_m) v(vbp_m) v(vbn_r) v(vbp_r) @n.xbias.xn2.nsg13_lv_nmos[ids]
-tran 0.1n 3u 0 0.5n
+tran 0.1n 3u 0 1n
 let out_n_m = abs(v(vbn_m) - $vbn_m_op) gt 0.01*$vbn_m_op
 let out_n_r = abs(v(vbn_r) - $vbn_r_op) gt 0.01*$vbn_r_op
 let out_p_m = abs((v(vdd) - v(vbp_m))*1e3 - $vsg_m_op) gt 0.01*$vsg_m_op
@@ -333,7 +334,7 @@ print startup_ns
 
 * start-up, supply ramped in 10 us
 alter @vsup[pwl] = [ 0 0 10u $vnom ]
-tran 5n 14u 0 10n
+tran 5n 14u 0 20n
 let out_n_m = abs(v(vbn_m) - $vbn_m_op) gt 0.01*$vbn_m_op
 let out_n_r = abs(v(vbn_r) - $vbn_r_op) gt 0.01*$vbn_r_op
 let out_p_m = abs((v(vdd) - v(vbp_m))*1e3 - $vsg_m_op) gt 0.01*$vsg_m_op
