@@ -67,7 +67,7 @@ xdet_high rl_high loss_high vdd 0 refloss_det
 closs_high loss_high 0 7f
 
 * timestep grid on the r_in edges of cycle 20
-* A 20 ps maximum step keeps the run short, and these two sources, which drive nothing, only place
+* A 40 ps maximum step (T/62) keeps the run short, and these two sources, which drive nothing, only place
 * a breakpoint every picosecond for 250 ps after each reference edge of cycle 20, so rin_rise and
 * rin_fall read as they do with a 2 ps step.
 vgrid_rise grid_rise 0 pulse(0 1m {1.0013n+19*period} 1p 1p 1p 4p 63)
@@ -75,8 +75,10 @@ vgrid_fall grid_fall 0 pulse(0 1m {1.0013n+19.5*period} 1p 1p 1p 4p 63)
 
 * At ss_1v14_125C, -40 C, the operating point of this deck failed (gmin and source stepping both
 * gave up). 1 Tohm from every node to ground lets it converge and draws about a picoampere.
-.option rshunt=1e12
-.tran 2p 102n 0 20p
+* Newton from the start and both gmin searches fail on this deck and take 4 s before source stepping
+* finds the point, so the search starts with source stepping.
+.option rshunt=1e12 noopiter gminsteps=0
+.tran 2p 102n 0 40p
 
 .control
 run
