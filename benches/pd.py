@@ -29,9 +29,9 @@ SETTLE_BAND = 0.1
 SETTLE_CYCLES = 20
 SETTLE_FINE_STEP = 4e-12
 # Here the clock comes through ref_buf and the data through a kit buffer, whose delays differ by tens of
-# ps, so the bisection starts from a wider bracket and takes one more step.
+# ps, so the bisection starts from a wider bracket and takes one more coarse step.
 SETTLE_BRACKET = 100e-12
-SETTLE_STEPS = pdchar.STEPS + 1
+SETTLE_COARSE_STEPS = pdchar.COARSE_STEPS + 1
 
 LIBERTY_FOLDER = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -206,21 +206,22 @@ def final_run_lines(long, vdd, waveform):
 
 
 SETTLE_TITLE = "* pd_msff settling against the logic's sample"
+SETTLE_OPTIONS = ".option method=trap klu"
 
 
 def settle_circuit_lines(header, netlist, vdd, period):
     """Title, includes, options and circuit of the settling deck, without its runs."""
     long = Stimulus(period, SETTLE_CYCLES)
-    return [SETTLE_TITLE, *pdchar.includes(header, netlist), ".option method=trap", *settle_circuit(long, vdd)]
+    return [SETTLE_TITLE, *pdchar.includes(header, netlist), SETTLE_OPTIONS, *settle_circuit(long, vdd)]
 
 
 def settle_deck(header, netlist, vdd, period, waveform, start=()):
     short = Stimulus(period)
     long = Stimulus(period, SETTLE_CYCLES)
-    preamble = [*pdchar.includes(header, netlist), ".option method=trap", *start]
+    preamble = [*pdchar.includes(header, netlist), SETTLE_OPTIONS, *start]
     return pdchar.bisection_deck(SETTLE_TITLE, preamble, settle_circuit(long, vdd),
-                                 short, vdd, ("pd",), SETTLE_STEPS, SETTLE_BRACKET,
-                                 final_run_lines(long, vdd, waveform))
+                                 short, vdd, ("pd",), pdchar.FINE_STEPS, SETTLE_BRACKET,
+                                 final_run_lines(long, vdd, waveform), coarse=SETTLE_COARSE_STEPS)
 
 
 # settling figures
@@ -390,7 +391,8 @@ def main():
         header, netlist, folder, vdd, process = environment()
         period = 1 / FREQUENCY
         # MON first, so that a mismatch seed draws its chain as the monitor bench does
-        detectors = pdchar.measure(header, netlist, folder / "offsets", vdd, period, names=("mon", "pd"))
+        detectors = pdchar.measure(header, netlist, folder / "offsets", vdd, period, names=("mon", "pd"),
+                                   steps=pdchar.FINE_STEPS, coarse=pdchar.COARSE_STEPS)
         offsets_cpu = _cpu()
         result = settling(header, netlist, folder / "settle", vdd, process, period)
     except (PdBenchError, DetectorBenchError, WaveError) as exc:
