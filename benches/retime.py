@@ -116,16 +116,21 @@ def lock_code(delays, band, period):
 def operating_points(delays, period, exclude=()):
     """(band, code) near D = T, and a neighbouring band with its own code nearest T, for the band change.
 
-    Codes in exclude are not taken near lock.
+    Codes in exclude are not taken near lock. The ends may stop short of band 3, as long as they reach one
+    band above the lowest that holds the period.
     """
-    for band in range(4):
+    given = max((band for band, _ in delays), default=-1) + 1
+    for band in range(given):
         for code in (0, 63):
             if (band, code) not in delays:
                 raise RetimeError(f"no line delay for band {band} code {code}")
-    inside = [band for band in range(4) if delays[(band, 0)] <= period <= delays[(band, 63)]]
+    inside = [band for band in range(given) if delays[(band, 0)] <= period <= delays[(band, 63)]]
     if not inside:
-        raise RetimeError(f"no band of the line reaches the period {period * 1e9:.3f} ns")
+        raise RetimeError(f"no band of the line reaches the period {period * 1e9:.3f} ns"
+                          + (f" (ends given for bands 0 to {given - 1} only)" if given < 4 else ""))
     band = inside[0]
+    if band + 1 < 4 and band + 1 >= given:
+        raise RetimeError(f"band {band + 1}'s ends are needed for the band change from band {band}")
     target = lock_code(delays, band, period)
     # near the lock code, take the step that flips the most fine bits, so the heavy switches move too
     candidates = [code for code in range(int(round(target)) - 3, int(round(target)) + 4)
@@ -523,11 +528,19 @@ def check_log(output, log_path):
 def run(header, netlist, folder, vdd, frequency, name="short"):
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / frequency
-    try:
-        delays = linechar.line_delays(header, netlist, str(folder), vdd,
-                                      [(band, code) for band in range(4) for code in (0, 63)], name="retime_line")
-    except linechar.LineBenchError as error:
-        raise RetimeError(f"line characterisation failed: {error}") from None
+
+    def band_ends(bands, name):
+        try:
+            return linechar.line_delays(header, netlist, str(folder), vdd,
+                                        [(band, code) for band in bands for code in (0, 63)], name=name)
+        except linechar.LineBenchError as error:
+            raise RetimeError(f"line characterisation failed: {error}") from None
+
+    # The operating point needs the lowest band that reaches the period and the bands beside it, so
+    # bands 2 and 3 are run only when band 0 falls short.
+    delays = band_ends((0, 1), "retime_line")
+    if not delays[(0, 0)] <= period <= delays[(0, 63)]:
+        delays.update(band_ends((2, 3), "retime_line_upper"))
 
     # The line is not linear in the code, so the step near lock can leave it beyond LINE_TOLERANCE where
     # the element's LSB is large (ff, -40 C with wcs passives). The next code in the same order is tried.

@@ -90,6 +90,64 @@ def test_operating_point_fails_out_of_range():
         retime.operating_points(delays, 1 / 600e6)
 
 
+def test_operating_point_from_the_lower_bands_alone():
+    delays = line([(1.3e-9, 1.9e-9), (1.6e-9, 2.2e-9), (1.9e-9, 2.6e-9), (2.3e-9, 3.0e-9)])
+    lower = {point: value for point, value in delays.items() if point[0] < 2}
+    assert retime.operating_points(lower, 1 / 600e6) == retime.operating_points(delays, 1 / 600e6)
+
+
+def test_operating_point_in_band_one_needs_band_two():
+    # T = 1.667 ns lies in band 1 only, whose neighbours are bands 0 and 2
+    delays = line([(1.0e-9, 1.5e-9), (1.4e-9, 2.1e-9), (1.65e-9, 2.6e-9), (2.3e-9, 3.0e-9)])
+    lower = {point: value for point, value in delays.items() if point[0] < 2}
+    with pytest.raises(RetimeError, match="band 2's ends"):
+        retime.operating_points(lower, 1 / 600e6)
+    (band, _), (other, other_code) = retime.operating_points(delays, 1 / 600e6)
+    assert band == 1 and other == 2 and other_code == 1
+    (band, _), (other, _) = retime.operating_points({**delays, (2, 0): 1.9e-9}, 1 / 600e6)
+    assert band == 1 and other == 0
+
+
+def test_lower_bands_short_of_the_period_say_so():
+    delays = line([(1.0e-9, 1.2e-9), (1.1e-9, 1.4e-9)])
+    with pytest.raises(RetimeError, match="no band .* bands 0 to 1 only"):
+        retime.operating_points(delays, 1 / 600e6)
+
+
+class BandEnds:
+    """Stands in for linechar.line_delays with a known line, recording the points of each deck."""
+
+    def __init__(self, delays):
+        self.delays = delays
+        self.decks = []
+
+    def __call__(self, header, netlist, workdir, vdd, points, name="line", **options):
+        self.decks.append((name, sorted(points)))
+        return {point: self.delays[point] for point in points}
+
+
+@pytest.mark.parametrize("reaching_band, decks", [(0, 1), (1, 2), (3, 2)])
+def test_upper_bands_are_run_only_when_band_zero_falls_short(monkeypatch, tmp_path, reaching_band, decks):
+    period = 1 / 600e6
+    ends = [(period + 0.1e-9 * (band - reaching_band) - 0.3e-9, period + 0.1e-9 * (band - reaching_band) + 0.05e-9)
+            for band in range(4)]
+    stand_in = BandEnds(line(ends))
+    monkeypatch.setattr(retime.linechar, "line_delays", stand_in)
+    chosen = []
+
+    def run_point(header, netlist, folder, vdd, period, point, other, name):
+        chosen.append((point, other))
+        return {}
+
+    monkeypatch.setattr(retime, "run_point", run_point)
+    retime.run("h", "n", tmp_path, 1.2, 600e6)
+    assert len(stand_in.decks) == decks
+    assert stand_in.decks[0] == ("retime_line", [(0, 0), (0, 63), (1, 0), (1, 63)])
+    if decks == 2:
+        assert stand_in.decks[1] == ("retime_line_upper", [(2, 0), (2, 63), (3, 0), (3, 63)])
+    assert chosen[0][0][0] == min(band for band, (low, high) in enumerate(ends) if low <= period <= high)
+
+
 # margins
 
 def test_margins_known_answer():
