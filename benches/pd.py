@@ -29,9 +29,10 @@ SETTLE_BAND = 0.1
 SETTLE_CYCLES = 20
 SETTLE_FINE_STEP = 4e-12
 # Here the clock comes through ref_buf and the data through a kit buffer, whose delays differ by tens of
-# ps, so the bisection starts from a wider bracket and takes one more coarse step.
+# ps, so the bisection starts from a wider bracket and takes one more step. Every step is a fine run:
+# at ss_1v14_125C the coarse runs of the offset deck put PD's point here more than 1.5 ps off.
 SETTLE_BRACKET = 100e-12
-SETTLE_COARSE_STEPS = pdchar.COARSE_STEPS + 1
+SETTLE_STEPS = pdchar.STEPS + 1
 
 LIBERTY_FOLDER = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -220,8 +221,8 @@ def settle_deck(header, netlist, vdd, period, waveform, start=()):
     long = Stimulus(period, SETTLE_CYCLES)
     preamble = [*pdchar.includes(header, netlist), SETTLE_OPTIONS, *start]
     return pdchar.bisection_deck(SETTLE_TITLE, preamble, settle_circuit(long, vdd),
-                                 short, vdd, ("pd",), pdchar.FINE_STEPS, SETTLE_BRACKET,
-                                 final_run_lines(long, vdd, waveform), coarse=SETTLE_COARSE_STEPS)
+                                 short, vdd, ("pd",), SETTLE_STEPS, SETTLE_BRACKET,
+                                 final_run_lines(long, vdd, waveform))
 
 
 # settling figures
