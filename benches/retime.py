@@ -46,7 +46,7 @@ LOGIC_STRIDE = 8
 SHORT_STRIDE = 2
 SHORT_RESET_CYCLES = 1
 SEQUENCES = ("short", "long")
-# T/50, as for any delay here: the margins are hundreds of ps and T/100 read them within 2 ps of it
+# The margins are hundreds of ps, so T/50 serves as for any delay (T/100 read them within 5 ps of it).
 MAX_STEP_FRACTION = 1 / 50
 LOGIC_HIGH = 0.8
 LOGIC_LOW = 0.2
