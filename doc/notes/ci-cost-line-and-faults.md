@@ -30,7 +30,8 @@ delay or a band that does not grow still fails the bench, as before.
 
 We ran the fault by hand: a detached worktree of commit b89ee3e, `git apply` of the patch, `make
 extract`, then the line bench at each corner. band_overlap_min_pct is -40 to -43 % against at least
-10 % at every point.
+10 % at every point. The three runs took 443 s of CPU together, where the model bench alone took 305 s
+at tt on the old tree (the lead's baseline of every bench at tt).
 
 | Corner | Temperature (C) | band_overlap_min_pct (%) | Not measured | CPU of the corner's run (s) |
 |---|---|---|---|---|
@@ -73,9 +74,10 @@ copy of the same code. The pd runs are described in their section.
 | pd | ff | 227.3 | 191.7 | offset_ps -1.932 to -1.942, offset_pin_ps -0.934 to -0.933, offset_mon_ps -1.052 to -1.058, hysteresis_ps 0.058 to 0.000, clk_to_q_ps 166.322 to 166.327, tap_skew_ps 0.998 to 1.009 |
 
 Every bound figure stays within a tenth of its margin. The largest moves against that tenth are
-retime_margin_before_ps at ff (1.5 ps against 9.2 ps) and offset_pin_ps at tt (0.026 ps against 0.17 ps). false_flags,
-loaded_code_errors, early_loads, code_changes and the retime bench's chosen band and code are
-unchanged at every corner run. No mismatch draws change, since no deck gains or loses a device.
+retime_margin_before_ps at ff (1.5 ps against 9.2 ps), offset_pin_ps at tt (0.026 ps against 0.17 ps)
+and offset_ps at ss (0.013 ps against 0.14 ps). false_flags, loaded_code_errors, early_loads,
+code_changes and the retime bench's chosen band and code are unchanged at every corner run. No mismatch
+draws change, since no deck gains or loses a device.
 
 ### Bias
 
