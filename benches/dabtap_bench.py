@@ -277,6 +277,7 @@ def fit_in_loop(env, period):
     line = master_delay(params_from_dict(fitted), band, code)
     delta = (edges["master_line_s"] + edges["replica_line_s"]) / 2 - line
     params = linefit.in_loop(fitted, delta, offsets)
+    print("\n".join(linefit.describe(fitted, offsets, edges)))
     print(f"# detector offsets measured here: PD {offsets['off_pd_s'] * 1e12:.2f} ps against the line, "
           f"{offsets['off_pd_pin_s'] * 1e12:.2f} ps at its pins; MON {offsets['off_mon_s'] * 1e12:.2f} ps and "
           f"{offsets['off_mon_pin_s'] * 1e12:.2f} ps")

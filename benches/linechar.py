@@ -54,7 +54,8 @@ def _early_stop(half, stop, max_step):
     ]
 
 
-def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max_step=MAX_STEP):
+def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max_step=MAX_STEP,
+              first_edge=FIRST_EDGE):
     half = vdd / 2
     low = period / 2 - EDGE
     code_ports = " ".join(f"c{i % 6}" for i in range(48))
@@ -75,7 +76,7 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max
         "",
         "* reference through 100 ohm into a kit inverter",
         "* The line input sits high, so the first rising edge follows one full low half period.",
-        f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {low} {period})",
+        f"vref ref_src 0 pulse(0 {vdd} {first_edge:g} {EDGE} {EDGE} {low} {period})",
         "rref ref_src ref_in 100",
         "xdrive line_in ref_in vdd_logic 0 sg13g2_inv_2",
         "",
@@ -111,7 +112,7 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max
                 name = f"t{tap}{edge}{index}"
                 lines.append(f"meas tran {name} when v(tap{tap})={half:g} {edge}=1")
                 # echo prints six digits, 0.1 ps past 10 ns, so the times go out from the input's rising edge
-                lines.append(f"let r{name} = {name} - {FIRST_EDGE + period / 2:.12g}")
+                lines.append(f"let r{name} = {name} - {first_edge + period / 2:.12g}")
                 names.append(f"r{name}")
         if power_window is not None:
             names.append(f"iline{index}")
@@ -195,18 +196,21 @@ def rise_delay(values, period, point="?"):
     return delay
 
 
-def line_delays(header, netlist, workdir, vdd, points, period=PERIOD, longest=LONGEST, name="line", max_step=MAX_STEP):
+def line_delays(header, netlist, workdir, vdd, points, period=PERIOD, longest=LONGEST, name="line", max_step=MAX_STEP,
+                first_edge=FIRST_EDGE):
     """Return {(band, code): tap0-to-tap8 rising delay in seconds} for the master line at supply vdd.
 
     A max_step above MAX_STEP gives delays a few ps off, which is good enough only to size a later deck.
+    The line rests at its operating point until first_edge, so an earlier edge only drops idle steps.
     """
     points = [tuple(point) for point in points]
     if not points:
         raise LineBenchError("no (band, code) points given")
     for band, code in points:
         check_point(band, code)
-    stop = FIRST_EDGE + period / 2 + longest
-    stdout, log = run_deck(deck_text(header, netlist, vdd, period, stop, points, max_step=max_step), workdir, name)
+    stop = first_edge + period / 2 + longest
+    text = deck_text(header, netlist, vdd, period, stop, points, max_step=max_step, first_edge=first_edge)
+    stdout, log = run_deck(text, workdir, name)
     delays = {}
     for index, point in enumerate(points):
         values = point_values(stdout, index, 4, log)

@@ -17,12 +17,20 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import linechar  # noqa: E402
-from model.loop import (band_reach, best_replica_code, encode_replica_word, lock_band, lock_code,  # noqa: E402
-                        master_delay, replica_delay)
+from model.loop import (UnsweptBand, band_reach, best_replica_code, encode_replica_word, lock_band,  # noqa: E402
+                        lock_code, master_delay, replica_delay)
 from model.params import LineParams, params_from_dict  # noqa: E402
 
 FREQUENCIES = (400e6, 500e6, 600e6)
 BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+# A band above every lock is read at codes 0 and 1 only, for the element LSB, since no run enters it.
+LSB_CODES = (0, 1)
+# A lock lies at or below the ceiling, two codes under the top, and the coarse tops read up to 8 ps long,
+# so a band whose top clears the threshold by this much holds the lock.
+TOP_MARGIN = 150e-12
+# The line rests at its operating point until the first edge, which the line bench places at 0.5 ns.
+# The delays read the same to 10 fs with the edge at 0.1 ns (tt, band 0).
+FIRST_EDGE = 0.1e-9
 SPAN = 2
 OFFSETS = ("off_pd_s", "off_mon_s")
 # The band tops only size the bit decks, so they run at a coarse step. They then read up to 8 ps long,
@@ -50,11 +58,20 @@ def checked_offsets(offsets):
     return checked
 
 
-def bit_fit(delays, corner, offsets, netlist="schematic"):
-    """Per band the code-0 delay and six single-bit weights, with the detector offsets."""
+def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
+    """Per band the code-0 delay and six single-bit weights, with the detector offsets.
+
+    A band outside swept holds its code-0 delay and LSB only.
+    """
     bands = []
     for band in range(4):
         d0 = delays[(band, 0)]
+        if band not in swept:
+            lsb = delays[(band, 1)] - d0
+            if lsb <= 0:
+                raise LineFitError(f"band {band}: the LSB is not positive ({lsb})")
+            bands.append({"d0_s": d0, "lsb_s": lsb})
+            continue
         weights = [delays[(band, 1 << bit)] - d0 for bit in range(6)]
         if min(weights) <= 0:
             raise LineFitError(f"band {band}: a bit weight is not positive ({weights})")
@@ -67,10 +84,14 @@ def bit_fit(delays, corner, offsets, netlist="schematic"):
                         "measured at its own period. Detector offsets are measured at the same "
                         "corner; noise is not modelled."),
         "bands": bands,
-        "element_lsb_s": sum(band["w_s"][0] for band in bands) / 4 / 8,
+        "element_lsb_s": sum(band["w_s"][0] if "w_s" in band else band["lsb_s"] for band in bands) / 4 / 8,
         "noise_sigma_s": 0.0,
         "edge_window_s": 1e-14,
     }
+    unswept = [band for band in range(4) if band not in swept]
+    if unswept:
+        table["description"] += (" Band " + " and ".join(str(band) for band in unswept) + (" is" if len(unswept) == 1 else " are")
+                                 + " read at codes 0 and 1 only, for the element LSB, because no lock lies there.")
     table.update(offsets)
     return table
 
@@ -115,6 +136,33 @@ def window(band, code):
     return {(band, c) for c in range(code - SPAN, code + SPAN + 1) if 0 <= c <= 63}
 
 
+def swept_bands(tops, offsets, frequencies):
+    """Bands 0 up to the lowest whose top clears every lock threshold by TOP_MARGIN; all four if none does."""
+    threshold = 1 / min(frequencies) - offsets["off_pd_s"]
+    for band in range(4):
+        if tops[(band, 63)] >= threshold + TOP_MARGIN:
+            return set(range(band + 1))
+    return set(range(4))
+
+
+def locks_swept(table, frequencies):
+    """True when every frequency locks in a swept band; a cold start that finds no lock sweeps them all."""
+    params = params_from_dict(table)
+    for frequency in frequencies:
+        try:
+            if lock_band(params, 1 / frequency) is None and params.unswept:
+                return False
+        except UnsweptBand:
+            return False
+    return True
+
+
+def bit_deck(header, netlist, workdir, vdd, tops, band, codes):
+    longest = 1.1 * tops[(band, 63)] + 0.2e-9
+    return linechar.line_delays(header, netlist, workdir, vdd, [(band, code) for code in codes], period=2 * longest,
+                                longest=longest, name=f"line_bits{band}", first_edge=FIRST_EDGE)
+
+
 def fit_line(header, netlist, workdir, vdd, corner, offsets, frequencies=FREQUENCIES, source="schematic"):
     """Model parameter dict for the line at this corner; offsets holds off_pd_s and off_mon_s in seconds.
 
@@ -123,16 +171,21 @@ def fit_line(header, netlist, workdir, vdd, corner, offsets, frequencies=FREQUEN
     offsets = checked_offsets(offsets)
     workdir = Path(workdir)
 
-    # band tops at the long default stop, then each band's single bits in a deck sized from its top
+    # band tops at the long default stop, then the single bits of each band up to the one that holds the
+    # locks, in decks sized from the band's top
     tops = linechar.line_delays(header, netlist, workdir, vdd, [(band, 63) for band in range(4)], name="line_tops",
-                                max_step=TOPS_STEP)
+                                max_step=TOPS_STEP, first_edge=FIRST_EDGE)
+    swept = swept_bands(tops, offsets, frequencies)
     delays = {}
     for band in range(4):
-        longest = 1.1 * tops[(band, 63)] + 0.2e-9
-        points = [(band, code) for code in BIT_CODES]
-        delays.update(linechar.line_delays(header, netlist, workdir, vdd, points, period=2 * longest,
-                                           longest=longest, name=f"line_bits{band}"))
-    base = bit_fit(delays, corner, offsets, source)
+        delays.update(bit_deck(header, netlist, workdir, vdd, tops, band, BIT_CODES if band in swept else LSB_CODES))
+    base = bit_fit(delays, corner, offsets, source, swept)
+    if not locks_swept(base, frequencies):
+        for band in sorted(set(range(4)) - swept):
+            delays.update(bit_deck(header, netlist, workdir, vdd, tops, band, BIT_CODES))
+        swept = set(range(4))
+        base = bit_fit(delays, corner, offsets, source, swept)
+    base["tops_coarse_s"] = [tops[(band, 63)] for band in range(4)]
     table = with_measured(base, delays)
 
     # The codes around a lock are measured with a low pulse of half that period, as the loop has it,
@@ -152,7 +205,8 @@ def fit_line(header, netlist, workdir, vdd, corner, offsets, frequencies=FREQUEN
         for frequency, points in wanted.items():
             longest = 1.25 * max(master_delay(params, *point) for point in points) + 0.5e-9
             measured = linechar.line_delays(header, netlist, workdir, vdd, points, period=1 / frequency,
-                                            longest=longest, name=f"line_{frequency / 1e6:.0f}_{attempt}")
+                                            longest=longest, name=f"line_{frequency / 1e6:.0f}_{attempt}",
+                                            first_edge=FIRST_EDGE)
             delays.update(measured)
             windowed |= set(measured)
         table = with_measured(base, delays)
@@ -192,6 +246,8 @@ def in_loop(table, delta, offsets):
     for band in moved["bands"]:
         band["d0_s"] += delta
     moved["measured"] = [[band, code, delay + delta] for band, code, delay in moved.get("measured", [])]
+    if "tops_coarse_s" in moved:
+        moved["tops_coarse_s"] = [top + delta for top in moved["tops_coarse_s"]]
     moved["off_pd_s"] = float(offsets["off_pd_pin_s"])
     moved["off_mon_s"] = float(offsets["off_mon_pin_s"])
     moved["source"] = table["source"] + f", moved {delta * 1e12:.2f} ps onto the loop's taps"
@@ -199,6 +255,31 @@ def in_loop(table, delta, offsets):
                             "loop's own tap0-to-tap8 delay against the fit's at the lock code, and the "
                             "offsets are the detectors' at their pins.")
     return moved
+
+
+def describe(table, offsets, edges):
+    """Comment lines with every figure of a fit before its move onto the loop's taps, in ps."""
+    def ps(value):
+        return f"{value * 1e12:.3f}"
+
+    lines = [f"# fit detector offsets: PD {ps(offsets['off_pd_s'])} ({ps(offsets['off_pd_pin_s'])} at the pins), "
+             f"MON {ps(offsets['off_mon_s'])} ({ps(offsets['off_mon_pin_s'])} at the pins), "
+             f"clock-to-q {ps(offsets['clk_to_q_s'])}"]
+    tops = table.get("tops_coarse_s", [math.nan] * 4)
+    for band, entry in enumerate(table["bands"]):
+        if "w_s" in entry:
+            weights = " ".join(ps(weight) for weight in entry["w_s"])
+            lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
+                         f"bit weights {weights}")
+        else:
+            lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
+                         f"LSB {ps(entry['lsb_s'])}, codes 0 and 1 only")
+    lines.append(f"# fit element LSB {ps(table['element_lsb_s'])}")
+    for band in range(4):
+        points = " ".join(f"{code}:{ps(delay)}" for b, code, delay in table.get("measured", []) if b == band)
+        lines.append(f"# fit band {band} measured codes {points}")
+    lines.append("# fit edges: " + ", ".join(f"{key[:-2]} {ps(value)}" for key, value in edges.items()))
+    return lines
 
 
 def line_crossing(table, band, threshold):

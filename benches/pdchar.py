@@ -34,6 +34,10 @@ RESOLUTION = 0.1e-12
 COARSE_STEPS = 7
 COARSE_MARGIN = 1.5e-12
 FINE_STEPS = 6
+# The line fit widens by less: its fine decision points fell within 0.12 ps of the coarse bracket at the
+# three corners, and five fine runs then close 1.94 ps to 0.06 ps.
+FIT_COARSE_MARGIN = 0.5e-12
+FIT_FINE_STEPS = 5
 
 # the pin skew is taken from the tries this close to the decision point
 SKEW_WINDOW = 2e-12
@@ -299,7 +303,7 @@ def bisection_loop(stimulus, vdd, names, last_step, before=(), tag="@try"):
     return lines + ["  destroy all", "  let step = step + 1", "end"]
 
 
-def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coarse=0):
+def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coarse=0, margin=COARSE_MARGIN):
     """Bisection of each detector's data lead, after a 0 and after a 1, then the clock-to-q run.
 
     The first run is at the lower end of the bracket. The upper end is never run: a point outside the
@@ -307,7 +311,7 @@ def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coars
     .control, so a bench can add runs at the leads found. The lines in `before` open every run.
 
     With coarse > 0 the first run and `coarse` bisection steps are run with vfine's corners moved past
-    the stop, the bracket is then widened by COARSE_MARGIN each way, and `steps` fine runs follow.
+    the stop, the bracket is then widened by `margin` each way, and `steps` fine runs follow.
     """
     lines = [".control", "set noaskquit", f"let half = {vdd / 2:.6g}", "let step = 0"]
     for name in names:
@@ -325,8 +329,8 @@ def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coars
         for name in names:
             for history in TEST_CYCLES:
                 key = f"{name}_{history}"
-                lines += [f"let lo_{key} = lo_{key} - {COARSE_MARGIN:.6g}",
-                          f"let hi_{key} = hi_{key} + {COARSE_MARGIN:.6g}"]
+                lines += [f"let lo_{key} = lo_{key} - {margin:.6g}",
+                          f"let hi_{key} = hi_{key} + {margin:.6g}"]
         lines.append("alter @vfine[pwl] = fine_on")
     lines += bisection_loop(stimulus, vdd, names, coarse + steps, before)
 
@@ -343,18 +347,19 @@ def includes(header, netlist):
 
 
 def bisection_deck(title, preamble, circuit, stimulus, vdd, names, steps=STEPS, bracket=BRACKET, after=(),
-                   before=(), coarse=0):
+                   before=(), coarse=0, margin=COARSE_MARGIN):
     """Deck text: title, includes and options, the circuit, the bisection and any runs after it."""
-    lines = [title, *preamble, "", *circuit, "", *control_lines(stimulus, vdd, names, steps, bracket, before, coarse),
+    lines = [title, *preamble, "", *circuit, "",
+             *control_lines(stimulus, vdd, names, steps, bracket, before, coarse, margin),
              *after, "echo @done", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist, vdd, period, names=DETECTORS, steps=STEPS, coarse=0):
+def deck_text(header, netlist, vdd, period, names=DETECTORS, steps=STEPS, coarse=0, margin=COARSE_MARGIN):
     stimulus = Stimulus(period)
     preamble = [*includes(header, netlist), ".option method=trap"]
     return bisection_deck("* pd_msff decision offsets", preamble, circuit_lines(stimulus, vdd, names), stimulus,
-                          vdd, names, steps, coarse=coarse)
+                          vdd, names, steps, coarse=coarse, margin=margin)
 
 
 # running and reading
@@ -530,10 +535,11 @@ def run_bisection(text, workdir, name, names, vdd, period):
     return stdout, log, results_from(stdout, log, names, vdd, period)
 
 
-def measure(header, netlist, workdir, vdd, period, names=DETECTORS, steps=STEPS, name="offsets", coarse=0):
+def measure(header, netlist, workdir, vdd, period, names=DETECTORS, steps=STEPS, name="offsets", coarse=0,
+            margin=COARSE_MARGIN):
     """{detector: DetectorResult} from one ngspice run of the offset deck."""
     check_inputs(header, netlist, vdd, period)
-    text = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd, period, names, steps, coarse)
+    text = deck_text(os.path.abspath(header), os.path.abspath(netlist), vdd, period, names, steps, coarse, margin)
     return run_bisection(text, workdir, name, names, vdd, period)[2]
 
 
@@ -546,7 +552,8 @@ def detector_offsets(header, netlist, workdir, vdd, period):
     pin set (the line bench's). The offsets at the pins (off_pd_pin_s, off_mon_pin_s) go with a delay
     measured between the taps themselves.
     """
-    results = measure(header, netlist, workdir, vdd, period, steps=FINE_STEPS, coarse=COARSE_STEPS)
+    results = measure(header, netlist, workdir, vdd, period, steps=FIT_FINE_STEPS, coarse=COARSE_STEPS,
+                      margin=FIT_COARSE_MARGIN)
     return {"off_pd_s": results["pd"].offset, "off_mon_s": results["mon"].offset,
             "off_pd_pin_s": results["pd"].pin_offset, "off_mon_pin_s": results["mon"].pin_offset,
             "clk_to_q_s": results["pd"].clock_to_q}

@@ -31,12 +31,16 @@ class SettleError(RuntimeError):
 
 
 def line_table(params):
-    """Master line delay in fs for every (band, code), band * 64 + code."""
+    """Master line delay in fs for every (band, code), band * 64 + code.
+
+    A band the fit read at codes 0 and 1 only gets its binary stand-in, which the bench needs in every entry;
+    settle_run refuses a run that enters such a band.
+    """
     line = params_from_dict(params)
     table = []
     for band in range(4):
         for code in range(64):
-            delay = master_delay(line, band, code)
+            delay = line.curve_s[band][code] if band in line.unswept else master_delay(line, band, code)
             if not (math.isfinite(delay) and 0 < delay < 1e-6):
                 raise SettleError(f"line delay {delay!r} s at band {band} code {code} is not usable")
             table.append(round(delay * 1e15))
@@ -149,6 +153,15 @@ def read_trace(path):
     return updates, ending
 
 
+def check_bands(updates, unswept):
+    """Fail a run whose master or replica entered a band that the fit did not sweep."""
+    for update in updates:
+        entered = {update[key] for key in ("band", "replica_band", "applied_band")} & set(unswept)
+        if entered:
+            raise SettleError(f"update {update['index']} entered band {min(entered)}, which the fit read at "
+                              "codes 0 and 1 only")
+
+
 def replica_error(table, r, band, period):
     """Replica line delay at r minus the period, from the same table the bench used."""
     codes, bands = encode_replica_word(r, band)
@@ -205,6 +218,7 @@ def settle_run(params, period, preset_band, preset_code, folder, delays, max_upd
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     updates, ending = read_trace(trace_path)
+    check_bands(updates, params_from_dict(params).unswept)
     summary = summarize(updates, ending, table, period)
     summary["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     summary["trace_file"] = str(trace_path)

@@ -18,10 +18,16 @@ R_MAX = 8 * CODE_MAX
 ORDER = (1, 5, 3, 7, 2, 6, 4, 8)
 
 
+class UnsweptBand(ValueError):
+    pass
+
+
 def master_delay(params, band, code):
     # the measured line where there is a point, else the bit model joined to its measured neighbours
     if not (0 <= band <= 3 and 0 <= code <= CODE_MAX):
         raise ValueError(f"band {band} code {code} is outside bands 0..3 and codes 0..{CODE_MAX}")
+    if band in params.unswept:
+        raise UnsweptBand(f"band {band} was read at codes 0 and 1 only, so the model has no line there")
     return params.curve_s[band][code]
 
 

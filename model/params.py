@@ -23,6 +23,9 @@ class LineParams:
     # Per band, (code, measured line minus bit model) pairs, sorted by code. We keep the difference
     # rather than the measured delay so that a case which moves a band's d0 moves its measured codes too.
     corrections_s: tuple = ((),) * BANDS
+    # A band the fit read at codes 0 and 1 only. Its upper weights are binary steps of its LSB, which the
+    # settling bench's table needs, and master_delay refuses the band.
+    unswept: tuple = ()
     curve_s: tuple = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -114,11 +117,17 @@ def params_from_dict(table, where="parameters"):
 
     d0 = []
     weights = []
+    unswept = []
     for index, band in enumerate(bands):
         label = f"{where}: band {index}"
         if not isinstance(band, dict):
-            raise ValueError(f"{label}: expected an object with d0_s and w_s")
+            raise ValueError(f"{label}: expected an object with d0_s and w_s (or lsb_s)")
         d0.append(_number(band, "d0_s", label, positive=True))
+        if "w_s" not in band and "lsb_s" in band:
+            lsb = _number(band, "lsb_s", label, positive=True)
+            weights.append(tuple(lsb * 2 ** bit for bit in range(BITS)))
+            unswept.append(index)
+            continue
         w = band.get("w_s")
         if not isinstance(w, list) or len(w) != BITS:
             raise ValueError(f"{label}: 'w_s' must list {BITS} bit weights, LSB first")
@@ -146,6 +155,7 @@ def params_from_dict(table, where="parameters"):
         edge_window_s=_number(table, "edge_window_s", where) if "edge_window_s" in table else 1e-14,
         source=str(table.get("source", "unknown")),
         corrections_s=corrections,
+        unswept=tuple(unswept),
     )
 
 

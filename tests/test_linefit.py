@@ -15,6 +15,7 @@ import linechar  # noqa: E402
 import linefit  # noqa: E402
 from linechar import LineBenchError  # noqa: E402
 from linefit import LineFitError  # noqa: E402
+from model.loop import UnsweptBand  # noqa: E402
 from model import lock_band, lock_code, master_delay  # noqa: E402
 from model.params import params_from_dict  # noqa: E402
 
@@ -39,13 +40,15 @@ class FakeLine:
         self.calls = []
         self.periods = []
         self.steps = []
+        self.first_edges = []
 
     def __call__(self, header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line",
-                 max_step=linechar.MAX_STEP):
+                 max_step=linechar.MAX_STEP, first_edge=linechar.FIRST_EDGE):
         points = [tuple(point) for point in points]
         self.calls.append(points)
         self.periods.append(period)
         self.steps.append(max_step)
+        self.first_edges.append(first_edge)
         assert all(self.delay(*point) < longest for point in points), "stop too early for the longest point"
         return {point: self.delay(*point) for point in points}
 
@@ -81,8 +84,10 @@ def test_bits_first_then_one_window_around_each_lock(fake):
     table = fit()
 
     assert fake_line.calls[0] == [(b, 63) for b in range(4)] and fake_line.periods[0] == 10 * NS
+    # 400 MHz locks in band 1, so bands 2 and 3 are read for the element LSB alone
     for band in range(4):
-        assert fake_line.calls[1 + band] == [(band, c) for c in (0, 1, 2, 4, 8, 16, 32, 63)]
+        codes = (0, 1, 2, 4, 8, 16, 32, 63) if band < 2 else (0, 1)
+        assert fake_line.calls[1 + band] == [(band, c) for c in codes]
         # each band's deck is sized from its own top code, so a lower band runs a shorter deck
         assert 2 * delay(band, 63) < fake_line.periods[1 + band] < 2.3 * delay(band, 63) + 0.5 * NS
     windows = fake_line.windows()
@@ -114,8 +119,10 @@ def test_tops_read_long_only_lengthen_the_bit_decks(fake, monkeypatch):
     sizes = plain.periods[1:5]
     first = len(plain.calls)
 
-    def coarse(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line", max_step=8 * PS):
-        found = FakeLine.__call__(plain, header, netlist, workdir, vdd, points, period, longest, name, max_step)
+    def coarse(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line", max_step=8 * PS,
+               first_edge=linechar.FIRST_EDGE):
+        found = FakeLine.__call__(plain, header, netlist, workdir, vdd, points, period, longest, name, max_step,
+                                  first_edge)
         return {point: value + (8 * PS if max_step > 8 * PS else 0.0) for point, value in found.items()}
     monkeypatch.setattr(linefit.linechar, "line_delays", coarse)
     moved = fit()
@@ -143,8 +150,10 @@ def test_window_codes_replace_the_bit_runs(fake, monkeypatch):
     fake_line = fake(straight)
 
     # a short low pulse makes the line 4 ps faster, so band 1's code 32 must come from the 400 MHz run
-    def measured(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line", max_step=8 * PS):
-        found = FakeLine.__call__(fake_line, header, netlist, workdir, vdd, points, period, longest, name, max_step)
+    def measured(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line", max_step=8 * PS,
+                 first_edge=linechar.FIRST_EDGE):
+        found = FakeLine.__call__(fake_line, header, netlist, workdir, vdd, points, period, longest, name, max_step,
+                                  first_edge)
         return {point: value - (4 * PS if period < 5 * NS else 0.0) for point, value in found.items()}
     monkeypatch.setattr(linefit.linechar, "line_delays", measured)
 
@@ -187,6 +196,9 @@ def test_fit_carries_offsets_source_and_measured_points(fake):
     assert "tt_1v20_27C" in table["source"] and "schematic" in table["source"]
     params = params_from_dict(table)
     for band, code, delay in table["measured"]:
+        if band in params.unswept:
+            assert code in (0, 1)
+            continue
         assert master_delay(params, band, code) == pytest.approx(delay, abs=1e-18)
 
 
@@ -205,8 +217,15 @@ def test_bad_offsets_fail(fake, offsets, message):
 
 def test_dead_bit_fails(fake):
     straight = line(0.0)
-    fake(lambda band, code: straight(band, 0) if (band, code) == (2, 8) else straight(band, code))
-    with pytest.raises(LineFitError, match="band 2"):
+    fake(lambda band, code: straight(band, 0) if (band, code) == (1, 8) else straight(band, code))
+    with pytest.raises(LineFitError, match="band 1"):
+        fit()
+
+
+def test_dead_lsb_of_an_unswept_band_fails(fake):
+    straight = line(0.0)
+    fake(lambda band, code: straight(band, 0) if (band, code) == (3, 1) else straight(band, code))
+    with pytest.raises(LineFitError, match="band 3: the LSB"):
         fit()
 
 
@@ -303,7 +322,7 @@ def test_in_loop_moves_every_delay_and_takes_the_pin_offsets(fake):
     pins = dict(OFFSETS, off_pd_pin_s=-2 * PS, off_mon_pin_s=-4 * PS)
     moved = linefit.in_loop(table, -5 * PS, pins)
     before, after = params_from_dict(table), params_from_dict(moved)
-    for band, code in ((0, 0), (0, 40), (1, 31), (3, 63)):
+    for band, code in ((0, 0), (0, 40), (1, 31), (1, 63)):
         assert master_delay(after, band, code) == pytest.approx(master_delay(before, band, code) - 5 * PS, abs=1e-15)
     assert after.off_pd_s == -2 * PS and after.off_mon_s == -4 * PS
     # a longer threshold (pin offset below the line one) and a shorter line move the lock up, never down
@@ -324,3 +343,76 @@ def test_only_the_frequencies_asked_get_a_window(fake):
     fake_line = fake(line(0))
     linefit.fit_line("header.spice", "cells.spice", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
     assert sorted(fake_line.windows()) == [500]
+
+
+# bands above every lock
+def test_unswept_bands_keep_their_lsb_and_the_model_refuses_them(fake):
+    straight = line(0.0)
+    fake(straight)
+    table = fit()
+    assert table["bands"][2] == {"d0_s": straight(2, 0), "lsb_s": pytest.approx(LSB)}
+    assert "w_s" not in table["bands"][3] and "w_s" in table["bands"][1]
+    assert "Band 2 and 3 are read at codes 0 and 1 only" in table["description"]
+    # the element LSB still averages all four bands
+    assert table["element_lsb_s"] == pytest.approx(LSB / 8)
+    params = params_from_dict(table)
+    assert params.unswept == (2, 3)
+    with pytest.raises(UnsweptBand, match="band 2"):
+        master_delay(params, 2, 0)
+    assert master_delay(params, 1, 63) == pytest.approx(straight(1, 63))
+
+
+def test_uneven_lsbs_enter_the_element_lsb(fake):
+    straight = line(0.0)
+    fake(lambda band, code: straight(band, code) + (code * 4 * PS if band == 3 else 0.0))
+    assert fit()["element_lsb_s"] == pytest.approx((3 * LSB + LSB + 4 * PS) / 32)
+
+
+def test_a_top_inside_the_margin_sweeps_the_next_band(fake):
+    # band 1's top clears the 400 MHz threshold by 100 ps only, so band 2 is swept too
+    top = 2.5 * NS - OFFSETS["off_pd_s"] + 100 * PS
+    fake_line = fake(lambda band, code: D0[band] + (top - D0[1]) / 63 * code if band == 1 else line(0.0)(band, code))
+    table = fit()
+    assert [len(calls) for calls in fake_line.calls[1:5]] == [8, 8, 8, 2]
+    assert params_from_dict(table).unswept == (3,)
+
+
+def test_a_lock_in_an_unswept_band_sweeps_every_band(fake, monkeypatch):
+    # the coarse tops read 0.7 ns long in band 1, so it seems to hold 400 MHz, but its fine line tops out at
+    # 2.44 ns and the lock is in band 2
+    straight = line(0.0)
+    short = lambda band, code: straight(band, code) - {1: 0.7 * NS, 2: 0.36 * NS}.get(band, 0.0)
+    fake_line = fake(short)
+
+    def tops_long(header, netlist, workdir, vdd, points, period=10 * NS, longest=9 * NS, name="line", max_step=8 * PS,
+                  first_edge=linechar.FIRST_EDGE):
+        found = FakeLine.__call__(fake_line, header, netlist, workdir, vdd, points, period, longest, name, max_step,
+                                  first_edge)
+        return {point: value + (0.7 * NS if max_step > 8 * PS and point[0] == 1 else 0.0) for point, value in found.items()}
+    monkeypatch.setattr(linefit.linechar, "line_delays", tops_long)
+    table = fit()
+    assert [len(calls) for calls in fake_line.calls[1:7]] == [8, 8, 2, 2, 8, 8]
+    params = params_from_dict(table)
+    assert params.unswept == ()
+    assert lock_band(params, 2.5 * NS)[0] == 2
+
+
+def test_every_line_deck_of_the_fit_starts_early(fake):
+    fake_line = fake(line(0.0))
+    fit()
+    assert fake_line.first_edges == [linefit.FIRST_EDGE] * len(fake_line.calls)
+    assert linefit.FIRST_EDGE < linechar.FIRST_EDGE
+
+
+def test_describe_lists_every_figure(fake):
+    fake(line(0.0))
+    table = fit()
+    offsets = dict(OFFSETS, off_pd_pin_s=-2 * PS, off_mon_pin_s=-4 * PS, clk_to_q_s=200 * PS)
+    edges = {"ref_buf_s": 50 * PS, "master_line_s": 2 * NS}
+    lines = linefit.describe(table, offsets, edges)
+    assert lines[0] == ("# fit detector offsets: PD 3.000 (-2.000 at the pins), MON 1.000 (-4.000 at the pins), "
+                        "clock-to-q 200.000")
+    assert lines[2].startswith("# fit band 1: top 3140.000 (coarse step), d0 1880.000, bit weights 20.000 40.000")
+    assert lines[3].endswith("d0 2560.000, LSB 20.000, codes 0 and 1 only")
+    assert lines[-1] == "# fit edges: ref_buf 50.000, master_line 2000.000"
+    assert not any("=" in line for line in lines)
