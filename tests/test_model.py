@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import (LoopModel, best_replica_code, decode_replica_word, element_delay, encode_replica_word,
                    load_params, lock_band, lock_code, master_delay, replica_delay, settling_updates,
                    square)  # noqa: E402
+from model.loop import UnsweptBand  # noqa: E402
 from model.params import params_from_dict  # noqa: E402
 
 PS = 1e-12
@@ -314,6 +315,30 @@ def test_bad_weights_fail_clearly():
         params_from_dict(broken)
     broken["bands"][2]["w_s"] = [1e-12] * 5 + [-1e-12]
     with pytest.raises(ValueError, match="negative"):
+        params_from_dict(broken)
+
+
+def test_a_band_with_only_its_lsb_is_refused():
+    partial = table()
+    partial["bands"][3] = {"d0_s": 2.5 * NS, "lsb_s": 12 * PS}
+    params = params_from_dict(partial)
+    assert params.unswept == (3,)
+    assert params.w_s[3] == pytest.approx(tuple(12 * PS * 2 ** bit for bit in range(6)))
+    with pytest.raises(UnsweptBand, match="band 3"):
+        master_delay(params, 3, 5)
+    assert master_delay(params, 2, 1) == pytest.approx(2.01 * NS)
+    assert lock_band(params, 2.2 * NS) == (2, 20)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"d0_s": 2.5 * NS, "lsb_s": -1 * PS}, "lsb_s"),
+    ({"d0_s": 2.5 * NS, "lsb_s": "12 ps"}, "lsb_s"),
+    ({"d0_s": 2.5 * NS}, "w_s"),
+])
+def test_garbled_lsb_bands_fail(entry, message):
+    broken = table()
+    broken["bands"][1] = entry
+    with pytest.raises(ValueError, match=message):
         params_from_dict(broken)
 
 

@@ -132,6 +132,29 @@ def test_fit_resolution_matches_the_plain_bisection():
     assert (coarse_width + 2 * pdchar.COARSE_MARGIN) / 2 ** pdchar.FINE_STEPS < 0.7 * pdchar.RESOLUTION
 
 
+def test_fit_margin_and_steps_keep_the_resolution():
+    coarse_width = 2 * pdchar.BRACKET / 2 ** pdchar.COARSE_STEPS
+    assert (coarse_width + 2 * pdchar.FIT_COARSE_MARGIN) / 2 ** pdchar.FIT_FINE_STEPS < 0.7 * pdchar.RESOLUTION
+    text = "\n".join(pdchar.control_lines(Stimulus(PERIOD), VDD, ("pd",), pdchar.FIT_FINE_STEPS, coarse=7,
+                                           margin=pdchar.FIT_COARSE_MARGIN))
+    assert "while step <= 12" in text
+    widened = text[text.index("let lo_pd_0 = lo_pd_0"):text.index("alter @vfine[pwl] = fine_on")]
+    assert "- 5e-13" in widened and "+ 5e-13" in widened and "1.5e-12" not in widened
+
+
+def test_detector_offsets_use_the_fit_margin(monkeypatch):
+    asked = {}
+
+    def fake_measure(header, netlist, workdir, vdd, period, **options):
+        asked.update(options)
+        result = pdchar.DetectorResult(-2 * PS, -1 * PS, -0.5 * PS, 0.5 * PS, 180 * PS, 240 * PS)
+        return {"pd": result, "mon": result}
+    monkeypatch.setattr(pdchar, "measure", fake_measure)
+    offsets = pdchar.detector_offsets("h", "n", "work", VDD, PERIOD)
+    assert asked == {"steps": pdchar.FIT_FINE_STEPS, "coarse": pdchar.COARSE_STEPS, "margin": pdchar.FIT_COARSE_MARGIN}
+    assert offsets["off_pd_s"] == pytest.approx(-1.5 * PS) and offsets["clk_to_q_s"] == 240 * PS
+
+
 # stimulus
 
 def test_stimulus_puts_the_data_edge_lead_before_the_clock():

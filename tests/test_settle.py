@@ -33,6 +33,26 @@ def run(tmp_path, off_pd, off_mon, preset_code, **extra):
     return result["trace"], result["summary"]
 
 
+def test_unswept_band_gets_a_stand_in_and_refuses_a_run_that_enters_it(tmp_path):
+    params = linear_params()
+    params["bands"][3] = {"d0_s": 3.0e-9, "lsb_s": 16e-12}
+    table = settle.line_table(params)
+    assert table[3 * 64 + 5] == round((3.0e-9 + 5 * 16e-12) * 1e15)
+    settled = {"index": 4, "band": 0, "replica_band": 0, "applied_band": 0}
+    settle.check_bands([settled], (3,))
+    for key in ("band", "replica_band", "applied_band"):
+        with pytest.raises(SettleError, match="update 4 entered band 3"):
+            settle.check_bands([settled, dict(settled, **{key: 3})], (3,))
+
+
+def test_run_with_an_unswept_band_above_the_lock_still_locks(tmp_path):
+    params = linear_params()
+    params["bands"][3] = {"d0_s": 3.0e-9, "lsb_s": 16e-12}
+    delays = dict(EDGES, off_pd_s=0.0, off_mon_s=0.0)
+    summary = settle.settle_run(params, PERIOD, 0, 40, tmp_path / "run", delays)["summary"]
+    assert summary["locked"] and summary["band"] == 0
+
+
 # Known answers. The master dithers across the lowest code with D >= T - off_pd, and the replica keeps the
 # highest r with 1.2 ns + 2 ps * r <= T - off_mon. An offset of the wrong sign moves the master by five
 # codes and puts the replica outside its search window; element delays doubled never lock.
