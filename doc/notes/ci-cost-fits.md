@@ -3,8 +3,8 @@
 The model and loop benches each start with the same fit of the line: the detector offsets, the band
 tops, the single bits of each band, a window of codes around each lock and the edges deck. CI runs each
 bench at tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, so the fit runs six times. In the model bench the
-fit is nearly all of the run, since the model itself takes a few seconds. We cut the fit's CPU by about a
-quarter in the model bench and by a fifth in the fit of the loop bench. No code, band or replica word
+fit is nearly all of the run, since the model itself takes a few seconds. We cut the model bench's CPU
+by 18 to 32% over the three corners, and the fit's share of the loop bench by a quarter to a half. No code, band or replica word
 that a run chose has changed, and the lock time is the same at the three corners.
 
 ## What changed
@@ -29,11 +29,12 @@ sweeps every band. The band_switch_open fault takes that second path at every co
 band 1 tops out with band 0, and band 2 starts above the period), so under the fault every band is still
 swept, as before. The fault itself was not run.
 
-At 400 MHz the lock is in band 1 at tt and ff and in band 0 at ss, and at 500 MHz in band 0 at all
-three corners. The model bench therefore sweeps two bands at tt and ff and one at ss, and the loop bench
-one band everywhere. The pd, monitor, retime and line benches use pdchar and linechar with their defaults,
+At 400 MHz the lock is in band 1 at tt and ff and in band 0 at ss, and at 500 MHz in band 0 at tt and
+ss and in band 1 at ff. The model bench therefore sweeps two bands at tt and ff and one at ss, and the
+loop bench one band at tt and ss and two at ff. The pd, monitor, retime and line benches use pdchar and linechar with their defaults,
 which write the same decks as before. We compared the deck text of the pd, monitor and line decks
-with a script, byte for byte, and did not run those benches again.
+with a script, byte for byte. The line and pd benches at tt_1v20_27C (`--samples 0`, worktree fits) gave
+the same values.csv as the baseline run of the old tree. The monitor and retime benches were not run.
 
 ## CPU seconds
 
@@ -48,10 +49,13 @@ between 85 and 130 s at tt, so a single step can be off by 20%.
 | model, ss_1v14_125C | 376 s | 256 s |
 | model, ff_1v26_m40C | 282 s | 230 s |
 | loop, tt_1v20_27C | 916 s (fit 274 s) | 798 s (fit 211 s) |
-| loop, ss_1v14_125C | LOOP_SS_OLD | 722 s |
-| loop, ff_1v26_m40C | LOOP_FF_OLD | LOOP_FF_NEW |
+| loop, ss_1v14_125C | 1035 s (fit 319 s) | 722 s (fit 210 s) |
+| loop, ff_1v26_m40C | LOOP_FF_OLD (fit 420 s) | 1197 s (fit 218 s) |
 
-The old loop run at tt ran alone on a lighter load than the new one, so its fit share is the low side.
+A loop run's fit share is the sum of its decks' ngspice CPU. The rest of a loop run is the step run on
+transistors, which is the same deck before and after and took between 499 and 964 s, so the loop totals
+mostly show the load. The old loop runs at tt and ff did not run beside their new ones: tt ran alone on a
+lighter load, and ff ran later on a heavier one.
 
 Each deck's ngspice CPU in the model run at tt (side by side):
 
@@ -99,16 +103,19 @@ by 1.2 ps for a 0.007 ps move of those points. The last change to this fit saw 2
 same reason, so this delay carries a step pattern of about that size. The settling run uses it, and its
 codes did not change.
 
-The loop bench, before and after:
+The loop bench's fit reads the same line points and edges before and after at the three corners (to
+0.010 ps), and its offsets are those of the table above, since the detector deck runs at 500 MHz in both
+benches. The settling run's lock and replica-valid updates are the same too (14 and 28 at tt and ss,
+14 and 30 at ff).
 
 | | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| settling run: warm start, dither, r | band 0 code 33, 40/41, 321 | same | LOOP_SS_SETTLE | band 0 code 21, 28/29, 227 | LOOP_FF_SETTLE_OLD | LOOP_FF_SETTLE_NEW |
-| locked | 1 | 1 | | 1 | | |
-| replica_phase_error_ps | 0.762 | 0.762 | | 4.782 | | |
-| min_pulse_pct | 48.384 | 48.384 | | 45.736 | | |
-| power_mw | 3.783 | 3.783 | | 3.208 | | |
-| settle_error_pct | 0.00 | 0.00 | | 0.00 | | |
+| settling run: warm start, dither, r | band 0 code 33, 40/41, 321 | same | band 0 code 21, 28/29, 227 | same | band 1 code 10, 17/18, 136 | same |
+| locked | 1 | 1 | 1 | 1 | FF_LOCKED | 1 |
+| replica_phase_error_ps | 0.762 | 0.762 | 4.782 | 4.782 | FF_REP | 0.495 |
+| min_pulse_pct | 48.384 | 48.384 | 45.736 | 45.736 | FF_PULSE | 45.683 |
+| power_mw | 3.783 | 3.783 | 3.208 | 3.208 | FF_POWER | 4.825 |
+| settle_error_pct | 0.00 | 0.00 | 0.00 | 0.00 | FF_SETTLE | 0.00 |
 
 ## What we tried and left
 
