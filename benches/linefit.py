@@ -90,8 +90,9 @@ def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
     }
     unswept = [band for band in range(4) if band not in swept]
     if unswept:
-        table["description"] += (" Band " + " and ".join(str(band) for band in unswept) + (" is" if len(unswept) == 1 else " are")
-                                 + " read at codes 0 and 1 only, for the element LSB, because no lock lies there.")
+        verb = "is" if len(unswept) == 1 else "are"
+        table["description"] += (f" Band {' and '.join(str(band) for band in unswept)} {verb} read at codes 0 and 1 "
+                                 "only, for the element LSB, because no lock lies there.")
     table.update(offsets)
     return table
 

@@ -34,8 +34,8 @@ RESOLUTION = 0.1e-12
 COARSE_STEPS = 7
 COARSE_MARGIN = 1.5e-12
 FINE_STEPS = 6
-# The line fit widens by less: its fine decision points fell within 0.12 ps of the coarse bracket at the
-# three corners, and five fine runs then close 1.94 ps to 0.06 ps.
+# The line fit widens by less. Its fine decision points have come within 0.12 ps of the coarse bracket (ss),
+# and five fine runs then close 1.94 ps to 0.06 ps.
 FIT_COARSE_MARGIN = 0.5e-12
 FIT_FINE_STEPS = 5
 
