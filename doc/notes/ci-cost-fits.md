@@ -50,10 +50,10 @@ between 85 and 130 s at tt, so a single step can be off by 20%.
 | model, ff_1v26_m40C | 282 s | 230 s |
 | loop, tt_1v20_27C | 916 s (fit 274 s) | 798 s (fit 211 s) |
 | loop, ss_1v14_125C | 1035 s (fit 319 s) | 722 s (fit 210 s) |
-| loop, ff_1v26_m40C | LOOP_FF_OLD (fit 420 s) | 1197 s (fit 218 s) |
+| loop, ff_1v26_m40C | 1533 s (fit 420 s) | 1197 s (fit 218 s) |
 
 A loop run's fit share is the sum of its decks' ngspice CPU. The rest of a loop run is the step run on
-transistors, which is the same deck before and after and took between 499 and 964 s, so the loop totals
+transistors, which is the same deck before and after and took between 499 and 1095 s, so the loop totals
 mostly show the load. The old loop runs at tt and ff did not run beside their new ones: tt ran alone on a
 lighter load, and ff ran later on a heavier one.
 
@@ -111,11 +111,11 @@ benches. The settling run's lock and replica-valid updates are the same too (14 
 | | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | settling run: warm start, dither, r | band 0 code 33, 40/41, 321 | same | band 0 code 21, 28/29, 227 | same | band 1 code 10, 17/18, 136 | same |
-| locked | 1 | 1 | 1 | 1 | FF_LOCKED | 1 |
-| replica_phase_error_ps | 0.762 | 0.762 | 4.782 | 4.782 | FF_REP | 0.495 |
-| min_pulse_pct | 48.384 | 48.384 | 45.736 | 45.736 | FF_PULSE | 45.683 |
-| power_mw | 3.783 | 3.783 | 3.208 | 3.208 | FF_POWER | 4.825 |
-| settle_error_pct | 0.00 | 0.00 | 0.00 | 0.00 | FF_SETTLE | 0.00 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| replica_phase_error_ps | 0.762 | 0.762 | 4.782 | 4.782 | 0.495 | 0.495 |
+| min_pulse_pct | 48.384 | 48.384 | 45.736 | 45.736 | 45.683 | 45.683 |
+| power_mw | 3.783 | 3.783 | 3.208 | 3.208 | 4.825 | 4.825 |
+| settle_error_pct | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 ## What we tried and left
 
