@@ -2,10 +2,10 @@
 
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -100,10 +100,11 @@ def run_ngspice(folder, deck_text, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with log.open("w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
@@ -228,6 +229,11 @@ def two_run(env, params, offsets, edges):
           f"worst {figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
           f"{figures['master_decision_error_max_ps']:.2f} ps (offset {params['off_pd_s'] * 1e12:.2f} ps), "
           f"line LSB {line_lsb * 1e12:.2f} ps")
+    window_step = loopmeasure.time_steps(fast_time, decoded[-4].time)
+    run_step = loopmeasure.time_steps(fast_time, decoded[0].time)
+    print(f"# time step of the step run (ps, median and largest): {window_step[0] * 1e12:.1f} and "
+          f"{window_step[1] * 1e12:.1f} over the last four updates, {run_step[0] * 1e12:.1f} and "
+          f"{run_step[1] * 1e12:.1f} from the first update, where the narrowest pulse is sought")
     print(f"step_run_cpu_s = {seconds:.0f}")
 
 

@@ -71,6 +71,8 @@ def deck(header, netlist, root, library, period, stop, reset_until, tmax, fine_s
         f"xio {_bus('cmi', 6)} bmi0 bmi1 {_bus('di', 48)} {_bus('bdi', 16)} updi rstni",
         f"+ {_bus('cm', 6)} bm0 bm1 {_bus('d', 48)} {_bus('bd', 16)} upd rst_nb vddl 0 logic_io",
         "",
+        ".option klu",
+        "",
         "* step bound over the measured updates",
         *fine_steps(fine_start, fine_step),
         "",

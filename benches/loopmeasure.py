@@ -168,6 +168,18 @@ def narrowest_pulse(fast_time, fast, start, vdd):
     return min(widths)
 
 
+def time_steps(time, start):
+    """Median and largest simulator step from start on, in seconds, from the run's accepted time points."""
+    points = np.asarray(time, float)
+    points = points[points >= start]
+    if points.size < 3:
+        raise WaveError(f"{points.size} time points after {start:.4g} s are too few to judge the step")
+    steps = np.diff(points)
+    if np.any(steps <= 0):
+        raise WaveError("the time points repeat or run backwards")
+    return float(np.median(steps)), float(np.max(steps))
+
+
 def window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start, decision_offset=0.0):
     """Master and replica errors, power and narrowest pulse over the updates from start on.
 

@@ -243,3 +243,23 @@ def test_power_fails_when_no_supply_delivers():
     time, fast, updates, clock = synthetic_run(0, [0], current=1e-3, io_current=0.0)
     with pytest.raises(WaveError):
         loopmeasure.ip_power(time, fast, 0, VDD)
+
+
+def test_time_steps_read_median_and_largest_from_start_on():
+    # 10 ps steps to 1 ns, then 40 ps steps with one of 25 ps
+    time = np.concatenate([np.arange(0, 1e-9, 10e-12), 1e-9 + np.array([0, 40, 80, 105, 145, 185]) * 1e-12])
+    median, largest = loopmeasure.time_steps(time, 1e-9)
+    assert median == pytest.approx(40e-12)
+    assert largest == pytest.approx(40e-12)
+    median, largest = loopmeasure.time_steps(time, 0)
+    assert median == pytest.approx(10e-12)
+    assert largest == pytest.approx(40e-12)
+
+
+def test_time_steps_need_points_in_order():
+    with pytest.raises(WaveError):
+        loopmeasure.time_steps([0, 1e-12, 2e-12], 1.5e-12)
+    with pytest.raises(WaveError):
+        loopmeasure.time_steps([0, 2e-12, 1e-12, 3e-12], 0)
+    with pytest.raises(WaveError):
+        loopmeasure.time_steps([0, 1e-12, 1e-12, 3e-12], 0)
