@@ -31,7 +31,9 @@ LOOP_PERIOD = 2e-9
 WARM_OFFSET = 8
 STEP = 6
 UPDATE = 8 * LOOP_PERIOD
-RESET_UNTIL = 20e-9
+# Reset is released before clk_div8's first rise (near 14 ns at every corner). The divider runs free and the
+# logic's reset synchroniser counts its edges, so the updates begin one divider period sooner than at 20 ns.
+RESET_UNTIL = 4e-9
 SUBCIRCUITS = ("dly_elem", "bias_gen", "pin_dummy", "tap_buf", "ref_buf", "pd_msff", "tspc_div8", "refloss_det", "rep_retime", "logic_io")
 
 
@@ -118,10 +120,10 @@ def transistor_run(env, params, name, band, start, stop, override=None):
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     library = compile_logic(folder, band, start, override)
-    fine_start = stop - 5 * UPDATE
+    # T/100 over the whole run, since the narrowest pulse is sought from the first update on. At T/50 the
+    # lines' delays were off by up to 5 ps (trap at xtrtol 7), and ngspice cannot change tmax inside a run.
     text = loopdeck.deck(env["header"], env["netlist"], ROOT, library, LOOP_PERIOD, stop, reset_until=RESET_UNTIL,
-                         tmax=LOOP_PERIOD / 50, fine_start=fine_start, fine_step=LOOP_PERIOD / 200,
-                         slow_step=0.5e-9)
+                         tmax=LOOP_PERIOD / 100, slow_step=0.5e-9)
     seconds, _ = run_ngspice(folder, text, "loop")
     fast_names = [f"v({node})" for node in loopdeck.FAST_NODES] + [f"i({name})" for name in loopdeck.SUPPLIES]
     fast_time, fast = waves.read_wrdata(folder / "fast.dat", fast_names)

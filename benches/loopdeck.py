@@ -25,17 +25,8 @@ def _bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
-def fine_steps(start, step):
-    """A silent pulse train with a corner every `step` from `start` on: its corners are breakpoints."""
-    return [f"vfine fine 0 pulse(0 1u {start:.6e} {step:.3e} {step:.3e} 0 {2 * step:.3e})", "rfine fine 0 1meg"]
-
-
-def deck(header, netlist, root, library, period, stop, reset_until, tmax, fine_start, fine_step, slow_step):
-    """Deck text for one loop run; times in seconds, library is the logic built for d_cosim.
-
-    The step is at most tmax (T/50) through acquisition and at most fine_step (T/200) from fine_start on,
-    where the phase errors are measured.
-    """
+def deck(header, netlist, root, library, period, stop, reset_until, tmax, slow_step):
+    """Deck text for one loop run; times in seconds, library is the logic built for d_cosim."""
     root = Path(root)
     rise = 50e-12
     lines = [
@@ -72,9 +63,6 @@ def deck(header, netlist, root, library, period, stop, reset_until, tmax, fine_s
         f"+ {_bus('cm', 6)} bm0 bm1 {_bus('d', 48)} {_bus('bd', 16)} upd rst_nb vddl 0 logic_io",
         "",
         ".option klu",
-        "",
-        "* step bound over the measured updates",
-        *fine_steps(fine_start, fine_step),
         "",
         "* the logic: Verilator through d_cosim, 10 ps bridges",
         "aadc [clk_div8 rstni pd_q hc_q mon_q refloss] [dclk drst dpd dhc dmon drefloss] tologic",
