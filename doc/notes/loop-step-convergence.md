@@ -69,7 +69,8 @@ delay near -148.1 ps. The truncation tolerance does not help: at a 10 ps bound b
 the same delay, and at xtrtol 1 the larger steps that the error control allows read as short as the
 same steps under tmax. So the line's delay in this deck depends on the step size itself, and only a
 smaller bound brings it in. At T/100 the replica error still carries about 2 ps of step error at ss,
-at T/200 about 0.6 ps, and about T/400 is needed for 0.2 ps.
+at T/200 about 0.6 ps, and about T/400 is needed for 0.2 ps. The full runs at tt shrink more slowly
+(2.29, then 1.26 ps), so tt may need finer still.
 
 ## What the bench does now
 
