@@ -2,10 +2,10 @@
 
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -31,7 +31,9 @@ LOOP_PERIOD = 2e-9
 WARM_OFFSET = 8
 STEP = 6
 UPDATE = 8 * LOOP_PERIOD
-RESET_UNTIL = 20e-9
+# Reset is released before clk_div8's first rise (near 14 ns at every corner). The divider runs free and the
+# logic's reset synchroniser counts its edges, so the updates begin one divider period sooner than at 20 ns.
+RESET_UNTIL = 4e-9
 SUBCIRCUITS = ("dly_elem", "bias_gen", "pin_dummy", "tap_buf", "ref_buf", "pd_msff", "tspc_div8", "refloss_det", "rep_retime", "logic_io")
 
 
@@ -100,10 +102,11 @@ def run_ngspice(folder, deck_text, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with log.open("w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line]
@@ -117,10 +120,10 @@ def transistor_run(env, params, name, band, start, stop, override=None):
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     library = compile_logic(folder, band, start, override)
-    fine_start = stop - 5 * UPDATE
+    # T/100 over the whole run, since the narrowest pulse is sought from the first update on. At T/50 the
+    # lines' delays were off by up to 5 ps (trap at xtrtol 7), and ngspice cannot change tmax inside a run.
     text = loopdeck.deck(env["header"], env["netlist"], ROOT, library, LOOP_PERIOD, stop, reset_until=RESET_UNTIL,
-                         tmax=LOOP_PERIOD / 50, fine_start=fine_start, fine_step=LOOP_PERIOD / 200,
-                         slow_step=0.5e-9)
+                         tmax=LOOP_PERIOD / 100, slow_step=0.5e-9)
     seconds, _ = run_ngspice(folder, text, "loop")
     fast_names = [f"v({node})" for node in loopdeck.FAST_NODES] + [f"i({name})" for name in loopdeck.SUPPLIES]
     fast_time, fast = waves.read_wrdata(folder / "fast.dat", fast_names)
@@ -228,6 +231,11 @@ def two_run(env, params, offsets, edges):
           f"worst {figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
           f"{figures['master_decision_error_max_ps']:.2f} ps (offset {params['off_pd_s'] * 1e12:.2f} ps), "
           f"line LSB {line_lsb * 1e12:.2f} ps")
+    window_step = loopmeasure.time_steps(fast_time, decoded[-4].time)
+    run_step = loopmeasure.time_steps(fast_time, decoded[0].time)
+    print(f"# time step of the step run (ps, median and largest): {window_step[0] * 1e12:.1f} and "
+          f"{window_step[1] * 1e12:.1f} over the last four updates, {run_step[0] * 1e12:.1f} and "
+          f"{run_step[1] * 1e12:.1f} from the first update, where the narrowest pulse is sought")
     print(f"step_run_cpu_s = {seconds:.0f}")
 
 
