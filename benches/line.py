@@ -20,6 +20,8 @@ SUPPLY_STEP = 5e-3
 POWER_FREQUENCY = 500e6
 SWEEP_WORKERS = 3
 LONGEST_POINT = (BANDS - 1, CODES - 1)
+# The line rests at its operating point until the input's first edge, so an early edge drops only idle steps.
+FIRST_EDGE = 0.1e-9
 
 
 class FigureError(ValueError):
@@ -133,15 +135,10 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
     os.makedirs(work, exist_ok=True)
 
     def delays(supply, points, name, **options):
-        return linechar.line_delays(header, netlist, work, supply, points, name=name, **options)
+        return linechar.line_delays(header, netlist, work, supply, points, name=name, first_edge=FIRST_EDGE, **options)
 
-    # band ends, longest first
-    # The other seven points are run with room sized from the longest, which cuts the idle tail of every
-    # transient. A point that turns out longer loses its tap8 edge and the bench fails.
-    band_ends = delays(vdd, [LONGEST_POINT], "ends_top")
-    rest = [(band, code) for band in range(BANDS) for code in (0, CODES - 1) if (band, code) != LONGEST_POINT]
-    room = min(stop_room(_delay(band_ends, *LONGEST_POINT)), linechar.LONGEST)
-    band_ends.update(delays(vdd, rest, "ends", longest=room))
+    # band ends
+    band_ends = delays(vdd, [(band, code) for band in range(BANDS) for code in (0, CODES - 1)], "ends")
 
     # A line with a gap between two bands still gets its band figures, so the overlap row fails on its
     # number. The figures taken at a lock code are left out and their rows fail for want of them.
@@ -154,10 +151,11 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
     except OutOfReach as exc:
         sensitivity_point = None
         missing.append(f"supply sensitivity: {exc}")
+    lock_runs = []
     if sensitivity_point is not None:
-        options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, sensitivity_point[0], CODES - 1))}
-        low, high = (delays(supply, [sensitivity_point], f"supply{index}", **options)[sensitivity_point]
-                     for index, supply in enumerate(supplies))
+        room = stop_room(_delay(band_ends, sensitivity_point[0], CODES - 1))
+        lock_runs += [linechar.delay_run(*sensitivity_point, supply, SWEEP_PERIOD, room, FIRST_EDGE)
+                      for supply in supplies]
 
     # 64-code sweep, only for make line-sweep
     sweep_delays = {}
@@ -172,13 +170,20 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
                 sweep_delays.update(job.result())
     sweep_list = [sweep_delays[point] for point in sorted(sweep_delays)] if sweep else None
 
+    # power at the codes that lock 500 MHz, in one deck with the supply sensitivity's two runs
     try:
         power_point = lock_point(band_ends, sweep_list, 1 / POWER_FREQUENCY)
     except OutOfReach as exc:
         power_point = None
         missing.append(f"power: {exc}")
     if power_point is not None:
-        power_watts = linechar.line_power(header, netlist, work, vdd, *power_point, POWER_FREQUENCY)
+        lock_runs.append(linechar.power_run(*power_point, vdd, POWER_FREQUENCY, FIRST_EDGE))
+    if lock_runs:
+        results = linechar.run_points(header, netlist, work, lock_runs, "locks", first_edge=FIRST_EDGE)
+    if sensitivity_point is not None:
+        low, high = results[:2]
+    if power_point is not None:
+        power_watts = results[-1]
 
     overlaps = band_overlaps(band_ends)
     figures = {

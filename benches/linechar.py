@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tempfile
+from dataclasses import dataclass
 
 STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LINE = "circuits/dly_line.spice"
@@ -54,10 +55,36 @@ def _early_stop(half, stop, max_step):
     ]
 
 
+@dataclass(frozen=True)
+class Run:
+    """One transient of a line deck: the point, its supply, the input's period and the stop time.
+
+    A run with a power window measures the mean supply current over it and runs whole; any other run
+    pauses once tap8 has fallen and risen again. A run's own max_step overrides the deck's.
+    """
+
+    band: int
+    code: int
+    supply: float
+    period: float
+    stop: float
+    power_window: tuple = None
+    max_step: float = None
+
+
+def _pulse(supply, period, first_edge):
+    return f"0 {supply} {first_edge:g} {EDGE} {EDGE} {period / 2 - EDGE} {period}"
+
+
 def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max_step=MAX_STEP,
               first_edge=FIRST_EDGE):
-    half = vdd / 2
-    low = period / 2 - EDGE
+    runs = [Run(band, code, vdd, period, stop, power_window) for band, code in points]
+    return runs_deck_text(header, netlist, runs, max_step, first_edge)
+
+
+def runs_deck_text(header, netlist, runs, max_step=MAX_STEP, first_edge=FIRST_EDGE):
+    """Deck text for runs in order; the supplies and the input follow each run's supply and period."""
+    supply, period = runs[0].supply, runs[0].period
     code_ports = " ".join(f"c{i % 6}" for i in range(48))
     band_ports = " ".join(f"b{i % 2}" for i in range(16))
     taps = " ".join(f"tap{k}" for k in range(9))
@@ -71,12 +98,12 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max
         ".option method=trap noopiter",
         "",
         "* supplies",
-        f"vline vdd_line 0 {vdd}",
-        f"vlogic vdd_logic 0 {vdd}",
+        f"vline vdd_line 0 {supply}",
+        f"vlogic vdd_logic 0 {supply}",
         "",
         "* reference through 100 ohm into a kit inverter",
         "* The line input sits high, so the first rising edge follows one full low half period.",
-        f"vref ref_src 0 pulse(0 {vdd} {first_edge:g} {EDGE} {EDGE} {low} {period})",
+        f"vref ref_src 0 pulse({_pulse(supply, period, first_edge)})",
         "rref ref_src ref_in 100",
         "xdrive line_in ref_in vdd_logic 0 sg13g2_inv_2",
         "",
@@ -99,24 +126,31 @@ def deck_text(header, netlist, vdd, period, stop, points, power_window=None, max
         lines.append(f"xpins{k} tap{k} tap{k} tap{k} tap{k} vdd_line 0 pin_dummy")
         lines.append(f"cwire{k} tap{k} 0 {TAP_WIRE}")
     lines += ["", ".control", "set noaskquit"]
-    for index, (band, code) in enumerate(points):
-        lines.append(f"* point {index}, band {band} code {code}")
-        lines += _levels(vdd, band, code)
-        if power_window is None:
-            lines += _early_stop(half, stop, max_step)
+    for index, run in enumerate(runs):
+        half = run.supply / 2
+        lines.append(f"* point {index}, band {run.band} code {run.code}")
+        if run.supply != supply:
+            lines += [f"alter vline dc={run.supply}", f"alter vlogic dc={run.supply}"]
+        if (run.supply, run.period) != (supply, period):
+            lines.append(f"alter @vref[pulse] = [ {_pulse(run.supply, run.period, first_edge)} ]")
+        supply, period = run.supply, run.period
+        lines += _levels(run.supply, run.band, run.code)
+        step = run.max_step or max_step
+        if run.power_window is None:
+            lines += _early_stop(half, run.stop, step)
         else:
-            lines.append(f"tran {max_step / 2:g} {stop:g} 0 {max_step:g}")
+            lines.append(f"tran {step / 2:g} {run.stop:g} 0 {step:g}")
         names = []
         for tap in (0, 8):
             for edge in ("fall", "rise"):
                 name = f"t{tap}{edge}{index}"
                 lines.append(f"meas tran {name} when v(tap{tap})={half:g} {edge}=1")
                 # echo prints six digits, 0.1 ps past 10 ns, so the times go out from the input's rising edge
-                lines.append(f"let r{name} = {name} - {first_edge + period / 2:.12g}")
+                lines.append(f"let r{name} = {name} - {first_edge + run.period / 2:.12g}")
                 names.append(f"r{name}")
-        if power_window is not None:
+        if run.power_window is not None:
             names.append(f"iline{index}")
-            lines.append(f"meas tran {names[-1]} avg i(vline) from={power_window[0]:g} to={power_window[1]:g}")
+            lines.append(f"meas tran {names[-1]} avg i(vline) from={run.power_window[0]:g} to={run.power_window[1]:g}")
         lines.append(f"echo @point {index} " + " ".join(f"$&{name}" for name in names))
         lines.append("destroy all")
     lines += ["echo @done", "quit", ".endc", ".end"]
@@ -196,6 +230,46 @@ def rise_delay(values, period, point="?"):
     return delay
 
 
+def delay_run(band, code, vdd, period=PERIOD, longest=LONGEST, first_edge=FIRST_EDGE):
+    """A run that reads the rising delay at (band, code), with room for a delay up to longest."""
+    check_point(band, code)
+    return Run(band, code, vdd, period, first_edge + period / 2 + longest)
+
+
+def power_run(band, code, vdd, frequency=500e6, first_edge=FIRST_EDGE):
+    """A run that averages the supply current at (band, code) over two periods after three.
+
+    Its step is capped at T/100, which reads the mean current within 0.1% of an 8 ps cap.
+    """
+    check_point(band, code)
+    period = 1 / frequency
+    start = first_edge + 3 * period
+    end = start + 2 * period
+    return Run(band, code, vdd, period, end + EDGE, (start, end), period / 100)
+
+
+def run_points(header, netlist, workdir, runs, name, max_step=MAX_STEP, first_edge=FIRST_EDGE):
+    """One deck of runs; for each in order its tap0-to-tap8 rising delay in seconds, or for a power run
+    the line's supply power in watts."""
+    if not runs:
+        raise LineBenchError("no runs given")
+    stdout, log = run_deck(runs_deck_text(header, netlist, runs, max_step, first_edge), workdir, name)
+    results = []
+    for index, run in enumerate(runs):
+        if run.power_window is not None:
+            power = -point_values(stdout, index, 5, log)[4] * run.supply
+            if not power > 0:
+                raise LineBenchError(f"line supply power is not positive ({power:g} W, {log})")
+            results.append(power)
+            continue
+        values = point_values(stdout, index, 4, log)
+        try:
+            results.append(rise_delay(values, run.period, (run.band, run.code)))
+        except LineBenchError as exc:
+            raise LineBenchError(f"{exc} ({log})") from None
+    return results
+
+
 def line_delays(header, netlist, workdir, vdd, points, period=PERIOD, longest=LONGEST, name="line", max_step=MAX_STEP,
                 first_edge=FIRST_EDGE):
     """Return {(band, code): tap0-to-tap8 rising delay in seconds} for the master line at supply vdd.
@@ -206,30 +280,6 @@ def line_delays(header, netlist, workdir, vdd, points, period=PERIOD, longest=LO
     points = [tuple(point) for point in points]
     if not points:
         raise LineBenchError("no (band, code) points given")
-    for band, code in points:
-        check_point(band, code)
-    stop = first_edge + period / 2 + longest
-    text = deck_text(header, netlist, vdd, period, stop, points, max_step=max_step, first_edge=first_edge)
-    stdout, log = run_deck(text, workdir, name)
-    delays = {}
-    for index, point in enumerate(points):
-        values = point_values(stdout, index, 4, log)
-        try:
-            delays[point] = rise_delay(values, period, point)
-        except LineBenchError as exc:
-            raise LineBenchError(f"{exc} ({log})") from None
-    return delays
+    runs = [delay_run(band, code, vdd, period, longest, first_edge) for band, code in points]
+    return dict(zip(points, run_points(header, netlist, workdir, runs, name, max_step, first_edge)))
 
-
-def line_power(header, netlist, workdir, vdd, band, code, frequency=500e6, name="line_power"):
-    """Return the master line's supply power in watts at (band, code) with the reference at frequency."""
-    check_point(band, code)
-    period = 1 / frequency
-    start = FIRST_EDGE + 3 * period
-    end = start + 2 * period
-    text = deck_text(header, netlist, vdd, period, end + EDGE, [(band, code)], (start, end))
-    stdout, log = run_deck(text, workdir, name)
-    power = -point_values(stdout, 0, 5, log)[4] * vdd
-    if not power > 0:
-        raise LineBenchError(f"line supply power is not positive ({power:g} W, {log})")
-    return power

@@ -407,7 +407,7 @@ def test_garbled_sweep_mode_fails(value):
 # the run, with the simulator replaced by a known line
 
 class FakeLine:
-    """Stands in for linechar: delays of linear_line, with every call recorded."""
+    """Stands in for linechar's decks: delays of linear_line, with every deck recorded."""
 
     def __init__(self, delays, sensitivity=-1.5):
         self.delays = delays
@@ -415,14 +415,26 @@ class FakeLine:
         self.calls = []
         self.power_point = None
 
-    def line_delays(self, header, netlist, workdir, vdd, points, period=10e-9, longest=9e-9, name="line"):
-        self.calls.append({"name": name, "vdd": vdd, "points": list(points), "period": period, "longest": longest})
-        scale = (vdd / 1.2) ** self.sensitivity
-        return {point: self.delays[point] * scale for point in points}
+    def _delay(self, band, code, vdd):
+        return self.delays[(band, code)] * (vdd / 1.2) ** self.sensitivity
 
-    def line_power(self, header, netlist, workdir, vdd, band, code, frequency=500e6, name="line_power"):
-        self.power_point = (band, code)
-        return 1.0e-3
+    def line_delays(self, header, netlist, workdir, vdd, points, period=10e-9, longest=9e-9, name="line",
+                    first_edge=0.5e-9):
+        self.calls.append({"name": name, "vdd": vdd, "points": list(points), "period": period, "longest": longest,
+                           "first_edge": first_edge})
+        return {point: self._delay(*point, vdd) for point in points}
+
+    def run_points(self, header, netlist, workdir, runs, name, max_step=8e-12, first_edge=0.5e-9):
+        self.calls.append({"name": name, "runs": list(runs), "first_edge": first_edge,
+                           "points": [(run.band, run.code) for run in runs if run.power_window is None]})
+        results = []
+        for run in runs:
+            if run.power_window is None:
+                results.append(self._delay(run.band, run.code, run.supply))
+            else:
+                self.power_point = (run.band, run.code)
+                results.append(1.0e-3)
+        return results
 
 
 @pytest.fixture
@@ -431,7 +443,7 @@ def fake(monkeypatch):
     delays[(0, 0)] = 0.9e-9  # lowest point unlike any other, so a swapped end shows
     stand_in = FakeLine(delays)
     monkeypatch.setattr(line.linechar, "line_delays", stand_in.line_delays)
-    monkeypatch.setattr(line.linechar, "line_power", stand_in.line_power)
+    monkeypatch.setattr(line.linechar, "run_points", stand_in.run_points)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v20_27C")
     return stand_in
 
@@ -446,17 +458,27 @@ def test_run_without_sweep_takes_figures_from_the_band_ends(fake, tmp_path):
     assert figures["supply_sensitivity"] == pytest.approx(1.5, abs=2e-3)
     assert "dnl_lsb" not in figures
     measured = [point for call in fake.calls for point in call["points"]]
-    assert len(measured) == 8 + 2
+    assert len(measured) == 8 + 2 and fake.power_point is not None
     assert not any(call["name"].startswith("sweep") for call in fake.calls)
     assert (tmp_path / "line" / "line_table.txt").is_file()
 
 
-def test_run_sizes_the_ends_from_the_longest_point(fake, tmp_path):
+def test_run_reads_the_band_ends_in_one_deck_and_the_lock_codes_in_another(fake, tmp_path):
     line.run("h.spice", "n.spice", str(tmp_path), 1.2)
-    first, second = fake.calls[0], fake.calls[1]
-    assert first["points"] == [(3, 63)] and first["longest"] == pytest.approx(9e-9)
-    assert (3, 63) not in second["points"] and len(second["points"]) == 7
-    assert second["longest"] == pytest.approx(1.25 * fake.delays[(3, 63)] + 0.5e-9)
+    assert [call["name"] for call in fake.calls] == ["ends", "locks"]
+    ends, locks = fake.calls
+    assert sorted(ends["points"]) == [(band, code) for band in range(4) for code in (0, 63)]
+    assert ends["longest"] == pytest.approx(9e-9) and ends["period"] == pytest.approx(10e-9)
+    low, high, power = locks["runs"]
+    # 400 MHz locks in band 1 of linear_line, whose top is 2.76 ns
+    assert (low.band, low.code) == (high.band, high.code) == line.lock_point(fake.delays, None, 2.5e-9)
+    assert (low.supply, high.supply) == pytest.approx((1.195, 1.205))
+    assert low.period == high.period == pytest.approx(5e-9)
+    assert low.stop == pytest.approx(0.1e-9 + 2.5e-9 + 1.25 * fake.delays[(1, 63)] + 0.5e-9)
+    assert low.power_window is None and high.power_window is None
+    assert (power.band, power.code) == line.lock_point(fake.delays, None, 2e-9) and power.supply == 1.2
+    assert power.power_window == pytest.approx((0.1e-9 + 6e-9, 0.1e-9 + 10e-9))
+    assert all(call["first_edge"] == pytest.approx(0.1e-9) for call in fake.calls)
 
 
 def test_run_with_sweep_adds_dnl(fake, tmp_path):
@@ -471,13 +493,6 @@ def test_run_fails_when_a_band_does_not_grow(fake, tmp_path):
     fake.delays[(2, 63)] = fake.delays[(2, 0)]
     with pytest.raises(FigureError, match="band 2"):
         line.run("h.spice", "n.spice", str(tmp_path), 1.2)
-
-
-def test_run_never_gives_the_ends_more_room_than_the_first_deck(fake, tmp_path):
-    for code in range(64):
-        fake.delays[(3, code)] += 4e-9  # band 3 reaching 7.76 ns
-    line.run("h.spice", "n.spice", str(tmp_path), 1.2)
-    assert fake.calls[1]["longest"] == pytest.approx(9e-9)
 
 
 # a line with a gap between bands
@@ -507,7 +522,7 @@ def test_run_with_a_gap_gives_the_band_figures(fake, tmp_path):
     assert "supply_sensitivity" not in figures and "supply_sensitivity_signed" not in figures
     assert figures["power_mw"] == pytest.approx(1.0) and fake.power_point == (0, 50)
     assert len(missing) == 1 and "supply sensitivity" in missing[0] and "2.500 ns" in missing[0]
-    assert not any(call["name"].startswith("supply") for call in fake.calls)
+    assert fake.calls[-1]["name"] == "locks" and fake.calls[-1]["points"] == []
     assert "not measured, supply sensitivity" in (tmp_path / "line" / "line_table.txt").read_text()
 
 
@@ -542,7 +557,7 @@ def test_main_fails_on_a_failed_simulation_with_a_gap(fake, monkeypatch, tmp_pat
     def failing(*args, **kwargs):
         raise LineBenchError("ngspice exited with 1")
 
-    monkeypatch.setattr(line.linechar, "line_power", failing)
+    monkeypatch.setattr(line.linechar, "run_points", failing)
     path = tmp_path / "file.spice"
     path.write_text("*\n")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -556,3 +571,68 @@ def test_lock_point_out_of_reach_is_a_figure_error():
     with pytest.raises(line.OutOfReach):
         line.lock_point(gap_line(), None, 2.5e-9)
     assert issubclass(line.OutOfReach, FigureError)
+
+
+# decks of several runs
+
+def test_runs_deck_alters_supply_and_input_only_where_a_run_changes_them():
+    runs = [linechar.Run(1, 20, 1.195, 5e-9, 8e-9), linechar.Run(1, 20, 1.205, 5e-9, 8e-9),
+            linechar.Run(0, 42, 1.2, 2e-9, 10.15e-9, (6.1e-9, 10.1e-9))]
+    text = linechar.runs_deck_text("h.spice", "n.spice", runs, first_edge=0.1e-9)
+    assert "vline vdd_line 0 1.195" in text and "vref ref_src 0 pulse(0 1.195 1e-10 5e-11 5e-11 2.45e-09 5e-09)" in text
+    control = text.split(".control")[1].split("* point ")
+    assert "alter" not in control[1].split("alter vc0")[0]
+    assert "alter vline dc=1.205" in control[2] and "alter vlogic dc=1.205" in control[2]
+    assert "alter @vref[pulse] = [ 0 1.205 1e-10 5e-11 5e-11 2.45e-09 5e-09 ]" in control[2]
+    assert "stop when v(tap8) < 0.6025" in control[2] and "alter vc2 dc=1.205" in control[2]
+    assert "alter @vref[pulse] = [ 0 1.2 1e-10 5e-11 5e-11 9.5e-10 2e-09 ]" in control[3]
+    assert "stop when" not in control[3] and "tran 4e-12 1.015e-08 0 8e-12" in control[3]
+    assert "meas tran iline2 avg i(vline) from=6.1e-09 to=1.01e-08" in control[3]
+    # edge times go out from each run's own rising input edge
+    assert "let rt8rise1 = t8rise1 - 2.6e-09" in control[2] and "let rt8rise2 = t8rise2 - 1.1e-09" in control[3]
+
+
+def test_delay_and_power_runs_place_their_stops_and_window():
+    run = linechar.delay_run(2, 5, 1.2, 5e-9, 3e-9, 0.1e-9)
+    assert (run.band, run.code, run.supply, run.period) == (2, 5, 1.2, 5e-9)
+    assert run.stop == pytest.approx(5.6e-9) and run.power_window is None
+    power = linechar.power_run(0, 42, 1.14, 500e6, 0.1e-9)
+    assert power.power_window == pytest.approx((6.1e-9, 10.1e-9)) and power.stop == pytest.approx(10.15e-9)
+    assert power.max_step == pytest.approx(20e-12)
+    text = linechar.runs_deck_text("h.spice", "n.spice", [run, power], first_edge=0.1e-9)
+    assert "tran 4e-12 5.6e-09 0 8e-12" in text and "tran 1e-11 1.015e-08 0 2e-11" in text
+    with pytest.raises(LineBenchError):
+        linechar.delay_run(4, 0, 1.2)
+    with pytest.raises(LineBenchError):
+        linechar.power_run(0, 64, 1.2)
+
+
+def fake_deck(monkeypatch, stdout):
+    monkeypatch.setattr(linechar, "run_deck", lambda text, workdir, name: (stdout, "the log"))
+
+
+RUNS = [linechar.Run(1, 20, 1.195, 5e-9, 8e-9), linechar.Run(0, 42, 1.2, 2e-9, 10.15e-9, (6.1e-9, 10.1e-9))]
+
+
+def test_run_points_reads_delays_and_power_in_run_order(monkeypatch):
+    fake_deck(monkeypatch, "@point 0 -2.4e-9 0.2e-9 0.3e-9 2.7e-9\n@point 1 -0.9e-9 0.2e-9 1.1e-9 2.2e-9 -2e-3\n@done\n")
+    delay, power = linechar.run_points("h", "n", "/tmp", RUNS, "locks")
+    assert delay == pytest.approx(2.5e-9) and power == pytest.approx(2.4e-3)
+
+
+@pytest.mark.parametrize("stdout", [
+    "@point 0 -2.4e-9 0.2e-9 0.3e-9 2.7e-9\n@point 1 -0.9e-9 0.2e-9 1.1e-9 2.2e-9 2e-3\n",  # power from the line
+    "@point 0 -2.4e-9 0.2e-9 0.3e-9 2.7e-9\n@point 1 -0.9e-9 0.2e-9 1.1e-9 2.2e-9\n",  # no current
+    "@point 0 -2.4e-9 0.2e-9 0.3e-9 2.7e-9\n",  # power run missing
+    "@point 0 -2.4e-9 0.2e-9 0.3e-9 failed\n@point 1 -0.9e-9 0.2e-9 1.1e-9 2.2e-9 -2e-3\n",  # failed measure
+    "@point 0 -2.4e-9 0.2e-9 2.8e-9 2.7e-9\n@point 1 -0.9e-9 0.2e-9 1.1e-9 2.2e-9 -2e-3\n",  # tap8 edges swapped
+])
+def test_run_points_refuses_a_bad_run(monkeypatch, stdout):
+    fake_deck(monkeypatch, stdout)
+    with pytest.raises(LineBenchError):
+        linechar.run_points("h", "n", "/tmp", RUNS, "locks")
+
+
+def test_run_points_needs_runs():
+    with pytest.raises(LineBenchError, match="no runs"):
+        linechar.run_points("h", "n", "/tmp", [], "locks")
