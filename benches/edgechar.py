@@ -56,7 +56,9 @@ def deck_text(header, netlist, vdd, period, band=0, code=0):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "circuits/dly_line.spice"}"',
-        ".option method=trap",
+        # Newton and dynamic gmin stepping took 1450 to 1850 iterations to the operating point here, source
+        # stepping some 150, and both land within 0.2 mV of each other.
+        ".option method=trap noopiter gminsteps=0",
         "",
         f"vdd vdd 0 {vdd}",
         *[f"vc{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6)],

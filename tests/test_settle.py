@@ -230,6 +230,12 @@ def test_edge_deck_sets_the_code_of_both_lines():
         edgechar.deck_text("h.spice", "c.spice", 1.2, PERIOD, band=4, code=0)
 
 
+def test_edge_deck_goes_to_source_stepping_at_once():
+    options = [line for line in edgechar.deck_text("h.spice", "c.spice", 1.2, PERIOD).splitlines()
+               if line.startswith(".option")]
+    assert options == [".option method=trap noopiter gminsteps=0"]
+
+
 def test_edge_deck_drives_ref_buf_through_100_ohm():
     text = edgechar.deck_text("h.spice", "c.spice", 1.2, PERIOD)
     assert "rref refsrc ref_in 100" in text
