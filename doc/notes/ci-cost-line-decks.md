@@ -15,7 +15,7 @@ pd bench's decks changed (their deck text was compared with a script, byte for b
 | line | The eight band ends run in one deck, so the deck is loaded and expanded once. With the pause after tap8 rises, the room that the longest point used to size for the other seven saved nothing more. |
 | line | The two supply-sensitivity runs and the power run share a second deck. Between runs the deck alters the supplies and the input pulse (`alter @vref[pulse]`), and each run keeps its own threshold, period and stop. |
 | line | The input's first edge is at 0.1 ns instead of 0.5 ns, as in the fit. The line sits at its operating point until then. |
-| line | The power run caps its step at T/100 (20 ps) instead of 8 ps. It averages the supply current over two periods, and the mean moved by 0.05 to 0.13%. |
+| line | The power run caps its step at T/100 (20 ps) instead of 8 ps. It averages the supply current over two periods, and the mean moved by 0.13% at most. |
 | monitor | Eight coarse runs and a 0.75 ps margin instead of seven and 1.5 ps, then five fine runs instead of six. The last bracket is 0.0615 ps wide either way. |
 | edges deck (model and loop benches) | `noopiter gminsteps=0`: source stepping from the start, in place of Newton and dynamic gmin stepping. |
 
@@ -37,8 +37,8 @@ pair run at the same time. The machine was loaded by other runs, so the old line
 | line, ff_1v26_m40C | 206.2 | 180.1 | 80fd820 |
 | monitor, ss_1v14_125C, 3 samples | 86.0 | 84.3 | 80fd820 |
 
-A copy of the tt, 27 C power run took 11.7 s at
-8 ps and 6.1 s at 20 ps side by side. Per deck (sum over the three temperatures):
+A copy of the tt, 27 C power run took 11.7 s at 8 ps and 6.1 s at 20 ps side by side. Per deck (sum
+over the three temperatures):
 
 | Deck | tt old | tt new | ss old | ss new | ff old | ff new |
 |---|---|---|---|---|---|---|
