@@ -471,10 +471,12 @@ stays on the open list. R5-8 to R5-13 come with the work on rep_valid and the mo
      - band_switch_open is caught by lock_time alone, with band 2's floor about 1.2 codes above the
        period at ff, so a 1% change of the line could leave the fault uncaught.
      - a planted fault caught by a hair
-     - Not built yet. A second fault entry for the same patch, aimed at the line bench's band
-       coverage, comes with the work on rep_valid and the monitor in CI.
-     - The fault band_switch_open on lock_time, caught at two of three corners in the CI run of
-       commit 376d83e (worst 40.455 us at tt against 12, 1.395 us at the corner that missed it).
+     - The fault is aimed at the line bench's band_overlap row in place of lock_time. The line bench
+       prints its band figures when no band reaches a lock frequency, and leaves out only the figures
+       taken there. Under the patch the least overlap reads -40 to -43 % against at least 10 % at all
+       nine points (doc/notes/ci-cost-line-and-faults.md). The model bench's reruns under the fault
+       are gone with it.
+     - The fault band_switch_open on band_overlap, caught in the clean-clone CI run of commit fe144a8.
 
 The logic's flow found that pd_q, hc_q and mon_q reached the next-state logic 0.5 ns before the
 clock edge at ss, so the logic now samples them on clk_div8's falling edge and gates the clocks of its
@@ -482,3 +484,103 @@ idle registers (doc/notes/flow-detector-inputs.md, doc/notes/logic-clock-gating.
 the logic meets the analog side, and neither has had a review of its own yet. The loop bench ran on
 the changed logic at every corner in the CI run of commit 979bf06 and locked with the same dither and
 replica codes as before.
+
+Review of the specification built
+---------------------------------
+
+A reading of the built specification at commit 2da66e8 found R6-1 to R6-11. R6-1, R6-7, R6-8 and
+R6-11 are fixed or measured with the work on CI's cost. The others belong to the work on rep_valid and
+the monitor on transistors in CI (R6-2, R6-5, R6-6), the work on the model and the detectors on the
+IP's own taps (R6-4, R6-9, R6-10) and the work on power room for the line's ends (R6-3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - mon_offset_sigma read MON's offset against the line (3.686 ps at ss), of which the two tap
+       buffers' skew is most. MON compares the buffered taps rt8 and rt0, on which the replica error
+       is also measured, so that skew is common to both and the offset at MON's pins sets the replica
+       error over mismatch.
+     - a row judges the wrong quantity
+     - mon_offset_sigma judges offset_mon_pin_ps (limit 3.2 ps, unchanged). The offset against the
+       line stays printed. The replica error over mismatch in the README and the datasheet takes the
+       pin sigma and names both runs, and the datasheet says that an end bin carries the spacing
+       error and the placement error. The open list's tap_buf remedy is gone.
+     - ``monitor`` bench, row mon_offset_sigma (2.207 ps at ss in the clean-clone CI run of commit fe144a8); the README's over-mismatch figure.
+   * - R6-2
+     - No run on the present tree has MON choosing r on transistors, so a miswired monitor passes CI.
+     - CI cannot fail on a miswired monitor
+     - Not built yet: the step run with OVERRIDE released and a fault that swaps MON's pins come with
+       the work on rep_valid and the monitor on transistors in CI, and the whole-loop runs on the tree
+       that lands with the work on the model and the detectors.
+     - Not covered yet.
+   * - R6-3
+     - The master's unused taps drive full pin sets that no detector reads, and the logic's power
+       is taken in a different state from the loop's.
+     - power margin
+     - Not built yet: comes with the work on power room for the line's ends.
+     - Not covered yet.
+   * - R6-4
+     - The pd and monitor decks drive tap0's buffer through a kit buffer, where the IP drives it from
+       ref_buf's branch.
+     - the detector benches' tap0 is not the IP's
+     - Not built yet: comes with the work on the model and the detectors on the IP's own taps. The
+       monitor's row now reads the pin offset, which does not carry that skew.
+     - Not covered yet.
+   * - R6-5
+     - rep_valid stays high on wrong bins after a period step or a drift inside one master code.
+     - rep_valid still high on wrong bins
+     - Not built yet: comes with the work on rep_valid and the monitor on transistors in CI.
+     - Not covered yet.
+   * - R6-6
+     - No planted fault covers the analog top's wiring between blocks, and the replica benches copy
+       the pin sets in Python.
+     - the planted faults leave the analog top's wiring uncovered
+     - Not built yet: the fault of R6-2 comes with the work on rep_valid and the monitor on
+       transistors in CI.
+     - Not covered yet.
+   * - R6-7
+     - CI took 107.5 minutes of wall time and 658.5 CPU-minutes on an 8-core Intel Xeon at 2.0 GHz
+       (commit badb74a), and 48.2 and 295 on an 8-core AMD EPYC (commit 2da66e8).
+     - CI at the edge of its landing limit
+     - The replica benches take a stub of the master's input end in place of the whole master line
+       (taps, ripple, jitter), the line fit reads the bands above every lock at two codes, the short
+       benches cap their steps where their figures allow, the band-switch fault reruns the line
+       bench in place of the model bench, and the loop's step run and coupling decks use KLU
+       (doc/notes/ci-cost.md).
+     - The README's CI time: 31.4 minutes and 226.3 CPU-minutes in the clean-clone CI run of commit
+       fe144a8 on an 8-core AMD EPYC, more than the half that was aimed at, so ci-time stays open.
+   * - R6-8
+     - The lock transient and jitter plots and the whole-loop table were older than the tree, and an
+       open-list row spoke of runs made by a role.
+     - plots and tables older than the tree
+     - The lock transient and jitter plots are remade from the CI run named in their captions, and
+       every open-list row names its run. The whole-loop table waits for the runs of R6-2.
+     - The README's plots, from the clean-clone CI run of commit fe144a8.
+   * - R6-9
+     - A hold that ends a replica search gets no follow-up check.
+     - wrong bins with rep_valid high after a search
+     - Not built yet: comes with the work on the model and the detectors on the IP's own taps.
+     - Not covered yet.
+   * - R6-10
+     - The model's line fit sums single-bit weights where band 0 is not additive, and the DNL sweep
+       runs band 1 only.
+     - the model and the DNL budget leave band 0's carries out
+     - Not built yet: comes with the work on the model and the detectors on the IP's own taps.
+     - Not covered yet.
+   * - R6-11
+     - The step run's measured updates run at a median step of about 33 ps, and no run showed how
+       far the replica error and the narrowest pulse move with a finer step.
+     - a figure measured coarser than stated
+     - Runs of the step deck at each corner with only tmax changed: from T/50 to T/100 the replica
+       error moved by 2.29 ps at tt and 4.88 ps at ss, and from T/100 to T/200 by 1.26 and 1.97 ps,
+       while the narrowest pulse and the power settled at T/100. The bench now bounds the whole run at
+       T/100 and takes its cost, and the replica error, still short of 0.2 ps, is listed
+       (loop-step-convergence).
+     - doc/notes/loop-step-convergence.md.

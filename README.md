@@ -40,7 +40,7 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
 a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit badb74a, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
+of commit fe144a8, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
 user of the IP.
 
 | Figure | Limit | tt | ss | ff | Bench |
@@ -52,44 +52,52 @@ user of the IP.
 | Supply sensitivity at the 400 MHz codes, worst temperature (%/%) | at most 1.2 | 0.358 | 0.844 | 0.086 | line |
 | Element delay, band 0 code 0, worst temperature (ps) | at most 208 | 132.1 | 164.2 | 103.4 | element (dly_elem.toml) |
 | bias_gen saturation margin, both lines' mirrors, least over temperature (mV) | at least 0 | 284.5 | 151.3 | 408.4 | bias |
-| bias_gen start-up, all four outputs, 100 ns supply ramp, worst temperature (ns) | at most 500 | 235.4 | 294.0 | 192.8 | bias |
+| bias_gen start-up, all four outputs, 100 ns supply ramp, worst temperature (ns) | at most 500 | 235.1 | 293.6 | 192.5 | bias |
 | Starving current's supply sensitivity, worst temperature (%/%) | at most 0.3 | 0.1217 | 0.1359 | 0.1145 | bias |
 | Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error (ps), step run at the settling run's r | at most 15 | 0.762 | 4.782 | 0.495 | loop |
-| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 48.38 | 45.74 | 45.68 | loop |
-| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.783 | 3.208 | 4.825 | loop |
+| Replica static phase error (ps), step run at the settling run's r | at most 15 | 1.515 | 0.075 | 0.468 | loop |
+| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 49.00 | 45.94 | 45.83 | loop |
+| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.771 | 3.203 | 4.816 | loop |
 | Logic power, routed netlist, 500 MHz lock run, typical Liberty (mW) | at most 5 with the loop | 1.051 | | | flow |
-| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.834 | | | signoff |
+| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.822 | | | signoff |
 | Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
 | Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 1.995 | 1.355 | 2.495 | model |
-| Reference loss flagged (ns), worst temperature | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
+| Reference loss flagged (ns), worst temperature | at most 20 | 7.762 | 10.89 | 5.378 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
-| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 259.4 | 366.6 | 192.4 | retime |
-| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 313.9 | 219.1 | 314.7 | retime |
+| Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 261.3 | 367.4 | 190.9 | retime |
+| Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 312.6 | 218.1 | 319.2 | retime |
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
-| PD offset against the line (ps) | within 5 | -2.634 | -3.549 | -1.932 | pd |
-| PD offset at its pins (ps) | within 3 | -1.264 | -1.567 | -0.934 | pd |
+| PD offset against the line (ps) | within 5 | -2.658 | -3.562 | -1.942 | pd |
+| PD offset at its pins (ps) | within 3 | -1.290 | -1.584 | -0.933 | pd |
 | pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 593.5 | 430.4 | 696.9 | pd |
 | Random jitter added at the replica's last tap, estimate (ps rms) | at most 2 | | 1.366 | | jitter |
-| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.266 | 3.151 | 4.090 | taps |
-| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.27 | 23.86 | 10.02 | ripple |
+| Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.966 | 4.344 | 4.979 | taps |
+| Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.21 | 23.85 | 10.01 | ripple |
 | Held replica's tap8 move between the master's two dither codes, 400 MHz (ps) | at most 0.1 (project) | 0.0080 | 0.0231 | 0.0264 | coupling |
 | Held replica within 0.5 ps of its final delay, from the reference's start (ns) | at most 266 (project) | 106.9 | 114.4 | 84.4 | coupling |
-| Bins 1 and 8 against the mean of bins 2 to 7, worse of the two, no mismatch (%) | within 0.5 (project) | 2.685 | 1.346 | 3.175 | taps |
-| MON's offset against the line, sigma of 30 mismatch samples (ps) | at most 3.2 (project) | | 3.686 | | monitor |
-| Replica error over mismatch: step-run error plus three sigma of MON's offset and quantisation (ps) | at most 15 | | 16.22 | | loop, monitor |
+| Bins 1 and 8 against the mean of bins 2 to 7, worse of the two, no mismatch (%) | within 0.5 (project) | 2.684 | 1.352 | 3.173 | taps |
+| MON's offset at its pins, sigma of 30 mismatch samples (ps) | at most 3.2 (project) | | 2.207 | | monitor |
+| MON's offset against the line, sigma of the same samples (ps) | printed | | 3.688 | | monitor |
+| Replica error over mismatch: step-run error plus three sigma of MON's pin offset and quantisation (ps) | at most 15 | | 7.32 | | loop, monitor |
 | Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.074 | 0.075 | 0.066 | make line-sweep |
 | Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
 | Routed logic: setup slack slow, fast; hold slack slow, fast (ns) | at least 0 | 0, 0; 0.081, 0.032 | | | flow |
 | Routed logic: derate (%), route and antenna violations, unknown outputs after reset | 5, 0, 0 | 5, 0, 0 | | | flow |
 
-The end-bin and monitor rows are the project's own and are missed, so both stand in signoff/pending
-with their attempts: bin 1 is still driven by ref_buf's branch, because an element 0 before it took the
-power over its goal, and the monitor's spread is now set by its two tap buffers. The replica error over
-mismatch is the step run's replica error at ss plus three times the root sum of squares of MON's
-offset sigma and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
-line-sweep, over the square root of 12). MON's sigma is measured at ss only. With the full run's
--2.11 ps in place of the two-run figure it would be 13.6 ps.
+The end-bin row is the project's own and is missed, so it stands in signoff/pending with its
+attempts: bin 1 is still driven by ref_buf's branch, because an element 0 before it took the power over
+its goal. The monitor's row judges MON's offset at its pins. MON compares the buffered taps rt8 and
+rt0, and the replica error is measured on the same taps, so the skew of those two tap buffers is common
+to MON's decision and to the error, and it lands in bins 1 and 8, which the taps bench counts. The
+offset against the line, which carries that skew, is printed beside it.
+
+The replica error over mismatch is the step run's replica error at ss (0.075 ps, loop bench) plus three
+times the root sum of squares of MON's pin-offset sigma (2.207 ps, monitor bench, both in the CI run of
+commit fe144a8) and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
+line-sweep on commit e7b95e9, over the square root of 12): 7.32 ps. The step run's error still moves
+with its time step (signoff/pending, loop-step-convergence). With the -2.07 ps of a step run at T/200 at
+ss in its place it is 9.32 ps, and with the -2.79 ps of the same run at tt it would be 10.0 ps. MON's
+sigma is measured at ss only.
 
 The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The DNL row comes
 from `make line-sweep` on commit e7b95e9 with the rail straps drawn (doc/results/sweeps.md), outside CI;
@@ -186,7 +194,8 @@ deck, and the buffer and divider delays from a deck of the analog top. It starts
 500 MHz lock and runs until the replica code has been chosen and held four updates. The step run then
 builds the analog top on transistors with the logic as a Verilator d_cosim instance, starts six codes
 below the settling run's lock code with the replica placed at the settling run's r (through the
-OVERRIDE register), and runs 16 updates (about 140 reference cycles). It must show eight line edges in
+OVERRIDE register), and runs 16 updates (130 reference cycles) with its time step bounded at T/100.
+It must show eight line edges in
 every update, a climb of one code an update from below, the settling of the step, and a master that
 dithers over two adjacent codes whose edges bracket the PD's decision point to within an element LSB
 and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T cannot pass
@@ -194,16 +203,19 @@ and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T
 
 | Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
 |---|---|---|---|---|
-| tt_1v20_27C | 40/41, 321 | 40/41, 5 updates (5) | 0.76, -1.10 | 1220 |
-| ss_1v14_125C | 28/29, 227 | 28/29, 5 updates (5) | 4.78, -0.21 | 1008 |
-| ff_1v26_m40C | 17/18 (band 1), 136 | 17/18, 5 updates (5) | -0.49, -0.32 | 1439 |
+| tt_1v20_27C | 40/41, 321 | 40/41, 5 updates (5) | -1.51, -1.10 | 709 |
+| ss_1v14_125C | 28/29, 227 | 28/29, 5 updates (5) | -0.08, -0.21 | 642 |
+| ff_1v26_m40C | 17/18 (band 1), 136 | 17/18, 5 updates (5) | -0.47, -0.32 | 731 |
 
-The table is the CI run of commit badb74a. The step runs' CPU is that of this machine (Intel Xeon at
-2.0 GHz, with every bench of the run sharing its eight cores). At ss the gap between the model and the
-transistors is still there (4.78 against -0.21 ps), with element 9, the rails and the larger monitor
-(signoff/pending, model-codes).
+The table is the clean-clone CI run of commit fe144a8. The step runs' CPU is ngspice's own on this
+machine (AMD EPYC, eight cores shared by every bench of the run). Up to commit 2da66e8 the step run's
+time step was bounded at T/50, and the fine window meant for its last updates set no breakpoints. Its
+replica error then carried up to 5 ps of step error: 4.78 ps at ss at T/50, -0.10 ps at T/100 and
+-2.07 ps at T/200, on the same deck (doc/notes/loop-step-convergence.md). Most of the gap at ss between
+the model and the transistors (4.78 against -0.21 ps) was that error. The error has not converged at
+T/100 either, so the bench's bound is listed with its figures (signoff/pending, loop-step-convergence).
 
-![Lock transient at tt_1v20_27C, loop bench in the CI run of commit 376d83e, before the line's ends and rails](doc/img/lock_transient.png)
+![Lock transient at tt_1v20_27C, loop bench in the clean-clone CI run of commit fe144a8](doc/img/lock_transient.png)
 
 ### The whole loop on transistors
 
@@ -263,16 +275,17 @@ drivers). The reference source's own power is outside the IP.
 
 | Part | Power (mW) | Run |
 |---|---|---|
-| Loop run, vdd | 3.781 | loop bench, step run, tt_1v20_27C |
-| Loop run, vddl | 0.002 | loop bench, step run, tt_1v20_27C |
+| Loop run, vdd | 3.770 | loop bench, step run, tt_1v20_27C |
+| Loop run, vddl | 0.001 | loop bench, step run, tt_1v20_27C |
 | Logic, routed netlist | 1.051 | flow bench |
-| Total (goal power_total_mw) | 4.834 | signoff's goal, limit 5 |
+| Total (goal power_total_mw) | 4.822 | signoff's goal, limit 5 |
 
-The figures are from the CI run of commit badb74a. Element 9 on each line and the monitor's wider
+The figures are from the clean-clone CI run of commit fe144a8, whose step run is bounded at T/100
+(3.783 mW at T/50 in the CI run of commit badb74a). Element 9 on each line and the monitor's wider
 inputs on every tap's pin set added 0.34 mW to the loop at tt (3.448 mW in the CI run of commit
 376d83e). An element 0 before element 1 as well took the loop to 4.077 mW and the total to about
 5.13 mW in a loop bench run at tt, so it was taken out (doc/notes/line-ends.md). At ff the loop draws
-4.825 mW; the specification sets power at tt only.
+4.816 mW; the specification sets power at tt only.
 
 ### Random jitter
 
@@ -289,7 +302,7 @@ gives the reason and the figures for other bands).
 
 | Figure, ss_1v14_125C (estimate) | Value |
 |---|---|
-| Random jitter at tap8, worse edge (falling), ps rms | 1.366 (limit 2) |
+| Random jitter at tap8, worse edge (falling), ps rms | 1.3659 (limit 2) |
 | Rising edge, ps rms | 1.091 |
 | Thermal / flicker part of the falling edge, ps rms | 1.147 / 0.742 |
 | From 1 MHz / with a decade more below 1 kHz, ps rms | 1.196 / 1.410 |
@@ -298,8 +311,10 @@ gives the reason and the figures for other bands).
 | tap8 against vbn_r (rising edge), against vbp_r (falling edge), ps/mV | -4.31, 6.01 |
 | vbn_r and vbp_r noise from 1 kHz, uV rms | 161.2, 180.3 |
 
-The figures are from the jitter bench in the CI run of commit badb74a (replica held at r = 230, 1001 s
-of ngspice CPU). The bias-noise deck still loads each pair with eight elements and leaves out element
+The figures are from the jitter bench in the clean-clone CI run of commit fe144a8 (replica held at
+r = 230, 212 s of CPU). Its transient and node-noise decks hold a stub of the master line's input end
+(elements 1 and 2, tap buffers 0 to 2 and tap0's pin set) after the replica in place of the whole
+master line, which moved the estimate by 0.0002 ps (doc/notes/ci-cost-replica-benches.md). The bias-noise deck still loads each pair with eight elements and leaves out element
 9, which sits behind its own low-pass. With one shared pair the estimate was 1.481 ps (CI run of commit 979bf06); the
 replica pair now carries eight elements' kicks and a larger vbp capacitor.
 The falling edge follows vbp_r. The monitor flip-flop on tap8 is stood
@@ -311,18 +326,22 @@ edge by up to 0.7 ps from cycle to cycle, which is deterministic and would swamp
 
 ### CI time
 
-`.ci/run` on a clean clone of commit badb74a, beside the project's shared folder, with an empty HOME,
-on this 8-core machine (Intel Xeon at 2.0 GHz) with nothing else running: 107 min 29 s of wall time and 658 min 31 s of user time, exit 0. In it
-signoff/dabtap.toml's main pass ended OPEN on the two listed misses (end_bins and mon_offset_sigma),
-with 40 of 42 rows met and the goal power_total_mw met at 4.834 mW. The three faults were caught (1255 s after the main pass), and signoff/dly_elem.toml ended in SIGNOFF OPEN on its one listed row. Both times are over the
-budgets of 45 minutes and 150 CPU-minutes (signoff/pending, ci-time).
+`.ci/run` on a clean clone of commit fe144a8, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (AMD EPYC) with nothing else running: 31 min 21 s of wall time and 226 min 19 s
+of CPU (224 min 28 s user, 1 min 51 s system), exit 0. signoff/dabtap.toml's main pass ended OPEN on
+its one listed miss (end_bins), with 41 of 42 rows met and the goal power_total_mw met at 4.822 mW. The
+three faults were caught (255 s after the main pass), and signoff/dly_elem.toml ended in SIGNOFF OPEN
+on its one listed row. The wall time is inside the 45-minute budget. The CPU is 77% of the 295
+CPU-minutes of commit 2da66e8's run on this machine type, not the half that was aimed at, and over the
+150 CPU-minute budget (signoff/pending, ci-time).
 
-signoff starts every bench run at once. The main pass took 5134 s. In wall time summed over their
-runs, the benches took: taps 11289 s (93 runs, 89 to 224 s a sample at tt), loop 5990 s, ripple 5287 s,
-coupling 2637 s (fourteen windows now), model 2573 s, monitor 1417 s (30 samples, new), line 1388 s,
-bias 1149 s, flow 1109 s, retime 1027 s, pd 986 s, refloss 984 s and jitter 945 s. The project's tests
-(661, 512 s) ran beside sign-off. The clean-clone run of commit 376d83e took 96 min 48 s of wall time
-and 595 min 32 s of user time.
+The main pass took 1598 s. In wall time summed over their runs, the benches took: loop 2787 s, taps
+2504 s (93 runs), ripple 1773 s, coupling 1377 s, model 759 s, monitor 622 s (30 samples), flow 526 s
+(about 1000 s of CPU on four threads), pd 525 s, line 494 s, retime 423 s, bias 399 s, refloss 290 s
+and jitter 180 s. The project's tests (712) ran beside sign-off. The levers and a table of every bench
+alone at tt before and after are in doc/notes/ci-cost.md. The loop bench is now the largest, because
+its step run is bounded at T/100 in place of T/50 (R6-11). The clean-clone run of commit badb74a took
+107 min 29 s of wall time and 658 min 31 s of user time on an 8-core Intel Xeon at 2.0 GHz.
 
 ## Blocks
 
@@ -346,7 +365,7 @@ and 595 min 32 s of user time.
 | settling run | benches/settle_tb.sv, benches/settle.py | | behavioural line, divider, detectors and replica latches around the logic's RTL in Icarus |
 | flow | flow/ | routed | the kit's stock OpenROAD flow on dabtap_ctrl, its timing at the slow and fast Liberty corners, its power and the reset test on the routed netlist (flow/run_flow.py) |
 | jitter estimate | benches/jitter.py | | impulse sensitivity from charge kicks and bias steps, device noise from .noise, combined at the replica's last tap |
-| replica benches | benches/replica.py, taps.py, ripple.py, coupling.py | | both lines on their own bias pairs through ref_buf: tap spacing, supply ripple, and the held replica against the master's dither |
+| replica benches | benches/replica.py, taps.py, ripple.py, coupling.py | | both lines on their own bias pairs through ref_buf (the taps and ripple benches with a stub of the master's input end after the replica, the coupling bench with the whole master line): tap spacing, supply ripple, and the held replica against the master's dither |
 
 Design notes and failures met on the way are in doc/notes/, and the review table is in
 doc/design_review.rst.

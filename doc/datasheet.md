@@ -127,7 +127,7 @@ back into range or leaves the band at its first decision that points outward.
 ## Results
 
 Every figure below comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run of commit
-badb74a, on the bench named. Both lines use the drawn element's extraction and every other block is
+fe144a8, on the bench named. Both lines use the drawn element's extraction and every other block is
 a schematic. The logic's figures come from its routed netlist. Random jitter is an estimate from
 device noise and simulated sensitivities. The line, bias and loss-detector figures are the worst over
 -40, 27 and 125 C at each corner.
@@ -139,46 +139,53 @@ device noise and simulated sensitivities. The line, bias and loss-detector figur
 | Least overlap of adjacent bands (% of a band) | at least 10 | 27.42 | 27.57 | 27.29 | line |
 | Element LSB, band 1 (ps) | 3.5 at tt, 5 elsewhere | 3.086 | 4.094 | 2.257 | line |
 | Line delay change for 1% of supply, 400 MHz codes (%/%) | at most 1.2 | 0.358 | 0.844 | 0.086 | line |
-| bias_gen start-up after a 100 ns supply ramp, all four outputs (ns) | at most 500 | 235.4 | 294.0 | 192.8 | bias |
+| bias_gen start-up after a 100 ns supply ramp, all four outputs (ns) | at most 500 | 235.1 | 293.6 | 192.5 | bias |
 | Loop locks on transistors at 500 MHz (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error at 500 MHz (ps) | at most 15 (10 stretch) | 0.762 | 4.782 | 0.495 | loop |
-| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 48.38 | 45.74 | 45.68 | loop |
+| Replica static phase error at 500 MHz (ps) | at most 15 (10 stretch) | 1.515 | 0.075 | 0.468 | loop |
+| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 49.00 | 45.94 | 45.83 | loop |
 | Settling after a phase step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
 | Lock with the replica chosen, 400 MHz, from reset (us, model) | at most 12 | 1.995 | 1.355 | 2.495 | model |
-| Reference loss flagged after the last edge (ns) | at most 20 | 7.764 | 10.89 | 5.375 | refloss |
+| Reference loss flagged after the last edge (ns) | at most 20 | 7.762 | 10.89 | 5.378 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
-| Replica code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 259.4 | 366.6 | 192.4 | retime |
-| Replica code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 313.9 | 219.1 | 314.7 | retime |
-| PD decision offset against the line, at its pins (ps) | within 5, within 3 | -2.63, -1.26 | -3.55, -1.57 | -1.93, -0.93 | pd |
+| Replica code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 261.3 | 367.4 | 190.9 | retime |
+| Replica code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 312.6 | 218.1 | 319.2 | retime |
+| PD decision offset against the line, at its pins (ps) | within 5, within 3 | -2.66, -1.29 | -3.56, -1.58 | -1.94, -0.93 | pd |
 | pd_q settled before clk_div8's fall samples it, 600 MHz (ps) | at least 0 | 593.5 | 430.4 | 696.9 | pd |
 | Random jitter added at the replica's last tap (ps rms, estimate) | at most 2 | | 1.366 | | jitter |
-| Tap-spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.27 | 3.15 | 4.09 | taps |
-| Last tap under 10 mV pk-pk of 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.27 | 23.86 | 10.02 | ripple |
+| Tap-spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.97 | 4.34 | 4.98 | taps |
+| Last tap under 10 mV pk-pk of 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.21 | 23.85 | 10.01 | ripple |
 | Held replica's last-tap move between the master's dither codes, 400 MHz (ps) | at most 0.1 | 0.008 | 0.023 | 0.026 | coupling |
 | Held replica within 0.5 ps of its final delay after the reference starts (ns) | at most 266 | 106.9 | 114.4 | 84.4 | coupling |
-| Bins 1 and 8 against the mean of bins 2 to 7, no mismatch (%) | within 0.5 | 2.685 | 1.346 | 3.175 | taps |
-| Monitor's offset against the line, sigma over 30 mismatch samples (ps) | at most 3.2 | | 3.686 | | monitor |
-| Replica static phase error over mismatch, nominal plus three sigma (ps) | at most 15 | | 16.22 | | loop, monitor |
+| Bins 1 and 8 against the mean of bins 2 to 7, no mismatch (%) | within 0.5 | 2.684 | 1.352 | 3.173 | taps |
+| Monitor's offset at its pins, sigma over 30 mismatch samples (ps) | at most 3.2 | | 2.207 | | monitor |
+| Monitor's offset against the line, sigma over the same samples (ps) | | | 3.688 | | monitor |
+| Replica static phase error over mismatch, nominal plus three sigma (ps) | at most 15 | | 7.32 | | loop, monitor |
 | Routed logic, setup slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0, 0 | | | flow |
 | Routed logic, hold slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0.081, 0.032 | | | flow |
 | Routed logic, routing and antenna violations | 0 | 0 | | | flow |
 
 The coupling, end-bin and monitor rows are the project's own. The held replica's settling limit is the
-earliest update at which the logic can raise rep_valid at 600 MHz. The replica error over mismatch is
-the step run's error at ss plus three times the root sum of squares of the monitor's offset sigma and
-the quantisation of an element LSB (LSB over the square root of 12); the monitor's sigma is measured at
-ss only. The end-bin and monitor rows are missed and listed in signoff/pending, with the rows still open.
+earliest update at which the logic can raise rep_valid at 600 MHz. The monitor compares the buffered
+taps 8 and 0, on which the replica error is also measured, so its row takes its offset at its pins. The
+skew of those two tap buffers shifts the replica's bins 1 and 8 instead, so an end bin carries both the
+spacing error (the taps rows) and a share of the placement error. The replica error over mismatch is
+the step run's error at ss (0.075 ps) plus three times the root sum of squares of the monitor's
+pin-offset sigma (2.207 ps) and the quantisation of an element LSB (3.39 ps over the square root of 12,
+make line-sweep on commit e7b95e9). The step run's error still moves with its time step, by about
+2 ps at ss from T/100 to T/200, and with the T/200 run's -2.07 ps the figure is 9.32 ps. The monitor's
+sigma is measured at ss only. The end-bin row is missed and listed in signoff/pending, with the rows
+still open.
 
 ### Power
 
 | Part | Power at 500 MHz, tt (mW) | Run |
 |---|---|---|
-| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.781 | loop bench, step run |
-| logic_io on vddl (the logic's output drivers) | 0.002 | loop bench, step run |
+| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.770 | loop bench, step run |
+| logic_io on vddl (the logic's output drivers) | 0.001 | loop bench, step run |
 | Logic, routed netlist, typical Liberty: registers 0.593, logic 0.191, clock tree 0.268 | 1.051 | flow bench, cold start at 500 MHz on the routed netlist |
-| Total | 4.834 (limit 5) | signoff's goal power_total_mw |
+| Total | 4.822 (limit 5) | signoff's goal power_total_mw |
 
-The loop draws 2.918 mW at ss_1v14_125C and 4.446 mW at ff_1v26_m40C (loop bench, both supplies).
+The loop draws 3.203 mW at ss_1v14_125C and 4.816 mW at ff_1v26_m40C (loop bench, both supplies).
 bias_gen, with a mirror pair for each line, draws 0.47 mW of it at tt, 27 C (390 uA, bias bench).
 
 Almost all of the logic's power is clocking. Every kit flip-flop draws about 4 uW at 62.5 MHz on its
@@ -202,15 +209,15 @@ own rate averages out over an edge's passage.
 
 | Figure (estimate, ss_1v14_125C) | Rising edge | Falling edge |
 |---|---|---|
-| Random jitter at tap8 (ps rms) | 1.087 | 1.359 (limit 2) |
-| Share of bias_gen, common to the replica's eight elements (%) | | 65.7 |
-| Share of the eight elements (%) | | 29.3 |
-| Share of the tap buffer, bank switches, ref_buf (%) | | 4.2, 0.7, 0.1 |
-| Thermal / flicker part (ps rms) | | 1.145 / 0.732 |
+| Random jitter at tap8 (ps rms) | 1.090 | 1.366 (limit 2) |
+| Share of bias_gen, common to the replica's eight elements (%) | | 64.8 |
+| Share of the eight elements (%) | | 28.9 |
+| Share of the tap buffer, bank switches, ref_buf (%) | | 5.6, 0.6, 0.1 |
+| Thermal / flicker part (ps rms) | | 1.147 / 0.742 |
 
-Of bias_gen's share, the reference that both lines' pairs mirror gives 34% and the replica's own
-branches 65%. With 1 MHz as the lower edge the estimate is 1.192 ps, and a decade more below 1 kHz
-takes it to 1.402 ps.
+Of bias_gen's share, the reference that both lines' pairs mirror gives 35% and the replica's own
+branches 65%. With 1 MHz as the lower edge the estimate is 1.196 ps, and a decade more below 1 kHz
+takes it to 1.410 ps.
 
 ![Random jitter by source](img/jitter_sources.png)
 

@@ -30,3 +30,9 @@ extraction then in build/layout and every other cell a schematic (the pd bench f
 A monitor sample takes 29 to 42 s of CPU, and the 30 samples took 1003 s of CPU and 8.7 minutes
 of wall time on two cores. They give a sigma of 3.69 ps against the line (the row is missed), 2.21 ps
 at the pins and 3.11 ps of tap skew.
+
+The row now judges offset_mon_pin_ps. MON compares the buffered taps rt8 and rt0, and the replica
+error is measured on the same taps, so the tap buffers' skew is common to both and lands in bins 1
+and 8, which the taps bench counts. In the clean-clone CI run of commit fe144a8 the 30 samples gave a
+sigma of 2.207 ps at the pins and 3.688 ps against the line. The monitor bench now closes its bracket
+with eight coarse and five fine runs (doc/notes/ci-cost-line-decks.md).

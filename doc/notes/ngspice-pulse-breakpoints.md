@@ -10,3 +10,6 @@ between two breakpoints, which gives steps of a few femtoseconds.
 
 The ripple bench therefore bounds its step by tmax (T/200) over the whole run. The loop deck's fine
 window is not fixed yet.
+
+The loop deck now drops its fine window and bounds the step at T/100 over the whole run, since tmax
+cannot change inside one run (doc/notes/loop-step-convergence.md).
