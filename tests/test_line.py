@@ -536,14 +536,18 @@ def test_run_with_no_band_at_either_lock_leaves_both_out(fake, tmp_path):
     assert figures["band_overlap_min_pct"] < 0
 
 
-def test_main_prints_the_band_figures_of_a_line_with_a_gap(fake, monkeypatch, tmp_path, capsys):
-    fake.delays = gap_line()
+def signoff_environment(monkeypatch, tmp_path):
     path = tmp_path / "file.spice"
     path.write_text("*\n")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def test_main_prints_the_band_figures_of_a_line_with_a_gap(fake, monkeypatch, tmp_path, capsys):
+    fake.delays = gap_line()
+    signoff_environment(monkeypatch, tmp_path)
     assert line.main() == 0
     printed = capsys.readouterr()
     assert "band_overlap_min_pct = -39.68" in printed.out
@@ -558,12 +562,7 @@ def test_main_fails_on_a_failed_simulation_with_a_gap(fake, monkeypatch, tmp_pat
         raise LineBenchError("ngspice exited with 1")
 
     monkeypatch.setattr(line.linechar, "run_points", failing)
-    path = tmp_path / "file.spice"
-    path.write_text("*\n")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(name, str(path))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    signoff_environment(monkeypatch, tmp_path)
     assert line.main() == 1
 
 
