@@ -32,8 +32,9 @@ logic:
 signoff: extract
 	bash scripts/signoff_all.sh
 
-# the project's tests beside sign-off, to keep CI's wall time down
-test: setup rtl logic
+# the project's tests beside sign-off, to keep CI's wall time down; sign-off's logic bench runs the
+# logic's cases and reset test, so `make logic` is not run again here
+test: setup rtl
 	$(MAKE) --no-print-directory -j2 unit signoff
 
 # the loop in CI's two-run form at one corner: settling run, then the step run on transistors

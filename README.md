@@ -379,8 +379,8 @@ datasheet is doc/datasheet.md. Only a last line of `SIGNOFF PASS` from `signoff 
 every failure is on the open list in signoff/pending.
 
 `make test` is what CI runs: the set-up (Python packages from requirements.txt), the logic checks, the
-project's own tests, the logic bench, the element's layout and extraction, and `signoff run` on every
-configuration in signoff/ (dabtap.toml and dly_elem.toml), with each
+project's own tests, the element's layout and extraction, and `signoff run` on every configuration in
+signoff/ (dabtap.toml, whose logic bench runs the logic's cases and reset test, and dly_elem.toml), with each
 bench's wall time and the open list printed at the end. The longer runs are make targets whose results
 are recorded in doc/results/sweeps.md and in the tables above:
 
