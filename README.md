@@ -96,7 +96,9 @@ times the root sum of squares of MON's pin-offset sigma (2.207 ps, monitor bench
 commit fe144a8) and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
 line-sweep on commit e7b95e9, over the square root of 12): 7.32 ps. The step run's error still moves
 with its time step (signoff/pending, loop-step-convergence). With the -2.07 ps of a step run at T/200 at
-ss in its place it is 9.32 ps, and with the -2.79 ps of the same run at tt it would be 10.0 ps. MON's
+ss in its place it is 9.32 ps, and with the -2.79 ps of the same run at tt it would be 10.0 ps (the loop
+bench's step decks with only tmax changed, on the tree over commit 2da66e8 with KLU, extracted element,
+doc/notes/loop-step-convergence.md). MON's
 sigma is measured at ss only.
 
 The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The DNL row comes

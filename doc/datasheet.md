@@ -172,7 +172,8 @@ spacing error (the taps rows) and a share of the placement error. The replica er
 the step run's error at ss (0.075 ps) plus three times the root sum of squares of the monitor's
 pin-offset sigma (2.207 ps) and the quantisation of an element LSB (3.39 ps over the square root of 12,
 make line-sweep on commit e7b95e9). The step run's error still moves with its time step, by about
-2 ps at ss from T/100 to T/200, and with the T/200 run's -2.07 ps the figure is 9.32 ps. The monitor's
+2 ps at ss from T/100 to T/200, and with the -2.07 ps of a step run at T/200 (the loop bench's step
+deck with only its step bound changed, on the tree over commit 2da66e8) the figure is 9.32 ps. The monitor's
 sigma is measured at ss only. The end-bin row is missed and listed in signoff/pending, with the rows
 still open.
 
@@ -185,7 +186,8 @@ still open.
 | Logic, routed netlist, typical Liberty: registers 0.593, logic 0.191, clock tree 0.268 | 1.051 | flow bench, cold start at 500 MHz on the routed netlist |
 | Total | 4.822 (limit 5) | signoff's goal power_total_mw |
 
-The loop draws 3.203 mW at ss_1v14_125C and 4.816 mW at ff_1v26_m40C (loop bench, both supplies).
+The figures are from the clean-clone CI run of commit fe144a8. The loop draws 3.203 mW at
+ss_1v14_125C and 4.816 mW at ff_1v26_m40C (loop bench, both supplies, same run).
 bias_gen, with a mirror pair for each line, draws 0.47 mW of it at tt, 27 C (390 uA, bias bench).
 
 Almost all of the logic's power is clocking. Every kit flip-flop draws about 4 uW at 62.5 MHz on its
@@ -214,6 +216,9 @@ own rate averages out over an edge's passage.
 | Share of the eight elements (%) | | 28.9 |
 | Share of the tap buffer, bank switches, ref_buf (%) | | 5.6, 0.6, 0.1 |
 | Thermal / flicker part (ps rms) | | 1.147 / 0.742 |
+
+The table is the jitter bench in the clean-clone CI run of commit fe144a8 (extracted element, every
+other block a schematic).
 
 Of bias_gen's share, the reference that both lines' pairs mirror gives 35% and the replica's own
 branches 65%. With 1 MHz as the lower edge the estimate is 1.196 ps, and a decade more below 1 kHz
