@@ -342,7 +342,10 @@ The main pass took 1598 s. In wall time summed over their runs, the benches took
 (about 1000 s of CPU on four threads), pd 525 s, line 494 s, retime 423 s, bias 399 s, refloss 290 s
 and jitter 180 s. The project's tests (712) ran beside sign-off. The levers and a table of every bench
 alone at tt before and after are in doc/notes/ci-cost.md. The loop bench is now the largest, because
-its step run is bounded at T/100 in place of T/50 (R6-11). The clean-clone run of commit badb74a took
+its step run is bounded at T/100 in place of T/50 (R6-11). A second clean-clone run, of commit 5b0afea (text and the
+Makefile's test target changed since fe144a8), took 33 min 48 s of wall time and 248 min 37 s of CPU
+(246 min 36 s user, 2 min 1 s system), exit 0, with every figure the same to the last digit and every
+bench 10 to 15% slower, which is the spread of this machine from run to run. The clean-clone run of commit badb74a took
 107 min 29 s of wall time and 658 min 31 s of user time on an 8-core Intel Xeon at 2.0 GHz.
 
 ## Blocks
