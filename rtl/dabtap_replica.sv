@@ -2,12 +2,13 @@
 
 // Replica code selection. Before the first lock r follows the master (8 x code), and on lock a bracketing
 // search with the monitor around the dither centre finds the highest r that reads "too short" while r+1
-// reads "too long". The result is held, and a stepping check walks r one element LSB at a time back to the
-// crossing every RETRIM updates, when the master's lock point has moved by a code, and again after any
-// check that moved r, so only the monitor ever moves a held r. Every code change keeps the rep_retime
-// protocol (rd at edge n, upd from n+1 to n+2, next change at n+3 or later) and moves at most SLEW element
-// LSBs within a band. Most registers here change only while a search, check or code move runs, so each
-// group sits on its own gated clock, enabled by the branches that assign it.
+// reads "too long"; if r runs into the top or floor of its band, the search moves to the next band. The
+// result is held only while the master stays inside the dither pair seen at the hold and the monitor at r
+// keeps reading "too short", and a stepping check walks r back to the crossing as soon as either fails,
+// every RETRIM updates, on a drift of the master's code and again after any hold that moved r. Every code
+// change keeps the rep_retime protocol (rd at edge n, upd from n+1 to n+2, next change at n+3 or later) and
+// moves at most SLEW element LSBs within a band. Most registers here change only while a search, check or
+// code move runs, so each group sits on its own gated clock, enabled by the branches that assign it.
 module dabtap_replica #(
     parameter logic [8:0] SLEW       = 9'd24,
     parameter logic [8:0] RESET_R    = 9'd0,
@@ -63,12 +64,21 @@ module dabtap_replica #(
     logic        have_result;
     logic [8:0]  held_r;
     logic [1:0]  held_band;
+    logic [1:0]  home_band;
+    logic [5:0]  held_a;
+    logic [5:0]  held_b;
     logic [6:0]  held_centre;
+    logic        in_pair;
     logic        retry_block;
     logic [15:0] timer;
     logic        timer_done;
 
-    assign timer_done = (retrim_interval != 16'd0) && (timer >= retrim_interval - 16'd1);
+    // held_band is the replica's band, home_band the master's band when r was held
+    assign held_centre = {1'b0, held_a} + {1'b0, held_b};
+    assign in_pair     = (master_code >= held_a) && (master_code <= held_b);
+
+    // RETRIM 0 wraps to 65535 here, so a check still comes every 65536 updates
+    assign timer_done = (timer >= retrim_interval - 16'd1);
 
     // A master code is eight replica steps, so a drift that stops between two codes would leave up to a
     // code of error. Every check that moves r therefore asks for another one FOLLOW_UP updates later, and
@@ -81,23 +91,33 @@ module dabtap_replica #(
 
     assign follow_done = follow_up && (follow_count == FOLLOW_UP);
 
-    // a master band move drops rep_valid on the same edge
-    assign valid = (state == R_HELD) && at_target && lock && (master_band == held_band);
+    // a master band move or a code outside the held pair drops rep_valid on the same edge
+    assign valid = (state == R_HELD) && at_target && lock && (master_band == home_band) && in_pair;
 
-    // window around the present dither values
+    // Window around the present dither values, five master codes (40 element LSBs) beyond the pair. The
+    // element LSB is 2.26 ps at ff and 4.09 ps at ss, so this is at least +-90 ps at every corner, more than
+    // the +-82 ps that two codes gave at ss.
     logic [6:0] dither_centre;
     logic [8:0] dither_lo;
     logic [8:0] dither_hi;
     logic [6:0] centre_moved;
     logic       centre_kept;
+    logic       held_home;
+    logic [8:0] check_lo;
+    logic [8:0] check_hi;
 
     assign dither_centre = {1'b0, dither_a} + {1'b0, dither_b};
-    assign dither_lo     = (dither_a < 6'd2)  ? 9'd0  : {dither_a - 6'd2, 3'b000};
-    assign dither_hi     = (dither_b > 6'd61) ? R_MAX : {dither_b + 6'd2, 3'b000};
+    assign dither_lo     = (dither_a < 6'd5)  ? 9'd0  : {dither_a - 6'd5, 3'b000};
+    assign dither_hi     = (dither_b > 6'd58) ? R_MAX : {dither_b + 6'd5, 3'b000};
     assign centre_moved  = (dither_centre > held_centre) ? dither_centre - held_centre
                                                          : held_centre - dither_centre;
     // the centre is kept as A+B, so two codes are 4
-    assign centre_kept   = have_result && (held_band == dither_band) && (centre_moved <= 7'd4);
+    assign centre_kept   = have_result && (home_band == dither_band) && (centre_moved <= 7'd4);
+
+    // a replica held in another band than the master's is checked over its whole band
+    assign held_home = (held_band == dither_band);
+    assign check_lo  = held_home ? dither_lo : 9'd0;
+    assign check_hi  = held_home ? dither_hi : R_MAX;
 
     // Drift of the held lock point. A and B alone wander by a code when the lock point sits on a code
     // (patterns 50,51 and 51,52 at the same period), so we compare sums of the master code over blocks of
@@ -120,11 +140,11 @@ module dabtap_replica #(
     // search and check state
     logic [8:0] window_lo;
     logic [8:0] window_hi;
-    logic [6:0] centre;
     logic [8:0] known_high;
     logic [8:0] known_low;
     logic       have_high;
     logic       have_low;
+    logic       band_search;
     logic [1:0] check_phase;
 
     // bracket after reading the monitor at r
@@ -144,6 +164,16 @@ module dabtap_replica #(
     assign gap            = next_low - next_high;
     assign middle         = next_high + {1'b0, gap[8:1]};
 
+    // After a band move the search bisects the whole band between ends it has not read, and holds only a
+    // crossing that it has read on both sides.
+    logic bracketed;
+    logic at_top;
+    logic at_floor;
+
+    assign bracketed = (next_have_high && next_have_low) || band_search;
+    assign at_top    = !band_search && next_have_high && (r == R_MAX) && (rb != 2'd3);
+    assign at_floor  = !band_search && next_have_low && (r == 9'd0) && (rb != 2'd0);
+
     logic start;
     logic abort;
 
@@ -160,6 +190,14 @@ module dabtap_replica #(
     assign reading = run && (phase == 2'd2 || phase == 2'd0);
     assign decided = at_target && reading && ((reads == 2'd1 && mon_q == first_read) || reads == 2'd2);
 
+    // The monitor watches the held r without end, so it asks for more than the search's votes: four
+    // "too long" reads in a row. Two votes would fire every few tens of updates on a part whose crossing
+    // sits a fraction of an LSB above r, which is a good part.
+    logic [1:0] long_reads;
+    logic       watch_long;
+
+    assign watch_long = (state == R_HELD) && at_target && reading && !mon_q && (long_reads == 2'd3);
+
     // next state
     logic [2:0]  state_n;
     logic [8:0]  target_r_n;
@@ -167,20 +205,24 @@ module dabtap_replica #(
     logic        have_result_n;
     logic [8:0]  held_r_n;
     logic [1:0]  held_band_n;
-    logic [6:0]  held_centre_n;
+    logic [1:0]  home_band_n;
+    logic [5:0]  held_a_n;
+    logic [5:0]  held_b_n;
     logic        retry_block_n;
     logic [15:0] timer_n;
     logic [8:0]  window_lo_n;
     logic [8:0]  window_hi_n;
-    logic [6:0]  centre_n;
     logic [8:0]  known_high_n;
     logic [8:0]  known_low_n;
     logic        have_high_n;
     logic        have_low_n;
+    logic        band_search_n;
     logic [1:0]  check_phase_n;
     logic        search_failed_n;
     logic        sign_n;
     logic        follow_up_n;
+    logic        watched;
+    logic        watched_n;
     logic [5:0]  follow_count_n;
 
     // clock enables, raised by every branch that assigns the group
@@ -202,20 +244,23 @@ module dabtap_replica #(
         have_result_n   = have_result;
         held_r_n        = held_r;
         held_band_n     = held_band;
-        held_centre_n   = held_centre;
+        home_band_n     = home_band;
+        held_a_n        = held_a;
+        held_b_n        = held_b;
         retry_block_n   = retry_block;
         timer_n         = timer;
         window_lo_n     = window_lo;
         window_hi_n     = window_hi;
-        centre_n        = centre;
         known_high_n    = known_high;
         known_low_n     = known_low;
         have_high_n     = have_high;
         have_low_n      = have_low;
+        band_search_n   = band_search;
         check_phase_n   = check_phase;
         search_failed_n = search_failed;
         sign_n          = sign;
         follow_up_n     = follow_up;
+        watched_n       = watched;
         follow_count_n  = follow_count;
 
         if (!enable) begin
@@ -262,16 +307,19 @@ module dabtap_replica #(
                         window_load   = 1'b1;
                         bracket_load  = 1'b1;
                         sequence_load = 1'b1;
-                        window_lo_n = dither_lo;
-                        window_hi_n = dither_hi;
-                        centre_n    = dither_centre;
+                        band_search_n = 1'b0;
+                        watched_n     = 1'b0;
                         if (centre_kept) begin
                             state_n       = R_CHECK;
                             check_phase_n = C_FIRST;
+                            window_lo_n   = check_lo;
+                            window_hi_n   = check_hi;
                             target_r_n    = held_r;
                             target_band_n = held_band;
                         end else begin
                             state_n       = R_SEARCH;
+                            window_lo_n   = dither_lo;
+                            window_hi_n   = dither_hi;
                             have_high_n   = 1'b0;
                             have_low_n    = 1'b0;
                             target_r_n    = {dither_centre, 2'b00};
@@ -300,6 +348,7 @@ module dabtap_replica #(
 
                     if (abort) begin
                         state_n       = R_WAIT;
+                        band_search_n = 1'b0;
                         target_r_n    = r;
                         target_band_n = rb;
                     end else if (decided) begin
@@ -309,20 +358,35 @@ module dabtap_replica #(
                         have_low_n   = next_have_low;
 
                         if (next_have_high && next_have_low && gap <= 9'd1) begin
-                            // keep the highest "too short" code
+                            // keep the highest "too short" code, checked again FOLLOW_UP updates later
                             have_result_n   = 1'b1;
                             held_r_n        = next_high;
                             held_band_n     = rb;
-                            held_centre_n   = centre;
+                            home_band_n     = dither_band;
+                            held_a_n        = dither_a;
+                            held_b_n        = dither_b;
                             sign_n          = 1'b1;
                             search_failed_n = 1'b0;
                             timer_n         = 16'd0;
-                            follow_up_n     = 1'b0;
+                            follow_up_n     = 1'b1;
+                            follow_count_n  = 6'd0;
                             target_r_n      = next_high;
                             state_n         = R_HELD;
-                        end else if (next_have_high && next_have_low) begin
+                        end else if (bracketed && gap > 9'd1) begin
                             target_r_n = middle;
-                        end else if (next_have_high ? (r >= window_hi) : (r <= window_lo)) begin
+                        end else if (at_top || at_floor) begin
+                            // the crossing lies beyond this band, so bisect the next one
+                            window_load   = 1'b1;
+                            band_search_n = 1'b1;
+                            window_lo_n   = 9'd0;
+                            window_hi_n   = R_MAX;
+                            known_high_n  = 9'd0;
+                            known_low_n   = R_MAX;
+                            have_high_n   = 1'b0;
+                            have_low_n    = 1'b0;
+                            target_r_n    = R_MAX >> 1;
+                            target_band_n = at_top ? rb + 2'd1 : rb - 2'd1;
+                        end else if (bracketed || (next_have_high ? (r >= window_hi) : (r <= window_lo))) begin
                             // no crossing inside the window, so r stays at its end
                             search_failed_n = 1'b1;
                             have_result_n   = 1'b0;
@@ -355,11 +419,14 @@ module dabtap_replica #(
                             have_result_n   = 1'b1;
                             held_r_n        = read_high ? r : r - 9'd1;
                             held_band_n     = rb;
-                            held_centre_n   = centre;
+                            home_band_n     = dither_band;
+                            held_a_n        = dither_a;
+                            held_b_n        = dither_b;
                             sign_n          = 1'b1;
                             search_failed_n = 1'b0;
                             timer_n         = 16'd0;
-                            follow_up_n     = !have_result || (held_r_n != held_r) || (held_band != rb);
+                            // a move of one LSB down after the watch needs no follow-up, since the watch goes on
+                            follow_up_n     = !watched && (!have_result || (held_r_n != held_r) || (held_band != rb));
                             follow_count_n  = 6'd0;
                             target_r_n      = read_high ? r : r - 9'd1;
                             state_n         = R_HELD;
@@ -375,22 +442,33 @@ module dabtap_replica #(
                 end
 
                 R_HELD: begin
-                    if (cal_fail || !lock || !run || master_band != held_band) begin
+                    if (cal_fail || !lock || !run || master_band != home_band) begin
                         sequence_load = 1'b1;
                         state_n = R_WAIT;
                     end else if (at_target) begin
                         sequence_load = 1'b1;
                         timer_n = timer + 16'd1;
                         if (follow_up) follow_count_n = follow_count + 6'd1;
-                        if (timer_done || drift || follow_done) begin
+                        if (watch_long && r <= check_lo) begin
+                            // "too long" at the window's floor, so a full search follows
+                            result_load   = 1'b1;
+                            have_result_n = 1'b0;
+                            state_n       = R_WAIT;
+                        end else if (watch_long || !in_pair || timer_done || drift || follow_done) begin
                             window_load   = 1'b1;
                             timer_n       = 16'd0;
                             follow_up_n   = 1'b0;
+                            watched_n     = watch_long;
                             state_n       = R_CHECK;
                             check_phase_n = C_FIRST;
-                            window_lo_n   = dither_lo;
-                            window_hi_n   = dither_hi;
-                            centre_n      = dither_centre;
+                            window_lo_n   = check_lo;
+                            window_hi_n   = check_hi;
+                            // the votes already read "too long" at r, so the check starts one below
+                            if (watch_long) begin
+                                target_load   = 1'b1;
+                                check_phase_n = C_DOWN;
+                                target_r_n    = r - 9'd1;
+                            end
                         end
                     end
                 end
@@ -448,6 +526,16 @@ module dabtap_replica #(
 
     // upd is low whenever phase is 0, so the port holds still until the next load
     dabtap_clock_gate port_gate (.clk(clk), .enable(loading || phase != 2'd0), .gated_clk(port_clk));
+
+    // "too long" reads in a row at the held r
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            long_reads <= 2'd0;
+        else if (state != R_HELD || !at_target || !reading || mon_q)
+            long_reads <= 2'd0;
+        else if (long_reads != 2'd3)
+            long_reads <= long_reads + 2'd1;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -514,25 +602,25 @@ module dabtap_replica #(
         if (!rst_n) begin
             window_lo <= 9'd0;
             window_hi <= 9'd0;
-            centre    <= 7'd0;
         end else begin
             window_lo <= window_lo_n;
             window_hi <= window_hi_n;
-            centre    <= centre_n;
         end
     end
 
     always_ff @(posedge bracket_clk or negedge rst_n) begin
         if (!rst_n) begin
-            known_high <= 9'd0;
-            known_low  <= 9'd0;
-            have_high  <= 1'b0;
-            have_low   <= 1'b0;
+            known_high  <= 9'd0;
+            known_low   <= 9'd0;
+            have_high   <= 1'b0;
+            have_low    <= 1'b0;
+            band_search <= 1'b0;
         end else begin
-            known_high <= known_high_n;
-            known_low  <= known_low_n;
-            have_high  <= have_high_n;
-            have_low   <= have_low_n;
+            known_high  <= known_high_n;
+            known_low   <= known_low_n;
+            have_high   <= have_high_n;
+            have_low    <= have_low_n;
+            band_search <= band_search_n;
         end
     end
 
@@ -541,14 +629,18 @@ module dabtap_replica #(
             have_result   <= 1'b0;
             held_r        <= 9'd0;
             held_band     <= 2'd0;
-            held_centre   <= 7'd0;
+            home_band     <= 2'd0;
+            held_a        <= 6'd0;
+            held_b        <= 6'd0;
             search_failed <= 1'b0;
             sign          <= 1'b0;
         end else begin
             have_result   <= have_result_n;
             held_r        <= held_r_n;
             held_band     <= held_band_n;
-            held_centre   <= held_centre_n;
+            home_band     <= home_band_n;
+            held_a        <= held_a_n;
+            held_b        <= held_b_n;
             search_failed <= search_failed_n;
             sign          <= sign_n;
         end
@@ -561,6 +653,7 @@ module dabtap_replica #(
             retry_block  <= 1'b0;
             timer        <= 16'd0;
             follow_up    <= 1'b0;
+            watched      <= 1'b0;
             follow_count <= 6'd0;
         end else begin
             state        <= state_n;
@@ -568,6 +661,7 @@ module dabtap_replica #(
             retry_block  <= retry_block_n;
             timer        <= timer_n;
             follow_up    <= follow_up_n;
+            watched      <= watched_n;
             follow_count <= follow_count_n;
         end
     end

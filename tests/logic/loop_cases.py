@@ -5,9 +5,9 @@ import os
 
 import cocotb
 
-from loop_env import (A_CONTROL, A_DITHER, A_HYST, A_OVERRIDE, A_PRESET, A_REPLICA, A_RETRIM, A_STATUS,
+from loop_env import (A_CONTROL, A_DITHER, A_HYST, A_OVERRIDE, A_PRESET, A_REPLICA, A_RETRIM, A_STATUS, ROOT,
                       LoopBench, record_figures)
-from model import encode_replica_word, lock_code, master_delay, replica_delay, settling_updates
+from model import encode_replica_word, load_params, lock_code, master_delay, replica_delay, settling_updates
 from model.cosim import warm_parameters
 
 LOCK_TIME_LIMIT_NS = 12_000
@@ -44,6 +44,12 @@ CASES = [
     "hyst_limit_zero",
     "hysteresis_off",
     "enable_toggled",
+    "period_steps_while_locked",
+    "steps_after_lock_tt",
+    "ramp_600_to_570",
+    "drift_in_code_retrim_off",
+    "mid_band_monitor_offset_ff",
+    "lone_monitor_reads_held",
 ]
 
 
@@ -305,12 +311,16 @@ async def held_replica_1000_updates(dut):
     window = bench.records[begin - 1:]
     pairs = list(zip(window, window[1:]))
 
-    # Every change of r counts, wherever rep_valid is. A re-trim reads at r before it moves, so a move
-    # straight out of a valid update is a held replica moving, and a re-trim visits one neighbour and back.
+    # Every change of r counts, wherever rep_valid is. A re-trim reads at r before it moves, and a re-trim
+    # visits one neighbour and back. The only move straight out of a valid update is the monitor's watch,
+    # which has read "too long" at r four times and steps one LSB down as rep_valid falls.
     visits = sum(1 for before, now in pairs if now.word[:2] != before.word[:2])
-    moves = sum(1 for before, now in pairs if before.rep_valid and now.word[:2] != before.word[:2])
+    left = [(before, now) for before, now in pairs if before.rep_valid and now.word[:2] != before.word[:2]]
+    watched = sum(1 for before, now in left if (now.r, now.rb) == (before.r - 1, before.rb) and not now.rep_valid)
+    moves = len(left) - watched
     retrims = sum(1 for before, now in pairs if before.rep_valid and not now.rep_valid)
-    bench.check(moves == 0, f"r moved {moves} times straight out of a valid update")
+    bench.check(moves == 0, f"r moved {moves} times straight out of a valid update, not by the watch")
+    bench.check(watched <= 1, f"the watch moved r {watched} times at fixed conditions")
     bench.check(visits <= 3 * retrims, f"r changed {visits} times in {retrims} re-trims")
     bench.check(3 <= retrims <= 2 * (1000 // 256 + 1), f"{retrims} re-trims in 1000 updates (RETRIM 256)")
     bench.check(all(held is not None and abs(rec.r - held) <= 2 for rec in window),
@@ -321,7 +331,7 @@ async def held_replica_1000_updates(dut):
     bench.check(held is not None and all(abs(r - held) <= 1 for r in results),
                 f"re-trims moved r from {held} to {sorted(results)}")
     check_locked_at_period(bench, "held replica")
-    record_figures(held_replica_visits=visits, held_replica_retrims=retrims)
+    record_figures(held_replica_visits=visits, held_replica_retrims=retrims, held_replica_watch_moves=watched)
     bench.finish()
 
 
@@ -487,9 +497,9 @@ async def band_change_while_locked(dut):
 # search window
 @cocotb.test()
 async def search_window_exhausted(dut):
-    """A monitor offset of 30 element LSBs puts the crossing outside [8(A-2), 8(B+2)]: the search fails."""
+    """A monitor offset of 50 element LSBs puts the crossing outside [8(A-5), 8(B+5)]: the search fails."""
     params = LoopBench(dut, 500e6, name="search_window_exhausted").params
-    skewed = dataclasses.replace(params, off_mon_s=30 * params.element_lsb_s)
+    skewed = dataclasses.replace(params, off_mon_s=50 * params.element_lsb_s)
     bench = LoopBench(dut, 500e6, seed=24, params=skewed, name="search_window_exhausted")
     await bench.start()
     await bench.write(A_RETRIM, 60)
@@ -498,7 +508,7 @@ async def search_window_exhausted(dut):
     await bench.updates(40)
     status = await bench.read(A_STATUS)
     dither = await bench.read(A_DITHER)
-    low = 8 * max((dither & 0x3F) - 2, 0)
+    low = 8 * max((dither & 0x3F) - 5, 0)
     last = bench.records[-1]
     bench.check(status & 0x20, f"search failed not reported ({status:#06x})")
     bench.check(not last.rep_valid and last.lock, "rep_valid high or lock low after a failed search")
@@ -850,7 +860,8 @@ REPLICA_SIGMA_S = 46.1e-12
 
 @cocotb.test()
 async def band_top_fast_replica(dut):
-    """Locked at band 0 codes 60 and 61 while the replica reads two sigma of mismatch fast."""
+    """Locked at band 0 codes 60 and 61 while the replica reads two sigma of mismatch fast: r runs into band
+    0's top, and the search moves on to band 1."""
     params = LoopBench(dut, 500e6, name="band_top_fast_replica").params
     fast = dataclasses.replace(params, off_mon_s=-2 * REPLICA_SIGMA_S)
     period = (master_delay(fast, 0, 60) + master_delay(fast, 0, 61)) / 2 + fast.off_pd_s
@@ -859,18 +870,19 @@ async def band_top_fast_replica(dut):
     await run_to_lock(bench, "band top")
     await bench.updates(20)
     last = bench.records[-1]
-    bench.check((last.band, last.rb) == (0, 0) and last.code >= 60,
+    bench.check((last.band, last.rb) == (0, 1) and last.code >= 60,
                 f"locked at band {last.band} code {last.code}, replica band {last.rb}")
-    bench.check(8 * 60.5 < last.r <= 504,
-                f"r = {last.r} for a replica {2 * REPLICA_SIGMA_S * 1e12:.1f} ps fast at codes 60 and 61")
     bench.check(all(code <= 63 for code in last.word[2]), f"element codes {last.word[2]}")
 
     # The crossing is where the replica equals T minus the monitor's offset. The held code is the last one
     # below it, give or take one code for the monitor's noise.
     error = bench.model.replica_now() - (bench.model.period - fast.off_mon_s)
-    step = replica_step(fast, last.r, 0)
+    step = replica_step(fast, last.r, last.rb)
     bench.check(-2 * step - 1e-15 <= error <= step + 1e-15,
                 f"replica {error * 1e12:.2f} ps from its crossing (step {step * 1e12:.2f} ps)")
+    done = bench.first(locked_and_valid)
+    record_figures(band_top_r=last.r, band_top_rb=last.rb,
+                   band_top_lock_updates=None if done is None else done.index - bench.release_index)
     bench.finish()
 
 
@@ -999,4 +1011,260 @@ async def enable_toggled(dut):
     await run_to_lock(bench, "after the toggle in the climb", 600)
     await bench.updates(20)
     check_locked_at_period(bench, "after the toggle in the climb")
+    bench.finish()
+
+
+# rep_valid against the replica's real error (R5-9, R5-10, R5-13, R6-9)
+WRONG_BIN_S = 15e-12
+# The update a step lands on, and the next one, whose decisions can still match the locked pattern (the
+# master at A reads "too short" after a longer period as it did before), so no logic can drop rep_valid
+# there. From the second update on, one decision of either detector has left the pattern.
+STEP_GRACE_UPDATES = 2
+# sigma of the monitor's offset against the line (monitor bench, 30 samples at ss, last CI run)
+MON_SIGMA_S = 3.7e-12
+# estimated replica-to-master spread (R5-13), never measured with both lines on one bias
+SPREAD_SIGMA_S = 14e-12
+# the detectors' noise of the synthetic line, for fits that carry none
+FIT_NOISE_S = 0.8e-12
+
+
+def fit_params(corner):
+    line = load_params(ROOT / "tests" / "cases" / f"params_fit_{corner}.json")
+    return dataclasses.replace(line, noise_sigma_s=FIT_NOISE_S)
+
+
+class WrongBins:
+    """Updates with rep_valid high while the applied replica is more than 15 ps from T."""
+
+    def __init__(self, bench, grace=0):
+        self.bench = bench
+        self.grace = grace
+        self.seen = 0
+        self.count = 0
+        self.worst_s = 0.0
+        self.valid = 0
+
+    async def run(self, updates, period=None):
+        for step in range(updates):
+            if period is not None:
+                self.bench.model.period = period(step)
+            await self.bench.updates(1)
+            record = self.bench.records[-1]
+            error = self.bench.model.replica_now() - self.bench.model.period
+            self.seen += 1
+            if record.rep_valid:
+                self.valid += 1
+                if self.seen > self.grace:
+                    self.worst_s = max(self.worst_s, abs(error))
+                    self.count += abs(error) > WRONG_BIN_S
+
+
+async def locked_replica(dut, frequency, seed, name, params=None, settle=40):
+    bench = LoopBench(dut, frequency, seed=seed, params=params, name=name)
+    await bench.start()
+    await run_to_lock(bench, name)
+    await bench.updates(settle)
+    return bench
+
+
+def report_wrong_bins(bench, label, wrong, figures):
+    figures[f"{label}_wrong_valid_updates"] = wrong.count
+    figures[f"{label}_worst_valid_error_ps"] = wrong.worst_s * 1e12
+    bench.dut._log.info(f"{label}: {wrong.count} updates with rep_valid high and the replica over "
+                        f"{WRONG_BIN_S * 1e12:.0f} ps, worst {wrong.worst_s * 1e12:.2f} ps while valid")
+    bench.check(wrong.count == 0, f"{label}: {wrong.count} updates with rep_valid high and the replica more "
+                                  f"than {WRONG_BIN_S * 1e12:.0f} ps off (worst {wrong.worst_s * 1e12:.1f} ps)")
+
+
+@cocotb.test()
+async def period_steps_while_locked(dut):
+    """Locked at 500 MHz, the period steps by +-40 and +-84 ps, and from 500 to 490 MHz (R5-9)."""
+    figures = {}
+    steps = (("up_40", 40e-12), ("down_40", -40e-12), ("up_84", 84e-12), ("down_84", -84e-12),
+             ("500_to_490", 1 / 490e6 - 1 / 500e6))
+
+    def run(label, step, seed):
+        async def body():
+            name = f"period_steps_while_locked_{label}"
+            bench = await locked_replica(dut, 500e6, seed, name)
+            after = bench.model.period + step
+            wrong = WrongBins(bench, STEP_GRACE_UPDATES)
+            await wrong.run(400, lambda _: after)
+            report_wrong_bins(bench, label, wrong, figures)
+            await bench.until(locked_and_valid, 200)
+            check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    try:
+        await run_all([run(label, step, 70 + index) for index, (label, step) in enumerate(steps)])
+    finally:
+        record_figures(**figures)
+
+
+@cocotb.test()
+async def steps_after_lock_tt(dut):
+    """The tt fit at 500 MHz and HYST_LIMIT 3: period steps of +45 and +120 ps (R6-9)."""
+    figures = {}
+    line = fit_params("tt")
+
+    def run(label, step, seed):
+        async def body():
+            name = f"steps_after_lock_tt_{label}"
+            bench = await locked_replica(dut, 500e6, seed, name, params=line)
+            after = bench.model.period + step
+            wrong = WrongBins(bench, STEP_GRACE_UPDATES)
+            await wrong.run(400, lambda _: after)
+            report_wrong_bins(bench, f"tt_{label}", wrong, figures)
+            await bench.until(locked_and_valid, 400)
+            check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    try:
+        await run_all([run("up_45", 45e-12, 75), run("up_120", 120e-12, 76)])
+    finally:
+        record_figures(**figures)
+
+
+RAMP_NS = 2000
+
+
+@cocotb.test()
+async def ramp_600_to_570(dut):
+    """At ff and tt the reference ramps from 600 to 570 MHz over 2 us from the master's first lock, so the
+    replica search ends inside the ramp (R6-9)."""
+    figures = {}
+
+    def run(corner, seed):
+        async def body():
+            name = f"ramp_600_to_570_{corner}"
+            line = fit_params(corner)
+            bench = LoopBench(dut, 600e6, seed=seed, params=line, name=name)
+            await bench.start()
+            locked = await bench.until(lambda rec: rec.lock, 2000)
+            bench.check(locked is not None, f"{name}: no master lock at 600 MHz")
+            start_ns = bench.now_ns()
+
+            def period(_):
+                elapsed = min(bench.now_ns() - start_ns, RAMP_NS)
+                return 1 / (600e6 - 30e6 * elapsed / RAMP_NS)
+
+            wrong = WrongBins(bench)
+            ramp_updates = 0
+            while bench.now_ns() - start_ns < RAMP_NS:
+                await wrong.run(1, period)
+                ramp_updates += 1
+            first_valid = bench.first(lambda rec: rec.rep_valid, locked.index if locked else None)
+            bench.check(first_valid is not None and first_valid.time_ns - start_ns < RAMP_NS,
+                        f"{name}: the replica search did not end inside the ramp")
+            await wrong.run(300, period)
+            figures[f"ramp_{corner}_valid_updates_in_ramp"] = sum(
+                rec.rep_valid for rec in bench.records[-300 - ramp_updates:-300])
+            figures[f"ramp_{corner}_ramp_updates"] = ramp_updates
+            report_wrong_bins(bench, f"ramp_{corner}", wrong, figures)
+            check_locked_at_period(bench, name)
+            ramp = bench.records[locked.index:] if locked else []
+            bench.check(not any(rec.lol for rec in ramp), f"{name}: lock lost in the ramp")
+            return bench
+        return body
+
+    try:
+        await run_all([run("ff", 77), run("tt", 78)])
+    finally:
+        record_figures(**figures)
+
+
+@cocotb.test()
+async def drift_in_code_retrim_off(dut):
+    """The tt fit at RETRIM 0, locked with the period just above the master's code A, then a drift of all
+    but 8 sigma of noise of a line LSB, which keeps the pattern A, A+1 (R5-10). The check every 65536
+    updates must bring r back."""
+    figures = {}
+    params = fit_params("tt")
+    code = lock_code(params, 0, 2e-9) - 1
+    lsb = master_delay(params, 0, code + 1) - master_delay(params, 0, code)
+    margin = 4 * params.noise_sigma_s
+    start = master_delay(params, 0, code) + params.off_pd_s + margin
+    bench = LoopBench(dut, 1 / start, seed=79, params=params, name="drift_in_code_retrim_off")
+    await bench.start()
+    await bench.write(A_RETRIM, 0)
+    await run_to_lock(bench, "drift_in_code_retrim_off")
+    # past the search's follow-up checks, which would follow a drift that starts within 64 updates
+    await bench.updates(200)
+    held = bench.records[-1]
+
+    drift = lsb - 2 * margin
+    figures["retrim_off_line_lsb_ps"] = lsb * 1e12
+    wrong = WrongBins(bench)
+    await wrong.run(400, lambda step: start + drift * min(step + 1, 200) / 200)
+    pairs = {rec.code for rec in bench.records[held.index:]}
+    bench.check(pairs <= {code, code + 1}, f"the master left codes {code}, {code + 1}: {sorted(pairs)}")
+    report_wrong_bins(bench, "retrim_off_in_code", wrong, figures)
+
+    # the longest interval: a check within 65536 updates of the last one
+    checked = await bench.until(lambda rec: not rec.rep_valid, 65536)
+    bench.check(checked is not None, "no re-trim within 65536 updates at RETRIM 0")
+    await bench.until(locked_and_valid, 100)
+    error = bench.model.replica_now() - bench.model.period
+    figures["retrim_off_check_after_updates"] = None if checked is None else checked.index - held.index
+    figures["retrim_off_error_after_check_ps"] = error * 1e12
+    check_locked_at_period(bench, "drift_in_code_retrim_off")
+    record_figures(**figures)
+    bench.finish()
+
+
+@cocotb.test()
+async def mid_band_monitor_offset_ff(dut):
+    """The ff fit at band 1's middle, the monitor's offset at -3.5 sigma: 3.7 ps, the monitor's sigma against
+    the line, and 14.5 ps, that with the estimated replica-to-master spread (R5-13)."""
+    figures = {}
+    line = fit_params("ff")
+    period = (master_delay(line, 1, 31) + master_delay(line, 1, 32)) / 2 + line.off_pd_s
+
+    def run(label, sigma, seed):
+        async def body():
+            name = f"mid_band_monitor_offset_ff_{label}"
+            skewed = dataclasses.replace(line, off_mon_s=-3.5 * sigma)
+            bench = await locked_replica(dut, 1 / period, seed, name, params=skewed)
+            last = bench.records[-1]
+            bench.check((last.band, last.rb) == (1, 1), f"{name}: master band {last.band}, replica band {last.rb}")
+            status = await bench.read(A_STATUS)
+            bench.check(not status & 0x20, f"{name}: search failed ({status:#06x})")
+            error = bench.model.replica_now() - (bench.model.period - skewed.off_mon_s)
+            step = replica_step(skewed, last.r, last.rb)
+            bench.check(-2 * step - 1e-15 <= error <= step + 1e-15,
+                        f"{name}: replica {error * 1e12:.2f} ps from its crossing")
+            wrong = WrongBins(bench)
+            await wrong.run(300)
+            figures[f"mid_band_ff_{label}_r"] = last.r
+            figures[f"mid_band_ff_{label}_valid_updates"] = wrong.valid
+            check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    combined = (SPREAD_SIGMA_S ** 2 + MON_SIGMA_S ** 2) ** 0.5
+    try:
+        await run_all([run("monitor", MON_SIGMA_S, 80), run("spread", combined, 81)])
+    finally:
+        record_figures(**figures)
+
+
+@cocotb.test()
+async def lone_monitor_reads_held(dut):
+    """Lone "too long" reads of the monitor at a held r, one every 5 updates, must not drop rep_valid."""
+    bench = LoopBench(dut, 500e6, seed=82, name="lone_monitor_reads_held")
+    await bench.start()
+    await bench.write(A_RETRIM, 4000)
+    await run_to_lock(bench, "lone_monitor_reads_held")
+    # past the search's follow-up check
+    await bench.updates(120)
+    begin = len(bench.records)
+    for offset in range(2, 200, 5):
+        bench.forced[begin + offset] = {"mon_q": 0}
+    await bench.updates(200)
+    window = bench.records[begin + 3:]
+    dropped = sum(1 for before, now in zip(window, window[1:]) if before.rep_valid and not now.rep_valid)
+    record_figures(lone_reads_valid_drops=dropped)
+    bench.check(all(rec.rep_valid for rec in window), f"rep_valid fell {dropped} times on lone reads")
     bench.finish()
