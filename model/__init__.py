@@ -14,6 +14,7 @@ from .loop import (
     replica_delay,
     settling_updates,
     square,
+    wrong_bins,
 )
 
 __all__ = [
@@ -31,4 +32,5 @@ __all__ = [
     "replica_delay",
     "settling_updates",
     "square",
+    "wrong_bins",
 ]

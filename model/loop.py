@@ -108,6 +108,26 @@ def settling_updates(codes, low, high):
     return settled
 
 
+def wrong_bins(samples, limit_s, grace=0):
+    """(count, worst) over (rep_valid, replica error) samples, one an update: the updates with rep_valid
+    high and the error beyond limit_s either way, and the largest error while valid. The first grace
+    samples are left out of both."""
+    count = 0
+    worst = 0.0
+    for index, sample in enumerate(samples):
+        if not isinstance(sample, (tuple, list)) or len(sample) != 2:
+            raise ValueError(f"sample {index}: expected (rep_valid, error_s), got {sample!r}")
+        valid, error = sample
+        if valid not in (0, 1) or isinstance(error, bool) or not isinstance(error, (int, float)) \
+                or not np.isfinite(error):
+            raise ValueError(f"sample {index}: rep_valid {valid!r} or error {error!r} is not usable")
+        if index < grace or not valid:
+            continue
+        worst = max(worst, abs(error))
+        count += abs(error) > limit_s
+    return count, worst
+
+
 class LoopModel:
     """Detector decisions for the logic, one update at a time."""
 

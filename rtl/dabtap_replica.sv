@@ -4,8 +4,8 @@
 // search with the monitor around the dither centre finds the highest r that reads "too short" while r+1
 // reads "too long"; if r runs into the top or floor of its band, the search moves to the next band. The
 // result is held only while the master stays inside the dither pair seen at the hold and the monitor at r
-// keeps reading "too short", and a stepping check walks r back to the crossing as soon as either fails,
-// every RETRIM updates, on a drift of the master's code and again after any hold that moved r. Every code
+// keeps its reading, and a stepping check walks r back to the crossing as soon as either fails, every
+// RETRIM updates, on a drift of the master's code and again after any hold that moved r. Every code
 // change keeps the rep_retime protocol (rd at edge n, upd from n+1 to n+2, next change at n+3 or later) and
 // moves at most SLEW element LSBs within a band. Most registers here change only while a search, check or
 // code move runs, so each group sits on its own gated clock, enabled by the branches that assign it.
@@ -65,6 +65,8 @@ module dabtap_replica #(
     logic [8:0]  held_r;
     logic [1:0]  held_band;
     logic [1:0]  home_band;
+    logic        rising;
+    logic [8:0]  crossing;
     logic [5:0]  held_a;
     logic [5:0]  held_b;
     logic [6:0]  held_centre;
@@ -77,12 +79,18 @@ module dabtap_replica #(
     assign held_centre = {1'b0, held_a} + {1'b0, held_b};
     assign in_pair     = (master_code >= held_a) && (master_code <= held_b);
 
+    // After a check that found the crossing higher, r is held one above it, on the "too long" side, so that
+    // the monitor sees a period that goes on rising within the master's code. Otherwise r is the highest
+    // "too short" code, where the monitor sees a falling period.
+    assign crossing = held_r - {8'd0, rising};
+
     // RETRIM 0 wraps to 65535 here, so a check still comes every 65536 updates
     assign timer_done = (timer >= retrim_interval - 16'd1);
 
     // A master code is eight replica steps, so a drift that stops between two codes would leave up to a
     // code of error. Every check that moves r therefore asks for another one FOLLOW_UP updates later, and
-    // the chain ends at the first check that finds the crossing where it was.
+    // the chain ends at the first check that finds the crossing where it was. A search's hold starts the
+    // chain too, since a search can end while the period still moves.
     localparam logic [5:0] FOLLOW_UP = 6'd63;
 
     logic       follow_up;
@@ -95,8 +103,8 @@ module dabtap_replica #(
     assign valid = (state == R_HELD) && at_target && lock && (master_band == home_band) && in_pair;
 
     // Window around the present dither values, five master codes (40 element LSBs) beyond the pair. The
-    // element LSB is 2.26 ps at ff and 4.09 ps at ss, so this is at least +-90 ps at every corner, more than
-    // the +-82 ps that two codes gave at ss.
+    // element LSB is 2.2 to 2.4 ps at ff, so the window reaches at least 87 ps beyond the pair at every
+    // corner, more than the 82 ps that two codes (4.1 ps LSBs) gave at ss.
     logic [6:0] dither_centre;
     logic [8:0] dither_lo;
     logic [8:0] dither_hi;
@@ -190,13 +198,21 @@ module dabtap_replica #(
     assign reading = run && (phase == 2'd2 || phase == 2'd0);
     assign decided = at_target && reading && ((reads == 2'd1 && mon_q == first_read) || reads == 2'd2);
 
-    // The monitor watches the held r without end, so it asks for more than the search's votes: four
-    // "too long" reads in a row. Two votes would fire every few tens of updates on a part whose crossing
-    // sits a fraction of an LSB above r, which is a good part.
-    logic [1:0] long_reads;
-    logic       watch_long;
+    // The monitor watches the held r without end, so it asks for more than the search's votes: four reads
+    // in a row on the other side of the crossing. Two votes would fire every few tens of updates on a part
+    // whose crossing sits a fraction of an LSB from r, which is a good part.
+    logic [1:0] watch_reads;
+    logic       watch_moved;
 
-    assign watch_long = (state == R_HELD) && at_target && reading && !mon_q && (long_reads == 2'd3);
+    assign watch_moved = (state == R_HELD) && at_target && reading && (mon_q == rising) && (watch_reads == 2'd3);
+
+    // crossing found by a check, and its direction against the held one
+    logic [8:0] found;
+    logic       found_rising;
+
+    assign found        = read_high ? r : r - 9'd1;
+    assign found_rising = (!have_result || held_band != rb || found == R_MAX) ? 1'b0
+                        : (found > crossing) ? 1'b1 : (found < crossing) ? 1'b0 : rising;
 
     // next state
     logic [2:0]  state_n;
@@ -206,6 +222,7 @@ module dabtap_replica #(
     logic [8:0]  held_r_n;
     logic [1:0]  held_band_n;
     logic [1:0]  home_band_n;
+    logic        rising_n;
     logic [5:0]  held_a_n;
     logic [5:0]  held_b_n;
     logic        retry_block_n;
@@ -245,6 +262,7 @@ module dabtap_replica #(
         held_r_n        = held_r;
         held_band_n     = held_band;
         home_band_n     = home_band;
+        rising_n        = rising;
         held_a_n        = held_a;
         held_b_n        = held_b;
         retry_block_n   = retry_block;
@@ -363,6 +381,7 @@ module dabtap_replica #(
                             held_r_n        = next_high;
                             held_band_n     = rb;
                             home_band_n     = dither_band;
+                            rising_n        = 1'b0;
                             held_a_n        = dither_a;
                             held_b_n        = dither_b;
                             sign_n          = 1'b1;
@@ -417,7 +436,8 @@ module dabtap_replica #(
                         if ((check_phase == C_DOWN && read_high) || (check_phase == C_UP && !read_high)) begin
                             // sign changed at the crossing
                             have_result_n   = 1'b1;
-                            held_r_n        = read_high ? r : r - 9'd1;
+                            rising_n        = found_rising;
+                            held_r_n        = found + {8'd0, found_rising};
                             held_band_n     = rb;
                             home_band_n     = dither_band;
                             held_a_n        = dither_a;
@@ -425,10 +445,10 @@ module dabtap_replica #(
                             sign_n          = 1'b1;
                             search_failed_n = 1'b0;
                             timer_n         = 16'd0;
-                            // a move of one LSB down after the watch needs no follow-up, since the watch goes on
-                            follow_up_n     = !watched && (!have_result || (held_r_n != held_r) || (held_band != rb));
+                            // a move of one LSB after the watch needs no follow-up, since the watch goes on
+                            follow_up_n     = !watched && (!have_result || (found != crossing) || (held_band != rb));
                             follow_count_n  = 6'd0;
-                            target_r_n      = read_high ? r : r - 9'd1;
+                            target_r_n      = found + {8'd0, found_rising};
                             state_n         = R_HELD;
                         end else if (read_high ? (r >= window_hi) : (r <= window_lo)) begin
                             // out of the window, so a full search follows
@@ -449,25 +469,25 @@ module dabtap_replica #(
                         sequence_load = 1'b1;
                         timer_n = timer + 16'd1;
                         if (follow_up) follow_count_n = follow_count + 6'd1;
-                        if (watch_long && r <= check_lo) begin
-                            // "too long" at the window's floor, so a full search follows
+                        if (watch_moved && (rising ? r >= check_hi : r <= check_lo)) begin
+                            // the crossing left the window, so a full search follows
                             result_load   = 1'b1;
                             have_result_n = 1'b0;
                             state_n       = R_WAIT;
-                        end else if (watch_long || !in_pair || timer_done || drift || follow_done) begin
+                        end else if (watch_moved || !in_pair || timer_done || drift || follow_done) begin
                             window_load   = 1'b1;
                             timer_n       = 16'd0;
                             follow_up_n   = 1'b0;
-                            watched_n     = watch_long;
+                            watched_n     = watch_moved;
                             state_n       = R_CHECK;
                             check_phase_n = C_FIRST;
                             window_lo_n   = check_lo;
                             window_hi_n   = check_hi;
-                            // the votes already read "too long" at r, so the check starts one below
-                            if (watch_long) begin
+                            // the watch has already read r, so the check starts one step beyond it
+                            if (watch_moved) begin
                                 target_load   = 1'b1;
-                                check_phase_n = C_DOWN;
-                                target_r_n    = r - 9'd1;
+                                check_phase_n = rising ? C_UP : C_DOWN;
+                                target_r_n    = rising ? r + 9'd1 : r - 9'd1;
                             end
                         end
                     end
@@ -527,14 +547,14 @@ module dabtap_replica #(
     // upd is low whenever phase is 0, so the port holds still until the next load
     dabtap_clock_gate port_gate (.clk(clk), .enable(loading || phase != 2'd0), .gated_clk(port_clk));
 
-    // "too long" reads in a row at the held r
+    // reads in a row across the crossing at the held r
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            long_reads <= 2'd0;
-        else if (state != R_HELD || !at_target || !reading || mon_q)
-            long_reads <= 2'd0;
-        else if (long_reads != 2'd3)
-            long_reads <= long_reads + 2'd1;
+            watch_reads <= 2'd0;
+        else if (state != R_HELD || !at_target || !reading || mon_q != rising)
+            watch_reads <= 2'd0;
+        else if (watch_reads != 2'd3)
+            watch_reads <= watch_reads + 2'd1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -630,6 +650,7 @@ module dabtap_replica #(
             held_r        <= 9'd0;
             held_band     <= 2'd0;
             home_band     <= 2'd0;
+            rising        <= 1'b0;
             held_a        <= 6'd0;
             held_b        <= 6'd0;
             search_failed <= 1'b0;
@@ -639,6 +660,7 @@ module dabtap_replica #(
             held_r        <= held_r_n;
             held_band     <= held_band_n;
             home_band     <= home_band_n;
+            rising        <= rising_n;
             held_a        <= held_a_n;
             held_b        <= held_b_n;
             search_failed <= search_failed_n;

@@ -7,7 +7,8 @@ import cocotb
 
 from loop_env import (A_CONTROL, A_DITHER, A_HYST, A_OVERRIDE, A_PRESET, A_REPLICA, A_RETRIM, A_STATUS, ROOT,
                       LoopBench, record_figures)
-from model import encode_replica_word, load_params, lock_code, master_delay, replica_delay, settling_updates
+from model import (encode_replica_word, load_params, lock_code, master_delay, replica_delay, settling_updates,
+                   wrong_bins)
 from model.cosim import warm_parameters
 
 LOCK_TIME_LIMIT_NS = 12_000
@@ -1034,29 +1035,35 @@ def fit_params(corner):
 
 
 class WrongBins:
-    """Updates with rep_valid high while the applied replica is more than 15 ps from T."""
+    """rep_valid and the applied replica's error against T, one sample an update."""
 
     def __init__(self, bench, grace=0):
         self.bench = bench
         self.grace = grace
-        self.seen = 0
-        self.count = 0
-        self.worst_s = 0.0
-        self.valid = 0
+        self.samples = []
 
-    async def run(self, updates, period=None):
+    async def run(self, updates, period=None, until=None):
         for step in range(updates):
             if period is not None:
                 self.bench.model.period = period(step)
             await self.bench.updates(1)
             record = self.bench.records[-1]
-            error = self.bench.model.replica_now() - self.bench.model.period
-            self.seen += 1
-            if record.rep_valid:
-                self.valid += 1
-                if self.seen > self.grace:
-                    self.worst_s = max(self.worst_s, abs(error))
-                    self.count += abs(error) > WRONG_BIN_S
+            self.samples.append((record.rep_valid, self.bench.model.replica_now() - self.bench.model.period))
+            if until is not None and until(record):
+                return record
+        return None
+
+    @property
+    def count(self):
+        return wrong_bins(self.samples, WRONG_BIN_S, self.grace)[0]
+
+    @property
+    def worst_s(self):
+        return wrong_bins(self.samples, WRONG_BIN_S, self.grace)[1]
+
+    @property
+    def valid(self):
+        return sum(valid for valid, _ in self.samples)
 
 
 async def locked_replica(dut, frequency, seed, name, params=None, settle=40):
@@ -1163,6 +1170,7 @@ async def ramp_600_to_570(dut):
                 rec.rep_valid for rec in bench.records[-300 - ramp_updates:-300])
             figures[f"ramp_{corner}_ramp_updates"] = ramp_updates
             report_wrong_bins(bench, f"ramp_{corner}", wrong, figures)
+            await bench.until(locked_and_valid, 100)
             check_locked_at_period(bench, name)
             ramp = bench.records[locked.index:] if locked else []
             bench.check(not any(rec.lol for rec in ramp), f"{name}: lock lost in the ramp")
@@ -1200,11 +1208,11 @@ async def drift_in_code_retrim_off(dut):
     await wrong.run(400, lambda step: start + drift * min(step + 1, 200) / 200)
     pairs = {rec.code for rec in bench.records[held.index:]}
     bench.check(pairs <= {code, code + 1}, f"the master left codes {code}, {code + 1}: {sorted(pairs)}")
-    report_wrong_bins(bench, "retrim_off_in_code", wrong, figures)
 
     # the longest interval: a check within 65536 updates of the last one
-    checked = await bench.until(lambda rec: not rec.rep_valid, 65536)
+    checked = await wrong.run(65536, until=lambda rec: not rec.rep_valid)
     bench.check(checked is not None, "no re-trim within 65536 updates at RETRIM 0")
+    report_wrong_bins(bench, "retrim_off_in_code", wrong, figures)
     await bench.until(locked_and_valid, 100)
     error = bench.model.replica_now() - bench.model.period
     figures["retrim_off_check_after_updates"] = None if checked is None else checked.index - held.index
