@@ -80,8 +80,8 @@ module dabtap_replica #(
     assign in_pair     = (master_code >= held_a) && (master_code <= held_b);
 
     // After a check that found the crossing higher, r is held one above it, on the "too long" side, so that
-    // the monitor sees a period that goes on rising within the master's code. Otherwise r is the highest
-    // "too short" code, where the monitor sees a falling period.
+    // the monitor sees a period that goes on rising within the master's code. After a search or a check
+    // that found it lower, r is the highest "too short" code, where the monitor sees a falling period.
     assign crossing = held_r - {8'd0, rising};
 
     // RETRIM 0 wraps to 65535 here, so a check still comes every 65536 updates
@@ -89,8 +89,7 @@ module dabtap_replica #(
 
     // A master code is eight replica steps, so a drift that stops between two codes would leave up to a
     // code of error. Every check that moves r therefore asks for another one FOLLOW_UP updates later, and
-    // the chain ends at the first check that finds the crossing where it was. A search's hold starts the
-    // chain too, since a search can end while the period still moves.
+    // the chain ends at the first check that finds the crossing where it was.
     localparam logic [5:0] FOLLOW_UP = 6'd63;
 
     logic       follow_up;
@@ -198,21 +197,23 @@ module dabtap_replica #(
     assign reading = run && (phase == 2'd2 || phase == 2'd0);
     assign decided = at_target && reading && ((reads == 2'd1 && mon_q == first_read) || reads == 2'd2);
 
-    // The monitor watches the held r without end, so it asks for more than the search's votes: four reads
-    // in a row on the other side of the crossing. Two votes would fire every few tens of updates on a part
-    // whose crossing sits a fraction of an LSB from r, which is a good part.
-    logic [1:0] watch_reads;
+    // The monitor watches the held r without end, so it asks for far more than the search's votes: eight
+    // reads in a row on the other side of the crossing. A search can hold an r that reads "too long" half
+    // the time, which is a good part, and four reads in a row fired there within about 30 updates.
+    logic [2:0] watch_reads;
     logic       watch_moved;
 
-    assign watch_moved = (state == R_HELD) && at_target && reading && (mon_q == rising) && (watch_reads == 2'd3);
+    assign watch_moved = (state == R_HELD) && at_target && reading && (mon_q == rising) && (watch_reads == 3'd7);
 
-    // crossing found by a check, and its direction against the held one
+    // Crossing found by a check, and its direction against the held one. A move of one LSB is often the
+    // monitor's noise, so only a move of two or more sets the direction.
     logic [8:0] found;
     logic       found_rising;
 
     assign found        = read_high ? r : r - 9'd1;
     assign found_rising = (!have_result || held_band != rb || found == R_MAX) ? 1'b0
-                        : (found > crossing) ? 1'b1 : (found < crossing) ? 1'b0 : rising;
+                        : ({1'b0, found} >= {1'b0, crossing} + 10'd2) ? 1'b1
+                        : ({1'b0, found} + 10'd2 <= {1'b0, crossing}) ? 1'b0 : rising;
 
     // next state
     logic [2:0]  state_n;
@@ -376,7 +377,9 @@ module dabtap_replica #(
                         have_low_n   = next_have_low;
 
                         if (next_have_high && next_have_low && gap <= 9'd1) begin
-                            // keep the highest "too short" code, checked again FOLLOW_UP updates later
+                            // The highest "too short" code becomes the result, but a stepping check runs on
+                            // it before rep_valid rises. A search can end while the period still moves,
+                            // and the check then finds the crossing moved and the direction to hold on.
                             have_result_n   = 1'b1;
                             held_r_n        = next_high;
                             held_band_n     = rb;
@@ -384,13 +387,10 @@ module dabtap_replica #(
                             rising_n        = 1'b0;
                             held_a_n        = dither_a;
                             held_b_n        = dither_b;
-                            sign_n          = 1'b1;
                             search_failed_n = 1'b0;
-                            timer_n         = 16'd0;
-                            follow_up_n     = 1'b1;
-                            follow_count_n  = 6'd0;
                             target_r_n      = next_high;
-                            state_n         = R_HELD;
+                            state_n         = R_CHECK;
+                            check_phase_n   = C_FIRST;
                         end else if (bracketed && gap > 9'd1) begin
                             target_r_n = middle;
                         end else if (at_top || at_floor) begin
@@ -550,11 +550,11 @@ module dabtap_replica #(
     // reads in a row across the crossing at the held r
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            watch_reads <= 2'd0;
+            watch_reads <= 3'd0;
         else if (state != R_HELD || !at_target || !reading || mon_q != rising)
-            watch_reads <= 2'd0;
-        else if (watch_reads != 2'd3)
-            watch_reads <= watch_reads + 2'd1;
+            watch_reads <= 3'd0;
+        else if (watch_reads != 3'd7)
+            watch_reads <= watch_reads + 3'd1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

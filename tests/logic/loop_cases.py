@@ -51,6 +51,7 @@ CASES = [
     "drift_in_code_retrim_off",
     "mid_band_monitor_offset_ff",
     "lone_monitor_reads_held",
+    "lock_point_on_code",
 ]
 
 
@@ -59,8 +60,17 @@ def locked_and_valid(rec):
     return rec.lock and rec.rep_valid
 
 
-def check_locked_at_period(bench, label):
+# rep_valid falls for a check whenever the master leaves the held pair or the watch fires, which no case
+# times, so the end waits this long for it with lock held throughout
+END_WAIT_UPDATES = 40
+
+
+async def check_locked_at_period(bench, label):
+    begin = len(bench.records) - 1
+    if not locked_and_valid(bench.records[-1]):
+        await bench.until(locked_and_valid, END_WAIT_UPDATES)
     last = bench.records[-1]
+    bench.check(all(rec.lock for rec in bench.records[begin:]), f"{label}: lock fell at the end")
     bench.check(last.lock and last.rep_valid, f"{label}: lock {last.lock} rep_valid {last.rep_valid} at the end")
     line_lsb = bench.params.w_s[last.band][0]
     error = bench.master_error()
@@ -131,13 +141,13 @@ def replica_step(params, r, band):
                for code in (max(r - 1, 0), min(r, 503)))
 
 
-def check_ended(bench, label):
+async def check_ended(bench, label):
     """Locked at the period or in cal_fail, never silent."""
     last = bench.records[-1]
     if last.cal_fail:
         bench.check(not (last.lock or last.rep_valid), f"{label}: lock or rep_valid with cal_fail")
         return "cal_fail"
-    check_locked_at_period(bench, label)
+    await check_locked_at_period(bench, label)
     return "locked"
 
 
@@ -146,7 +156,7 @@ async def cold_start(dut, frequency, seed, name, limit=2000):
     await bench.start()
     await run_to_lock(bench, name, limit)
     await bench.updates(20)
-    check_locked_at_period(bench, name)
+    await check_locked_at_period(bench, name)
     return bench
 
 
@@ -200,7 +210,7 @@ async def warm_start_500(dut):
                 f"replica left reset at band {first.rb} r={first.r}, expected r={8 * code}")
     await run_to_lock(bench, "warm start", 400)
     await bench.updates(20)
-    check_locked_at_period(bench, "warm start")
+    await check_locked_at_period(bench, "warm start")
 
     codes = [rec.code for rec in bench.after_release()]
     final = codes[-8:]
@@ -314,10 +324,11 @@ async def held_replica_1000_updates(dut):
 
     # Every change of r counts, wherever rep_valid is. A re-trim reads at r before it moves, and a re-trim
     # visits one neighbour and back. The only move straight out of a valid update is the monitor's watch,
-    # which has read "too long" at r four times and steps one LSB down as rep_valid falls.
+    # which has read across the crossing eight times in a row and steps one LSB as rep_valid falls.
     visits = sum(1 for before, now in pairs if now.word[:2] != before.word[:2])
     left = [(before, now) for before, now in pairs if before.rep_valid and now.word[:2] != before.word[:2]]
-    watched = sum(1 for before, now in left if (now.r, now.rb) == (before.r - 1, before.rb) and not now.rep_valid)
+    watched = sum(1 for before, now in left
+                  if now.rb == before.rb and abs(now.r - before.r) == 1 and not now.rep_valid)
     moves = len(left) - watched
     retrims = sum(1 for before, now in pairs if before.rep_valid and not now.rep_valid)
     bench.check(moves == 0, f"r moved {moves} times straight out of a valid update, not by the watch")
@@ -331,7 +342,7 @@ async def held_replica_1000_updates(dut):
     results = {rec.r for rec in window if rec.rep_valid}
     bench.check(held is not None and all(abs(r - held) <= 1 for r in results),
                 f"re-trims moved r from {held} to {sorted(results)}")
-    check_locked_at_period(bench, "held replica")
+    await check_locked_at_period(bench, "held replica")
     record_figures(held_replica_visits=visits, held_replica_retrims=retrims, held_replica_watch_moves=watched)
     bench.finish()
 
@@ -362,7 +373,7 @@ async def refloss_same_frequency(dut):
     # the stepping check may visit neighbours while rep_valid is low, but no search runs
     bench.check(all(abs(rec.r - held.r) <= 2 for rec in after) and abs(bench.records[-1].r - held.r) <= 1,
                 f"r left {held.r} after a return at the same frequency: {sorted({rec.r for rec in after})}")
-    check_locked_at_period(bench, "same frequency")
+    await check_locked_at_period(bench, "same frequency")
 
     status = await bench.read(A_STATUS)
     bench.check(status & 0x08, f"refloss seen not set ({status:#06x})")
@@ -385,7 +396,7 @@ async def refloss_400_to_600(dut):
     await run_to_lock(bench, "after the return at 600 MHz", 600)
     await bench.updates(20)
     check_never_locked_long(bench, "return at 600 MHz", start=mark)
-    check_locked_at_period(bench, "return at 600 MHz")
+    await check_locked_at_period(bench, "return at 600 MHz")
     bench.finish()
 
 
@@ -401,7 +412,7 @@ async def refloss_500_to_450(dut):
     await run_to_lock(bench, "after the return at 450 MHz", 600)
     await bench.updates(20)
     bench.check(abs(bench.records[-1].r - before.r) > 16, "r was not searched again")
-    check_locked_at_period(bench, "return at 450 MHz")
+    await check_locked_at_period(bench, "return at 450 MHz")
     bench.finish()
 
 
@@ -451,7 +462,7 @@ async def noisy_sweep_400(dut):
         bench.check(not any(rec.cal_fail for rec in bench.records), f"{label}: cal_fail")
         lock_ns = bench.lock_time_ns()
         bench.check(lock_ns is not None and lock_ns < LOCK_TIME_LIMIT_NS, f"{label}: lock time {lock_ns} ns")
-        check_locked_at_period(bench, label)
+        await check_locked_at_period(bench, label)
         bench.dump(bench.name)
         errors += bench.errors
         await bench.stop()
@@ -491,7 +502,7 @@ async def band_change_while_locked(dut):
                     "the replica moved before the relock")
         await bench.updates(20)
         bench.check(bench.records[-1].rb == 0, "replica band not moved to the master's")
-    check_locked_at_period(bench, "after the band change")
+    await check_locked_at_period(bench, "after the band change")
     bench.finish()
 
 
@@ -538,7 +549,7 @@ async def warm_start_wrong_multiple(dut):
     await bench.updates(20)
     bench.check(any(rec.band == 0 and rec.code == 0 for rec in bench.records[mark:]), "no restart from band 0 code 0")
     check_never_locked_long(bench, "warm start at 600 MHz", start=mark)
-    check_locked_at_period(bench, "warm start at 600 MHz")
+    await check_locked_at_period(bench, "warm start at 600 MHz")
     bench.finish()
 
 
@@ -562,6 +573,7 @@ async def registers_and_override(dut):
 
     await run_to_lock(bench, "before the override")
     await bench.updates(10)
+    await bench.until(locked_and_valid, END_WAIT_UPDATES)
     held = bench.records[-1]
     status = await bench.read(A_STATUS)
     bench.check((status & 0x3, (status >> 6) & 0x3) == (0x3, held.band)
@@ -580,7 +592,7 @@ async def registers_and_override(dut):
     await bench.write(A_OVERRIDE, 0)
     await run_to_lock(bench, "after the override", 200)
     await bench.updates(5)
-    check_locked_at_period(bench, "after the override")
+    await check_locked_at_period(bench, "after the override")
 
     # a step of ten line LSBs sets lol; reading STATUS clears it
     bench.model.period += 10 * bench.params.w_s[held.band][0]
@@ -617,7 +629,7 @@ async def frequency_step_before_lock(dut):
             bench.check(any((rec.band, rec.code) == (0, 0) for rec in after), f"{name}: no restart from band 0 code 0")
             bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
             check_never_locked_long(bench, name, start=mark)
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -639,7 +651,7 @@ async def preset_band_edges(dut):
             done = await bench.until(lambda rec: (rec.lock and rec.rep_valid) or rec.cal_fail, 800)
             bench.check(done is not None, f"{name}: neither lock nor cal_fail within 800 updates")
             await bench.updates(20)
-            outcome = check_ended(bench, name)
+            outcome = await check_ended(bench, name)
             dut._log.info(f"{name}: {outcome} at {frequency / 1e6:.0f} MHz")
             return bench
         return body
@@ -805,7 +817,7 @@ async def lol_and_cal_fail_rules(dut):
         bench.check(not cleared.cal_fail, f"{name}: cal_fail still set after reset")
         await run_to_lock(bench, f"{name} after reset", 600)
         await bench.updates(20)
-        check_locked_at_period(bench, f"{name} after reset")
+        await check_locked_at_period(bench, f"{name} after reset")
         return bench
 
     await run_all([lol_counts, cal_fail_sticky])
@@ -843,7 +855,7 @@ async def band_overlap_at_half_period(dut):
                     break
             lock_ns = bench.lock_time_ns()
             bench.check(lock_ns is not None and lock_ns < LOCK_TIME_LIMIT_NS, f"{name}: lock time {lock_ns} ns")
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -876,10 +888,11 @@ async def band_top_fast_replica(dut):
     bench.check(all(code <= 63 for code in last.word[2]), f"element codes {last.word[2]}")
 
     # The crossing is where the replica equals T minus the monitor's offset. The held code is the last one
-    # below it, give or take one code for the monitor's noise.
+    # below it, or the first one above it after a check that found the crossing higher, give or take one
+    # code for the monitor's noise.
     error = bench.model.replica_now() - (bench.model.period - fast.off_mon_s)
     step = replica_step(fast, last.r, last.rb)
-    bench.check(-2 * step - 1e-15 <= error <= step + 1e-15,
+    bench.check(abs(error) <= 2 * step + 1e-15,
                 f"replica {error * 1e12:.2f} ps from its crossing (step {step * 1e12:.2f} ps)")
     done = bench.first(locked_and_valid)
     record_figures(band_top_r=last.r, band_top_rb=last.rb,
@@ -906,7 +919,7 @@ async def refloss_before_first_lock(dut):
             await run_to_lock(bench, name, 800)
             await bench.updates(20)
             bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -935,7 +948,7 @@ async def frequency_step_in_sweep(dut):
             await bench.updates(20)
             bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
             check_never_locked_long(bench, name, start=mark)
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -946,7 +959,7 @@ async def frequency_step_in_sweep(dut):
 async def lock_on_first_verification(bench, label):
     locked = await run_to_lock(bench, label)
     await bench.updates(20)
-    check_locked_at_period(bench, label)
+    await check_locked_at_period(bench, label)
     first = bench.first(lambda rec: rec.lock)
     if first is None:
         return
@@ -1000,7 +1013,7 @@ async def enable_toggled(dut):
     await bench.write(A_CONTROL, CONTROL_RUN)
     await run_to_lock(bench, "after enable", 600)
     await bench.updates(10)
-    check_locked_at_period(bench, "after enable")
+    await check_locked_at_period(bench, "after enable")
 
     # a short toggle in the middle of the climb
     await bench.write(A_CONTROL, 0)
@@ -1011,16 +1024,19 @@ async def enable_toggled(dut):
     await bench.write(A_CONTROL, CONTROL_RUN)
     await run_to_lock(bench, "after the toggle in the climb", 600)
     await bench.updates(20)
-    check_locked_at_period(bench, "after the toggle in the climb")
+    await check_locked_at_period(bench, "after the toggle in the climb")
     bench.finish()
 
 
 # rep_valid against the replica's real error (R5-9, R5-10, R5-13, R6-9)
 WRONG_BIN_S = 15e-12
-# The update a step lands on, and the next one, whose decisions can still match the locked pattern (the
-# master at A reads "too short" after a longer period as it did before), so no logic can drop rep_valid
-# there. From the second update on, one decision of either detector has left the pattern.
-STEP_GRACE_UPDATES = 2
+# The update a step lands on, and those whose decisions can still match the locked pattern (the master at
+# A reads "too short" after a longer period as it did before, and walks through the pair), so no logic can
+# drop rep_valid there. That is two updates for a pattern A, B and three for A, X, B.
+def step_grace(bench):
+    codes = [rec.code for rec in bench.records[-8:]]
+    return max(codes) - min(codes) + 2
+
 # sigma of the monitor's offset against the line (monitor bench, 30 samples at ss, last CI run)
 MON_SIGMA_S = 3.7e-12
 # estimated replica-to-master spread (R5-13), never measured with both lines on one bias
@@ -1095,11 +1111,11 @@ async def period_steps_while_locked(dut):
             name = f"period_steps_while_locked_{label}"
             bench = await locked_replica(dut, 500e6, seed, name)
             after = bench.model.period + step
-            wrong = WrongBins(bench, STEP_GRACE_UPDATES)
+            wrong = WrongBins(bench, step_grace(bench))
             await wrong.run(400, lambda _: after)
             report_wrong_bins(bench, label, wrong, figures)
             await bench.until(locked_and_valid, 200)
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -1120,11 +1136,11 @@ async def steps_after_lock_tt(dut):
             name = f"steps_after_lock_tt_{label}"
             bench = await locked_replica(dut, 500e6, seed, name, params=line)
             after = bench.model.period + step
-            wrong = WrongBins(bench, STEP_GRACE_UPDATES)
+            wrong = WrongBins(bench, step_grace(bench))
             await wrong.run(400, lambda _: after)
             report_wrong_bins(bench, f"tt_{label}", wrong, figures)
             await bench.until(locked_and_valid, 400)
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -1171,7 +1187,7 @@ async def ramp_600_to_570(dut):
             figures[f"ramp_{corner}_ramp_updates"] = ramp_updates
             report_wrong_bins(bench, f"ramp_{corner}", wrong, figures)
             await bench.until(locked_and_valid, 100)
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             ramp = bench.records[locked.index:] if locked else []
             bench.check(not any(rec.lol for rec in ramp), f"{name}: lock lost in the ramp")
             return bench
@@ -1217,7 +1233,7 @@ async def drift_in_code_retrim_off(dut):
     error = bench.model.replica_now() - bench.model.period
     figures["retrim_off_check_after_updates"] = None if checked is None else checked.index - held.index
     figures["retrim_off_error_after_check_ps"] = error * 1e12
-    check_locked_at_period(bench, "drift_in_code_retrim_off")
+    await check_locked_at_period(bench, "drift_in_code_retrim_off")
     record_figures(**figures)
     bench.finish()
 
@@ -1241,13 +1257,12 @@ async def mid_band_monitor_offset_ff(dut):
             bench.check(not status & 0x20, f"{name}: search failed ({status:#06x})")
             error = bench.model.replica_now() - (bench.model.period - skewed.off_mon_s)
             step = replica_step(skewed, last.r, last.rb)
-            bench.check(-2 * step - 1e-15 <= error <= step + 1e-15,
-                        f"{name}: replica {error * 1e12:.2f} ps from its crossing")
+            bench.check(abs(error) <= 2 * step + 1e-15, f"{name}: replica {error * 1e12:.2f} ps from its crossing")
             wrong = WrongBins(bench)
             await wrong.run(300)
             figures[f"mid_band_ff_{label}_r"] = last.r
             figures[f"mid_band_ff_{label}_valid_updates"] = wrong.valid
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -1275,4 +1290,23 @@ async def lone_monitor_reads_held(dut):
     dropped = sum(1 for before, now in zip(window, window[1:]) if before.rep_valid and not now.rep_valid)
     record_figures(lone_reads_valid_drops=dropped)
     bench.check(all(rec.rep_valid for rec in window), f"rep_valid fell {dropped} times on lone reads")
+    bench.finish()
+
+
+@cocotb.test()
+async def lock_point_on_code(dut):
+    """The lock point on a master code, so the pattern wanders between A-1, A and A, A+1 at a fixed period:
+    rep_valid falls each time the master leaves the held pair, and comes back after a check."""
+    params = LoopBench(dut, 500e6, name="lock_point_on_code").params
+    code = lock_code(params, 0, 2e-9)
+    period = master_delay(params, 0, code) + params.off_pd_s
+    bench = await locked_replica(dut, 1 / period, 83, "lock_point_on_code", settle=100)
+    begin = len(bench.records)
+    wrong = WrongBins(bench)
+    await wrong.run(1000)
+    window = bench.records[begin:]
+    drops = sum(1 for before, now in zip(window, window[1:]) if before.rep_valid and not now.rep_valid)
+    patterns = len({rec.code for rec in window})
+    record_figures(on_code_valid_updates=wrong.valid, on_code_valid_drops=drops, on_code_codes=patterns)
+    report_wrong_bins(bench, "on_code", wrong, {})
     bench.finish()
