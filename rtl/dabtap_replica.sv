@@ -206,14 +206,32 @@ module dabtap_replica #(
     assign watch_moved = (state == R_HELD) && at_target && reading && (mon_q == rising) && (watch_reads == 3'd7);
 
     // Crossing found by a check, and its direction against the held one. A move of one LSB is often the
-    // monitor's noise, so only a move of two or more sets the direction.
-    logic [8:0] found;
+    // monitor's noise, so only a move of two or more sets the direction. Both readings are worked out
+    // ahead and the monitor only picks one, because the monitor's sample leaves half a clock for the logic.
+    logic       compare_ok;
+    logic       rising_short;
+    logic       rising_long;
+    logic       moved_short;
+    logic       moved_long;
+    logic [8:0] hold_short;
+    logic [8:0] hold_long;
     logic       found_rising;
+    logic       found_moved;
+    logic [8:0] found_hold;
 
-    assign found        = read_high ? r : r - 9'd1;
-    assign found_rising = (!have_result || held_band != rb || found == R_MAX) ? 1'b0
-                        : ({1'b0, found} >= {1'b0, crossing} + 10'd2) ? 1'b1
-                        : ({1'b0, found} + 10'd2 <= {1'b0, crossing}) ? 1'b0 : rising;
+    assign compare_ok   = have_result && (held_band == rb);
+    // "too short" at r puts the crossing at r, "too long" at r - 1
+    assign rising_short = compare_ok && (r != R_MAX) && (({1'b0, r} >= {1'b0, crossing} + 10'd2)
+                          || (({1'b0, r} + 10'd2 > {1'b0, crossing}) && rising));
+    assign rising_long  = compare_ok && (({1'b0, r} >= {1'b0, crossing} + 10'd3)
+                          || (({1'b0, r} + 10'd1 > {1'b0, crossing}) && rising));
+    assign moved_short  = (r != crossing);
+    assign moved_long   = (r != crossing + 9'd1);
+    assign hold_short   = r + {8'd0, rising_short};
+    assign hold_long    = rising_long ? r : r - 9'd1;
+    assign found_rising = read_high ? rising_short : rising_long;
+    assign found_moved  = read_high ? moved_short : moved_long;
+    assign found_hold   = read_high ? hold_short : hold_long;
 
     // next state
     logic [2:0]  state_n;
@@ -437,7 +455,7 @@ module dabtap_replica #(
                             // sign changed at the crossing
                             have_result_n   = 1'b1;
                             rising_n        = found_rising;
-                            held_r_n        = found + {8'd0, found_rising};
+                            held_r_n        = found_hold;
                             held_band_n     = rb;
                             home_band_n     = dither_band;
                             held_a_n        = dither_a;
@@ -446,9 +464,9 @@ module dabtap_replica #(
                             search_failed_n = 1'b0;
                             timer_n         = 16'd0;
                             // a move of one LSB after the watch needs no follow-up, since the watch goes on
-                            follow_up_n     = !watched && (!have_result || (found != crossing) || (held_band != rb));
+                            follow_up_n     = !watched && (!compare_ok || found_moved);
                             follow_count_n  = 6'd0;
-                            target_r_n      = found + {8'd0, found_rising};
+                            target_r_n      = found_hold;
                             state_n         = R_HELD;
                         end else if (read_high ? (r >= window_hi) : (r <= window_lo)) begin
                             // out of the window, so a full search follows

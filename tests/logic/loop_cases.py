@@ -52,6 +52,7 @@ CASES = [
     "mid_band_monitor_offset_ff",
     "lone_monitor_reads_held",
     "lock_point_on_code",
+    "small_step_down_tt",
 ]
 
 
@@ -1309,4 +1310,20 @@ async def lock_point_on_code(dut):
     patterns = len({rec.code for rec in window})
     record_figures(on_code_valid_updates=wrong.valid, on_code_valid_drops=drops, on_code_codes=patterns)
     report_wrong_bins(bench, "on_code", wrong, {})
+    bench.finish()
+
+
+@cocotb.test()
+async def small_step_down_tt(dut):
+    """The tt fit with the period 4 sigma below the master's code A+1, then 20 ps shorter: the master stays
+    in its pair, so only the monitor's watch at r can drop rep_valid."""
+    figures = {}
+    params = fit_params("tt")
+    code = lock_code(params, 0, 2e-9) - 1
+    start = master_delay(params, 0, code + 1) + params.off_pd_s - 4 * params.noise_sigma_s
+    bench = await locked_replica(dut, 1 / start, 84, "small_step_down_tt", params=params, settle=120)
+    wrong = WrongBins(bench, step_grace(bench))
+    await wrong.run(200, lambda _: start - 20e-12)
+    report_wrong_bins(bench, "small_step_down_tt", wrong, figures)
+    record_figures(**figures)
     bench.finish()
