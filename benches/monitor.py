@@ -14,7 +14,7 @@ import signoff_env  # noqa: E402
 from pdchar import DetectorBenchError  # noqa: E402
 
 FREQUENCY = 600e6
-CELLS = ("dly_elem", "bias_gen", "pd_msff", "pin_dummy", "tap_buf")
+CELLS = ("dly_elem", "bias_gen", "pd_msff", "pin_dummy", "tap_buf", "ref_buf")
 # MON's chain comes first in the pd bench's offset deck too, so a seed draws the same devices in both
 NAME = "mon"
 # One coarse run more than the pd bench and half its margin end in the same 0.06 ps bracket with one fine

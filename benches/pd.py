@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""pd bench: pd_msff decision offsets at the corner, and pd_q's settling against the logic's sample at 600 MHz."""
+"""pd bench: pd_msff decision offsets, pd_q's settling against the logic's sample at 600 MHz, and HC's threshold."""
 
 import bisect
 import math
@@ -28,11 +28,31 @@ SETTLE_BAND = 0.1
 # enough reference cycles for two clk_div8 falling edges from any start state of the divider
 SETTLE_CYCLES = 20
 SETTLE_FINE_STEP = 4e-12
-# Here the clock comes through ref_buf and the data through a kit buffer, whose delays differ by tens of
-# ps, so the bisection starts from a wider bracket and takes one more step. Every step is a fine run:
-# at ss_1v14_125C the coarse runs of the offset deck put PD's point here more than 1.5 ps off.
-SETTLE_BRACKET = 100e-12
-SETTLE_STEPS = pdchar.STEPS + 1
+# Every step of the bisection here is a fine run: at ss_1v14_125C the coarse runs of the offset deck put
+# PD's point here more than 1.5 ps off.
+
+# HC's threshold
+HC_FREQUENCIES = (400e6, 600e6)
+# Tap3's pulses 0 to 2 come HC_HISTORY early, so that HC has read 0 before the test pulse 3, as on a line
+# that climbs towards the threshold from below; HC decides on pulse 3 at clock edge 4.
+HC_CYCLES = 5
+HC_HISTORY_PULSES = 3
+HC_HISTORY = 200e-12
+# Tap3's source edge lies this far from T/2 after the clock source's, so the bracket holds a release of up
+# to about 400 ps and closes to HC_RESOLUTION in HC_STEPS runs. The margin it is judged by is hundreds of ps.
+HC_BRACKET = (-460e-12, 60e-12)
+HC_STEPS = 9
+HC_RESOLUTION = 1.1e-12
+# tap3's delay at the nodes and pins is the mean over the tries this close to the threshold
+HC_WINDOW = 30e-12
+HC_SPREAD = 3e-12
+# the longest line each corner's loop holds, from the clean-clone CI run of commit 5b0afea (model bench,
+# its fit moved onto the loop's taps): the code above the lock code at each frequency, in ps
+LOOP_REACH_PS = {
+    "tt_1v20_27C": {400e6: 2548.0, 600e6: 1702.8},
+    "ss_1v14_125C": {400e6: 2535.7, 600e6: 1699.7},
+    "ff_1v26_m40C": {400e6: 2534.3, 600e6: 1682.9},
+}
 
 LIBERTY_FOLDER = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -220,9 +240,8 @@ def settle_deck(header, netlist, vdd, period, waveform, start=()):
     short = Stimulus(period)
     long = Stimulus(period, SETTLE_CYCLES)
     preamble = [*pdchar.includes(header, netlist), SETTLE_OPTIONS, *start]
-    return pdchar.bisection_deck(SETTLE_TITLE, preamble, settle_circuit(long, vdd),
-                                 short, vdd, ("pd",), SETTLE_STEPS, SETTLE_BRACKET,
-                                 final_run_lines(long, vdd, waveform))
+    return pdchar.bisection_deck(SETTLE_TITLE, preamble, settle_circuit(long, vdd), short, vdd, ("pd",),
+                                 after=final_run_lines(long, vdd, waveform), centre=pdchar.REF_PATH_LEAD)
 
 
 # settling figures
@@ -378,6 +397,156 @@ def settling(header, netlist, folder, vdd, process, period=1 / FREQUENCY):
     return Settling(sample_delay(list(tap0), list(clock), period), found[0], found[1], results["pd"].pin_offset)
 
 
+# HC's threshold deck
+
+def hc_circuit(stimulus, vdd):
+    """Master tap0 from ref_buf's branch with HC and PD's clock pin, and tap3 from a source as a data tap."""
+    return [
+        "* supplies: the IP, and apart the driver that stands for element 3",
+        f"vdd vdd 0 {vdd}",
+        f"vdrv vdrv 0 {vdd}",
+        "",
+        "* clock source, 50 ps edges",
+        f"vck cksrc 0 {pdchar.pwl(stimulus.points([0.0] * stimulus.cycles, vdd))}",
+        pdchar.data_source("hc", stimulus, vdd),
+        "",
+        *pdchar.bias_lines(),
+        "",
+        *pdchar.reference_lines({"m_in": "ckhc_line"}),
+        "",
+        "* master tap0 with HC, and a dummy for PD's clock pin",
+        *pdchar.clock_tap("ckhc", "ck_hc"),
+        "xhc d_hc ck_hc q_hc vdd 0 pd_msff",
+        f"cpin_hc q_hc 0 {pdchar.LOGIC_PIN_LOAD}",
+        pdchar.pin_set("ck_hc", "ck_hc", {"ck1"}),
+        f"cconv_ck_hc ck_hc 0 {pdchar.TAP_LOAD}",
+        "",
+        "* master tap3",
+        *pdchar.tap("dhc", "dsrc_hc", "d_hc"),
+        pdchar.pin_set("d_hc", "d_hc", {"d"}),
+        f"cconv_d_hc d_hc 0 {pdchar.TAP_LOAD}",
+    ]
+
+
+def hc_control(stimulus, vdd, steps=HC_STEPS, before=()):
+    """Bisection of tap3's source delay; each run echoes the delay, tap3's rise after tap0's at the pins and
+    at the line nodes, and HC's reading after the history and after the test pulse. The lines in `before`
+    open every run."""
+    half = vdd / 2
+    low, high = (stimulus.period / 2 + end for end in HC_BRACKET)
+    test = stimulus.edge(HC_HISTORY_PULSES)
+    delays = [f"-(delay - {HC_HISTORY:.6g})"] * HC_HISTORY_PULSES + ["-delay"] * (stimulus.cycles - HC_HISTORY_PULSES)
+    run = [
+        *before,
+        *pdchar.alter_lines(stimulus, vdd, "hc", delays, "w_hc"),
+        pdchar.tran_line(stimulus),
+        f"meas tran cn when v(ckhc_line)={half:.6g} rise=1 td={test - stimulus.period / 4:.12g}",
+        f"meas tran cp when v(ck_hc)={half:.6g} rise=1 td={test - stimulus.period / 4:.12g}",
+        f"meas tran dn when v(dhc_line)={half:.6g} rise=1 td={test:.12g}",
+        f"meas tran dp when v(d_hc)={half:.6g} rise=1 td={test:.12g}",
+        f"meas tran q_history find v(q_hc) at={stimulus.edge(HC_HISTORY_PULSES + 1):.12g}",
+        f"meas tran q_test find v(q_hc) at={stimulus.edge(HC_HISTORY_PULSES + 2):.12g}",
+        "let pin = dp - cp",
+        "let node = dn - cn",
+        "echo @hc $&step $&delay $&pin $&node $&q_history $&q_test",
+    ]
+    lines = [".control", "set noaskquit", f"let half = {half:.6g}", "let step = 0",
+             *pdchar.vector_lines(stimulus, vdd, "w_hc"), f"let lo = {low:.6g}", f"let hi = {high:.6g}",
+             "let delay = lo", *run, "destroy all", "let step = 1", f"while step <= {steps}",
+             "  let delay = (lo + hi) / 2", *["  " + line for line in run],
+             "  if q_test > half", "    let hi = delay", "  else", "    let lo = delay", "  end",
+             "  destroy all", "  let step = step + 1", "end", "echo @done", "quit", ".endc", ".end"]
+    return lines
+
+
+def hc_deck(header, netlist, vdd, period):
+    stimulus = Stimulus(period, HC_CYCLES)
+    return "\n".join(["* HC's threshold against tap3's delay", *pdchar.includes(header, netlist),
+                      ".option method=trap", "", *hc_circuit(stimulus, vdd), "", *hc_control(stimulus, vdd)]) + "\n"
+
+
+def read_hc_tries(stdout, vdd):
+    """(tap3's source delay, its rise after tap0's at the pins, and at the line nodes, HC's reading) of each try."""
+    tries = []
+    for line in stdout.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "@hc":
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise PdBenchError(f"a measure failed in '{line.strip()}'") from None
+        if len(values) != 6 or not all(math.isfinite(value) for value in values):
+            raise PdBenchError(f"expected six finite values in '{line.strip()}'")
+        _, delay, pin, node, history, test = values
+        if history >= vdd / 2:
+            raise PdBenchError(f"HC read 1 on the early history pulses at delay {delay * 1e12:.1f} ps")
+        tries.append((delay, pin, node, test))
+    if not tries:
+        raise PdBenchError("no HC tries in the log")
+    return tries
+
+
+@dataclass(frozen=True)
+class HcThreshold:
+    """Tap3's rise after tap0's at which HC turns to 1, at the line nodes and at the pins."""
+
+    period: float
+    node: float
+    pin: float
+
+    @property
+    def line(self):
+        """The loop's tap0-to-tap8 delay at the threshold: 8/3 of the node delay, plus the buffers' skew."""
+        return 8 / 3 * self.node + (self.pin - self.node)
+
+    @property
+    def shift(self):
+        return self.line - 4 / 3 * self.period
+
+
+def hc_threshold(stdout, vdd, period):
+    """The threshold from the bisection of the source delay, moved to the nodes and pins by the mean delay
+    of the tries near it.
+
+    At T/50 a single edge time is off by up to 1 ps, so the bisection runs on the exact source delay.
+    """
+    tries = read_hc_tries(stdout, vdd)
+    try:
+        point = pdchar.decision_point([pdchar.Try(delay, delay, delay, q) for delay, _, _, q in tries], vdd,
+                                      HC_RESOLUTION)
+        node, pin = (pdchar.pin_point([pdchar.Try(delay, found[index], delay, q) for delay, *found, q in tries],
+                                      point, HC_WINDOW, HC_SPREAD) for index in (1, 0))
+    except DetectorBenchError as exc:
+        raise PdBenchError(f"HC at {1e-6 / period:.0f} MHz: {exc}") from None
+    return HcThreshold(period, node, pin)
+
+
+def hc_figures(thresholds, reach):
+    """Printed figures in seconds: each threshold as a line, its shift from 4T/3, and, where the corner's
+    reach (frequency to seconds) is known, the false-lock check's margin and the threshold's room in it."""
+    figures = {}
+    for frequency, found in sorted(thresholds.items()):
+        label = f"{frequency / 1e6:.0f}"
+        figures[f"hc_threshold_{label}_ps"] = found.line
+        figures[f"hc_shift_{label}_ps"] = found.shift
+        if frequency in reach:
+            figures[f"hc_margin_{label}_ps"] = 4 / 3 * found.period - reach[frequency]
+            figures[f"hc_room_{label}_ps"] = found.line - reach[frequency]
+    return figures
+
+
+def measure_hc(header, netlist, folder, vdd, frequencies=HC_FREQUENCIES):
+    """{frequency: HcThreshold}, one ngspice run a frequency."""
+    found = {}
+    for frequency in frequencies:
+        period = 1 / frequency
+        text = hc_deck(os.path.abspath(header), os.path.abspath(netlist), vdd, period)
+        stdout, _ = pdchar.run_deck(text, folder, f"hc_{frequency / 1e6:.0f}")
+        found[frequency] = hc_threshold(stdout, vdd, period)
+    return found
+
+
 # run
 
 def environment():
@@ -396,13 +565,16 @@ def main():
                                    steps=pdchar.FINE_STEPS, coarse=pdchar.COARSE_STEPS)
         offsets_cpu = _cpu()
         result = settling(header, netlist, folder / "settle", vdd, process, period)
+        settle_cpu = _cpu() - offsets_cpu
+        thresholds = measure_hc(header, netlist, folder / "hc", vdd)
     except (PdBenchError, DetectorBenchError, WaveError) as exc:
         print(f"pd bench failed: {exc}", file=sys.stderr)
         return 1
     pd, mon = detectors["pd"], detectors["mon"]
     print(f"# pd bench at {os.environ['SIGNOFF_CORNER']}, {os.environ.get('SIGNOFF_TEMP', '?')} C, "
           f"seed {os.environ.get('SIGNOFF_SEED', 'none')}, {FREQUENCY / 1e6:g} MHz, {signoff_env.source(netlist)} netlist {netlist}")
-    print("# offsets at the tap buffers' inputs, as the model takes them; offset_pin_ps at the detector's pins")
+    print("# offsets against the line at the tap buffers' inputs, tap0's on ref_buf's branch; offset_pin_ps at "
+          "the detector's pins, which the model takes")
     figures = {
         "offset_ps": pd.offset,
         "offset_mon_ps": mon.offset,
@@ -421,13 +593,21 @@ def main():
         "setup_rise_ps": result.after_low.setup,
         "setup_fall_ps": result.after_high.setup,
     }
+    reach = LOOP_REACH_PS.get(os.environ["SIGNOFF_CORNER"], {})
+    figures.update(hc_figures(thresholds, {frequency: value * 1e-12 for frequency, value in reach.items()}))
     for decision in (result.after_low, result.after_high):
         if not decision.settled:
             print(f"# q {'rising' if decision.rising else 'falling'} was not within {SETTLE_BAND:.0%} of its rail "
                   "at the next tap0 rise; its margin is a bound")
+    if reach:
+        print("# HC's threshold as the loop's tap0-to-tap8 line; margin is 4T/3 less the longest line the loop "
+              "holds, from the fit of the CI run of 5b0afea, and room the threshold less that line")
+    else:
+        print("# HC's threshold as the loop's tap0-to-tap8 line; no loop reach is recorded for this corner")
     for name, value in figures.items():
         print(f"{name} = {value * 1e12:.3f}")
     print(f"offsets_cpu_s = {offsets_cpu:.1f}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"cpu_s = {_cpu():.1f}")
     return 0
 

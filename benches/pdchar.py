@@ -27,6 +27,9 @@ TEST_CYCLES = {0: 1, 1: 3}
 # The kit buffers that stand for the line elements differ by up to 10 ps in a mismatch sample, so the
 # bracket of the source lead is wider than the offsets themselves.
 BRACKET = 60e-12
+# The clock's source reaches tap0 through ref_buf, 23 to 49 ps later than the data's through its kit
+# buffer (the three corners, no mismatch), so the bracket is centred on this source lead.
+REF_PATH_LEAD = 35e-12
 STEPS = 11
 RESOLUTION = 0.1e-12
 # The fit's offsets first close the bracket to under 1 ps without the fine step, which decides within
@@ -134,13 +137,40 @@ def bias_lines():
 
 
 def tap(name, source, pin):
-    """A tap: source resistance, a kit buffer for the element that drives the line node, and tap_buf."""
+    """A data tap: source resistance, a kit buffer for the element that drives the line node, and tap_buf."""
     return [
         f"r{name} {source} {name}_in {SOURCE_RESISTANCE}",
         f"x{name}_drive {name}_line {name}_in vdrv 0 sg13g2_buf_4",
         *element_load(f"{name}_line", name),
         f"x{name}_tap {name}_line {pin} vdd 0 tap_buf",
     ]
+
+
+# ref_buf's line branches, as dabtap_top connects them: m_in clocks the master's detectors and r_in MON
+BRANCHES = {"pd": "m_in", "mon": "r_in"}
+# A branch whose line is not in the deck carries element 1 and tap_buf 0 as a capacitance, as ref_buf is
+# sized for, and the divider and loss-detector clocks carry their pins.
+BRANCH_LOAD = "36f"
+DIVIDER_LOAD = "6f"
+REFLOSS_LOAD = "7f"
+
+
+def reference_lines(nodes):
+    """The clock source through 100 ohm into ref_buf; nodes maps a branch (m_in, r_in) to its net here."""
+    unknown = set(nodes) - set(BRANCHES.values())
+    if unknown:
+        raise DetectorBenchError(f"ref_buf has no line branch {', '.join(sorted(unknown))}")
+    ports = [nodes.get(branch, f"{branch}_spare") for branch in ("m_in", "r_in")]
+    lines = ["* reference through 100 ohm into ref_buf", f"rref cksrc ref_in {SOURCE_RESISTANCE}",
+             f"xrefbuf ref_in {' '.join(ports)} div_ck rl_ck vdd 0 ref_buf",
+             f"cdiv div_ck 0 {DIVIDER_LOAD}", f"crl rl_ck 0 {REFLOSS_LOAD}"]
+    return lines + [f"c{branch}_spare {branch}_spare 0 {BRANCH_LOAD}" for branch in ("m_in", "r_in")
+                    if branch not in nodes]
+
+
+def clock_tap(name, pin):
+    """Tap0 on a line's input, which ref_buf's branch drives: element 1 and tap_buf, and no wire."""
+    return [*element_load(f"{name}_line", name, wire=False), f"x{name}_tap {name}_line {pin} vdd 0 tap_buf"]
 
 
 PIN_PORTS = ("ck1", "ck2", "d", "win")
@@ -191,7 +221,15 @@ def data_source(name, stimulus, vdd):
 
 
 def circuit_lines(stimulus, vdd, names):
-    """Two taps and a detector for each name, clocks from one source, data from its own."""
+    """Two taps and a detector for each name, clocks from one source through ref_buf, data from its own.
+
+    Tap0's buffer hangs on ref_buf's branch, as in dabtap_top, and not behind a kit buffer like the data
+    tap. From ref_buf's sharper edge tap_buf is 5 to 11 ps faster, and the offsets against the line have to
+    carry that skew as the IP does. At the pins the drive moves the offsets by 0.02 ps.
+    """
+    unknown = set(names) - set(BRANCHES)
+    if unknown:
+        raise DetectorBenchError(f"no ref_buf branch for {', '.join(sorted(unknown))}")
     lines = [
         "* supplies: the IP, and apart the drivers that stand for the line elements",
         f"vdd vdd 0 {vdd}",
@@ -200,12 +238,14 @@ def circuit_lines(stimulus, vdd, names):
         *source_lines(stimulus, vdd),
         "",
         *bias_lines(),
+        "",
+        *reference_lines({BRANCHES[name]: f"ck{name}_line" for name in names}),
     ]
     for name in names:
         lines += [
             "",
             f"* {name}: tap0 on ck, tap8 on d",
-            *tap(f"ck{name}", "cksrc", f"ck_{name}"),
+            *clock_tap(f"ck{name}", f"ck_{name}"),
             data_source(name, stimulus, vdd),
             *tap(f"d{name}", f"dsrc_{name}", f"d_{name}"),
             *detector(name, hc=name == "pd"),
@@ -303,8 +343,9 @@ def bisection_loop(stimulus, vdd, names, last_step, before=(), tag="@try"):
     return lines + ["  destroy all", "  let step = step + 1", "end"]
 
 
-def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coarse=0, margin=COARSE_MARGIN):
-    """Bisection of each detector's data lead, after a 0 and after a 1, then the clock-to-q run.
+def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coarse=0, margin=COARSE_MARGIN,
+                  centre=0.0):
+    """Bisection of each detector's data lead from centre +-bracket, after a 0 and after a 1, then clock-to-q.
 
     The first run is at the lower end of the bracket. The upper end is never run: a point outside the
     bracket leaves every try on one side, which decision_point refuses. The session stays inside
@@ -317,7 +358,8 @@ def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coars
     for name in names:
         lines += vector_lines(stimulus, vdd, f"w_{name}")
         for history in TEST_CYCLES:
-            lines += [f"let lo_{name}_{history} = {-bracket:.6g}", f"let hi_{name}_{history} = {bracket:.6g}"]
+            lines += [f"let lo_{name}_{history} = {centre - bracket:.6g}",
+                      f"let hi_{name}_{history} = {centre + bracket:.6g}"]
     tag = "@try"
     if coarse:
         tag = "@probe"
@@ -347,10 +389,10 @@ def includes(header, netlist):
 
 
 def bisection_deck(title, preamble, circuit, stimulus, vdd, names, steps=STEPS, bracket=BRACKET, after=(),
-                   before=(), coarse=0, margin=COARSE_MARGIN):
+                   before=(), coarse=0, margin=COARSE_MARGIN, centre=0.0):
     """Deck text: title, includes and options, the circuit, the bisection and any runs after it."""
     lines = [title, *preamble, "", *circuit, "",
-             *control_lines(stimulus, vdd, names, steps, bracket, before, coarse, margin),
+             *control_lines(stimulus, vdd, names, steps, bracket, before, coarse, margin, centre),
              *after, "echo @done", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -359,7 +401,7 @@ def deck_text(header, netlist, vdd, period, names=DETECTORS, steps=STEPS, coarse
     stimulus = Stimulus(period)
     preamble = [*includes(header, netlist), ".option method=trap"]
     return bisection_deck("* pd_msff decision offsets", preamble, circuit_lines(stimulus, vdd, names), stimulus,
-                          vdd, names, steps, coarse=coarse, margin=margin)
+                          vdd, names, steps, coarse=coarse, margin=margin, centre=REF_PATH_LEAD)
 
 
 # running and reading
@@ -547,10 +589,10 @@ def detector_offsets(header, netlist, workdir, vdd, period):
     """Decision offsets of PD and MON and PD's clock-to-q, in seconds, at the corner that the header sets.
 
     An offset is the lead of the data edge over the clock edge at which the decision is 50/50, positive
-    when the data must come earlier to read 1. It is taken at the tap buffers' inputs, so it holds any
-    skew between tap0 and tap8 too, and adds to a tap0-to-tap8 delay measured on taps with the same
-    pin set (the line bench's). The offsets at the pins (off_pd_pin_s, off_mon_pin_s) go with a delay
-    measured between the taps themselves.
+    when the data must come earlier to read 1. It is taken at the tap buffers' inputs, ref_buf's branch
+    for tap0, so it holds the skew between tap0's and tap8's buffers too, and adds to a line delay from
+    the line's input to its tap8 node. The offsets at the pins (off_pd_pin_s, off_mon_pin_s) go with a
+    delay measured between the taps themselves.
     """
     results = measure(header, netlist, workdir, vdd, period, steps=FIT_FINE_STEPS, coarse=COARSE_STEPS,
                       margin=FIT_COARSE_MARGIN)

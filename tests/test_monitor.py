@@ -130,3 +130,24 @@ def test_monitor_bracket_ends_as_fine_as_the_pd_bench_with_one_fine_run_less(mon
     # eight coarse steps after the first run, the bracket widened by 0.75 ps, five fine steps
     assert "while step <= 8" in control and "while step <= 13" in control and "while step <= 14" not in control
     assert "let lo_mon_0 = lo_mon_0 - 7.5e-13" in control and "let hi_mon_1 = hi_mon_1 + 7.5e-13" in control
+
+
+def test_mon_is_clocked_from_ref_buf_r_in(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    text = pdchar.deck_text(str(header), "cells.spice", VDD, PERIOD, names=(monitor.NAME,))
+    instances = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("x")}
+    assert instances["xrefbuf"][:3] == ["ref_in", "m_in_spare", "ckmon_line"]
+    assert instances["xckmon_tap"][:2] == ["ckmon_line", "ck_mon"]
+    assert instances["xmon"][:2] == ["d_mon", "ck_mon"]
+
+
+def test_netlist_without_ref_buf_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text(".temp 125\n")
+    cells = [cell for cell in monitor.CELLS if cell != "ref_buf"]
+    (tmp_path / "cells.spice").write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.14"), ("SIGNOFF_CORNER", "ss_1v14_125C")):
+        monkeypatch.setenv(name, str(value))
+    assert monitor.main() == 1
+    assert "ref_buf" in capsys.readouterr().err

@@ -463,3 +463,153 @@ def test_kit_setup_is_in_range():
     assert pd.setup_time("ss", "rise", 60 * PS, 60 * PS) > pd.setup_time("ff", "rise", 60 * PS, 60 * PS)
     with pytest.raises(PdBenchError, match="process"):
         pd.setup_time("sf", "rise", 60 * PS, 60 * PS)
+
+
+# the clock taps on ref_buf's branches
+
+def deck_instances(tmp_path, names):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    text = pdchar.deck_text(str(header), "cells.spice", VDD, PERIOD, names=names)
+    return text, {name: (nodes, cell) for name, nodes, cell in instances(text)}
+
+
+def test_clock_taps_hang_on_ref_buf_branches_and_data_taps_on_kit_buffers(tmp_path):
+    text, found = deck_instances(tmp_path, ("mon", "pd"))
+    ports = found["xrefbuf"][0]
+    assert found["xrefbuf"][1] == "ref_buf" and ports[:3] == ["ref_in", "ckpd_line", "ckmon_line"]
+    assert re.search(r"^rref cksrc ref_in 100$", text, re.M)
+    buffers = {nodes[1]: nodes[0] for nodes, cell in found.values() if cell == "tap_buf"}
+    assert buffers["ck_pd"] == "ckpd_line" and buffers["ck_mon"] == "ckmon_line"
+    drivers = {nodes[0] for nodes, cell in found.values() if cell == "sg13g2_buf_4"}
+    assert drivers == {"dpd_line", "dmon_line"}
+    # element 1 on each line input, which dly_line gives no wire
+    loads = {nodes[0] for nodes, cell in found.values() if cell == "dly_elem"}
+    assert {"ckpd_line", "ckmon_line"} <= loads
+    assert not re.search(r"^c\S+ ck(pd|mon)_line 0", text, re.M)
+
+
+def test_a_branch_without_its_detector_carries_a_stand_in(tmp_path):
+    text, found = deck_instances(tmp_path, ("mon",))
+    assert found["xrefbuf"][0][1:3] == ["m_in_spare", "ckmon_line"]
+    assert re.search(rf"^cm_in_spare m_in_spare 0 {pdchar.BRANCH_LOAD}$", text, re.M)
+    assert "r_in_spare" not in text
+    # MON's chain comes right after ref_buf, so a seed draws its devices as in the pd bench's deck
+    order = [name for name, _, _ in instances(text)]
+    assert order[:3] == ["xbias", "xrefbuf", "xel_ckmon"]
+
+
+def test_unknown_detector_or_branch_fails():
+    with pytest.raises(DetectorBenchError, match="hc"):
+        pdchar.circuit_lines(Stimulus(PERIOD), VDD, ("pd", "hc"))
+    with pytest.raises(DetectorBenchError, match="d_in"):
+        pdchar.reference_lines({"d_in": "x"})
+
+
+def test_offset_bracket_is_centred_on_the_reference_path(tmp_path):
+    text, _ = deck_instances(tmp_path, ("pd",))
+    low, high = (pdchar.REF_PATH_LEAD + sign * pdchar.BRACKET for sign in (-1, 1))
+    assert f"let lo_pd_0 = {low:.6g}" in text and f"let hi_pd_1 = {high:.6g}" in text
+    settle = pd.settle_deck(str(tmp_path / "header.spice"), "cells.spice", VDD, PERIOD, tmp_path / "w.dat")
+    assert f"let lo_pd_1 = {low:.6g}" in settle and f"while step <= {pdchar.STEPS}" in settle
+
+
+# HC's threshold
+
+def ideal_hc(offset, ck_delay, d_delay):
+    """HC as an XSPICE flip-flop whose d falls offset late, behind pins ck_delay and d_delay after the nodes."""
+    lines = [f"rck cksrc ckhc_line 100", "cck ckhc_line 0 1f", "rd dsrc_hc dhc_line 100", "cd dhc_line 0 1f"]
+    for pin, node, delay in (("ck_hc", "ckhc_line", ck_delay), ("d_hc", "dhc_line", d_delay)):
+        lines += [f"e{pin} {pin}_a 0 {node} 0 1", f"r{pin} {pin}_a {pin} 1k", f"c{pin} {pin} 0 {delay / 1e3:g}"]
+    return lines + [
+        "ad [d_hc] [dd] bd",
+        f".model bd adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay={10 * PS + offset:g}",
+        "ack [ck_hc] [dck] bck",
+        f".model bck adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p",
+        "aff dd dck null null dq dqb ff",
+        ".model ff d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p",
+        "aq [dq] [q_hc] out",
+        f".model out dac_bridge out_low=0 out_high={VDD} t_rise=10p t_fall=10p",
+    ]
+
+
+def run_ideal_hc(tmp_path, monkeypatch, offset, ck_delay, d_delay):
+    coarse_step(monkeypatch)
+    stimulus = Stimulus(PERIOD, pd.HC_CYCLES)
+    circuit = [f"vck cksrc 0 {pdchar.pwl(stimulus.points([0.0] * stimulus.cycles, VDD))}",
+               pdchar.data_source("hc", stimulus, VDD), *ideal_hc(offset, ck_delay, d_delay)]
+    text = "\n".join(["* ideal HC", *circuit, *pd.hc_control(stimulus, VDD, before=["reset"])]) + "\n"
+    stdout, _ = pdchar.run_deck(text, tmp_path, "hc")
+    return stdout, pd.hc_threshold(stdout, VDD, PERIOD)
+
+
+def test_hc_threshold_known_answer(tmp_path, monkeypatch):
+    # HC reads 1 while tap3's d pin is still high at ck's rise; d falls T/2 after it rises and the flip-flop
+    # sees its fall 30 ps late, so tap3's pin must rise more than T/2 - 30 ps after tap0's
+    _, found = run_ideal_hc(tmp_path, monkeypatch, 30 * PS, 7 * PS, 2 * PS)
+    assert found.pin == pytest.approx(PERIOD / 2 - 30 * PS, abs=1 * PS)
+    assert found.node == pytest.approx(PERIOD / 2 - 25 * PS, abs=1 * PS)
+    assert found.line == pytest.approx(8 / 3 * (PERIOD / 2 - 25 * PS) - 5 * PS, abs=2.5 * PS)
+    assert found.shift == pytest.approx(found.line - 4 / 3 * PERIOD)
+
+
+def test_hc_threshold_outside_the_bracket_fails(tmp_path, monkeypatch):
+    # a tap0 pin 150 ps behind its node puts the threshold past the bracket's upper end
+    with pytest.raises(PdBenchError, match="both decisions"):
+        run_ideal_hc(tmp_path, monkeypatch, 10 * PS, 150 * PS, 2 * PS)
+
+
+def hc_log(point, skew_node=30 * PS, skew_pin=36 * PS, steps=9):
+    leads = bisection_leads(point, PERIOD / 2 + pd.HC_BRACKET[0], PERIOD / 2 + pd.HC_BRACKET[1], steps)
+    return "\n".join(f"@hc {step} {lead:.9e} {lead + skew_pin:.9e} {lead + skew_node:.9e} 0.001 "
+                     f"{VDD if lead > point else 0.002}" for step, lead in enumerate(leads)) + "\n"
+
+
+def test_hc_threshold_from_a_log_in_both_orders():
+    text = hc_log(700 * PS)
+    found = pd.hc_threshold(text, VDD, PERIOD)
+    reverse = pd.hc_threshold("\n".join(reversed(text.strip().splitlines())) + "\n", VDD, PERIOD)
+    assert found == reverse
+    assert found.node == pytest.approx(730 * PS, abs=1 * PS) and found.pin == pytest.approx(736 * PS, abs=1 * PS)
+    assert found.line == pytest.approx(8 / 3 * 730 * PS + 6 * PS, abs=3 * PS)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(" 0.001 ", " 1.1 ", 1), "history"),
+    (lambda text: text.replace(" 0.001 ", " nan ", 1), "six finite"),
+    (lambda text: text.replace(" 0.001 ", " x ", 1), "measure failed"),
+    (lambda text: text.replace(" 0.001 ", " ", 1), "six finite"),
+    (lambda text: "", "no HC tries"),
+])
+def test_garbled_hc_log_fails(edit, message):
+    with pytest.raises(PdBenchError, match=message):
+        pd.hc_threshold(edit(hc_log(700 * PS)), VDD, PERIOD)
+
+
+def test_hc_figures_against_the_reach():
+    slow, fast = 1 / 400e6, 1 / 600e6
+    thresholds = {600e6: pd.HcThreshold(fast, 750 * PS, 756 * PS), 400e6: pd.HcThreshold(slow, 1190 * PS, 1195 * PS)}
+    figures = pd.hc_figures(thresholds, {600e6: 1700 * PS, 400e6: 2540 * PS})
+    assert figures["hc_threshold_600_ps"] == pytest.approx(2006 * PS)
+    assert figures["hc_shift_600_ps"] == pytest.approx(2006 * PS - 4 / 3 * fast)
+    assert figures["hc_margin_600_ps"] == pytest.approx(4 / 3 * fast - 1700 * PS)
+    assert figures["hc_room_600_ps"] == pytest.approx(306 * PS)
+    assert figures["hc_room_400_ps"] == pytest.approx(8 / 3 * 1190 * PS + 5 * PS - 2540 * PS)
+    bare = pd.hc_figures(thresholds, {})
+    assert set(bare) == {"hc_threshold_400_ps", "hc_shift_400_ps", "hc_threshold_600_ps", "hc_shift_600_ps"}
+
+
+def test_hc_deck_puts_tap0_on_m_in_and_tap3_behind_a_kit_buffer(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    text = pd.hc_deck(str(header), "cells.spice", VDD, PERIOD)
+    found = check_taps(text, {"ck_hc", "d_hc"})
+    cells = {name: (nodes, cell) for name, nodes, cell in found}
+    assert cells["xrefbuf"][0][:3] == ["ref_in", "ckhc_line", "r_in_spare"]
+    assert cells["xhc"] == (["d_hc", "ck_hc", "q_hc", "vdd", "0"], "pd_msff")
+    assert [nodes[0] for nodes, cell in cells.values() if cell == "sg13g2_buf_4"] == ["dhc_line"]
+    # one try before the loop and HC_STEPS in it, each reading HC after the history and after the test
+    assert len(re.findall(r"^\s*tran ", text, re.M)) == 2 and f"while step <= {pd.HC_STEPS}" in text
+    test = Stimulus(PERIOD, pd.HC_CYCLES).edge(pd.HC_HISTORY_PULSES)
+    assert f"q_history find v(q_hc) at={test + PERIOD:.12g}" in text
+    assert f"q_test find v(q_hc) at={test + 2 * PERIOD:.12g}" in text
