@@ -46,12 +46,14 @@ HC_RESOLUTION = 1.1e-12
 # tap3's delay at the nodes and pins is the mean over the tries this close to the threshold
 HC_WINDOW = 30e-12
 HC_SPREAD = 3e-12
-# the longest line each corner's loop holds, from the clean-clone CI run of commit 5b0afea (model bench,
-# its fit moved onto the loop's taps): the code above the lock code at each frequency, in ps
+# The longest line each corner's loop reaches below 4T/3, in ps, from the fit of the clean-clone CI run of
+# commit 5b0afea (model bench, moved onto the loop's taps). It is the code above the lock code, or the
+# landing of a move down from a band whose floor lies above T, where that is longer and below 4T/3. At ff
+# the landings on band 1 code 61 (400 MHz, from band 2) and band 0 code 61 (600 MHz) set it.
 LOOP_REACH_PS = {
     "tt_1v20_27C": {400e6: 2548.0, 600e6: 1702.8},
     "ss_1v14_125C": {400e6: 2535.7, 600e6: 1699.7},
-    "ff_1v26_m40C": {400e6: 2534.3, 600e6: 1682.9},
+    "ff_1v26_m40C": {400e6: 2796.0, 600e6: 1990.8},
 }
 
 LIBERTY_FOLDER = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -601,7 +603,7 @@ def main():
                   "at the next tap0 rise; its margin is a bound")
     if reach:
         print("# HC's threshold as the loop's tap0-to-tap8 line; margin is 4T/3 less the longest line the loop "
-              "holds, from the fit of the CI run of 5b0afea, and room the threshold less that line")
+              "reaches below it (fit of the CI run of 5b0afea), and room the threshold less that line")
     else:
         print("# HC's threshold as the loop's tap0-to-tap8 line; no loop reach is recorded for this corner")
     for name, value in figures.items():
