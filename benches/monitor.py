@@ -17,11 +17,6 @@ FREQUENCY = 600e6
 CELLS = ("dly_elem", "bias_gen", "pd_msff", "pin_dummy", "tap_buf", "ref_buf")
 # MON's chain comes first in the pd bench's offset deck too, so a seed draws the same devices in both
 NAME = "mon"
-# One coarse run more than the pd bench and half its margin end in the same 0.06 ps bracket with one fine
-# run less. The fine points have come within 0.12 ps of the coarse bracket (the fit at ss).
-COARSE_STEPS = 8
-COARSE_MARGIN = 0.75e-12
-FINE_STEPS = 5
 
 
 class MonitorBenchError(RuntimeError):
@@ -48,8 +43,8 @@ def figures(result):
 
 def measure(header, netlist, folder, vdd, period=1 / FREQUENCY):
     """MON's DetectorResult from the coarse-then-fine bisection of the pd bench's offset deck, MON alone."""
-    results = pdchar.measure(header, netlist, folder, vdd, period, names=(NAME,), steps=FINE_STEPS, name="monitor",
-                             coarse=COARSE_STEPS, margin=COARSE_MARGIN)
+    results = pdchar.measure(header, netlist, folder, vdd, period, names=(NAME,), steps=pdchar.FINE_STEPS,
+                             name="monitor", coarse=pdchar.COARSE_STEPS)
     if NAME not in results:
         raise MonitorBenchError("the offset deck gave no result for MON")
     return results[NAME]

@@ -32,15 +32,12 @@ BRACKET = 60e-12
 REF_PATH_LEAD = 35e-12
 STEPS = 11
 RESOLUTION = 0.1e-12
-# The fit's offsets first close the bracket to under 1 ps without the fine step, which decides within
-# 0.1 ps of the fine runs, then widen it by COARSE_MARGIN each way and finish with fine runs only.
+# The offsets first close the bracket to under 1 ps without the fine step, then widen it by COARSE_MARGIN
+# (below, above) and finish with fine runs only. Through ref_buf's fast edge the coarse runs decide 0.3 to
+# 3.3 ps early (the three corners, no mismatch), so the bracket widens most upwards.
 COARSE_STEPS = 7
-COARSE_MARGIN = 1.5e-12
-FINE_STEPS = 6
-# The line fit widens by less. Its fine decision points have come within 0.12 ps of the coarse bracket (ss),
-# and five fine runs then close 1.94 ps to 0.06 ps.
-FIT_COARSE_MARGIN = 0.5e-12
-FIT_FINE_STEPS = 5
+COARSE_MARGIN = (1.5e-12, 6e-12)
+FINE_STEPS = 7
 
 # the pin skew is taken from the tries this close to the decision point
 SKEW_WINDOW = 2e-12
@@ -352,7 +349,7 @@ def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coars
     .control, so a bench can add runs at the leads found. The lines in `before` open every run.
 
     With coarse > 0 the first run and `coarse` bisection steps are run with vfine's corners moved past
-    the stop, the bracket is then widened by `margin` each way, and `steps` fine runs follow.
+    the stop, the bracket is then widened by `margin` (below, above), and `steps` fine runs follow.
     """
     lines = [".control", "set noaskquit", f"let half = {vdd / 2:.6g}", "let step = 0"]
     for name in names:
@@ -371,8 +368,8 @@ def control_lines(stimulus, vdd, names, steps, bracket=BRACKET, before=(), coars
         for name in names:
             for history in TEST_CYCLES:
                 key = f"{name}_{history}"
-                lines += [f"let lo_{key} = lo_{key} - {margin:.6g}",
-                          f"let hi_{key} = hi_{key} + {margin:.6g}"]
+                lines += [f"let lo_{key} = lo_{key} - {margin[0]:.6g}",
+                          f"let hi_{key} = hi_{key} + {margin[1]:.6g}"]
         lines.append("alter @vfine[pwl] = fine_on")
     lines += bisection_loop(stimulus, vdd, names, coarse + steps, before)
 
@@ -594,8 +591,7 @@ def detector_offsets(header, netlist, workdir, vdd, period):
     the line's input to its tap8 node. The offsets at the pins (off_pd_pin_s, off_mon_pin_s) go with a
     delay measured between the taps themselves.
     """
-    results = measure(header, netlist, workdir, vdd, period, steps=FIT_FINE_STEPS, coarse=COARSE_STEPS,
-                      margin=FIT_COARSE_MARGIN)
+    results = measure(header, netlist, workdir, vdd, period, steps=FINE_STEPS, coarse=COARSE_STEPS)
     return {"off_pd_s": results["pd"].offset, "off_mon_s": results["mon"].offset,
             "off_pd_pin_s": results["pd"].pin_offset, "off_mon_pin_s": results["mon"].pin_offset,
             "clk_to_q_s": results["pd"].clock_to_q}

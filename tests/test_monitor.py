@@ -107,14 +107,7 @@ def test_the_deck_holds_mon_alone_and_leads_as_in_the_pd_bench(tmp_path):
     assert [line.split()[0] for line in both.splitlines() if line.startswith("x")][:len(instances)] == instances
 
 
-def test_monitor_bracket_ends_as_fine_as_the_pd_bench_with_one_fine_run_less(monkeypatch, tmp_path):
-    def width(coarse, margin, fine):
-        return (2 * pdchar.BRACKET / 2 ** coarse + 2 * margin) / 2 ** fine
-
-    monitor_width = width(monitor.COARSE_STEPS, monitor.COARSE_MARGIN, monitor.FINE_STEPS)
-    assert monitor_width == pytest.approx(width(pdchar.COARSE_STEPS, pdchar.COARSE_MARGIN, pdchar.FINE_STEPS))
-    assert monitor_width < pdchar.RESOLUTION and monitor.FINE_STEPS == pdchar.FINE_STEPS - 1
-
+def test_monitor_bisects_as_the_pd_bench(monkeypatch, tmp_path):
     written = {}
 
     def run_bisection(text, workdir, name, names, vdd, period):
@@ -127,9 +120,9 @@ def test_monitor_bracket_ends_as_fine_as_the_pd_bench_with_one_fine_run_less(mon
     with pytest.raises(DetectorBenchError, match="stop"):
         monitor.measure(str(header), str(header), str(tmp_path), VDD)
     control = written["text"].split(".control")[1]
-    # eight coarse steps after the first run, the bracket widened by 0.75 ps, five fine steps
-    assert "while step <= 8" in control and "while step <= 13" in control and "while step <= 14" not in control
-    assert "let lo_mon_0 = lo_mon_0 - 7.5e-13" in control and "let hi_mon_1 = hi_mon_1 + 7.5e-13" in control
+    # seven coarse steps after the first run, the bracket widened by 1.5 ps below and 6 ps above, seven fine steps
+    assert "while step <= 7" in control and "while step <= 14" in control and "while step <= 15" not in control
+    assert "let lo_mon_0 = lo_mon_0 - 1.5e-12" in control and "let hi_mon_1 = hi_mon_1 + 6e-12" in control
 
 
 def test_mon_is_clocked_from_ref_buf_r_in(tmp_path):

@@ -101,10 +101,10 @@ def test_coarse_runs_close_in_and_only_fine_runs_decide(tmp_path, monkeypatch):
         assert len(found) == pdchar.FINE_STEPS
         leads = [float(fields[4]) for fields in probes if (fields[1], int(fields[2])) == key]
         assert len(leads) == pdchar.COARSE_STEPS + 1 and leads[0] == -pdchar.BRACKET
-        # every fine try lies inside the coarse bracket widened by the margin
+        # every fine try lies inside the coarse bracket widened by the margins below and above
         last = sorted(leads[-2:])
-        assert all(last[0] - pdchar.COARSE_MARGIN - 1e-15 < entry.source < last[1] + pdchar.COARSE_MARGIN + 1e-15
-                   for entry in found)
+        below, above = pdchar.COARSE_MARGIN
+        assert all(last[0] - below - 1e-15 < entry.source < last[1] + above + 1e-15 for entry in found)
 
 
 def test_offset_outside_the_bracket_fails_after_coarse_runs(tmp_path, monkeypatch):
@@ -120,26 +120,20 @@ def test_coarse_runs_move_the_fine_window_away_and_back():
     assert len(re.findall(r"^\s*tran ", text, re.M)) == 4
     assert "while step <= 7" in text and "while step <= 13" in text
     widened = text[text.index("let lo_pd_0 = lo_pd_0"):back]
-    assert f"- {pdchar.COARSE_MARGIN:.6g}" in widened and f"+ {pdchar.COARSE_MARGIN:.6g}" in widened
+    below, above = pdchar.COARSE_MARGIN
+    assert f"let lo_pd_0 = lo_pd_0 - {below:.6g}" in widened and f"let hi_pd_0 = hi_pd_0 + {above:.6g}" in widened
     plain = "\n".join(pdchar.control_lines(Stimulus(PERIOD), VDD, ("pd",), 11))
     assert "@probe" not in plain and "fine_off" not in plain
 
 
-def test_fit_resolution_matches_the_plain_bisection():
+def test_coarse_then_fine_keeps_the_resolution():
     # the last fine step must stay inside the resolution that decision_point asks for
     coarse_width = 2 * pdchar.BRACKET / 2 ** pdchar.COARSE_STEPS
     assert coarse_width < 1e-12
-    assert (coarse_width + 2 * pdchar.COARSE_MARGIN) / 2 ** pdchar.FINE_STEPS < 0.7 * pdchar.RESOLUTION
-
-
-def test_fit_margin_and_steps_keep_the_resolution():
-    coarse_width = 2 * pdchar.BRACKET / 2 ** pdchar.COARSE_STEPS
-    assert (coarse_width + 2 * pdchar.FIT_COARSE_MARGIN) / 2 ** pdchar.FIT_FINE_STEPS < 0.7 * pdchar.RESOLUTION
-    text = "\n".join(pdchar.control_lines(Stimulus(PERIOD), VDD, ("pd",), pdchar.FIT_FINE_STEPS, coarse=7,
-                                           margin=pdchar.FIT_COARSE_MARGIN))
-    assert "while step <= 12" in text
-    widened = text[text.index("let lo_pd_0 = lo_pd_0"):text.index("alter @vfine[pwl] = fine_on")]
-    assert "- 5e-13" in widened and "+ 5e-13" in widened and "1.5e-12" not in widened
+    assert (coarse_width + sum(pdchar.COARSE_MARGIN)) / 2 ** pdchar.FINE_STEPS < 0.7 * pdchar.RESOLUTION
+    # the coarse runs decide early, so the bracket widens more above than below
+    below, above = pdchar.COARSE_MARGIN
+    assert 0 < below < above
 
 
 def test_detector_offsets_use_the_fit_margin(monkeypatch):
@@ -151,7 +145,7 @@ def test_detector_offsets_use_the_fit_margin(monkeypatch):
         return {"pd": result, "mon": result}
     monkeypatch.setattr(pdchar, "measure", fake_measure)
     offsets = pdchar.detector_offsets("h", "n", "work", VDD, PERIOD)
-    assert asked == {"steps": pdchar.FIT_FINE_STEPS, "coarse": pdchar.COARSE_STEPS, "margin": pdchar.FIT_COARSE_MARGIN}
+    assert asked == {"steps": pdchar.FINE_STEPS, "coarse": pdchar.COARSE_STEPS}
     assert offsets["off_pd_s"] == pytest.approx(-1.5 * PS) and offsets["clk_to_q_s"] == 240 * PS
 
 
