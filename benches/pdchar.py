@@ -221,8 +221,8 @@ def circuit_lines(stimulus, vdd, names):
     """Two taps and a detector for each name, clocks from one source through ref_buf, data from its own.
 
     Tap0's buffer hangs on ref_buf's branch, as in dabtap_top, and not behind a kit buffer like the data
-    tap. From ref_buf's sharper edge tap_buf is 5 to 11 ps faster, and the offsets against the line have to
-    carry that skew as the IP does. At the pins the drive moves the offsets by 0.02 ps.
+    tap. From ref_buf's sharper edge tap_buf is 4 to 10 ps faster, and the offsets against the line have to
+    carry that skew as the IP does. At the pins the drive moves the offsets by 0.05 ps or less.
     """
     unknown = set(names) - set(BRANCHES)
     if unknown:
