@@ -19,7 +19,7 @@ synthetic line's 0.8 ps.
 | Rule | What it catches | Cost |
 |---|---|---|
 | master code outside the held pair [A, B] drops rep_valid on the same update and starts a check | a period step or drift larger than the distance to the pair's edge (at most one line LSB) | a check whenever the lock point sits on a code and the pattern wanders (below) |
-| eight monitor reads in a row across the crossing start a check one step beyond r | a step or drift toward the held side's far side within the master's code | a step that keeps the pattern is seen after eight reads |
+| eight monitor reads in a row across the crossing start a check one step beyond r | a step or drift that moves the crossing past the held code while the master keeps its pattern | such a step is seen after eight reads |
 | a search's result gets a stepping check before rep_valid rises | a search that ends while the period still moves (R6-9) | 6 to 7 more updates from lock to rep_valid |
 | every check that moves the crossing asks for another one 64 updates later | a drift that stops between two master codes | unchanged |
 | RETRIM = 0 means a check every 65536 updates | the drift that nothing else sees (R5-10) | unchanged for other values |
@@ -86,35 +86,36 @@ and three for A, X, B.
 
 | Case | Before: updates over 15 ps, worst while valid | After |
 |---|---|---|
-| period_steps_while_locked, +40 ps | 18, 42.9 ps | 0, 0.06 ps |
+| period_steps_while_locked, +40 ps | 18, 42.9 ps | 0, 2.60 ps |
 | period_steps_while_locked, -40 ps | 18, 37.1 ps | 0, 3.68 ps |
 | period_steps_while_locked, +84 ps | 2, 86.9 ps | 0, 2.10 ps |
 | period_steps_while_locked, -84 ps | 3, 83.7 ps | 0, 2.14 ps |
 | period_steps_while_locked, 500 to 490 MHz | 18, 43.7 ps | 0, 1.78 ps |
-| steps_after_lock_tt, +45 ps (HYST_LIMIT 3) | 19, 46.6 ps | 0, 3.21 ps |
+| steps_after_lock_tt, +45 ps (HYST_LIMIT 3) | 19, 46.6 ps | 0, 2.59 ps |
 | steps_after_lock_tt, +120 ps | 1, 121.6 ps | 0, 2.44 ps |
-| ramp_600_to_570, ff fit (search ends inside the ramp) | 9, 19.9 ps | 0, 11.3 ps |
-| ramp_600_to_570, tt fit | 25, 29.1 ps | 0, 11.7 ps |
+| ramp_600_to_570, ff fit (search ends inside the ramp) | 9, 19.9 ps | 0, 5.48 ps |
+| ramp_600_to_570, tt fit | 25, 29.1 ps | 0, 5.39 ps |
 | mid_band_monitor_offset_ff, monitor at -3.5 x 3.7 ps | held r 258, passes | the same |
 | mid_band_monitor_offset_ff, -3.5 x 14.5 ps (spread estimate with the monitor) | search failed at r 272 | held r 275, passes |
-| band_top_fast_replica (2 x 46.1 ps fast at band 0 codes 60, 61) | r clamped at 504, no rep_valid (listed) | band 1 r 249, passes |
+| band_top_fast_replica (2 x 46.1 ps fast at band 0 codes 60, 61) | r clamped at 504, no rep_valid (listed) | band 1 r 249, rep_valid 147 updates after reset, passes |
 | lone_monitor_reads_held (a forced "too long" every 5 updates) | 0 drops | 0 drops |
-| lock_point_on_code (1000 updates) | 969 valid, 4 drops | 921 valid, 8 drops |
-| drift_in_code_retrim_off (RETRIM 0, tt fit) | not run (the check never comes) | 65276 updates, 21.9 ps (listed) |
+| lock_point_on_code (1000 updates) | 969 valid, 4 drops | 919 valid, 7 drops |
+| drift_in_code_retrim_off (RETRIM 0, tt fit) | not run (the check never comes) | 65205 updates, 21.9 ps (listed) |
 | small_step_down_tt (-20 ps, master stays in its pair) | not run | 5 updates, 17.9 ps (listed) |
 
 "Before" is the present RTL of commit fd11ad1 with this branch's tests and model (run old_rtl_cases),
-"after" the branch's last commit at DABTAP_SEED_OFFSET 0. The mid-band case uses 3.7 ps, the last CI's
-sigma of the monitor's offset against the line, and the estimated 14 ps replica-to-master spread combined
-with it; no spread measured with both lines on one bias was available. The slow_drift_held_replica case
-(four line LSBs over 400 updates) now reads 6.7 and 6.3 ps worst while valid at RETRIM 256 and 0, against
-16.1 and 16.7 ps before, and ends 0.5 ps short.
+"after" the branch's last commit at DABTAP_SEED_OFFSET 0 (the timed logic bench run below). The mid-band
+case uses 3.7 ps, the last CI's sigma of the monitor's offset against the line, and the estimated 14 ps
+replica-to-master spread combined with it; no spread measured with both lines on one bias was
+available. The slow_drift_held_replica case
+(four line LSBs over 400 updates) now reads 6.5 and 7.1 ps worst while valid at RETRIM 256 and 0, against
+16.1 and 16.7 ps before, and ends 0.5 ps short and 1.9 ps long.
 
 Two cases fail and are listed. In drift_in_code_retrim_off the period rises by 20 ps of a 26.4 ps line
 LSB, starting after the last check had found r unmoved, so the master keeps its pattern and the monitor
 at r keeps reading "too short". Nothing but the periodic check sees that, and at RETRIM 0 it comes after
-65536 updates, when the replica returns to 1.2 ps. At RETRIM 256 the same drift is bounded by 256
-updates. In small_step_down_tt the step is shorter than the distance to the pair's lower edge, so only the
+65536 updates (65336 updates after the drift began in this run), when the replica returns to 1.2 ps. At
+RETRIM 256 the same drift is bounded by 256 updates. In small_step_down_tt the step is shorter than the distance to the pair's lower edge, so only the
 watch sees it, after eight reads. A first segment of a ramp that begins after a confirmed hold, and a
 period that turns back after a rising hold, are bounded the same way, by the pair (one line LSB).
 
@@ -130,10 +131,11 @@ either side. registers_and_override waits for rep_valid before it reads STATUS.
 | Run | Tree | Result | CPU (user + sys) |
 |---|---|---|---|
 | logic bench, signoff sim at tt_1v20_27C | worktree replica17 at fd11ad1 (unchanged) | 28 cases, 0 failures, 1 listed miss | 11.57 s (11.10 s wall) |
-| logic bench, signoff sim at tt_1v20_27C | branch replica17, last commit | FINAL_RESULT | FINAL_CPU |
+| logic bench, signoff sim at tt_1v20_27C | branch replica17 with main at 46033df merged | 36 cases, 0 failures, the 2 listed misses | 23.4 s (22.7 s wall) |
 | new cases on the old RTL (old_rtl_cases) | fd11ad1 RTL with this branch's tests and model | 2 passed, 5 failed | 4.66 s |
-| whole bench at DABTAP_SEED_OFFSET 0 to 5 | branch replica17, commit 24202f6 | 34 cases, no failures, 1 listed miss each | 104.9 s for the six |
-| whole bench at DABTAP_SEED_OFFSET 1 to 5 | fd11ad1 | 28 cases, no failures, 1 listed miss each | 107.1 s for the ten runs of both trees |
+| whole bench at DABTAP_SEED_OFFSET 0 to 5 | branch replica17, last commit | 36 cases, no failures, the 2 listed misses each | 116.0 s for the six |
+| whole bench at DABTAP_SEED_OFFSET 6 to 11 | worktree replica17 over commit 24202f6 | no failures (small_step_down_tt listed from offset 8 on, added during the runs) | 135.8 s for the six |
+| whole bench at DABTAP_SEED_OFFSET 1 to 5 | fd11ad1 | 28 cases, no failures, 1 listed miss each | 23.4 s for the five |
 | cold starts at 400/500/600 MHz on the tt, ss and ff fits | fd11ad1 and the branch | table above | 9.55 s for both |
 
 The logic bench's CPU more than doubles. About 15 s of it is drift_in_code_retrim_off, which must run
