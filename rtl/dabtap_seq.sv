@@ -4,7 +4,7 @@
 // "too short" puts the line between T/2 and T, and TRACK then moves the code by one per decision. Band
 // moves keep the code within 2..61 wherever a neighbouring band exists, and a move up goes back to SWEEP
 // because the line is then below T. cal_fail freezes the codes until reset once the range runs out or HC
-// sees a long line in SWEEP.
+// sees a long line in SWEEP more than HC_RESTARTS times since reset.
 module dabtap_seq #(
     parameter logic [1:0] RESET_BAND = 2'd0,
     parameter logic [5:0] RESET_CODE = 6'd0
@@ -30,13 +30,21 @@ module dabtap_seq #(
     localparam logic [1:0] S_TRACK = 2'd2;
     localparam logic [1:0] S_FAIL  = 2'd3;
 
+    // A bias still settling after reset leaves the line slow for the first updates, and HC reads high
+    // while it passes 4T/3, so HC in SWEEP restarts the sweep up to seven times before cal_fail. In the
+    // model a line 9 times slow takes one restart when it settles in 60 ns and four in 160 ns. A line that
+    // is really too long fails after eight climbs in place of one.
+    localparam logic [2:0] HC_RESTARTS = 3'd7;
+
     logic       fresh;
     logic [1:0] long_run;
+    logic [2:0] restarts;
 
     logic [1:0] state_next;
     logic [1:0] band_next;
     logic       fresh_next;
     logic [1:0] long_run_next;
+    logic [2:0] restarts_next;
     logic       load;
     logic [5:0] load_code;
     logic       up;
@@ -59,6 +67,7 @@ module dabtap_seq #(
         band_next     = band;
         fresh_next    = fresh;
         long_run_next = long_run;
+        restarts_next = restarts;
         load          = 1'b0;
         load_code     = code;
         up            = 1'b0;
@@ -84,8 +93,13 @@ module dabtap_seq #(
                 end
 
                 S_SWEEP: begin
-                    if (hc_q) begin
+                    if (hc_q && restarts == HC_RESTARTS) begin
                         state_next = S_FAIL;
+                    end else if (hc_q) begin
+                        restarts_next = restarts + 3'd1;
+                        band_next     = 2'd0;
+                        load          = 1'b1;
+                        load_code     = 6'd0;
                     end else if (code >= ceiling) begin
                         if (band == 2'd3) begin
                             state_next = S_FAIL;
@@ -169,11 +183,13 @@ module dabtap_seq #(
             band     <= RESET_BAND;
             fresh    <= 1'b0;
             long_run <= 2'd0;
+            restarts <= 3'd0;
         end else begin
             state    <= state_next;
             band     <= band_next;
             fresh    <= fresh_next;
             long_run <= long_run_next;
+            restarts <= restarts_next;
         end
     end
 

@@ -44,6 +44,7 @@ CASES = [
     "hyst_limit_zero",
     "hysteresis_off",
     "enable_toggled",
+    "slow_line_after_reset",
 ]
 
 
@@ -1000,3 +1001,61 @@ async def enable_toggled(dut):
     await bench.updates(20)
     check_locked_at_period(bench, "after the toggle in the climb")
     bench.finish()
+
+
+# a bias still settling when rst_n rises
+SLOW_START = 9.0
+# (reference, ns to settle): those of 50 and 60 ns read HC in the sweep, and 160 ns takes four restarts
+SLOW_STARTS = ((400e6, 30), (400e6, 60), (500e6, 30), (500e6, 60), (550e6, 50), (600e6, 30), (600e6, 50),
+               (600e6, 60), (600e6, 160))
+
+
+def settling_line(decay_ns):
+    """Line delay over its settled value, ns after rst_n rose: 9 at the release, falling in a straight line
+    to 1 at decay_ns."""
+    def scale(since_ns):
+        return max(1.0, SLOW_START - (SLOW_START - 1) * since_ns / decay_ns)
+
+    return scale
+
+
+@cocotb.test()
+async def slow_line_after_reset(dut):
+    """Both lines 9 times slow at the release of rst_n, settling in 30 to 60 ns (and once in 160 ns): the
+    cold start locks with rep_valid and never sets cal_fail, at 400 to 600 MHz."""
+    figures = {}
+
+    def run(frequency, decay_ns, seed):
+        async def body():
+            name = f"slow_line_after_reset_{frequency / 1e6:.0f}_{decay_ns}ns"
+            bench = LoopBench(dut, frequency, seed=seed, name=name)
+            bench.line_scale = settling_line(decay_ns)
+            await bench.start()
+            done = await bench.until(lambda rec: (rec.lock and rec.rep_valid) or rec.cal_fail, 2000)
+            bench.check(done is not None and not done.cal_fail,
+                        f"{name}: {'cal_fail' if done is not None else 'no lock'} "
+                        f"{'' if done is None else f'{done.time_ns - bench.release_ns:.0f} ns after rst_n'}")
+            await bench.updates(20)
+            records = bench.after_release()
+            bench.check(not any(rec.cal_fail for rec in records), f"{name}: cal_fail")
+            lock_ns = bench.lock_time_ns()
+            first = bench.first(locked_and_valid)
+            end = len(bench.records) if first is None else first.index
+            readings = sum(hc for _, hc, _ in bench.decisions[bench.release_index:end])
+            bench.check(lock_ns is not None and lock_ns < LOCK_TIME_LIMIT_NS, f"{name}: lock time {lock_ns} ns")
+            check_locked_at_period(bench, name)
+            label = f"{frequency / 1e6:.0f}_{decay_ns}ns"
+            restarts = int(dut.seq.restarts.value)
+            figures[f"slow_start_restarts_{label}"] = restarts
+            figures[f"slow_start_hc_readings_{label}"] = readings
+            figures[f"slow_start_lock_us_{label}"] = None if lock_ns is None else lock_ns / 1000
+            dut._log.info(f"{name}: {readings} HC readings before lock, {restarts} in the sweep, lock with rep_valid "
+                          f"{lock_ns} ns after rst_n")
+            return bench
+        return body
+
+    try:
+        await run_all([run(frequency, decay_ns, seed)
+                       for seed, (frequency, decay_ns) in enumerate(SLOW_STARTS, start=67)])
+    finally:
+        record_figures(**figures)

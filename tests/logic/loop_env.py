@@ -1,5 +1,6 @@
 """Closed-loop harness: the model answers the logic's outputs once per update (cocotb, Icarus)."""
 
+import dataclasses
 import json
 import os
 import random
@@ -65,6 +66,8 @@ class LoopBench:
         self.model = LoopModel(self.params, 1.0 / frequency, seed)
         self.coin = random.Random(seed + 1000)
         self.records = []
+        # the detector decisions answered to each record, as the model gave them
+        self.decisions = []
         self.errors = []
         self.forced = {}
         self.decide = None
@@ -75,6 +78,9 @@ class LoopBench:
         self.release_ns = None
         self.protocol_from = 0
         self.tasks = []
+        # line_scale(ns after rst_n rose) multiplies both lines' delays, for a bias that is still settling
+        self.line_scale = None
+        self.scale_now = 1.0
 
     # clock and loop
     async def _clock(self):
@@ -98,6 +104,8 @@ class LoopBench:
                 continue
             self.records.append(record)
             self._check_protocol()
+            if self.line_scale is not None:
+                self._scale_lines()
 
             pd_q, hc_q, mon_q = self.model.update(record.band, record.code, record.word[0],
                                                   record.word[1], record.upd)
@@ -115,9 +123,21 @@ class LoopBench:
                 self.garbage -= 1
                 pd_q, hc_q, mon_q = (self.coin.randint(0, 1) for _ in range(3))
 
+            self.decisions.append((pd_q, hc_q, mon_q))
             self.dut.pd_q.value = pd_q
             self.dut.hc_q.value = hc_q
             self.dut.mon_q.value = mon_q
+
+    def _scale_lines(self):
+        since = 0.0 if self.release_ns is None else self.now_ns() - self.release_ns
+        scale = self.line_scale(since)
+        if scale == self.scale_now:
+            return
+        p = self.params
+        self.model.params = p if scale == 1.0 else dataclasses.replace(
+            p, d0_s=tuple(d * scale for d in p.d0_s), w_s=tuple(tuple(w * scale for w in band) for band in p.w_s),
+            corrections_s=tuple(tuple((code, shift * scale) for code, shift in band) for band in p.corrections_s))
+        self.scale_now = scale
 
     def _sample(self):
         dut = self.dut
