@@ -142,3 +142,10 @@ plots:
 	  --label "loop bench at tt_1v20_27C, $(RUN_LABEL)"
 	$(PYTHON) scripts/plot_jitter.py $(SIGNOFF_RUN)/spec/jitter/ss_1v14_125C/jitter/jitter_sources.json \
 	  doc/img/jitter_sources.png --label "jitter bench at ss_1v14_125C, $(RUN_LABEL)"
+
+# the analog top from a supply ramp at the slow, cold crossing, codes at band 0 code 0 (about 30 CPU-minutes)
+POWER_UP_RAMP_NS ?= 100
+.PHONY: power-up
+power-up: extract
+	POWER_UP_RAMP_NS=$(POWER_UP_RAMP_NS) signoff sim benches/power_up.toml power_up --corner ss_1v14_m40C_wcs \
+	  --out build/power-up/ramp-$(POWER_UP_RAMP_NS)ns
