@@ -13,12 +13,13 @@ import signoff_env  # noqa: E402
 ELEMENTS = 8
 CODES = 64
 BANDS = 4
-SWEEP_BAND = 1
+LSB_BAND = 1
 SWEEP_PERIOD = 5e-9
 SENSITIVITY_FREQUENCY = 400e6
 SUPPLY_STEP = 5e-3
 POWER_FREQUENCY = 500e6
-SWEEP_WORKERS = 3
+# one deck per band, the two longest first, so that a sweep keeps two ngspice runs busy
+SWEEP_WORKERS = 2
 LONGEST_POINT = (BANDS - 1, CODES - 1)
 # The line rests at its operating point until the input's first edge, so an early edge drops only idle steps.
 FIRST_EDGE = 0.1e-9
@@ -59,7 +60,7 @@ def band_overlaps(delays):
             for band in range(BANDS - 1)]
 
 
-def band_lsb(delays, band=SWEEP_BAND, elements=ELEMENTS):
+def band_lsb(delays, band=LSB_BAND, elements=ELEMENTS):
     """Element LSB from the ends of one band: its span over 63 codes and the elements."""
     return band_spans(delays)[band] / (CODES - 1) / elements
 
@@ -76,8 +77,9 @@ def sweep_mode(environment=None):
     return value == "1"
 
 
-def lsb_and_dnl(sweep, elements=ELEMENTS):
-    """Element LSB (line mean step over elements) and worst |step / mean step - 1| of a 64-code sweep."""
+def worst_step(sweep, elements=ELEMENTS):
+    """Element LSB (line mean step over elements), worst |step / mean step - 1| of a 64-code sweep, and the
+    code below that step."""
     if len(sweep) != CODES:
         raise FigureError(f"a sweep needs {CODES} delays, got {len(sweep)}")
     values = []
@@ -88,9 +90,32 @@ def lsb_and_dnl(sweep, elements=ELEMENTS):
     mean_step = (values[-1] - values[0]) / (CODES - 1)
     if mean_step <= 0:
         raise FigureError("the sweep does not grow from code 0 to code 63")
-    steps = [high - low for low, high in zip(values, values[1:])]
-    dnl = max(abs(step / mean_step - 1) for step in steps)
-    return mean_step / elements, dnl
+    errors = [abs((high - low) / mean_step - 1) for low, high in zip(values, values[1:])]
+    code = max(range(CODES - 1), key=errors.__getitem__)
+    return mean_step / elements, errors[code], code
+
+
+def lsb_and_dnl(sweep, elements=ELEMENTS):
+    lsb, dnl, _ = worst_step(sweep, elements)
+    return lsb, dnl
+
+
+def band_dnl(sweeps):
+    """{band: (dnl, code below the worst step)} from {band: 64-code sweep}, and the band with the worst DNL.
+
+    Equal DNLs go to the lower band.
+    """
+    if not sweeps:
+        raise FigureError("no band was swept")
+    found = {}
+    for band in sorted(sweeps):
+        try:
+            _, dnl, code = worst_step(sweeps[band])
+        except FigureError as exc:
+            raise FigureError(f"band {band}: {exc}") from None
+        found[band] = (dnl, code)
+    worst = max(sorted(found), key=lambda band: found[band][0])
+    return found, worst
 
 
 def supply_sensitivity(delay_low, delay_high, vdd_low, vdd_high):
@@ -106,14 +131,17 @@ def supply_sensitivity(delay_low, delay_high, vdd_low, vdd_high):
     return relative_delay / relative_supply
 
 
-def lock_point(delays, sweep, target):
-    """(band, code) where the sequencer would settle for line delay target: the lowest band that reaches it."""
+def lock_point(delays, sweeps, target):
+    """(band, code) where the sequencer would settle for line delay target: the lowest band that reaches it.
+
+    sweeps holds 64-code sweeps by band, where there are any.
+    """
     for band in range(BANDS):
         low, high = _delay(delays, band, 0), _delay(delays, band, CODES - 1)
         if not low <= target <= high:
             continue
-        if band == SWEEP_BAND and sweep is not None:
-            code = min(range(CODES), key=lambda c: abs(sweep[c] - target))
+        if sweeps and band in sweeps:
+            code = min(range(CODES), key=lambda c: abs(sweeps[band][c] - target))
         else:
             code = round((target - low) / (high - low) * (CODES - 1))
         return band, code
@@ -123,11 +151,6 @@ def lock_point(delays, sweep, target):
 def _environment():
     env = signoff_env.read(FigureError)
     return env["header"], env["netlist"], env["dir"], env["vdd"]
-
-
-def _chunks(items, count):
-    size = math.ceil(len(items) / count)
-    return [items[start:start + size] for start in range(0, len(items), size)]
 
 
 def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
@@ -157,22 +180,21 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
         lock_runs += [linechar.delay_run(*sensitivity_point, supply, SWEEP_PERIOD, room, FIRST_EDGE)
                       for supply in supplies]
 
-    # 64-code sweep, only for make line-sweep
-    sweep_delays = {}
+    # every band over its 64 codes, only for make line-sweep
+    sweeps = {}
     if sweep:
-        codes = [(SWEEP_BAND, code) for code in range(CODES)]
         with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
-            # the sweep's own room, from its band's top, since the 400 MHz lock may sit in another band
-            sweep_options = {"period": SWEEP_PERIOD, "longest": stop_room(_delay(band_ends, SWEEP_BAND, CODES - 1))}
-            jobs = [pool.submit(delays, vdd, chunk, f"sweep{index}", **sweep_options)
-                    for index, chunk in enumerate(_chunks(codes, SWEEP_WORKERS))]
-            for job in jobs:
-                sweep_delays.update(job.result())
-    sweep_list = [sweep_delays[point] for point in sorted(sweep_delays)] if sweep else None
+            # each deck's room from its own band's top
+            jobs = {band: pool.submit(delays, vdd, [(band, code) for code in range(CODES)], f"sweep{band}",
+                                      period=SWEEP_PERIOD, longest=stop_room(_delay(band_ends, band, CODES - 1)))
+                    for band in reversed(range(BANDS))}
+            for band in range(BANDS):
+                measured = jobs[band].result()
+                sweeps[band] = [measured[(band, code)] for code in range(CODES)]
 
     # power at the codes that lock 500 MHz, in one deck with the supply sensitivity's two runs
     try:
-        power_point = lock_point(band_ends, sweep_list, 1 / POWER_FREQUENCY)
+        power_point = lock_point(band_ends, sweeps, 1 / POWER_FREQUENCY)
     except OutOfReach as exc:
         power_point = None
         missing.append(f"power: {exc}")
@@ -198,10 +220,16 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
         figures["supply_sensitivity_signed"] = sensitivity
     if power_point is not None:
         figures["power_mw"] = power_watts * 1e3
+    steps = None
     if sweep:
-        sweep_lsb, dnl = lsb_and_dnl(sweep_list)
-        figures["sweep_lsb_ps"] = sweep_lsb * 1e12
-        figures["dnl_lsb"] = dnl
+        figures["sweep_lsb_ps"] = lsb_and_dnl(sweeps[LSB_BAND])[0] * 1e12
+        steps, worst = band_dnl(sweeps)
+        # the code below each band's worst step
+        for band, (dnl, code) in steps.items():
+            figures[f"dnl_band{band}_lsb"] = dnl
+            figures[f"dnl_band{band}_code"] = code
+        figures["dnl_lsb"] = steps[worst][0]
+        figures["dnl_worst_band"] = worst
 
     with open(os.path.join(work, "line_table.txt"), "w") as handle:
         mode = "with the 64-code sweep" if sweep else "band ends only"
@@ -212,9 +240,12 @@ def run(header, netlist, folder, vdd, sweep=False, source="schematic"):
         for (row_band, row_code), value in sorted(band_ends.items()):
             handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
         if sweep:
-            handle.write(f"band {SWEEP_BAND} sweep, {SWEEP_PERIOD * 1e9:g} ns period: band code delay_ns\n")
-            for (row_band, row_code), value in sorted(sweep_delays.items()):
-                handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
+            handle.write(f"sweep of every band, {SWEEP_PERIOD * 1e9:g} ns period: band code delay_ns\n")
+            for row_band, values in sorted(sweeps.items()):
+                for row_code, value in enumerate(values):
+                    handle.write(f"{row_band} {row_code} {value * 1e9:.5f}\n")
+            for row_band, (dnl, code) in steps.items():
+                handle.write(f"band {row_band} DNL {dnl:.3f} LSB at the step from code {code} to {code + 1}\n")
         if sensitivity_point is not None:
             handle.write(f"supply sensitivity at band {sensitivity_point[0]} code {sensitivity_point[1]} "
                          f"({SENSITIVITY_FREQUENCY / 1e6:g} MHz lock): {low * 1e9:.5f} ns at {supplies[0]:.4f} V, "
@@ -239,7 +270,7 @@ def main():
         print(f"line bench: not measured, {text}", file=sys.stderr)
     digits = {"delay_min_ns": 4, "delay_max_ns": 4, "band_overlap_min_pct": 2}
     for name, value in figures.items():
-        print(f"{name} = {value:.{digits.get(name, 3)}f}")
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.{digits.get(name, 3)}f}")
     return 0
 
 
