@@ -60,7 +60,8 @@ RETIME_LONGS = $(addprefix retime-long-,$(SWEEP_CORNERS))
 
 .PHONY: line-sweep retime-long $(LINE_SWEEPS) $(RETIME_LONGS)
 
-# band 1 over all 64 codes: LSB and DNL, and also ff hot and ss cold
+# every band over its 64 codes: each band's DNL with the code below its worst step, and band 1's LSB;
+# also ff hot and ss cold
 # The ss cold run exits 1 and comes last. signoff sim judges the typical-only LSB row (3.5 ps) at whatever
 # corner it is given, and the slow corner's LSB at -40 C is about 4.1 ps, within its own 5 ps.
 LINE_SWEEPS_CROSSED = line-sweep-ff_1v26_m40C-125C line-sweep-ss_1v14_125C-m40C

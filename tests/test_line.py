@@ -139,6 +139,55 @@ def test_garbled_sweep_fails(bad):
         line.lsb_and_dnl(delays)
 
 
+@pytest.mark.parametrize("order", ["wide_first", "narrow_first"])
+def test_worst_step_names_its_code_in_either_order(order):
+    delays = sweep()
+    wide, narrow = (10, 50) if order == "wide_first" else (50, 10)
+    for code in range(wide, 64):
+        delays[code] += 12e-12  # step of 1.5 LSB, the worst
+    for code in range(narrow, 64):
+        delays[code] -= 6e-12  # step of 0.75 LSB
+    _, dnl, code = line.worst_step(delays)
+    assert code == wide - 1
+    mean = (delays[63] - delays[0]) / 63
+    assert dnl == pytest.approx(36e-12 / mean - 1, rel=1e-6)
+
+
+def sweeps_with_steps(errors):
+    """Four band sweeps, band b with one step error[b] LSB too long, at code 31 to 32."""
+    found = {}
+    for band, error in enumerate(errors):
+        delays = sweep(start=2e-9 + band * 0.5e-9)
+        for code in range(32, 64):
+            delays[code] += error * 24e-12
+        found[band] = delays
+    return found
+
+
+@pytest.mark.parametrize("errors, worst", [((0.1, 0.4, 0.2, 0.0), 1), ((0.0, 0.2, 0.1, 0.4), 3),
+                                           ((0.4, 0.2, 0.1, 0.0), 0)])
+def test_band_dnl_picks_the_worst_band_in_any_order(errors, worst):
+    found, band = line.band_dnl(sweeps_with_steps(errors))
+    assert band == worst
+    for index, error in enumerate(errors):
+        mean = 24e-12 * (1 + error / 63)
+        assert found[index][0] == pytest.approx(abs(24e-12 * (1 + error) / mean - 1), rel=1e-6)
+        if error:
+            assert found[index][1] == 31
+
+
+def test_band_dnl_names_a_garbled_band():
+    sweeps = sweeps_with_steps((0, 0, 0, 0))
+    sweeps[2][5] = float("nan")
+    with pytest.raises(FigureError, match="band 2.*code 5"):
+        line.band_dnl(sweeps)
+
+
+def test_band_dnl_without_sweeps_fails():
+    with pytest.raises(FigureError, match="no band"):
+        line.band_dnl({})
+
+
 def test_falling_sweep_fails():
     with pytest.raises(FigureError):
         line.lsb_and_dnl(list(reversed(sweep())))
@@ -189,7 +238,14 @@ def test_lock_point_uses_the_sweep_in_its_band():
     delays = linear_line()
     band_sweep = [delays[(1, code)] for code in range(64)]
     band_sweep[40] = 2.5e-9  # a measured code that beats the interpolation
-    assert line.lock_point(delays, band_sweep, 2.5e-9) == (1, 40)
+    assert line.lock_point(delays, {1: band_sweep}, 2.5e-9) == (1, 40)
+
+
+def test_lock_point_ignores_a_sweep_of_another_band():
+    delays = linear_line()
+    other = [delays[(2, code)] for code in range(64)]
+    other[40] = 2.5e-9
+    assert line.lock_point(delays, {2: other}, 2.5e-9) == (1, 50)
 
 
 def test_lock_point_out_of_range_fails():
@@ -483,10 +539,30 @@ def test_run_reads_the_band_ends_in_one_deck_and_the_lock_codes_in_another(fake,
 
 def test_run_with_sweep_adds_dnl(fake, tmp_path):
     figures, _ = line.run("h.spice", "n.spice", str(tmp_path), 1.2, sweep=True)
-    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    # band 0 starts 0.1 ns low, so its first step is the worst of every band
+    assert figures["dnl_band0_lsb"] == pytest.approx(0.12e-9 / (1.36e-9 / 63) - 1, rel=1e-6)
+    assert figures["dnl_band0_code"] == 0
+    for band in (1, 2, 3):
+        assert figures[f"dnl_band{band}_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["dnl_lsb"] == figures["dnl_band0_lsb"] and figures["dnl_worst_band"] == 0
     assert figures["sweep_lsb_ps"] == pytest.approx(2.5)
-    swept = sorted(point for call in fake.calls if call["name"].startswith("sweep") for point in call["points"])
-    assert swept == [(1, code) for code in range(64)]
+    sweeps = [call for call in fake.calls if call["name"].startswith("sweep")]
+    assert sorted(point for call in sweeps for point in call["points"]) == [
+        (band, code) for band in range(4) for code in range(64)]
+    # one deck per band, its room from its own top
+    for call in sweeps:
+        band = call["points"][0][0]
+        assert call["name"] == f"sweep{band}" and {point[0] for point in call["points"]} == {band}
+        assert call["longest"] == pytest.approx(line.stop_room(fake.delays[(band, 63)]))
+        assert call["period"] == pytest.approx(5e-9)
+    table = (tmp_path / "line" / "line_table.txt").read_text()
+    assert "band 0 DNL" in table and "3 63 " in table
+
+
+def test_run_with_sweep_fails_on_a_garbled_band(fake, tmp_path):
+    fake.delays[(2, 17)] = float("nan")
+    with pytest.raises(FigureError, match="band 2.*code 17"):
+        line.run("h.spice", "n.spice", str(tmp_path), 1.2, sweep=True)
 
 
 def test_run_fails_when_a_band_does_not_grow(fake, tmp_path):
