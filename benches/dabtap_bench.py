@@ -286,6 +286,11 @@ def fit_in_loop(env, period):
     delta = (edges["master_line_s"] + edges["replica_line_s"]) / 2 - line
     params = linefit.in_loop(fitted, delta, offsets)
     print("\n".join(linefit.describe(fitted, offsets, edges)))
+    error, error_band, error_code = linefit.fit_error(fitted)
+    plain, plain_band, plain_code = linefit.fit_error(fitted, pairs=False)
+    print(f"# fit minus line at its worst measured code: {error * 1e12:.2f} ps at band {error_band} code "
+          f"{error_code}; the single bits' sum alone {plain * 1e12:.2f} ps at band {plain_band} code {plain_code}")
+    print(f"fit_error_ps = {error * 1e12:.2f}")
     print(f"# detector offsets measured here: PD {offsets['off_pd_s'] * 1e12:.2f} ps against the line, "
           f"{offsets['off_pd_pin_s'] * 1e12:.2f} ps at its pins; MON {offsets['off_mon_s'] * 1e12:.2f} ps and "
           f"{offsets['off_mon_pin_s'] * 1e12:.2f} ps")

@@ -19,10 +19,11 @@ sys.path.insert(0, str(ROOT))
 import linechar  # noqa: E402
 from model.loop import (UnsweptBand, band_reach, best_replica_code, encode_replica_word, lock_band,  # noqa: E402
                         lock_code, master_delay, replica_delay)
-from model.params import LineParams, params_from_dict  # noqa: E402
+from model.params import BITS, LineParams, bit_model, params_from_dict  # noqa: E402
 
 FREQUENCIES = (400e6, 500e6, 600e6)
-BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+# the single bits, and the codes just below each carry for the terms of neighbouring bits
+BIT_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)
 # A band above every lock is read at codes 0 and 1 only, for the element LSB, since no run enters it.
 LSB_CODES = (0, 1)
 # A lock lies at or below the ceiling, two codes under the top, and the coarse tops read up to 8 ps long,
@@ -58,8 +59,23 @@ def checked_offsets(offsets):
     return checked
 
 
+def pair_terms(delays, band, d0, weights):
+    """Terms of bits k and k+1 from the code just below each carry, 2^(k+2) - 1, taken in turn from k = 0.
+
+    The lower terms are known by then, so each carry code fixes one term and the fit meets it exactly.
+    """
+    pairs = []
+    for bit in range(BITS - 1):
+        carry = (4 << bit) - 1
+        if (band, carry) not in delays:
+            raise LineFitError(f"band {band}: code {carry}, below a carry, was not measured")
+        pairs.append(delays[(band, carry)] - bit_model(d0, weights, carry, pairs))
+    return pairs
+
+
 def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
-    """Per band the code-0 delay and six single-bit weights, with the detector offsets.
+    """Per band the code-0 delay, six single-bit weights and five terms of neighbouring bits, with the
+    detector offsets.
 
     A band outside swept holds its code-0 delay and LSB only.
     """
@@ -75,14 +91,13 @@ def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
         weights = [delays[(band, 1 << bit)] - d0 for bit in range(6)]
         if min(weights) <= 0:
             raise LineFitError(f"band {band}: a bit weight is not positive ({weights})")
-        bands.append({"d0_s": d0, "w_s": weights})
+        bands.append({"d0_s": d0, "w_s": weights, "pairs_s": pair_terms(delays, band, d0, weights)})
     table = {
         "source": f"fit to the master line at {corner} ({netlist})",
-        "description": ("Bit model from code 0 and the single bits of each band (period sized from the band's "
-                        "top code), joined to "
-                        "the measured line at every measured code. The codes around each lock are "
-                        "measured at its own period. Detector offsets are measured at the same "
-                        "corner; noise is not modelled."),
+        "description": ("Fit from code 0, the single bits and the codes below each carry of each band (period "
+                        "sized from the band's top code), joined to the measured line at every measured code. "
+                        "The codes around each lock are measured at its own period. Detector offsets are "
+                        "measured at the same corner; noise is not modelled."),
         "bands": bands,
         "element_lsb_s": sum(band["w_s"][0] if "w_s" in band else band["lsb_s"] for band in bands) / 4 / 8,
         "noise_sigma_s": 0.0,
@@ -270,8 +285,9 @@ def describe(table, offsets, edges):
     for band, entry in enumerate(table["bands"]):
         if "w_s" in entry:
             weights = " ".join(ps(weight) for weight in entry["w_s"])
+            pairs = " ".join(ps(term) for term in entry.get("pairs_s", []))
             lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
-                         f"bit weights {weights}")
+                         f"bit weights {weights}, neighbouring bits {pairs}")
         else:
             lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
                          f"LSB {ps(entry['lsb_s'])}, codes 0 and 1 only")
@@ -281,6 +297,31 @@ def describe(table, offsets, edges):
         lines.append(f"# fit band {band} measured codes {points}")
     lines.append("# fit edges: " + ", ".join(f"{key[:-2]} {ps(value)}" for key, value in edges.items()))
     return lines
+
+
+def fit_error(table, pairs=True):
+    """(fit minus line, band, code) at the measured code of a swept band where the fit is furthest off.
+
+    The fit is the table without its measured codes; with pairs False it is the plain sum of single bits.
+    Equal errors go to the lower band and code.
+    """
+    entries = table.get("measured") if isinstance(table, dict) else None
+    if not isinstance(entries, list):
+        raise LineFitError("the fit has no measured codes to be judged against")
+    bare = {key: value for key, value in table.items() if key != "measured"}
+    if not pairs:
+        bare["bands"] = [{key: value for key, value in band.items() if key != "pairs_s"} for band in table["bands"]]
+    fit = params_from_dict(bare)
+    worst = None
+    for band, code, delay in sorted(entries):
+        if band in fit.unswept:
+            continue
+        error = master_delay(fit, band, code) - delay
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, band, code)
+    if worst is None:
+        raise LineFitError("no measured code lies in a swept band")
+    return worst
 
 
 def line_crossing(table, band, threshold):

@@ -1,12 +1,14 @@
 """The loop model per update k, written as its equations.
 
-    D_m[k]   = d0(b[k]) + sum_i w_i(b) * bit_i(c[k]) + corr(b[k], c[k])
+    D_m[k]   = d0(b) + sum_i w_i(b) * bit_i(c) + sum_i p_i(b) * bit_i(c) * bit_i+1(c) + corr(b, c),
+               with b = b[k] and c = c[k]
     x[k]     = T[k] - D_m[k-1] - off_pd + n_pd[k]
     pd_q[k]  = sq(x[k]);   hc_q[k] = sq(T[k] - 3/8 * D_m[k-1])
     D_r[k]   = sum_e d_el(rb_e, c_e), codes as rep_retime applied them
     mon_q[k] = sq(T[k] - D_r[k] - off_mon + n_mon[k])
 
-corr is the measured line minus the bit model, exact at a measured code and interpolated between them.
+p_i is the term of the neighbouring bits i and i+1, which the carries need. corr is the measured line
+minus that fit, exact at a measured code and interpolated between them.
 sq(x) is 1 when x mod T lies in [0, T/2): the detector saw tap8 high at tap0's edge, so the line is short.
 """
 
@@ -23,7 +25,7 @@ class UnsweptBand(ValueError):
 
 
 def master_delay(params, band, code):
-    # the measured line where there is a point, else the bit model joined to its measured neighbours
+    # the measured line where there is a point, else the fit joined to its measured neighbours
     if not (0 <= band <= 3 and 0 <= code <= CODE_MAX):
         raise ValueError(f"band {band} code {code} is outside bands 0..3 and codes 0..{CODE_MAX}")
     if band in params.unswept:

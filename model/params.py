@@ -23,6 +23,10 @@ class LineParams:
     # Per band, (code, measured line minus bit model) pairs, sorted by code. We keep the difference
     # rather than the measured delay so that a case which moves a band's d0 moves its measured codes too.
     corrections_s: tuple = ((),) * BANDS
+    # Per band, the terms of the neighbouring bits 0 and 1 up to 4 and 5, added when both bits are set.
+    # Band 0 is not additive at its carries (codes 28 to 31 of a single-bit sum read up to 45 ps short),
+    # and these terms carry that from the carry codes 3, 7, 15, 31 and 63.
+    pairs_s: tuple = ((0.0,) * (BITS - 1),) * BANDS
     # A band the fit read at codes 0 and 1 only. Its upper weights are binary steps of its LSB, which the
     # settling bench's table needs, and master_delay refuses the band.
     unswept: tuple = ()
@@ -32,8 +36,8 @@ class LineParams:
         curves = []
         for band in range(BANDS):
             joins = self.corrections_s[band]
-            curves.append(tuple(bit_model(self.d0_s[band], self.w_s[band], code) + correction(joins, code)
-                                for code in range(CODES)))
+            curves.append(tuple(bit_model(self.d0_s[band], self.w_s[band], code, self.pairs_s[band])
+                                + correction(joins, code) for code in range(CODES)))
         object.__setattr__(self, "curve_s", tuple(curves))
 
 
@@ -54,8 +58,9 @@ def correction(joins, code):
     return low_shift + (high_shift - low_shift) * (code - low) / (high - low)
 
 
-def bit_model(d0, weights, code):
-    return d0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+def bit_model(d0, weights, code, pairs=()):
+    single = sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+    return d0 + single + sum(p for bit, p in enumerate(pairs) if code >> bit & 3 == 3)
 
 
 def _number(table, key, where, positive=False):
@@ -75,7 +80,7 @@ def _index(value, top, name, where):
     return value
 
 
-def measured_corrections(entries, d0, weights, where):
+def measured_corrections(entries, d0, weights, pairs, where):
     """Check the measured [band, code, line_delay_s] entries and turn them into per-band corrections."""
     if not isinstance(entries, list):
         raise ValueError(f"{where}: 'measured' must be a list of [band, code, line_delay_s] entries")
@@ -90,7 +95,7 @@ def measured_corrections(entries, d0, weights, where):
         if (band, code) in delays:
             raise ValueError(f"{label}: band {band} code {code} is measured twice")
         # a unit slip (ns for s) or a foreign line would otherwise pass as a huge correction
-        model = bit_model(d0[band], weights[band], code)
+        model = bit_model(d0[band], weights[band], code, pairs[band])
         if not model / 2 < delay < 2 * model:
             raise ValueError(f"{label}: band {band} code {code} measured {delay:g} s, "
                              f"more than a factor of two from the bit model's {model:g} s")
@@ -103,7 +108,7 @@ def measured_corrections(entries, d0, weights, where):
             if not delays[(band, high)] > delays[(band, low)]:
                 raise ValueError(f"{where}: measured band {band} is not monotonic: code {low} "
                                  f"{delays[(band, low)]:g} s, code {high} {delays[(band, high)]:g} s")
-        corrections.append(tuple((code, delays[(band, code)] - bit_model(d0[band], weights[band], code))
+        corrections.append(tuple((code, delays[(band, code)] - bit_model(d0[band], weights[band], code, pairs[band]))
                                  for code in codes))
     return tuple(corrections)
 
@@ -117,6 +122,7 @@ def params_from_dict(table, where="parameters"):
 
     d0 = []
     weights = []
+    pairs = []
     unswept = []
     for index, band in enumerate(bands):
         label = f"{where}: band {index}"
@@ -124,8 +130,11 @@ def params_from_dict(table, where="parameters"):
             raise ValueError(f"{label}: expected an object with d0_s and w_s (or lsb_s)")
         d0.append(_number(band, "d0_s", label, positive=True))
         if "w_s" not in band and "lsb_s" in band:
+            if "pairs_s" in band:
+                raise ValueError(f"{label}: a band read at codes 0 and 1 only has no pair terms")
             lsb = _number(band, "lsb_s", label, positive=True)
             weights.append(tuple(lsb * 2 ** bit for bit in range(BITS)))
+            pairs.append((0.0,) * (BITS - 1))
             unswept.append(index)
             continue
         w = band.get("w_s")
@@ -136,6 +145,11 @@ def params_from_dict(table, where="parameters"):
         if min(w) < 0:
             raise ValueError(f"{label}: bit weights must not be negative, got {w}")
         weights.append(w)
+        # a fit without pair terms is the plain sum of single bits
+        p = band.get("pairs_s", [0.0] * (BITS - 1))
+        if not isinstance(p, list) or len(p) != BITS - 1:
+            raise ValueError(f"{label}: 'pairs_s' must list {BITS - 1} terms, bits 0 and 1 first")
+        pairs.append(tuple(_number({"pairs_s": x}, "pairs_s", label) for x in p))
 
     noise_sigma_s = _number(table, "noise_sigma_s", where)
     if noise_sigma_s < 0:
@@ -143,11 +157,12 @@ def params_from_dict(table, where="parameters"):
 
     corrections = ((),) * BANDS
     if "measured" in table:
-        corrections = measured_corrections(table["measured"], d0, weights, where)
+        corrections = measured_corrections(table["measured"], d0, weights, pairs, where)
 
     return LineParams(
         d0_s=tuple(d0),
         w_s=tuple(weights),
+        pairs_s=tuple(pairs),
         element_lsb_s=_number(table, "element_lsb_s", where, positive=True),
         off_pd_s=_number(table, "off_pd_s", where),
         off_mon_s=_number(table, "off_mon_s", where),

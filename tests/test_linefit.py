@@ -86,7 +86,7 @@ def test_bits_first_then_one_window_around_each_lock(fake):
     assert fake_line.calls[0] == [(b, 63) for b in range(4)] and fake_line.periods[0] == 10 * NS
     # 400 MHz locks in band 1, so bands 2 and 3 are read for the element LSB alone
     for band in range(4):
-        codes = (0, 1, 2, 4, 8, 16, 32, 63) if band < 2 else (0, 1)
+        codes = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63) if band < 2 else (0, 1)
         assert fake_line.calls[1 + band] == [(band, c) for c in codes]
         # each band's deck is sized from its own top code, so a lower band runs a shorter deck
         assert 2 * delay(band, 63) < fake_line.periods[1 + band] < 2.3 * delay(band, 63) + 0.5 * NS
@@ -373,7 +373,7 @@ def test_a_top_inside_the_margin_sweeps_the_next_band(fake):
     top = 2.5 * NS - OFFSETS["off_pd_s"] + 100 * PS
     fake_line = fake(lambda band, code: D0[band] + (top - D0[1]) / 63 * code if band == 1 else line(0.0)(band, code))
     table = fit()
-    assert [len(calls) for calls in fake_line.calls[1:5]] == [8, 8, 8, 2]
+    assert [len(calls) for calls in fake_line.calls[1:5]] == [12, 12, 12, 2]
     assert params_from_dict(table).unswept == (3,)
 
 
@@ -391,7 +391,7 @@ def test_a_lock_in_an_unswept_band_sweeps_every_band(fake, monkeypatch):
         return {point: value + (0.7 * NS if max_step > 8 * PS and point[0] == 1 else 0.0) for point, value in found.items()}
     monkeypatch.setattr(linefit.linechar, "line_delays", tops_long)
     table = fit()
-    assert [len(calls) for calls in fake_line.calls[1:7]] == [8, 8, 2, 2, 8, 8]
+    assert [len(calls) for calls in fake_line.calls[1:7]] == [12, 12, 2, 2, 12, 12]
     params = params_from_dict(table)
     assert params.unswept == ()
     assert lock_band(params, 2.5 * NS)[0] == 2
@@ -413,6 +413,94 @@ def test_describe_lists_every_figure(fake):
     assert lines[0] == ("# fit detector offsets: PD 3.000 (-2.000 at the pins), MON 1.000 (-4.000 at the pins), "
                         "clock-to-q 200.000")
     assert lines[2].startswith("# fit band 1: top 3140.000 (coarse step), d0 1880.000, bit weights 20.000 40.000")
+    terms = lines[2].split("neighbouring bits ")[1].split()
+    assert len(terms) == 5 and all(float(term) == pytest.approx(0.0, abs=1e-3) for term in terms)
     assert lines[3].endswith("d0 2560.000, LSB 20.000, codes 0 and 1 only")
     assert lines[-1] == "# fit edges: ref_buf 50.000, master_line 2000.000"
     assert not any("=" in line for line in lines)
+
+
+# carries
+def carry_line(terms):
+    """A straight line plus terms[k] wherever bits k and k+1 are both set."""
+    straight = line(0.0)
+
+    def delay(band, code):
+        return straight(band, code) + sum(term for bit, term in enumerate(terms) if code >> bit & 3 == 3)
+    return delay
+
+
+TERMS = (1 * PS, 1.5 * PS, 6 * PS, 0.0, 5 * PS)
+
+
+def single_bits(table):
+    """The table's fit without its pair terms or measured codes: the plain sum of single bits."""
+    bands = [{key: value for key, value in entry.items() if key != "pairs_s"} for entry in table["bands"]]
+    return params_from_dict(dict({key: value for key, value in table.items() if key != "measured"}, bands=bands))
+
+
+def test_the_fit_carries_terms_of_neighbouring_bits(fake):
+    delay = carry_line(TERMS)
+    fake(delay)
+    table = fit()
+    assert table["bands"][0]["pairs_s"] == pytest.approx(list(TERMS), abs=1e-18)
+    assert table["bands"][0]["w_s"] == pytest.approx([LSB * 2 ** bit for bit in range(6)])
+    bare = params_from_dict({key: value for key, value in table.items() if key != "measured"})
+    for code in range(64):
+        assert master_delay(bare, 0, code) == pytest.approx(delay(0, code), abs=1e-18)
+    # the steps at the carries into bits 4 and 5 are the line's, 8.5 ps short of the LSB
+    assert master_delay(bare, 0, 16) - master_delay(bare, 0, 15) == pytest.approx(LSB - 8.5 * PS)
+    assert master_delay(bare, 0, 32) - master_delay(bare, 0, 31) == pytest.approx(LSB - 8.5 * PS)
+
+
+def test_the_single_bits_alone_miss_the_carries(fake):
+    delay = carry_line(TERMS)
+    fake(delay)
+    table = fit()
+    plain = single_bits(table)
+    assert master_delay(plain, 0, 31) - delay(0, 31) == pytest.approx(-8.5 * PS)
+    # the sum steps a whole LSB at the carry into bit 5, where the line steps 11.5 ps
+    assert master_delay(plain, 0, 32) - master_delay(plain, 0, 31) == pytest.approx(LSB)
+    assert delay(0, 32) - delay(0, 31) == pytest.approx(LSB - 8.5 * PS)
+
+    assert linefit.fit_error(table)[0] == pytest.approx(0.0, abs=1e-18)
+    error, band, code = linefit.fit_error(table, pairs=False)
+    misses = {(b, c): master_delay(plain, b, c) - value for b, c, value in table["measured"] if b < 2}
+    assert (band, code) == max(misses, key=lambda point: abs(misses[point]))
+    assert error == pytest.approx(misses[(band, code)]) and error <= -2.5 * PS
+
+
+@pytest.mark.parametrize("order", ["band_0_worse", "band_1_worse"])
+def test_fit_error_picks_the_worst_code_in_either_order(fake, order):
+    fake(line(0.0))
+    table = fit()
+    first, second = ((0, 40, 6 * PS), (1, 30, -4 * PS)) if order == "band_0_worse" else ((0, 40, 3 * PS), (1, 30, -9 * PS))
+    entries = {(band, code): delay for band, code, delay in table["measured"]}
+    for band, code, shift in (first, second):
+        entries[(band, code)] = entries.get((band, code), line(0.0)(band, code)) + shift
+    table["measured"] = [[band, code, delay] for (band, code), delay in sorted(entries.items())]
+    error, band, code = linefit.fit_error(table)
+    worst = first if order == "band_0_worse" else second
+    assert (band, code) == worst[:2] and error == pytest.approx(-worst[2])
+
+
+def test_fit_error_without_measured_codes_fails(fake):
+    fake(line(0.0))
+    table = fit()
+    with pytest.raises(LineFitError, match="no measured codes"):
+        linefit.fit_error({key: value for key, value in table.items() if key != "measured"})
+    table["measured"] = [entry for entry in table["measured"] if entry[0] in (2, 3)]
+    with pytest.raises(LineFitError, match="no measured code lies in a swept band"):
+        linefit.fit_error(table)
+
+
+def test_a_missing_carry_code_stops_the_fit(fake, monkeypatch):
+    fake_line = fake(line(0.0))
+
+    def without_31(*args, **kwargs):
+        found = fake_line(*args, **kwargs)
+        found.pop((0, 31), None)
+        return found
+    monkeypatch.setattr(linefit.linechar, "line_delays", without_31)
+    with pytest.raises(LineFitError, match="band 0: code 31"):
+        fit()
