@@ -287,7 +287,7 @@ def fit_in_loop(env, period):
     params = linefit.in_loop(fitted, delta, offsets)
     print("\n".join(linefit.describe(fitted, offsets, edges)))
     error, error_band, error_code = linefit.fit_error(fitted)
-    plain, plain_band, plain_code = linefit.fit_error(fitted, pairs=False)
+    plain, plain_band, plain_code = linefit.fit_error(fitted, bow=False)
     print(f"# fit minus line at its worst measured code: {error * 1e12:.2f} ps at band {error_band} code "
           f"{error_code}; the single bits' sum alone {plain * 1e12:.2f} ps at band {plain_band} code {plain_code}")
     print(f"fit_error_ps = {error * 1e12:.2f}")

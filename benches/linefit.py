@@ -12,6 +12,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
@@ -19,10 +21,10 @@ sys.path.insert(0, str(ROOT))
 import linechar  # noqa: E402
 from model.loop import (UnsweptBand, band_reach, best_replica_code, encode_replica_word, lock_band,  # noqa: E402
                         lock_code, master_delay, replica_delay)
-from model.params import BITS, LineParams, bit_model, params_from_dict  # noqa: E402
+from model.params import BITS, LineParams, params_from_dict  # noqa: E402
 
 FREQUENCIES = (400e6, 500e6, 600e6)
-# the single bits, and the codes just below each carry for the terms of neighbouring bits
+# code 0, the single bits, and the codes below each carry, which the bow and the join need
 BIT_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)
 # A band above every lock is read at codes 0 and 1 only, for the element LSB, since no run enters it.
 LSB_CODES = (0, 1)
@@ -59,23 +61,24 @@ def checked_offsets(offsets):
     return checked
 
 
-def pair_terms(delays, band, d0, weights):
-    """Terms of bits k and k+1 from the code just below each carry, 2^(k+2) - 1, taken in turn from k = 0.
+def band_fit(delays, band):
+    """d0, six bit weights and the bow (delay per code squared) of one band, by least squares over BIT_CODES.
 
-    The lower terms are known by then, so each carry code fixes one term and the fit meets it exactly.
+    A plain sum of single bits misses band 0's carries by up to 45 ps at ss, and a bow through the codes
+    below the carries takes that to under a third; the fitted weights then differ from single-bit steps.
     """
-    pairs = []
-    for bit in range(BITS - 1):
-        carry = (4 << bit) - 1
-        if (band, carry) not in delays:
-            raise LineFitError(f"band {band}: code {carry}, below a carry, was not measured")
-        pairs.append(delays[(band, carry)] - bit_model(d0, weights, carry, pairs))
-    return pairs
+    missing = [code for code in BIT_CODES if (band, code) not in delays]
+    if missing:
+        raise LineFitError(f"band {band}: codes {missing} were not measured")
+    rows = [[1.0] + [float(code >> bit & 1) for bit in range(BITS)] + [float(code ** 2)] for code in BIT_CODES]
+    # in ps, so that the solver sees numbers near one
+    measured = [delays[(band, code)] * 1e12 for code in BIT_CODES]
+    solution = np.linalg.lstsq(np.array(rows), np.array(measured), rcond=None)[0] * 1e-12
+    return float(solution[0]), [float(weight) for weight in solution[1:1 + BITS]], float(solution[-1])
 
 
 def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
-    """Per band the code-0 delay, six single-bit weights and five terms of neighbouring bits, with the
-    detector offsets.
+    """Per band the code-0 delay, six bit weights and the bow, with the detector offsets.
 
     A band outside swept holds its code-0 delay and LSB only.
     """
@@ -88,18 +91,20 @@ def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
                 raise LineFitError(f"band {band}: the LSB is not positive ({lsb})")
             bands.append({"d0_s": d0, "lsb_s": lsb})
             continue
-        weights = [delays[(band, 1 << bit)] - d0 for bit in range(6)]
-        if min(weights) <= 0:
-            raise LineFitError(f"band {band}: a bit weight is not positive ({weights})")
-        bands.append({"d0_s": d0, "w_s": weights, "pairs_s": pair_terms(delays, band, d0, weights)})
+        steps = [delays[(band, 1 << bit)] - d0 for bit in range(BITS)]
+        if min(steps) <= 0:
+            raise LineFitError(f"band {band}: a single bit does not lengthen the line ({steps})")
+        fitted_d0, weights, bow = band_fit(delays, band)
+        bands.append({"d0_s": fitted_d0, "w_s": weights, "bow_s": bow})
     table = {
         "source": f"fit to the master line at {corner} ({netlist})",
-        "description": ("Fit from code 0, the single bits and the codes below each carry of each band (period "
-                        "sized from the band's top code), joined to the measured line at every measured code. "
-                        "The codes around each lock are measured at its own period. Detector offsets are "
-                        "measured at the same corner; noise is not modelled."),
+        "description": ("Bit weights and a bow (delay per code squared) fitted by least squares to code 0, the "
+                        "single bits and the codes below each carry of each band (period sized from the band's "
+                        "top code), joined to the measured line at every measured code. The codes around each "
+                        "lock are measured at its own period. Detector offsets are measured at the same corner; "
+                        "noise is not modelled."),
         "bands": bands,
-        "element_lsb_s": sum(band["w_s"][0] if "w_s" in band else band["lsb_s"] for band in bands) / 4 / 8,
+        "element_lsb_s": sum(delays[(band, 1)] - delays[(band, 0)] for band in range(4)) / 4 / 8,
         "noise_sigma_s": 0.0,
         "edge_window_s": 1e-14,
     }
@@ -285,9 +290,8 @@ def describe(table, offsets, edges):
     for band, entry in enumerate(table["bands"]):
         if "w_s" in entry:
             weights = " ".join(ps(weight) for weight in entry["w_s"])
-            pairs = " ".join(ps(term) for term in entry.get("pairs_s", []))
             lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
-                         f"bit weights {weights}, neighbouring bits {pairs}")
+                         f"bit weights {weights}, bow {entry.get('bow_s', 0.0) * 1e15:.3f} fs per code squared")
         else:
             lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
                          f"LSB {ps(entry['lsb_s'])}, codes 0 and 1 only")
@@ -299,18 +303,32 @@ def describe(table, offsets, edges):
     return lines
 
 
-def fit_error(table, pairs=True):
+def single_bits(table):
+    """The table's swept bands as the plain sum of their measured single bits, the fit before the bow."""
+    measured = {(band, code): delay for band, code, delay in table["measured"]}
+    bands = []
+    for band, entry in enumerate(table["bands"]):
+        if "w_s" not in entry:
+            bands.append(entry)
+            continue
+        try:
+            d0 = measured[(band, 0)]
+            bands.append({"d0_s": d0, "w_s": [measured[(band, 1 << bit)] - d0 for bit in range(BITS)]})
+        except KeyError as missing:
+            raise LineFitError(f"band {band}: single-bit code {missing} is not among the measured codes") from None
+    return dict(table, bands=bands)
+
+
+def fit_error(table, bow=True):
     """(fit minus line, band, code) at the measured code of a swept band where the fit is furthest off.
 
-    The fit is the table without its measured codes; with pairs False it is the plain sum of single bits.
+    The fit is the table without its measured codes; with bow False it is the plain sum of single bits.
     Equal errors go to the lower band and code.
     """
     entries = table.get("measured") if isinstance(table, dict) else None
     if not isinstance(entries, list):
         raise LineFitError("the fit has no measured codes to be judged against")
-    bare = {key: value for key, value in table.items() if key != "measured"}
-    if not pairs:
-        bare["bands"] = [{key: value for key, value in band.items() if key != "pairs_s"} for band in table["bands"]]
+    bare = {key: value for key, value in (table if bow else single_bits(table)).items() if key != "measured"}
     fit = params_from_dict(bare)
     worst = None
     for band, code, delay in sorted(entries):

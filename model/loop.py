@@ -1,14 +1,13 @@
 """The loop model per update k, written as its equations.
 
-    D_m[k]   = d0(b) + sum_i w_i(b) * bit_i(c) + sum_i p_i(b) * bit_i(c) * bit_i+1(c) + corr(b, c),
-               with b = b[k] and c = c[k]
+    D_m[k]   = d0(b) + sum_i w_i(b) * bit_i(c) + q(b) * c^2 + corr(b, c),   with b = b[k] and c = c[k]
     x[k]     = T[k] - D_m[k-1] - off_pd + n_pd[k]
     pd_q[k]  = sq(x[k]);   hc_q[k] = sq(T[k] - 3/8 * D_m[k-1])
     D_r[k]   = sum_e d_el(rb_e, c_e), codes as rep_retime applied them
     mon_q[k] = sq(T[k] - D_r[k] - off_mon + n_mon[k])
 
-p_i is the term of the neighbouring bits i and i+1, which the carries need. corr is the measured line
-minus that fit, exact at a measured code and interpolated between them.
+q is the band's bow. corr is the measured line minus that fit, exact at a measured code and interpolated
+between them.
 sq(x) is 1 when x mod T lies in [0, T/2): the detector saw tap8 high at tap0's edge, so the line is short.
 """
 

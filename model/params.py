@@ -23,10 +23,10 @@ class LineParams:
     # Per band, (code, measured line minus bit model) pairs, sorted by code. We keep the difference
     # rather than the measured delay so that a case which moves a band's d0 moves its measured codes too.
     corrections_s: tuple = ((),) * BANDS
-    # Per band, the terms of the neighbouring bits 0 and 1 up to 4 and 5, added when both bits are set.
-    # Band 0 is not additive at its carries (codes 28 to 31 of a single-bit sum read up to 45 ps short),
-    # and these terms carry that from the carry codes 3, 7, 15, 31 and 63.
-    pairs_s: tuple = ((0.0,) * (BITS - 1),) * BANDS
+    # Per band, the line's bow as a delay per code squared. A band is not the sum of its single bits (band 0
+    # at ss reads 45 ps longer at codes 28 to 31), and the bow, fitted with the codes below each carry,
+    # takes most of that up.
+    bow_s: tuple = (0.0,) * BANDS
     # A band the fit read at codes 0 and 1 only. Its upper weights are binary steps of its LSB, which the
     # settling bench's table needs, and master_delay refuses the band.
     unswept: tuple = ()
@@ -36,7 +36,7 @@ class LineParams:
         curves = []
         for band in range(BANDS):
             joins = self.corrections_s[band]
-            curves.append(tuple(bit_model(self.d0_s[band], self.w_s[band], code, self.pairs_s[band])
+            curves.append(tuple(bit_model(self.d0_s[band], self.w_s[band], code, self.bow_s[band])
                                 + correction(joins, code) for code in range(CODES)))
         object.__setattr__(self, "curve_s", tuple(curves))
 
@@ -58,9 +58,8 @@ def correction(joins, code):
     return low_shift + (high_shift - low_shift) * (code - low) / (high - low)
 
 
-def bit_model(d0, weights, code, pairs=()):
-    single = sum(w for bit, w in enumerate(weights) if code >> bit & 1)
-    return d0 + single + sum(p for bit, p in enumerate(pairs) if code >> bit & 3 == 3)
+def bit_model(d0, weights, code, bow=0.0):
+    return d0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) + bow * code ** 2
 
 
 def _number(table, key, where, positive=False):
@@ -80,7 +79,7 @@ def _index(value, top, name, where):
     return value
 
 
-def measured_corrections(entries, d0, weights, pairs, where):
+def measured_corrections(entries, d0, weights, bows, where):
     """Check the measured [band, code, line_delay_s] entries and turn them into per-band corrections."""
     if not isinstance(entries, list):
         raise ValueError(f"{where}: 'measured' must be a list of [band, code, line_delay_s] entries")
@@ -95,7 +94,7 @@ def measured_corrections(entries, d0, weights, pairs, where):
         if (band, code) in delays:
             raise ValueError(f"{label}: band {band} code {code} is measured twice")
         # a unit slip (ns for s) or a foreign line would otherwise pass as a huge correction
-        model = bit_model(d0[band], weights[band], code, pairs[band])
+        model = bit_model(d0[band], weights[band], code, bows[band])
         if not model / 2 < delay < 2 * model:
             raise ValueError(f"{label}: band {band} code {code} measured {delay:g} s, "
                              f"more than a factor of two from the bit model's {model:g} s")
@@ -108,7 +107,7 @@ def measured_corrections(entries, d0, weights, pairs, where):
             if not delays[(band, high)] > delays[(band, low)]:
                 raise ValueError(f"{where}: measured band {band} is not monotonic: code {low} "
                                  f"{delays[(band, low)]:g} s, code {high} {delays[(band, high)]:g} s")
-        corrections.append(tuple((code, delays[(band, code)] - bit_model(d0[band], weights[band], code, pairs[band]))
+        corrections.append(tuple((code, delays[(band, code)] - bit_model(d0[band], weights[band], code, bows[band]))
                                  for code in codes))
     return tuple(corrections)
 
@@ -122,7 +121,7 @@ def params_from_dict(table, where="parameters"):
 
     d0 = []
     weights = []
-    pairs = []
+    bows = []
     unswept = []
     for index, band in enumerate(bands):
         label = f"{where}: band {index}"
@@ -130,11 +129,11 @@ def params_from_dict(table, where="parameters"):
             raise ValueError(f"{label}: expected an object with d0_s and w_s (or lsb_s)")
         d0.append(_number(band, "d0_s", label, positive=True))
         if "w_s" not in band and "lsb_s" in band:
-            if "pairs_s" in band:
-                raise ValueError(f"{label}: a band read at codes 0 and 1 only has no pair terms")
+            if "bow_s" in band:
+                raise ValueError(f"{label}: a band read at codes 0 and 1 only has no bow")
             lsb = _number(band, "lsb_s", label, positive=True)
             weights.append(tuple(lsb * 2 ** bit for bit in range(BITS)))
-            pairs.append((0.0,) * (BITS - 1))
+            bows.append(0.0)
             unswept.append(index)
             continue
         w = band.get("w_s")
@@ -145,11 +144,8 @@ def params_from_dict(table, where="parameters"):
         if min(w) < 0:
             raise ValueError(f"{label}: bit weights must not be negative, got {w}")
         weights.append(w)
-        # a fit without pair terms is the plain sum of single bits
-        p = band.get("pairs_s", [0.0] * (BITS - 1))
-        if not isinstance(p, list) or len(p) != BITS - 1:
-            raise ValueError(f"{label}: 'pairs_s' must list {BITS - 1} terms, bits 0 and 1 first")
-        pairs.append(tuple(_number({"pairs_s": x}, "pairs_s", label) for x in p))
+        # a band without a bow is the plain sum of its bits
+        bows.append(_number(band, "bow_s", label) if "bow_s" in band else 0.0)
 
     noise_sigma_s = _number(table, "noise_sigma_s", where)
     if noise_sigma_s < 0:
@@ -157,12 +153,12 @@ def params_from_dict(table, where="parameters"):
 
     corrections = ((),) * BANDS
     if "measured" in table:
-        corrections = measured_corrections(table["measured"], d0, weights, pairs, where)
+        corrections = measured_corrections(table["measured"], d0, weights, bows, where)
 
     return LineParams(
         d0_s=tuple(d0),
         w_s=tuple(weights),
-        pairs_s=tuple(pairs),
+        bow_s=tuple(bows),
         element_lsb_s=_number(table, "element_lsb_s", where, positive=True),
         off_pd_s=_number(table, "off_pd_s", where),
         off_mon_s=_number(table, "off_mon_s", where),

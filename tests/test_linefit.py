@@ -413,61 +413,55 @@ def test_describe_lists_every_figure(fake):
     assert lines[0] == ("# fit detector offsets: PD 3.000 (-2.000 at the pins), MON 1.000 (-4.000 at the pins), "
                         "clock-to-q 200.000")
     assert lines[2].startswith("# fit band 1: top 3140.000 (coarse step), d0 1880.000, bit weights 20.000 40.000")
-    terms = lines[2].split("neighbouring bits ")[1].split()
-    assert len(terms) == 5 and all(float(term) == pytest.approx(0.0, abs=1e-3) for term in terms)
+    assert lines[2].endswith("bow 0.000 fs per code squared") or lines[2].endswith("bow -0.000 fs per code squared")
     assert lines[3].endswith("d0 2560.000, LSB 20.000, codes 0 and 1 only")
     assert lines[-1] == "# fit edges: ref_buf 50.000, master_line 2000.000"
     assert not any("=" in line for line in lines)
 
 
 # carries
-def carry_line(terms):
-    """A straight line plus terms[k] wherever bits k and k+1 are both set."""
-    straight = line(0.0)
-
-    def delay(band, code):
-        return straight(band, code) + sum(term for bit, term in enumerate(terms) if code >> bit & 3 == 3)
-    return delay
+BOW = 0.02 * PS
 
 
-TERMS = (1 * PS, 1.5 * PS, 6 * PS, 0.0, 5 * PS)
+def bowed(band, code):
+    """A line whose delay grows with the code squared, so that no sum of single bits meets its carries."""
+    return line(0.0)(band, code) + BOW * code ** 2
 
 
-def single_bits(table):
-    """The table's fit without its pair terms or measured codes: the plain sum of single bits."""
-    bands = [{key: value for key, value in entry.items() if key != "pairs_s"} for entry in table["bands"]]
-    return params_from_dict(dict({key: value for key, value in table.items() if key != "measured"}, bands=bands))
-
-
-def test_the_fit_carries_terms_of_neighbouring_bits(fake):
-    delay = carry_line(TERMS)
-    fake(delay)
+def test_the_fit_meets_the_carries_of_a_bowed_line(fake):
+    fake(bowed)
     table = fit()
-    assert table["bands"][0]["pairs_s"] == pytest.approx(list(TERMS), abs=1e-18)
-    assert table["bands"][0]["w_s"] == pytest.approx([LSB * 2 ** bit for bit in range(6)])
+    assert table["bands"][0]["bow_s"] == pytest.approx(BOW, rel=1e-6)
+    assert table["bands"][0]["w_s"] == pytest.approx([LSB * 2 ** bit for bit in range(6)], rel=1e-6)
+    assert table["bands"][0]["d0_s"] == pytest.approx(D0[0], rel=1e-9)
     bare = params_from_dict({key: value for key, value in table.items() if key != "measured"})
     for code in range(64):
-        assert master_delay(bare, 0, code) == pytest.approx(delay(0, code), abs=1e-18)
-    # the steps at the carries into bits 4 and 5 are the line's, 8.5 ps short of the LSB
-    assert master_delay(bare, 0, 16) - master_delay(bare, 0, 15) == pytest.approx(LSB - 8.5 * PS)
-    assert master_delay(bare, 0, 32) - master_delay(bare, 0, 31) == pytest.approx(LSB - 8.5 * PS)
+        assert master_delay(bare, 0, code) == pytest.approx(bowed(0, code), abs=1e-16)
+    # the step at the carry into bit 5 is the line's: one LSB and 63 bow units
+    assert master_delay(bare, 0, 32) - master_delay(bare, 0, 31) == pytest.approx(LSB + 63 * BOW, abs=1e-16)
+    assert linefit.fit_error(table)[0] == pytest.approx(0.0, abs=1e-16)
 
 
 def test_the_single_bits_alone_miss_the_carries(fake):
-    delay = carry_line(TERMS)
-    fake(delay)
+    fake(bowed)
     table = fit()
-    plain = single_bits(table)
-    assert master_delay(plain, 0, 31) - delay(0, 31) == pytest.approx(-8.5 * PS)
-    # the sum steps a whole LSB at the carry into bit 5, where the line steps 11.5 ps
-    assert master_delay(plain, 0, 32) - master_delay(plain, 0, 31) == pytest.approx(LSB)
-    assert delay(0, 32) - delay(0, 31) == pytest.approx(LSB - 8.5 * PS)
+    plain = params_from_dict({key: value for key, value in linefit.single_bits(table).items() if key != "measured"})
+    # the single bits hold 4^i bow units each, 341 up to code 31 against the line's 961
+    assert master_delay(plain, 0, 31) - bowed(0, 31) == pytest.approx(-620 * BOW)
+    assert master_delay(plain, 0, 32) - master_delay(plain, 0, 31) == pytest.approx(LSB + 683 * BOW)
 
-    assert linefit.fit_error(table)[0] == pytest.approx(0.0, abs=1e-18)
-    error, band, code = linefit.fit_error(table, pairs=False)
+    error, band, code = linefit.fit_error(table, bow=False)
     misses = {(b, c): master_delay(plain, b, c) - value for b, c, value in table["measured"] if b < 2}
     assert (band, code) == max(misses, key=lambda point: abs(misses[point]))
-    assert error == pytest.approx(misses[(band, code)]) and error <= -2.5 * PS
+    assert error == pytest.approx(misses[(band, code)]) and abs(error) > 5 * PS
+
+
+def test_single_bits_need_their_codes(fake):
+    fake(bowed)
+    table = fit()
+    table["measured"] = [entry for entry in table["measured"] if entry[:2] != [1, 16]]
+    with pytest.raises(LineFitError, match="band 1: single-bit code"):
+        linefit.fit_error(table, bow=False)
 
 
 @pytest.mark.parametrize("order", ["band_0_worse", "band_1_worse"])
@@ -502,5 +496,5 @@ def test_a_missing_carry_code_stops_the_fit(fake, monkeypatch):
         found.pop((0, 31), None)
         return found
     monkeypatch.setattr(linefit.linechar, "line_delays", without_31)
-    with pytest.raises(LineFitError, match="band 0: code 31"):
+    with pytest.raises(LineFitError, match=r"band 0: codes \[31\] were not measured"):
         fit()

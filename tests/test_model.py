@@ -52,27 +52,24 @@ def test_master_delay_adds_the_set_bits(params):
     assert master_delay(params, 3, 63) == pytest.approx(2.5 * NS + 630 * PS)
 
 
-def test_a_pair_term_counts_only_with_both_bits_set():
-    # bits 2 and 3 carry 30 ps together, bits 4 and 5 -12 ps
-    carried = table()
-    carried["bands"][1]["pairs_s"] = [0.0, 0.0, 30 * PS, 0.0, -12 * PS]
-    params = params_from_dict(carried)
-    assert master_delay(params, 1, 0b001100) == pytest.approx(1.5 * NS + (40 + 80 + 30) * PS)
-    assert master_delay(params, 1, 0b010100) == pytest.approx(1.5 * NS + (40 + 160) * PS)
-    assert master_delay(params, 1, 0b111100) == pytest.approx(1.5 * NS + (40 + 80 + 160 + 320 + 30 - 12) * PS)
-    assert master_delay(params, 1, 0b110000) == pytest.approx(1.5 * NS + (160 + 320 - 12) * PS)
-    # the step at the carry into bit 4 loses the term of bits 2 and 3
-    assert master_delay(params, 1, 16) - master_delay(params, 1, 15) == pytest.approx((160 - 150 - 30) * PS)
+def test_the_bow_adds_with_the_code_squared():
+    bowed = table()
+    bowed["bands"][1]["bow_s"] = 0.03 * PS
+    params = params_from_dict(bowed)
+    assert master_delay(params, 1, 0b001100) == pytest.approx(1.5 * NS + (40 + 80 + 0.03 * 144) * PS)
+    assert master_delay(params, 1, 63) == pytest.approx(1.5 * NS + (630 + 0.03 * 3969) * PS)
+    # the step at the carry into bit 5: 320 - 310 ps of bits and 63 bow units
+    assert master_delay(params, 1, 32) - master_delay(params, 1, 31) == pytest.approx((10 + 0.03 * 63) * PS)
     assert master_delay(params, 0, 0b001100) == pytest.approx(1.0 * NS + 120 * PS)
 
 
-def test_a_measured_code_joins_the_fit_with_its_pair_terms():
-    carried = table(measured=[[1, 12, 1.5 * NS + 155 * PS]])
-    carried["bands"][1]["pairs_s"] = [0.0, 0.0, 30 * PS, 0.0, 0.0]
-    params = params_from_dict(carried)
-    assert master_delay(params, 1, 12) == pytest.approx(1.5 * NS + 155 * PS)
-    # 5 ps over the fit at code 12, and so at every code of the band
-    assert master_delay(params, 1, 8) == pytest.approx(1.5 * NS + 85 * PS)
+def test_a_measured_code_joins_the_fit_with_its_bow():
+    bowed = table(measured=[[1, 12, 1.5 * NS + 125 * PS]])
+    bowed["bands"][1]["bow_s"] = -0.05 * PS
+    params = params_from_dict(bowed)
+    assert master_delay(params, 1, 12) == pytest.approx(1.5 * NS + 125 * PS)
+    # 12.2 ps over the fit at code 12, and so at every code of the band
+    assert master_delay(params, 1, 8) == pytest.approx(1.5 * NS + (80 - 0.05 * 64 + 12.2) * PS)
 
 
 def test_replica_at_one_code_equals_the_master(params):
@@ -341,24 +338,18 @@ def test_bad_weights_fail_clearly():
         params_from_dict(broken)
 
 
-@pytest.mark.parametrize("pairs, message", [
-    ([0.0] * 4, "5 terms"),
-    ([0.0] * 6, "5 terms"),
-    ([0.0, 0.0, "30 ps", 0.0, 0.0], "pairs_s"),
-    ([0.0, float("nan"), 0.0, 0.0, 0.0], "pairs_s"),
-    (30e-12, "5 terms"),
-])
-def test_garbled_pair_terms_fail(pairs, message):
+@pytest.mark.parametrize("bow", ["0.1 ps", float("nan"), [0.0], None, True])
+def test_a_garbled_bow_fails(bow):
     broken = table()
-    broken["bands"][2]["pairs_s"] = pairs
-    with pytest.raises(ValueError, match=f"band 2.*{message}"):
+    broken["bands"][2]["bow_s"] = bow
+    with pytest.raises(ValueError, match="band 2.*bow_s"):
         params_from_dict(broken)
 
 
-def test_pair_terms_on_a_band_read_at_two_codes_fail():
+def test_a_bow_on_a_band_read_at_two_codes_fails():
     broken = table()
-    broken["bands"][3] = {"d0_s": 2.5 * NS, "lsb_s": 12 * PS, "pairs_s": [0.0] * 5}
-    with pytest.raises(ValueError, match="band 3.*no pair terms"):
+    broken["bands"][3] = {"d0_s": 2.5 * NS, "lsb_s": 12 * PS, "bow_s": 0.0}
+    with pytest.raises(ValueError, match="band 3.*no bow"):
         params_from_dict(broken)
 
 
