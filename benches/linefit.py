@@ -64,8 +64,8 @@ def checked_offsets(offsets):
 def band_fit(delays, band):
     """d0, six bit weights and the bow (delay per code squared) of one band, by least squares over BIT_CODES.
 
-    A plain sum of single bits misses band 0's carries by up to 45 ps at ss, and a bow through the codes
-    below the carries takes that to under a third; the fitted weights then differ from single-bit steps.
+    The plain sum of single bits misses band 0 at ss by 42 ps at code 31, and this fit by 11 ps at worst
+    (code 44, before the join). The fitted weights are then not the single-bit steps.
     """
     missing = [code for code in BIT_CODES if (band, code) not in delays]
     if missing:

@@ -24,8 +24,7 @@ class LineParams:
     # rather than the measured delay so that a case which moves a band's d0 moves its measured codes too.
     corrections_s: tuple = ((),) * BANDS
     # Per band, the line's bow as a delay per code squared. A band is not the sum of its single bits (band 0
-    # at ss reads 45 ps longer at codes 28 to 31), and the bow, fitted with the codes below each carry,
-    # takes most of that up.
+    # at ss is 42 ps longer at code 31), and a bow fitted with the codes below each carry takes up most of it.
     bow_s: tuple = (0.0,) * BANDS
     # A band the fit read at codes 0 and 1 only. Its upper weights are binary steps of its LSB, which the
     # settling bench's table needs, and master_delay refuses the band.
