@@ -284,8 +284,11 @@ def fit_in_loop(env, period):
     edges = edgechar.edge_delays(env["header"], env["netlist"], env["dir"] / "edges", env["vdd"], period, band, code)
     line = master_delay(params_from_dict(fitted), band, code)
     delta = (edges["master_line_s"] + edges["replica_line_s"]) / 2 - line
-    params = linefit.in_loop(fitted, delta, offsets)
+    fitted, params, added = linefit.in_loop_measured(env["header"], env["netlist"], env["dir"] / "line", env["vdd"],
+                                                     fitted, delta, offsets, period)
     print("\n".join(linefit.describe(fitted, offsets, edges)))
+    if added:
+        print(f"# codes measured for the lock on the loop's taps: {', '.join(f'band {b} code {c}' for b, c in added)}")
     error, error_band, error_code = linefit.fit_error(fitted)
     plain, plain_band, plain_code = linefit.fit_error(fitted, bow=False)
     print(f"# fit minus line at its worst measured code: {error * 1e12:.2f} ps at band {error_band} code "

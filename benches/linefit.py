@@ -278,6 +278,44 @@ def in_loop(table, delta, offsets):
     return moved
 
 
+def moved_gaps(moved, period):
+    """Line points that the lock and replica of the moved fit need and that were never measured."""
+    params = params_from_dict(moved)
+    if lock_band(params, period) is None:
+        return set()
+    _, _, needed = needed_points(params, period)
+    return needed - {(band, code) for band, code, _ in moved["measured"]}
+
+
+def in_loop_measured(header, netlist, workdir, vdd, table, delta, offsets, period):
+    """The fit moved onto the loop's taps, with the codes its own lock and replica use measured.
+
+    The move shortens the threshold by delta, some two or three codes at tt and ff, so the loop's lock
+    can leave the window that was measured around the line bench's lock. Returns the fit with the added
+    codes, the moved fit and the added points.
+    """
+    added = set()
+    moved = in_loop(table, delta, offsets)
+    for attempt in (1, 2):
+        gaps = moved_gaps(moved, period)
+        if not gaps:
+            return table, moved, sorted(added)
+        params = params_from_dict(table)
+        longest = 1.25 * max(master_delay(params, *point) for point in gaps) + 0.5e-9
+        measured = linechar.line_delays(header, netlist, workdir, vdd, sorted(gaps), period=period, longest=longest,
+                                        name=f"line_{1e-6 / period:.0f}_moved{attempt}", first_edge=FIRST_EDGE)
+        delays = {(band, code): delay for band, code, delay in table["measured"]}
+        delays.update(measured)
+        table = with_measured({key: value for key, value in table.items() if key != "measured"}, delays)
+        added |= set(measured)
+        moved = in_loop(table, delta, offsets)
+    gaps = moved_gaps(moved, period)
+    if gaps:
+        raise LineFitError(f"the loop's lock at {1e-6 / period:.0f} MHz still rests on unmeasured codes "
+                           f"{sorted(gaps)} after two decks")
+    return table, moved, sorted(added)
+
+
 def describe(table, offsets, edges):
     """Comment lines with every figure of a fit before its move onto the loop's taps, in ps."""
     def ps(value):

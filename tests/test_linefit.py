@@ -498,3 +498,42 @@ def test_a_missing_carry_code_stops_the_fit(fake, monkeypatch):
     monkeypatch.setattr(linefit.linechar, "line_delays", without_31)
     with pytest.raises(LineFitError, match=r"band 0: codes \[31\] were not measured"):
         fit()
+
+
+# the lock on the loop's own taps
+PINS = dict(OFFSETS, off_pd_pin_s=3 * PS, off_mon_pin_s=1 * PS)
+
+
+def test_the_loop_lock_after_the_move_is_measured(fake):
+    straight = line(0.0)
+    fake_line = fake(straight)
+    table = linefit.fit_line("h", "n", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
+    assert lock_band(params_from_dict(table), 2 * NS) == (0, 40)
+    calls = len(fake_line.calls)
+
+    # 60 ps longer on the loop's taps moves the lock three codes down, out of the window at 38 to 42
+    fitted, moved, added = linefit.in_loop_measured("h", "n", "work", 1.2, table, 60 * PS, PINS, 2 * NS)
+    assert added == [(0, 36), (0, 37)]
+    assert len(fake_line.calls) == calls + 1 and fake_line.calls[-1] == added and fake_line.periods[-1] == 2 * NS
+    params = params_from_dict(moved)
+    assert lock_band(params, 2 * NS) == (0, 37)
+    for code in (36, 37):
+        assert master_delay(params, 0, code) == pytest.approx(straight(0, code) + 60 * PS, abs=1e-18)
+    assert {(band, code) for band, code, _ in fitted["measured"]} >= {(0, 36), (0, 37)}
+    assert linefit.moved_gaps(moved, 2 * NS) == set()
+
+
+def test_a_lock_inside_the_window_adds_no_deck(fake):
+    fake_line = fake(line(0.0))
+    table = linefit.fit_line("h", "n", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
+    calls = len(fake_line.calls)
+    fitted, moved, added = linefit.in_loop_measured("h", "n", "work", 1.2, table, 10 * PS, PINS, 2 * NS)
+    assert added == [] and len(fake_line.calls) == calls and fitted is table
+
+
+def test_a_lock_that_keeps_leaving_the_measured_codes_fails(fake, monkeypatch):
+    fake(line(0.0))
+    table = linefit.fit_line("h", "n", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
+    monkeypatch.setattr(linefit, "moved_gaps", lambda moved, period: {(0, 12)})
+    with pytest.raises(LineFitError, match=r"unmeasured codes \[\(0, 12\)\] after two decks"):
+        linefit.in_loop_measured("h", "n", "work", 1.2, table, 60 * PS, PINS, 2 * NS)
