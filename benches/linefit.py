@@ -12,6 +12,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
@@ -19,10 +21,11 @@ sys.path.insert(0, str(ROOT))
 import linechar  # noqa: E402
 from model.loop import (UnsweptBand, band_reach, best_replica_code, encode_replica_word, lock_band,  # noqa: E402
                         lock_code, master_delay, replica_delay)
-from model.params import LineParams, params_from_dict  # noqa: E402
+from model.params import BITS, LineParams, params_from_dict  # noqa: E402
 
 FREQUENCIES = (400e6, 500e6, 600e6)
-BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+# code 0, the single bits, and the codes below each carry, which the bow and the join need
+BIT_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)
 # A band above every lock is read at codes 0 and 1 only, for the element LSB, since no run enters it.
 LSB_CODES = (0, 1)
 # A lock lies at or below the ceiling, two codes under the top, and the coarse tops read up to 8 ps long,
@@ -58,8 +61,24 @@ def checked_offsets(offsets):
     return checked
 
 
+def band_fit(delays, band):
+    """d0, six bit weights and the bow (delay per code squared) of one band, by least squares over BIT_CODES.
+
+    The plain sum of single bits misses band 0 at ss by 42 ps at code 31, and this fit by 11 ps at worst
+    (code 44, before the join). The fitted weights are then not the single-bit steps.
+    """
+    missing = [code for code in BIT_CODES if (band, code) not in delays]
+    if missing:
+        raise LineFitError(f"band {band}: codes {missing} were not measured")
+    rows = [[1.0] + [float(code >> bit & 1) for bit in range(BITS)] + [float(code ** 2)] for code in BIT_CODES]
+    # in ps, so that the solver sees numbers near one
+    measured = [delays[(band, code)] * 1e12 for code in BIT_CODES]
+    solution = np.linalg.lstsq(np.array(rows), np.array(measured), rcond=None)[0] * 1e-12
+    return float(solution[0]), [float(weight) for weight in solution[1:1 + BITS]], float(solution[-1])
+
+
 def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
-    """Per band the code-0 delay and six single-bit weights, with the detector offsets.
+    """Per band the code-0 delay, six bit weights and the bow, with the detector offsets.
 
     A band outside swept holds its code-0 delay and LSB only.
     """
@@ -72,19 +91,20 @@ def bit_fit(delays, corner, offsets, netlist="schematic", swept=range(4)):
                 raise LineFitError(f"band {band}: the LSB is not positive ({lsb})")
             bands.append({"d0_s": d0, "lsb_s": lsb})
             continue
-        weights = [delays[(band, 1 << bit)] - d0 for bit in range(6)]
-        if min(weights) <= 0:
-            raise LineFitError(f"band {band}: a bit weight is not positive ({weights})")
-        bands.append({"d0_s": d0, "w_s": weights})
+        steps = [delays[(band, 1 << bit)] - d0 for bit in range(BITS)]
+        if min(steps) <= 0:
+            raise LineFitError(f"band {band}: a single bit does not lengthen the line ({steps})")
+        fitted_d0, weights, bow = band_fit(delays, band)
+        bands.append({"d0_s": fitted_d0, "w_s": weights, "bow_s": bow})
     table = {
         "source": f"fit to the master line at {corner} ({netlist})",
-        "description": ("Bit model from code 0 and the single bits of each band (period sized from the band's "
-                        "top code), joined to "
-                        "the measured line at every measured code. The codes around each lock are "
-                        "measured at its own period. Detector offsets are measured at the same "
-                        "corner; noise is not modelled."),
+        "description": ("Bit weights and a bow (delay per code squared) fitted by least squares to code 0, the "
+                        "single bits and the codes below each carry of each band (period sized from the band's "
+                        "top code), joined to the measured line at every measured code. The codes around each "
+                        "lock are measured at its own period. Detector offsets are measured at the same corner; "
+                        "noise is not modelled."),
         "bands": bands,
-        "element_lsb_s": sum(band["w_s"][0] if "w_s" in band else band["lsb_s"] for band in bands) / 4 / 8,
+        "element_lsb_s": sum(delays[(band, 1)] - delays[(band, 0)] for band in range(4)) / 4 / 8,
         "noise_sigma_s": 0.0,
         "edge_window_s": 1e-14,
     }
@@ -258,6 +278,44 @@ def in_loop(table, delta, offsets):
     return moved
 
 
+def moved_gaps(moved, period):
+    """Line points that the lock and replica of the moved fit need and that were never measured."""
+    params = params_from_dict(moved)
+    if lock_band(params, period) is None:
+        return set()
+    _, _, needed = needed_points(params, period)
+    return needed - {(band, code) for band, code, _ in moved["measured"]}
+
+
+def in_loop_measured(header, netlist, workdir, vdd, table, delta, offsets, period):
+    """The fit moved onto the loop's taps, with the codes its own lock and replica use measured.
+
+    The move shortens the threshold by delta, some two or three codes at tt and ff, so the loop's lock
+    can leave the window that was measured around the line bench's lock. Returns the fit with the added
+    codes, the moved fit and the added points.
+    """
+    added = set()
+    moved = in_loop(table, delta, offsets)
+    for attempt in (1, 2):
+        gaps = moved_gaps(moved, period)
+        if not gaps:
+            return table, moved, sorted(added)
+        params = params_from_dict(table)
+        longest = 1.25 * max(master_delay(params, *point) for point in gaps) + 0.5e-9
+        measured = linechar.line_delays(header, netlist, workdir, vdd, sorted(gaps), period=period, longest=longest,
+                                        name=f"line_{1e-6 / period:.0f}_moved{attempt}", first_edge=FIRST_EDGE)
+        delays = {(band, code): delay for band, code, delay in table["measured"]}
+        delays.update(measured)
+        table = with_measured({key: value for key, value in table.items() if key != "measured"}, delays)
+        added |= set(measured)
+        moved = in_loop(table, delta, offsets)
+    gaps = moved_gaps(moved, period)
+    if gaps:
+        raise LineFitError(f"the loop's lock at {1e-6 / period:.0f} MHz still rests on unmeasured codes "
+                           f"{sorted(gaps)} after two decks")
+    return table, moved, sorted(added)
+
+
 def describe(table, offsets, edges):
     """Comment lines with every figure of a fit before its move onto the loop's taps, in ps."""
     def ps(value):
@@ -271,7 +329,7 @@ def describe(table, offsets, edges):
         if "w_s" in entry:
             weights = " ".join(ps(weight) for weight in entry["w_s"])
             lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
-                         f"bit weights {weights}")
+                         f"bit weights {weights}, bow {entry.get('bow_s', 0.0) * 1e15:.3f} fs per code squared")
         else:
             lines.append(f"# fit band {band}: top {ps(tops[band])} (coarse step), d0 {ps(entry['d0_s'])}, "
                          f"LSB {ps(entry['lsb_s'])}, codes 0 and 1 only")
@@ -281,6 +339,45 @@ def describe(table, offsets, edges):
         lines.append(f"# fit band {band} measured codes {points}")
     lines.append("# fit edges: " + ", ".join(f"{key[:-2]} {ps(value)}" for key, value in edges.items()))
     return lines
+
+
+def single_bits(table):
+    """The table's swept bands as the plain sum of their measured single bits, the fit before the bow."""
+    measured = {(band, code): delay for band, code, delay in table["measured"]}
+    bands = []
+    for band, entry in enumerate(table["bands"]):
+        if "w_s" not in entry:
+            bands.append(entry)
+            continue
+        try:
+            d0 = measured[(band, 0)]
+            bands.append({"d0_s": d0, "w_s": [measured[(band, 1 << bit)] - d0 for bit in range(BITS)]})
+        except KeyError as missing:
+            raise LineFitError(f"band {band}: single-bit code {missing} is not among the measured codes") from None
+    return dict(table, bands=bands)
+
+
+def fit_error(table, bow=True):
+    """(fit minus line, band, code) at the measured code of a swept band where the fit is furthest off.
+
+    The fit is the table without its measured codes; with bow False it is the plain sum of single bits.
+    Equal errors go to the lower band and code.
+    """
+    entries = table.get("measured") if isinstance(table, dict) else None
+    if not isinstance(entries, list):
+        raise LineFitError("the fit has no measured codes to be judged against")
+    bare = {key: value for key, value in (table if bow else single_bits(table)).items() if key != "measured"}
+    fit = params_from_dict(bare)
+    worst = None
+    for band, code, delay in sorted(entries):
+        if band in fit.unswept:
+            continue
+        error = master_delay(fit, band, code) - delay
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, band, code)
+    if worst is None:
+        raise LineFitError("no measured code lies in a swept band")
+    return worst
 
 
 def line_crossing(table, band, threshold):

@@ -23,6 +23,9 @@ class LineParams:
     # Per band, (code, measured line minus bit model) pairs, sorted by code. We keep the difference
     # rather than the measured delay so that a case which moves a band's d0 moves its measured codes too.
     corrections_s: tuple = ((),) * BANDS
+    # Per band, the line's bow as a delay per code squared. A band is not the sum of its single bits (band 0
+    # at ss is 42 ps longer at code 31), and a bow fitted with the codes below each carry takes up most of it.
+    bow_s: tuple = (0.0,) * BANDS
     # A band the fit read at codes 0 and 1 only. Its upper weights are binary steps of its LSB, which the
     # settling bench's table needs, and master_delay refuses the band.
     unswept: tuple = ()
@@ -32,8 +35,8 @@ class LineParams:
         curves = []
         for band in range(BANDS):
             joins = self.corrections_s[band]
-            curves.append(tuple(bit_model(self.d0_s[band], self.w_s[band], code) + correction(joins, code)
-                                for code in range(CODES)))
+            curves.append(tuple(bit_model(self.d0_s[band], self.w_s[band], code, self.bow_s[band])
+                                + correction(joins, code) for code in range(CODES)))
         object.__setattr__(self, "curve_s", tuple(curves))
 
 
@@ -54,8 +57,8 @@ def correction(joins, code):
     return low_shift + (high_shift - low_shift) * (code - low) / (high - low)
 
 
-def bit_model(d0, weights, code):
-    return d0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+def bit_model(d0, weights, code, bow=0.0):
+    return d0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) + bow * code ** 2
 
 
 def _number(table, key, where, positive=False):
@@ -75,7 +78,7 @@ def _index(value, top, name, where):
     return value
 
 
-def measured_corrections(entries, d0, weights, where):
+def measured_corrections(entries, d0, weights, bows, where):
     """Check the measured [band, code, line_delay_s] entries and turn them into per-band corrections."""
     if not isinstance(entries, list):
         raise ValueError(f"{where}: 'measured' must be a list of [band, code, line_delay_s] entries")
@@ -90,7 +93,7 @@ def measured_corrections(entries, d0, weights, where):
         if (band, code) in delays:
             raise ValueError(f"{label}: band {band} code {code} is measured twice")
         # a unit slip (ns for s) or a foreign line would otherwise pass as a huge correction
-        model = bit_model(d0[band], weights[band], code)
+        model = bit_model(d0[band], weights[band], code, bows[band])
         if not model / 2 < delay < 2 * model:
             raise ValueError(f"{label}: band {band} code {code} measured {delay:g} s, "
                              f"more than a factor of two from the bit model's {model:g} s")
@@ -103,7 +106,7 @@ def measured_corrections(entries, d0, weights, where):
             if not delays[(band, high)] > delays[(band, low)]:
                 raise ValueError(f"{where}: measured band {band} is not monotonic: code {low} "
                                  f"{delays[(band, low)]:g} s, code {high} {delays[(band, high)]:g} s")
-        corrections.append(tuple((code, delays[(band, code)] - bit_model(d0[band], weights[band], code))
+        corrections.append(tuple((code, delays[(band, code)] - bit_model(d0[band], weights[band], code, bows[band]))
                                  for code in codes))
     return tuple(corrections)
 
@@ -117,6 +120,7 @@ def params_from_dict(table, where="parameters"):
 
     d0 = []
     weights = []
+    bows = []
     unswept = []
     for index, band in enumerate(bands):
         label = f"{where}: band {index}"
@@ -124,8 +128,11 @@ def params_from_dict(table, where="parameters"):
             raise ValueError(f"{label}: expected an object with d0_s and w_s (or lsb_s)")
         d0.append(_number(band, "d0_s", label, positive=True))
         if "w_s" not in band and "lsb_s" in band:
+            if "bow_s" in band:
+                raise ValueError(f"{label}: a band read at codes 0 and 1 only has no bow")
             lsb = _number(band, "lsb_s", label, positive=True)
             weights.append(tuple(lsb * 2 ** bit for bit in range(BITS)))
+            bows.append(0.0)
             unswept.append(index)
             continue
         w = band.get("w_s")
@@ -136,6 +143,8 @@ def params_from_dict(table, where="parameters"):
         if min(w) < 0:
             raise ValueError(f"{label}: bit weights must not be negative, got {w}")
         weights.append(w)
+        # a band without a bow is the plain sum of its bits
+        bows.append(_number(band, "bow_s", label) if "bow_s" in band else 0.0)
 
     noise_sigma_s = _number(table, "noise_sigma_s", where)
     if noise_sigma_s < 0:
@@ -143,11 +152,12 @@ def params_from_dict(table, where="parameters"):
 
     corrections = ((),) * BANDS
     if "measured" in table:
-        corrections = measured_corrections(table["measured"], d0, weights, where)
+        corrections = measured_corrections(table["measured"], d0, weights, bows, where)
 
     return LineParams(
         d0_s=tuple(d0),
         w_s=tuple(weights),
+        bow_s=tuple(bows),
         element_lsb_s=_number(table, "element_lsb_s", where, positive=True),
         off_pd_s=_number(table, "off_pd_s", where),
         off_mon_s=_number(table, "off_mon_s", where),

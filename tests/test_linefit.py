@@ -86,7 +86,7 @@ def test_bits_first_then_one_window_around_each_lock(fake):
     assert fake_line.calls[0] == [(b, 63) for b in range(4)] and fake_line.periods[0] == 10 * NS
     # 400 MHz locks in band 1, so bands 2 and 3 are read for the element LSB alone
     for band in range(4):
-        codes = (0, 1, 2, 4, 8, 16, 32, 63) if band < 2 else (0, 1)
+        codes = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63) if band < 2 else (0, 1)
         assert fake_line.calls[1 + band] == [(band, c) for c in codes]
         # each band's deck is sized from its own top code, so a lower band runs a shorter deck
         assert 2 * delay(band, 63) < fake_line.periods[1 + band] < 2.3 * delay(band, 63) + 0.5 * NS
@@ -373,7 +373,7 @@ def test_a_top_inside_the_margin_sweeps_the_next_band(fake):
     top = 2.5 * NS - OFFSETS["off_pd_s"] + 100 * PS
     fake_line = fake(lambda band, code: D0[band] + (top - D0[1]) / 63 * code if band == 1 else line(0.0)(band, code))
     table = fit()
-    assert [len(calls) for calls in fake_line.calls[1:5]] == [8, 8, 8, 2]
+    assert [len(calls) for calls in fake_line.calls[1:5]] == [12, 12, 12, 2]
     assert params_from_dict(table).unswept == (3,)
 
 
@@ -391,7 +391,7 @@ def test_a_lock_in_an_unswept_band_sweeps_every_band(fake, monkeypatch):
         return {point: value + (0.7 * NS if max_step > 8 * PS and point[0] == 1 else 0.0) for point, value in found.items()}
     monkeypatch.setattr(linefit.linechar, "line_delays", tops_long)
     table = fit()
-    assert [len(calls) for calls in fake_line.calls[1:7]] == [8, 8, 2, 2, 8, 8]
+    assert [len(calls) for calls in fake_line.calls[1:7]] == [12, 12, 2, 2, 12, 12]
     params = params_from_dict(table)
     assert params.unswept == ()
     assert lock_band(params, 2.5 * NS)[0] == 2
@@ -413,6 +413,127 @@ def test_describe_lists_every_figure(fake):
     assert lines[0] == ("# fit detector offsets: PD 3.000 (-2.000 at the pins), MON 1.000 (-4.000 at the pins), "
                         "clock-to-q 200.000")
     assert lines[2].startswith("# fit band 1: top 3140.000 (coarse step), d0 1880.000, bit weights 20.000 40.000")
+    assert lines[2].endswith("bow 0.000 fs per code squared") or lines[2].endswith("bow -0.000 fs per code squared")
     assert lines[3].endswith("d0 2560.000, LSB 20.000, codes 0 and 1 only")
     assert lines[-1] == "# fit edges: ref_buf 50.000, master_line 2000.000"
     assert not any("=" in line for line in lines)
+
+
+# carries
+BOW = 0.02 * PS
+
+
+def bowed(band, code):
+    """A line whose delay grows with the code squared, so that no sum of single bits meets its carries."""
+    return line(0.0)(band, code) + BOW * code ** 2
+
+
+def test_the_fit_meets_the_carries_of_a_bowed_line(fake):
+    fake(bowed)
+    table = fit()
+    assert table["bands"][0]["bow_s"] == pytest.approx(BOW, rel=1e-6)
+    assert table["bands"][0]["w_s"] == pytest.approx([LSB * 2 ** bit for bit in range(6)], rel=1e-6)
+    assert table["bands"][0]["d0_s"] == pytest.approx(D0[0], rel=1e-9)
+    bare = params_from_dict({key: value for key, value in table.items() if key != "measured"})
+    for code in range(64):
+        assert master_delay(bare, 0, code) == pytest.approx(bowed(0, code), abs=1e-16)
+    # the step at the carry into bit 5 is the line's: one LSB and 63 bow units
+    assert master_delay(bare, 0, 32) - master_delay(bare, 0, 31) == pytest.approx(LSB + 63 * BOW, abs=1e-16)
+    assert linefit.fit_error(table)[0] == pytest.approx(0.0, abs=1e-16)
+
+
+def test_the_single_bits_alone_miss_the_carries(fake):
+    fake(bowed)
+    table = fit()
+    plain = params_from_dict({key: value for key, value in linefit.single_bits(table).items() if key != "measured"})
+    # the single bits hold 4^i bow units each, 341 up to code 31 against the line's 961
+    assert master_delay(plain, 0, 31) - bowed(0, 31) == pytest.approx(-620 * BOW)
+    assert master_delay(plain, 0, 32) - master_delay(plain, 0, 31) == pytest.approx(LSB + 683 * BOW)
+
+    error, band, code = linefit.fit_error(table, bow=False)
+    misses = {(b, c): master_delay(plain, b, c) - value for b, c, value in table["measured"] if b < 2}
+    assert (band, code) == max(misses, key=lambda point: abs(misses[point]))
+    assert error == pytest.approx(misses[(band, code)]) and abs(error) > 5 * PS
+
+
+def test_single_bits_need_their_codes(fake):
+    fake(bowed)
+    table = fit()
+    table["measured"] = [entry for entry in table["measured"] if entry[:2] != [1, 16]]
+    with pytest.raises(LineFitError, match="band 1: single-bit code"):
+        linefit.fit_error(table, bow=False)
+
+
+@pytest.mark.parametrize("order", ["band_0_worse", "band_1_worse"])
+def test_fit_error_picks_the_worst_code_in_either_order(fake, order):
+    fake(line(0.0))
+    table = fit()
+    first, second = ((0, 40, 6 * PS), (1, 30, -4 * PS)) if order == "band_0_worse" else ((0, 40, 3 * PS), (1, 30, -9 * PS))
+    entries = {(band, code): delay for band, code, delay in table["measured"]}
+    for band, code, shift in (first, second):
+        entries[(band, code)] = entries.get((band, code), line(0.0)(band, code)) + shift
+    table["measured"] = [[band, code, delay] for (band, code), delay in sorted(entries.items())]
+    error, band, code = linefit.fit_error(table)
+    worst = first if order == "band_0_worse" else second
+    assert (band, code) == worst[:2] and error == pytest.approx(-worst[2])
+
+
+def test_fit_error_without_measured_codes_fails(fake):
+    fake(line(0.0))
+    table = fit()
+    with pytest.raises(LineFitError, match="no measured codes"):
+        linefit.fit_error({key: value for key, value in table.items() if key != "measured"})
+    table["measured"] = [entry for entry in table["measured"] if entry[0] in (2, 3)]
+    with pytest.raises(LineFitError, match="no measured code lies in a swept band"):
+        linefit.fit_error(table)
+
+
+def test_a_missing_carry_code_stops_the_fit(fake, monkeypatch):
+    fake_line = fake(line(0.0))
+
+    def without_31(*args, **kwargs):
+        found = fake_line(*args, **kwargs)
+        found.pop((0, 31), None)
+        return found
+    monkeypatch.setattr(linefit.linechar, "line_delays", without_31)
+    with pytest.raises(LineFitError, match=r"band 0: codes \[31\] were not measured"):
+        fit()
+
+
+# the lock on the loop's own taps
+PINS = dict(OFFSETS, off_pd_pin_s=3 * PS, off_mon_pin_s=1 * PS)
+
+
+def test_the_loop_lock_after_the_move_is_measured(fake):
+    straight = line(0.0)
+    fake_line = fake(straight)
+    table = linefit.fit_line("h", "n", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
+    assert lock_band(params_from_dict(table), 2 * NS) == (0, 40)
+    calls = len(fake_line.calls)
+
+    # 60 ps longer on the loop's taps moves the lock three codes down, out of the window at 38 to 42
+    fitted, moved, added = linefit.in_loop_measured("h", "n", "work", 1.2, table, 60 * PS, PINS, 2 * NS)
+    assert added == [(0, 36), (0, 37)]
+    assert len(fake_line.calls) == calls + 1 and fake_line.calls[-1] == added and fake_line.periods[-1] == 2 * NS
+    params = params_from_dict(moved)
+    assert lock_band(params, 2 * NS) == (0, 37)
+    for code in (36, 37):
+        assert master_delay(params, 0, code) == pytest.approx(straight(0, code) + 60 * PS, abs=1e-18)
+    assert {(band, code) for band, code, _ in fitted["measured"]} >= {(0, 36), (0, 37)}
+    assert linefit.moved_gaps(moved, 2 * NS) == set()
+
+
+def test_a_lock_inside_the_window_adds_no_deck(fake):
+    fake_line = fake(line(0.0))
+    table = linefit.fit_line("h", "n", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
+    calls = len(fake_line.calls)
+    fitted, moved, added = linefit.in_loop_measured("h", "n", "work", 1.2, table, 10 * PS, PINS, 2 * NS)
+    assert added == [] and len(fake_line.calls) == calls and fitted is table
+
+
+def test_a_lock_that_keeps_leaving_the_measured_codes_fails(fake, monkeypatch):
+    fake(line(0.0))
+    table = linefit.fit_line("h", "n", "work", 1.2, "tt_1v20_27C", OFFSETS, frequencies=(500e6,))
+    monkeypatch.setattr(linefit, "moved_gaps", lambda moved, period: {(0, 12)})
+    with pytest.raises(LineFitError, match=r"unmeasured codes \[\(0, 12\)\] after two decks"):
+        linefit.in_loop_measured("h", "n", "work", 1.2, table, 60 * PS, PINS, 2 * NS)
