@@ -101,9 +101,11 @@ module dabtap_replica #(
     // a master band move or a code outside the held pair drops rep_valid on the same edge
     assign valid = (state == R_HELD) && at_target && lock && (master_band == home_band) && in_pair;
 
-    // Window around the present dither values, five master codes (40 element LSBs) beyond the pair. The
-    // element LSB is 2.2 to 2.4 ps at ff, so the window reaches at least 87 ps beyond the pair at every
-    // corner, more than the 82 ps that two codes (4.1 ps LSBs) gave at ss.
+    // Window around the present dither values, ten master codes (80 element LSBs) beyond the pair. The
+    // replica reads 36.3 ps sigma from the master on the IP's bias at ff (30 mismatch samples), 36.5 ps
+    // with the monitor's offset, and ff has the smallest LSB (2.2 to 2.4 ps), so the window reaches about
+    // five sigma there from the worst placement in the pair, and more at tt and ss.
+    localparam logic [5:0] WINDOW_CODES = 6'd10;
     logic [6:0] dither_centre;
     logic [8:0] dither_lo;
     logic [8:0] dither_hi;
@@ -114,8 +116,8 @@ module dabtap_replica #(
     logic [8:0] check_hi;
 
     assign dither_centre = {1'b0, dither_a} + {1'b0, dither_b};
-    assign dither_lo     = (dither_a < 6'd5)  ? 9'd0  : {dither_a - 6'd5, 3'b000};
-    assign dither_hi     = (dither_b > 6'd58) ? R_MAX : {dither_b + 6'd5, 3'b000};
+    assign dither_lo     = (dither_a < WINDOW_CODES)           ? 9'd0  : {dither_a - WINDOW_CODES, 3'b000};
+    assign dither_hi     = (dither_b > 6'd63 - WINDOW_CODES)   ? R_MAX : {dither_b + WINDOW_CODES, 3'b000};
     assign centre_moved  = (dither_centre > held_centre) ? dither_centre - held_centre
                                                          : held_centre - dither_centre;
     // the centre is kept as A+B, so two codes are 4

@@ -511,18 +511,22 @@ async def band_change_while_locked(dut):
 # search window
 @cocotb.test()
 async def search_window_exhausted(dut):
-    """A monitor offset of 50 element LSBs puts the crossing outside [8(A-5), 8(B+5)]: the search fails."""
+    """A monitor offset of 100 element LSBs puts the crossing outside [8(A-10), 8(B+10)]: the search fails."""
     params = LoopBench(dut, 500e6, name="search_window_exhausted").params
-    skewed = dataclasses.replace(params, off_mon_s=50 * params.element_lsb_s)
+    skewed = dataclasses.replace(params, off_mon_s=100 * params.element_lsb_s)
     bench = LoopBench(dut, 500e6, seed=24, params=skewed, name="search_window_exhausted")
     await bench.start()
     await bench.write(A_RETRIM, 60)
     locked = await bench.until(lambda rec: rec.lock, 400)
     bench.check(locked is not None, "no master lock")
-    await bench.updates(40)
-    status = await bench.read(A_STATUS)
+    # the walk to the window's end takes about 21 probes of four element LSBs
+    for _ in range(50):
+        await bench.updates(4)
+        status = await bench.read(A_STATUS)
+        if status & 0x20:
+            break
     dither = await bench.read(A_DITHER)
-    low = 8 * max((dither & 0x3F) - 5, 0)
+    low = 8 * max((dither & 0x3F) - 10, 0)
     last = bench.records[-1]
     bench.check(status & 0x20, f"search failed not reported ({status:#06x})")
     bench.check(not last.rep_valid and last.lock, "rep_valid high or lock low after a failed search")
@@ -866,19 +870,20 @@ async def band_overlap_at_half_period(dut):
 
 
 # R2-6: locked at the top of a band with a fast replica
-# Sigma of the replica's tap0-to-tap8 delay over the 30 mismatch samples of the taps bench at
-# ss_1v14_125C (schematic), each sample moved to the samples' mean word (r 345) by its own delay step.
-# Most of it is bias_gen's mismatch, which the master line shares, so a replica two sigma fast is a
-# pessimistic case.
-REPLICA_SIGMA_S = 46.1e-12
+# The replica's tap0-to-tap8 delay less the master's with both lines on the IP's bias, sigma over 30
+# mismatch samples at ff_1v26_m40C (spread bench, extracted element), and the monitor's offset against the
+# line (monitor bench, 30 samples at ss); they add in quadrature.
+SPREAD_SIGMA_S = 36.3e-12
+MON_SIGMA_S = 3.7e-12
+REPLICA_SIGMA_S = (SPREAD_SIGMA_S ** 2 + MON_SIGMA_S ** 2) ** 0.5
 
 
 @cocotb.test()
 async def band_top_fast_replica(dut):
-    """Locked at band 0 codes 60 and 61 while the replica reads two sigma of mismatch fast: r runs into band
-    0's top, and the search moves on to band 1."""
+    """Locked at band 0 codes 60 and 61 while the replica reads 3.5 sigma of its spread fast: r runs into
+    band 0's top, and the search moves on to band 1."""
     params = LoopBench(dut, 500e6, name="band_top_fast_replica").params
-    fast = dataclasses.replace(params, off_mon_s=-2 * REPLICA_SIGMA_S)
+    fast = dataclasses.replace(params, off_mon_s=-3.5 * REPLICA_SIGMA_S)
     period = (master_delay(fast, 0, 60) + master_delay(fast, 0, 61)) / 2 + fast.off_pd_s
     bench = LoopBench(dut, 1 / period, seed=59, params=fast, name="band_top_fast_replica")
     await bench.start()
@@ -1039,10 +1044,6 @@ def step_grace(bench):
     codes = [rec.code for rec in bench.records[-8:]]
     return max(codes) - min(codes) + 2
 
-# sigma of the monitor's offset against the line (monitor bench, 30 samples at ss, last CI run)
-MON_SIGMA_S = 3.7e-12
-# estimated replica-to-master spread (R5-13), never measured with both lines on one bias
-SPREAD_SIGMA_S = 14e-12
 # the detectors' noise of the synthetic line, for fits that carry none
 FIT_NOISE_S = 0.8e-12
 
@@ -1243,7 +1244,7 @@ async def drift_in_code_retrim_off(dut):
 @cocotb.test()
 async def mid_band_monitor_offset_ff(dut):
     """The ff fit at band 1's middle, the monitor's offset at -3.5 sigma: 3.7 ps, the monitor's sigma against
-    the line, and 14.5 ps, that with the estimated replica-to-master spread (R5-13)."""
+    the line, and 36.5 ps, that with the measured replica-to-master spread (R5-13)."""
     figures = {}
     line = fit_params("ff")
     period = (master_delay(line, 1, 31) + master_delay(line, 1, 32)) / 2 + line.off_pd_s
@@ -1268,9 +1269,8 @@ async def mid_band_monitor_offset_ff(dut):
             return bench
         return body
 
-    combined = (SPREAD_SIGMA_S ** 2 + MON_SIGMA_S ** 2) ** 0.5
     try:
-        await run_all([run("monitor", MON_SIGMA_S, 80), run("spread", combined, 81)])
+        await run_all([run("monitor", MON_SIGMA_S, 80), run("spread", REPLICA_SIGMA_S, 81)])
     finally:
         record_figures(**figures)
 

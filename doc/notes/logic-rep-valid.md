@@ -50,6 +50,19 @@ rises avoids both.
 
 ## The search window and the replica's band
 
+The window is now ten master codes (80 element LSBs) beyond the dither pair on each side. It was five
+codes while the replica-to-master spread was an estimate of 14 ps sigma. The spread bench then measured
+36.3 ps sigma at ff_1v26_m40C over 30 mismatch samples with both lines on the IP's bias (36.5 ps with
+the monitor's offset, doc/notes/replica-master-spread.md), and at ff's 2.28 ps LSB five codes reach only
+about 2.4 sigma. Ten codes reach about five sigma at ff from the worst placement in the pair. The walk
+from the dither centre takes four LSBs a probe, so a part near the window's end needs about 21 probes
+before the bisection, where a part near the centre searches exactly as before. In the logic bench on
+commit 36c2b5b (tt_1v20_27C, synthetic line and the ff fit) mid_band_monitor_offset_ff at -3.5 x 36.5 ps
+holds r 308 and passes, band_top_fast_replica at 3.5 x 36.5 ps fast moves to band 1 at r 263 and
+passes, and search_window_exhausted uses a monitor offset of 100 LSBs.
+
+The first form, five codes, is described below with its figures, which were taken before the change.
+
 The search window is now five master codes (40 element LSBs) beyond the dither pair on each side, in
 place of two. The element LSB is 2.2 to 2.4 ps at ff (bands 0 to 3 of the ff fit, 2.26 ps in band 1 on
 the line bench), so the window reaches at least 87 ps beyond the pair at every corner, more than the
