@@ -57,7 +57,7 @@ the monitor's offset, doc/notes/replica-master-spread.md), and at ff's 2.28 ps L
 about 2.4 sigma. Ten codes reach about five sigma at ff from the worst placement in the pair. The walk
 from the dither centre takes four LSBs a probe, so a part near the window's end needs about 21 probes
 before the bisection, where a part near the centre searches exactly as before. In the logic bench on
-commit 36c2b5b (tt_1v20_27C, synthetic line and the ff fit) mid_band_monitor_offset_ff at -3.5 x 36.5 ps
+commit 07f281d (tt_1v20_27C, synthetic line and the ff fit) mid_band_monitor_offset_ff at -3.5 x 36.5 ps
 holds r 308 and passes, band_top_fast_replica at 3.5 x 36.5 ps fast moves to band 1 at r 263 and
 passes, and search_window_exhausted uses a monitor offset of 100 LSBs.
 
