@@ -110,6 +110,22 @@ $(TAPS_RUNS): taps-%: extract
 $(RIPPLE_RUNS): ripple-%: extract
 	signoff sim signoff/dabtap.toml ripple --corner $* --out build/sweeps/ripple/$*
 
+# the replica line's delay less the master's, both on the IP's bias, over 30 mismatch samples (benches/spread.toml);
+# SPREAD_CORNERS narrows the corners, and each corner's table lands in build/sweeps/spread/CORNER.md
+SPREAD_CORNERS ?= $(SWEEP_CORNERS)
+SPREAD_SAMPLES ?= 30
+SPREAD_RUNS = $(addprefix spread-,$(SPREAD_CORNERS))
+
+.PHONY: spread $(SPREAD_RUNS)
+spread: $(SPREAD_RUNS)
+
+$(SPREAD_RUNS): spread-%: extract
+	signoff sim benches/spread.toml spread --corner $* --samples 0 --out build/sweeps/spread/$*-nominal
+	signoff sim benches/spread.toml spread --corner $* --samples $(SPREAD_SAMPLES) --out build/sweeps/spread/$*
+	$(PYTHON) benches/spread.py summary build/sweeps/spread/$*-nominal build/sweeps/spread/$* $* $(SPREAD_SAMPLES) \
+	  > build/sweeps/spread/$*.md
+	cat build/sweeps/spread/$*.md
+
 # the drawn element and the replica line in build/layout, and their pictures in doc/img
 KLAYOUT = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
