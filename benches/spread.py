@@ -305,17 +305,26 @@ def window_figures(mean, sigma, lsb, monitor_sigma=MONITOR_SIGMA):
     The crossing lies up to PLACEMENT_LSB from the dither centre before the spread moves it, and the
     monitor's offset adds in quadrature. Returns the window's reach in sigmas with the crossing at the
     centre and at the worst placement, and the half-window in LSBs (and ps) that covers COVER_SIGMAS at
-    the worst placement.
+    the worst placement. The share of parts outside the window takes the replica's error as normal and
+    the crossing as evenly placed within PLACEMENT_LSB of the centre.
     """
     if not (lsb > 0 and sigma >= 0 and monitor_sigma >= 0 and math.isfinite(mean)):
         raise SpreadError(f"cannot size the window from mean {mean!r}, sigma {sigma!r}, LSB {lsb!r}")
     combined = math.hypot(sigma, monitor_sigma)
     needed = math.ceil((abs(mean) + COVER_SIGMAS * combined) / lsb) + PLACEMENT_LSB
+
+    def normal_below(value):
+        return 0.5 * (1 + math.erf(value / math.sqrt(2)))
+
+    placements = np.linspace(-PLACEMENT_LSB, PLACEMENT_LSB, 161) * lsb
+    outside = np.mean([normal_below((-WINDOW_LSB * lsb - mean - place) / combined)
+                       + 1 - normal_below((WINDOW_LSB * lsb - mean - place) / combined) for place in placements])
     return {
         "combined_sigma_ps": combined * 1e12,
         "window_ps": WINDOW_LSB * lsb * 1e12,
         "sigmas_centre": (WINDOW_LSB * lsb - abs(mean)) / combined,
         "sigmas_worst": ((WINDOW_LSB - PLACEMENT_LSB) * lsb - abs(mean)) / combined,
+        "outside_share": float(outside),
         "needed_lsb": needed,
         "needed_ps": needed * lsb * 1e12,
     }
@@ -338,8 +347,8 @@ def summary(nominal_folder, samples_folder, corner, count):
     lines = [f"spread at {corner}: {count} mismatch samples, replica less master tap0-to-tap8 delay, "
              f"ngspice CPU {cpu:.0f} s over the samples and {reference.get('cpu_s', math.nan):.0f} s without mismatch",
              "| case | codes | no mismatch ps | LSB ps | mean ps | sigma ps | worst ps | mean LSB | sigma LSB | "
-             "worst LSB | window sigmas, centre | worst placement | half-window for 4.5 sigma, LSB | ps |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "worst LSB | window sigmas, centre | worst placement | parts outside | half-window for 4.5 sigma, LSB | ps |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, (band, code, period) in CASES[corner].items():
         try:
             lsb = reference[f"lsb_{name}_ps"] * 1e-12
@@ -353,7 +362,7 @@ def summary(nominal_folder, samples_folder, corner, count):
         lines.append(f"| {name} | band {band} code {code}, {1e-6 / period:.0f} MHz | {base:+.2f} | {unit:.3f} | "
                      f"{mean:+.2f} | {sigma:.2f} | {worst:+.2f} | {mean / unit:+.2f} | {sigma / unit:.2f} | "
                      f"{worst / unit:+.2f} | {window['sigmas_centre']:.2f} | {window['sigmas_worst']:.2f} | "
-                     f"{window['needed_lsb']} | {window['needed_ps']:.0f} |")
+                     f"{window['outside_share']:.2%} | {window['needed_lsb']} | {window['needed_ps']:.0f} |")
     lines.append(f"The window is +-{WINDOW_LSB} LSBs about the dither centre, the crossing up to {PLACEMENT_LSB} LSBs "
                  f"from it, and the monitor's offset ({MONITOR_SIGMA * 1e12:.1f} ps sigma) adds in quadrature.")
     lines.append("per sample (seed, " + ", ".join(CASES[corner]) + " in ps): " + "; ".join(
