@@ -39,7 +39,7 @@ NOMINAL_SKIP = 30
 CHANGE_SKIP = 2
 MEASURE_EDGES = 3
 # At T/100 the difference moved by up to 1 ps from edge to edge in a mismatch sample, and T/50 read it
-# 3 ps off; T/200 and T/400 agree within 0.1 ps.
+# 3 ps off; T/200 and T/400 agree within 0.15 ps.
 STEPS_PER_PERIOD = 200
 # the difference may move this much over the measured edges of one phase
 SETTLED = 1e-12
@@ -55,6 +55,7 @@ FAILED = re.compile(r"(?im)^\s*(error\b.*|fatal\b.*|.*simulation\(s\) aborted.*|
 # crossing inside the dither pair
 WINDOW_LSB = 20
 PLACEMENT_LSB = 4
+# MON's offset against the line, measured at the slow corner only (monitor bench, 30 samples)
 MONITOR_SIGMA = 3.7e-12
 COVER_SIGMAS = 4.5
 
