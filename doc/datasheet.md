@@ -57,9 +57,13 @@ each corner at -40, 27 and 125 C.
 
 ## Start-up and lock
 
-The reset should be held low until the supply has settled and bias_gen has started. The bias bench
-measures its start-up after a 100 ns supply ramp (see Results), and a hold of 1 us after vdd is within
-its range covers it with margin.
+rst_n must be held low for at least 1 us after vdd and vddl reach 1.14 V, with the reference running.
+bias_gen starts within a few hundred nanoseconds of the supply (the bias bench after a 100 ns ramp, see
+Results), and until it has started the lines pass no edge and the detectors read nothing useful. A run of
+the analog top from a supply ramp at ss, -40 C with worst-case passives shows the bias and the line
+settled well inside the hold (doc/notes/power-up.md). A release that comes early is still recovered: an
+HC reading in the sweep restarts it from band 0 code 0, up to seven times after reset, before cal_fail
+is set.
 
 After reset the logic sweeps from band 0 code 0, the shortest delay, upward one code per update. It
 ignores "too long" readings, which a line shorter than half a period also gives, until the first "too
@@ -69,13 +73,23 @@ over the last three (band, code) pairs. The two-value pattern (A, B, A, B) verif
 the three-value pattern (A, X, B, X) at every other update, while a ramp never does.
 
 With lock set, the logic searches the replica code with the monitor around the dither centre, over
-8(min(A, B) - 2) to 8(max(A, B) + 2). It waits two updates after each probe, holds r where the
-monitor's sign turns, and raises rep_valid. The held r moves only by a stepping re-trim (see Registers).
+8(min(A, B) - 10) to 8(max(A, B) + 10). The window covers about five sigma of the replica-to-master
+spread at ff, where the element LSB is smallest. The search walks four element LSBs a probe from the
+centre and bisects once it has the crossing bracketed, waiting two updates after each probe. If r runs
+into the top or floor of its band, the search moves the replica one band up or down and bisects there. A
+stepping check then confirms the result, r is held where the monitor's sign turns, and rep_valid rises.
+
+rep_valid stays high only while the master keeps inside the dither pair seen at the hold and the monitor
+at r keeps the held side of the crossing. It falls on the update where the master leaves the pair, or
+after eight monitor reads in a row on the other side, and a stepping check brings r back before it rises
+again (see Registers).
 A start from a known code (warm start) writes CONTROL with enable low, then PRESET, then CONTROL with
 enable and warm start.
 
 The HC detector reads the master's tap3 against tap0 and is high only when the line is longer than
-4T/3. A reading in the sweep means a harmonic lock is near, and raises cal_fail.
+about 4T/3 (the pd bench prints its threshold, 100 to 232 ps of line below 4T/3 at 400 and 600 MHz). A
+reading in the sweep means the line has passed the period without a "too short", so the sweep restarts
+from band 0 code 0. The eighth such reading since reset raises cal_fail.
 
 Reference loss is flagged asynchronously by refloss_det, because clk_div8 stops with the reference. The
 flag gates lock and rep_valid at once, the codes are frozen, and on the reference's return the logic
@@ -93,7 +107,7 @@ read data follows the address by one clock. The port works while the reference r
 | 0x1 | HYST_LIMIT | read/write | [2:0] verifications in a row for lock (0 counts as 1, and so does hyst_en = 0). lol follows HYST_LIMIT + 1 updates in a row without the pattern. | parameter HYST_LIMIT (3) |
 | 0x2 | PRESET | read/write | [5:0] code, [9:8] band, taken by a warm start when enable rises | parameters PRESET_CODE, PRESET_BAND (0, 0) |
 | 0x3 | OVERRIDE | read/write | [8:0] r, [13:12] band, [15] enable (holds rep_valid low) | 0 |
-| 0x4 | RETRIM | read/write | [15:0] updates between periodic replica re-trims, 0 turns them off | parameter RETRIM (256) |
+| 0x4 | RETRIM | read/write | [15:0] updates between periodic replica re-trims; 0 means 65536, the longest interval | parameter RETRIM (256) |
 | 0x8 | STATUS | read, clears | [0] lock, [1] rep_valid, [2] lol, [3] refloss seen, [4] cal_fail, [5] search failed, [7:6] master band, [13:8] master code, [15:14] sequencer state (0 idle, 1 sweep, 2 track, 3 fail). Every clock edge with this address and reg_we low is a read and clears lol and refloss seen. | 0 |
 | 0x9 | REPLICA | read | [8:0] r, [10:9] replica band, [13:11] replica state (0 follow, 1 wait, 2 search, 3 check, 4 held), [14] monitor sign at r | 0 (warm start: 8 x PRESET_CODE in PRESET_BAND) |
 | 0xA | DITHER | read | [5:0] A (lowest code of the pattern), [11:6] B (highest), [13:12] band | 0 |
@@ -104,9 +118,9 @@ read data follows the address by one clock. The port works while the reference r
 | Flag | Set | Cleared |
 |---|---|---|
 | lock | HYST_LIMIT verifications in a row (D1 == D3) in TRACK | at once by refloss, on the update that restarts the sweep, moves the master's band or enters cal_fail, and by lol |
-| rep_valid | replica held at its crossing while lock is high | with lock, on a master band move, and while a search or re-trim probes |
+| rep_valid | replica held at its crossing, its search result confirmed, while lock is high | with lock, on a master band move, on the update the master code leaves the dither pair held with r, after eight monitor reads in a row across the crossing, and while a search or re-trim probes |
 | lol | lock lost after HYST_LIMIT + 1 updates in a row without the pattern | a STATUS read or enable = 0 |
-| cal_fail | HC in SWEEP, the sweep or a "too short" at band 3 code 63, or "too long" at band 0 code 0 in a TRACK that has locked or came from a warm start | reset only. enable = 0 does not clear it, and the codes stay frozen until rst_n. |
+| cal_fail | the eighth HC in SWEEP since reset (the first seven restart the sweep), the sweep or a "too short" at band 3 code 63, or "too long" at band 0 code 0 in a TRACK that has locked or came from a warm start | reset only. enable = 0 does not clear it, and the codes stay frozen until rst_n. |
 
 We count lol from HYST_LIMIT + 1 because a three-value dither (A, X, B, X) verifies only at every other
 update. With HYST_LIMIT = 1 a count of HYST_LIMIT would lose lock on a healthy three-value pattern.
@@ -114,10 +128,13 @@ update. With HYST_LIMIT = 1 a count of HYST_LIMIT would lose lock on a healthy t
 ### Replica re-trims
 
 A held r is moved only by a stepping check, which reads the monitor at r and walks one element LSB at a
-time until the sign changes. A check starts every RETRIM updates, when the master's code averaged over 16
-updates has moved by one code since the hold, and 64 updates after any check that moved r. The last rule
-ends a drift with a check made after the drift has stopped. With RETRIM = 0 only the last two remain.
-rep_valid is low while a check runs.
+time until the sign changes. A check starts after every search, when the master code leaves the held
+pair, after eight monitor reads in a row across the crossing, when the master's code averaged over 16
+updates has moved by one code since the hold, 64 updates after any check that moved r, and every RETRIM
+updates (65536 with RETRIM = 0). The periodic check is the only one that sees a drift that stays inside
+one master code and leaves the monitor's reading at r unchanged, so RETRIM bounds how long such a drift
+can leave the bins off (about 22 ps for a drift of most of a code at tt in the logic bench). rep_valid
+is low while a check runs.
 
 A warm start writes CONTROL with enable low, then PRESET, then CONTROL with enable and warm start. Any
 preset code is allowed. The band-edge tests are inequalities, so a preset below code 2 or above 61 climbs
