@@ -371,7 +371,7 @@ Review of the drawn element
 A reading of the drawn element, its extraction, the benches and the logic found R5-1 to R5-13. R5-3
 is fixed by the bias per line, R5-6 and R5-7 with the logic's flow and the jitter estimate, and R5-1,
 R5-2, R5-4 and R5-5 with the line's rails and ends and the larger monitor, two of them with a miss that
-stays on the open list. R5-8 to R5-13 come with the work on rep_valid and the monitor in CI.
+stays on the open list. R5-8 to R5-13 are fixed with the work on rep_valid and the monitor in CI.
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +477,58 @@ stays on the open list. R5-8 to R5-13 come with the work on rep_valid and the mo
        nine points (doc/notes/ci-cost-line-and-faults.md). The model bench's reruns under the fault
        are gone with it.
      - The fault band_switch_open on band_overlap, caught in the clean-clone CI run of commit fe144a8.
+   * - R5-9
+     - Locked with the replica held, a period step that keeps lock (40 or 84 ps, or 500 to 490 MHz)
+       left rep_valid high for about 20 updates with the replica 36 to 80 ps off, because valid
+       looked only at the hold and lock and the drift test fired at the end of a 16-update block.
+     - wrong bins with rep_valid high
+     - rep_valid falls on the update where the master code leaves the dither pair seen at the hold,
+       and the monitor, which sits at r while held, must keep its side of the crossing (eight reads
+       in a row the other way start a check). A stepping check brings r back before rep_valid rises
+       again (doc/notes/logic-rep-valid.md).
+     - Logic bench case period_steps_while_locked (+-40 ps, +-84 ps, 500 to 490 MHz): 0 updates
+       with rep_valid high and the replica over 15 ps, worst 1.8 to 3.7 ps while valid (logic bench at
+       commit 954cc49). A -20 ps step that keeps the master inside its pair is a listed miss
+       (small_step_down_tt, 5 updates at 17.9 ps).
+   * - R5-10
+     - With RETRIM at 0 a drift inside one master code was never corrected.
+     - wrong bins with rep_valid high
+     - RETRIM = 0 means a check every 65536 updates, the longest interval; the register map and the
+       datasheet say so.
+     - Logic bench case drift_in_code_retrim_off, a listed miss: a drift of 20 ps inside a 26.4 ps
+       code after the last check leaves the replica up to 21.9 ps off until the check at 65536
+       updates (logic bench at commit 954cc49); at RETRIM 256 the same drift is bounded by 256
+       updates.
+   * - R5-11
+     - bias_gen settles after reset on a fast release, and one HC reading in the sweep set cal_fail,
+       which is sticky.
+     - dead after power-up
+     - A stated reset hold of 1 us after the supply (datasheet, register map), and an HC reading in
+       the sweep restarts it from band 0 code 0 up to seven times before cal_fail
+       (doc/notes/power-up.md).
+     - Logic bench case slow_line_after_reset (a line 9 times slow at release decaying over 30 to
+       160 ns, 400 to 600 MHz: every sub-run locks with rep_valid and none sets cal_fail); the
+       supply-ramp run of the analog top at ss_1v14_m40C_wcs (``make power-up``, not in CI).
+   * - R5-12
+     - The step run wrote OVERRIDE on every clock, so the monitor on transistors was never used in CI
+       and the settling figure compared a code climb that reads 0% whatever the loop's gain.
+     - the CI loop cannot fail on the monitor
+     - The step run releases OVERRIDE: the logic climbs, locks and runs its own search with MON on
+       transistors, and the figures require lock, rep_valid and r within one of the settling run's r
+       (doc/notes/loop-monitor-on-transistors.md).
+     - ``loop`` bench at every corner in CI. LOOPMON_COVER
+   * - R5-13
+     - The search window was +-20 element LSBs, about three sigma at ff of an estimated spread, and a
+       replica at a band's top could not move band.
+     - rep_valid never rises on some dies
+     - The spread bench measured the replica-to-master spread with both lines on the IP's bias: 36.3 ps
+       sigma at ff over 30 samples (doc/notes/replica-master-spread.md). The window is now ten master
+       codes beyond the pair (about five sigma at ff with the monitor's offset), and a search whose r
+       clamps at its band's top or floor moves the replica one band.
+     - ``make spread`` at ff; logic bench cases mid_band_monitor_offset_ff (-3.5 sigma of 36.5 ps,
+       held r 308) and band_top_fast_replica (3.5 sigma fast, band 1 r 263), both passing at commit
+       07f281d; the spread's source, bias_gen's mirror branches, is on the open list
+       (replica-spread).
 
 The logic's flow found that pd_q, hc_q and mon_q reached the next-state logic 0.5 ns before the
 clock edge at ss, so the logic now samples them on clk_div8's falling edge and gates the clocks of its
@@ -530,14 +582,18 @@ IP's own taps (R6-4, R6-9, R6-10) and the work on power room for the line's ends
      - The pd and monitor decks drive tap0's buffer through a kit buffer, where the IP drives it from
        ref_buf's branch.
      - the detector benches' tap0 is not the IP's
-     - Not built yet: comes with the work on the model and the detectors on the IP's own taps. The
-       monitor's row now reads the pin offset, which does not carry that skew.
-     - Not covered yet.
+     - The pd and monitor decks drive each detector's tap0 from ref_buf's branch with element 1 and
+       tap_buf 0 on it, as dabtap_top does; pdchar says so. The settling run and the model take the
+       pin offsets, which moved by 0.05 ps or less. The offset against the line now shows the early
+       tap0 (PD +5.34, +8.05 and +3.33 ps at tt, ss and ff), a listed miss of row pd_offset that the
+       end-bin stage is to mend (doc/notes/detector-tap0-drive.md). The pd bench prints HC's
+       threshold at 400 and 600 MHz against the loop's reach below 4T/3.
+     - ``pd`` and ``monitor`` benches in CI; model bench offsets.
    * - R6-5
      - rep_valid stays high on wrong bins after a period step or a drift inside one master code.
      - rep_valid still high on wrong bins
-     - Not built yet: comes with the work on rep_valid and the monitor on transistors in CI.
-     - Not covered yet.
+     - As R5-9 and R5-10.
+     - The logic cases of R5-9 and R5-10.
    * - R6-6
      - No planted fault covers the analog top's wiring between blocks, and the replica benches copy
        the pin sets in Python.
@@ -566,14 +622,21 @@ IP's own taps (R6-4, R6-9, R6-10) and the work on power room for the line's ends
    * - R6-9
      - A hold that ends a replica search gets no follow-up check.
      - wrong bins with rep_valid high after a search
-     - Not built yet: comes with the work on the model and the detectors on the IP's own taps.
-     - Not covered yet.
+     - A search's result gets a stepping check before rep_valid rises, and every check that moves r
+       asks for another one 64 updates later (doc/notes/logic-rep-valid.md).
+     - Logic bench cases ramp_600_to_570 (ff and tt fits, the search ending inside the ramp) and
+       steps_after_lock_tt (+45 and +120 ps at HYST_LIMIT 3): 0 updates with rep_valid high and the
+       replica over 15 ps, worst 5.5, 5.4, 2.6 and 2.4 ps (logic bench at commit 954cc49).
    * - R6-10
      - The model's line fit sums single-bit weights where band 0 is not additive, and the DNL sweep
        runs band 1 only.
      - the model and the DNL budget leave band 0's carries out
-     - Not built yet: comes with the work on the model and the detectors on the IP's own taps.
-     - Not covered yet.
+     - The fit reads code 0, the six bits and the codes below each carry, and fits bit weights with a
+       bow by least squares, joined to the measured codes; the codes the lock and the replica use on
+       the loop's own taps are measured after the move. ``make line-sweep`` sweeps all four bands
+       (doc/notes/model-line-carries.md).
+     - The model bench prints fit_error_ps at each corner (-5.63 ps at tt, commit 220ee44); the
+       sweep's worst band DNL (0.29 to 0.34 LSB, bands 0 and 2) is on the open list (line-dnl-bands).
    * - R6-11
      - The step run's measured updates run at a median step of about 33 ps, and no run showed how
        far the replica error and the narrowest pulse move with a finer step.
