@@ -60,8 +60,10 @@ each corner at -40, 27 and 125 C.
 rst_n must be held low for at least 1 us after vdd and vddl reach 1.14 V, with the reference running.
 bias_gen starts within a few hundred nanoseconds of the supply (the bias bench after a 100 ns ramp, see
 Results), and until it has started the lines pass no edge and the detectors read nothing useful. A run of
-the analog top from a supply ramp at ss, -40 C with worst-case passives shows the bias and the line
-settled well inside the hold (doc/notes/power-up.md). A release that comes early is still recovered: an
+the analog top from a supply ramp at ss, -40 C with worst-case passives (`make power-up`, commit bbe50b1,
+extracted element, every other block a schematic) settles the biases within 260.5 ns of vdd after a
+10 ns ramp, the line at band 0 code 0 within 279.0 ns, and HC last reads high at 86.9 ns; a 100 ns ramp
+settles sooner (doc/notes/power-up.md). A release that comes early is still recovered: an
 HC reading in the sweep restarts it from band 0 code 0, up to seven times after reset, before cal_fail
 is set.
 
