@@ -507,8 +507,10 @@ stays on the open list. R5-8 to R5-13 are fixed with the work on rep_valid and t
        the sweep restarts it from band 0 code 0 up to seven times before cal_fail
        (doc/notes/power-up.md).
      - Logic bench case slow_line_after_reset (a line 9 times slow at release decaying over 30 to
-       160 ns, 400 to 600 MHz: every sub-run locks with rep_valid and none sets cal_fail); the
-       supply-ramp run of the analog top at ss_1v14_m40C_wcs (``make power-up``, not in CI).
+       160 ns, 400 to 600 MHz: every sub-run locks with rep_valid, with up to four restarts, and none
+       sets cal_fail); the supply-ramp run of the analog top at ss_1v14_m40C_wcs (``make power-up``,
+       not in CI, commit bbe50b1): after a 10 ns ramp the biases settle within 260.5 ns of vdd, the
+       line within 279.0 ns and HC last reads high at 86.9 ns, all inside the 1 us hold.
    * - R5-12
      - The step run wrote OVERRIDE on every clock, so the monitor on transistors was never used in CI
        and the settling figure compared a code climb that reads 0% whatever the loop's gain.
