@@ -223,16 +223,22 @@ T/100 either, so the bench's bound is listed with its figures (signoff/pending, 
 
 `make loop-full` runs the whole loop on transistors at one corner from the warm start until the replica
 code has been chosen by the monitor on transistors and held four updates. It was run once a corner on
-the drawn element (extracted, every other block a schematic), on the tree of commit f8abdfc with one
-difference: its detector-offset deck still put 4 fF where it now puts 2 fF on each element output.
-Each ran alone on one core beside other jobs:
+commit bbe50b1 (the replica logic that confirms its search and watches the held r, the HC restarts, and
+the line fit with the carries), on the drawn element (extracted, every other block a schematic). The
+three ran side by side with other jobs on this 8-core machine, one ngspice thread each:
 
-| Corner | Locked | r held (updates) | Replica error (ps) | Narrowest pulse (%) | Power (mW) | Settling against the model (%) | ngspice CPU (s) | Wall (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 1 | 324 (18) | -1.28 | 48.7 | 3.23 | 0 | 2856 | 56.3 |
-| ss_1v14_125C | 1 | 228 (20) | -2.11 | 46.2 | 2.70 | 0 | 2365 | 48.8 |
-| ff_1v26_m40C | 1 | 140 (19) | -2.16 | 45.0 | 4.18 | 0 | 3278 | 62.8 |
+| Corner | Locked | r held (updates) | Replica error (ps): transistors, model | Narrowest pulse (%) | Power (mW) | Settling against the model (%) | ngspice CPU (s) | Bench CPU (s) | Wall (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 1 | 321 (19) | -1.78, -0.99 | 48.96 | 3.770 | 0 (7 updates, 7) | 2206 | 2410 | 51.1 |
+| ss_1v14_125C | 1 | 227 (19) | -0.56, -0.39 | 45.94 | 3.201 | 0 (7, 7) | 2032 | 2238 | 48.3 |
+| ff_1v26_m40C | 1 | 136 (18) | -0.68, +1.18 | 45.53 | 4.815 | 14.29 (8, 7) | 2415 | 2656 | 55.3 |
 
+The monitor on transistors holds the same r as the model's settling run at every corner (321, 227 and
+136), and the narrowest pulse and the power read within 0.3 points and 0.001 mW of the two-run figures.
+The replica error is signed here (line delay minus T). The settling counts the updates of the warm
+start's climb; at ff the transistors took one more than the model.
+
+![Lock transient at tt_1v20_27C, make loop-full on commit bbe50b1](doc/img/lock_transient_full.png)
 
 ### The logic on the kit's flow
 
