@@ -12,5 +12,16 @@ set_dont_use sg13g2_dlygate4sd3_1
 repair_timing_helper -hold
 unset_dont_use sg13g2_dlygate4sd3_1
 
+# The delay cells between each gate's latch and its AND are kept from here on. The setup repair after
+# global routing removes buffers on the latch's borrowed path, and there it took the port gate's cell.
+foreach latch_out [get_pins -hierarchical *enable_latched*/Q] {
+  foreach load [get_pins -of_objects [get_nets -of_objects $latch_out] -filter "direction == input"] {
+    set cell [get_cells -of_objects $load]
+    if {![string match sg13g2_and2* [get_property $cell ref_name]]} {
+      set_dont_touch $cell
+    }
+  }
+}
+
 detailed_placement
 check_placement -verbose
