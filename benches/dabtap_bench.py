@@ -29,8 +29,13 @@ from model.params import params_from_dict  # noqa: E402
 KIT = "ihp-sg13g2"
 LOOP_PERIOD = 2e-9
 WARM_OFFSET = 8
-STEP = 6
+# Two codes keep a climb of the right sign to judge; each code more costs one update (about 50 s of CPU at tt).
+STEP = 2
 UPDATE = 8 * LOOP_PERIOD
+# The step run ends WINDOW updates after the model's rep_valid, plus MARGIN: one monitor probe (three
+# updates) and one for a third vote. A search one probe longer than the model's still ends held.
+WINDOW = 4
+MARGIN = 4
 # Reset is released before clk_div8's first rise (near 14 ns at every corner). The divider runs free and the
 # logic's reset synchroniser counts its edges, so the updates begin one divider period sooner than at 20 ns.
 RESET_UNTIL = 4e-9
@@ -67,20 +72,17 @@ def environment():
             "temp": temp, "source": signoff_env.source(netlist)}
 
 
-def compile_logic(folder, band, code, override=None):
+def compile_logic(folder, band, code):
     """The logic as a Verilator library for d_cosim, booting a warm start at (band, code).
 
-    override = (r, band) places the replica there through the OVERRIDE register. Icarus through d_cosim
-    (ivlng) spun in its step() once the logic was clocked, which made the loop run several times
-    slower, so the loop bench builds the logic with Verilator instead.
+    Icarus through d_cosim (ivlng) spun in its step() once the logic was clocked, which made the loop run
+    several times slower, so the loop bench builds the logic with Verilator instead.
     """
     build = folder / "logic_build"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/loop_ctrl.sv")]
     parameters = [f"-GPRESET_BAND={band}", f"-GPRESET_CODE={code}", "-GWARM_START=1"]
-    if override is not None:
-        parameters += ["-GOVERRIDE=1", f"-GOVERRIDE_R={override[0]}", f"-GOVERRIDE_BAND={override[1]}"]
     command = ["ngspice", "vlnggen", *parameters, "--top-module", "loop_ctrl", *sources]
     # ngspice would take the Verilator options as its own without POSIXLY_CORRECT
     environment = dict(os.environ, POSIXLY_CORRECT="1")
@@ -115,11 +117,11 @@ def run_ngspice(folder, deck_text, name):
     return seconds, text
 
 
-def transistor_run(env, params, name, band, start, stop, override=None):
+def transistor_run(env, params, name, band, start, stop):
     """The analog top on transistors with the logic, from a warm start at (band, start) to stop."""
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    library = compile_logic(folder, band, start, override)
+    library = compile_logic(folder, band, start)
     # T/100 over the whole run, since the narrowest pulse is sought from the first update on. At T/50 the
     # lines' delays were off by up to 5 ps (trap at xtrtol 7), and ngspice cannot change tmax inside a run.
     text = loopdeck.deck(env["header"], env["netlist"], ROOT, library, LOOP_PERIOD, stop, reset_until=RESET_UNTIL,
@@ -173,7 +175,8 @@ def print_figures(figures, names):
 
 
 def two_run(env, params, offsets, edges):
-    """The settling run (behavioural line and divider, logic RTL) and the short run on transistors."""
+    """The settling run (behavioural line and divider, logic RTL) and the short run on transistors, in which
+    the logic chooses the replica code with the monitor on transistors."""
     delays = {key: edges[key] for key in ("ref_buf_s", "tap_buf_s", "divider_s")}
     delays.update({key: params[key] for key in ("off_pd_s", "off_mon_s")})
     delays["clk_to_q_s"] = offsets["clk_to_q_s"]
@@ -199,42 +202,57 @@ def two_run(env, params, offsets, edges):
     lock = final_lock_code([row["code"] for row in settled["trace"]])
     replica = (summary["r"], summary["replica_band"])
 
-    model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes",), warm_offset=STEP)
+    model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes", "warm_lock_time_ns"),
+                                  warm_offset=STEP)
     if failed:
         print(f"# model cases that failed: {', '.join(failed)}")
     modelled = loopmeasure.settle_updates(model["warm_codes"])
+    # the model's records fall three quarters of an update after its reset release, so this is the index
+    model_valid = int(model["warm_lock_time_ns"] // (UPDATE * 1e9))
+    model_selection = loopmeasure.selection_updates(model["warm_codes"], model_valid)
 
-    # reset, three updates to leave it, the step, and seven updates of dither with the replica in place
+    # reset, the step, lock, the replica's search and WINDOW updates held, by the model's count
     band = settled_band
     start = lock - STEP
     if start < 0:
         raise BenchError(f"lock code {lock} leaves no room for a {STEP}-code step in band {band}")
-    stop = RESET_UNTIL + (3 + STEP + 7) * UPDATE
-    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "step", band, start, stop, replica)
+    updates = model_valid + WINDOW + MARGIN
+    stop = RESET_UNTIL + updates * UPDATE
+    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "step", band, start, stop)
     line_lsb = 8 * params["element_lsb_s"]
     figures = loopmeasure.step_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb,
-                                       replica[0], decision_offset=params["off_pd_s"])
+                                       replica, window_updates=WINDOW, decision_offset=params["off_pd_s"])
+    chosen = figures["replica"]
     print(f"# step run on transistors at {env['corner']} ({env['source']}): band {band} code {start} to lock code {lock}, "
-          f"replica placed at r = {replica[0]}; {len(decoded)} updates, {figures['counts'].count(8)} of "
-          f"{len(figures['counts'])} with eight line edges, climb of the right sign {int(figures['sign_ok'])}, "
-          f"settled in {figures['settle_updates']} updates (model {modelled}), final codes "
-          f"{[int(update.code) for update in decoded[-8:]]}")
+          f"{updates} updates by the model's count ({model_valid} to rep_valid, {WINDOW} held, {MARGIN} of margin), "
+          f"{len(decoded)} run; {figures['counts'].count(8)} of {len(figures['counts'])} with eight line edges, "
+          f"climb of the right sign {int(figures['sign_ok'])}, code settled in {figures['settle_updates']} updates "
+          f"(model {modelled}), final codes {[int(update.code) for update in decoded[-8:]]}")
+    print(f"# replica chosen on transistors: r = {chosen[0]} in band {chosen[1]}, settling run r = {replica[0]} in band "
+          f"{replica[1]}; lock at update {figures['lock_update']}, rep_valid at update {figures['valid_update']} "
+          f"(model {model_valid}), held {figures['held_updates']} updates, final r "
+          f"{[int(update.replica) for update in decoded[-8:]]}")
     figures["locked"] = int(summary["locked"] and figures["locked"])
-    print("# locked: settling run locked with the replica held four updates, and the step run counted, "
-          "corrected and settled with the master within one line LSB of the PD's decision point and T/4 of T")
+    print("# locked: settling run locked with the replica held four updates, and the step run counted, climbed, "
+          f"locked, kept lock, held rep_valid and one r over its last {WINDOW} updates with r within one of the "
+          "settling run's, the master within one line LSB of the PD's decision point and T/4 of T")
     print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw", "power_core_mw", "power_io_mw"))
-    print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['settle_updates'], modelled):.2f}")
-    print(f"# replica error at r = {replica[0]} (ps, line delay minus T): transistors "
-          f"{figures['replica_phase_error_signed_ps']:.2f} (step run), settling run "
-          f"{summary['replica_error_ps']:.2f}, model {linefit.replica_error_ps(params, replica[1], replica[0], LOOP_PERIOD):.2f}")
-    print(f"# master error over the last four updates (step run): mean {figures['master_error_mean_ps']:.2f} ps, "
+    if figures["valid_update"] is None:
+        print(f"# rep_valid never rose on transistors: {figures['selection_updates']} updates, the run's own, is a lower bound")
+    print(f"# settling with the replica's selection, first code move to rep_valid: transistors "
+          f"{figures['selection_updates']} updates, model {model_selection}")
+    print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['selection_updates'], model_selection):.2f}")
+    print(f"# replica error (ps, line delay minus T): transistors {figures['replica_phase_error_signed_ps']:.2f} at "
+          f"r = {chosen[0]} (step run), settling run {summary['replica_error_ps']:.2f} at r = {replica[0]}, model "
+          f"{linefit.replica_error_ps(params, chosen[1], chosen[0], LOOP_PERIOD):.2f} at r = {chosen[0]}")
+    print(f"# master error over the last {WINDOW} updates (step run): mean {figures['master_error_mean_ps']:.2f} ps, "
           f"worst {figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
           f"{figures['master_decision_error_max_ps']:.2f} ps (offset {params['off_pd_s'] * 1e12:.2f} ps), "
           f"line LSB {line_lsb * 1e12:.2f} ps")
-    window_step = loopmeasure.time_steps(fast_time, decoded[-4].time)
+    window_step = loopmeasure.time_steps(fast_time, decoded[-WINDOW].time)
     run_step = loopmeasure.time_steps(fast_time, decoded[0].time)
     print(f"# time step of the step run (ps, median and largest): {window_step[0] * 1e12:.1f} and "
-          f"{window_step[1] * 1e12:.1f} over the last four updates, {run_step[0] * 1e12:.1f} and "
+          f"{window_step[1] * 1e12:.1f} over the last {WINDOW} updates, {run_step[0] * 1e12:.1f} and "
           f"{run_step[1] * 1e12:.1f} from the first update, where the narrowest pulse is sought")
     print(f"step_run_cpu_s = {seconds:.0f}")
 

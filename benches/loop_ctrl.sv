@@ -3,16 +3,12 @@
 // The logic as the loop bench's d_cosim instance sees it. ngspice's Verilator bridge orders ports by
 // name and passed a 64-bit output wrongly, so the inputs are one vector and the outputs are main
 // (master code, band, upd and flags) and the replica code word in four 16-bit pieces. The warm start
-// comes in through dabtap_ctrl's reset-value parameters. With OVERRIDE set, the register port writes the
-// OVERRIDE register on every clock, which places the replica at OVERRIDE_R in OVERRIDE_BAND (the short
-// transistor run of the two-run form); otherwise the port is idle.
+// comes in through dabtap_ctrl's reset-value parameters. The register port is idle, so the logic's own
+// search with the monitor on transistors chooses the replica code.
 module loop_ctrl #(
     parameter int WARM_START  = 1,
     parameter int PRESET_BAND = 0,
-    parameter int PRESET_CODE = 0,
-    parameter int OVERRIDE      = 0,
-    parameter int OVERRIDE_R    = 0,
-    parameter int OVERRIDE_BAND = 0
+    parameter int PRESET_CODE = 0
 ) (
     input  logic [5:0]  in,
     output logic [12:0] main,
@@ -32,8 +28,6 @@ module loop_ctrl #(
         .cm(main[12:7]), .bm(main[6:5]), .upd(main[4]),
         .lock(main[3]), .lol(main[2]), .rep_valid(main[1]), .cal_fail(main[0]),
         .rd({word0, word1, word2}), .rbd(word3),
-        .reg_we(OVERRIDE != 0), .reg_addr(OVERRIDE != 0 ? 4'h3 : 4'h0),
-        .reg_wdata(OVERRIDE != 0 ? {1'b1, 1'b0, 2'(OVERRIDE_BAND), 3'd0, 9'(OVERRIDE_R)} : 16'd0),
-        .reg_rdata(unused_rdata)
+        .reg_we(1'b0), .reg_addr(4'h0), .reg_wdata(16'd0), .reg_rdata(unused_rdata)
     );
 endmodule

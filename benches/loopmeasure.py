@@ -230,13 +230,40 @@ def loop_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, h
     return figures
 
 
-def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, replica, window_updates=4,
-                 decision_offset=0.0):
-    """Figures of the short transistor run: a step of a few codes from below lock, replica placed at r.
+def first_valid(updates):
+    """Index of the first update with lock and rep_valid both high, or None."""
+    return next((index for index, update in enumerate(updates) if update.lock and update.rep_valid), None)
 
-    It shows the divider's count (eight line edges an update), a correction of the right sign (the
-    code climbs one code an update from below until it reaches its final dither), the settling of the
-    step, and the line and replica errors over the last updates with the replica at r.
+
+def selection_updates(codes, valid_index):
+    """Updates from the master code's first move to the first one with lock and rep_valid: climb, lock and
+    the replica's search.
+
+    A run in which rep_valid never rises gives its updates after the first move plus one, a lower bound.
+    """
+    codes = list(codes)
+    moved = next((index for index in range(1, len(codes)) if codes[index] != codes[0]), None)
+    if moved is None:
+        raise WaveError("the master code never moves")
+    if valid_index is None:
+        return len(codes) - moved + 1
+    if not 0 <= valid_index < len(codes):
+        raise WaveError(f"rep_valid update {valid_index} lies outside the {len(codes)} updates")
+    if valid_index < moved:
+        raise WaveError(f"rep_valid rose at update {valid_index}, before the master code moved at {moved}")
+    return valid_index - moved + 1
+
+
+def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, settled_replica, window_updates=4,
+                 decision_offset=0.0):
+    """Figures of the short transistor run: a step of a few codes from below lock, then the logic's own
+    search with the monitor on transistors.
+
+    It shows the divider's count (eight line edges an update), a correction of the right sign (the code
+    climbs one code an update from below until it reaches its final dither), the settling from the first
+    move to rep_valid, and the line and replica errors over the last updates. Lock counts only with
+    lock kept from its first rise, rep_valid and one replica code over those updates, and that code
+    within one of settled_replica, the (r, band) of the settling run.
     """
     if len(updates) < 12:
         raise WaveError(f"{len(updates)} updates are too few for the step run")
@@ -249,16 +276,26 @@ def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, r
     moved = next(index for index in range(1, len(codes)) if codes[index] != codes[0])
     climb = codes[moved - 1:moved + settle]
     sign_ok = codes[0] < final_low and all(after - before in (0, 1) for before, after in zip(climb, climb[1:]))
+    first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
+    lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
+    held = held_count(updates)
+    valid = first_valid(updates)
+    chosen = (updates[-1].replica, updates[-1].replica_band)
+    replica_ok = chosen[1] == settled_replica[1] and abs(chosen[0] - settled_replica[0]) <= 1
     start = updates[-window_updates].time
     figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start, decision_offset)
-    replica_held = all(update.replica == replica for update in updates[-window_updates:])
     figures.update({
         "count_ok": count_ok,
         "counts": counts,
         "sign_ok": sign_ok,
         "settle_updates": settle,
-        "replica_held": replica_held,
-        "locked": int(count_ok and sign_ok and replica_held and figures["master_ok"]
-                      and not any(update.cal_fail for update in updates)),
+        "lock_update": first_lock,
+        "valid_update": valid,
+        "selection_updates": selection_updates(codes, valid),
+        "held_updates": held,
+        "replica": chosen,
+        "replica_ok": replica_ok,
+        "locked": int(count_ok and sign_ok and lock_kept and held >= window_updates and replica_ok
+                      and figures["master_ok"] and not any(update.cal_fail for update in updates)),
     })
     return figures
