@@ -168,6 +168,20 @@ def final_lock_code(codes):
     return values[-1] if len(values) <= 2 else values[1]
 
 
+def model_valid_update(lock_time_ns):
+    """The model's first update with lock and rep_valid, counted from its reset release like the step run's.
+
+    The model's records fall three quarters of an update after each update's start, so the lock time
+    must leave a fraction near 0.75 of an update.
+    """
+    if isinstance(lock_time_ns, bool) or not isinstance(lock_time_ns, (int, float)) or not lock_time_ns >= 0:
+        raise BenchError(f"the model's lock time {lock_time_ns!r} ns is not a time")
+    index, fraction = divmod(lock_time_ns / (UPDATE * 1e9), 1)
+    if not 0.5 < fraction < 1:
+        raise BenchError(f"the model's lock time {lock_time_ns} ns does not fall on one of its records")
+    return int(index)
+
+
 def print_figures(figures, names):
     for name in names:
         value = figures[name]
@@ -207,8 +221,7 @@ def two_run(env, params, offsets, edges):
     if failed:
         print(f"# model cases that failed: {', '.join(failed)}")
     modelled = loopmeasure.settle_updates(model["warm_codes"])
-    # the model's records fall three quarters of an update after its reset release, so this is the index
-    model_valid = int(model["warm_lock_time_ns"] // (UPDATE * 1e9))
+    model_valid = model_valid_update(model["warm_lock_time_ns"])
     model_selection = loopmeasure.selection_updates(model["warm_codes"], model_valid)
 
     # reset, the step, lock, the replica's search and WINDOW updates held, by the model's count

@@ -88,3 +88,15 @@ def test_final_lock_code_needs_a_dither():
         dabtap_bench.final_lock_code([40, 41, 42, 43, 44, 45, 46, 47, 48, 49])
     with pytest.raises(BenchError):
         dabtap_bench.final_lock_code([44, 47, 44, 47, 44, 47, 44, 47])
+
+
+def test_model_valid_update_counts_whole_updates_from_release():
+    assert dabtap_bench.model_valid_update(363.999) == 22
+    assert dabtap_bench.model_valid_update(12.0) == 0
+    assert dabtap_bench.model_valid_update(28.0) == 1
+
+
+def test_model_valid_update_refuses_a_garbled_time():
+    for bad in (None, -4.0, float("nan"), "364", True, 352.0, 360.0):
+        with pytest.raises(dabtap_bench.BenchError):
+            dabtap_bench.model_valid_update(bad)

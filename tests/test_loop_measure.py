@@ -200,32 +200,97 @@ def test_a_replica_held_fewer_than_four_updates_is_no_lock():
 STEP_CODES = [24, 24, 25, 26, 27, 28, 29, 30, 31, 30, 31, 30, 31, 30, 31, 30]
 
 
-def test_step_run_shows_count_sign_and_settling():
-    time, fast, updates, clock = synthetic_run(3e-12, [0], cycles=8 * len(STEP_CODES) + 2, codes=STEP_CODES)
-    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=244)
-    assert figures["count_ok"] and figures["sign_ok"] and figures["replica_held"]
+def step_run(codes=STEP_CODES, replica_error=3e-12):
+    return synthetic_run(replica_error, [0], cycles=8 * len(codes) + 2, codes=codes)
+
+
+def test_selection_counts_from_the_first_move_to_rep_valid():
+    assert loopmeasure.selection_updates(STEP_CODES, 12) == 11
+    assert loopmeasure.selection_updates(STEP_CODES, 2) == 1
+
+
+def test_selection_without_rep_valid_is_the_run_as_a_lower_bound():
+    assert loopmeasure.selection_updates(STEP_CODES, None) == 15
+
+
+def test_selection_fails_on_a_garbled_index_or_a_still_code():
+    with pytest.raises(WaveError):
+        loopmeasure.selection_updates(STEP_CODES, 1)
+    with pytest.raises(WaveError):
+        loopmeasure.selection_updates(STEP_CODES, len(STEP_CODES))
+    with pytest.raises(WaveError):
+        loopmeasure.selection_updates([30] * 16, 8)
+
+
+def test_first_valid_needs_lock_and_rep_valid():
+    time, fast, updates, clock = step_run()
+    assert loopmeasure.first_valid(updates) == 7
+    for update in updates[:10]:
+        update.lock = False
+    assert loopmeasure.first_valid(updates) == 10
+    for update in updates:
+        update.rep_valid = False
+    assert loopmeasure.first_valid(updates) is None
+
+
+def test_step_run_shows_count_sign_settling_and_selection():
+    time, fast, updates, clock = step_run()
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, (244, 1))
+    assert figures["count_ok"] and figures["sign_ok"] and figures["replica_ok"]
     assert figures["settle_updates"] == 6
+    assert figures["lock_update"] == 4 and figures["valid_update"] == 7
+    assert figures["selection_updates"] == 6
+    assert figures["replica"] == (244, 1)
+    assert figures["replica_phase_error_signed_ps"] == pytest.approx(3, abs=1.5)
     assert figures["locked"] == 1
 
 
 def test_step_run_with_a_wrong_sign_or_count_is_no_lock():
     falling = [36, 36, 35, 34, 33, 32, 31, 30, 31, 30, 31, 30, 31, 30, 31, 30]
-    time, fast, updates, clock = synthetic_run(0, [0], cycles=8 * len(falling) + 2, codes=falling)
-    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=244)
+    time, fast, updates, clock = step_run(falling, 0)
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, (244, 1))
     assert not figures["sign_ok"] and figures["locked"] == 0
-    time, fast, updates, clock = synthetic_run(0, [0], cycles=8 * len(STEP_CODES) + 2, codes=STEP_CODES)
+    time, fast, updates, clock = step_run(replica_error=0)
     # clk_div8 every seven cycles: a divider that miscounts
     clock = np.arange(0, 7 * len(STEP_CODES), 7) * PERIOD + 1.1e-9
     for update, edge in zip(updates, clock):
         update.time = edge + 4e-9
-    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=244)
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, (244, 1))
     assert not figures["count_ok"] and figures["locked"] == 0
 
 
-def test_step_run_with_the_replica_elsewhere_is_no_lock():
-    time, fast, updates, clock = synthetic_run(0, [0], cycles=8 * len(STEP_CODES) + 2, codes=STEP_CODES)
-    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, replica=250)
-    assert not figures["replica_held"] and figures["locked"] == 0
+def test_step_run_takes_r_within_one_of_the_settling_run_in_both_directions():
+    time, fast, updates, clock = step_run()
+    for settled, locked in (((243, 1), 1), ((245, 1), 1), ((242, 1), 0), ((246, 1), 0), ((244, 0), 0)):
+        figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, settled)
+        assert figures["replica_ok"] == bool(locked) and figures["locked"] == locked
+
+
+def test_step_run_without_rep_valid_held_over_the_window_is_no_lock():
+    time, fast, updates, clock = step_run()
+    for update in updates[:-3]:
+        update.rep_valid = False
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, (244, 1))
+    assert figures["held_updates"] == 3 and figures["locked"] == 0
+    assert figures["selection_updates"] == 12
+    for update in updates:
+        update.rep_valid = False
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, (244, 1))
+    assert figures["valid_update"] is None and figures["selection_updates"] == 15 and figures["locked"] == 0
+
+
+def test_step_run_with_the_replica_moving_in_the_window_is_no_lock():
+    time, fast, updates, clock = step_run()
+    updates[-3].replica = 243
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, (244, 1))
+    assert figures["held_updates"] == 2 and figures["locked"] == 0
+
+
+def test_step_run_that_drops_lock_is_no_lock():
+    time, fast, updates, clock = step_run()
+    updates[9].lock = False
+    figures = loopmeasure.step_figures(time, fast, updates, clock, PERIOD, VDD, 20e-12, (244, 1))
+    assert figures["locked"] == 0
 
 
 def test_power_counts_every_supply_and_needs_each():
