@@ -29,7 +29,7 @@ from model.params import params_from_dict  # noqa: E402
 KIT = "ihp-sg13g2"
 LOOP_PERIOD = 2e-9
 WARM_OFFSET = 8
-# Two codes keep a climb of the right sign to judge; each code more costs one update (about 50 s of CPU at tt).
+# Two codes keep a climb of the right sign to judge; each code more costs one update (about 45 s of CPU at tt).
 STEP = 2
 UPDATE = 8 * LOOP_PERIOD
 # The step run ends WINDOW updates after the model's rep_valid, plus MARGIN: one monitor probe (three
