@@ -60,7 +60,8 @@ RETIME_LONGS = $(addprefix retime-long-,$(SWEEP_CORNERS))
 
 .PHONY: line-sweep retime-long $(LINE_SWEEPS) $(RETIME_LONGS)
 
-# band 1 over all 64 codes: LSB and DNL, and also ff hot and ss cold
+# every band over its 64 codes: each band's DNL with the code below its worst step, and band 1's LSB;
+# also ff hot and ss cold
 # The ss cold run exits 1 and comes last. signoff sim judges the typical-only LSB row (3.5 ps) at whatever
 # corner it is given, and the slow corner's LSB at -40 C is about 4.1 ps, within its own 5 ps.
 LINE_SWEEPS_CROSSED = line-sweep-ff_1v26_m40C-125C line-sweep-ss_1v14_125C-m40C
@@ -142,3 +143,10 @@ plots:
 	  --label "loop bench at tt_1v20_27C, $(RUN_LABEL)"
 	$(PYTHON) scripts/plot_jitter.py $(SIGNOFF_RUN)/spec/jitter/ss_1v14_125C/jitter/jitter_sources.json \
 	  doc/img/jitter_sources.png --label "jitter bench at ss_1v14_125C, $(RUN_LABEL)"
+
+# the analog top from a supply ramp at the slow, cold crossing, codes at band 0 code 0 (about 30 CPU-minutes)
+POWER_UP_RAMP_NS ?= 100
+.PHONY: power-up
+power-up: extract
+	POWER_UP_RAMP_NS=$(POWER_UP_RAMP_NS) signoff sim benches/power_up.toml power_up --corner ss_1v14_m40C_wcs \
+	  --out build/power-up/ramp-$(POWER_UP_RAMP_NS)ns

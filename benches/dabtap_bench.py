@@ -315,8 +315,16 @@ def fit_in_loop(env, period):
     edges = edgechar.edge_delays(env["header"], env["netlist"], env["dir"] / "edges", env["vdd"], period, band, code)
     line = master_delay(params_from_dict(fitted), band, code)
     delta = (edges["master_line_s"] + edges["replica_line_s"]) / 2 - line
-    params = linefit.in_loop(fitted, delta, offsets)
+    fitted, params, added = linefit.in_loop_measured(env["header"], env["netlist"], env["dir"] / "line", env["vdd"],
+                                                     fitted, delta, offsets, period)
     print("\n".join(linefit.describe(fitted, offsets, edges)))
+    if added:
+        print(f"# codes measured for the lock on the loop's taps: {', '.join(f'band {b} code {c}' for b, c in added)}")
+    error, error_band, error_code = linefit.fit_error(fitted)
+    plain, plain_band, plain_code = linefit.fit_error(fitted, bow=False)
+    print(f"# fit minus line at its worst measured code: {error * 1e12:.2f} ps at band {error_band} code "
+          f"{error_code}; the single bits' sum alone {plain * 1e12:.2f} ps at band {plain_band} code {plain_code}")
+    print(f"fit_error_ps = {error * 1e12:.2f}")
     print(f"# detector offsets measured here: PD {offsets['off_pd_s'] * 1e12:.2f} ps against the line, "
           f"{offsets['off_pd_pin_s'] * 1e12:.2f} ps at its pins; MON {offsets['off_mon_s'] * 1e12:.2f} ps and "
           f"{offsets['off_mon_pin_s'] * 1e12:.2f} ps")

@@ -1,12 +1,13 @@
 """The loop model per update k, written as its equations.
 
-    D_m[k]   = d0(b[k]) + sum_i w_i(b) * bit_i(c[k]) + corr(b[k], c[k])
+    D_m[k]   = d0(b) + sum_i w_i(b) * bit_i(c) + q(b) * c^2 + corr(b, c),   with b = b[k] and c = c[k]
     x[k]     = T[k] - D_m[k-1] - off_pd + n_pd[k]
     pd_q[k]  = sq(x[k]);   hc_q[k] = sq(T[k] - 3/8 * D_m[k-1])
     D_r[k]   = sum_e d_el(rb_e, c_e), codes as rep_retime applied them
     mon_q[k] = sq(T[k] - D_r[k] - off_mon + n_mon[k])
 
-corr is the measured line minus the bit model, exact at a measured code and interpolated between them.
+q is the band's bow. corr is the measured line minus that fit, exact at a measured code and interpolated
+between them.
 sq(x) is 1 when x mod T lies in [0, T/2): the detector saw tap8 high at tap0's edge, so the line is short.
 """
 
@@ -23,7 +24,7 @@ class UnsweptBand(ValueError):
 
 
 def master_delay(params, band, code):
-    # the measured line where there is a point, else the bit model joined to its measured neighbours
+    # the measured line where there is a point, else the fit joined to its measured neighbours
     if not (0 <= band <= 3 and 0 <= code <= CODE_MAX):
         raise ValueError(f"band {band} code {code} is outside bands 0..3 and codes 0..{CODE_MAX}")
     if band in params.unswept:
@@ -106,6 +107,26 @@ def settling_updates(codes, low, high):
         elif not inside:
             settled = None
     return settled
+
+
+def wrong_bins(samples, limit_s, grace=0):
+    """(count, worst) over (rep_valid, replica error) samples, one an update: the updates with rep_valid
+    high and the error beyond limit_s either way, and the largest error while valid. The first grace
+    samples are left out of both."""
+    count = 0
+    worst = 0.0
+    for index, sample in enumerate(samples):
+        if not isinstance(sample, (tuple, list)) or len(sample) != 2:
+            raise ValueError(f"sample {index}: expected (rep_valid, error_s), got {sample!r}")
+        valid, error = sample
+        if valid not in (0, 1) or isinstance(error, bool) or not isinstance(error, (int, float)) \
+                or not np.isfinite(error):
+            raise ValueError(f"sample {index}: rep_valid {valid!r} or error {error!r} is not usable")
+        if index < grace or not valid:
+            continue
+        worst = max(worst, abs(error))
+        count += abs(error) > limit_s
+    return count, worst
 
 
 class LoopModel:

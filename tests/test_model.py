@@ -52,6 +52,26 @@ def test_master_delay_adds_the_set_bits(params):
     assert master_delay(params, 3, 63) == pytest.approx(2.5 * NS + 630 * PS)
 
 
+def test_the_bow_adds_with_the_code_squared():
+    bowed = table()
+    bowed["bands"][1]["bow_s"] = 0.03 * PS
+    params = params_from_dict(bowed)
+    assert master_delay(params, 1, 0b001100) == pytest.approx(1.5 * NS + (40 + 80 + 0.03 * 144) * PS)
+    assert master_delay(params, 1, 63) == pytest.approx(1.5 * NS + (630 + 0.03 * 3969) * PS)
+    # the step at the carry into bit 5: 320 - 310 ps of bits and 63 bow units
+    assert master_delay(params, 1, 32) - master_delay(params, 1, 31) == pytest.approx((10 + 0.03 * 63) * PS)
+    assert master_delay(params, 0, 0b001100) == pytest.approx(1.0 * NS + 120 * PS)
+
+
+def test_a_measured_code_joins_the_fit_with_its_bow():
+    bowed = table(measured=[[1, 12, 1.5 * NS + 125 * PS]])
+    bowed["bands"][1]["bow_s"] = -0.05 * PS
+    params = params_from_dict(bowed)
+    assert master_delay(params, 1, 12) == pytest.approx(1.5 * NS + 125 * PS)
+    # 12.2 ps over the fit at code 12, and so at every code of the band
+    assert master_delay(params, 1, 8) == pytest.approx(1.5 * NS + (80 - 0.05 * 64 + 12.2) * PS)
+
+
 def test_replica_at_one_code_equals_the_master(params):
     codes, bands = encode_replica_word(8 * 17, 2)
     assert replica_delay(params, codes, bands) == pytest.approx(master_delay(params, 2, 17))
@@ -315,6 +335,21 @@ def test_bad_weights_fail_clearly():
         params_from_dict(broken)
     broken["bands"][2]["w_s"] = [1e-12] * 5 + [-1e-12]
     with pytest.raises(ValueError, match="negative"):
+        params_from_dict(broken)
+
+
+@pytest.mark.parametrize("bow", ["0.1 ps", float("nan"), [0.0], None, True])
+def test_a_garbled_bow_fails(bow):
+    broken = table()
+    broken["bands"][2]["bow_s"] = bow
+    with pytest.raises(ValueError, match="band 2.*bow_s"):
+        params_from_dict(broken)
+
+
+def test_a_bow_on_a_band_read_at_two_codes_fails():
+    broken = table()
+    broken["bands"][3] = {"d0_s": 2.5 * NS, "lsb_s": 12 * PS, "bow_s": 0.0}
+    with pytest.raises(ValueError, match="band 3.*no bow"):
         params_from_dict(broken)
 
 

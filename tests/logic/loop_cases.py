@@ -5,9 +5,10 @@ import os
 
 import cocotb
 
-from loop_env import (A_CONTROL, A_DITHER, A_HYST, A_OVERRIDE, A_PRESET, A_REPLICA, A_RETRIM, A_STATUS,
+from loop_env import (A_CONTROL, A_DITHER, A_HYST, A_OVERRIDE, A_PRESET, A_REPLICA, A_RETRIM, A_STATUS, ROOT,
                       LoopBench, record_figures)
-from model import encode_replica_word, lock_code, master_delay, replica_delay, settling_updates
+from model import (encode_replica_word, load_params, lock_code, master_delay, replica_delay, settling_updates,
+                   wrong_bins)
 from model.cosim import warm_parameters
 
 LOCK_TIME_LIMIT_NS = 12_000
@@ -44,6 +45,15 @@ CASES = [
     "hyst_limit_zero",
     "hysteresis_off",
     "enable_toggled",
+    "period_steps_while_locked",
+    "steps_after_lock_tt",
+    "ramp_600_to_570",
+    "drift_in_code_retrim_off",
+    "mid_band_monitor_offset_ff",
+    "lone_monitor_reads_held",
+    "lock_point_on_code",
+    "small_step_down_tt",
+    "slow_line_after_reset",
 ]
 
 
@@ -52,8 +62,17 @@ def locked_and_valid(rec):
     return rec.lock and rec.rep_valid
 
 
-def check_locked_at_period(bench, label):
+# rep_valid falls for a check whenever the master leaves the held pair or the watch fires, which no case
+# times, so the end waits this long for it with lock held throughout
+END_WAIT_UPDATES = 40
+
+
+async def check_locked_at_period(bench, label):
+    begin = len(bench.records) - 1
+    if not locked_and_valid(bench.records[-1]):
+        await bench.until(locked_and_valid, END_WAIT_UPDATES)
     last = bench.records[-1]
+    bench.check(all(rec.lock for rec in bench.records[begin:]), f"{label}: lock fell at the end")
     bench.check(last.lock and last.rep_valid, f"{label}: lock {last.lock} rep_valid {last.rep_valid} at the end")
     line_lsb = bench.params.w_s[last.band][0]
     error = bench.master_error()
@@ -124,13 +143,13 @@ def replica_step(params, r, band):
                for code in (max(r - 1, 0), min(r, 503)))
 
 
-def check_ended(bench, label):
+async def check_ended(bench, label):
     """Locked at the period or in cal_fail, never silent."""
     last = bench.records[-1]
     if last.cal_fail:
         bench.check(not (last.lock or last.rep_valid), f"{label}: lock or rep_valid with cal_fail")
         return "cal_fail"
-    check_locked_at_period(bench, label)
+    await check_locked_at_period(bench, label)
     return "locked"
 
 
@@ -139,7 +158,7 @@ async def cold_start(dut, frequency, seed, name, limit=2000):
     await bench.start()
     await run_to_lock(bench, name, limit)
     await bench.updates(20)
-    check_locked_at_period(bench, name)
+    await check_locked_at_period(bench, name)
     return bench
 
 
@@ -193,7 +212,7 @@ async def warm_start_500(dut):
                 f"replica left reset at band {first.rb} r={first.r}, expected r={8 * code}")
     await run_to_lock(bench, "warm start", 400)
     await bench.updates(20)
-    check_locked_at_period(bench, "warm start")
+    await check_locked_at_period(bench, "warm start")
 
     codes = [rec.code for rec in bench.after_release()]
     final = codes[-8:]
@@ -305,12 +324,17 @@ async def held_replica_1000_updates(dut):
     window = bench.records[begin - 1:]
     pairs = list(zip(window, window[1:]))
 
-    # Every change of r counts, wherever rep_valid is. A re-trim reads at r before it moves, so a move
-    # straight out of a valid update is a held replica moving, and a re-trim visits one neighbour and back.
+    # Every change of r counts, wherever rep_valid is. A re-trim reads at r before it moves, and a re-trim
+    # visits one neighbour and back. The only move straight out of a valid update is the monitor's watch,
+    # which has read across the crossing eight times in a row and steps one LSB as rep_valid falls.
     visits = sum(1 for before, now in pairs if now.word[:2] != before.word[:2])
-    moves = sum(1 for before, now in pairs if before.rep_valid and now.word[:2] != before.word[:2])
+    left = [(before, now) for before, now in pairs if before.rep_valid and now.word[:2] != before.word[:2]]
+    watched = sum(1 for before, now in left
+                  if now.rb == before.rb and abs(now.r - before.r) == 1 and not now.rep_valid)
+    moves = len(left) - watched
     retrims = sum(1 for before, now in pairs if before.rep_valid and not now.rep_valid)
-    bench.check(moves == 0, f"r moved {moves} times straight out of a valid update")
+    bench.check(moves == 0, f"r moved {moves} times straight out of a valid update, not by the watch")
+    bench.check(watched <= 1, f"the watch moved r {watched} times at fixed conditions")
     bench.check(visits <= 3 * retrims, f"r changed {visits} times in {retrims} re-trims")
     bench.check(3 <= retrims <= 2 * (1000 // 256 + 1), f"{retrims} re-trims in 1000 updates (RETRIM 256)")
     bench.check(all(held is not None and abs(rec.r - held) <= 2 for rec in window),
@@ -320,8 +344,8 @@ async def held_replica_1000_updates(dut):
     results = {rec.r for rec in window if rec.rep_valid}
     bench.check(held is not None and all(abs(r - held) <= 1 for r in results),
                 f"re-trims moved r from {held} to {sorted(results)}")
-    check_locked_at_period(bench, "held replica")
-    record_figures(held_replica_visits=visits, held_replica_retrims=retrims)
+    await check_locked_at_period(bench, "held replica")
+    record_figures(held_replica_visits=visits, held_replica_retrims=retrims, held_replica_watch_moves=watched)
     bench.finish()
 
 
@@ -351,7 +375,7 @@ async def refloss_same_frequency(dut):
     # the stepping check may visit neighbours while rep_valid is low, but no search runs
     bench.check(all(abs(rec.r - held.r) <= 2 for rec in after) and abs(bench.records[-1].r - held.r) <= 1,
                 f"r left {held.r} after a return at the same frequency: {sorted({rec.r for rec in after})}")
-    check_locked_at_period(bench, "same frequency")
+    await check_locked_at_period(bench, "same frequency")
 
     status = await bench.read(A_STATUS)
     bench.check(status & 0x08, f"refloss seen not set ({status:#06x})")
@@ -374,7 +398,7 @@ async def refloss_400_to_600(dut):
     await run_to_lock(bench, "after the return at 600 MHz", 600)
     await bench.updates(20)
     check_never_locked_long(bench, "return at 600 MHz", start=mark)
-    check_locked_at_period(bench, "return at 600 MHz")
+    await check_locked_at_period(bench, "return at 600 MHz")
     bench.finish()
 
 
@@ -390,7 +414,7 @@ async def refloss_500_to_450(dut):
     await run_to_lock(bench, "after the return at 450 MHz", 600)
     await bench.updates(20)
     bench.check(abs(bench.records[-1].r - before.r) > 16, "r was not searched again")
-    check_locked_at_period(bench, "return at 450 MHz")
+    await check_locked_at_period(bench, "return at 450 MHz")
     bench.finish()
 
 
@@ -440,7 +464,7 @@ async def noisy_sweep_400(dut):
         bench.check(not any(rec.cal_fail for rec in bench.records), f"{label}: cal_fail")
         lock_ns = bench.lock_time_ns()
         bench.check(lock_ns is not None and lock_ns < LOCK_TIME_LIMIT_NS, f"{label}: lock time {lock_ns} ns")
-        check_locked_at_period(bench, label)
+        await check_locked_at_period(bench, label)
         bench.dump(bench.name)
         errors += bench.errors
         await bench.stop()
@@ -480,16 +504,16 @@ async def band_change_while_locked(dut):
                     "the replica moved before the relock")
         await bench.updates(20)
         bench.check(bench.records[-1].rb == 0, "replica band not moved to the master's")
-    check_locked_at_period(bench, "after the band change")
+    await check_locked_at_period(bench, "after the band change")
     bench.finish()
 
 
 # search window
 @cocotb.test()
 async def search_window_exhausted(dut):
-    """A monitor offset of 30 element LSBs puts the crossing outside [8(A-2), 8(B+2)]: the search fails."""
+    """A monitor offset of 50 element LSBs puts the crossing outside [8(A-5), 8(B+5)]: the search fails."""
     params = LoopBench(dut, 500e6, name="search_window_exhausted").params
-    skewed = dataclasses.replace(params, off_mon_s=30 * params.element_lsb_s)
+    skewed = dataclasses.replace(params, off_mon_s=50 * params.element_lsb_s)
     bench = LoopBench(dut, 500e6, seed=24, params=skewed, name="search_window_exhausted")
     await bench.start()
     await bench.write(A_RETRIM, 60)
@@ -498,7 +522,7 @@ async def search_window_exhausted(dut):
     await bench.updates(40)
     status = await bench.read(A_STATUS)
     dither = await bench.read(A_DITHER)
-    low = 8 * max((dither & 0x3F) - 2, 0)
+    low = 8 * max((dither & 0x3F) - 5, 0)
     last = bench.records[-1]
     bench.check(status & 0x20, f"search failed not reported ({status:#06x})")
     bench.check(not last.rep_valid and last.lock, "rep_valid high or lock low after a failed search")
@@ -527,7 +551,7 @@ async def warm_start_wrong_multiple(dut):
     await bench.updates(20)
     bench.check(any(rec.band == 0 and rec.code == 0 for rec in bench.records[mark:]), "no restart from band 0 code 0")
     check_never_locked_long(bench, "warm start at 600 MHz", start=mark)
-    check_locked_at_period(bench, "warm start at 600 MHz")
+    await check_locked_at_period(bench, "warm start at 600 MHz")
     bench.finish()
 
 
@@ -551,6 +575,7 @@ async def registers_and_override(dut):
 
     await run_to_lock(bench, "before the override")
     await bench.updates(10)
+    await bench.until(locked_and_valid, END_WAIT_UPDATES)
     held = bench.records[-1]
     status = await bench.read(A_STATUS)
     bench.check((status & 0x3, (status >> 6) & 0x3) == (0x3, held.band)
@@ -569,7 +594,7 @@ async def registers_and_override(dut):
     await bench.write(A_OVERRIDE, 0)
     await run_to_lock(bench, "after the override", 200)
     await bench.updates(5)
-    check_locked_at_period(bench, "after the override")
+    await check_locked_at_period(bench, "after the override")
 
     # a step of ten line LSBs sets lol; reading STATUS clears it
     bench.model.period += 10 * bench.params.w_s[held.band][0]
@@ -606,7 +631,7 @@ async def frequency_step_before_lock(dut):
             bench.check(any((rec.band, rec.code) == (0, 0) for rec in after), f"{name}: no restart from band 0 code 0")
             bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
             check_never_locked_long(bench, name, start=mark)
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -628,7 +653,7 @@ async def preset_band_edges(dut):
             done = await bench.until(lambda rec: (rec.lock and rec.rep_valid) or rec.cal_fail, 800)
             bench.check(done is not None, f"{name}: neither lock nor cal_fail within 800 updates")
             await bench.updates(20)
-            outcome = check_ended(bench, name)
+            outcome = await check_ended(bench, name)
             dut._log.info(f"{name}: {outcome} at {frequency / 1e6:.0f} MHz")
             return bench
         return body
@@ -794,7 +819,7 @@ async def lol_and_cal_fail_rules(dut):
         bench.check(not cleared.cal_fail, f"{name}: cal_fail still set after reset")
         await run_to_lock(bench, f"{name} after reset", 600)
         await bench.updates(20)
-        check_locked_at_period(bench, f"{name} after reset")
+        await check_locked_at_period(bench, f"{name} after reset")
         return bench
 
     await run_all([lol_counts, cal_fail_sticky])
@@ -832,7 +857,7 @@ async def band_overlap_at_half_period(dut):
                     break
             lock_ns = bench.lock_time_ns()
             bench.check(lock_ns is not None and lock_ns < LOCK_TIME_LIMIT_NS, f"{name}: lock time {lock_ns} ns")
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -850,7 +875,8 @@ REPLICA_SIGMA_S = 46.1e-12
 
 @cocotb.test()
 async def band_top_fast_replica(dut):
-    """Locked at band 0 codes 60 and 61 while the replica reads two sigma of mismatch fast."""
+    """Locked at band 0 codes 60 and 61 while the replica reads two sigma of mismatch fast: r runs into band
+    0's top, and the search moves on to band 1."""
     params = LoopBench(dut, 500e6, name="band_top_fast_replica").params
     fast = dataclasses.replace(params, off_mon_s=-2 * REPLICA_SIGMA_S)
     period = (master_delay(fast, 0, 60) + master_delay(fast, 0, 61)) / 2 + fast.off_pd_s
@@ -859,18 +885,20 @@ async def band_top_fast_replica(dut):
     await run_to_lock(bench, "band top")
     await bench.updates(20)
     last = bench.records[-1]
-    bench.check((last.band, last.rb) == (0, 0) and last.code >= 60,
+    bench.check((last.band, last.rb) == (0, 1) and last.code >= 60,
                 f"locked at band {last.band} code {last.code}, replica band {last.rb}")
-    bench.check(8 * 60.5 < last.r <= 504,
-                f"r = {last.r} for a replica {2 * REPLICA_SIGMA_S * 1e12:.1f} ps fast at codes 60 and 61")
     bench.check(all(code <= 63 for code in last.word[2]), f"element codes {last.word[2]}")
 
     # The crossing is where the replica equals T minus the monitor's offset. The held code is the last one
-    # below it, give or take one code for the monitor's noise.
+    # below it, or the first one above it after a check that found the crossing higher, give or take one
+    # code for the monitor's noise.
     error = bench.model.replica_now() - (bench.model.period - fast.off_mon_s)
-    step = replica_step(fast, last.r, 0)
-    bench.check(-2 * step - 1e-15 <= error <= step + 1e-15,
+    step = replica_step(fast, last.r, last.rb)
+    bench.check(abs(error) <= 2 * step + 1e-15,
                 f"replica {error * 1e12:.2f} ps from its crossing (step {step * 1e12:.2f} ps)")
+    done = bench.first(locked_and_valid)
+    record_figures(band_top_r=last.r, band_top_rb=last.rb,
+                   band_top_lock_updates=None if done is None else done.index - bench.release_index)
     bench.finish()
 
 
@@ -893,7 +921,7 @@ async def refloss_before_first_lock(dut):
             await run_to_lock(bench, name, 800)
             await bench.updates(20)
             bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -922,7 +950,7 @@ async def frequency_step_in_sweep(dut):
             await bench.updates(20)
             bench.check(not any(rec.cal_fail for rec in bench.records), f"{name}: cal_fail")
             check_never_locked_long(bench, name, start=mark)
-            check_locked_at_period(bench, name)
+            await check_locked_at_period(bench, name)
             return bench
         return body
 
@@ -933,7 +961,7 @@ async def frequency_step_in_sweep(dut):
 async def lock_on_first_verification(bench, label):
     locked = await run_to_lock(bench, label)
     await bench.updates(20)
-    check_locked_at_period(bench, label)
+    await check_locked_at_period(bench, label)
     first = bench.first(lambda rec: rec.lock)
     if first is None:
         return
@@ -987,7 +1015,7 @@ async def enable_toggled(dut):
     await bench.write(A_CONTROL, CONTROL_RUN)
     await run_to_lock(bench, "after enable", 600)
     await bench.updates(10)
-    check_locked_at_period(bench, "after enable")
+    await check_locked_at_period(bench, "after enable")
 
     # a short toggle in the middle of the climb
     await bench.write(A_CONTROL, 0)
@@ -998,5 +1026,363 @@ async def enable_toggled(dut):
     await bench.write(A_CONTROL, CONTROL_RUN)
     await run_to_lock(bench, "after the toggle in the climb", 600)
     await bench.updates(20)
-    check_locked_at_period(bench, "after the toggle in the climb")
+    await check_locked_at_period(bench, "after the toggle in the climb")
     bench.finish()
+
+
+# rep_valid against the replica's real error (R5-9, R5-10, R5-13, R6-9)
+WRONG_BIN_S = 15e-12
+# The update a step lands on, and those whose decisions can still match the locked pattern (the master at
+# A reads "too short" after a longer period as it did before, and walks through the pair), so no logic can
+# drop rep_valid there. That is two updates for a pattern A, B and three for A, X, B.
+def step_grace(bench):
+    codes = [rec.code for rec in bench.records[-8:]]
+    return max(codes) - min(codes) + 2
+
+# sigma of the monitor's offset against the line (monitor bench, 30 samples at ss, last CI run)
+MON_SIGMA_S = 3.7e-12
+# estimated replica-to-master spread (R5-13), never measured with both lines on one bias
+SPREAD_SIGMA_S = 14e-12
+# the detectors' noise of the synthetic line, for fits that carry none
+FIT_NOISE_S = 0.8e-12
+
+
+def fit_params(corner):
+    line = load_params(ROOT / "tests" / "cases" / f"params_fit_{corner}.json")
+    return dataclasses.replace(line, noise_sigma_s=FIT_NOISE_S)
+
+
+class WrongBins:
+    """rep_valid and the applied replica's error against T, one sample an update."""
+
+    def __init__(self, bench, grace=0):
+        self.bench = bench
+        self.grace = grace
+        self.samples = []
+
+    async def run(self, updates, period=None, until=None):
+        for step in range(updates):
+            if period is not None:
+                self.bench.model.period = period(step)
+            await self.bench.updates(1)
+            record = self.bench.records[-1]
+            self.samples.append((record.rep_valid, self.bench.model.replica_now() - self.bench.model.period))
+            if until is not None and until(record):
+                return record
+        return None
+
+    @property
+    def count(self):
+        return wrong_bins(self.samples, WRONG_BIN_S, self.grace)[0]
+
+    @property
+    def worst_s(self):
+        return wrong_bins(self.samples, WRONG_BIN_S, self.grace)[1]
+
+    @property
+    def valid(self):
+        return sum(valid for valid, _ in self.samples)
+
+
+async def locked_replica(dut, frequency, seed, name, params=None, settle=40):
+    bench = LoopBench(dut, frequency, seed=seed, params=params, name=name)
+    await bench.start()
+    await run_to_lock(bench, name)
+    await bench.updates(settle)
+    return bench
+
+
+def report_wrong_bins(bench, label, wrong, figures):
+    figures[f"{label}_wrong_valid_updates"] = wrong.count
+    figures[f"{label}_worst_valid_error_ps"] = wrong.worst_s * 1e12
+    bench.dut._log.info(f"{label}: {wrong.count} updates with rep_valid high and the replica over "
+                        f"{WRONG_BIN_S * 1e12:.0f} ps, worst {wrong.worst_s * 1e12:.2f} ps while valid")
+    bench.check(wrong.count == 0, f"{label}: {wrong.count} updates with rep_valid high and the replica more "
+                                  f"than {WRONG_BIN_S * 1e12:.0f} ps off (worst {wrong.worst_s * 1e12:.1f} ps)")
+
+
+@cocotb.test()
+async def period_steps_while_locked(dut):
+    """Locked at 500 MHz, the period steps by +-40 and +-84 ps, and from 500 to 490 MHz (R5-9)."""
+    figures = {}
+    steps = (("up_40", 40e-12), ("down_40", -40e-12), ("up_84", 84e-12), ("down_84", -84e-12),
+             ("500_to_490", 1 / 490e6 - 1 / 500e6))
+
+    def run(label, step, seed):
+        async def body():
+            name = f"period_steps_while_locked_{label}"
+            bench = await locked_replica(dut, 500e6, seed, name)
+            after = bench.model.period + step
+            wrong = WrongBins(bench, step_grace(bench))
+            await wrong.run(400, lambda _: after)
+            report_wrong_bins(bench, label, wrong, figures)
+            await bench.until(locked_and_valid, 200)
+            await check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    try:
+        await run_all([run(label, step, 70 + index) for index, (label, step) in enumerate(steps)])
+    finally:
+        record_figures(**figures)
+
+
+@cocotb.test()
+async def steps_after_lock_tt(dut):
+    """The tt fit at 500 MHz and HYST_LIMIT 3: period steps of +45 and +120 ps (R6-9)."""
+    figures = {}
+    line = fit_params("tt")
+
+    def run(label, step, seed):
+        async def body():
+            name = f"steps_after_lock_tt_{label}"
+            bench = await locked_replica(dut, 500e6, seed, name, params=line)
+            after = bench.model.period + step
+            wrong = WrongBins(bench, step_grace(bench))
+            await wrong.run(400, lambda _: after)
+            report_wrong_bins(bench, f"tt_{label}", wrong, figures)
+            await bench.until(locked_and_valid, 400)
+            await check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    try:
+        await run_all([run("up_45", 45e-12, 75), run("up_120", 120e-12, 76)])
+    finally:
+        record_figures(**figures)
+
+
+RAMP_NS = 2000
+
+
+@cocotb.test()
+async def ramp_600_to_570(dut):
+    """At ff and tt the reference ramps from 600 to 570 MHz over 2 us from the master's first lock, so the
+    replica search ends inside the ramp (R6-9)."""
+    figures = {}
+
+    def run(corner, seed):
+        async def body():
+            name = f"ramp_600_to_570_{corner}"
+            line = fit_params(corner)
+            bench = LoopBench(dut, 600e6, seed=seed, params=line, name=name)
+            await bench.start()
+            locked = await bench.until(lambda rec: rec.lock, 2000)
+            bench.check(locked is not None, f"{name}: no master lock at 600 MHz")
+            start_ns = bench.now_ns()
+
+            def period(_):
+                elapsed = min(bench.now_ns() - start_ns, RAMP_NS)
+                return 1 / (600e6 - 30e6 * elapsed / RAMP_NS)
+
+            wrong = WrongBins(bench)
+            ramp_updates = 0
+            while bench.now_ns() - start_ns < RAMP_NS:
+                await wrong.run(1, period)
+                ramp_updates += 1
+            first_valid = bench.first(lambda rec: rec.rep_valid, locked.index if locked else None)
+            bench.check(first_valid is not None and first_valid.time_ns - start_ns < RAMP_NS,
+                        f"{name}: the replica search did not end inside the ramp")
+            await wrong.run(300, period)
+            figures[f"ramp_{corner}_valid_updates_in_ramp"] = sum(
+                rec.rep_valid for rec in bench.records[-300 - ramp_updates:-300])
+            figures[f"ramp_{corner}_ramp_updates"] = ramp_updates
+            report_wrong_bins(bench, f"ramp_{corner}", wrong, figures)
+            await bench.until(locked_and_valid, 100)
+            await check_locked_at_period(bench, name)
+            ramp = bench.records[locked.index:] if locked else []
+            bench.check(not any(rec.lol for rec in ramp), f"{name}: lock lost in the ramp")
+            return bench
+        return body
+
+    try:
+        await run_all([run("ff", 77), run("tt", 78)])
+    finally:
+        record_figures(**figures)
+
+
+@cocotb.test()
+async def drift_in_code_retrim_off(dut):
+    """The tt fit at RETRIM 0, locked with the period just above the master's code A, then a drift of all
+    but 8 sigma of noise of a line LSB, which keeps the pattern A, A+1 (R5-10). The check every 65536
+    updates must bring r back."""
+    figures = {}
+    params = fit_params("tt")
+    code = lock_code(params, 0, 2e-9) - 1
+    lsb = master_delay(params, 0, code + 1) - master_delay(params, 0, code)
+    margin = 4 * params.noise_sigma_s
+    start = master_delay(params, 0, code) + params.off_pd_s + margin
+    bench = LoopBench(dut, 1 / start, seed=79, params=params, name="drift_in_code_retrim_off")
+    await bench.start()
+    await bench.write(A_RETRIM, 0)
+    await run_to_lock(bench, "drift_in_code_retrim_off")
+    # past the search's follow-up checks, which would follow a drift that starts within 64 updates
+    await bench.updates(200)
+    held = bench.records[-1]
+
+    drift = lsb - 2 * margin
+    figures["retrim_off_line_lsb_ps"] = lsb * 1e12
+    wrong = WrongBins(bench)
+    await wrong.run(400, lambda step: start + drift * min(step + 1, 200) / 200)
+    pairs = {rec.code for rec in bench.records[held.index:]}
+    bench.check(pairs <= {code, code + 1}, f"the master left codes {code}, {code + 1}: {sorted(pairs)}")
+
+    # the longest interval: a check within 65536 updates of the last one
+    checked = await wrong.run(65536, until=lambda rec: not rec.rep_valid)
+    bench.check(checked is not None, "no re-trim within 65536 updates at RETRIM 0")
+    report_wrong_bins(bench, "retrim_off_in_code", wrong, figures)
+    await bench.until(locked_and_valid, 100)
+    error = bench.model.replica_now() - bench.model.period
+    figures["retrim_off_check_after_updates"] = None if checked is None else checked.index - held.index
+    figures["retrim_off_error_after_check_ps"] = error * 1e12
+    await check_locked_at_period(bench, "drift_in_code_retrim_off")
+    record_figures(**figures)
+    bench.finish()
+
+
+@cocotb.test()
+async def mid_band_monitor_offset_ff(dut):
+    """The ff fit at band 1's middle, the monitor's offset at -3.5 sigma: 3.7 ps, the monitor's sigma against
+    the line, and 14.5 ps, that with the estimated replica-to-master spread (R5-13)."""
+    figures = {}
+    line = fit_params("ff")
+    period = (master_delay(line, 1, 31) + master_delay(line, 1, 32)) / 2 + line.off_pd_s
+
+    def run(label, sigma, seed):
+        async def body():
+            name = f"mid_band_monitor_offset_ff_{label}"
+            skewed = dataclasses.replace(line, off_mon_s=-3.5 * sigma)
+            bench = await locked_replica(dut, 1 / period, seed, name, params=skewed)
+            last = bench.records[-1]
+            bench.check((last.band, last.rb) == (1, 1), f"{name}: master band {last.band}, replica band {last.rb}")
+            status = await bench.read(A_STATUS)
+            bench.check(not status & 0x20, f"{name}: search failed ({status:#06x})")
+            error = bench.model.replica_now() - (bench.model.period - skewed.off_mon_s)
+            step = replica_step(skewed, last.r, last.rb)
+            bench.check(abs(error) <= 2 * step + 1e-15, f"{name}: replica {error * 1e12:.2f} ps from its crossing")
+            wrong = WrongBins(bench)
+            await wrong.run(300)
+            figures[f"mid_band_ff_{label}_r"] = last.r
+            figures[f"mid_band_ff_{label}_valid_updates"] = wrong.valid
+            await check_locked_at_period(bench, name)
+            return bench
+        return body
+
+    combined = (SPREAD_SIGMA_S ** 2 + MON_SIGMA_S ** 2) ** 0.5
+    try:
+        await run_all([run("monitor", MON_SIGMA_S, 80), run("spread", combined, 81)])
+    finally:
+        record_figures(**figures)
+
+
+@cocotb.test()
+async def lone_monitor_reads_held(dut):
+    """Lone "too long" reads of the monitor at a held r, one every 5 updates, must not drop rep_valid."""
+    bench = LoopBench(dut, 500e6, seed=82, name="lone_monitor_reads_held")
+    await bench.start()
+    await bench.write(A_RETRIM, 4000)
+    await run_to_lock(bench, "lone_monitor_reads_held")
+    # past the search's follow-up check
+    await bench.updates(120)
+    begin = len(bench.records)
+    for offset in range(2, 200, 5):
+        bench.forced[begin + offset] = {"mon_q": 0}
+    await bench.updates(200)
+    window = bench.records[begin + 3:]
+    dropped = sum(1 for before, now in zip(window, window[1:]) if before.rep_valid and not now.rep_valid)
+    record_figures(lone_reads_valid_drops=dropped)
+    bench.check(all(rec.rep_valid for rec in window), f"rep_valid fell {dropped} times on lone reads")
+    bench.finish()
+
+
+@cocotb.test()
+async def lock_point_on_code(dut):
+    """The lock point on a master code, so the pattern wanders between A-1, A and A, A+1 at a fixed period:
+    rep_valid falls each time the master leaves the held pair, and comes back after a check."""
+    params = LoopBench(dut, 500e6, name="lock_point_on_code").params
+    code = lock_code(params, 0, 2e-9)
+    period = master_delay(params, 0, code) + params.off_pd_s
+    bench = await locked_replica(dut, 1 / period, 83, "lock_point_on_code", settle=100)
+    begin = len(bench.records)
+    wrong = WrongBins(bench)
+    await wrong.run(1000)
+    window = bench.records[begin:]
+    drops = sum(1 for before, now in zip(window, window[1:]) if before.rep_valid and not now.rep_valid)
+    patterns = len({rec.code for rec in window})
+    record_figures(on_code_valid_updates=wrong.valid, on_code_valid_drops=drops, on_code_codes=patterns)
+    report_wrong_bins(bench, "on_code", wrong, {})
+    bench.finish()
+
+
+@cocotb.test()
+async def small_step_down_tt(dut):
+    """The tt fit with the period 4 sigma below the master's code A+1, then 20 ps shorter: the master stays
+    in its pair, so only the monitor's watch at r can drop rep_valid."""
+    figures = {}
+    params = fit_params("tt")
+    code = lock_code(params, 0, 2e-9) - 1
+    start = master_delay(params, 0, code + 1) + params.off_pd_s - 4 * params.noise_sigma_s
+    bench = await locked_replica(dut, 1 / start, 84, "small_step_down_tt", params=params, settle=120)
+    wrong = WrongBins(bench, step_grace(bench))
+    await wrong.run(200, lambda _: start - 20e-12)
+    report_wrong_bins(bench, "small_step_down_tt", wrong, figures)
+    record_figures(**figures)
+    bench.finish()
+
+
+# a bias still settling when rst_n rises
+SLOW_START = 9.0
+# (reference, ns to settle): those of 50 and 60 ns read HC in the sweep, and 160 ns takes four restarts
+SLOW_STARTS = ((400e6, 30), (400e6, 60), (500e6, 30), (500e6, 60), (550e6, 50), (600e6, 30), (600e6, 50),
+               (600e6, 60), (600e6, 160))
+
+
+def settling_line(decay_ns):
+    """Line delay over its settled value, ns after rst_n rose: 9 at the release, falling in a straight line
+    to 1 at decay_ns."""
+    def scale(since_ns):
+        return max(1.0, SLOW_START - (SLOW_START - 1) * since_ns / decay_ns)
+
+    return scale
+
+
+@cocotb.test()
+async def slow_line_after_reset(dut):
+    """Both lines 9 times slow at the release of rst_n, settling in 30 to 60 ns (and once in 160 ns): the
+    cold start locks with rep_valid and never sets cal_fail, at 400 to 600 MHz."""
+    figures = {}
+
+    def run(frequency, decay_ns, seed):
+        async def body():
+            name = f"slow_line_after_reset_{frequency / 1e6:.0f}_{decay_ns}ns"
+            bench = LoopBench(dut, frequency, seed=seed, name=name)
+            bench.line_scale = settling_line(decay_ns)
+            await bench.start()
+            done = await bench.until(lambda rec: (rec.lock and rec.rep_valid) or rec.cal_fail, 2000)
+            bench.check(done is not None and not done.cal_fail,
+                        f"{name}: {'cal_fail' if done is not None else 'no lock'} "
+                        f"{'' if done is None else f'{done.time_ns - bench.release_ns:.0f} ns after rst_n'}")
+            await bench.updates(20)
+            records = bench.after_release()
+            bench.check(not any(rec.cal_fail for rec in records), f"{name}: cal_fail")
+            lock_ns = bench.lock_time_ns()
+            first = bench.first(locked_and_valid)
+            end = len(bench.records) if first is None else first.index
+            readings = sum(hc for _, hc, _ in bench.decisions[bench.release_index:end])
+            bench.check(lock_ns is not None and lock_ns < LOCK_TIME_LIMIT_NS, f"{name}: lock time {lock_ns} ns")
+            await check_locked_at_period(bench, name)
+            label = f"{frequency / 1e6:.0f}_{decay_ns}ns"
+            restarts = int(dut.seq.restarts.value)
+            figures[f"slow_start_restarts_{label}"] = restarts
+            figures[f"slow_start_hc_readings_{label}"] = readings
+            figures[f"slow_start_lock_us_{label}"] = None if lock_ns is None else lock_ns / 1000
+            dut._log.info(f"{name}: {readings} HC readings before lock, {restarts} in the sweep, lock with rep_valid "
+                          f"{lock_ns} ns after rst_n")
+            return bench
+        return body
+
+    try:
+        await run_all([run(frequency, decay_ns, seed)
+                       for seed, (frequency, decay_ns) in enumerate(SLOW_STARTS, start=67)])
+    finally:
+        record_figures(**figures)
