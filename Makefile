@@ -4,7 +4,7 @@ CORNER ?= tt_1v20_27C
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: setup tools rtl unit logic signoff test loop loop-full clean
+.PHONY: setup tools rtl unit logic signoff test loop loop-step loop-full clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -40,6 +40,11 @@ test: setup rtl
 # the loop in CI's two-run form at one corner: settling run, then the step run on transistors
 loop: setup rtl extract
 	signoff sim signoff/dabtap.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# the step run with a period step while locked, so the replica's re-check is timed against the model (about
+# 70 minutes at tt, not in CI)
+loop-step: setup rtl extract
+	signoff sim signoff/dabtap.toml loop_step --corner $(CORNER) --out build/loop-step/$(CORNER)
 
 # the whole loop on transistors at one corner (35 to 70 minutes), with its lock-transient plot
 loop-full: setup rtl extract

@@ -1,4 +1,5 @@
-"""Block runs at the corner, the fitted model, and the loop: two-run form (bench loop) or whole run (loop-full)."""
+"""Block runs at the corner, the fitted model, and the loop: two-run form (loop), with a period step while locked
+(loop-step), or whole run (loop-full)."""
 
 import json
 import os
@@ -36,6 +37,9 @@ UPDATE = 8 * LOOP_PERIOD
 # updates) and one for a third vote. A search one probe longer than the model's still ends held.
 WINDOW = 4
 MARGIN = 4
+# The period step while locked is placed one and a half reference periods before the update's predicted clock
+# rise, from a first rise at FIRST_RISE. The run checks afterwards that it reached the detectors in that update.
+FIRST_RISE = 14e-9
 # Reset is released before clk_div8's first rise (near 14 ns at every corner). The divider runs free and the
 # logic's reset synchroniser counts its edges, so the updates begin one divider period sooner than at 20 ns.
 RESET_UNTIL = 4e-9
@@ -117,15 +121,16 @@ def run_ngspice(folder, deck_text, name):
     return seconds, text
 
 
-def transistor_run(env, params, name, band, start, stop):
-    """The analog top on transistors with the logic, from a warm start at (band, start) to stop."""
+def transistor_run(env, params, name, band, start, stop, step=None):
+    """The analog top on transistors with the logic, from a warm start at (band, start) to stop, with the
+    reference's period stepped as loopdeck.deck's step says."""
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     library = compile_logic(folder, band, start)
     # T/100 over the whole run, since the narrowest pulse is sought from the first update on. At T/50 the
     # lines' delays were off by up to 5 ps (trap at xtrtol 7), and ngspice cannot change tmax inside a run.
     text = loopdeck.deck(env["header"], env["netlist"], ROOT, library, LOOP_PERIOD, stop, reset_until=RESET_UNTIL,
-                         tmax=LOOP_PERIOD / 100, slow_step=0.5e-9)
+                         tmax=LOOP_PERIOD / 100, slow_step=0.5e-9, step=step)
     seconds, _ = run_ngspice(folder, text, "loop")
     fast_names = [f"v({node})" for node in loopdeck.FAST_NODES] + [f"i({name})" for name in loopdeck.SUPPLIES]
     fast_time, fast = waves.read_wrdata(folder / "fast.dat", fast_names)
@@ -188,9 +193,9 @@ def print_figures(figures, names):
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
 
 
-def two_run(env, params, offsets, edges):
-    """The settling run (behavioural line and divider, logic RTL) and the short run on transistors, in which
-    the logic chooses the replica code with the monitor on transistors."""
+def settling_run(env, params, offsets, edges):
+    """The settling run (behavioural line and divider, logic RTL): its summary, the band and code it locks at,
+    and its replica (r, band)."""
     delays = {key: edges[key] for key in ("ref_buf_s", "tap_buf_s", "divider_s")}
     delays.update({key: params[key] for key in ("off_pd_s", "off_mon_s")})
     delays["clk_to_q_s"] = offsets["clk_to_q_s"]
@@ -215,6 +220,13 @@ def two_run(env, params, offsets, edges):
     settled_band = final_bands.pop()
     lock = final_lock_code([row["code"] for row in settled["trace"]])
     replica = (summary["r"], summary["replica_band"])
+    return summary, settled_band, lock, replica
+
+
+def two_run(env, params, offsets, edges):
+    """The settling run (behavioural line and divider, logic RTL) and the short run on transistors, in which
+    the logic chooses the replica code with the monitor on transistors."""
+    summary, settled_band, lock, replica = settling_run(env, params, offsets, edges)
 
     model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes", "warm_lock_time_ns"),
                                   warm_offset=STEP)
@@ -267,6 +279,75 @@ def two_run(env, params, offsets, edges):
     print(f"# time step of the step run (ps, median and largest): {window_step[0] * 1e12:.1f} and "
           f"{window_step[1] * 1e12:.1f} over the last {WINDOW} updates, {run_step[0] * 1e12:.1f} and "
           f"{run_step[1] * 1e12:.1f} from the first update, where the narrowest pulse is sought")
+    print(f"step_run_cpu_s = {seconds:.0f}")
+
+
+def step_while_locked(env, params, offsets, edges):
+    """The step run with a period step once the replica is held: the logic climbs, locks and holds r with MON
+    on transistors, the period then lengthens while the loop stays locked, and the logic checks r again."""
+    summary, band, lock, replica = settling_run(env, params, offsets, edges)
+    model, failed = model_figures(env, params, ("warm_step_500",),
+                                  ("step_codes", "step_valid", "step_replica", "step_replica_band", "step_update",
+                                   "step_s", "step_valid_update"), warm_offset=STEP)
+    if failed:
+        print(f"# model cases that failed: {', '.join(failed)}")
+    step_index = model["step_update"]
+    after_period = LOOP_PERIOD + model["step_s"]
+    model_valid = model["step_valid"].index(1)
+    model_recheck = model["step_valid_update"] - step_index
+    model_replica = (model["step_replica"][-1], model["step_replica_band"])
+
+    # reset, the climb, the hold and the re-check by the model's count, then WINDOW held and MARGIN
+    start = lock - STEP
+    if start < 0:
+        raise BenchError(f"lock code {lock} leaves no room for a {STEP}-code step in band {band}")
+    updates = model["step_valid_update"] + WINDOW + MARGIN
+    stop = RESET_UNTIL + step_index * UPDATE + (updates - step_index) * 8 * after_period
+    step_time = FIRST_RISE + step_index * UPDATE - 1.5 * LOOP_PERIOD
+    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "period_step", band, start, stop,
+                                                                    step=(step_time, after_period))
+    line_lsb = 8 * params["element_lsb_s"]
+    edge = next(edge for edge in loopdeck.reference_edges(LOOP_PERIOD, stop, (step_time, after_period))
+                if edge >= step_time)
+    figures = loopmeasure.period_step_figures(fast_time, fast, decoded, clock_rises, (LOOP_PERIOD, after_period),
+                                              env["vdd"], line_lsb, step_index, edge, replica, model_replica,
+                                              window_updates=WINDOW, decision_offset=params["off_pd_s"])
+    chosen = figures["replica"]
+    print(f"# period step run on transistors at {env['corner']} ({env['source']}): band {band} code {start} to lock "
+          f"code {lock}, period {LOOP_PERIOD * 1e12:.1f} to {after_period * 1e12:.1f} ps "
+          f"({model['step_s'] / line_lsb:.2f} line LSBs) from {edge * 1e9:.3f} ns in update {step_index} (clock rise "
+          f"{clock_rises[step_index] * 1e9:.3f} ns), {updates} updates by the model's count ({model['step_valid_update']} "
+          f"to rep_valid after the step, {WINDOW} held, {MARGIN} of margin), {len(decoded)} run")
+    print(f"# {figures['counts'].count(8)} of {len(figures['counts'])} updates with eight line edges, climb of the "
+          f"right sign {int(figures['sign_ok'])}, dither after the step on the right side {int(figures['step_sign_ok'])}, "
+          f"codes before the step {[int(update.code) for update in decoded[step_index - 4:step_index]]}, final codes "
+          f"{[int(update.code) for update in decoded[-8:]]}")
+    print(f"# replica: lock at update {figures['lock_update']}, rep_valid at update {figures['valid_update']} (model "
+          f"{model_valid}), r = {figures['held_before'][0]} in band {figures['held_before'][1]} held before the step "
+          f"(settling run r = {replica[0]} in band {replica[1]}), rep_valid fell at update {figures['drop_update']} "
+          f"(model {model.get('step_drop_update')}) and rose again at update {figures['valid_again_update']} (model "
+          f"{model['step_valid_update']}), r = {chosen[0]} in band {chosen[1]} at the end (model {model_replica[0]} "
+          f"in band {model_replica[1]}), held {figures['held_updates']} updates")
+    print(f"# r on transistors by update: {[int(update.replica) for update in decoded]}")
+    print(f"# r in the model by update: {model['step_replica'][:len(decoded)]}")
+    print("# locked: the climb, r held within one of the settling run's before the step, the dither moved the "
+          "right way, rep_valid fell and rose again, lock kept throughout, and one r held over the last "
+          f"{WINDOW} updates within one of the model's, with the master bracketing the PD's decision point")
+    figures["locked"] = int(summary["locked"] and figures["locked"])
+    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw", "power_core_mw", "power_io_mw"))
+    if figures["valid_again_update"] is None:
+        print(f"# no re-check seen on transistors: {figures['recheck_updates']} updates, the run's own from the step, "
+              "is a lower bound")
+    print(f"# settling of the re-check, period step to rep_valid high again: transistors {figures['recheck_updates']} "
+          f"updates, model {model_recheck}")
+    print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['recheck_updates'], model_recheck):.2f}")
+    print(f"# replica error (ps, line delay minus the new period): transistors "
+          f"{figures['replica_phase_error_signed_ps']:.2f} at r = {chosen[0]}, model "
+          f"{linefit.replica_error_ps(params, chosen[1], chosen[0], after_period):.2f} at r = {chosen[0]}")
+    print(f"# master error over the last {WINDOW} updates: mean {figures['master_error_mean_ps']:.2f} ps, worst "
+          f"{figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
+          f"{figures['master_decision_error_max_ps']:.2f} ps, line LSB {line_lsb * 1e12:.2f} ps")
+    print("# the narrowest pulse is sought from the first update and given against the longer period")
     print(f"step_run_cpu_s = {seconds:.0f}")
 
 
@@ -352,13 +433,15 @@ def main(mode):
             print(f"lock_time_us = {model['lock_time_us']:.3f}")
     elif mode == "loop":
         two_run(env, params, offsets, edges)
+    elif mode == "loop-step":
+        step_while_locked(env, params, offsets, edges)
     else:
         full_run(env, params)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop-full"):
-        raise SystemExit("usage: dabtap_bench.py model|loop|loop-full")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop-step", "loop-full"):
+        raise SystemExit("usage: dabtap_bench.py model|loop|loop-step|loop-full")
     try:
         main(sys.argv[1])
     except (BenchError, waves.WaveError, linechar.LineBenchError, RuntimeError, ValueError, OSError) as failure:

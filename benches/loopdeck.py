@@ -25,10 +25,40 @@ def _bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
-def deck(header, netlist, root, library, period, stop, reset_until, tmax, slow_step):
-    """Deck text for one loop run; times in seconds, library is the logic built for d_cosim."""
+REF_RISE = 50e-12
+
+
+def reference_edges(period, stop, step=None):
+    """Rise times of the reference up to stop: period T from T/4, and with step = (time, period after)
+    every cycle that starts at or after that time lasts the new period."""
+    edges = [period / 4]
+    while edges[-1] < stop:
+        last = edges[-1]
+        edges.append(last + (step[1] if step is not None and last >= step[0] else period))
+    return edges
+
+
+def reference_source(period, stop, step=None):
+    """The reference as a pulse, or with a period step as a PWL with the pulse's own shape."""
+    if step is None:
+        return (f"vref refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} {REF_RISE:.3g} {REF_RISE:.3g} "
+                f"{period / 2 - REF_RISE:.6g} {period:.6g})")
+    if not step[1] > 0 or not period / 4 < step[0] < stop:
+        raise ValueError(f"a period step to {step[1]:g} s at {step[0]:g} s does not fit a run of {stop:g} s")
+    edges = reference_edges(period, stop, step)
+    points = ["0 0"]
+    for begin, end in zip(edges, edges[1:]):
+        half = begin + (end - begin) / 2
+        points += [f"{begin:.10g} 0", f"{begin + REF_RISE:.10g} {{vdd}}", f"{half:.10g} {{vdd}}", f"{half + REF_RISE:.10g} 0"]
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "vref refsrc 0 pwl(" + rows[0] + "".join(f"\n+ {row}" for row in rows[1:]) + ")"
+
+
+def deck(header, netlist, root, library, period, stop, reset_until, tmax, slow_step, step=None):
+    """Deck text for one loop run; times in seconds, library is the logic built for d_cosim. A step of
+    (time, period after) changes the reference's period from the first cycle that starts at that time."""
     root = Path(root)
-    rise = 50e-12
+    rise = REF_RISE
     lines = [
         "* dabtap whole loop on transistors",
         f'.include "{header}"',
@@ -42,7 +72,7 @@ def deck(header, netlist, root, library, period, stop, reset_until, tmax, slow_s
         "vddl vddl 0 {vdd}",
         "",
         "* reference through 100 ohm with 50 ps edges",
-        f"vref refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} {rise:.3g} {rise:.3g} {period / 2 - rise:.6g} {period:.6g})",
+        reference_source(period, stop, step),
         "rref refsrc ref_in 100",
         "",
         "* reset of the logic and the retiming latches",

@@ -299,3 +299,87 @@ def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, s
                       and figures["master_ok"] and not any(update.cal_fail for update in updates)),
     })
     return figures
+
+
+def recheck_updates(updates, step_index):
+    """Updates from the period step to rep_valid high again after it fell, and whether it fell and rose.
+
+    A run in which rep_valid never falls, or never rises again, gives its updates from the step, a lower
+    bound on a re-check it did not show.
+    """
+    if not 0 < step_index < len(updates):
+        raise WaveError(f"the step at update {step_index} lies outside the {len(updates)} updates")
+    dropped = next((index for index in range(step_index, len(updates)) if not updates[index].rep_valid), None)
+    again = None if dropped is None else next(
+        (index for index in range(dropped, len(updates)) if updates[index].lock and updates[index].rep_valid), None)
+    if again is None:
+        return len(updates) - step_index, dropped, None
+    return again - step_index, dropped, again
+
+
+def period_step_figures(fast_time, fast, updates, clock_rises, periods, vdd, line_lsb, step_index, step_time,
+                        settled_replica, model_replica, window_updates=4, hold_updates=2, decision_offset=0.0):
+    """Figures of the step run with a period step while locked: the climb from below to lock and the held
+    replica, then the period steps from periods[0] to periods[1] at step_time, inside update step_index.
+
+    Lock counts with eight line edges an update, a climb of the right sign before the step, rep_valid and
+    an r within one of settled_replica (r, band) over the hold_updates before the step, a higher dither
+    after a longer period, rep_valid dropped and raised again, lock kept from its first rise, and rep_valid
+    and one r over the last window_updates with that r within one of model_replica. The window's figures
+    are taken at the new period, and the narrowest pulse over the whole run is given against it too.
+    """
+    if len(updates) < step_index + window_updates + 1 or step_index < max(12, hold_updates):
+        raise WaveError(f"{len(updates)} updates with the step at update {step_index} are too few for the step run")
+    before_period, after_period = periods
+    rises = [update.time for update in updates]
+    counts = edges_per_update(crossings(fast_time, fast["v(xtop.mt0)"], vdd / 2, "rise"), rises)
+    count_ok = all(count == 8 for count in counts)
+
+    # the step must reach the detectors in the update the model took it in
+    rise = clock_rises[step_index]
+    if not rise - 3 * before_period <= step_time <= rise + before_period:
+        raise WaveError(f"the period step at {step_time * 1e9:.3f} ns misses update {step_index}, whose clock "
+                        f"rose at {rise * 1e9:.3f} ns")
+
+    codes = [update.code for update in updates]
+    before = codes[:step_index]
+    settle = settle_updates(before)
+    moved = next(index for index in range(1, len(before)) if before[index] != before[0])
+    climb = before[moved - 1:moved + settle]
+    sign_ok = before[0] < min(before[-8:]) and all(after - prior in (0, 1) for prior, after in zip(climb, climb[1:]))
+    longer = after_period > before_period
+    step_sign_ok = (min(codes[-8:]) > max(before[-8:])) if longer else (max(codes[-8:]) < min(before[-8:]))
+
+    hold = updates[step_index - hold_updates:step_index]
+    held_before = hold[-1].replica, hold[-1].replica_band
+    hold_ok = (all(update.lock and update.rep_valid and update.replica == held_before[0] for update in hold)
+               and held_before[1] == settled_replica[1] and abs(held_before[0] - settled_replica[0]) <= 1)
+    recheck, dropped, again = recheck_updates(updates, step_index)
+    first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
+    lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
+    held = held_count(updates)
+    chosen = (updates[-1].replica, updates[-1].replica_band)
+    replica_ok = chosen[1] == model_replica[1] and abs(chosen[0] - model_replica[0]) <= 1
+    start = updates[-window_updates].time
+    figures = window_figures(fast_time, fast, updates, clock_rises, after_period, vdd, line_lsb, start, decision_offset)
+    figures.update({
+        "count_ok": count_ok,
+        "counts": counts,
+        "sign_ok": sign_ok,
+        "step_sign_ok": step_sign_ok,
+        "settle_updates": settle,
+        "lock_update": first_lock,
+        "valid_update": first_valid(updates),
+        "held_before": held_before,
+        "hold_ok": hold_ok,
+        "drop_update": dropped,
+        "valid_again_update": again,
+        "recheck_updates": recheck,
+        "held_updates": held,
+        "replica": chosen,
+        "replica_ok": replica_ok,
+        "locked": int(count_ok and sign_ok and step_sign_ok and hold_ok and again is not None and lock_kept
+                      and held >= window_updates and replica_ok and figures["master_ok"]
+                      and not any(update.cal_fail for update in updates)),
+    })
+    return figures

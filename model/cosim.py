@@ -12,7 +12,7 @@ BENCH = ROOT / "tests" / "logic"
 TOP = "dabtap_ctrl"
 
 # Cases that need dabtap_ctrl built with warm-start parameters
-WARM_BUILD_CASES = ("warm_start_500",)
+WARM_BUILD_CASES = ("warm_start_500", "warm_step_500")
 WARM_FREQUENCY = 500e6
 WARM_OFFSET_CODES = 8
 

@@ -100,3 +100,30 @@ def test_model_valid_update_refuses_a_garbled_time():
     for bad in (None, -4.0, float("nan"), "364", True, 352.0, 360.0):
         with pytest.raises(dabtap_bench.BenchError):
             dabtap_bench.model_valid_update(bad)
+
+
+def test_reference_steps_its_period_from_the_first_cycle_at_the_step():
+    import loopdeck
+    edges = loopdeck.reference_edges(2e-9, 20e-9, (9e-9, 2.05e-9))
+    spacing = [round((after - before) * 1e12, 3) for before, after in zip(edges, edges[1:])]
+    assert edges[0] == pytest.approx(0.5e-9)
+    assert spacing[:5] == [2000.0] * 5 and set(spacing[5:]) == {2050.0}
+    assert loopdeck.reference_edges(2e-9, 20e-9)[-1] == pytest.approx(20.5e-9)
+    shorter = loopdeck.reference_edges(2e-9, 20e-9, (9e-9, 1.95e-9))
+    assert [round((after - before) * 1e12, 3) for before, after in zip(shorter[4:7], shorter[5:8])] == [2000.0, 1950.0, 1950.0]
+
+
+def test_reference_source_keeps_the_pulse_shape_and_refuses_a_bad_step():
+    import loopdeck
+    pulse = loopdeck.reference_source(2e-9, 20e-9)
+    assert pulse.startswith("vref refsrc 0 pulse(0 {vdd} 5e-10 5e-11 5e-11 9.5e-10 2e-09)")
+    stepped = loopdeck.reference_source(2e-9, 20e-9, (9e-9, 2.05e-9)).replace("\n+", "")
+    values = stepped[stepped.index("(") + 1:-1].split()
+    points = [(float(values[index]), values[index + 1]) for index in range(0, len(values), 2)]
+    assert points[1:5] == [(5e-10, "0"), (5.5e-10, "{vdd}"), (1.5e-9, "{vdd}"), (1.55e-9, "0")]
+    assert (10.5e-9, "0") in points and (11.575e-9, "0") in points
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    for bad in ((9e-9, 0.0), (30e-9, 2.05e-9), (0.0, 2.05e-9)):
+        with pytest.raises(ValueError):
+            loopdeck.reference_source(2e-9, 20e-9, bad)

@@ -328,3 +328,103 @@ def test_time_steps_need_points_in_order():
         loopmeasure.time_steps([0, 2e-12, 1e-12, 3e-12], 0)
     with pytest.raises(WaveError):
         loopmeasure.time_steps([0, 1e-12, 1e-12, 3e-12], 0)
+
+
+LONGER = PERIOD + 30e-12
+# climb from 24, held r from update 8, period step in update 16, rep_valid low 17 to 20, new dither from 18
+PERIOD_STEP_CODES = STEP_CODES + [31, 32, 33, 32, 33, 32, 33, 32, 33, 32, 33]
+PERIOD_STEP_INDEX = 16
+
+
+def period_step_run(codes=PERIOD_STEP_CODES, step_index=PERIOD_STEP_INDEX, after=LONGER, replica_error=2e-12):
+    """A synthetic run whose reference lengthens to `after` from the cycle that starts update step_index."""
+    cycles = 8 * len(codes) + 2
+    periods = np.where(np.arange(cycles) < 8 * step_index + 1, PERIOD, after)
+    tap0 = 0.1e-9 + np.concatenate(([0], np.cumsum(periods[:-1])))
+    stop = tap0[-1] + 3 * after
+    time = np.arange(0, stop, 1e-12)
+    fast = {}
+    line_taps(fast, "xtop.mt", tap0, periods, stop)
+    line_taps(fast, "rt", tap0, periods + replica_error, stop)
+    fast["i(vdd)"] = np.full_like(time, -2e-3)
+    fast["i(vddl)"] = np.full_like(time, -0.25e-3)
+    clock = tap0[0:8 * len(codes):8] + 1.0e-9
+    updates = []
+    for index, edge in enumerate(clock):
+        replica = 244 if index < 21 else 256
+        valid = 8 <= index < 17 or index >= 21
+        updates.append(Update(edge + 4e-9, codes[index], 1, replica, 1, index > 3, valid, False))
+    return time, fast, updates, clock, tap0[8 * step_index + 1]
+
+
+def period_step_figures(run, settled=(244, 1), model=(256, 1), after=LONGER):
+    time, fast, updates, clock, step_time = run
+    return loopmeasure.period_step_figures(time, fast, updates, clock, (PERIOD, after), VDD, 20e-12,
+                                           PERIOD_STEP_INDEX, step_time, settled, model)
+
+
+def test_recheck_counts_from_the_step_to_rep_valid_again():
+    updates = period_step_run()[2]
+    assert loopmeasure.recheck_updates(updates, 16) == (5, 17, 21)
+    assert loopmeasure.recheck_updates(updates, 14) == (7, 17, 21)
+
+
+def test_recheck_without_a_drop_or_a_return_is_the_run_from_the_step():
+    updates = period_step_run()[2]
+    for update in updates:
+        update.rep_valid = True
+    assert loopmeasure.recheck_updates(updates, 16) == (11, None, None)
+    for update in updates[17:]:
+        update.rep_valid = False
+    assert loopmeasure.recheck_updates(updates, 16) == (11, 17, None)
+    with pytest.raises(WaveError):
+        loopmeasure.recheck_updates(updates, len(updates))
+    with pytest.raises(WaveError):
+        loopmeasure.recheck_updates(updates, 0)
+
+
+def test_period_step_run_on_a_known_run():
+    figures = period_step_figures(period_step_run())
+    assert figures["count_ok"] and figures["sign_ok"] and figures["step_sign_ok"] and figures["hold_ok"]
+    assert figures["held_before"] == (244, 1) and figures["replica"] == (256, 1)
+    assert (figures["drop_update"], figures["valid_again_update"], figures["recheck_updates"]) == (17, 21, 5)
+    # the window is judged at the new period, where the lines sit
+    assert figures["replica_phase_error_signed_ps"] == pytest.approx(2, abs=1)
+    assert abs(figures["master_error_mean_ps"]) < 1
+    assert figures["locked"] == 1
+
+
+def test_window_at_the_old_period_reads_the_step_as_error():
+    figures = period_step_figures(period_step_run(), after=PERIOD)
+    assert figures["replica_phase_error_signed_ps"] == pytest.approx(32, abs=1.5)
+    assert figures["locked"] == 0
+
+
+def test_period_step_run_compares_r_with_the_settling_run_before_and_the_model_after():
+    for settled, model, locked in (((243, 1), (257, 1), 1), ((245, 1), (255, 1), 1), ((242, 1), (256, 1), 0),
+                                   ((244, 1), (258, 1), 0), ((244, 1), (254, 1), 0), ((244, 1), (256, 0), 0)):
+        assert period_step_figures(period_step_run(), settled, model)["locked"] == locked
+
+
+def test_period_step_run_without_a_recheck_or_with_lock_dropped_is_no_lock():
+    run = period_step_run()
+    for update in run[2]:
+        update.rep_valid = update.rep_valid or update.lock
+    figures = period_step_figures(run)
+    assert figures["drop_update"] is None and figures["recheck_updates"] == 11 and figures["locked"] == 0
+    run = period_step_run()
+    run[2][14].lock = False
+    assert period_step_figures(run)["locked"] == 0
+
+
+def test_period_step_run_with_the_dither_on_the_wrong_side_is_no_lock():
+    codes = PERIOD_STEP_CODES[:17] + [30, 29, 28, 29, 28, 29, 28, 29, 28, 29]
+    assert period_step_figures(period_step_run(codes))["step_sign_ok"] is False
+
+
+def test_period_step_outside_its_update_fails():
+    time, fast, updates, clock, step_time = period_step_run()
+    for moved in (step_time - 4 * PERIOD, step_time + 2 * PERIOD):
+        with pytest.raises(WaveError, match="misses update"):
+            loopmeasure.period_step_figures(time, fast, updates, clock, (PERIOD, LONGER), VDD, 20e-12,
+                                            PERIOD_STEP_INDEX, moved, (244, 1), (256, 1))

@@ -21,6 +21,7 @@ CASES = [
     "cold_start_500",
     "cold_start_600",
     "warm_start_500",
+    "warm_step_500",
     "cal_fail_at_1p1_period",
     "ramp_never_locks",
     "three_value_dither_locks",
@@ -222,6 +223,45 @@ async def warm_start_500(dut):
     period_ns = 8 * bench.model.period * 1e9
     record_figures(settle_updates=settled, settle_ns=None if settled is None else settled * period_ns,
                    warm_lock_time_ns=bench.lock_time_ns(), warm_codes=codes)
+    bench.finish()
+
+
+# The warm step holds the replica for this many updates and then lengthens the period by STEP_LINE_LSBS line
+# LSBs. One and a half keep the decision point out of the held pair wherever it sat inside it, with room for
+# a pair half an LSB wider than the fit's, and each element LSB more costs the check three updates of walk.
+STEP_HOLD_UPDATES = 2
+STEP_LINE_LSBS = 1.5
+
+
+@cocotb.test()
+async def warm_step_500(dut):
+    """The warm start of warm_start_500, then a period step of STEP_LINE_LSBS once the replica is held."""
+    bench = LoopBench(dut, 500e6, seed=14, name="warm_step_500")
+    offset = int(os.environ.get("DABTAP_WARM_OFFSET", "8"))
+    await bench.start()
+    await run_to_lock(bench, "warm step", 400)
+    await bench.updates(STEP_HOLD_UPDATES - 1)
+    held = bench.records[-STEP_HOLD_UPDATES:]
+    bench.check(all(locked_and_valid(rec) for rec in held), "warm step: the replica was not held up to the step")
+
+    # the next update's decisions are the first on the new period
+    step_update = len(bench.records) - bench.release_index
+    step_s = STEP_LINE_LSBS * 8 * bench.params.element_lsb_s
+    bench.model.period += step_s
+    dropped = await bench.until(lambda rec: not rec.rep_valid, 40)
+    bench.check(dropped is not None, "warm step: rep_valid never fell after the period step")
+    again = await run_to_lock(bench, "warm step", 400)
+    await bench.updates(20)
+    await check_locked_at_period(bench, "warm step")
+
+    after = bench.after_release()
+    first_lock = next(index for index, rec in enumerate(after) if rec.lock)
+    bench.check(all(rec.lock for rec in after[first_lock:]), "warm step: lock fell after its first rise")
+    record_figures(step_codes=[rec.code for rec in after], step_valid=[int(rec.lock and rec.rep_valid) for rec in after],
+                   step_replica=[rec.r for rec in after], step_replica_band=after[-1].rb, step_update=step_update,
+                   step_s=step_s, step_offset_codes=offset,
+                   step_drop_update=None if dropped is None else dropped.index - bench.release_index,
+                   step_valid_update=None if again is None else again.index - bench.release_index)
     bench.finish()
 
 
