@@ -1,4 +1,5 @@
-"""Block runs at the corner, the fitted model, and the loop: two-run form (bench loop) or whole run (loop-full)."""
+"""Block runs at the corner, the fitted model, and the loop: two-run form (loop), with a period step while locked
+(loop-step), or whole run (loop-full)."""
 
 import json
 import os
@@ -29,8 +30,16 @@ from model.params import params_from_dict  # noqa: E402
 KIT = "ihp-sg13g2"
 LOOP_PERIOD = 2e-9
 WARM_OFFSET = 8
-STEP = 6
+# Two codes keep a climb of the right sign to judge; each code more costs one update (about 45 s of CPU at tt).
+STEP = 2
 UPDATE = 8 * LOOP_PERIOD
+# The step run ends WINDOW updates after the model's rep_valid, plus MARGIN: one monitor probe (three
+# updates) and one for a third vote. A search one probe longer than the model's still ends held.
+WINDOW = 4
+MARGIN = 4
+# The period step while locked is placed one and a half reference periods before the update's predicted clock
+# rise, from a first rise at FIRST_RISE. The run checks afterwards that it reached the detectors in that update.
+FIRST_RISE = 14e-9
 # Reset is released before clk_div8's first rise (near 14 ns at every corner). The divider runs free and the
 # logic's reset synchroniser counts its edges, so the updates begin one divider period sooner than at 20 ns.
 RESET_UNTIL = 4e-9
@@ -67,20 +76,17 @@ def environment():
             "temp": temp, "source": signoff_env.source(netlist)}
 
 
-def compile_logic(folder, band, code, override=None):
+def compile_logic(folder, band, code):
     """The logic as a Verilator library for d_cosim, booting a warm start at (band, code).
 
-    override = (r, band) places the replica there through the OVERRIDE register. Icarus through d_cosim
-    (ivlng) spun in its step() once the logic was clocked, which made the loop run several times
-    slower, so the loop bench builds the logic with Verilator instead.
+    Icarus through d_cosim (ivlng) spun in its step() once the logic was clocked, which made the loop run
+    several times slower, so the loop bench builds the logic with Verilator instead.
     """
     build = folder / "logic_build"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/loop_ctrl.sv")]
     parameters = [f"-GPRESET_BAND={band}", f"-GPRESET_CODE={code}", "-GWARM_START=1"]
-    if override is not None:
-        parameters += ["-GOVERRIDE=1", f"-GOVERRIDE_R={override[0]}", f"-GOVERRIDE_BAND={override[1]}"]
     command = ["ngspice", "vlnggen", *parameters, "--top-module", "loop_ctrl", *sources]
     # ngspice would take the Verilator options as its own without POSIXLY_CORRECT
     environment = dict(os.environ, POSIXLY_CORRECT="1")
@@ -115,15 +121,16 @@ def run_ngspice(folder, deck_text, name):
     return seconds, text
 
 
-def transistor_run(env, params, name, band, start, stop, override=None):
-    """The analog top on transistors with the logic, from a warm start at (band, start) to stop."""
+def transistor_run(env, params, name, band, start, stop, step=None):
+    """The analog top on transistors with the logic, from a warm start at (band, start) to stop, with the
+    reference's period stepped as loopdeck.deck's step says."""
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    library = compile_logic(folder, band, start, override)
+    library = compile_logic(folder, band, start)
     # T/100 over the whole run, since the narrowest pulse is sought from the first update on. At T/50 the
     # lines' delays were off by up to 5 ps (trap at xtrtol 7), and ngspice cannot change tmax inside a run.
     text = loopdeck.deck(env["header"], env["netlist"], ROOT, library, LOOP_PERIOD, stop, reset_until=RESET_UNTIL,
-                         tmax=LOOP_PERIOD / 100, slow_step=0.5e-9)
+                         tmax=LOOP_PERIOD / 100, slow_step=0.5e-9, step=step)
     seconds, _ = run_ngspice(folder, text, "loop")
     fast_names = [f"v({node})" for node in loopdeck.FAST_NODES] + [f"i({name})" for name in loopdeck.SUPPLIES]
     fast_time, fast = waves.read_wrdata(folder / "fast.dat", fast_names)
@@ -166,14 +173,29 @@ def final_lock_code(codes):
     return values[-1] if len(values) <= 2 else values[1]
 
 
+def model_valid_update(lock_time_ns):
+    """The model's first update with lock and rep_valid, counted from its reset release like the step run's.
+
+    The model's records fall three quarters of an update after each update's start, so the lock time
+    must leave a fraction near 0.75 of an update.
+    """
+    if isinstance(lock_time_ns, bool) or not isinstance(lock_time_ns, (int, float)) or not lock_time_ns >= 0:
+        raise BenchError(f"the model's lock time {lock_time_ns!r} ns is not a time")
+    index, fraction = divmod(lock_time_ns / (UPDATE * 1e9), 1)
+    if not 0.5 < fraction < 1:
+        raise BenchError(f"the model's lock time {lock_time_ns} ns does not fall on one of its records")
+    return int(index)
+
+
 def print_figures(figures, names):
     for name in names:
         value = figures[name]
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
 
 
-def two_run(env, params, offsets, edges):
-    """The settling run (behavioural line and divider, logic RTL) and the short run on transistors."""
+def settling_run(env, params, offsets, edges):
+    """The settling run (behavioural line and divider, logic RTL): its summary, the band and code it locks at,
+    and its replica (r, band)."""
     delays = {key: edges[key] for key in ("ref_buf_s", "tap_buf_s", "divider_s")}
     delays.update({key: params[key] for key in ("off_pd_s", "off_mon_s")})
     delays["clk_to_q_s"] = offsets["clk_to_q_s"]
@@ -198,44 +220,134 @@ def two_run(env, params, offsets, edges):
     settled_band = final_bands.pop()
     lock = final_lock_code([row["code"] for row in settled["trace"]])
     replica = (summary["r"], summary["replica_band"])
+    return summary, settled_band, lock, replica
 
-    model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes",), warm_offset=STEP)
+
+def two_run(env, params, offsets, edges):
+    """The settling run (behavioural line and divider, logic RTL) and the short run on transistors, in which
+    the logic chooses the replica code with the monitor on transistors."""
+    summary, settled_band, lock, replica = settling_run(env, params, offsets, edges)
+
+    model, failed = model_figures(env, params, ("warm_start_500",), ("warm_codes", "warm_lock_time_ns"),
+                                  warm_offset=STEP)
     if failed:
         print(f"# model cases that failed: {', '.join(failed)}")
     modelled = loopmeasure.settle_updates(model["warm_codes"])
+    model_valid = model_valid_update(model["warm_lock_time_ns"])
+    model_selection = loopmeasure.selection_updates(model["warm_codes"], model_valid)
 
-    # reset, three updates to leave it, the step, and seven updates of dither with the replica in place
+    # reset, the step, lock, the replica's search and WINDOW updates held, by the model's count
     band = settled_band
     start = lock - STEP
     if start < 0:
         raise BenchError(f"lock code {lock} leaves no room for a {STEP}-code step in band {band}")
-    stop = RESET_UNTIL + (3 + STEP + 7) * UPDATE
-    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "step", band, start, stop, replica)
+    updates = model_valid + WINDOW + MARGIN
+    stop = RESET_UNTIL + updates * UPDATE
+    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "step", band, start, stop)
     line_lsb = 8 * params["element_lsb_s"]
     figures = loopmeasure.step_figures(fast_time, fast, decoded, clock_rises, LOOP_PERIOD, env["vdd"], line_lsb,
-                                       replica[0], decision_offset=params["off_pd_s"])
+                                       replica, window_updates=WINDOW, decision_offset=params["off_pd_s"])
+    chosen = figures["replica"]
     print(f"# step run on transistors at {env['corner']} ({env['source']}): band {band} code {start} to lock code {lock}, "
-          f"replica placed at r = {replica[0]}; {len(decoded)} updates, {figures['counts'].count(8)} of "
-          f"{len(figures['counts'])} with eight line edges, climb of the right sign {int(figures['sign_ok'])}, "
-          f"settled in {figures['settle_updates']} updates (model {modelled}), final codes "
-          f"{[int(update.code) for update in decoded[-8:]]}")
+          f"{updates} updates by the model's count ({model_valid} to rep_valid, {WINDOW} held, {MARGIN} of margin), "
+          f"{len(decoded)} run; {figures['counts'].count(8)} of {len(figures['counts'])} with eight line edges, "
+          f"climb of the right sign {int(figures['sign_ok'])}, code settled in {figures['settle_updates']} updates "
+          f"(model {modelled}), final codes {[int(update.code) for update in decoded[-8:]]}")
+    print(f"# replica chosen on transistors: r = {chosen[0]} in band {chosen[1]}, settling run r = {replica[0]} in band "
+          f"{replica[1]}; lock at update {figures['lock_update']}, rep_valid at update {figures['valid_update']} "
+          f"(model {model_valid}), held {figures['held_updates']} updates, final r "
+          f"{[int(update.replica) for update in decoded[-8:]]}")
     figures["locked"] = int(summary["locked"] and figures["locked"])
-    print("# locked: settling run locked with the replica held four updates, and the step run counted, "
-          "corrected and settled with the master within one line LSB of the PD's decision point and T/4 of T")
+    print("# locked: settling run locked with the replica held four updates, and the step run counted, climbed, "
+          f"locked, kept lock, held rep_valid and one r over its last {WINDOW} updates with r within one of the "
+          "settling run's, the master within one line LSB of the PD's decision point and T/4 of T")
     print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw", "power_core_mw", "power_io_mw"))
-    print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['settle_updates'], modelled):.2f}")
-    print(f"# replica error at r = {replica[0]} (ps, line delay minus T): transistors "
-          f"{figures['replica_phase_error_signed_ps']:.2f} (step run), settling run "
-          f"{summary['replica_error_ps']:.2f}, model {linefit.replica_error_ps(params, replica[1], replica[0], LOOP_PERIOD):.2f}")
-    print(f"# master error over the last four updates (step run): mean {figures['master_error_mean_ps']:.2f} ps, "
+    if figures["valid_update"] is None:
+        print(f"# rep_valid never rose on transistors: {figures['selection_updates']} updates, the run's own, is a lower bound")
+    print(f"# settling with the replica's selection, first code move to rep_valid: transistors "
+          f"{figures['selection_updates']} updates, model {model_selection}")
+    print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['selection_updates'], model_selection):.2f}")
+    print(f"# replica error (ps, line delay minus T): transistors {figures['replica_phase_error_signed_ps']:.2f} at "
+          f"r = {chosen[0]} (step run), settling run {summary['replica_error_ps']:.2f} at r = {replica[0]}, model "
+          f"{linefit.replica_error_ps(params, chosen[1], chosen[0], LOOP_PERIOD):.2f} at r = {chosen[0]}")
+    print(f"# master error over the last {WINDOW} updates (step run): mean {figures['master_error_mean_ps']:.2f} ps, "
           f"worst {figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
           f"{figures['master_decision_error_max_ps']:.2f} ps (offset {params['off_pd_s'] * 1e12:.2f} ps), "
           f"line LSB {line_lsb * 1e12:.2f} ps")
-    window_step = loopmeasure.time_steps(fast_time, decoded[-4].time)
+    window_step = loopmeasure.time_steps(fast_time, decoded[-WINDOW].time)
     run_step = loopmeasure.time_steps(fast_time, decoded[0].time)
     print(f"# time step of the step run (ps, median and largest): {window_step[0] * 1e12:.1f} and "
-          f"{window_step[1] * 1e12:.1f} over the last four updates, {run_step[0] * 1e12:.1f} and "
+          f"{window_step[1] * 1e12:.1f} over the last {WINDOW} updates, {run_step[0] * 1e12:.1f} and "
           f"{run_step[1] * 1e12:.1f} from the first update, where the narrowest pulse is sought")
+    print(f"step_run_cpu_s = {seconds:.0f}")
+
+
+def step_while_locked(env, params, offsets, edges):
+    """The step run with a period step once the replica is held: the logic climbs, locks and holds r with MON
+    on transistors, the period then lengthens while the loop stays locked, and the logic checks r again."""
+    summary, band, lock, replica = settling_run(env, params, offsets, edges)
+    model, failed = model_figures(env, params, ("warm_step_500",),
+                                  ("step_codes", "step_valid", "step_replica", "step_replica_band", "step_update",
+                                   "step_s", "step_valid_update"), warm_offset=STEP)
+    if failed:
+        print(f"# model cases that failed: {', '.join(failed)}")
+    step_index = model["step_update"]
+    after_period = LOOP_PERIOD + model["step_s"]
+    model_valid = model["step_valid"].index(1)
+    model_recheck = model["step_valid_update"] - step_index
+    model_replica = (model["step_replica"][-1], model["step_replica_band"])
+
+    # reset, the climb, the hold and the re-check by the model's count, then WINDOW held and MARGIN
+    start = lock - STEP
+    if start < 0:
+        raise BenchError(f"lock code {lock} leaves no room for a {STEP}-code step in band {band}")
+    updates = model["step_valid_update"] + WINDOW + MARGIN
+    stop = RESET_UNTIL + step_index * UPDATE + (updates - step_index) * 8 * after_period
+    step_time = FIRST_RISE + step_index * UPDATE - 1.5 * LOOP_PERIOD
+    fast_time, fast, decoded, clock_rises, seconds = transistor_run(env, params, "period_step", band, start, stop,
+                                                                    step=(step_time, after_period))
+    line_lsb = 8 * params["element_lsb_s"]
+    edge = next(edge for edge in loopdeck.reference_edges(LOOP_PERIOD, stop, (step_time, after_period))
+                if edge >= step_time)
+    figures = loopmeasure.period_step_figures(fast_time, fast, decoded, clock_rises, (LOOP_PERIOD, after_period),
+                                              env["vdd"], line_lsb, step_index, edge, replica, model_replica,
+                                              window_updates=WINDOW, decision_offset=params["off_pd_s"])
+    chosen = figures["replica"]
+    print(f"# period step run on transistors at {env['corner']} ({env['source']}): band {band} code {start} to lock "
+          f"code {lock}, period {LOOP_PERIOD * 1e12:.1f} to {after_period * 1e12:.1f} ps "
+          f"({model['step_s'] / line_lsb:.2f} line LSBs) from {edge * 1e9:.3f} ns in update {step_index} (clock rise "
+          f"{clock_rises[step_index] * 1e9:.3f} ns), {updates} updates by the model's count ({model['step_valid_update']} "
+          f"to rep_valid after the step, {WINDOW} held, {MARGIN} of margin), {len(decoded)} run")
+    print(f"# {figures['counts'].count(8)} of {len(figures['counts'])} updates with eight line edges, climb of the "
+          f"right sign {int(figures['sign_ok'])}, dither after the step on the right side {int(figures['step_sign_ok'])}, "
+          f"codes before the step {[int(update.code) for update in decoded[step_index - 4:step_index]]}, final codes "
+          f"{[int(update.code) for update in decoded[-8:]]}")
+    print(f"# replica: lock at update {figures['lock_update']}, rep_valid at update {figures['valid_update']} (model "
+          f"{model_valid}), r = {figures['held_before'][0]} in band {figures['held_before'][1]} held before the step "
+          f"(settling run r = {replica[0]} in band {replica[1]}), rep_valid fell at update {figures['drop_update']} "
+          f"(model {model.get('step_drop_update')}) and rose again at update {figures['valid_again_update']} (model "
+          f"{model['step_valid_update']}), r = {chosen[0]} in band {chosen[1]} at the end (model {model_replica[0]} "
+          f"in band {model_replica[1]}), held {figures['held_updates']} updates")
+    print(f"# r on transistors by update: {[int(update.replica) for update in decoded]}")
+    print(f"# r in the model by update: {model['step_replica'][:len(decoded)]}")
+    print("# locked: the climb, r held within one of the settling run's before the step, the dither moved the "
+          "right way, rep_valid fell and rose again, lock kept throughout, and one r held over the last "
+          f"{WINDOW} updates within one of the model's, with the master bracketing the PD's decision point")
+    figures["locked"] = int(summary["locked"] and figures["locked"])
+    print_figures(figures, ("locked", "replica_phase_error_ps", "min_pulse_pct", "power_mw", "power_core_mw", "power_io_mw"))
+    if figures["valid_again_update"] is None:
+        print(f"# no re-check seen on transistors: {figures['recheck_updates']} updates, the run's own from the step, "
+              "is a lower bound")
+    print(f"# settling of the re-check, period step to rep_valid high again: transistors {figures['recheck_updates']} "
+          f"updates, model {model_recheck}")
+    print(f"settle_error_pct = {loopmeasure.settle_error_pct(figures['recheck_updates'], model_recheck):.2f}")
+    print(f"# replica error (ps, line delay minus the new period): transistors "
+          f"{figures['replica_phase_error_signed_ps']:.2f} at r = {chosen[0]}, model "
+          f"{linefit.replica_error_ps(params, chosen[1], chosen[0], after_period):.2f} at r = {chosen[0]}")
+    print(f"# master error over the last {WINDOW} updates: mean {figures['master_error_mean_ps']:.2f} ps, worst "
+          f"{figures['master_error_max_ps']:.2f} ps, worst from the PD's decision point "
+          f"{figures['master_decision_error_max_ps']:.2f} ps, line LSB {line_lsb * 1e12:.2f} ps")
+    print("# the narrowest pulse is sought from the first update and given against the longer period")
     print(f"step_run_cpu_s = {seconds:.0f}")
 
 
@@ -321,13 +433,15 @@ def main(mode):
             print(f"lock_time_us = {model['lock_time_us']:.3f}")
     elif mode == "loop":
         two_run(env, params, offsets, edges)
+    elif mode == "loop-step":
+        step_while_locked(env, params, offsets, edges)
     else:
         full_run(env, params)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop-full"):
-        raise SystemExit("usage: dabtap_bench.py model|loop|loop-full")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop-step", "loop-full"):
+        raise SystemExit("usage: dabtap_bench.py model|loop|loop-step|loop-full")
     try:
         main(sys.argv[1])
     except (BenchError, waves.WaveError, linechar.LineBenchError, RuntimeError, ValueError, OSError) as failure:
