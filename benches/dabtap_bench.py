@@ -33,10 +33,11 @@ WARM_OFFSET = 8
 # Two codes keep a climb of the right sign to judge; each code more costs one update (about 45 s of CPU at tt).
 STEP = 2
 UPDATE = 8 * LOOP_PERIOD
-# The step run ends WINDOW updates after the model's rep_valid, plus MARGIN: one monitor probe (three
-# updates) and one for a third vote. A search one probe longer than the model's still ends held.
+# The step run ends WINDOW updates after the model's rep_valid, plus MARGIN. On transistors rep_valid came
+# at the model's update at tt and ss and one update later at ff, so two updates cover that; a search a
+# whole probe longer than the model's ends with fewer held updates and fails the lock row.
 WINDOW = 4
-MARGIN = 4
+MARGIN = 2
 # The period step while locked is placed one and a half reference periods before the update's predicted clock
 # rise, from a first rise at FIRST_RISE. The run checks afterwards that it reached the detectors in that update.
 FIRST_RISE = 14e-9

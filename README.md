@@ -233,8 +233,9 @@ three ran side by side with other jobs on this 8-core machine, one ngspice threa
 | ss_1v14_125C | 1 | 227 (19) | -0.56, -0.39 | 45.94 | 3.201 | 0 (7, 7) | 2032 | 2238 | 48.3 |
 | ff_1v26_m40C | 1 | 136 (18) | -0.68, +1.18 | 45.53 | 4.815 | 14.29 (8, 7) | 2415 | 2656 | 55.3 |
 
-The monitor on transistors holds the same r as the model's settling run at every corner (321, 227 and
-136), and the narrowest pulse and the power read within 0.3 points and 0.001 mW of the two-run figures.
+The monitor on transistors holds r 321, 227 and 136. The loop bench's settling run (the model) on the
+same tree chose 321, 227 and 135 (loop bench runs on branch loopmon at commit 14ca9e1), so the two agree
+at tt and ss and lie one element LSB apart at ff.
 The replica error is signed here (line delay minus T). The settling counts the updates of the warm
 start's climb; at ff the transistors took one more than the model.
 
