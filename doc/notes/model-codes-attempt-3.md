@@ -33,7 +33,7 @@ released step run on branch loopmon (doc/notes/loop-monitor-on-transistors.md), 
 search with MON on transistors chooses r. The model's settling runs are those of the same loop bench runs
 (commit 14ca9e1). The model and the transistors choose the same r at tt and ss and r one element LSB
 apart at ff (135 against 136, with the master one code higher on transistors, 17/18 against 16/17,
-the lock point lying 11.9 ps above its code's centre of an 18.1 ps LSB in the whole-loop run), and at the transistors' r the replica errors agree within 0.8, 0.2 and
+the master 11.9 ps from T on average over the whole-loop run's last four updates, with an 18.1 ps line LSB), and at the transistors' r the replica errors agree within 0.8, 0.2 and
 1.9 ps, less than one element LSB (2.9, 3.3 and 2.3 ps). The settling of the warm start matched update for update at tt and ss and took
 one more update on transistors at ff (8 against 7).
 
