@@ -51,9 +51,9 @@ MASTER_NETS = [f"mc{bit}" for bit in range(6)] + ["mb0", "mb1"]
 CODE_EDGE = 50e-12
 FAILED = re.compile(r"(?im)^\s*(error\b.*|fatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$")
 
-# replica search window about the dither centre, in element LSBs, and the worst placement of the
-# crossing inside the dither pair
-WINDOW_LSB = 20
+# replica search window about the dither centre, in element LSBs (ten master codes beyond the pair and
+# half a code of the pair), and the worst placement of the crossing inside the dither pair
+WINDOW_LSB = 84
 PLACEMENT_LSB = 4
 # MON's offset against the line, measured at the slow corner only (monitor bench, 30 samples)
 MONITOR_SIGMA = 3.7e-12

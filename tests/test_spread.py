@@ -154,25 +154,29 @@ def test_statistics_pick_the_worst_in_either_order():
 
 
 def test_window_figures_known_answers():
+    window = spread.WINDOW_LSB * 2.26
     alone = spread.window_figures(0.0, 0.0, 2.26 * PS)
     assert alone["combined_sigma_ps"] == pytest.approx(3.7)
-    assert alone["sigmas_centre"] == pytest.approx(45.2 / 3.7)
-    assert alone["sigmas_worst"] == pytest.approx(16 * 2.26 / 3.7)
+    assert alone["sigmas_centre"] == pytest.approx(window / 3.7)
+    assert alone["sigmas_worst"] == pytest.approx((spread.WINDOW_LSB - 4) * 2.26 / 3.7)
     assert alone["needed_lsb"] == 8 + 4
     spread_on = spread.window_figures(-5 * PS, 10 * PS, 2.26 * PS)
     combined = math.hypot(10, 3.7)
-    assert spread_on["sigmas_centre"] == pytest.approx((45.2 - 5) / combined)
+    assert spread_on["sigmas_centre"] == pytest.approx((window - 5) / combined)
     assert spread_on["needed_lsb"] == math.ceil((5 + 4.5 * combined) / 2.26) + 4
     assert spread.window_figures(5 * PS, 10 * PS, 2.26 * PS)["needed_lsb"] == spread_on["needed_lsb"]
-    # a window of one sigma each side with no placement spread leaves 31.7% outside; the placement
-    # spread can only add to it, and a mean offset of the same size either way gives the same share
-    wide = spread.window_figures(0.0, math.sqrt((10 * PS) ** 2 - (3.7 * PS) ** 2), 0.5 * PS)
+    # a window of one sigma each side with a negligible placement spread leaves 31.7% outside; the
+    # placement spread can only add to it, and a mean offset of the same size either way gives the same share
+    lsb = 10 * PS / spread.WINDOW_LSB
+    wide = spread.window_figures(0.0, math.sqrt((10 * PS) ** 2 - (3.7 * PS) ** 2), lsb)
     assert wide["combined_sigma_ps"] == pytest.approx(10)
     assert 0.317 < wide["outside_share"] < 0.33
     assert alone["outside_share"] < 1e-9
-    assert spread.window_figures(-20 * PS, 10 * PS, 2.26 * PS)["outside_share"] == pytest.approx(
-        spread.window_figures(20 * PS, 10 * PS, 2.26 * PS)["outside_share"])
-    assert spread.window_figures(20 * PS, 10 * PS, 2.26 * PS)["outside_share"] > spread_on["outside_share"]
+    lsb = 40 * PS / spread.WINDOW_LSB
+    near = spread.window_figures(-5 * PS, 10 * PS, lsb)
+    assert spread.window_figures(-20 * PS, 10 * PS, lsb)["outside_share"] == pytest.approx(
+        spread.window_figures(20 * PS, 10 * PS, lsb)["outside_share"])
+    assert spread.window_figures(20 * PS, 10 * PS, lsb)["outside_share"] > near["outside_share"] > 0
     with pytest.raises(SpreadError):
         spread.window_figures(0.0, 1 * PS, 0.0)
 
