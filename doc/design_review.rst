@@ -525,7 +525,7 @@ stays on the open list. R5-8 to R5-13 are fixed with the work on rep_valid and t
      - rep_valid never rises on some dies
      - The spread bench measured the replica-to-master spread with both lines on the IP's bias: 36.3 ps
        sigma at ff over 30 samples (doc/notes/replica-master-spread.md). The window is now ten master
-       codes beyond the pair (about five sigma at ff with the monitor's offset), and a search whose r
+       codes beyond the pair (4.6 sigma at ff with the monitor's offset, from the worst placement), and a search whose r
        clamps at its band's top or floor moves the replica one band.
      - ``make spread`` at ff; logic bench cases mid_band_monitor_offset_ff (-3.5 sigma of 36.5 ps,
        held r 308) and band_top_fast_replica (3.5 sigma fast, band 1 r 263), both passing at commit

@@ -103,8 +103,8 @@ module dabtap_replica #(
 
     // Window around the present dither values, ten master codes (80 element LSBs) beyond the pair. The
     // replica reads 36.3 ps sigma from the master on the IP's bias at ff (30 mismatch samples), 36.5 ps
-    // with the monitor's offset, and ff has the smallest LSB (2.2 to 2.4 ps), so the window reaches about
-    // five sigma there from the worst placement in the pair, and more at tt and ss.
+    // with the monitor's offset, and ff has the smallest LSB (2.2 to 2.4 ps), so the window reaches 4.6
+    // sigma beyond the samples' mean there from the worst placement in the pair, and more at tt and ss.
     localparam logic [5:0] WINDOW_CODES = 6'd10;
     logic [6:0] dither_centre;
     logic [8:0] dither_lo;

@@ -75,7 +75,7 @@ over the last three (band, code) pairs. The two-value pattern (A, B, A, B) verif
 the three-value pattern (A, X, B, X) at every other update, while a ramp never does.
 
 With lock set, the logic searches the replica code with the monitor around the dither centre, over
-8(min(A, B) - 10) to 8(max(A, B) + 10). The window covers about five sigma of the replica-to-master
+8(min(A, B) - 10) to 8(max(A, B) + 10). The window covers about 4.6 sigma of the replica-to-master
 spread at ff, where the element LSB is smallest. The search walks four element LSBs a probe from the
 centre and bisects once it has the crossing bracketed, waiting two updates after each probe. If r runs
 into the top or floor of its band, the search moves the replica one band up or down and bisects there. A

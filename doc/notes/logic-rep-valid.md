@@ -54,7 +54,7 @@ The window is now ten master codes (80 element LSBs) beyond the dither pair on e
 codes while the replica-to-master spread was an estimate of 14 ps sigma. The spread bench then measured
 36.3 ps sigma at ff_1v26_m40C over 30 mismatch samples with both lines on the IP's bias (36.5 ps with
 the monitor's offset, doc/notes/replica-master-spread.md), and at ff's 2.28 ps LSB five codes reach only
-about 2.4 sigma. Ten codes reach about five sigma at ff from the worst placement in the pair. The walk
+about 2.4 sigma. Ten codes reach 4.6 sigma beyond the sample mean at ff from the worst placement in the pair (the spread bench's summary). The walk
 from the dither centre takes four LSBs a probe, so a part near the window's end needs about 21 probes
 before the bisection, where a part near the centre searches exactly as before. In the logic bench on
 commit 07f281d (tt_1v20_27C, synthetic line and the ff fit) mid_band_monitor_offset_ff at -3.5 x 36.5 ps
