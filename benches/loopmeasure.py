@@ -347,8 +347,9 @@ def period_step_figures(fast_time, fast, updates, clock_rises, periods, vdd, lin
     moved = next(index for index in range(1, len(before)) if before[index] != before[0])
     climb = before[moved - 1:moved + settle]
     sign_ok = before[0] < min(before[-8:]) and all(after - prior in (0, 1) for prior, after in zip(climb, climb[1:]))
-    longer = after_period > before_period
-    step_sign_ok = (min(codes[-8:]) > max(before[-8:])) if longer else (max(codes[-8:]) < min(before[-8:]))
+    # a step of one to two line LSBs moves the dither by one or two codes, so the pairs may share a code
+    shift = (min(codes[-8:]) - min(before[-8:]), max(codes[-8:]) - max(before[-8:]))
+    step_sign_ok = min(shift) > 0 if after_period > before_period else max(shift) < 0
 
     hold = updates[step_index - hold_updates:step_index]
     held_before = hold[-1].replica, hold[-1].replica_band

@@ -420,6 +420,25 @@ def test_period_step_run_without_a_recheck_or_with_lock_dropped_is_no_lock():
 def test_period_step_run_with_the_dither_on_the_wrong_side_is_no_lock():
     codes = PERIOD_STEP_CODES[:17] + [30, 29, 28, 29, 28, 29, 28, 29, 28, 29]
     assert period_step_figures(period_step_run(codes))["step_sign_ok"] is False
+    codes = PERIOD_STEP_CODES[:17] + [31, 30, 31, 30, 31, 30, 31, 30, 31, 30]
+    assert period_step_figures(period_step_run(codes))["locked"] == 0
+
+
+def test_a_dither_one_code_up_shares_a_code_with_the_old_one():
+    codes = PERIOD_STEP_CODES[:17] + [31, 32, 31, 32, 31, 32, 31, 32, 31, 32]
+    figures = period_step_figures(period_step_run(codes))
+    assert figures["step_sign_ok"] is True and figures["locked"] == 1
+    codes = PERIOD_STEP_CODES[:17] + [30, 31, 32, 31, 32, 31, 30, 31, 30, 31]
+    assert period_step_figures(period_step_run(codes))["step_sign_ok"] is False
+
+
+def test_a_shorter_period_wants_the_dither_lower():
+    codes = PERIOD_STEP_CODES[:17] + [29, 30, 29, 30, 29, 30, 29, 30, 29, 30]
+    shorter = PERIOD - 30e-12
+    figures = period_step_figures(period_step_run(codes, after=shorter), after=shorter)
+    assert figures["step_sign_ok"] is True
+    figures = period_step_figures(period_step_run(after=shorter), after=shorter)
+    assert figures["step_sign_ok"] is False and figures["locked"] == 0
 
 
 def test_period_step_outside_its_update_fails():
