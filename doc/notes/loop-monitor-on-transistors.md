@@ -60,6 +60,10 @@ half an LSB wider than the fit's, so the logic must drop rep_valid and check r a
 pair would be seen only by the monitor's watch after eight reads (the listed logic case
 small_step_down_tt). Every element LSB more costs the re-check three updates, as below.
 
+warm_step_500 also runs in the logic bench on the synthetic line. There it passed with the other cases
+(38 cases, no failures, 32.9 s of CPU for the whole bench on commit fd9ce69, run folder
+/work/runs/loopmon/logic).
+
 The model case warm_step_500 (tests/logic/loop_cases.py, the same seed as warm_start_500) takes the same
 step before the same update, and its counts size the transistor run: the update of the step, the
 update at which rep_valid is high again, then the window of four and the margin of four. The reference
