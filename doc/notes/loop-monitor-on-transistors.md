@@ -174,7 +174,11 @@ choice (41 to 50 s of CPU an update at tt, 51 s at ff).
 | Window of four held updates | 4 | 160 to 200 |
 | Margin of one probe and a third vote | 4 | 160 to 200 |
 
-The margin was not used at tt or ss and one update of it was used at ff. A run that stops a fixed
+The margin was not used at tt or ss and one update of it was used at ff. After these runs the margin
+was cut to two updates (commit 59b86d6 onward), because with the confirming check the ff loop bench
+stood at about 2170 s of CPU, the longest job of CI. Two updates cover the one that ff used; a search
+a whole probe longer than the model's now ends with fewer than four held updates and fails the lock
+row, so the bench is stricter, not looser. The step run is then 35 updates. A run that stops a fixed
 number of updates after rep_valid rises (an ngspice `stop when` on the rep_valid node, then a resume by
 count) would take it off when it is not needed, which we did not try.
 
