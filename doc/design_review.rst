@@ -518,7 +518,12 @@ stays on the open list. R5-8 to R5-13 are fixed with the work on rep_valid and t
      - The step run releases OVERRIDE: the logic climbs, locks and runs its own search with MON on
        transistors, and the figures require lock, rep_valid and r within one of the settling run's r
        (doc/notes/loop-monitor-on-transistors.md).
-     - ``loop`` bench at every corner in CI. LOOPMON_COVER
+     - ``loop`` bench at every corner in CI: on commit 14ca9e1 the step run chose r 321, 227 and 136
+       against the settling run's 321, 227 and 135, with rep_valid at the model's update at tt and ss
+       and one update later at ff. ``make loop-step`` takes a period step of 1.5 line LSBs while
+       locked: at tt the re-check took 44 updates on transistors and in the model alike; it is kept
+       out of CI for its cost (loop-period-step on the open list). The pin-swap fault below fails
+       the step run.
    * - R5-13
      - The search window was +-20 element LSBs, about three sigma at ff of an estimated spread, and a
        replica at a band's top could not move band.
@@ -570,10 +575,15 @@ IP's own taps (R6-4, R6-9, R6-10) and the work on power room for the line's ends
    * - R6-2
      - No run on the present tree has MON choosing r on transistors, so a miswired monitor passes CI.
      - CI cannot fail on a miswired monitor
-     - Not built yet: the step run with OVERRIDE released and a fault that swaps MON's pins come with
-       the work on rep_valid and the monitor on transistors in CI, and the whole-loop runs on the tree
-       that lands with the work on the model and the detectors.
-     - Not covered yet.
+     - The step run releases OVERRIDE and requires lock, rep_valid and r within one of the settling
+       run's (R5-12). A patch that swaps MON's d and ck pins in dabtap_top
+       (tests/cases/faults/mon_pins_swapped.patch) was run once against the loop bench at tt on a copy
+       of commit 14ca9e1: r walked to 356, rep_valid never rose, and lock, the replica error
+       (103.7 ps) and model_agreement (29.6 %) failed. It is not a fault in CI, because it would add a
+       whole loop run after the main pass (mon-pins-fault on the open list). make loop-full ran at
+       the three corners on commit bbe50b1.
+     - ``loop`` bench in CI; the pin-swap run in doc/notes/loop-monitor-on-transistors.md; the
+       README's whole-loop table.
    * - R6-3
      - The master's unused taps drive full pin sets that no detector reads, and the logic's power
        is taken in a different state from the loop's.
@@ -600,9 +610,9 @@ IP's own taps (R6-4, R6-9, R6-10) and the work on power room for the line's ends
      - No planted fault covers the analog top's wiring between blocks, and the replica benches copy
        the pin sets in Python.
      - the planted faults leave the analog top's wiring uncovered
-     - Not built yet: the fault of R6-2 comes with the work on rep_valid and the monitor on
-       transistors in CI.
-     - Not covered yet.
+     - The fault of R6-2 is built and run once, but kept out of CI for its cost, and the replica
+       benches still copy the pin sets in Python.
+     - Not covered in CI (mon-pins-fault on the open list).
    * - R6-7
      - CI took 107.5 minutes of wall time and 658.5 CPU-minutes on an 8-core Intel Xeon at 2.0 GHz
        (commit badb74a), and 48.2 and 295 on an 8-core AMD EPYC (commit 2da66e8).
@@ -619,8 +629,9 @@ IP's own taps (R6-4, R6-9, R6-10) and the work on power room for the line's ends
        open-list row spoke of runs made by a role.
      - plots and tables older than the tree
      - The lock transient and jitter plots are remade from the CI run named in their captions, and
-       every open-list row names its run. The whole-loop table waits for the runs of R6-2.
-     - The README's plots, from the clean-clone CI run of commit fe144a8.
+       every open-list row names its run. The whole-loop table and its lock plot come from make
+       loop-full at the three corners on commit bbe50b1.
+     - The README's plots and whole-loop table.
    * - R6-9
      - A hold that ends a replica search gets no follow-up check.
      - wrong bins with rep_valid high after a search

@@ -188,34 +188,30 @@ term.
 
 ### The loop in two runs
 
-The whole loop on transistors takes 35 to 50 minutes a corner here, so CI runs the specification's
+The whole loop on transistors takes 45 to 55 minutes a corner here, so CI runs the specification's
 two-run form at every corner (bench `loop`). The settling run is an event-driven Icarus run of the
 logic's RTL with a behavioural line, divider, detectors and replica latches, all fitted at the corner:
-the line from the line bench's delays moved onto the loop's own taps, the detector offsets from the pd
-deck, and the buffer and divider delays from a deck of the analog top. It starts eight codes below the
-500 MHz lock and runs until the replica code has been chosen and held four updates. The step run then
-builds the analog top on transistors with the logic as a Verilator d_cosim instance, starts six codes
-below the settling run's lock code with the replica placed at the settling run's r (through the
-OVERRIDE register), and runs 16 updates (130 reference cycles) with its time step bounded at T/100.
-It must show eight line edges in
-every update, a climb of one code an update from below, the settling of the step, and a master that
-dithers over two adjacent codes whose edges bracket the PD's decision point to within an element LSB
-and stay within T/4 of T, with the edge followed tap by tap so that a lock at 2T cannot pass
-(doc/notes/loop-lock-decision-point.md). The loop is locked only if both runs are.
+the line from the line bench's delays moved onto the loop's own taps, the detector offsets at their
+pins from the pd deck, and the buffer and divider delays from a deck of the analog top. It starts eight
+codes below the 500 MHz lock and runs until the replica code has been chosen and held four updates.
+The step run then builds the analog top on transistors with the logic as a Verilator d_cosim instance
+and starts two codes below the settling run's lock code, with the replica following the master and the
+register port idle. The logic climbs, locks and runs its own replica search with MON on transistors.
+The run lasts as many updates as the model needs to raise rep_valid from the same start, plus four held
+updates and a margin of two, with its time step bounded at T/100. It must show eight line edges in
+every update, a climb of one code an update from below, lock held from its rise, rep_valid and one r
+over the last four updates with r within one of the settling run's, and a master that dithers over two
+adjacent codes whose edges bracket the PD's decision point to within an element LSB and stay within
+T/4 of T, with the edge followed tap by tap so that a lock at 2T cannot pass
+(doc/notes/loop-lock-decision-point.md, doc/notes/loop-monitor-on-transistors.md). The settling
+figure compares the updates from the first code move to rep_valid, model against transistors. The loop
+is locked only if both runs are.
 
-| Corner | Settling run: dither, r | Step run: dither, settling (model) | Replica error at r: step run, model (ps) | Step run CPU (s) |
-|---|---|---|---|---|
-| tt_1v20_27C | 40/41, 321 | 40/41, 5 updates (5) | -1.51, -1.10 | 709 |
-| ss_1v14_125C | 28/29, 227 | 28/29, 5 updates (5) | -0.08, -0.21 | 642 |
-| ff_1v26_m40C | 17/18 (band 1), 136 | 17/18, 5 updates (5) | -0.47, -0.32 | 731 |
+CI_LOOP_TABLE
 
-The table is the clean-clone CI run of commit fe144a8. The step runs' CPU is ngspice's own on this
-machine (AMD EPYC, eight cores shared by every bench of the run). Up to commit 2da66e8 the step run's
-time step was bounded at T/50, and the fine window meant for its last updates set no breakpoints. Its
-replica error then carried up to 5 ps of step error: 4.78 ps at ss at T/50, -0.10 ps at T/100 and
--2.07 ps at T/200, on the same deck (doc/notes/loop-step-convergence.md). Most of the gap at ss between
-the model and the transistors (4.78 against -0.21 ps) was that error. The error has not converged at
-T/100 either, so the bench's bound is listed with its figures (signoff/pending, loop-step-convergence).
+A second mode of the bench, `make loop-step`, adds a period step of 1.5 line LSBs once the replica is
+held, so that the replica's re-check on transistors is timed against the model's. It costs about twice
+the step run and is not in CI (LOOP_STEP_TEXT).
 
 ![Lock transient at tt_1v20_27C, loop bench in the clean-clone CI run of commit fe144a8](doc/img/lock_transient.png)
 
