@@ -548,9 +548,9 @@ Review of the specification built
 ---------------------------------
 
 A reading of the built specification at commit 2da66e8 found R6-1 to R6-11. R6-1, R6-7, R6-8 and
-R6-11 are fixed or measured with the work on CI's cost. The others belong to the work on rep_valid and
-the monitor on transistors in CI (R6-2, R6-5, R6-6), the work on the model and the detectors on the
-IP's own taps (R6-4, R6-9, R6-10) and the work on power room for the line's ends (R6-3).
+R6-11 are fixed or measured with the work on CI's cost. R6-2, R6-4, R6-5, R6-9 and R6-10 are fixed with
+the work on rep_valid, the monitor on transistors in CI and the model and detectors on the IP's own
+taps, and R6-6 in part. R6-3 belongs to the work on power room for the line's ends.
 
 .. list-table::
    :header-rows: 1
