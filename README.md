@@ -40,7 +40,7 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
 a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit fe144a8, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
+of commit 5851c93, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
 user of the IP.
 
 | Figure | Limit | tt | ss | ff | Bench |
@@ -55,58 +55,68 @@ user of the IP.
 | bias_gen start-up, all four outputs, 100 ns supply ramp, worst temperature (ns) | at most 500 | 235.1 | 293.6 | 192.5 | bias |
 | Starving current's supply sensitivity, worst temperature (%/%) | at most 0.3 | 0.1217 | 0.1359 | 0.1145 | bias |
 | Loop locks (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error (ps), step run at the settling run's r | at most 15 | 1.515 | 0.075 | 0.468 | loop |
-| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 49.00 | 45.94 | 45.83 | loop |
-| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.771 | 3.203 | 4.816 | loop |
-| Logic power, routed netlist, 500 MHz lock run, typical Liberty (mW) | at most 5 with the loop | 1.051 | | | flow |
-| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.822 | | | signoff |
-| Settling of the 6-code step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 1.995 | 1.355 | 2.495 | model |
+| Replica static phase error (ps), step run at the r that MON on transistors chose | at most 15 | 1.674 | 0.361 | 0.601 | loop |
+| Narrowest replica pulse (% of T), step run | at least 40 (stretch) | 49.10 | 45.87 | 45.52 | loop |
+| Loop power, locked, vdd and vddl (mW), step run | at most 5 with the logic | 3.769 | 3.200 | 4.816 | loop |
+| Logic power, routed netlist, 500 MHz lock run, typical Liberty (mW) | at most 5 with the loop | 1.135 | | | flow |
+| Loop and logic power (mW), goal power_total_mw | at most 5 | 4.904 | | | signoff |
+| Settling from the first code move to rep_valid, transistors against the model (%) | at most 20 | 0 | 0 | 3.70 | loop |
+| Lock with the replica chosen, 400 MHz, from reset (us) | at most 12 | 2.155 | 1.495 | 2.655 | model |
 | Reference loss flagged (ns), worst temperature | at most 20 | 7.762 | 10.89 | 5.378 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
 | Code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 261.3 | 367.4 | 190.9 | retime |
 | Code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 312.6 | 218.1 | 319.2 | retime |
 | Wrongly loaded replica codes | 0 | 0 | 0 | 0 | retime |
-| PD offset against the line (ps) | within 5 | -2.658 | -3.562 | -1.942 | pd |
-| PD offset at its pins (ps) | within 3 | -1.290 | -1.584 | -0.933 | pd |
-| pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 593.5 | 430.4 | 696.9 | pd |
+| PD offset against the line (ps), tap0 driven from ref_buf's branch | within 5 | 5.338 | 8.049 | 3.332 | pd |
+| PD offset at its pins (ps) | within 3 | -1.272 | -1.583 | -0.951 | pd |
+| pd_q settled before the logic samples it on clk_div8's fall, 600 MHz (ps) | at least 0 | 594.0 | 429.3 | 696.5 | pd |
+| HC's threshold below 4T/3, 400 / 600 MHz (ps of line) | printed | 150.2 / 159.2 | 219.0 / 232.1 | 100.4 / 102.6 | pd |
 | Random jitter added at the replica's last tap, estimate (ps rms) | at most 2 | | 1.366 | | jitter |
 | Tap spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.966 | 4.344 | 4.979 | taps |
 | Last tap, 10 mV pk-pk 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.21 | 23.85 | 10.01 | ripple |
 | Held replica's tap8 move between the master's two dither codes, 400 MHz (ps) | at most 0.1 (project) | 0.0080 | 0.0231 | 0.0264 | coupling |
 | Held replica within 0.5 ps of its final delay, from the reference's start (ns) | at most 266 (project) | 106.9 | 114.4 | 84.4 | coupling |
 | Bins 1 and 8 against the mean of bins 2 to 7, worse of the two, no mismatch (%) | within 0.5 (project) | 2.684 | 1.352 | 3.173 | taps |
-| MON's offset at its pins, sigma of 30 mismatch samples (ps) | at most 3.2 (project) | | 2.207 | | monitor |
-| MON's offset against the line, sigma of the same samples (ps) | printed | | 3.688 | | monitor |
-| Replica error over mismatch: step-run error plus three sigma of MON's pin offset and quantisation (ps) | at most 15 | | 7.32 | | loop, monitor |
-| Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.074 | 0.075 | 0.066 | make line-sweep |
-| Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 28, 0, 1, 0 | | | logic |
-| Routed logic: setup slack slow, fast; hold slack slow, fast (ns) | at least 0 | 0, 0; 0.081, 0.032 | | | flow |
+| MON's offset at its pins, sigma of 30 mismatch samples (ps) | at most 3.2 (project) | | 2.273 | | monitor |
+| MON's offset against the line, sigma of the same samples (ps) | printed | | 3.234 | | monitor |
+| Replica error over mismatch: step-run error plus three sigma of MON's pin offset and quantisation (ps) | at most 15 | | 7.79 | | loop, monitor |
+| Band 1 DNL (LSB), corner's own temperature | 0.25 (budget) | 0.074 | 0.076 | 0.066 | make line-sweep |
+| Worst band's DNL (LSB), corner's own temperature | 0.25 (budget) | 0.335 (band 2) | 0.336 (band 0) | 0.292 (band 2) | make line-sweep |
+| Model's line fit against the measured codes, worst (ps) | printed | -5.63 | -13.40 | -4.59 | model |
+| Logic bench: cases, failures, listed misses, unknown outputs after reset | 10+, 0, -, 0 | 38, 0, 2, 0 | | | logic |
+| Routed logic: setup slack slow, fast; hold slack slow, fast (ns) | at least 0 | 0, 0; 0.262, 0.093 | | | flow |
 | Routed logic: derate (%), route and antenna violations, unknown outputs after reset | 5, 0, 0 | 5, 0, 0 | | | flow |
 
-The end-bin row is the project's own and is missed, so it stands in signoff/pending with its
-attempts: bin 1 is still driven by ref_buf's branch, because an element 0 before it took the power over
-its goal. The monitor's row judges MON's offset at its pins. MON compares the buffered taps rt8 and
+Two rows are missed and stand in signoff/pending. The end-bin row is the project's own: bin 1 is still
+driven by ref_buf's branch, because an element 0 before it took the power over its goal. The PD's
+offset against the line is missed at tt and ss since the pd deck drives tap0's buffer from ref_buf's
+branch as the IP does (doc/notes/detector-tap0-drive.md). ref_buf's sharp edge passes tap_buf 0 4 to
+10 ps sooner than element 8's edge passes tap_buf 8, which is the same early tap0 that makes bin 1
+long, so the end-bin stage is the repair for both. The offset at the PD's pins, which the loop's
+decision sees, meets its row. The monitor's row judges MON's offset at its pins. MON compares the buffered taps rt8 and
 rt0, and the replica error is measured on the same taps, so the skew of those two tap buffers is common
 to MON's decision and to the error, and it lands in bins 1 and 8, which the taps bench counts. The
 offset against the line, which carries that skew, is printed beside it.
 
-The replica error over mismatch is the step run's replica error at ss (0.075 ps, loop bench) plus three
-times the root sum of squares of MON's pin-offset sigma (2.207 ps, monitor bench, both in the CI run of
-commit fe144a8) and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
-line-sweep on commit e7b95e9, over the square root of 12): 7.32 ps. The step run's error still moves
+The replica error over mismatch is the step run's replica error at ss (0.361 ps, loop bench) plus three
+times the root sum of squares of MON's pin-offset sigma (2.273 ps, monitor bench, both in the CI run of
+commit 5851c93) and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
+line-sweep on commit e7b95e9, over the square root of 12): 7.79 ps. The step run's error still moves
 with its time step (signoff/pending, loop-step-convergence). With the -2.07 ps of a step run at T/200 at
-ss in its place it is 9.32 ps, and with the -2.79 ps of the same run at tt it would be 10.0 ps (the loop
+ss in its place it is 9.50 ps, and with the -2.79 ps of the same run at tt it would be 10.2 ps (the loop
 bench's step decks with only tmax changed, on the tree over commit 2da66e8 with KLU, extracted element,
 doc/notes/loop-step-convergence.md). MON's
 sigma is measured at ss only.
 
-The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The DNL row comes
-from `make line-sweep` on commit e7b95e9 with the rail straps drawn (doc/results/sweeps.md), outside CI;
-at ss -40 C and ff 125 C the sweep gives 0.155 and 0.129 LSB. The coupling rows are the
+The element delay comes from `signoff run signoff/dly_elem.toml` in the same CI run. The DNL rows come
+from `make line-sweep` over every band on commit 5971d93 (doc/notes/model-line-carries.md), outside CI.
+Band 1 meets the 0.25 LSB budget, but bands 0 and 2 step short or long at the carry into bit 5 and
+miss it (line-dnl-bands in signoff/pending); at ff 125 C band 0 reads 0.529 LSB and band 1 0.129 (commit
+bbe50b1). The coupling rows are the
 project's own (the specification has no row for them), with the settling limit taken from the earliest
 update at which the logic can raise rep_valid at 600 MHz. The logic bench's
-listed miss is band_top_fast_replica (signoff/pending). The crossings of the specification's ranges
+listed misses are drift_in_code_retrim_off and small_step_down_tt (signoff/pending,
+doc/notes/logic-rep-valid.md). The crossings of the specification's ranges
 are in doc/crossings.md.
 
 ### The drawn element
@@ -207,13 +217,30 @@ T/4 of T, with the edge followed tap by tap so that a lock at 2T cannot pass
 figure compares the updates from the first code move to rep_valid, model against transistors. The loop
 is locked only if both runs are.
 
-CI_LOOP_TABLE
+| Corner | Settling run: dither, r | Step run: r chosen on transistors, rep_valid at update (model) | Replica error at r: step run, model (ps) | Settling, transistors (model) | Step run CPU (s) | Bench wall (s) |
+|---|---|---|---|---|---|---|
+| tt_1v20_27C | 40/41, 321 | 321, 29 (29) | -1.67, -0.99 | 27 updates (27) | 1748 | 2233 |
+| ss_1v14_125C | 28/29, 227 | 227, 29 (29) | -0.36, -0.39 | 27 (27) | 1694 | 2184 |
+| ff_1v26_m40C | 16/17 (band 1), 135 | 136, 30 (29) | -0.60, +1.18 | 28 (27) | 1949 | 2494 |
+
+The table is the clean-clone CI run of commit 5851c93. On transistors the search probed the same codes
+as in the model at tt and ss, and at ff the master locked one update later and dithered one code higher
+(17/18, model-ff-master in signoff/pending). The step runs' CPU is ngspice's own on this machine (AMD
+EPYC, eight cores shared by every bench of the run). The released step run is 35 updates against the
+16 of the old form, which placed the replica through OVERRIDE, and it is now the longest job of CI.
+Up to commit 2da66e8 the step run's time step was bounded at T/50, and its replica error then carried
+up to 5 ps of step error (doc/notes/loop-step-convergence.md). The error has not converged at T/100
+either, so the bench's bound is listed with its figures (signoff/pending, loop-step-convergence).
 
 A second mode of the bench, `make loop-step`, adds a period step of 1.5 line LSBs once the replica is
-held, so that the replica's re-check on transistors is timed against the model's. It costs about twice
-the step run and is not in CI (LOOP_STEP_TEXT).
+held, so that the replica's re-check on transistors is timed against the model's. At tt on commit
+14ca9e1 the re-check took 44 updates from the step to rep_valid on transistors and in the model alike,
+and r moved from 321 to 334 in both, update for update. The run is 83 updates and cost 4396 s of CPU,
+so it is not in CI (loop-period-step in signoff/pending). A patch that swaps MON's pins fails the step
+run at tt (r walked to 356, replica error 103.7 ps, one run on a copy of commit 14ca9e1), and it is
+kept out of CI for the same reason (mon-pins-fault).
 
-![Lock transient at tt_1v20_27C, loop bench in the clean-clone CI run of commit fe144a8](doc/img/lock_transient.png)
+![Lock transient at tt_1v20_27C, loop bench in the clean-clone CI run of commit 5851c93](doc/img/lock_transient.png)
 
 ### The whole loop on transistors
 
@@ -221,6 +248,9 @@ the step run and is not in CI (LOOP_STEP_TEXT).
 code has been chosen by the monitor on transistors and held four updates. It was run once a corner on
 commit bbe50b1 (the replica logic that confirms its search and watches the held r, the HC restarts, and
 the line fit with the carries), on the drawn element (extracted, every other block a schematic). The
+landed tree differs from it in the replica search's window (ten master codes in place of five, which
+changes no probe when the crossing lies inside the old window, as it does without mismatch), the flow's
+hold repair and the loop bench's step run, none of which these runs use. The
 three ran side by side with other jobs on this 8-core machine, one ngspice thread each:
 
 | Corner | Locked | r held (updates) | Replica error (ps): transistors, model | Narrowest pulse (%) | Power (mW) | Settling against the model (%) | ngspice CPU (s) | Bench CPU (s) | Wall (min) |
@@ -260,15 +290,19 @@ dummy loads (doc/notes/logic-clock-gating.md).
 | Figure (routed netlist) | Limit | Value |
 |---|---|---|
 | Setup slack, slow / fast Liberty, 5% derate (ns) | at least 0 | 0 / 0 |
-| Hold slack, slow / fast Liberty, 5% derate (ns) | at least 0 | 0.081 / 0.032 |
+| Hold slack, slow / fast Liberty, 5% derate (ns) | at least 0 | 0.262 / 0.093 |
 | Derate read back from the timer (%) | at least 5 | 5 |
 | Routing and antenna violations | 0 | 0 |
-| Power at 500 MHz, typical Liberty: registers, logic, clock tree (uW) | | 593, 191, 268 |
-| Logic power (uW) | at most 5000, and the total below | 1051 |
+| Power at 500 MHz, typical Liberty: registers, logic, clock tree (uW) | | 619, 237, 278 |
+| Logic power (uW) | at most 5000, and the total below | 1135 |
 | Unknown outputs after reset, routed netlist | 0 | 0 |
 
-A setup slack of exactly 0 is a clock-gate latch borrowing time, which OpenSTA reports as 0 at its D
-pin. The gating checks behind the latches have 0.554 ns of setup slack at the slow corner, and the
+The table is the flow bench in the clean-clone CI run of commit 5851c93. The replica logic's watch,
+confirming check and wider window added about 80 uW. Each clock gate's latch and AND gate sit on
+different leaves of the clock tree, so the AND's clock arrives later, and the gating hold check at the
+fast corner needs a delay cell between them; a second hold pass with the shorter delay cell and a
+dont_touch on those cells keep it (doc/notes/logic-gating-hold.md). A setup slack of exactly 0 is a
+clock-gate latch borrowing time, which OpenSTA reports as 0 at its D pin. The gating checks behind the latches have 0.554 ns of setup slack at the slow corner, and the
 worst flip-flop path 0.186 ns (doc/notes/logic-clock-gating.md, run try3, same netlist and figures).
 
 ### Power
@@ -280,13 +314,13 @@ drivers). The reference source's own power is outside the IP.
 
 | Part | Power (mW) | Run |
 |---|---|---|
-| Loop run, vdd | 3.770 | loop bench, step run, tt_1v20_27C |
-| Loop run, vddl | 0.001 | loop bench, step run, tt_1v20_27C |
-| Logic, routed netlist | 1.051 | flow bench |
-| Total (goal power_total_mw) | 4.822 | signoff's goal, limit 5 |
+| Loop run, vdd | 3.768 | loop bench, step run, tt_1v20_27C |
+| Loop run, vddl | 0.002 | loop bench, step run, tt_1v20_27C |
+| Logic, routed netlist | 1.135 | flow bench |
+| Total (goal power_total_mw) | 4.904 | signoff's goal, limit 5 |
 
-The figures are from the clean-clone CI run of commit fe144a8, whose step run is bounded at T/100
-(3.783 mW at T/50 in the CI run of commit badb74a). Element 9 on each line and the monitor's wider
+The figures are from the clean-clone CI run of commit 5851c93, whose step run is bounded at T/100
+(3.783 mW at T/50 in the CI run of commit badb74a). The margin to the 5 mW goal is 0.096 mW (1.9%). Element 9 on each line and the monitor's wider
 inputs on every tap's pin set added 0.34 mW to the loop at tt (3.448 mW in the CI run of commit
 376d83e). An element 0 before element 1 as well took the loop to 4.077 mW and the total to about
 5.13 mW in a loop bench run at tt, so it was taken out (doc/notes/line-ends.md). At ff the loop draws
@@ -316,8 +350,8 @@ gives the reason and the figures for other bands).
 | tap8 against vbn_r (rising edge), against vbp_r (falling edge), ps/mV | -4.31, 6.01 |
 | vbn_r and vbp_r noise from 1 kHz, uV rms | 161.2, 180.3 |
 
-The figures are from the jitter bench in the clean-clone CI run of commit fe144a8 (replica held at
-r = 230, 212 s of CPU). Its transient and node-noise decks hold a stub of the master line's input end
+The figures are from the jitter bench in the clean-clone CI run of commit 5851c93 (replica held at
+r = 230, 271 s of CPU), the same to the last digit as in the run of commit fe144a8. Its transient and node-noise decks hold a stub of the master line's input end
 (elements 1 and 2, tap buffers 0 to 2 and tap0's pin set) after the replica in place of the whole
 master line, which moved the estimate by 0.0002 ps (doc/notes/ci-cost-replica-benches.md). The bias-noise deck still loads each pair with eight elements and leaves out element
 9, which sits behind its own low-pass. With one shared pair the estimate was 1.481 ps (CI run of commit 979bf06); the
@@ -331,24 +365,23 @@ edge by up to 0.7 ps from cycle to cycle, which is deterministic and would swamp
 
 ### CI time
 
-`.ci/run` on a clean clone of commit fe144a8, beside the project's shared folder, with an empty HOME,
-on this 8-core machine (AMD EPYC) with nothing else running: 31 min 21 s of wall time and 226 min 19 s
-of CPU (224 min 28 s user, 1 min 51 s system), exit 0. signoff/dabtap.toml's main pass ended OPEN on
-its one listed miss (end_bins), with 41 of 42 rows met and the goal power_total_mw met at 4.822 mW. The
-three faults were caught (255 s after the main pass), and signoff/dly_elem.toml ended in SIGNOFF OPEN
-on its one listed row. The wall time is inside the 45-minute budget. The CPU is 77% of the 295
-CPU-minutes of commit 2da66e8's run on this machine type, not the half that was aimed at, and over the
-150 CPU-minute budget (signoff/pending, ci-time).
+`.ci/run` on a clean clone of commit 5851c93, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (AMD EPYC) with nothing else running: 48 min 19 s of wall time and 357 min 32 s
+of CPU (355 min 44 s user, 1 min 48 s system), exit 0. signoff/dabtap.toml's main pass ended OPEN on
+its two listed misses (end_bins and pd_offset), with 40 of 42 rows met and the goal power_total_mw met
+at 4.904 mW. The three faults were caught (284 s after the main pass), and signoff/dly_elem.toml ended
+in SIGNOFF OPEN on its one listed row. The wall time is 3.3 minutes over the 45-minute budget and the
+CPU more than twice the 150 CPU-minute budget (signoff/pending, ci-time).
 
-The main pass took 1598 s. In wall time summed over their runs, the benches took: loop 2787 s, taps
-2504 s (93 runs), ripple 1773 s, coupling 1377 s, model 759 s, monitor 622 s (30 samples), flow 526 s
-(about 1000 s of CPU on four threads), pd 525 s, line 494 s, retime 423 s, bias 399 s, refloss 290 s
-and jitter 180 s. The project's tests (712) ran beside sign-off. The levers and a table of every bench
-alone at tt before and after are in doc/notes/ci-cost.md. The loop bench is now the largest, because
-its step run is bounded at T/100 in place of T/50 (R6-11). A second clean-clone run, of commit 5b0afea (text and the
-Makefile's test target changed since fe144a8), took 33 min 48 s of wall time and 248 min 37 s of CPU
-(246 min 36 s user, 2 min 1 s system), exit 0, with every figure the same to the last digit and every
-bench 10 to 15% slower, which is the spread of this machine from run to run. The clean-clone run of commit badb74a took
+The main pass took 2590 s. Its longest job is now the loop bench at ff (2494 s of wall time), whose
+step run lets MON on transistors choose r and so runs 35 updates in place of 16 (1949 s of ngspice CPU
+at ff). In wall time summed over their runs the benches took: loop 6911 s, taps 3587 s, ripple 2152 s,
+coupling 1744 s, model 1165 s, monitor 990 s (30 samples), line 862 s, flow 787 s (about 1870 s of
+CPU on four threads in a run of its own on commit 0d37372, with the second hold pass), pd 765 s, retime 478 s, bias 395 s, refloss 360 s
+and jitter 242 s. The project's tests (815) ran beside sign-off in 285 s. Against the
+run of commit fe144a8 (31.4 minutes and 226.3 CPU-minutes) the loop bench added about 4100 s of wall
+time summed over its three corners, and the machine's 8 cores were busy for the whole main pass, so
+every other bench ran 10 to 25% slower than there. The clean-clone run of commit badb74a took
 107 min 29 s of wall time and 658 min 31 s of user time on an 8-core Intel Xeon at 2.0 GHz.
 
 ## Blocks
@@ -397,8 +430,11 @@ make layout                        # the drawn element and rep_line in build/lay
 make extract                       # Magic's extraction of the element, its fingers folded, for the benches
 make layout-png                    # doc/img/dly_elem_layout.png and rep_line_layout.png from the GDS
 make loop CORNER=tt_1v20_27C       # the loop bench alone (two-run form) at one corner
-make loop-full CORNER=tt_1v20_27C  # the whole loop on transistors, and doc/img/lock_transient.png
-make line-sweep                    # band 1 over all 64 codes at each corner: LSB and DNL
+make loop-step CORNER=tt_1v20_27C  # the step run with a period step while locked (about 75 minutes at tt)
+make loop-full CORNER=tt_1v20_27C  # the whole loop on transistors, and its lock-transient plot in build/loop-full
+make line-sweep                    # every band over all 64 codes at each corner: LSB and each band's DNL
+make power-up                      # the analog top from a supply ramp at ss, -40 C, worst-case passives
+make spread                        # the replica's delay less the master's over 30 mismatch samples, each corner
 make retime-long                   # the retime bench from reset, warm start included
 make pd-mismatch                   # the pd bench over 30 mismatch samples at the slow corner
 make taps                          # the taps bench as CI runs it, and once without mismatch, at each corner

@@ -146,7 +146,7 @@ back into range or leaves the band at its first decision that points outward.
 ## Results
 
 Every figure below comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run of commit
-fe144a8, on the bench named. Both lines use the drawn element's extraction and every other block is
+5851c93, on the bench named. Both lines use the drawn element's extraction and every other block is
 a schematic. The logic's figures come from its routed netlist. Random jitter is an estimate from
 device noise and simulated sensitivities. The line, bias and loss-detector figures are the worst over
 -40, 27 and 125 C at each corner.
@@ -160,27 +160,28 @@ device noise and simulated sensitivities. The line, bias and loss-detector figur
 | Line delay change for 1% of supply, 400 MHz codes (%/%) | at most 1.2 | 0.358 | 0.844 | 0.086 | line |
 | bias_gen start-up after a 100 ns supply ramp, all four outputs (ns) | at most 500 | 235.1 | 293.6 | 192.5 | bias |
 | Loop locks on transistors at 500 MHz (two-run form) | locked | 1 | 1 | 1 | loop |
-| Replica static phase error at 500 MHz (ps) | at most 15 (10 stretch) | 1.515 | 0.075 | 0.468 | loop |
-| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 49.00 | 45.94 | 45.83 | loop |
-| Settling after a phase step, transistors against the model (%) | at most 20 | 0 | 0 | 0 | loop |
-| Lock with the replica chosen, 400 MHz, from reset (us, model) | at most 12 | 1.995 | 1.355 | 2.495 | model |
+| Replica static phase error at 500 MHz, r chosen by the monitor on transistors (ps) | at most 15 (10 stretch) | 1.674 | 0.361 | 0.601 | loop |
+| Narrowest replica pulse during code updates (% of T) | at least 40 (stretch) | 49.10 | 45.87 | 45.52 | loop |
+| Settling from the first code move to rep_valid, transistors against the model (%) | at most 20 | 0 | 0 | 3.70 | loop |
+| Lock with the replica chosen, 400 MHz, from reset (us, model) | at most 12 | 2.155 | 1.495 | 2.655 | model |
 | Reference loss flagged after the last edge (ns) | at most 20 | 7.762 | 10.89 | 5.378 | refloss |
 | False reference-loss flags at 400 MHz | 0 | 0 | 0 | 0 | refloss |
 | Replica code change after the rising edge leaves an element, 600 MHz (ps) | at least 100 | 261.3 | 367.4 | 190.9 | retime |
 | Replica code change before the falling edge enters an element, 600 MHz (ps) | at least 100 | 312.6 | 218.1 | 319.2 | retime |
-| PD decision offset against the line, at its pins (ps) | within 5, within 3 | -2.66, -1.29 | -3.56, -1.58 | -1.94, -0.93 | pd |
-| pd_q settled before clk_div8's fall samples it, 600 MHz (ps) | at least 0 | 593.5 | 430.4 | 696.9 | pd |
+| PD decision offset against the line, at its pins (ps) | within 5, within 3 | 5.34, -1.27 | 8.05, -1.58 | 3.33, -0.95 | pd |
+| pd_q settled before clk_div8's fall samples it, 600 MHz (ps) | at least 0 | 594.0 | 429.3 | 696.5 | pd |
+| HC's threshold below 4T/3, 400 and 600 MHz (ps of line) | | 150, 159 | 219, 232 | 100, 103 | pd |
 | Random jitter added at the replica's last tap (ps rms, estimate) | at most 2 | | 1.366 | | jitter |
 | Tap-spacing error, worst of 30 mismatch samples (%) | at most 8 | 4.97 | 4.34 | 4.98 | taps |
 | Last tap under 10 mV pk-pk of 10 MHz supply ripple (ps pk-pk) | at most 30 | 13.21 | 23.85 | 10.01 | ripple |
 | Held replica's last-tap move between the master's dither codes, 400 MHz (ps) | at most 0.1 | 0.008 | 0.023 | 0.026 | coupling |
 | Held replica within 0.5 ps of its final delay after the reference starts (ns) | at most 266 | 106.9 | 114.4 | 84.4 | coupling |
 | Bins 1 and 8 against the mean of bins 2 to 7, no mismatch (%) | within 0.5 | 2.684 | 1.352 | 3.173 | taps |
-| Monitor's offset at its pins, sigma over 30 mismatch samples (ps) | at most 3.2 | | 2.207 | | monitor |
-| Monitor's offset against the line, sigma over the same samples (ps) | | | 3.688 | | monitor |
-| Replica static phase error over mismatch, nominal plus three sigma (ps) | at most 15 | | 7.32 | | loop, monitor |
+| Monitor's offset at its pins, sigma over 30 mismatch samples (ps) | at most 3.2 | | 2.273 | | monitor |
+| Monitor's offset against the line, sigma over the same samples (ps) | | | 3.234 | | monitor |
+| Replica static phase error over mismatch, nominal plus three sigma (ps) | at most 15 | | 7.79 | | loop, monitor |
 | Routed logic, setup slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0, 0 | | | flow |
-| Routed logic, hold slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0.081, 0.032 | | | flow |
+| Routed logic, hold slack slow and fast Liberty, 5% derate (ns) | at least 0 | 0.262, 0.093 | | | flow |
 | Routed logic, routing and antenna violations | 0 | 0 | | | flow |
 
 The coupling, end-bin and monitor rows are the project's own. The held replica's settling limit is the
@@ -188,30 +189,35 @@ earliest update at which the logic can raise rep_valid at 600 MHz. The monitor c
 taps 8 and 0, on which the replica error is also measured, so its row takes its offset at its pins. The
 skew of those two tap buffers shifts the replica's bins 1 and 8 instead, so an end bin carries both the
 spacing error (the taps rows) and a share of the placement error. The replica error over mismatch is
-the step run's error at ss (0.075 ps) plus three times the root sum of squares of the monitor's
-pin-offset sigma (2.207 ps) and the quantisation of an element LSB (3.39 ps over the square root of 12,
+the step run's error at ss (0.361 ps) plus three times the root sum of squares of the monitor's
+pin-offset sigma (2.273 ps) and the quantisation of an element LSB (3.39 ps over the square root of 12,
 make line-sweep on commit e7b95e9). The step run's error still moves with its time step, by about
 2 ps at ss from T/100 to T/200, and with the -2.07 ps of a step run at T/200 (the loop bench's step
-deck with only its step bound changed, on the tree over commit 2da66e8) the figure is 9.32 ps. The monitor's
-sigma is measured at ss only. The end-bin row is missed and listed in signoff/pending, with the rows
-still open.
+deck with only its step bound changed, on the tree over commit 2da66e8) the figure is 9.50 ps. The monitor's
+sigma is measured at ss only. The end-bin row and the PD's offset against the line are missed and
+listed in signoff/pending, with the rows still open. Both come from tap0's buffer, which ref_buf's
+sharp edge drives, so tap0 leads by 4 to 10 ps; the PD's offset at its pins, which the loop's decision
+sees, is within its limit. The replica's search window covers 4.6 sigma of the replica-to-master spread
+at ff (36.3 ps sigma over 30 samples, make spread on commit 0c29424).
 
 ### Power
 
 | Part | Power at 500 MHz, tt (mW) | Run |
 |---|---|---|
-| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.770 | loop bench, step run |
-| logic_io on vddl (the logic's output drivers) | 0.001 | loop bench, step run |
-| Logic, routed netlist, typical Liberty: registers 0.593, logic 0.191, clock tree 0.268 | 1.051 | flow bench, cold start at 500 MHz on the routed netlist |
-| Total | 4.822 (limit 5) | signoff's goal power_total_mw |
+| Analog top on vdd: lines, bias, detectors, divider, retiming, loss detector | 3.768 | loop bench, step run |
+| logic_io on vddl (the logic's output drivers) | 0.002 | loop bench, step run |
+| Logic, routed netlist, typical Liberty: registers 0.619, logic 0.237, clock tree 0.278 | 1.135 | flow bench, cold start at 500 MHz on the routed netlist |
+| Total | 4.904 (limit 5, 0.096 mW of margin) | signoff's goal power_total_mw |
 
-The figures are from the clean-clone CI run of commit fe144a8. The loop draws 3.203 mW at
-ss_1v14_125C and 4.816 mW at ff_1v26_m40C (loop bench, both supplies, same run).
+The figures are from the clean-clone CI run of commit 5851c93. The loop draws 3.200 mW at
+ss_1v14_125C and 4.816 mW at ff_1v26_m40C (loop bench, both supplies, same run), so a user who budgets
+the fast corner should allow about 5.95 mW with the logic's typical figure.
 bias_gen, with a mirror pair for each line, draws 0.47 mW of it at tt, 27 C (390 uA, bias bench).
 
 Almost all of the logic's power is clocking. Every kit flip-flop draws about 4 uW at 62.5 MHz on its
 clock pin whether its data moves or not, so the register block and the replica's search, window,
-result and code-word registers sit behind clock gates, which took the logic from 2.54 to 1.05 mW. What
+result and code-word registers sit behind clock gates, which took the logic from 2.54 to 1.05 mW; the
+replica's watch of the held r, its confirming check and the wider search window added about 0.08 mW. What
 is left is mostly the ungated registers (the dither history, the sequencer and the read-data register,
 which move on nearly every update) and the tree that feeds them. The read-data register's 16 bits
 could still be gated to the cycles after an address change, about 70 uW.
@@ -236,7 +242,7 @@ own rate averages out over an edge's passage.
 | Share of the tap buffer, bank switches, ref_buf (%) | | 5.6, 0.6, 0.1 |
 | Thermal / flicker part (ps rms) | | 1.147 / 0.742 |
 
-The table is the jitter bench in the clean-clone CI run of commit fe144a8 (extracted element, every
+The table is the jitter bench in the clean-clone CI run of commit 5851c93 (extracted element, every
 other block a schematic).
 
 Of bias_gen's share, the reference that both lines' pairs mirror gives 35% and the replica's own
