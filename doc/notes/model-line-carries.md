@@ -114,5 +114,5 @@ at ss and ff on this tree come from CI, which prints fit_error_ps at each corner
 - The line sweep is not in CI (about 1200 s of CPU a corner), so the worst band's DNL is not a row; the
   open list carries it with the figures above (line-dnl-bands).
 - No capacitor or switch was changed for the carry into bit 5 of bands 2 and 3 or band 0 at ss.
-- The sweep was run at each corner's own temperature only, not at ss -40 C and ff 125 C.
+- The crossed temperatures ran once on commit bbe50b1 (`LINE_SWEEP=1 signoff sim signoff/dabtap.toml line` with `--at temp`). At ff 125 C band 0 reads 0.529 LSB at code 31, the carry into bit 5 (bands 1 to 3 0.129, 0.190 and 0.127; 1185 s of CPU). At ss -40 C the bench stops in band 3 at code 29, where its deck gives two of the four edge times it reads, so that deck needs a longer window there (1189 s of CPU, four decks at a time); this is not mended.
 - The codes 47 and 48 were not added to the fit's decks.
