@@ -223,8 +223,8 @@ is locked only if both runs are.
 | ss_1v14_125C | 28/29, 227 | 227, 29 (29) | -0.36, -0.39 | 27 (27) | 1694 | 2184 |
 | ff_1v26_m40C | 16/17 (band 1), 135 | 136, 30 (29) | -0.60, +1.18 | 28 (27) | 1949 | 2494 |
 
-The table is the clean-clone CI run of commit 5851c93. On transistors the search probed the same codes
-as in the model at tt and ss, and at ff the master locked one update later and dithered one code higher
+The table is the clean-clone CI run of commit 5851c93. On transistors rep_valid rose at the model's update with
+the model's r at tt and ss, and at ff the master locked one update later and dithered one code higher
 (17/18, model-ff-master in signoff/pending). The step runs' CPU is ngspice's own on this machine (AMD
 EPYC, eight cores shared by every bench of the run). The released step run is 35 updates against the
 16 of the old form, which placed the replica through OVERRIDE, and it is now the longest job of CI.
