@@ -85,6 +85,7 @@ rep_valid stays high only while the master keeps inside the dither pair seen at 
 at r keeps the held side of the crossing. It falls on the update where the master leaves the pair, or
 after eight monitor reads in a row on the other side, and a stepping check brings r back before it rises
 again (see Registers).
+
 A start from a known code (warm start) writes CONTROL with enable low, then PRESET, then CONTROL with
 enable and warm start.
 
