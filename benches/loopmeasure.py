@@ -254,6 +254,33 @@ def selection_updates(codes, valid_index):
     return valid_index - moved + 1
 
 
+def line_edge_counts(fast_time, fast, updates, vdd):
+    """Rising line edges at tap0 in each update, and whether every update has eight."""
+    counts = edges_per_update(crossings(fast_time, fast["v(xtop.mt0)"], vdd / 2, "rise"),
+                              [update.time for update in updates])
+    return counts, all(count == 8 for count in counts)
+
+
+def climb_check(codes):
+    """Updates to settle, and whether the codes climbed from below, one code an update or none, into the
+    dither of their last eight updates."""
+    settle = settle_updates(codes)
+    moved = next(index for index in range(1, len(codes)) if codes[index] != codes[0])
+    climb = codes[moved - 1:moved + settle]
+    sign_ok = codes[0] < min(codes[-8:]) and all(after - before in (0, 1) for before, after in zip(climb, climb[1:]))
+    return settle, sign_ok
+
+
+def run_end(updates, reference):
+    """Lock's first rise and whether it was kept, the held updates, and the last (r, band) with whether it
+    lies within one of reference in the same band."""
+    first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
+    lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
+    chosen = (updates[-1].replica, updates[-1].replica_band)
+    replica_ok = chosen[1] == reference[1] and abs(chosen[0] - reference[0]) <= 1
+    return first_lock, lock_kept, held_count(updates), chosen, replica_ok
+
+
 def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, settled_replica, window_updates=4,
                  decision_offset=0.0):
     """Figures of the short transistor run: a step of a few codes from below lock, then the logic's own
@@ -268,20 +295,10 @@ def step_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, s
     if len(updates) < 12:
         raise WaveError(f"{len(updates)} updates are too few for the step run")
     codes = [update.code for update in updates]
-    counts = edges_per_update(crossings(fast_time, fast["v(xtop.mt0)"], vdd / 2, "rise"),
-                              [update.time for update in updates])
-    count_ok = all(count == 8 for count in counts)
-    settle = settle_updates(codes)
-    final_low = min(codes[-8:])
-    moved = next(index for index in range(1, len(codes)) if codes[index] != codes[0])
-    climb = codes[moved - 1:moved + settle]
-    sign_ok = codes[0] < final_low and all(after - before in (0, 1) for before, after in zip(climb, climb[1:]))
-    first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
-    lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
-    held = held_count(updates)
+    counts, count_ok = line_edge_counts(fast_time, fast, updates, vdd)
+    settle, sign_ok = climb_check(codes)
+    first_lock, lock_kept, held, chosen, replica_ok = run_end(updates, settled_replica)
     valid = first_valid(updates)
-    chosen = (updates[-1].replica, updates[-1].replica_band)
-    replica_ok = chosen[1] == settled_replica[1] and abs(chosen[0] - settled_replica[0]) <= 1
     start = updates[-window_updates].time
     figures = window_figures(fast_time, fast, updates, clock_rises, period, vdd, line_lsb, start, decision_offset)
     figures.update({
@@ -331,9 +348,7 @@ def period_step_figures(fast_time, fast, updates, clock_rises, periods, vdd, lin
     if len(updates) < step_index + window_updates + 1 or step_index < max(12, hold_updates):
         raise WaveError(f"{len(updates)} updates with the step at update {step_index} are too few for the step run")
     before_period, after_period = periods
-    rises = [update.time for update in updates]
-    counts = edges_per_update(crossings(fast_time, fast["v(xtop.mt0)"], vdd / 2, "rise"), rises)
-    count_ok = all(count == 8 for count in counts)
+    counts, count_ok = line_edge_counts(fast_time, fast, updates, vdd)
 
     # the step must reach the detectors in the update the model took it in
     rise = clock_rises[step_index]
@@ -343,10 +358,7 @@ def period_step_figures(fast_time, fast, updates, clock_rises, periods, vdd, lin
 
     codes = [update.code for update in updates]
     before = codes[:step_index]
-    settle = settle_updates(before)
-    moved = next(index for index in range(1, len(before)) if before[index] != before[0])
-    climb = before[moved - 1:moved + settle]
-    sign_ok = before[0] < min(before[-8:]) and all(after - prior in (0, 1) for prior, after in zip(climb, climb[1:]))
+    settle, sign_ok = climb_check(before)
     # a step of one to two line LSBs moves the dither by one or two codes, so the pairs may share a code
     shift = (min(codes[-8:]) - min(before[-8:]), max(codes[-8:]) - max(before[-8:]))
     step_sign_ok = min(shift) > 0 if after_period > before_period else max(shift) < 0
@@ -356,11 +368,7 @@ def period_step_figures(fast_time, fast, updates, clock_rises, periods, vdd, lin
     hold_ok = (all(update.lock and update.rep_valid and update.replica == held_before[0] for update in hold)
                and held_before[1] == settled_replica[1] and abs(held_before[0] - settled_replica[0]) <= 1)
     recheck, dropped, again = recheck_updates(updates, step_index)
-    first_lock = next((index for index, update in enumerate(updates) if update.lock), None)
-    lock_kept = first_lock is not None and all(update.lock for update in updates[first_lock:])
-    held = held_count(updates)
-    chosen = (updates[-1].replica, updates[-1].replica_band)
-    replica_ok = chosen[1] == model_replica[1] and abs(chosen[0] - model_replica[0]) <= 1
+    first_lock, lock_kept, held, chosen, replica_ok = run_end(updates, model_replica)
     start = updates[-window_updates].time
     figures = window_figures(fast_time, fast, updates, clock_rises, after_period, vdd, line_lsb, start, decision_offset)
     figures.update({
