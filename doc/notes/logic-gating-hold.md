@@ -33,7 +33,7 @@ phase at the slow corner, the latch borrows that time, and only 0.42 ns of setup
 gate after the tree. Before the replica change the cell still fitted (the clock-gating note, "Logic:
 clock gating and a smaller clock tree", gives at least 0.72 ns of hold slack on every gate at the
 slow corner in its Results). A hold repair with the resizer's debug output, on the tree's database of the
-run in the brief, shows it:
+failing run (replica17, below), shows it:
 
 ```
 replica.port_gate.enable_latched$_DLATCH_N_/Q hold_slack=0.034/0.000 setup_slack=0.814/0.422 fanouts=1

@@ -153,4 +153,5 @@ either side. registers_and_override waits for rep_valid before it reads STATUS.
 
 The logic bench's CPU more than doubles. About 15 s of it is drift_in_code_retrim_off, which must run
 65536 updates to show the check at RETRIM 0. check_rtl.sh (Yosys, Icarus, Verilator) and run_reset.py
-pass on the last commit. The flow bench's run is in the reply to the lead.
+pass on the last commit. The flow bench on the merged tree (954cc49) missed logic_hold_fast by -0.0016 ns on a
+clock-gating check of the port gate; doc/notes/logic-gating-hold.md has the cause and the fix.

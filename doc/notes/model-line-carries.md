@@ -96,7 +96,7 @@ where the step is long, and its second worst step there is the carry into bit 2 
 Bit 5 was trimmed to centre band 1's carry between the corners (the notes on the DNL at the major carry
 and of the drawn element), and the bands with more fixed load on `mid` see it differently. The lower
 carries of bands 2 and 3 (47 to 48, -0.15 to -0.21) follow the same pattern. We changed no capacitor;
-the design change and its CPU are for the lead to weigh.
+the design change and its CPU are not weighed here, and the open list carries the misses (line-dnl-bands).
 
 ## Runs and CPU
 
