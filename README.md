@@ -40,7 +40,8 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. Unless
 a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit 5851c93, on the bench named. The datasheet (doc/datasheet.md) gives the same figures for a
+of commit 3459179, on the bench named (the clean-clone run of commit 5851c93 gave every figure the same
+to the last digit, and the plots come from it). The datasheet (doc/datasheet.md) gives the same figures for a
 user of the IP.
 
 | Figure | Limit | tt | ss | ff | Bench |
@@ -100,7 +101,7 @@ offset against the line, which carries that skew, is printed beside it.
 
 The replica error over mismatch is the step run's replica error at ss (0.361 ps, loop bench) plus three
 times the root sum of squares of MON's pin-offset sigma (2.273 ps, monitor bench, both in the CI run of
-commit 5851c93) and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
+commit 3459179) and the quantisation of one element LSB (3.39 ps at band 1, ss, 125 C, from make
 line-sweep on commit e7b95e9, over the square root of 12): 7.79 ps. The step run's error still moves
 with its time step (signoff/pending, loop-step-convergence). With the -2.07 ps of a step run at T/200 at
 ss in its place it is 9.50 ps, and with the -2.79 ps of the same run at tt it would be 10.2 ps (the loop
@@ -219,11 +220,11 @@ is locked only if both runs are.
 
 | Corner | Settling run: dither, r | Step run: r chosen on transistors, rep_valid at update (model) | Replica error at r: step run, model (ps) | Settling, transistors (model) | Step run CPU (s) | Bench wall (s) |
 |---|---|---|---|---|---|---|
-| tt_1v20_27C | 40/41, 321 | 321, 29 (29) | -1.67, -0.99 | 27 updates (27) | 1748 | 2233 |
-| ss_1v14_125C | 28/29, 227 | 227, 29 (29) | -0.36, -0.39 | 27 (27) | 1694 | 2184 |
-| ff_1v26_m40C | 16/17 (band 1), 135 | 136, 30 (29) | -0.60, +1.18 | 28 (27) | 1949 | 2494 |
+| tt_1v20_27C | 40/41, 321 | 321, 29 (29) | -1.67, -0.99 | 27 updates (27) | 1727 | 2153 |
+| ss_1v14_125C | 28/29, 227 | 227, 29 (29) | -0.36, -0.39 | 27 (27) | 1699 | 2133 |
+| ff_1v26_m40C | 16/17 (band 1), 135 | 136, 30 (29) | -0.60, +1.18 | 28 (27) | 1871 | 2344 |
 
-The table is the clean-clone CI run of commit 5851c93. On transistors rep_valid rose at the model's update with
+The table is the clean-clone CI run of commit 3459179. On transistors rep_valid rose at the model's update with
 the model's r at tt and ss, and at ff the master locked one update later and dithered one code higher
 (17/18, model-ff-master in signoff/pending). The step runs' CPU is ngspice's own on this machine (AMD
 EPYC, eight cores shared by every bench of the run). The released step run is 35 updates against the
@@ -297,7 +298,7 @@ dummy loads (doc/notes/logic-clock-gating.md).
 | Logic power (uW) | at most 5000, and the total below | 1135 |
 | Unknown outputs after reset, routed netlist | 0 | 0 |
 
-The table is the flow bench in the clean-clone CI run of commit 5851c93. The replica logic's watch,
+The table is the flow bench in the clean-clone CI run of commit 3459179. The replica logic's watch,
 confirming check and wider window added about 80 uW. Each clock gate's latch and AND gate sit on
 different leaves of the clock tree, so the AND's clock arrives later, and the gating hold check at the
 fast corner needs a delay cell between them; a second hold pass with the shorter delay cell and a
@@ -319,7 +320,7 @@ drivers). The reference source's own power is outside the IP.
 | Logic, routed netlist | 1.135 | flow bench |
 | Total (goal power_total_mw) | 4.904 | signoff's goal, limit 5 |
 
-The figures are from the clean-clone CI run of commit 5851c93, whose step run is bounded at T/100
+The figures are from the clean-clone CI run of commit 3459179, whose step run is bounded at T/100
 (3.783 mW at T/50 in the CI run of commit badb74a). The margin to the 5 mW goal is 0.096 mW (1.9%). Element 9 on each line and the monitor's wider
 inputs on every tap's pin set added 0.34 mW to the loop at tt (3.448 mW in the CI run of commit
 376d83e). An element 0 before element 1 as well took the loop to 4.077 mW and the total to about
@@ -350,7 +351,7 @@ gives the reason and the figures for other bands).
 | tap8 against vbn_r (rising edge), against vbp_r (falling edge), ps/mV | -4.31, 6.01 |
 | vbn_r and vbp_r noise from 1 kHz, uV rms | 161.2, 180.3 |
 
-The figures are from the jitter bench in the clean-clone CI run of commit 5851c93 (replica held at
+The figures are from the jitter bench in the clean-clone CI run of commit 3459179 (replica held at
 r = 230, 271 s of CPU), the same to the last digit as in the run of commit fe144a8. Its transient and node-noise decks hold a stub of the master line's input end
 (elements 1 and 2, tap buffers 0 to 2 and tap0's pin set) after the replica in place of the whole
 master line, which moved the estimate by 0.0002 ps (doc/notes/ci-cost-replica-benches.md). The bias-noise deck still loads each pair with eight elements and leaves out element
@@ -365,24 +366,27 @@ edge by up to 0.7 ps from cycle to cycle, which is deterministic and would swamp
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 5851c93, beside the project's shared folder, with an empty HOME,
-on this 8-core machine (AMD EPYC) with nothing else running: 48 min 19 s of wall time and 357 min 32 s
-of CPU (355 min 44 s user, 1 min 48 s system), exit 0. signoff/dabtap.toml's main pass ended OPEN on
+`.ci/run` on a clean clone of commit 3459179, beside the project's shared folder, with an empty HOME,
+on this 8-core machine (AMD EPYC) with nothing else running: 43 min 53 s of wall time and 331 min 4 s
+of CPU (329 min 15 s user, 1 min 48 s system), exit 0. signoff/dabtap.toml's main pass ended OPEN on
 its two listed misses (end_bins and pd_offset), with 40 of 42 rows met and the goal power_total_mw met
-at 4.904 mW. The three faults were caught (284 s after the main pass), and signoff/dly_elem.toml ended
-in SIGNOFF OPEN on its one listed row. The wall time is 3.3 minutes over the 45-minute budget and the
-CPU more than twice the 150 CPU-minute budget (signoff/pending, ci-time).
+at 4.904 mW. The three faults were caught (207 s after the main pass), and signoff/dly_elem.toml ended
+in SIGNOFF OPEN on its one listed row. The wall time is inside the 45-minute budget by 1.1 minutes; the
+CPU is more than twice the 150 CPU-minute budget (signoff/pending, ci-time).
 
-The main pass took 2590 s. Its longest job is now the loop bench at ff (2494 s of wall time), whose
-step run lets MON on transistors choose r and so runs 35 updates in place of 16 (1949 s of ngspice CPU
-at ff). In wall time summed over their runs the benches took: loop 6911 s, taps 3587 s, ripple 2152 s,
-coupling 1744 s, model 1165 s, monitor 990 s (30 samples), line 862 s, flow 787 s (about 1870 s of
-CPU on four threads in a run of its own on commit 0d37372, with the second hold pass), pd 765 s, retime 478 s, bias 395 s, refloss 360 s
-and jitter 242 s. The project's tests (815) ran beside sign-off in 285 s. Against the
-run of commit fe144a8 (31.4 minutes and 226.3 CPU-minutes) the loop bench added about 4100 s of wall
-time summed over its three corners, and the machine's 8 cores were busy for the whole main pass, so
-every other bench ran 10 to 25% slower than there. The clean-clone run of commit badb74a took
-107 min 29 s of wall time and 658 min 31 s of user time on an 8-core Intel Xeon at 2.0 GHz.
+The main pass took 2408 s. Its longest job is the loop bench at ff (2344 s of wall time), whose step
+run lets MON on transistors choose r and so runs 35 updates in place of 16 (1871 s of ngspice CPU at
+ff). In wall time summed over their runs the benches took: loop 6630 s, taps 3554 s, ripple 2140 s,
+coupling 1710 s, model 1075 s, monitor 737 s (30 samples), flow 725 s, pd 581 s, line 578 s, refloss
+381 s, retime 362 s, bias 348 s and jitter 276 s. The project's tests (815) ran beside sign-off in
+226 s. The machine's 8 cores were busy for the whole main pass, so the CPU sets the wall time.
+
+An earlier clean-clone run of commit 5851c93 (the same tree but for text, the fault patches' first lines
+and one shared helper in the loop measures) gave every figure the same and took 48 min 19 s of wall time
+and 357 min 32 s of CPU, 3.3 minutes over the budget, with every bench 5 to 30% slower, which is this
+machine's spread from run to run. The run of commit fe144a8, before the released step run, took
+31.4 minutes and 226.3 CPU-minutes. The clean-clone run of commit badb74a took 107 min 29 s of wall
+time and 658 min 31 s of user time on an 8-core Intel Xeon at 2.0 GHz.
 
 ## Blocks
 

@@ -147,7 +147,7 @@ back into range or leaves the band at its first decision that points outward.
 ## Results
 
 Every figure below comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run of commit
-5851c93, on the bench named. Both lines use the drawn element's extraction and every other block is
+3459179, on the bench named (the run of commit 5851c93 gave the same figures). Both lines use the drawn element's extraction and every other block is
 a schematic. The logic's figures come from its routed netlist. Random jitter is an estimate from
 device noise and simulated sensitivities. The line, bias and loss-detector figures are the worst over
 -40, 27 and 125 C at each corner.
@@ -210,7 +210,7 @@ at ff (36.3 ps sigma over 30 samples, make spread on commit 0c29424).
 | Logic, routed netlist, typical Liberty: registers 0.619, logic 0.237, clock tree 0.278 | 1.135 | flow bench, cold start at 500 MHz on the routed netlist |
 | Total | 4.904 (limit 5, 0.096 mW of margin) | signoff's goal power_total_mw |
 
-The figures are from the clean-clone CI run of commit 5851c93. The loop draws 3.200 mW at
+The figures are from the clean-clone CI run of commit 3459179. The loop draws 3.200 mW at
 ss_1v14_125C and 4.816 mW at ff_1v26_m40C (loop bench, both supplies, same run), so a user who budgets
 the fast corner should allow about 5.95 mW with the logic's typical figure.
 bias_gen, with a mirror pair for each line, draws 0.47 mW of it at tt, 27 C (390 uA, bias bench).
@@ -243,7 +243,7 @@ own rate averages out over an edge's passage.
 | Share of the tap buffer, bank switches, ref_buf (%) | | 5.6, 0.6, 0.1 |
 | Thermal / flicker part (ps rms) | | 1.147 / 0.742 |
 
-The table is the jitter bench in the clean-clone CI run of commit 5851c93 (extracted element, every
+The table is the jitter bench in the clean-clone CI run of commit 3459179 (extracted element, every
 other block a schematic).
 
 Of bias_gen's share, the reference that both lines' pairs mirror gives 35% and the replica's own
