@@ -39,13 +39,14 @@ Every figure below comes from runs in which both lines use the drawn delay eleme
 (`make extract`) and every other block is a schematic; signoff's own table calls these rows "met on the
 schematic", because not every block in a bench is drawn. The corners are tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, and the line, bias and refloss benches also run each corner at -40, 27 and 125 C. The line
-figures are taken with one pulse at a time through a line at rest (a 10 ns input period). With a 400 MHz
-reference the line passes no pulse at ss_1v14_125C in band 3 or from band 2 code 48 upward, above the
-delays that the loop uses. Unless
-a row says otherwise, a figure comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run
-of commit 3459179, on the bench named (the clean-clone run of commit 5851c93 gave every figure the same
-to the last digit, and the plots come from it). The datasheet (doc/datasheet.md) gives the same figures for a
-user of the IP.
+figures are taken with one pulse at a time through a line at rest (a 10 ns input period, and 5 ns for the
+supply sensitivity and make line-sweep's DNL). With a 400 MHz reference the line passes no pulse at
+ss_1v14_125C in band 3 or from band 2 code 48 upward, above the delays that the loop uses (one run of the
+analog top's master line with the extracted element and every tap loaded as in dabtap_top; its deck is
+not kept in the project). Unless a row says otherwise, a figure comes from
+`signoff run signoff/dabtap.toml` in the clean-clone CI run of commit 3459179, on the bench named (the clean-clone run
+of commit 5851c93 gave every figure the same to the last digit, and the plots come from it). The
+datasheet (doc/datasheet.md) gives the same figures for a user of the IP.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|

@@ -147,12 +147,14 @@ back into range or leaves the band at its first decision that points outward.
 ## Results
 
 Every figure below comes from `signoff run signoff/dabtap.toml` in the clean-clone CI run of commit
-3459179, on the bench named (the run of commit 5851c93 gave the same figures). Both lines use the drawn element's extraction and every other block is
-a schematic. The logic's figures come from its routed netlist. Random jitter is an estimate from
-device noise and simulated sensitivities. The line, bias and loss-detector figures are the worst over
--40, 27 and 125 C at each corner. The line figures are taken with one pulse at a time through a line at
-rest (a 10 ns input period). With a 400 MHz reference the line passes no pulse at ss_1v14_125C in band 3
-or from band 2 code 48 upward, above the delays that the loop uses.
+3459179, on the bench named (the run of commit 5851c93 gave the same figures). Both lines use the drawn
+element's extraction and every other block is a schematic. The logic's figures come from its routed
+netlist. Random jitter is an estimate from device noise and simulated sensitivities. The line, bias and
+loss-detector figures are the worst over -40, 27 and 125 C at each corner. The line figures are taken
+with one pulse at a time through a line at rest (a 10 ns input period, and 5 ns for the supply
+sensitivity). With a 400 MHz reference the line passes no pulse at ss_1v14_125C in band 3 or from band 2
+code 48 upward, above the delays that the loop uses (one run of the analog top's master line with the
+extracted element and every tap loaded as in dabtap_top; its deck is not kept in the project).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
